@@ -1,0 +1,9 @@
+{% macro header(models, temp, vdd) -%}
+{% for line in models %}
+{{ line }}
+{% endfor %}
+.temp {{ temp }}
+.option num_threads=1
+vpwr vpwr 0 {{ vdd }}
+vgnd vgnd 0 0
+{%- endmacro %}

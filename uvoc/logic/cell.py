@@ -1,0 +1,174 @@
+import json
+import os
+from dataclasses import dataclass, field
+
+from .. import decks, kit, netlist
+from . import arcs as arcs_module
+from . import ccc
+
+DC_TOLERANCE = 0.10
+
+
+@dataclass
+class Finding:
+    kind: str
+    text: str
+
+
+@dataclass
+class CellView:
+    name: str
+    subckt: object
+    supplies: dict
+    logic: object
+    arcs: list
+    functions: dict
+    findings: list = field(default_factory=list)
+
+    @property
+    def power(self):
+        return next(p for p, t in self.supplies.items() if t == "primary_power")
+
+    @property
+    def ground(self):
+        return next(p for p, t in self.supplies.items() if t == "primary_ground")
+
+    def rail(self, pin):
+        kind = self.supplies[pin]
+        return "vpwr" if kind in ("primary_power", "nwell") else "vgnd"
+
+    def arc(self, output, related):
+        for arc in self.arcs:
+            if arc.output == output and arc.related == related:
+                return arc
+        raise KeyError((output, related))
+
+    def to_json(self):
+        pins = {p: "input" for p in self.logic.inputs}
+        pins.update({p: "output" for p in self.logic.outputs})
+        return {
+            "cell": self.name,
+            "pins": pins,
+            "functions": self.functions,
+            "arcs": [
+                {
+                    "output": a.output,
+                    "related_pin": a.related,
+                    "sense": a.sense,
+                    "conditions": [{"when": c.when(), "sense": c.sense, "side": c.side} for c in a.conditions],
+                }
+                for a in self.arcs
+            ],
+        }
+
+
+def load(cell, netlist_path=None, corner="tt_025C_1v80"):
+    """Read a cell, derive its logic and arcs, and compare them with the kit Liberty."""
+    name = kit.full_name(cell)
+    path = netlist_path or kit.spice_netlist()
+    liberty = kit.kit_liberties().get(corner) or kit.header_liberty(kit.parse_corner(corner))
+    try:
+        kit_group = kit.kit_cell(liberty, name)
+    except kit.KitError:
+        if netlist_path is None:
+            raise kit.KitError(f"{name}: unknown cell (not in the kit Liberty)") from None
+        kit_group = None
+    subckt = netlist.read_cell(path, name)
+    supplies = kit.pg_pins(kit_group) if kit_group is not None else {
+        "VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
+    power = next(p for p, t in supplies.items() if t == "primary_power")
+    ground = next(p for p, t in supplies.items() if t == "primary_ground")
+    bulks = [p for p, t in supplies.items() if t in ("nwell", "pwell")]
+    logic = ccc.derive(subckt, power, ground, bulks)
+    arcs = arcs_module.arcs_of(logic)
+    functions = {o: arcs_module.function_string(logic.inputs, logic.table(o)) for o in logic.outputs}
+    view = CellView(name, subckt, supplies, logic, arcs, functions)
+    if kit_group is not None:
+        view.findings = compare_with_kit(view, kit_group)
+    return view
+
+
+def compare_with_kit(view, kit_group):
+    findings = []
+    pins = kit.kit_pins(kit_group)
+    for pin, info in pins.items():
+        direction = "output" if pin in view.logic.outputs else "input" if pin in view.logic.inputs else None
+        if direction != info["direction"]:
+            findings.append(Finding("pins", f"{pin}: kit says {info['direction']}, netlist gives {direction}"))
+        if info["function"]:
+            if pin not in view.logic.outputs:
+                continue
+            try:
+                table = arcs_module.evaluate(info["function"], view.logic.inputs)
+            except arcs_module.ExpressionError as error:
+                findings.append(Finding("function", f"{pin}: kit function unreadable: {error}"))
+                continue
+            if table != view.logic.table(pin):
+                findings.append(Finding("function", f"{pin}: kit '{info['function']}' differs from "
+                                                    f"derived '{view.functions[pin]}'"))
+    kit_arcs = kit.kit_arcs(kit_group)
+    mine = {(a.output, a.related): a.senses for a in view.arcs}
+    for key in sorted(set(kit_arcs) | set(mine)):
+        ours, theirs = mine.get(key, set()), kit_arcs.get(key, set())
+        if ours != theirs:
+            findings.append(Finding("arc-set", f"{key[1]} -> {key[0]}: derived {sorted(ours) or 'none'}, "
+                                               f"kit {sorted(theirs) or 'none'}"))
+    kit_whens = {(o, r, w) for o, r, w in kit.kit_whens(kit_group)}
+    for arc in view.arcs:
+        for condition in arc.conditions:
+            if not condition.side:
+                continue
+            if (arc.output, arc.related, condition.when()) not in kit_whens:
+                findings.append(Finding("not-in-kit", f"{arc.related} -> {arc.output} when "
+                                                      f"{condition.when()} ({condition.sense})"))
+    return findings
+
+
+def dc_truth_table(views, folder, section="tt", temp=25.0, vdd=1.8):
+    """Operating points of every cell at every input vector, in one ngspice session."""
+    cells = []
+    for index, view in enumerate(views):
+        nodes = {}
+        for pin in view.subckt.pins:
+            nodes[pin] = view.rail(pin) if pin in view.supplies else f"n{index}_{pin.lower()}"
+        cells.append({"index": index, "name": view.name, "text": view.subckt.text, "pins": view.subckt.pins,
+                      "nodes": nodes, "inputs": view.logic.inputs, "view": view})
+    count = max(2 ** len(c["inputs"]) for c in cells)
+    steps = []
+    for step in range(count):
+        sources, probes = [], []
+        for cell in cells:
+            vectors = cell["view"].logic.vectors()
+            if step >= len(vectors):
+                continue
+            for position, bit in enumerate(vectors[step]):
+                sources.append((f"v{position}_{cell['index']}", vdd if bit else 0))
+            for output in cell["view"].logic.outputs:
+                probes.append((f"s{step}_c{cell['index']}_{output.lower()}", cell["nodes"][output]))
+        steps.append({"sources": sources, "probes": probes})
+    deck = decks.render("dc.sp.j2", models=decks.model_lines(section), temp=temp, vdd=vdd,
+                        cells=cells, steps=steps)
+    values = decks.run(folder, deck)
+    errors = []
+    for cell in cells:
+        view = cell["view"]
+        for step, vector in enumerate(view.logic.vectors()):
+            for output in view.logic.outputs:
+                name = f"s{step}_c{cell['index']}_{output.lower()}"
+                if name not in values:
+                    raise decks.SimulationError(f"{view.name}: no operating point for {name}")
+                expected = view.logic.table(output)[step] * vdd
+                level = values[name]
+                if abs(level - expected) > DC_TOLERANCE * vdd:
+                    vec = " ".join(f"{p}={b}" for p, b in zip(view.logic.inputs, vector))
+                    errors.append(f"{view.name}: {output} = {level:.3f} V at {vec}, expected {expected:.2f} V")
+    return errors
+
+
+def write_json(view, folder):
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, f"{view.name}.json")
+    with open(path, "w") as handle:
+        json.dump(view.to_json(), handle, indent=1)
+        handle.write("\n")
+    return path
