@@ -1,14 +1,21 @@
 import argparse
 import json
 import os
+import resource
 import sys
+import time
 
 from . import decks, kit, netlist
+from . import path as path_module
+from .char import grid as grid_module
+from .char import measure, store, tables, twin, waveform
+from .liberty import writer
 from .logic import arcs as arcs_module
 from .logic import ccc
 from .logic import cell as cell_module
 
 BUILD = "build"
+GRIDS = os.path.join(os.path.dirname(__file__), "grids", f"{kit.LIBRARY}.json")
 
 
 def read_cell_list(path):
@@ -51,6 +58,197 @@ def command_arcs(args):
     return 1 if failed else 0
 
 
+def corners_of(args):
+    processes = [p.strip() for p in args.corners.split(",") if p.strip()]
+    temps = [float(t) for t in args.temps.split(",") if t.strip()]
+    result = []
+    for process in processes:
+        if process not in kit.PROCESSES:
+            raise kit.KitError(f"unknown process '{process}'")
+        vdd = args.vdd if args.vdd is not None else kit.DEFAULT_VDD[process]
+        for temp in temps:
+            result.append(kit.Corner(kit.corner_name(process, temp, vdd), process, temp, vdd))
+    return result
+
+
+def char_folder(corner, cell):
+    return os.path.join(BUILD, "char", corner.name, cell)
+
+
+def make_plan(cell, corner, grids, stage_mode, netlist_path):
+    view = cell_module.load(cell, netlist_path)
+    header = kit.kit_header(kit.header_liberty(corner))
+    slews, loads = measure.grid_for(grids, view.name)
+    return measure.CellPlan(view, corner, header, slews, loads, stage_mode, char_folder(corner, view.name))
+
+
+def command_char(args):
+    cells = read_cell_list(args.cells) if args.cells else [kit.full_name(c) for c in args.cell]
+    if not cells:
+        raise kit.KitError("give --cells FILE or --cell NAME")
+    if args.plan:
+        for corner in corners_of(args):
+            for cell in cells:
+                print(f"uvoc char --cell {cell} --corners {corner.process} --temps {corner.temp:g} "
+                      f"--vdd {corner.vdd:g} --stage {args.stage} --no-write")
+            print(f"uvoc write --corner {corner.name}")
+        return 0
+    grids = measure.load_grids(args.grids)
+    workers = measure.Workers(args.jobs or os.cpu_count() or 1)
+    for corner in corners_of(args):
+        started = time.time()
+        cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        plans = [make_plan(cell, corner, grids, args.stage, args.netlist) for cell in cells]
+        for plan in plans:
+            os.makedirs(plan.folder, exist_ok=True)
+            with open(os.path.join(plan.folder, "meta.json"), "w") as handle:
+                json.dump({"netlist": os.path.abspath(args.netlist) if args.netlist else None,
+                           "stage": args.stage}, handle)
+            plan.store.load(strict=False)
+            for note in plan.store.rejected:
+                print(f"note: {note}: line rejected, its point is measured again", file=sys.stderr)
+            if plan.store.rejected:
+                plan.store.compact()
+
+        jobs = [job for plan in plans for job in plan.prepare_waveforms(workers)]
+        workers.run(jobs)
+        for plan in plans:
+            plan.save_waveforms()
+
+        jobs, total = [], 0
+        for plan in plans:
+            plan.plan()
+            missing = plan.missing_rows()
+            total += len(missing) * len(plan.loads)
+        progress = measure.Progress(f"char {corner.name}", total)
+        for plan in plans:
+            jobs += plan.row_jobs(plan.missing_rows(), progress)
+            jobs += plan.capacitance_jobs(progress)
+        workers.run(jobs)
+        for plan in plans:
+            with open(os.path.join(plan.folder, "failures.json"), "w") as handle:
+                json.dump(plan.failures, handle, indent=1)
+            for f in plan.failures:
+                print(f"failed row: {f['cell']} {f['related']}->{f['output']} when {f['when']} {f['edge']} "
+                      f"slew {f['slew_ns']:g} ns: {f['reason']}", file=sys.stderr)
+        planned = sum(len(p.rows) * len(p.loads) for p in plans)
+        cpu_after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = (cpu_after.ru_utime + cpu_after.ru_stime) - (cpu_before.ru_utime + cpu_before.ru_stime)
+        stats = {"corner": corner.name, "cells": [p.view.name for p in plans], "points_planned": planned,
+                 "points_measured": total, "ngspice_cpu_s": round(cpu, 1),
+                 "cpu_s_per_point": round(cpu / total, 4) if total else None,
+                 "wall_s": round(time.time() - started, 1), "workers": workers.count}
+        with open(os.path.join(BUILD, "char", corner.name, "stats.json"), "w") as handle:
+            json.dump(stats, handle, indent=1)
+        print(f"char {corner.name}: {planned} points planned, {total} measured in this run, "
+              f"{cpu:.0f} s of ngspice CPU" + (f", {cpu / total:.3f} s a point" if total else ""))
+        if not args.no_write:
+            code = write_corner(corner, [p.view.name for p in plans], grids)
+            if code:
+                return code
+    return 0
+
+
+def write_corner(corner, cells, grids):
+    texts = []
+    omitted_all = []
+    for cell in cells:
+        folder = char_folder(corner, cell)
+        try:
+            with open(os.path.join(folder, "meta.json")) as handle:
+                meta = json.load(handle)
+        except OSError:
+            raise measure.MeasureError(f"{cell}: not characterised at {corner.name}") from None
+        plan = make_plan(cell, corner, grids, meta["stage"], meta["netlist"])
+        path = os.path.join(folder, "waveforms.json")
+        try:
+            with open(path) as handle:
+                saved = json.load(handle)
+        except (OSError, json.JSONDecodeError) as error:
+            raise measure.MeasureError(f"{cell}: cannot read driver waveforms: {error}") from None
+        if saved.get("key") != plan.waveform_key():
+            raise measure.MeasureError(f"{cell}: driver waveforms are stale; run uvoc char again")
+        plan.probes = [dict(p, condition=plan._condition(p)) for p in saved["probes"]]
+        plan.waveforms = {(w["pin"], w["edge"]): w for w in saved["waveforms"]}
+        plan.plan()
+        plan.store.load(strict=True)
+        with open(os.path.join(folder, "failures.json")) as handle:
+            failures = json.load(handle)
+        omitted = {(f["output"], f["related"]) for f in failures}
+        timings = tables.assemble(plan, plan.store.points, omitted)
+        capacitance = tables.capacitances(plan, plan.capacitance_keys(), plan.store.points)
+        width, height = kit.lef_size(plan.view.name)
+        context = writer.cell_context(plan, timings, capacitance, width * height)
+        header = plan.header
+        library = writer.library_context(f"{plan.view.name}__{corner.name}", corner, header, plan.view.supplies)
+        text = writer.render(library, [context])
+        os.makedirs(os.path.join(BUILD, "lib", corner.name), exist_ok=True)
+        with open(os.path.join(BUILD, "lib", corner.name, f"{plan.view.name}.lib"), "w") as handle:
+            handle.write(text)
+        texts.append((context, library, plan.view.supplies))
+        omitted_all += [f"{cell}/{corner.name}/{related}-{output}" for output, related in sorted(omitted)]
+    if texts:
+        supplies = {}
+        for _, _, cell_supplies in texts:
+            supplies.update(cell_supplies)
+        library = writer.library_context(f"uvoc_{kit.LIBRARY}__{corner.name}", corner,
+                                         kit.kit_header(kit.header_liberty(corner)), supplies)
+        with open(os.path.join(BUILD, "lib", f"{corner.name}.lib"), "w") as handle:
+            handle.write(writer.render(library, [c for c, _, _ in texts]))
+    with open(os.path.join(BUILD, "lib", corner.name, "omitted.txt"), "w") as handle:
+        handle.writelines(f"{item}\n" for item in omitted_all)
+    for item in omitted_all:
+        print(f"omitted from the library: {item}")
+    print(f"write {corner.name}: {len(texts)} cells")
+    return 0
+
+
+def command_grid(args):
+    cells = read_cell_list(args.cells)
+    workers = measure.Workers(args.jobs or os.cpu_count() or 1)
+    try:
+        with open(args.grids) as handle:
+            grids = json.load(handle)
+    except (OSError, json.JSONDecodeError):
+        grids = {"cells": {}}
+    for corner in corners_of(args):
+        header = kit.kit_header(kit.header_liberty(corner))
+        for cell in cells:
+            view = cell_module.load(cell)
+            kit_group = kit.kit_cell(kit.header_liberty(corner), view.name)
+            slews, loads = kit.kit_grid(kit_group)
+            if view.name in grids["cells"] and not args.restart:
+                slews = grids["cells"][view.name]["slew"]
+                loads = grids["cells"][view.name]["load"]
+            folder = os.path.join(BUILD, "grid", corner.name, view.name)
+            slews, loads, history = grid_module.refine(view, corner, header, slews, loads, folder, workers,
+                                                       grid_module.log_stderr)
+            entry = grids["cells"].setdefault(view.name, {"slew": slews, "load": loads, "history": {}})
+            entry["slew"] = sorted(set(entry["slew"]) | set(slews))
+            entry["load"] = sorted(set(entry["load"]) | set(loads))
+            entry.setdefault("history", {})[corner.name] = history
+    command = " ".join(["uvoc", "grid"] + (sys.argv[2:] if len(sys.argv) > 2 else []))
+    output = {"generator": f"generated by '{command}'; do not edit", "cells": dict(sorted(grids["cells"].items()))}
+    with open(args.grids, "w") as handle:
+        json.dump(output, handle, indent=1)
+        handle.write("\n")
+    print(f"grid: wrote {args.grids}")
+    return 0
+
+
+def command_write(args):
+    corner = kit.parse_corner(args.corner, args.vdd)
+    grids = measure.load_grids(args.grids)
+    if args.cells:
+        cells = read_cell_list(args.cells)
+    else:
+        base = os.path.join(BUILD, "char", corner.name)
+        cells = sorted(os.listdir(base)) if os.path.isdir(base) else []
+        if not cells:
+            raise measure.MeasureError(f"nothing characterised at {corner.name}")
+    return write_corner(corner, cells, grids)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="uvoc", description="sky130 standard-cell characterisation")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -62,11 +260,48 @@ def main(argv=None):
     arcs.add_argument("--netlist", metavar="FILE")
     arcs.set_defaults(handler=command_arcs)
 
+    char = commands.add_parser("char", help="measure every arc and write Liberty")
+    char.add_argument("--cells", metavar="FILE")
+    char.add_argument("--cell", action="append", default=[], metavar="NAME")
+    char.add_argument("--corners", default="tt", metavar="P,...")
+    char.add_argument("--temps", default="25", metavar="T,...")
+    char.add_argument("--vdd", type=float)
+    char.add_argument("--stage", choices=measure.STAGES, default="twin")
+    char.add_argument("--netlist", metavar="FILE")
+    char.add_argument("--grids", default=GRIDS, metavar="FILE")
+    char.add_argument("--jobs", type=int, default=0)
+    char.add_argument("--plan", action="store_true", help="print one command per job and stop")
+    char.add_argument("--no-write", action="store_true")
+    char.set_defaults(handler=command_char)
+
+    grid = commands.add_parser("grid", help="refine the index grids by measuring interval centres")
+    grid.add_argument("--cells", required=True, metavar="FILE")
+    grid.add_argument("--corners", default="tt", metavar="P,...")
+    grid.add_argument("--temps", default="25", metavar="T,...")
+    grid.add_argument("--vdd", type=float)
+    grid.add_argument("--grids", default=GRIDS, metavar="FILE")
+    grid.add_argument("--jobs", type=int, default=0)
+    grid.add_argument("--restart", action="store_true", help="start again from the kit's index")
+    grid.set_defaults(handler=command_grid)
+
+    write = commands.add_parser("write", help="write Liberty from stored points")
+    write.add_argument("--corner", required=True)
+    write.add_argument("--vdd", type=float)
+    write.add_argument("--cells", metavar="FILE")
+    write.add_argument("--grids", default=GRIDS, metavar="FILE")
+    write.set_defaults(handler=command_write)
+
+    commands.add_parser("path", help="time a path with OpenSTA and ngspice (uvoc path --help)")
+
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["path"]:
+        return path_module.main(argv[1:])
     args = parser.parse_args(argv)
     try:
         return args.handler(args)
     except (kit.KitError, netlist.NetlistError, ccc.LogicError, arcs_module.ExpressionError,
-            decks.SimulationError) as error:
+            decks.SimulationError, measure.MeasureError, store.StoreError, tables.TableError,
+            twin.SearchError, waveform.WaveformError) as error:
         print(f"uvoc {args.command}: {error}", file=sys.stderr)
         return 2
 

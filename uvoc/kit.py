@@ -108,8 +108,11 @@ def same_as_kit(corner):
 
 @lru_cache(maxsize=8)
 def _liberty_text(path):
-    with open(path) as handle:
-        return handle.read()
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except OSError as error:
+        raise KitError(f"cannot read {path}: {error}") from None
 
 
 def _group_end(text, start):
@@ -170,6 +173,12 @@ def kit_header(path):
     missing = [name for name in needed if name not in attributes]
     if missing:
         raise KitError(f"{os.path.basename(path)}: header lacks {', '.join(missing)}")
+    for name in needed:
+        if name.endswith("_pct_rise") or name.endswith("_pct_fall") or name == "slew_derate_from_library":
+            try:
+                float(attributes[name])
+            except ValueError:
+                raise KitError(f"{os.path.basename(path)}: {name} is not a number") from None
     return attributes
 
 

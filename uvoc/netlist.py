@@ -58,6 +58,7 @@ def device_kind(model):
 def find_subckt(text, cell):
     """The named subcircuit of a SPICE text, with its devices read."""
     current = None
+    opened = 0
     for number, line in _logical_lines(text):
         words = line.split()
         head = words[0].lower()
@@ -68,6 +69,7 @@ def find_subckt(text, cell):
                 raise NetlistError(f"line {number}: .subckt without a name")
             if words[1] == cell:
                 current = Subckt(cell, [w for w in words[2:] if "=" not in w])
+                opened = number
                 body = [line]
             continue
         if current is None:
@@ -83,7 +85,7 @@ def find_subckt(text, cell):
         else:
             raise NetlistError(f"line {number}: {words[0]}: only transistors are supported")
     if current is not None:
-        raise NetlistError(f"subcircuit {cell} has no .ends")
+        raise NetlistError(f"line {opened}: subcircuit {cell} has no .ends")
     return None
 
 
@@ -107,8 +109,11 @@ def _device(words, number):
 
 
 def read_cell(path, cell):
-    with open(path) as handle:
-        text = handle.read()
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise NetlistError(f"cannot read netlist: {error}") from None
     found = find_subckt(text, cell)
     if found is None:
         raise NetlistError(f"{cell}: no such subcircuit in {path}")

@@ -28,9 +28,15 @@ def render(template, **context):
     return _environment.get_template(template).render(**context)
 
 
-def template_digest(template):
-    with open(os.path.join(os.path.dirname(__file__), template), "rb") as handle:
-        return hashlib.sha256(handle.read()).hexdigest()
+def template_digest():
+    """Hash of every deck template, for results that are not keyed by a rendered deck."""
+    digest = hashlib.sha256()
+    folder = os.path.dirname(__file__)
+    for name in sorted(os.listdir(folder)):
+        if name.endswith(".j2"):
+            with open(os.path.join(folder, name), "rb") as handle:
+                digest.update(name.encode() + b"\0" + handle.read())
+    return digest.hexdigest()
 
 
 @lru_cache(maxsize=None)

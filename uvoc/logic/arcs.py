@@ -124,28 +124,28 @@ def evaluate(expression, inputs):
             return tokens[position - 1]
 
         def parse_or():
-            value = parse_xor()
+            value = parse_and()
             while peek() in (("op", "|"), ("op", "+")):
                 take()
-                value = parse_xor() | value
+                value = parse_and() | value
             return value
 
         def parse_xor():
-            value = parse_and()
+            value = parse_unary()
             while peek() == ("op", "^"):
                 take()
-                value ^= parse_and()
+                value ^= parse_unary()
             return value
 
         def parse_and():
-            value = parse_unary()
+            value = parse_xor()
             while True:
                 token = peek()
                 if token in (("op", "&"), ("op", "*")):
                     take()
-                    value &= parse_unary()
+                    value &= parse_xor()
                 elif token[0] in ("name", "const") or token in (("op", "!"), ("op", "(")):
-                    value &= parse_unary()
+                    value &= parse_xor()
                 else:
                     return value
 

@@ -1,0 +1,77 @@
+import pytest
+
+from uvoc import kit
+from uvoc.netlist import NetlistError, find_subckt, read_cell, spice_number
+
+INVERTER = """\
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
+"""
+
+
+def test_kit_inverter():
+    subckt = read_cell(kit.spice_netlist(), "sky130_fd_sc_hd__inv_1")
+    assert subckt.pins == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    assert [(d.name, d.kind) for d in subckt.devices] == [("X0", "n"), ("X1", "p")]
+
+    nfet = subckt.devices[0]
+    assert (nfet.drain, nfet.gate, nfet.source, nfet.bulk) == ("VGND", "A", "Y", "VNB")
+    assert dict(nfet.params) == {"w": "650000u", "l": "150000u"}
+    assert subckt.text == INVERTER
+
+
+def test_continuation_comments_and_case():
+    text = """\
+* other cells come first
+.subckt other A Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8
+.ends
+.SUBCKT pair A VGND VPWR Y
+X0 Y A VGND
+* comment between a line and its continuation
++ VGND sky130_fd_pr__nfet_01v8
++ W=650000u l=150000u
+M1 Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ENDS
+"""
+    subckt = find_subckt(text, "pair")
+    assert subckt.pins == ["A", "VGND", "VPWR", "Y"]
+    first, second = subckt.devices
+    assert (first.line, first.bulk, first.model, dict(first.params)) == (
+        6, "VGND", "sky130_fd_pr__nfet_01v8", {"w": "650000u", "l": "150000u"})
+    assert (second.name, second.kind, second.line) == ("M1", "p", 10)
+    assert find_subckt(text, "absent") is None
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt c A Y\nX0 Y A VGND sky130_fd_pr__nfet_01v8 w=1\n.ends\n", r"line 2: X0: .* got 4 fields"),
+    ("* head\n\n+ w=1\n.subckt c A Y\n.ends\n", r"line 3: continuation"),
+    (".subckt c A Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8\n", r"line \d+"),
+    (".subckt c A Y\n.subckt d B\n.ends\n", r"line 2: \.subckt inside c"),
+    (".subckt c A Y\nR1 A Y 1k\n.ends\n", r"line 2: R1: only transistors"),
+    (".subckt c A Y\nX0 Y A VGND VNB sky130_fd_pr__res_generic_po\n.ends\n", r"line 2: X0: model .* neither"),
+    (".subckt c A Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=\n.ends\n", r"line 2: X0: bad parameter"),
+], ids=["short-device", "orphan-continuation", "no-ends", "nested", "resistor", "model", "parameter"])
+def test_garbled(text, message):
+    with pytest.raises(NetlistError, match=message):
+        find_subckt(text, "c")
+
+
+def test_cell_not_in_file(tmp_path):
+    path = tmp_path / "one.sp"
+    path.write_text(INVERTER)
+    with pytest.raises(NetlistError, match="buf_1: no such subcircuit"):
+        read_cell(str(path), "sky130_fd_sc_hd__buf_1")
+
+
+@pytest.mark.parametrize("text, value", [
+    ("650000u", 0.65), ("1e+06u", 1.0), ("0.15", 0.15), ("2.5n", 2.5e-9), ("1meg", 1e6), ("10fF", 1e-14)])
+def test_spice_number(text, value):
+    assert spice_number(text) == pytest.approx(value)
+
+
+def test_spice_number_rejects_text():
+    with pytest.raises(ValueError):
+        spice_number("w")

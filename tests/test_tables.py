@@ -1,0 +1,102 @@
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from uvoc import kit
+from uvoc.char import measure, tables
+from uvoc.char.measure import MeasureError, Row
+from uvoc.char.tables import TableError
+
+SLEWS = [0.1, 0.5]
+LOADS = [0.001, 0.01]
+
+
+def test_slowest_per_point():
+    first = (np.array([[1.0, 5.0], [3.0, 3.0]]), np.array([[10.0, 50.0], [30.0, 31.0]]))
+    second = (np.array([[2.0, 4.0], [3.5, 2.0]]), np.array([[20.0, 40.0], [35.0, 21.0]]))
+
+    for candidates in ([first, second], [second, first]):
+        delay, transition = tables.slowest(candidates)
+        assert delay.tolist() == [[2.0, 5.0], [3.5, 3.0]]
+        assert transition.tolist() == [[20.0, 50.0], [35.0, 31.0]]
+
+
+def delay_of(index, in_edge, i, j):
+    # condition 0 is slowest at the first load and the last condition at the second
+    return 0.1 + 0.01 * i + 0.02 * (in_edge == "fall") + 0.001 * (index if j == 1 else 10 - index)
+
+
+def measured_plan(view):
+    rows, points = [], {}
+    for arc in view.arcs:
+        for index, condition in enumerate(arc.conditions):
+            for in_edge in ("rise", "fall"):
+                out_edge = "fall" if in_edge == "rise" else "rise"
+                for i, slew in enumerate(SLEWS):
+                    keys = [f"{arc.related}:{index}:{in_edge}:{i}:{j}" for j in range(len(LOADS))]
+                    rows.append(Row(arc.output, arc.related, condition, index, in_edge, out_edge, i, slew,
+                                    [], 1.0, point_keys=keys))
+                    for j, key in enumerate(keys):
+                        delay = delay_of(index, in_edge, i, j)
+                        points[key] = {"delay_ns": delay, "transition_ns": 1.0 + index / 100 + j / 1000}
+    return SimpleNamespace(view=view, rows=rows, slews=SLEWS, loads=LOADS), points
+
+
+def test_default_and_conditional_groups(kit_views):
+    view = kit_views["a221oi_1"]
+    plan, points = measured_plan(view)
+    groups = [g for g in tables.assemble(plan, points)["Y"] if g.related == "A1"]
+    conditions = view.arc("Y", "A1").conditions
+    assert [g.when for g in groups] == [""] + [c.when() for c in conditions]
+    assert all(g.sense == "negative_unate" for g in groups)
+
+    default = groups[0]
+    delay, transition = default.tables["rise"]
+    last = len(conditions) - 1
+    assert delay[:, 0].tolist() == [delay_of(0, "fall", i, 0) for i in range(2)]
+    assert delay[:, 1].tolist() == [delay_of(last, "fall", i, 1) for i in range(2)]
+    assert transition[:, 0].tolist() == [1.0, 1.0]
+    assert transition[:, 1].tolist() == [1.0 + last / 100 + 0.001] * 2
+
+    for index, group in enumerate(groups[1:]):
+        assert group.sdf_cond == conditions[index].sdf_cond()
+        delay, transition = group.tables["fall"]
+        assert delay.tolist() == [[delay_of(index, "rise", i, j) for j in range(2)] for i in range(2)]
+        assert transition[0].tolist() == [1.0 + index / 100, 1.0 + index / 100 + 0.001]
+
+
+def test_stale_point(kit_views):
+    plan, points = measured_plan(kit_views["nand2_1"])
+    del points["B:0:fall:1:0"]
+    with pytest.raises(TableError, match="stale or missing"):
+        tables.assemble(plan, points)
+    assert [g.related for g in tables.assemble(plan, points, omitted={("Y", "B")})["Y"]] == ["A"]
+
+
+PROBES = [
+    {"output": "Y", "related": "A", "condition_index": 0, "in_edge": "rise", "out_edge": "fall", "delay": 0.031},
+    {"output": "Y", "related": "A", "condition_index": 1, "in_edge": "rise", "out_edge": "fall", "delay": 0.047},
+    {"output": "Y", "related": "A", "condition_index": 0, "in_edge": "fall", "out_edge": "rise", "delay": 0.066},
+    {"output": "Y", "related": "A", "condition_index": 1, "in_edge": "fall", "out_edge": "rise", "delay": 0.052},
+    {"output": "Y", "related": "B", "condition_index": 0, "in_edge": "rise", "out_edge": "fall", "delay": 0.090},
+]
+
+
+@pytest.fixture(scope="module")
+def inverter_plan(kit_views, tmp_path_factory):
+    corner = kit.parse_corner("tt_025C_1v80")
+    header = kit.kit_header(kit.header_liberty(corner))
+    return measure.CellPlan(kit_views["inv_1"], corner, header, SLEWS, LOADS, "ramp",
+                            str(tmp_path_factory.mktemp("plan")))
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["forward", "reversed"])
+def test_slowest_condition(inverter_plan, order):
+    inverter_plan.probes = PROBES[::order]
+    assert inverter_plan.slowest("A", out_edge="fall")["condition_index"] == 1
+    assert inverter_plan.slowest("A", out_edge="rise")["condition_index"] == 0
+    assert inverter_plan.slowest("A", in_edge="rise")["delay"] == 0.047
+    assert inverter_plan.slowest("A")["delay"] == 0.066
+    with pytest.raises(MeasureError, match="no sensitised condition"):
+        inverter_plan.slowest("C")

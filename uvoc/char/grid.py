@@ -1,0 +1,140 @@
+import bisect
+import os
+import sys
+
+import numpy as np
+
+from . import measure, stage
+
+ERROR_PCT = 3.0
+ERROR_PS = 1.5
+MAX_VALUES = 13
+PASSES = 2
+
+
+def midpoints(values):
+    return [(a + b) / 2 for a, b in zip(values, values[1:])]
+
+
+def bilinear(xs, ys, table, x, y):
+    """Bilinear interpolation of table[i][j] over xs by ys, linear beyond the last interval."""
+    table = np.asarray(table, dtype=float)
+    if len(xs) < 2 or len(ys) < 2:
+        raise ValueError("interpolation needs two values on each axis")
+    i = min(max(bisect.bisect_right(xs, x) - 1, 0), len(xs) - 2)
+    j = min(max(bisect.bisect_right(ys, y) - 1, 0), len(ys) - 2)
+    u = (x - xs[i]) / (xs[i + 1] - xs[i])
+    v = (y - ys[j]) / (ys[j + 1] - ys[j])
+    return float((1 - u) * (1 - v) * table[i, j] + u * (1 - v) * table[i + 1, j]
+                 + (1 - u) * v * table[i, j + 1] + u * v * table[i + 1, j + 1])
+
+
+def misses(simulated, interpolated):
+    """True when an interpolation misses by more than 3% and more than 1.5 ps (values in ns)."""
+    error = abs(interpolated - simulated)
+    return error > ERROR_PCT / 100 * abs(simulated) and error > ERROR_PS * 1e-3
+
+
+def interval_misses(slews, loads, fine, lookup):
+    """Slew and load intervals whose centres miss, from a table on the grid and its midpoints.
+
+    fine(s, c) is the simulated value; lookup gives the value on grid points. Returns
+    {("slew", i): error, ("load", j): error} with the relative error of each miss.
+    """
+    found = {}
+
+    def note(key, simulated, interpolated):
+        if misses(simulated, interpolated):
+            error = abs(interpolated - simulated) / abs(simulated)
+            found[key] = max(found.get(key, 0.0), error)
+
+    table = [[lookup(s, c) for c in loads] for s in slews]
+    for i, s_mid in enumerate(midpoints(slews)):
+        for j, c in enumerate(loads):
+            note(("slew", i), fine(s_mid, c), (table[i][j] + table[i + 1][j]) / 2)
+    for i, s in enumerate(slews):
+        for j, c_mid in enumerate(midpoints(loads)):
+            note(("load", j), fine(s, c_mid), (table[i][j] + table[i][j + 1]) / 2)
+    for i, s_mid in enumerate(midpoints(slews)):
+        for j, c_mid in enumerate(midpoints(loads)):
+            simulated = fine(s_mid, c_mid)
+            interpolated = bilinear(slews, loads, table, s_mid, c_mid)
+            if misses(simulated, interpolated) and ("slew", i) not in found and ("load", j) not in found:
+                note(("slew", i), simulated, interpolated)
+                note(("load", j), simulated, interpolated)
+    return found
+
+
+def refine(view, corner, header, slews, loads, folder, workers, log=print):
+    """Refine one cell's index grid at one corner by measuring interval centres."""
+    history = []
+    for number in range(1, PASSES + 1):
+        coarse = measure.CellPlan(view, corner, header, slews, loads, "twin", os.path.join(folder, f"pass{number}"))
+        workers.run(coarse.prepare_waveforms(workers))
+        coarse.save_waveforms()
+
+        selected = {}
+        for probe in coarse.probes:
+            key = (probe["output"], probe["related"], probe["in_edge"], probe["out_edge"])
+            if key not in selected or probe["delay"] > selected[key]["delay"]:
+                selected[key] = probe
+
+        fine_slews = sorted(set(slews) | set(midpoints(slews)))
+        fine_loads = sorted(set(loads) | set(midpoints(loads)))
+        results = {}
+        for part, chunk in enumerate(stage.load_chunks(view, fine_loads)):
+            fine = measure.CellPlan(view, corner, header, fine_slews, chunk, "twin",
+                                    os.path.join(folder, f"pass{number}", f"part{part}"))
+            fine.probes, fine.waveforms = coarse.probes, coarse.waveforms
+            fine.rows = []
+            for probe in selected.values():
+                for i, slew in enumerate(fine_slews):
+                    times = fine.row_times(probe["related"], probe["in_edge"], slew)
+                    row = measure.Row(probe["output"], probe["related"], probe["condition"],
+                                      probe["condition_index"], probe["in_edge"], probe["out_edge"], i, slew,
+                                      list(map(float, times)),
+                                      fine.stop_estimate(times, probe["related"], probe["out_edge"]))
+                    fine._key(row)
+                    fine.rows.append(row)
+            fine.store.load(strict=False)
+            missing = fine.missing_rows()
+            progress = measure.Progress(f"grid {view.name} pass {number} part {part}",
+                                        len(missing) * len(chunk))
+            workers.run(fine.row_jobs(missing, progress))
+            if fine.failures:
+                raise measure.MeasureError("; ".join(f"{f['related']}->{f['output']} when {f['when']} "
+                                                     f"{f['edge']} slew {f['slew_ns']:g}: {f['reason']}"
+                                                     for f in fine.failures))
+            for row in fine.rows:
+                for j, key in enumerate(row.point_keys):
+                    point = fine.store.points[key]
+                    results[(row.output, row.related, row.in_edge, row.out_edge, row.slew, chunk[j])] = point
+
+        found = {}
+        for key in selected:
+            for field in ("delay_ns", "transition_ns"):
+                def value(s, c, key=key, field=field):
+                    return results[key + (s, c)][field]
+                for interval, error in interval_misses(slews, loads, value, value).items():
+                    found[interval] = max(found.get(interval, 0.0), error)
+
+        added_slews = sorted((error, midpoints(slews)[i]) for (axis, i), error in found.items() if axis == "slew")
+        added_loads = sorted((error, midpoints(loads)[j]) for (axis, j), error in found.items() if axis == "load")
+        room_slews = max(0, MAX_VALUES - len(slews))
+        room_loads = max(0, MAX_VALUES - len(loads))
+        new_slews = [value for error, value in added_slews[::-1][:room_slews]]
+        new_loads = [value for error, value in added_loads[::-1][:room_loads]]
+        worst = max(found.values()) if found else 0.0
+        history.append({"pass": number, "misses": len(found), "worst_pct": round(100 * worst, 2),
+                        "added_slews": sorted(new_slews), "added_loads": sorted(new_loads)})
+        log(f"grid {view.name} pass {number}: {len(found)} intervals miss, worst {100 * worst:.1f}%, "
+            f"adding {len(new_slews)} slews and {len(new_loads)} loads")
+        if not new_slews and not new_loads:
+            break
+        slews = sorted(slews + new_slews)
+        loads = sorted(loads + new_loads)
+    return slews, loads, history
+
+
+def log_stderr(text):
+    print(text, file=sys.stderr, flush=True)

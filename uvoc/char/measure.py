@@ -1,0 +1,357 @@
+import hashlib
+import json
+import os
+import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from .. import decks, kit
+from . import stage, store, twin, waveform
+
+ROWS_PER_SESSION = 24
+STOP_RETRIES = 2
+STAGES = ("twin", "ramp")
+
+
+class MeasureError(Exception):
+    pass
+
+
+@dataclass
+class Row:
+    output: str
+    related: str
+    condition: object
+    condition_index: int
+    in_edge: str
+    out_edge: str
+    slew_index: int
+    slew: float
+    times: list
+    stop: float
+    key: str = ""
+    point_keys: list = field(default_factory=list)
+
+
+class Workers:
+    """A pool of numbered workers; each job runs in its worker's own folder."""
+
+    def __init__(self, count):
+        self.count = max(1, count)
+        self.free = list(range(self.count))
+        self.lock = threading.Lock()
+
+    def run(self, jobs):
+        def wrapped(job):
+            with self.lock:
+                worker = self.free.pop(0)
+            try:
+                return job(worker)
+            finally:
+                with self.lock:
+                    self.free.append(worker)
+
+        with ThreadPoolExecutor(max_workers=self.count) as pool:
+            return list(pool.map(wrapped, jobs))
+
+
+def grid_for(grids, cell):
+    if cell not in grids["cells"]:
+        raise MeasureError(f"{cell}: no index grid in the grid file; run uvoc grid")
+    entry = grids["cells"][cell]
+    try:
+        slews = [float(s) for s in entry["slew"]]
+        loads = [float(c) for c in entry["load"]]
+    except (KeyError, TypeError, ValueError) as error:
+        raise MeasureError(f"{cell}: garbled grid entry ({error})") from None
+    for name, values in (("slew", slews), ("load", loads)):
+        if len(values) < 2 or any(b <= a for a, b in zip(values, values[1:])) or values[0] <= 0:
+            raise MeasureError(f"{cell}: the {name} index must hold two or more rising positive values")
+    return slews, loads
+
+
+def load_grids(path):
+    try:
+        with open(path) as handle:
+            grids = json.load(handle)
+    except (OSError, json.JSONDecodeError) as error:
+        raise MeasureError(f"cannot read grids {path}: {error}") from None
+    if "cells" not in grids:
+        raise MeasureError(f"{path}: no cells")
+    return grids
+
+
+class CellPlan:
+    """Everything measured for one cell at one corner."""
+
+    def __init__(self, view, corner, header, slews, loads, stage_mode, folder):
+        if stage_mode not in STAGES:
+            raise MeasureError(f"unknown stage '{stage_mode}'")
+        self.view = view
+        self.corner = corner
+        self.section = corner.process
+        self.header = header
+        self.slews = slews
+        self.loads = loads
+        self.stage_mode = stage_mode
+        self.folder = folder
+        self.benches = {o: stage.Bench(view, corner, self.section, header, o) for o in view.logic.outputs}
+        any_bench = next(iter(self.benches.values()))
+        self.levels = waveform.levels_for(any_bench.thresholds.values())
+        self.probes = None
+        self.waveforms = {}
+        self.rows = []
+        self.store = store.PointStore(os.path.join(folder, "points.csv"))
+        self.store_lock = threading.Lock()
+        self.failures = []
+
+    def thresholds(self, edge):
+        return self.benches[self.view.logic.outputs[0]].thresholds[edge]
+
+    # waveforms
+
+    def waveform_key(self):
+        digest = hashlib.sha256()
+        for part in (self.view.subckt.text, self.section, repr(self.corner), self.stage_mode, repr(self.slews),
+                     repr(self.loads), decks.template_digest(), decks.ngspice_version(),
+                     decks.models_digest(self.section), repr(self.levels), repr(twin.RAMP_NS)):
+            digest.update(part.encode() + b"\0")
+        return digest.hexdigest()
+
+    def slowest(self, pin, in_edge=None, out_edge=None):
+        """The probe with the largest delay for a pin, by input or by output edge."""
+        chosen = [p for p in self.probes if p["related"] == pin and
+                  (in_edge is None or p["in_edge"] == in_edge) and (out_edge is None or p["out_edge"] == out_edge)]
+        if not chosen:
+            raise MeasureError(f"{self.view.name} {pin}: no sensitised condition for this edge")
+        return max(chosen, key=lambda p: p["delay"])
+
+    def prepare_waveforms(self, workers):
+        path = os.path.join(self.folder, "waveforms.json")
+        key = self.waveform_key()
+        if os.path.exists(path):
+            with open(path) as handle:
+                saved = json.load(handle)
+            if saved.get("key") == key:
+                self.probes = [dict(p, condition=self._condition(p)) for p in saved["probes"]]
+                self.waveforms = {(w["pin"], w["edge"]): w for w in saved["waveforms"]}
+                return []
+        middle = self.loads[len(self.loads) // 2]
+        self.probes = twin.probe_conditions(self.view, self.corner, self.section, self.header, middle,
+                                            os.path.join(self.folder, "w0"))
+        jobs = []
+        for pin in self.view.logic.inputs:
+            for edge in ("rise", "fall"):
+                jobs.append(lambda worker, pin=pin, edge=edge: self._waveform(pin, edge, worker))
+        return jobs
+
+    def _condition(self, probe):
+        arc = self.view.arc(probe["output"], probe["related"])
+        return arc.conditions[probe["condition_index"]]
+
+    def _waveform(self, pin, edge, worker):
+        probe = self.slowest(pin, out_edge=edge)
+        if self.stage_mode == "ramp":
+            record = twin.ramp_rows(pin, edge, self.slews, self.levels, self.thresholds(edge))
+        else:
+            record = twin.search(self.view, self.corner, self.section, self.header, pin, edge,
+                                 probe["output"], probe["condition"], self.slews,
+                                 self.loads + [2 * self.loads[-1]], os.path.join(self.folder, f"w{worker}"))
+        record["condition"] = probe["condition"].when()
+        self.waveforms[(pin, edge)] = record
+
+    def save_waveforms(self):
+        path = os.path.join(self.folder, "waveforms.json")
+        probes = [{k: v for k, v in p.items() if k != "condition"} for p in self.probes]
+        with open(path, "w") as handle:
+            json.dump({"key": self.waveform_key(), "probes": probes,
+                       "waveforms": list(self.waveforms.values())}, handle)
+
+    # rows and points
+
+    def row_times(self, pin, edge, slew):
+        record = self.waveforms[(pin, edge)]
+        slews = [r["slew"] for r in record["rows"]]
+        rows = [r["times"] for r in record["rows"]]
+        return waveform.interpolate_row(slews, rows, slew)
+
+    def stop_estimate(self, row_times, related, out_edge):
+        samples = self.waveforms[(related, out_edge)]["samples"]
+        loaded = [(c, s) for c, s in samples if c > 0]
+        if len(loaded) < 2:
+            return stage.START_NS + float(row_times[-1]) + 3.0 * max(self.slews) + 0.2
+        loads = np.log([c for c, s in loaded])
+        slews = np.log([s for c, s in loaded])
+        order = np.argsort(loads)
+        target = np.log(max(self.loads))
+        estimate = float(np.exp(np.interp(target, loads[order], slews[order])))
+        if target > loads[order][-1]:
+            slope = (slews[order][-1] - slews[order][-2]) / (loads[order][-1] - loads[order][-2])
+            estimate = float(np.exp(slews[order][-1] + slope * (target - loads[order][-1])))
+        return stage.START_NS + float(row_times[-1]) + 1.5 * estimate + 0.1
+
+    def plan(self):
+        self.rows = []
+        for arc in self.view.arcs:
+            for index, condition in enumerate(arc.conditions):
+                for in_edge in ("rise", "fall"):
+                    out_edge = stage.output_edge(in_edge, condition.sense)
+                    for i, slew in enumerate(self.slews):
+                        times = self.row_times(arc.related, in_edge, slew)
+                        row = Row(arc.output, arc.related, condition, index, in_edge, out_edge, i, slew,
+                                  list(map(float, times)), self.stop_estimate(times, arc.related, out_edge))
+                        self._key(row)
+                        self.rows.append(row)
+        return self.rows
+
+    def _bench_row(self, name, row, stop):
+        bench = self.benches[row.output]
+        return bench.row(name, row.related, row.condition.side, row.in_edge, row.out_edge, row.times,
+                         self.levels, len(self.loads), stop, row.slew)
+
+    def _key(self, row):
+        bench = self.benches[row.output]
+        row.key = bench.key(self.loads, self._bench_row("key", row, row.stop))
+        row.point_keys = [hashlib.sha256(f"{row.key}:{j}:{load!r}".encode()).hexdigest()
+                          for j, load in enumerate(self.loads)]
+
+    def missing_rows(self):
+        return [r for r in self.rows if not all(k in self.store.points for k in r.point_keys)]
+
+    def row_jobs(self, rows, progress):
+        jobs = []
+        for output in self.view.logic.outputs:
+            mine = [r for r in rows if r.output == output]
+            for start in range(0, len(mine), ROWS_PER_SESSION):
+                chunk = mine[start:start + ROWS_PER_SESSION]
+                jobs.append(lambda worker, chunk=chunk: self._measure(chunk, worker, progress))
+        return jobs
+
+    def _measure(self, rows, worker, progress):
+        pending = [(row, row.stop) for row in rows]
+        for attempt in range(STOP_RETRIES + 1):
+            if not pending:
+                break
+            bench = self.benches[pending[0][0].output]
+            session = [self._bench_row(f"r{k}", row, stop) for k, (row, stop) in enumerate(pending)]
+            folder = os.path.join(self.folder, f"w{worker}")
+            values = decks.run(folder, bench.render(self.loads, session, "table"))
+            retry = []
+            for k, (row, stop) in enumerate(pending):
+                self._check_input_slew(values, f"r{k}", row)
+                results = bench.results(values, f"r{k}", len(self.loads), row.out_edge)
+                if any(r is None for r in results):
+                    retry.append((row, stop * 2))
+                    continue
+                self._record(row, results)
+                progress(len(self.loads))
+            pending = retry
+        for row, stop in pending:
+            self.failures.append({"cell": self.view.name, "output": row.output, "related": row.related,
+                                  "when": row.condition.when() or "1", "edge": row.in_edge, "slew_ns": row.slew,
+                                  "reason": f"no output crossing within {stop / 2:.3g} ns"})
+            progress(len(self.loads))
+
+    def _check_input_slew(self, values, name, row):
+        measured = values.get(f"{name}_in")
+        thresholds = self.thresholds(row.in_edge)
+        if measured is None:
+            raise MeasureError(f"{self.view.name} {row.related} {row.in_edge}: replayed input has no slew")
+        replayed = measured * 1e9 / thresholds.derate
+        if abs(replayed - row.slew) > waveform.SLEW_MATCH * row.slew:
+            raise MeasureError(f"{self.view.name} {row.related} {row.in_edge}: replayed row gives "
+                               f"{replayed:.5g} ns for index slew {row.slew:.5g} ns")
+
+    def _record(self, row, results):
+        points = []
+        for j, ((delay, transition), load, key) in enumerate(zip(results, self.loads, row.point_keys)):
+            points.append({"key": key, "kind": "delay", "cell": self.view.name, "output": row.output,
+                           "related": row.related, "when": row.condition.when() or "1", "edge": row.in_edge,
+                           "slew_index": row.slew_index, "load_index": j, "slew_ns": row.slew, "load_pf": load,
+                           "delay_ns": delay, "transition_ns": transition, "capacitance_pf": 0.0})
+        with self.store_lock:
+            self.store.append(points)
+
+    # input capacitance
+
+    def capacitance_jobs(self, progress):
+        return [lambda worker: self._capacitance(worker, progress)]
+
+    def capacitance_rows(self):
+        middle_slew = self.slews[len(self.slews) // 2]
+        middle_load = self.loads[len(self.loads) // 2]
+        rows = []
+        for pin in self.view.logic.inputs:
+            for edge in ("rise", "fall"):
+                probe = self.slowest(pin, in_edge=edge)
+                times = self.row_times(pin, edge, middle_slew)
+                row = Row(probe["output"], pin, probe["condition"], probe["condition_index"], edge,
+                          probe["out_edge"], len(self.slews) // 2, middle_slew, list(map(float, times)),
+                          self.stop_estimate(times, pin, probe["out_edge"]))
+                rows.append(row)
+        return rows, middle_load
+
+    def _capacitance_row(self, name, row, load):
+        bench = self.benches[row.output]
+        built = bench.row(name, row.related, row.condition.side, row.in_edge, row.out_edge, row.times,
+                          self.levels, 1, row.stop, row.slew)
+        built["measures"] = [f"{name}_q integ i(v_{row.related.lower()}) from=0 to={row.stop * 1e-9:.6e}"]
+        return built
+
+    def _capacitance(self, worker, progress):
+        rows, load = self.capacitance_rows()
+        todo = []
+        for row in rows:
+            bench = self.benches[row.output]
+            row.key = bench.key([load], self._capacitance_row("key", row, load))
+            if row.key not in self.store.points:
+                todo.append(row)
+        for output in self.view.logic.outputs:
+            mine = [r for r in todo if r.output == output]
+            if not mine:
+                continue
+            bench = self.benches[output]
+            session = [self._capacitance_row(f"q{k}", row, load) for k, row in enumerate(mine)]
+            values = decks.run(os.path.join(self.folder, f"w{worker}"), bench.render([load], session, "capacitance"))
+            points = []
+            for k, row in enumerate(mine):
+                charge = values.get(f"q{k}_q")
+                if charge is None:
+                    raise MeasureError(f"{self.view.name} {row.related} {row.in_edge}: no charge measured")
+                capacitance = (-charge if row.in_edge == "rise" else charge) / self.corner.vdd * 1e12
+                if capacitance <= 0:
+                    raise MeasureError(f"{self.view.name} {row.related} {row.in_edge}: charge has the wrong sign")
+                points.append({"key": row.key, "kind": "capacitance", "cell": self.view.name, "output": row.output,
+                               "related": row.related, "when": row.condition.when() or "1", "edge": row.in_edge,
+                               "slew_index": row.slew_index, "load_index": len(self.loads) // 2,
+                               "slew_ns": row.slew, "load_pf": load, "delay_ns": 0.0,
+                               "transition_ns": 0.0, "capacitance_pf": capacitance})
+            with self.store_lock:
+                self.store.append(points)
+        progress(0)
+
+    def capacitance_keys(self):
+        rows, load = self.capacitance_rows()
+        for row in rows:
+            row.key = self.benches[row.output].key([load], self._capacitance_row("key", row, load))
+        return rows
+
+
+class Progress:
+    def __init__(self, label, total):
+        self.label = label
+        self.total = total
+        self.done = 0
+        self.lock = threading.Lock()
+        self.last = -1
+
+    def __call__(self, count):
+        with self.lock:
+            self.done += count
+            tenth = 10 * self.done // max(1, self.total)
+            if tenth != self.last:
+                self.last = tenth
+                print(f"{self.label}: {self.done} of {self.total} points", file=sys.stderr, flush=True)

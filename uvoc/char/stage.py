@@ -1,0 +1,148 @@
+import hashlib
+
+from .. import decks
+from . import waveform
+
+START_NS = 0.05
+MAX_STEP_NS = 0.010
+DECK_DEVICES = 500
+
+
+def load_chunks(view, loads):
+    """Split a load list so that no deck holds more than the device limit."""
+    size = max(1, DECK_DEVICES // max(1, len(view.subckt.devices)))
+    return [loads[k:k + size] for k in range(0, len(loads), size)]
+
+
+def max_step(slew_ns):
+    return min(MAX_STEP_NS, slew_ns / 10.0)
+
+
+def other_edge(edge):
+    return "fall" if edge == "rise" else "rise"
+
+
+def output_edge(input_edge, sense):
+    return input_edge if sense == "positive_unate" else other_edge(input_edge)
+
+
+def input_edge(out_edge, sense):
+    return out_edge if sense == "positive_unate" else other_edge(out_edge)
+
+
+class Bench:
+    """One cell in ngspice: its copies, loads and the rows of a session."""
+
+    def __init__(self, view, corner, section, header, output):
+        self.view = view
+        self.corner = corner
+        self.section = section
+        self.output = output
+        self.vdd = corner.vdd
+        self.thresholds = {edge: waveform.Thresholds.from_header(header, edge) for edge in ("rise", "fall")}
+        self.output_thresholds = {edge: float(header[f"output_threshold_pct_{edge}"]) / 100
+                                  for edge in ("rise", "fall")}
+
+    def copies(self, loads):
+        result = []
+        for k, load in enumerate(loads):
+            nodes = []
+            for pin in self.view.subckt.pins:
+                if pin in self.view.supplies:
+                    nodes.append(self.view.rail(pin))
+                elif pin in self.view.logic.inputs:
+                    nodes.append(f"n_{pin.lower()}")
+                else:
+                    nodes.append(f"y{k}_{pin.lower()}")
+            result.append({"nodes": nodes, "load": load * 1e-12, "output": f"y{k}_{self.output.lower()}"})
+        return result
+
+    def sources(self, related, side, points):
+        result = []
+        for pin in self.view.logic.inputs:
+            if pin == related:
+                text = " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
+            else:
+                level = self.vdd if side[pin] else 0.0
+                text = f"0 {level:.6g} 1 {level:.6g}"
+            result.append((pin, text))
+        return result
+
+    def measures(self, name, related, in_edge, out_edge, count):
+        low, high = self.thresholds[out_edge].lower * self.vdd, self.thresholds[out_edge].upper * self.vdd
+        trig_level = self.thresholds[in_edge].delay * self.vdd
+        targ_level = self.output_thresholds[out_edge] * self.vdd
+        first, second = (low, high) if out_edge == "rise" else (high, low)
+        lines = []
+        for k in range(count):
+            node = f"y{k}_{self.output.lower()}"
+            lines.append(f"{name}_d{k} trig v(n_{related.lower()}) val={trig_level:.6g} {in_edge}=1 "
+                         f"targ v({node}) val={targ_level:.6g} {out_edge}=1")
+            lines.append(f"{name}_s{k} trig v({node}) val={first:.6g} {out_edge}=1 "
+                         f"targ v({node}) val={second:.6g} {out_edge}=1")
+        in_low, in_high = self.thresholds[in_edge].lower * self.vdd, self.thresholds[in_edge].upper * self.vdd
+        a, b = (in_low, in_high) if in_edge == "rise" else (in_high, in_low)
+        lines.append(f"{name}_in trig v(n_{related.lower()}) val={a:.6g} {in_edge}=1 "
+                     f"targ v(n_{related.lower()}) val={b:.6g} {in_edge}=1")
+        return lines
+
+    def row(self, name, related, side, in_edge, out_edge, times, levels, count, stop_ns, slew_ns, trace=None,
+            step_ns=None):
+        points = waveform.pwl(times, levels, self.vdd, in_edge == "rise", START_NS)
+        step = step_ns or max_step(slew_ns)
+        row = {
+            "name": name,
+            "sources": self.sources(related, side, points),
+            "step": step * 1e-9,
+            "stop": stop_ns * 1e-9,
+            "max_step": step * 1e-9,
+            "measures": self.measures(name, related, in_edge, out_edge, count),
+            "trace": trace,
+            "probes": [f"v(y{k}_{self.output.lower()})" for k in range(count)],
+        }
+        return row
+
+    def render(self, loads, rows, purpose):
+        devices = len(loads) * len(self.view.subckt.devices)
+        if devices > DECK_DEVICES:
+            raise decks.SimulationError(f"{self.view.name}: {len(loads)} copies hold {devices} transistors, "
+                             f"more than {DECK_DEVICES} in one deck")
+        return decks.render("stage.sp.j2", models=decks.model_lines(self.section), temp=self.corner.temp,
+                            vdd=self.vdd, cell=self.view.name, cell_text=self.view.subckt.text,
+                            inputs=self.view.logic.inputs, copies=self.copies(loads), rows=rows,
+                            purpose=purpose)
+
+    def key(self, loads, row):
+        """Hash of the whole deck that measures one row (built with the name 'key'),
+        with the simulator version and the model files."""
+        if row["name"] != "key":
+            raise ValueError("a key row must be named 'key'")
+        text = self.render(loads, [row], "key")
+        digest = hashlib.sha256()
+        digest.update(text.encode())
+        digest.update(decks.ngspice_version().encode())
+        digest.update(decks.models_digest(self.section).encode())
+        return digest.hexdigest()
+
+    def results(self, values, name, count, out_edge):
+        """(delay, slew) per copy in ns, None where a measure found no crossing."""
+        derate = self.thresholds[out_edge].derate
+        out = []
+        for k in range(count):
+            delay = values.get(f"{name}_d{k}")
+            slew = values.get(f"{name}_s{k}")
+            if delay is None or slew is None:
+                out.append(None)
+            else:
+                out.append((delay * 1e9, slew * 1e9 / derate))
+        return out
+
+
+def read_trace(path):
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = [list(map(float, line.split())) for line in handle if line.strip()]
+    if not rows:
+        raise waveform.WaveformError(f"{path}: empty trace")
+    columns = list(zip(*rows))
+    return header, columns

@@ -1,0 +1,85 @@
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from . import stage
+
+
+class TableError(Exception):
+    pass
+
+
+@dataclass
+class Timing:
+    related: str
+    sense: str
+    when: str = ""
+    sdf_cond: str = ""
+    tables: dict = field(default_factory=dict)
+
+
+def row_matrix(plan, rows, points):
+    """Delay and transition matrices (slew by load) of one condition and input edge."""
+    delay = np.full((len(plan.slews), len(plan.loads)), np.nan)
+    transition = np.full_like(delay, np.nan)
+    for row in rows:
+        for j, key in enumerate(row.point_keys):
+            point = points.get(key)
+            if point is None:
+                raise TableError(f"{plan.view.name} {row.related}->{row.output} when {row.condition.when() or '1'} "
+                                 f"{row.in_edge} slew {row.slew:g} load {plan.loads[j]:g}: not measured for the "
+                                 "current deck (stale or missing point)")
+            delay[row.slew_index, j] = point["delay_ns"]
+            transition[row.slew_index, j] = point["transition_ns"]
+    if np.isnan(delay).any():
+        raise TableError(f"{plan.view.name}: incomplete table")
+    return delay, transition
+
+
+def slowest(candidates):
+    """Per point, the delay and the transition of the candidate with the largest delay."""
+    delays = np.stack([c[0] for c in candidates])
+    transitions = np.stack([c[1] for c in candidates])
+    pick = np.argmax(delays, axis=0)
+    rows, cols = np.indices(pick.shape)
+    return delays[pick, rows, cols], transitions[pick, rows, cols]
+
+
+def assemble(plan, points, omitted=()):
+    """Default and conditional timing groups of every arc that was measured whole."""
+    by_condition = {}
+    for row in plan.rows:
+        by_condition.setdefault((row.output, row.related, row.condition_index, row.in_edge), []).append(row)
+    timings = {output: [] for output in plan.view.logic.outputs}
+    for arc in plan.view.arcs:
+        if (arc.output, arc.related) in omitted:
+            continue
+        measured = {}
+        for index, condition in enumerate(arc.conditions):
+            for in_edge in ("rise", "fall"):
+                rows = by_condition[(arc.output, arc.related, index, in_edge)]
+                measured[(index, stage.output_edge(in_edge, condition.sense))] = row_matrix(plan, rows, points)
+        for sense in sorted(arc.senses):
+            group = Timing(arc.related, sense)
+            for out_edge in ("rise", "fall"):
+                candidates = [measured[(i, out_edge)] for i, c in enumerate(arc.conditions) if c.sense == sense]
+                group.tables[out_edge] = slowest(candidates)
+            timings[arc.output].append(group)
+        if len(arc.conditions) > 1:
+            for index, condition in enumerate(arc.conditions):
+                group = Timing(arc.related, condition.sense, condition.when(), condition.sdf_cond())
+                for out_edge in ("rise", "fall"):
+                    group.tables[out_edge] = measured[(index, out_edge)]
+                timings[arc.output].append(group)
+    return timings
+
+
+def capacitances(plan, rows, points):
+    result = {}
+    for row in rows:
+        point = points.get(row.key)
+        if point is None:
+            raise TableError(f"{plan.view.name} {row.related} {row.in_edge}: input capacitance not measured "
+                             "for the current deck")
+        result.setdefault(row.related, {})[row.in_edge] = point["capacitance_pf"]
+    return result
