@@ -41,7 +41,7 @@ def row_key(view, header, corner=CORNER, times=twin_times):
     bench = stage.Bench(view, corner, corner.process, header, "Y")
     levels = waveform.levels_for(bench.thresholds.values())
     row = bench.row("key", "A", {}, "rise", "fall", times(levels, bench.thresholds["rise"]), levels,
-                    len(LOADS), 2.0, SLEW)
+                    len(LOADS), 2.0)
     return bench.key(LOADS, row)
 
 

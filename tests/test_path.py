@@ -147,3 +147,13 @@ def test_timed_path(tmp_path):
                        f"{l.error * 100:+.1f}%" for l in outcome.launches)
     assert not outcome.warnings, outcome.warnings
     assert outcome.passed, report
+
+
+@needs_liberty
+def test_path6_sides_are_the_slowest_conditions(kit_views):
+    design = path.read_verilog(PATH6)
+    stages = path.trace(design, views_by_name(kit_views))
+    expected = path.slowest_sides(stages, LIBERTY)
+    for stage in stages:
+        sides = {p: v for p, v in stage.instance.pins.items() if p in stage.view.logic.inputs and p != stage.pin}
+        assert sides == expected[stage.instance.name], stage.instance.name

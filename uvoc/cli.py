@@ -110,7 +110,7 @@ def command_char(args):
             if plan.store.rejected:
                 plan.store.compact()
 
-        jobs = [job for plan in plans for job in plan.prepare_waveforms(workers)]
+        jobs = [job for plan in plans for job in plan.prepare_waveforms()]
         workers.run(jobs)
         for plan in plans:
             plan.save_waveforms()
@@ -150,7 +150,8 @@ def command_char(args):
 
 
 def write_corner(corner, cells, grids):
-    texts = []
+    contexts = []
+    supplies = {}
     omitted_all = []
     for cell in cells:
         folder = char_folder(corner, cell)
@@ -160,46 +161,38 @@ def write_corner(corner, cells, grids):
         except OSError:
             raise measure.MeasureError(f"{cell}: not characterised at {corner.name}") from None
         plan = make_plan(cell, corner, grids, meta["stage"], meta["netlist"])
-        path = os.path.join(folder, "waveforms.json")
-        try:
-            with open(path) as handle:
-                saved = json.load(handle)
-        except (OSError, json.JSONDecodeError) as error:
-            raise measure.MeasureError(f"{cell}: cannot read driver waveforms: {error}") from None
-        if saved.get("key") != plan.waveform_key():
-            raise measure.MeasureError(f"{cell}: driver waveforms are stale; run uvoc char again")
-        plan.probes = [dict(p, condition=plan._condition(p)) for p in saved["probes"]]
-        plan.waveforms = {(w["pin"], w["edge"]): w for w in saved["waveforms"]}
+        if not plan.load_waveforms():
+            raise measure.MeasureError(f"{cell}: driver waveforms are missing or stale; run uvoc char again")
         plan.plan()
         plan.store.load(strict=True)
-        with open(os.path.join(folder, "failures.json")) as handle:
-            failures = json.load(handle)
+        try:
+            with open(os.path.join(folder, "failures.json")) as handle:
+                failures = json.load(handle)
+        except (OSError, json.JSONDecodeError) as error:
+            raise measure.MeasureError(f"{cell}: cannot read the failed rows: {error}") from None
         omitted = {(f["output"], f["related"]) for f in failures}
         timings = tables.assemble(plan, plan.store.points, omitted)
         capacitance = tables.capacitances(plan, plan.capacitance_keys(), plan.store.points)
         width, height = kit.lef_size(plan.view.name)
         context = writer.cell_context(plan, timings, capacitance, width * height)
-        header = plan.header
-        library = writer.library_context(f"{plan.view.name}__{corner.name}", corner, header, plan.view.supplies)
-        text = writer.render(library, [context])
+        library = writer.library_context(f"{plan.view.name}__{corner.name}", corner, plan.header,
+                                         plan.view.supplies)
         os.makedirs(os.path.join(BUILD, "lib", corner.name), exist_ok=True)
         with open(os.path.join(BUILD, "lib", corner.name, f"{plan.view.name}.lib"), "w") as handle:
-            handle.write(text)
-        texts.append((context, library, plan.view.supplies))
+            handle.write(writer.render(library, [context]))
+        contexts.append(context)
+        supplies.update(plan.view.supplies)
         omitted_all += [f"{cell}/{corner.name}/{related}-{output}" for output, related in sorted(omitted)]
-    if texts:
-        supplies = {}
-        for _, _, cell_supplies in texts:
-            supplies.update(cell_supplies)
+    if contexts:
         library = writer.library_context(f"uvoc_{kit.LIBRARY}__{corner.name}", corner,
                                          kit.kit_header(kit.header_liberty(corner)), supplies)
         with open(os.path.join(BUILD, "lib", f"{corner.name}.lib"), "w") as handle:
-            handle.write(writer.render(library, [c for c, _, _ in texts]))
+            handle.write(writer.render(library, contexts))
     with open(os.path.join(BUILD, "lib", corner.name, "omitted.txt"), "w") as handle:
         handle.writelines(f"{item}\n" for item in omitted_all)
     for item in omitted_all:
         print(f"omitted from the library: {item}")
-    print(f"write {corner.name}: {len(texts)} cells")
+    print(f"write {corner.name}: {len(contexts)} cells")
     return 0
 
 
@@ -211,19 +204,23 @@ def command_grid(args):
             grids = json.load(handle)
     except (OSError, json.JSONDecodeError):
         grids = {"cells": {}}
+    restarted = set()
     for corner in corners_of(args):
         header = kit.kit_header(kit.header_liberty(corner))
         for cell in cells:
             view = cell_module.load(cell)
             kit_group = kit.kit_cell(kit.header_liberty(corner), view.name)
             slews, loads = kit.kit_grid(kit_group)
-            if view.name in grids["cells"] and not args.restart:
+            if view.name in grids["cells"] and not (args.restart and view.name not in restarted):
                 slews = grids["cells"][view.name]["slew"]
                 loads = grids["cells"][view.name]["load"]
             folder = os.path.join(BUILD, "grid", corner.name, view.name)
             slews, loads, history = grid_module.refine(view, corner, header, slews, loads, folder, workers,
                                                        grid_module.log_stderr)
-            entry = grids["cells"].setdefault(view.name, {"slew": slews, "load": loads, "history": {}})
+            if (args.restart and view.name not in restarted) or view.name not in grids["cells"]:
+                grids["cells"][view.name] = {"slew": [], "load": [], "history": {}}
+                restarted.add(view.name)
+            entry = grids["cells"][view.name]
             entry["slew"] = sorted(set(entry["slew"]) | set(slews))
             entry["load"] = sorted(set(entry["load"]) | set(loads))
             entry.setdefault("history", {})[corner.name] = history

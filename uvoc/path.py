@@ -382,6 +382,43 @@ class Library:
         return slews[SLEW_ROW] * unit, [(t * unit, v) for t, v in points]
 
 
+def slowest_sides(stages, pattern):
+    """Per stage, the side-input values of the arc's slowest conditional group.
+
+    The slowest group has the largest mean of cell_rise and cell_fall at the centre of
+    its table. A stage whose arc has no conditional group keeps its own constants.
+    """
+    files = liberty_files(pattern)
+    result = {}
+    for stage in stages:
+        library = Library.read(library_of(files, stage.instance.cell))
+        cell_group = next(g for g in library.group.get_groups("cell") if _text(g.args[0]) == stage.instance.cell)
+        pin_group = next((g for g in cell_group.get_groups("pin") if _text(g.args[0]) == stage.output), None)
+        if pin_group is None:
+            raise PathError(f"{stage.instance.cell}: no pin {stage.output} in {library.path}")
+        best = None
+        for timing in pin_group.get_groups("timing"):
+            if _text(timing["related_pin"]) != stage.pin or timing["when"] is None:
+                continue
+            centre = []
+            for table in ("cell_rise", "cell_fall"):
+                rows = [_floats(row) for row in timing.get_groups(table)[0]["values"]]
+                centre.append(rows[len(rows) // 2][len(rows[0]) // 2])
+            mean = sum(centre) / 2
+            if best is None or mean > best[0]:
+                best = (mean, _text(timing["when"]))
+        if best is None:
+            result[stage.instance.name] = {p: v for p, v in stage.instance.pins.items()
+                                           if p in stage.view.logic.inputs and p != stage.pin}
+            continue
+        sides = {}
+        for literal in best[1].split("&"):
+            literal = literal.strip()
+            sides[literal.lstrip("!")] = 0 if literal.startswith("!") else 1
+        result[stage.instance.name] = sides
+    return result
+
+
 # simulation
 
 @dataclass

@@ -70,7 +70,7 @@ def refine(view, corner, header, slews, loads, folder, workers, log=print):
     history = []
     for number in range(1, PASSES + 1):
         coarse = measure.CellPlan(view, corner, header, slews, loads, "twin", os.path.join(folder, f"pass{number}"))
-        workers.run(coarse.prepare_waveforms(workers))
+        workers.run(coarse.prepare_waveforms())
         coarse.save_waveforms()
 
         selected = {}

@@ -129,16 +129,25 @@ class CellPlan:
             raise MeasureError(f"{self.view.name} {pin}: no sensitised condition for this edge")
         return max(chosen, key=lambda p: p["delay"])
 
-    def prepare_waveforms(self, workers):
+    def load_waveforms(self):
+        """Take the stored driver waveforms when their key is current."""
         path = os.path.join(self.folder, "waveforms.json")
-        key = self.waveform_key()
-        if os.path.exists(path):
+        try:
             with open(path) as handle:
                 saved = json.load(handle)
-            if saved.get("key") == key:
-                self.probes = [dict(p, condition=self._condition(p)) for p in saved["probes"]]
-                self.waveforms = {(w["pin"], w["edge"]): w for w in saved["waveforms"]}
-                return []
+        except OSError:
+            return False
+        except json.JSONDecodeError as error:
+            raise MeasureError(f"{path}: {error}") from None
+        if saved.get("key") != self.waveform_key():
+            return False
+        self.probes = [dict(p, condition=self._condition(p)) for p in saved["probes"]]
+        self.waveforms = {(w["pin"], w["edge"]): w for w in saved["waveforms"]}
+        return True
+
+    def prepare_waveforms(self):
+        if self.load_waveforms():
+            return []
         middle = self.loads[len(self.loads) // 2]
         self.probes = twin.probe_conditions(self.view, self.corner, self.section, self.header, middle,
                                             os.path.join(self.folder, "w0"))
@@ -210,7 +219,7 @@ class CellPlan:
     def _bench_row(self, name, row, stop):
         bench = self.benches[row.output]
         return bench.row(name, row.related, row.condition.side, row.in_edge, row.out_edge, row.times,
-                         self.levels, len(self.loads), stop, row.slew)
+                         self.levels, len(self.loads), stop)
 
     def _key(self, row):
         bench = self.benches[row.output]
@@ -297,7 +306,7 @@ class CellPlan:
     def _capacitance_row(self, name, row, load):
         bench = self.benches[row.output]
         built = bench.row(name, row.related, row.condition.side, row.in_edge, row.out_edge, row.times,
-                          self.levels, 1, row.stop, row.slew)
+                          self.levels, 1, row.stop)
         built["measures"] = [f"{name}_q integ i(v_{row.related.lower()}) from=0 to={row.stop * 1e-9:.6e}"]
         return built
 

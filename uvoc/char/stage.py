@@ -14,10 +14,6 @@ def load_chunks(view, loads):
     return [loads[k:k + size] for k in range(0, len(loads), size)]
 
 
-def max_step(slew_ns):
-    return min(MAX_STEP_NS, slew_ns / 10.0)
-
-
 def other_edge(edge):
     return "fall" if edge == "rise" else "rise"
 
@@ -86,16 +82,14 @@ class Bench:
                      f"targ v(n_{related.lower()}) val={b:.6g} {in_edge}=1")
         return lines
 
-    def row(self, name, related, side, in_edge, out_edge, times, levels, count, stop_ns, slew_ns, trace=None,
-            step_ns=None):
+    def row(self, name, related, side, in_edge, out_edge, times, levels, count, stop_ns, trace=None):
         points = waveform.pwl(times, levels, self.vdd, in_edge == "rise", START_NS)
-        step = step_ns or max_step(slew_ns)
         row = {
             "name": name,
             "sources": self.sources(related, side, points),
-            "step": step * 1e-9,
+            "step": MAX_STEP_NS * 1e-9,
             "stop": stop_ns * 1e-9,
-            "max_step": step * 1e-9,
+            "max_step": MAX_STEP_NS * 1e-9,
             "measures": self.measures(name, related, in_edge, out_edge, count),
             "trace": trace,
             "probes": [f"v(y{k}_{self.output.lower()})" for k in range(count)],

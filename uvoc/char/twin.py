@@ -34,7 +34,7 @@ def probe_conditions(view, corner, section, header, load_pf, folder):
                     out_edge = stage.output_edge(in_edge, condition.sense)
                     name = f"p_{arc.related.lower()}_{index}_{in_edge}"
                     rows.append(bench.row(name, arc.related, condition.side, in_edge, out_edge, times, levels,
-                                          1, 3.0, RAMP_NS))
+                                          1, 3.0))
                     names.append((name, arc, index, condition, in_edge, out_edge))
         if not rows:
             continue
@@ -88,7 +88,7 @@ def search(view, corner, section, header, pin, edge, output, condition, slews, t
         for attempt in range(STOP_RETRIES + 1):
             trace = f"trace{iteration}.txt"
             row = bench.row("t", pin, condition.side, in_edge, edge, ramp_times, ramp_levels,
-                            len(candidates), stop, RAMP_NS, trace=trace, step_ns=stage.MAX_STEP_NS)
+                            len(candidates), stop, trace=trace)
             run_folder = os.path.join(folder, f"twin_{pin.lower()}_{edge}")
             values = decks.run(run_folder, bench.render(candidates, [row], "twin"))
             results = bench.results(values, "t", len(candidates), edge)

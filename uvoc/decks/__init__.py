@@ -4,20 +4,11 @@ import re
 import subprocess
 from functools import lru_cache
 
-import jinja2
-
-from .. import kit
+from .. import kit, templates
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
-_environment = jinja2.Environment(
-    loader=jinja2.FileSystemLoader(os.path.dirname(__file__)),
-    undefined=jinja2.StrictUndefined,
-    keep_trailing_newline=True,
-    trim_blocks=True,
-    lstrip_blocks=True,
-)
-_environment.filters["si"] = lambda value: f"{value:.6e}"
+_environment = templates.environment(os.path.dirname(__file__), {"si": lambda value: f"{value:.6e}"})
 
 
 class SimulationError(Exception):

@@ -1,8 +1,6 @@
 import os
 
-import jinja2
-
-from .. import kit
+from .. import kit, templates
 
 THRESHOLDS = ["input_threshold_pct_rise", "input_threshold_pct_fall",
               "output_threshold_pct_rise", "output_threshold_pct_fall",
@@ -10,14 +8,7 @@ THRESHOLDS = ["input_threshold_pct_rise", "input_threshold_pct_fall",
               "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
               "slew_derate_from_library"]
 
-_environment = jinja2.Environment(
-    loader=jinja2.FileSystemLoader(os.path.dirname(__file__)),
-    undefined=jinja2.StrictUndefined,
-    keep_trailing_newline=True,
-    trim_blocks=True,
-    lstrip_blocks=True,
-)
-_environment.filters["num"] = lambda value: f"{float(value):.7g}"
+_environment = templates.environment(os.path.dirname(__file__), {"num": lambda value: f"{float(value):.7g}"})
 
 
 def short_name(cell):

@@ -41,10 +41,12 @@ The project's sign-off is `signoff run signoff/uvoc.toml`, a tool that the proje
 | setting | value |
 |---|---|
 | models | the section of `libs.tech/combined/sky130.lib.spice`, its `.param` and `continuous/` lines |
-| transient | Gear integration, `trtol=0.15`, `chgtol=1e-16`, largest step 10 ps or a tenth of the input slew |
+| transient | Gear integration, `trtol=0.15`, `chgtol=1e-16`, largest step 10 ps |
 | delay | input to output crossing at the kit's `*_threshold_pct_*` |
 | slew | between the slew thresholds, divided by `slew_derate_from_library` |
 | deck size | at most 500 transistors |
 | workers | one ngspice process and run folder each, one thread |
 
-The legacy discrete models of a section (RF devices, SONOS, capacitors) are left out because they take about ten seconds to load and no standard cell uses them. A delay measured with the whole section and with the reduced one agreed to every printed digit (xnor2_1, 70 fF). The transient options were chosen by comparing one xnor2_1 row with a run at a 0.5 ps largest step, where the default options gave light-load slews 9% high.
+The legacy discrete models of a section (RF devices, SONOS, capacitors) are left out because they take about ten seconds to load and no standard cell uses them. The continuous FET models, which the cells use, are the same files.
+
+The largest step is 10 ps for every row, also for input slews below 100 ps, because the points of the replayed waveform are breakpoints that resolve the input edge. `tests/test_step.py` holds the delays and slews of an xnor2_1 row at 10 ps and 200 ps input slew within 0.5% and 1% of the same row at a 0.5 ps largest step. The default charge tolerance (`chgtol=1e-14`) is larger than the charge on a light output node, so it is lowered to keep the step control active on fast edges.
