@@ -89,8 +89,9 @@ def command_char(args):
     if args.plan:
         for corner in corners_of(args):
             for cell in cells:
+                netlist_option = f" --netlist {args.netlist}" if args.netlist else ""
                 print(f"uvoc char --cell {cell} --corners {corner.process} --temps {corner.temp:g} "
-                      f"--vdd {corner.vdd:g} --stage {args.stage} --no-write")
+                      f"--vdd {corner.vdd:g} --stage {args.stage}{netlist_option} --no-write")
             print(f"uvoc write --corner {corner.name}")
         return 0
     grids = measure.load_grids(args.grids)
