@@ -8,6 +8,7 @@ from uvoc import path
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 PATH6 = os.path.join(CASES, "path6.v")
+BASE = os.path.join(CASES, "path_base.v")
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # UVOC_PATH_LIB points the gate at another set of split libraries while build/lib is not written
@@ -16,7 +17,7 @@ needs_liberty = pytest.mark.built
 
 
 def edited(tmp_path, old, new):
-    with open(PATH6) as handle:
+    with open(BASE) as handle:
         text = handle.read()
     assert old in text
     target = tmp_path / "edited.v"
@@ -51,7 +52,7 @@ def test_compare_needs_a_positive_reference(spice):
 
 
 def test_read_path6():
-    design = path.read_verilog(PATH6)
+    design = path.read_verilog(BASE)
     assert (design.name, design.inputs, design.outputs) == ("path6", ["in"], ["out"])
     assert [i.cell[len("sky130_fd_sc_hd__"):] for i in design.instances] == \
         ["a221oi_1", "mux2i_2", "xnor2_1", "nand3b_4", "o2bb2ai_1", "fa_1"]
@@ -133,7 +134,7 @@ def test_same_library_name_warns(tmp_path):
     for source in files:
         os.symlink(os.path.abspath(source), tmp_path / os.path.basename(source))
     with open(files[0]) as handle:
-        name = re.match(r'\s*library\s*\(\s*"?([^")\s]+)', handle.read()).group(1)
+        name = re.search(r'^\s*library\s*\(\s*"?([^")\s]+)', handle.read(), re.M).group(1)
     (tmp_path / "zz_same_name.lib").write_text(f'library ("{name}") {{\n}}\n')
     outcome = path.gate(PATH6, str(tmp_path / "*.lib"), folder=str(tmp_path / "run"))
     assert any("already exists" in warning for warning in outcome.warnings)
