@@ -38,9 +38,9 @@ def ramp_times(levels, thresholds):
 
 
 def row_key(view, header, corner=CORNER, times=twin_times):
-    bench = stage.Bench(view, corner, corner.process, header, "Y")
+    bench = stage.Bench(view, corner, corner.process, header)
     levels = waveform.levels_for(bench.thresholds.values())
-    row = bench.row("key", "A", {}, "rise", "fall", times(levels, bench.thresholds["rise"]), levels,
+    row = bench.row("key", "A", {}, "rise", [("Y", "fall")], times(levels, bench.thresholds["rise"]), levels,
                     len(LOADS), 2.0)
     return bench.key(LOADS, row)
 
@@ -66,7 +66,7 @@ def point_keys(view, header, folder):
     plan = measure.CellPlan(view, CORNER, header, SLEWS, LOADS, "ramp", str(folder))
     for edge in ("rise", "fall"):
         plan.waveforms[("A", edge)] = twin.ramp_rows("A", edge, SLEWS, plan.levels, plan.thresholds(edge))
-    return [key for row in plan.plan() for key in row.point_keys]
+    return [key for row in plan.plan() for key in row.all_keys()]
 
 
 def test_changed_netlist_reuses_no_point(kit_views, long_inverter, header, tmp_path):

@@ -9,17 +9,17 @@ LOADS = [0.0005, 0.005, 0.05]
 
 
 def measured(bench, condition, times, levels, folder, step_ns):
-    row = bench.row("r0", "A", condition.side, "fall", "rise", times, levels, len(LOADS), 3.0)
+    row = bench.row("r0", "A", condition.side, "fall", [("Y", "rise")], times, levels, len(LOADS), 3.0)
     row["step"] = row["max_step"] = step_ns * 1e-9
     values = decks.run(str(folder), bench.render(LOADS, [row], "step"))
-    return bench.results(values, "r0", len(LOADS), "rise")
+    return bench.results(values, "r0", "Y", "rise", len(LOADS))
 
 
 @pytest.mark.parametrize("slew", [0.01, 0.2])
 def test_largest_step(tmp_path, slew):
     view = cell.load("xnor2_1")
     header = kit.kit_header(kit.kit_liberties()[CORNER.name])
-    bench = stage.Bench(view, CORNER, CORNER.process, header, "Y")
+    bench = stage.Bench(view, CORNER, CORNER.process, header)
     levels = waveform.levels_for(bench.thresholds.values())
     times = twin.ramp_rows("A", "fall", [slew], levels, bench.thresholds["fall"])["rows"][0]["times"]
     condition = next(c for c in view.arc("Y", "A").conditions if c.sense == "negative_unate")

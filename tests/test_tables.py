@@ -5,7 +5,7 @@ import pytest
 
 from uvoc import kit
 from uvoc.char import measure, tables
-from uvoc.char.measure import MeasureError, Row
+from uvoc.char.measure import MeasureError, Row, Target
 from uvoc.char.tables import TableError
 
 SLEWS = [0.1, 0.5]
@@ -35,8 +35,9 @@ def measured_plan(view):
                 out_edge = "fall" if in_edge == "rise" else "rise"
                 for i, slew in enumerate(SLEWS):
                     keys = [f"{arc.related}:{index}:{in_edge}:{i}:{j}" for j in range(len(LOADS))]
-                    rows.append(Row(arc.output, arc.related, condition, index, in_edge, out_edge, i, slew,
-                                    [], 1.0, point_keys=keys))
+                    rows.append(Row(arc.related, condition.side, in_edge, i, slew, [], 1.0,
+                                    [Target(arc.output, index, condition, out_edge)],
+                                    point_keys={arc.output: keys}))
                     for j, key in enumerate(keys):
                         delay = delay_of(index, in_edge, i, j)
                         points[key] = {"delay_ns": delay, "transition_ns": 1.0 + index / 100 + j / 1000}

@@ -5,7 +5,7 @@ import pytest
 
 from uvoc import decks, kit
 from uvoc.char import measure, twin, waveform
-from uvoc.char.measure import MeasureError, Row
+from uvoc.char.measure import MeasureError, Row, Target
 from uvoc.char.twin import SearchError
 
 CORNER = kit.parse_corner("tt_025C_1v80")
@@ -36,7 +36,7 @@ def plan(inverter, header, tmp_path_factory):
                          ids=["1.1%-slow", "0.9%-slow", "0.9%-fast", "1.1%-fast"])
 def test_replayed_slew(plan, inverter, ratio, fails):
     slew = 0.122474
-    row = Row("Y", "A", inverter[1], 0, "rise", "fall", 1, slew, [], 1.0)
+    row = Row("A", {}, "rise", 1, slew, [], 1.0, [Target("Y", 0, inverter[1], "fall")])
     values = {"r3_in": ratio * slew * 1e-9}
     if fails:
         with pytest.raises(MeasureError, match="replayed row gives"):
@@ -46,7 +46,7 @@ def test_replayed_slew(plan, inverter, ratio, fails):
 
 
 def test_replayed_slew_missing(plan, inverter):
-    row = Row("Y", "A", inverter[1], 0, "fall", "rise", 0, 0.0531329, [], 1.0)
+    row = Row("A", {}, "fall", 0, 0.0531329, [], 1.0, [Target("Y", 0, inverter[1], "rise")])
     with pytest.raises(MeasureError, match="no slew"):
         plan._check_input_slew({}, "r0", row)
 
@@ -59,11 +59,11 @@ ZERO_SLEW = 0.01
 def fake_twin(monkeypatch):
     def run(folder, deck, name="deck.sp"):
         copies = re.findall(r"^x(\d+) ", deck, re.M)
-        loads = {int(k): float(c) * 1e12 for k, c in re.findall(r"^c(\d+) \S+ 0 (\S+)", deck, re.M)}
+        loads = {int(k): float(c) * 1e12 for k, c in re.findall(r"^c(\d+)_y \S+ 0 (\S+)", deck, re.M)}
         values = {}
         for k in map(int, copies):
-            values[f"t_d{k}"] = 2e-11
-            values[f"t_s{k}"] = (ZERO_SLEW + 10.0 * loads.get(k, 0.0)) * 1e-9
+            values[f"t_y_d{k}"] = 2e-11
+            values[f"t_y_s{k}"] = (ZERO_SLEW + 10.0 * loads.get(k, 0.0)) * 1e-9
         return values
 
     monkeypatch.setattr(decks, "run", run)

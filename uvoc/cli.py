@@ -173,7 +173,7 @@ def write_corner(corner, cells, grids):
             raise measure.MeasureError(f"{cell}: cannot read the failed rows: {error}") from None
         omitted = {(f["output"], f["related"]) for f in failures}
         timings = tables.assemble(plan, plan.store.points, omitted)
-        capacitance = tables.capacitances(plan, plan.capacitance_keys(), plan.store.points)
+        capacitance = tables.capacitances(plan, plan.capacitance_rows()[0], plan.store.points)
         width, height = kit.lef_size(plan.view.name)
         context = writer.cell_context(plan, timings, capacitance, width * height)
         library = writer.library_context(f"{plan.view.name}__{corner.name}", corner, plan.header,

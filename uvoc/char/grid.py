@@ -88,14 +88,11 @@ def refine(view, corner, header, slews, loads, folder, workers, log=print):
             fine.probes, fine.waveforms = coarse.probes, coarse.waveforms
             fine.rows = []
             for probe in selected.values():
+                target = measure.Target(probe["output"], probe["condition_index"], probe["condition"],
+                                        probe["out_edge"])
                 for i, slew in enumerate(fine_slews):
-                    times = fine.row_times(probe["related"], probe["in_edge"], slew)
-                    row = measure.Row(probe["output"], probe["related"], probe["condition"],
-                                      probe["condition_index"], probe["in_edge"], probe["out_edge"], i, slew,
-                                      list(map(float, times)),
-                                      fine.stop_estimate(times, probe["related"], probe["out_edge"]))
-                    fine._key(row)
-                    fine.rows.append(row)
+                    fine.rows.append(fine.make_row(probe["related"], probe["condition"].side, probe["in_edge"],
+                                                   i, slew, [target]))
             fine.store.load(strict=False)
             missing = fine.missing_rows()
             progress = measure.Progress(f"grid {view.name} pass {number} part {part}",
@@ -106,9 +103,10 @@ def refine(view, corner, header, slews, loads, folder, workers, log=print):
                                                      f"{f['edge']} slew {f['slew_ns']:g}: {f['reason']}"
                                                      for f in fine.failures))
             for row in fine.rows:
-                for j, key in enumerate(row.point_keys):
+                target = row.targets[0]
+                for j, key in enumerate(row.point_keys[target.output]):
                     point = fine.store.points[key]
-                    results[(row.output, row.related, row.in_edge, row.out_edge, row.slew, chunk[j])] = point
+                    results[(target.output, row.related, row.in_edge, target.out_edge, row.slew, chunk[j])] = point
 
         found = {}
         for key in selected:

@@ -21,19 +21,35 @@ class MeasureError(Exception):
 
 
 @dataclass
-class Row:
+class Target:
     output: str
-    related: str
-    condition: object
     condition_index: int
-    in_edge: str
+    condition: object
     out_edge: str
+
+
+@dataclass
+class Row:
+    """One transient: a related pin and its side values, an input edge and an index slew.
+
+    Every output that the side values sensitise is a target, measured on every copy.
+    """
+    related: str
+    side: dict
+    in_edge: str
     slew_index: int
     slew: float
     times: list
     stop: float
+    targets: list
     key: str = ""
-    point_keys: list = field(default_factory=list)
+    point_keys: dict = field(default_factory=dict)
+
+    def when(self):
+        return self.targets[0].condition.when() or "1"
+
+    def all_keys(self):
+        return [key for keys in self.point_keys.values() for key in keys]
 
 
 class Workers:
@@ -98,9 +114,8 @@ class CellPlan:
         self.loads = loads
         self.stage_mode = stage_mode
         self.folder = folder
-        self.benches = {o: stage.Bench(view, corner, self.section, header, o) for o in view.logic.outputs}
-        any_bench = next(iter(self.benches.values()))
-        self.levels = waveform.levels_for(any_bench.thresholds.values())
+        self.bench = stage.Bench(view, corner, self.section, header)
+        self.levels = waveform.levels_for(self.bench.thresholds.values())
         self.probes = None
         self.waveforms = {}
         self.rows = []
@@ -109,7 +124,7 @@ class CellPlan:
         self.failures = []
 
     def thresholds(self, edge):
-        return self.benches[self.view.logic.outputs[0]].thresholds[edge]
+        return self.bench.thresholds[edge]
 
     # waveforms
 
@@ -202,41 +217,55 @@ class CellPlan:
             estimate = float(np.exp(slews[order][-1] + slope * (target - loads[order][-1])))
         return stage.START_NS + float(row_times[-1]) + 1.5 * estimate + 0.1
 
-    def plan(self):
-        self.rows = []
+    def conditions(self):
+        """Arc conditions grouped by related pin and side values: one row serves every output."""
+        groups = {}
         for arc in self.view.arcs:
             for index, condition in enumerate(arc.conditions):
-                for in_edge in ("rise", "fall"):
-                    out_edge = stage.output_edge(in_edge, condition.sense)
-                    for i, slew in enumerate(self.slews):
-                        times = self.row_times(arc.related, in_edge, slew)
-                        row = Row(arc.output, arc.related, condition, index, in_edge, out_edge, i, slew,
-                                  list(map(float, times)), self.stop_estimate(times, arc.related, out_edge))
-                        self._key(row)
-                        self.rows.append(row)
+                key = (arc.related, tuple(sorted(condition.side.items())))
+                groups.setdefault(key, []).append((arc.output, index, condition))
+        return groups
+
+    def make_row(self, related, side, in_edge, slew_index, slew, targets):
+        times = self.row_times(related, in_edge, slew)
+        stop = max(self.stop_estimate(times, related, t.out_edge) for t in targets)
+        row = Row(related, dict(side), in_edge, slew_index, slew, list(map(float, times)), stop, targets)
+        self._key(row)
+        return row
+
+    def plan(self):
+        self.rows = []
+        for (related, side), members in self.conditions().items():
+            for in_edge in ("rise", "fall"):
+                targets = [Target(output, index, condition, stage.output_edge(in_edge, condition.sense))
+                           for output, index, condition in members]
+                for i, slew in enumerate(self.slews):
+                    self.rows.append(self.make_row(related, side, in_edge, i, slew, targets))
         return self.rows
 
+    def rows_for(self, output, related, condition_index, in_edge):
+        return [row for row in self.rows if row.related == related and row.in_edge == in_edge and
+                any(t.output == output and t.condition_index == condition_index for t in row.targets)]
+
     def _bench_row(self, name, row, stop):
-        bench = self.benches[row.output]
-        return bench.row(name, row.related, row.condition.side, row.in_edge, row.out_edge, row.times,
-                         self.levels, len(self.loads), stop)
+        return self.bench.row(name, row.related, row.side, row.in_edge,
+                              [(t.output, t.out_edge) for t in row.targets], row.times, self.levels,
+                              len(self.loads), stop)
 
     def _key(self, row):
-        bench = self.benches[row.output]
-        row.key = bench.key(self.loads, self._bench_row("key", row, row.stop))
-        row.point_keys = [hashlib.sha256(f"{row.key}:{j}:{load!r}".encode()).hexdigest()
-                          for j, load in enumerate(self.loads)]
+        row.key = self.bench.key(self.loads, self._bench_row("key", row, row.stop))
+        row.point_keys = {t.output: [hashlib.sha256(f"{row.key}:{t.output}:{j}:{load!r}".encode()).hexdigest()
+                                     for j, load in enumerate(self.loads)]
+                          for t in row.targets}
 
     def missing_rows(self):
-        return [r for r in self.rows if not all(k in self.store.points for k in r.point_keys)]
+        return [r for r in self.rows if not all(k in self.store.points for k in r.all_keys())]
 
     def row_jobs(self, rows, progress):
         jobs = []
-        for output in self.view.logic.outputs:
-            mine = [r for r in rows if r.output == output]
-            for start in range(0, len(mine), ROWS_PER_SESSION):
-                chunk = mine[start:start + ROWS_PER_SESSION]
-                jobs.append(lambda worker, chunk=chunk: self._measure(chunk, worker, progress))
+        for start in range(0, len(rows), ROWS_PER_SESSION):
+            chunk = rows[start:start + ROWS_PER_SESSION]
+            jobs.append(lambda worker, chunk=chunk: self._measure(chunk, worker, progress))
         return jobs
 
     def _measure(self, rows, worker, progress):
@@ -244,25 +273,26 @@ class CellPlan:
         for attempt in range(STOP_RETRIES + 1):
             if not pending:
                 break
-            bench = self.benches[pending[0][0].output]
             session = [self._bench_row(f"r{k}", row, stop) for k, (row, stop) in enumerate(pending)]
             folder = os.path.join(self.folder, f"w{worker}")
-            values = decks.run(folder, bench.render(self.loads, session, "table"))
+            values = decks.run(folder, self.bench.render(self.loads, session, "table"))
             retry = []
             for k, (row, stop) in enumerate(pending):
                 self._check_input_slew(values, f"r{k}", row)
-                results = bench.results(values, f"r{k}", len(self.loads), row.out_edge)
-                if any(r is None for r in results):
+                results = {t.output: self.bench.results(values, f"r{k}", t.output, t.out_edge, len(self.loads))
+                           for t in row.targets}
+                if any(r is None for found in results.values() for r in found):
                     retry.append((row, stop * 2))
                     continue
                 self._record(row, results)
-                progress(len(self.loads))
+                progress(len(self.loads) * len(row.targets))
             pending = retry
         for row, stop in pending:
-            self.failures.append({"cell": self.view.name, "output": row.output, "related": row.related,
-                                  "when": row.condition.when() or "1", "edge": row.in_edge, "slew_ns": row.slew,
-                                  "reason": f"no output crossing within {stop / 2:.3g} ns"})
-            progress(len(self.loads))
+            for target in row.targets:
+                self.failures.append({"cell": self.view.name, "output": target.output, "related": row.related,
+                                      "when": row.when(), "edge": row.in_edge, "slew_ns": row.slew,
+                                      "reason": f"no output crossing within {stop / 2:.3g} ns"})
+            progress(len(self.loads) * len(row.targets))
 
     def _check_input_slew(self, values, name, row):
         measured = values.get(f"{name}_in")
@@ -276,11 +306,13 @@ class CellPlan:
 
     def _record(self, row, results):
         points = []
-        for j, ((delay, transition), load, key) in enumerate(zip(results, self.loads, row.point_keys)):
-            points.append({"key": key, "kind": "delay", "cell": self.view.name, "output": row.output,
-                           "related": row.related, "when": row.condition.when() or "1", "edge": row.in_edge,
-                           "slew_index": row.slew_index, "load_index": j, "slew_ns": row.slew, "load_pf": load,
-                           "delay_ns": delay, "transition_ns": transition, "capacitance_pf": 0.0})
+        for output, found in results.items():
+            for j, ((delay, transition), load, key) in enumerate(zip(found, self.loads, row.point_keys[output])):
+                points.append({"key": key, "kind": "delay", "cell": self.view.name, "output": output,
+                               "related": row.related, "when": row.when(), "edge": row.in_edge,
+                               "slew_index": row.slew_index, "load_index": j, "slew_ns": row.slew,
+                               "load_pf": load, "delay_ns": delay, "transition_ns": transition,
+                               "capacitance_pf": 0.0})
         with self.store_lock:
             self.store.append(points)
 
@@ -290,63 +322,50 @@ class CellPlan:
         return [lambda worker: self._capacitance(worker, progress)]
 
     def capacitance_rows(self):
-        middle_slew = self.slews[len(self.slews) // 2]
-        middle_load = self.loads[len(self.loads) // 2]
+        """One row per input pin and edge, through the pin's slowest condition, at the middle slew
+        and load of the index. The charge from the source over the edge gives the capacitance."""
+        middle = len(self.slews) // 2
+        load = self.loads[len(self.loads) // 2]
         rows = []
         for pin in self.view.logic.inputs:
             for edge in ("rise", "fall"):
                 probe = self.slowest(pin, in_edge=edge)
-                times = self.row_times(pin, edge, middle_slew)
-                row = Row(probe["output"], pin, probe["condition"], probe["condition_index"], edge,
-                          probe["out_edge"], len(self.slews) // 2, middle_slew, list(map(float, times)),
-                          self.stop_estimate(times, pin, probe["out_edge"]))
+                target = Target(probe["output"], probe["condition_index"], probe["condition"], probe["out_edge"])
+                times = self.row_times(pin, edge, self.slews[middle])
+                row = Row(pin, dict(probe["condition"].side), edge, middle, self.slews[middle],
+                          list(map(float, times)), self.stop_estimate(times, pin, probe["out_edge"]), [target])
+                row.key = self.bench.key([load], self._capacitance_row("key", row))
                 rows.append(row)
-        return rows, middle_load
+        return rows, load
 
-    def _capacitance_row(self, name, row, load):
-        bench = self.benches[row.output]
-        built = bench.row(name, row.related, row.condition.side, row.in_edge, row.out_edge, row.times,
-                          self.levels, 1, row.stop)
+    def _capacitance_row(self, name, row):
+        built = self.bench.row(name, row.related, row.side, row.in_edge,
+                               [(t.output, t.out_edge) for t in row.targets], row.times, self.levels, 1, row.stop)
         built["measures"] = [f"{name}_q integ i(v_{row.related.lower()}) from=0 to={row.stop * 1e-9:.6e}"]
         return built
 
     def _capacitance(self, worker, progress):
         rows, load = self.capacitance_rows()
-        todo = []
-        for row in rows:
-            bench = self.benches[row.output]
-            row.key = bench.key([load], self._capacitance_row("key", row, load))
-            if row.key not in self.store.points:
-                todo.append(row)
-        for output in self.view.logic.outputs:
-            mine = [r for r in todo if r.output == output]
-            if not mine:
-                continue
-            bench = self.benches[output]
-            session = [self._capacitance_row(f"q{k}", row, load) for k, row in enumerate(mine)]
-            values = decks.run(os.path.join(self.folder, f"w{worker}"), bench.render([load], session, "capacitance"))
-            points = []
-            for k, row in enumerate(mine):
-                charge = values.get(f"q{k}_q")
-                if charge is None:
-                    raise MeasureError(f"{self.view.name} {row.related} {row.in_edge}: no charge measured")
-                capacitance = (-charge if row.in_edge == "rise" else charge) / self.corner.vdd * 1e12
-                if capacitance <= 0:
-                    raise MeasureError(f"{self.view.name} {row.related} {row.in_edge}: charge has the wrong sign")
-                points.append({"key": row.key, "kind": "capacitance", "cell": self.view.name, "output": row.output,
-                               "related": row.related, "when": row.condition.when() or "1", "edge": row.in_edge,
-                               "slew_index": row.slew_index, "load_index": len(self.loads) // 2,
-                               "slew_ns": row.slew, "load_pf": load, "delay_ns": 0.0,
-                               "transition_ns": 0.0, "capacitance_pf": capacitance})
-            with self.store_lock:
-                self.store.append(points)
-        progress(0)
-
-    def capacitance_keys(self):
-        rows, load = self.capacitance_rows()
-        for row in rows:
-            row.key = self.benches[row.output].key([load], self._capacitance_row("key", row, load))
-        return rows
+        missing = [row for row in rows if row.key not in self.store.points]
+        if not missing:
+            return
+        session = [self._capacitance_row(f"q{k}", row) for k, row in enumerate(missing)]
+        values = decks.run(os.path.join(self.folder, f"w{worker}"), self.bench.render([load], session, "capacitance"))
+        points = []
+        for k, row in enumerate(missing):
+            charge = values.get(f"q{k}_q")
+            if charge is None:
+                raise MeasureError(f"{self.view.name} {row.related} {row.in_edge}: no charge measured")
+            capacitance = (-charge if row.in_edge == "rise" else charge) / self.corner.vdd * 1e12
+            if capacitance <= 0:
+                raise MeasureError(f"{self.view.name} {row.related} {row.in_edge}: charge has the wrong sign")
+            points.append({"key": row.key, "kind": "capacitance", "cell": self.view.name,
+                           "output": row.targets[0].output, "related": row.related, "when": row.when(),
+                           "edge": row.in_edge, "slew_index": row.slew_index, "load_index": len(self.loads) // 2,
+                           "slew_ns": row.slew, "load_pf": load, "delay_ns": 0.0, "transition_ns": 0.0,
+                           "capacitance_pf": capacitance})
+        with self.store_lock:
+            self.store.append(points)
 
 
 class Progress:

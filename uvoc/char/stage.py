@@ -29,17 +29,17 @@ def input_edge(out_edge, sense):
 class Bench:
     """One cell in ngspice: its copies, loads and the rows of a session."""
 
-    def __init__(self, view, corner, section, header, output):
+    def __init__(self, view, corner, section, header):
         self.view = view
         self.corner = corner
         self.section = section
-        self.output = output
         self.vdd = corner.vdd
         self.thresholds = {edge: waveform.Thresholds.from_header(header, edge) for edge in ("rise", "fall")}
         self.output_thresholds = {edge: float(header[f"output_threshold_pct_{edge}"]) / 100
                                   for edge in ("rise", "fall")}
 
     def copies(self, loads):
+        """One copy of the cell per load; every output of a copy carries that copy's load."""
         result = []
         for k, load in enumerate(loads):
             nodes = []
@@ -50,7 +50,8 @@ class Bench:
                     nodes.append(f"n_{pin.lower()}")
                 else:
                     nodes.append(f"y{k}_{pin.lower()}")
-            result.append({"nodes": nodes, "load": load * 1e-12, "output": f"y{k}_{self.output.lower()}"})
+            loaded = [(f"{k}_{o.lower()}", f"y{k}_{o.lower()}") for o in self.view.logic.outputs]
+            result.append({"nodes": nodes, "load": load * 1e-12, "outputs": loaded})
         return result
 
     def sources(self, related, side, points):
@@ -64,25 +65,29 @@ class Bench:
             result.append((pin, text))
         return result
 
-    def measures(self, name, related, in_edge, out_edge, count):
-        low, high = self.thresholds[out_edge].lower * self.vdd, self.thresholds[out_edge].upper * self.vdd
+    def measures(self, name, related, in_edge, targets, count):
         trig_level = self.thresholds[in_edge].delay * self.vdd
-        targ_level = self.output_thresholds[out_edge] * self.vdd
-        first, second = (low, high) if out_edge == "rise" else (high, low)
         lines = []
-        for k in range(count):
-            node = f"y{k}_{self.output.lower()}"
-            lines.append(f"{name}_d{k} trig v(n_{related.lower()}) val={trig_level:.6g} {in_edge}=1 "
-                         f"targ v({node}) val={targ_level:.6g} {out_edge}=1")
-            lines.append(f"{name}_s{k} trig v({node}) val={first:.6g} {out_edge}=1 "
-                         f"targ v({node}) val={second:.6g} {out_edge}=1")
+        for output, out_edge in targets:
+            low, high = self.thresholds[out_edge].lower * self.vdd, self.thresholds[out_edge].upper * self.vdd
+            targ_level = self.output_thresholds[out_edge] * self.vdd
+            first, second = (low, high) if out_edge == "rise" else (high, low)
+            for k in range(count):
+                node = f"y{k}_{output.lower()}"
+                label = f"{name}_{output.lower()}"
+                lines.append(f"{label}_d{k} trig v(n_{related.lower()}) val={trig_level:.6g} {in_edge}=1 "
+                             f"targ v({node}) val={targ_level:.6g} {out_edge}=1")
+                lines.append(f"{label}_s{k} trig v({node}) val={first:.6g} {out_edge}=1 "
+                             f"targ v({node}) val={second:.6g} {out_edge}=1")
         in_low, in_high = self.thresholds[in_edge].lower * self.vdd, self.thresholds[in_edge].upper * self.vdd
         a, b = (in_low, in_high) if in_edge == "rise" else (in_high, in_low)
         lines.append(f"{name}_in trig v(n_{related.lower()}) val={a:.6g} {in_edge}=1 "
                      f"targ v(n_{related.lower()}) val={b:.6g} {in_edge}=1")
         return lines
 
-    def row(self, name, related, side, in_edge, out_edge, times, levels, count, stop_ns, trace=None):
+    def row(self, name, related, side, in_edge, targets, times, levels, count, stop_ns, trace=None):
+        """One transient: the related pin replays a waveform row, the other inputs hold their side
+        values, and every (output, edge) of targets is measured on every copy."""
         points = waveform.pwl(times, levels, self.vdd, in_edge == "rise", START_NS)
         row = {
             "name": name,
@@ -90,9 +95,9 @@ class Bench:
             "step": MAX_STEP_NS * 1e-9,
             "stop": stop_ns * 1e-9,
             "max_step": MAX_STEP_NS * 1e-9,
-            "measures": self.measures(name, related, in_edge, out_edge, count),
+            "measures": self.measures(name, related, in_edge, targets, count),
             "trace": trace,
-            "probes": [f"v(y{k}_{self.output.lower()})" for k in range(count)],
+            "probes": [f"v(y{k}_{output.lower()})" for output, _ in targets for k in range(count)],
         }
         return row
 
@@ -118,13 +123,14 @@ class Bench:
         digest.update(decks.models_digest(self.section).encode())
         return digest.hexdigest()
 
-    def results(self, values, name, count, out_edge):
-        """(delay, slew) per copy in ns, None where a measure found no crossing."""
+    def results(self, values, name, output, out_edge, count):
+        """(delay, slew) of one output per copy in ns, None where a measure found no crossing."""
         derate = self.thresholds[out_edge].derate
+        label = f"{name}_{output.lower()}"
         out = []
         for k in range(count):
-            delay = values.get(f"{name}_d{k}")
-            slew = values.get(f"{name}_s{k}")
+            delay = values.get(f"{label}_d{k}")
+            slew = values.get(f"{label}_s{k}")
             if delay is None or slew is None:
                 out.append(None)
             else:

@@ -18,15 +18,15 @@ class Timing:
     tables: dict = field(default_factory=dict)
 
 
-def row_matrix(plan, rows, points):
-    """Delay and transition matrices (slew by load) of one condition and input edge."""
+def row_matrix(plan, rows, output, points):
+    """Delay and transition matrices (slew by load) of one output, condition and input edge."""
     delay = np.full((len(plan.slews), len(plan.loads)), np.nan)
     transition = np.full_like(delay, np.nan)
     for row in rows:
-        for j, key in enumerate(row.point_keys):
+        for j, key in enumerate(row.point_keys[output]):
             point = points.get(key)
             if point is None:
-                raise TableError(f"{plan.view.name} {row.related}->{row.output} when {row.condition.when() or '1'} "
+                raise TableError(f"{plan.view.name} {row.related}->{output} when {row.when()} "
                                  f"{row.in_edge} slew {row.slew:g} load {plan.loads[j]:g}: not measured for the "
                                  "current deck (stale or missing point)")
             delay[row.slew_index, j] = point["delay_ns"]
@@ -49,7 +49,9 @@ def assemble(plan, points, omitted=()):
     """Default and conditional timing groups of every arc that was measured whole."""
     by_condition = {}
     for row in plan.rows:
-        by_condition.setdefault((row.output, row.related, row.condition_index, row.in_edge), []).append(row)
+        for target in row.targets:
+            key = (target.output, row.related, target.condition_index, row.in_edge)
+            by_condition.setdefault(key, []).append(row)
     timings = {output: [] for output in plan.view.logic.outputs}
     for arc in plan.view.arcs:
         if (arc.output, arc.related) in omitted:
@@ -58,7 +60,8 @@ def assemble(plan, points, omitted=()):
         for index, condition in enumerate(arc.conditions):
             for in_edge in ("rise", "fall"):
                 rows = by_condition[(arc.output, arc.related, index, in_edge)]
-                measured[(index, stage.output_edge(in_edge, condition.sense))] = row_matrix(plan, rows, points)
+                measured[(index, stage.output_edge(in_edge, condition.sense))] = row_matrix(plan, rows, arc.output,
+                                                                                            points)
         for sense in sorted(arc.senses):
             group = Timing(arc.related, sense)
             for out_edge in ("rise", "fall"):

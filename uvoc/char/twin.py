@@ -22,32 +22,26 @@ def ramp():
 def probe_conditions(view, corner, section, header, load_pf, folder):
     """Delay of every arc condition and edge under a 10 ps ramp, at one load."""
     times, levels = ramp()
+    bench = stage.Bench(view, corner, section, header)
+    rows, names = [], []
+    for arc in view.arcs:
+        for index, condition in enumerate(arc.conditions):
+            for in_edge in ("rise", "fall"):
+                out_edge = stage.output_edge(in_edge, condition.sense)
+                name = f"p_{arc.output.lower()}_{arc.related.lower()}_{index}_{in_edge}"
+                rows.append(bench.row(name, arc.related, condition.side, in_edge, [(arc.output, out_edge)],
+                                      times, levels, 1, 3.0))
+                names.append((name, arc, index, condition, in_edge, out_edge))
+    values = decks.run(os.path.join(folder, "probe"), bench.render([load_pf], rows, "slowest condition"))
     probes = []
-    for output in view.logic.outputs:
-        bench = stage.Bench(view, corner, section, header, output)
-        rows, names = [], []
-        for arc in view.arcs:
-            if arc.output != output:
-                continue
-            for index, condition in enumerate(arc.conditions):
-                for in_edge in ("rise", "fall"):
-                    out_edge = stage.output_edge(in_edge, condition.sense)
-                    name = f"p_{arc.related.lower()}_{index}_{in_edge}"
-                    rows.append(bench.row(name, arc.related, condition.side, in_edge, out_edge, times, levels,
-                                          1, 3.0))
-                    names.append((name, arc, index, condition, in_edge, out_edge))
-        if not rows:
-            continue
-        values = decks.run(os.path.join(folder, f"probe_{output.lower()}"),
-                           bench.render([load_pf], rows, "slowest condition"))
-        for name, arc, index, condition, in_edge, out_edge in names:
-            result = bench.results(values, name, 1, out_edge)[0]
-            if result is None:
-                raise SearchError(f"{view.name}: {arc.related} -> {output} when {condition.when() or '1'}: "
-                                  f"no {out_edge} output within 3 ns")
-            probes.append({"output": output, "related": arc.related, "condition_index": index,
-                           "condition": condition, "in_edge": in_edge, "out_edge": out_edge,
-                           "delay": result[0]})
+    for name, arc, index, condition, in_edge, out_edge in names:
+        result = bench.results(values, name, arc.output, out_edge, 1)[0]
+        if result is None:
+            raise SearchError(f"{view.name}: {arc.related} -> {arc.output} when {condition.when() or '1'}: "
+                              f"no {out_edge} output within 3 ns")
+        probes.append({"output": arc.output, "related": arc.related, "condition_index": index,
+                       "condition": condition, "in_edge": in_edge, "out_edge": out_edge,
+                       "delay": result[0]})
     return probes
 
 
@@ -72,7 +66,7 @@ def search(view, corner, section, header, pin, edge, output, condition, slews, t
     Returns rows with their times, the twin load and whether the row is the zero-load
     shape scaled in time, and the (load, slew) pairs that were simulated.
     """
-    bench = stage.Bench(view, corner, section, header, output)
+    bench = stage.Bench(view, corner, section, header)
     thresholds = bench.thresholds[edge]
     levels = waveform.levels_for(bench.thresholds.values())
     in_edge = stage.input_edge(edge, condition.sense)
@@ -87,11 +81,11 @@ def search(view, corner, section, header, pin, edge, output, condition, slews, t
         stop = 0.3 + 6.0 * max(slews)
         for attempt in range(STOP_RETRIES + 1):
             trace = f"trace{iteration}.txt"
-            row = bench.row("t", pin, condition.side, in_edge, edge, ramp_times, ramp_levels,
+            row = bench.row("t", pin, condition.side, in_edge, [(output, edge)], ramp_times, ramp_levels,
                             len(candidates), stop, trace=trace)
             run_folder = os.path.join(folder, f"twin_{pin.lower()}_{edge}")
             values = decks.run(run_folder, bench.render(candidates, [row], "twin"))
-            results = bench.results(values, "t", len(candidates), edge)
+            results = bench.results(values, "t", output, edge, len(candidates))
             if all(r is not None for r in results):
                 break
             stop *= 2

@@ -8,7 +8,9 @@ v_{{ pin|lower }} n_{{ pin|lower }} 0 pwl(0 0 1 0)
 {% for copy in copies %}
 x{{ loop.index0 }} {{ copy.nodes|join(" ") }} {{ cell }}
 {% if copy.load > 0 %}
-c{{ loop.index0 }} {{ copy.output }} 0 {{ copy.load|si }}
+{% for label, node in copy.outputs %}
+c{{ label }} {{ node }} 0 {{ copy.load|si }}
+{% endfor %}
 {% endif %}
 {% endfor %}
 .control

@@ -6,6 +6,8 @@ The arcs come from the switch-level view of the netlist. Transistors are grouped
 
 Each input pin is driven by its own twin: the same cell, switched through the pin's slowest condition by a 10 ps ramp, with its load searched until its output slew is within 1% of each index slew. Index slews below the twin's reach take its zero-load shape scaled in time. The shapes are written as `normalized_driver_waveform` groups, and every table point is measured with an ideal PWL source that replays the row, so that a Liberty reader sees the waveform at which the point was measured. One transient holds one copy of the cell for every load of a row. Points are stored in `points.csv` under a key that hashes the whole rendered deck of their row (netlist, models, options, waveform, measure statements), the ngspice version and the model files, so a changed template, netlist or corner is measured afresh.
 
+A cell with two outputs (fa_1) carries the same load on both, and one transient measures every output that its side values sensitise.
+
 The default timing group of an arc carries, at each point, the delay and slew of its slowest condition. Conditional groups carry `when` and `sdf_cond`. Each cell is written to its own library, `build/lib/CORNER/CELL.lib`, named `CELL__CORNER`, and all cells of a corner also go to `build/lib/CORNER.lib`.
 
 ## Set-up
