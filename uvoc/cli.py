@@ -120,7 +120,7 @@ def command_char(args):
         for plan in plans:
             plan.plan()
             missing = plan.missing_rows()
-            total += len(missing) * len(plan.loads)
+            total += sum(len(row.targets) for row in missing) * len(plan.loads)
         progress = measure.Progress(f"char {corner.name}", total)
         for plan in plans:
             jobs += plan.row_jobs(plan.missing_rows(), progress)
@@ -132,7 +132,7 @@ def command_char(args):
             for f in plan.failures:
                 print(f"failed row: {f['cell']} {f['related']}->{f['output']} when {f['when']} {f['edge']} "
                       f"slew {f['slew_ns']:g} ns: {f['reason']}", file=sys.stderr)
-        planned = sum(len(p.rows) * len(p.loads) for p in plans)
+        planned = sum(len(row.targets) * len(p.loads) for p in plans for row in p.rows)
         cpu_after = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = (cpu_after.ru_utime + cpu_after.ru_stime) - (cpu_before.ru_utime + cpu_before.ru_stime)
         stats = {"corner": corner.name, "cells": [p.view.name for p in plans], "points_planned": planned,

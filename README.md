@@ -52,3 +52,7 @@ The project's sign-off is `signoff run signoff/uvoc.toml`, a tool that the proje
 The legacy discrete models of a section (RF devices, SONOS, capacitors) are left out because they take about ten seconds to load and no standard cell uses them. The continuous FET models, which the cells use, are the same files.
 
 The largest step is 10 ps for every row, also for input slews below 100 ps, because the points of the replayed waveform are breakpoints that resolve the input edge. `tests/test_step.py` holds the delays and slews of an xnor2_1 row at 10 ps and 200 ps input slew within 0.5% and 1% of the same row at a 0.5 ps largest step. The default charge tolerance (`chgtol=1e-14`) is larger than the charge on a light output node, so it is lowered to keep the step control active on fast edges.
+
+## Results
+
+`reports/tt_025C_1v80.md` holds the figures of the last CI-style run: the sign-off verdict, the worst delay and slew errors on and between grid points against signoff's own ngspice runs, the median error against the kit's tables, the timed-path errors, the points measured with their CPU time, and the wall time of each part. It is written by `python -m uvoc.report tt_025C_1v80` and names the command and commit of its run. `liberty/` holds one written library as a sample.
