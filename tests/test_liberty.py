@@ -18,16 +18,6 @@ GRIDS = os.path.join(ROOT, "uvoc", "grids", f"{kit.LIBRARY}.json")
 pytestmark = pytest.mark.built
 
 
-def text(value):
-    if isinstance(value, list):
-        value = value[0]
-    return str(value).strip('"')
-
-
-def floats(value):
-    return [float(x) for x in text(value).replace("\\", "").split(",") if x.strip()]
-
-
 def split_files():
     files = sorted(glob.glob(os.path.join(SPLIT, "*.lib")))
     assert files, f"no Liberty written under {SPLIT}"
@@ -40,7 +30,7 @@ def test_split_files_are_named_cell_and_corner():
             library = parse_liberty(handle.read())
         cells = library.get_groups("cell")
         assert len(cells) == 1
-        assert text(library.args[0]) == f"{text(cells[0].args[0])}__{CORNER}"
+        assert kit.liberty_text(library.args[0]) == f"{kit.liberty_text(cells[0].args[0])}__{CORNER}"
 
 
 def test_area_and_max_capacitance():
@@ -49,11 +39,11 @@ def test_area_and_max_capacitance():
     for path in split_files():
         with open(path) as handle:
             cell = parse_liberty(handle.read()).get_groups("cell")[0]
-        name = text(cell.args[0])
+        name = kit.liberty_text(cell.args[0])
         width, height = kit.lef_size(name)
         assert float(cell["area"]) == pytest.approx(width * height, rel=1e-6)
         for pin in cell.get_groups("pin"):
-            if text(pin["direction"]) == "output":
+            if kit.liberty_text(pin["direction"]) == "output":
                 assert float(pin["max_capacitance"]) == pytest.approx(grids[name]["load"][-1], rel=1e-6)
 
 
@@ -62,16 +52,16 @@ def test_driver_waveform_rows_replay_their_slew():
     for path in split_files():
         with open(path) as handle:
             library = parse_liberty(handle.read())
-        groups = {text(g["driver_waveform_name"]): g for g in library.get_groups("normalized_driver_waveform")}
+        groups = {kit.liberty_text(g["driver_waveform_name"]): g for g in library.get_groups("normalized_driver_waveform")}
         cell = library.get_groups("cell")[0]
         for pin in cell.get_groups("pin"):
-            if text(pin["direction"]) != "input":
+            if kit.liberty_text(pin["direction"]) != "input":
                 continue
             for edge in ("rise", "fall"):
-                group = groups[text(pin[f"driver_waveform_{edge}"])]
+                group = groups[kit.liberty_text(pin[f"driver_waveform_{edge}"])]
                 thresholds = waveform.Thresholds.from_header(header, edge)
-                levels = floats(group["index_2"])
-                for slew, row in zip(floats(group["index_1"]), [floats(r) for r in group["values"]]):
+                levels = kit.liberty_floats(group["index_2"])
+                for slew, row in zip(kit.liberty_floats(group["index_1"]), [kit.liberty_floats(r) for r in group["values"]]):
                     assert row[0] == 0.0 and np.all(np.diff(row) > 0)
                     assert waveform.slew_of(levels, row, thresholds) == pytest.approx(slew, rel=0.01)
 
@@ -82,5 +72,5 @@ def test_corner_library_holds_the_split_cell_groups():
     for path in split_files():
         with open(path) as handle:
             split_text = handle.read()
-        name = text(parse_liberty(split_text).get_groups("cell")[0].args[0])
+        name = kit.liberty_text(parse_liberty(split_text).get_groups("cell")[0].args[0])
         assert writer.cell_text(split_text, name) == writer.cell_text(corner_text, name)

@@ -189,8 +189,15 @@ def pg_pins(cell_group):
     return pins
 
 
-def _floats(text):
-    return [float(x) for x in str(text).replace('"', "").replace("\\", "").split(",") if x.strip()]
+def liberty_text(value):
+    """A parsed Liberty attribute or argument as plain text."""
+    if isinstance(value, list):
+        value = value[0]
+    return str(value).strip('"')
+
+
+def liberty_floats(value):
+    return [float(x) for x in liberty_text(value).replace("\\", "").split(",") if x.strip()]
 
 
 def kit_grid(cell_group):
@@ -201,10 +208,7 @@ def kit_grid(cell_group):
                 groups = timing.get_groups(table)
                 if groups:
                     table_group = groups[0]
-                    return (_floats(table_group["index_1"][0] if isinstance(table_group["index_1"], list)
-                                    else table_group["index_1"]),
-                            _floats(table_group["index_2"][0] if isinstance(table_group["index_2"], list)
-                                    else table_group["index_2"]))
+                    return liberty_floats(table_group["index_1"]), liberty_floats(table_group["index_2"])
     raise KitError(f"{cell_group.args[0]}: no delay table")
 
 

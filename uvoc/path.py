@@ -301,16 +301,6 @@ def library_of(files, cell):
     return found[0]
 
 
-def _text(value):
-    if isinstance(value, list):
-        value = value[0]
-    return str(value).strip('"')
-
-
-def _floats(value):
-    return [float(x) for x in _text(value).replace("\\", "").split(",") if x.strip()]
-
-
 _UNIT = {"ps": 1e-12, "ns": 1e-9, "us": 1e-6}
 
 
@@ -335,28 +325,28 @@ class Library:
         return value
 
     def time_unit(self):
-        match = re.fullmatch(r"\s*([0-9.]+)\s*(ps|ns|us)\s*", _text(self.attribute("time_unit")))
+        match = re.fullmatch(r"\s*([0-9.]+)\s*(ps|ns|us)\s*", kit.liberty_text(self.attribute("time_unit")))
         if not match:
-            raise PathError(f"{self.path}: time_unit {_text(self.attribute('time_unit'))} not understood")
+            raise PathError(f"{self.path}: time_unit {kit.liberty_text(self.attribute('time_unit'))} not understood")
         return float(match.group(1)) * _UNIT[match.group(2)]
 
     def waveform(self, cell, pin, edge):
         """(slew, [(time, normalized voltage)]) of the pin's driver waveform row SLEW_ROW, in seconds."""
-        cell_group = next((g for g in self.group.get_groups("cell") if _text(g.args[0]) == cell), None)
+        cell_group = next((g for g in self.group.get_groups("cell") if kit.liberty_text(g.args[0]) == cell), None)
         if cell_group is None:
             raise PathError(f"{self.path}: no cell {cell}")
-        pin_group = next((g for g in cell_group.get_groups("pin") if _text(g.args[0]) == pin), None)
+        pin_group = next((g for g in cell_group.get_groups("pin") if kit.liberty_text(g.args[0]) == pin), None)
         if pin_group is None:
             raise PathError(f"{self.path}: {cell} has no pin {pin}")
         name = None
         for group in (pin_group, cell_group):
             for attribute in (f"driver_waveform_{edge}", "driver_waveform"):
                 if name is None and group[attribute] is not None:
-                    name = _text(group[attribute])
+                    name = kit.liberty_text(group[attribute])
         chosen = []
         for group in self.group.get_groups("normalized_driver_waveform"):
             label = group["driver_waveform_name"]
-            if (_text(label) if label is not None else None) == name:
+            if (kit.liberty_text(label) if label is not None else None) == name:
                 chosen.append(group)
         if len(chosen) != 1:
             label = f"'{name}'" if name else "without a name"
@@ -364,12 +354,12 @@ class Library:
                             f"groups {label}")
         group = chosen[0]
         template = next((t for t in self.group.get_groups("lu_table_template")
-                         if _text(t.args[0]) == _text(group.args[0])), None)
-        if template is None or _text(template["variable_1"]) != "input_net_transition":
+                         if kit.liberty_text(t.args[0]) == kit.liberty_text(group.args[0])), None)
+        if template is None or kit.liberty_text(template["variable_1"]) != "input_net_transition":
             raise PathError(f"{self.path}: driver waveform '{name}': index_1 is not input_net_transition")
-        slews = _floats(group["index_1"])
-        voltages = _floats(group["index_2"])
-        rows = [_floats(row) for row in group["values"]]
+        slews = kit.liberty_floats(group["index_1"])
+        voltages = kit.liberty_floats(group["index_2"])
+        rows = [kit.liberty_floats(row) for row in group["values"]]
         if len(slews) <= SLEW_ROW or len(rows) != len(slews) or any(len(r) != len(voltages) for r in rows):
             raise PathError(f"{self.path}: driver waveform '{name}' has no row {SLEW_ROW + 1} or a ragged table")
         times = rows[SLEW_ROW]
@@ -392,21 +382,21 @@ def slowest_sides(stages, pattern):
     result = {}
     for stage in stages:
         library = Library.read(library_of(files, stage.instance.cell))
-        cell_group = next(g for g in library.group.get_groups("cell") if _text(g.args[0]) == stage.instance.cell)
-        pin_group = next((g for g in cell_group.get_groups("pin") if _text(g.args[0]) == stage.output), None)
+        cell_group = next(g for g in library.group.get_groups("cell") if kit.liberty_text(g.args[0]) == stage.instance.cell)
+        pin_group = next((g for g in cell_group.get_groups("pin") if kit.liberty_text(g.args[0]) == stage.output), None)
         if pin_group is None:
             raise PathError(f"{stage.instance.cell}: no pin {stage.output} in {library.path}")
         best = None
         for timing in pin_group.get_groups("timing"):
-            if _text(timing["related_pin"]) != stage.pin or timing["when"] is None:
+            if kit.liberty_text(timing["related_pin"]) != stage.pin or timing["when"] is None:
                 continue
             centre = []
             for table in ("cell_rise", "cell_fall"):
-                rows = [_floats(row) for row in timing.get_groups(table)[0]["values"]]
+                rows = [kit.liberty_floats(row) for row in timing.get_groups(table)[0]["values"]]
                 centre.append(rows[len(rows) // 2][len(rows[0]) // 2])
             mean = sum(centre) / 2
             if best is None or mean > best[0]:
-                best = (mean, _text(timing["when"]))
+                best = (mean, kit.liberty_text(timing["when"]))
         if best is None:
             result[stage.instance.name] = {p: v for p, v in stage.instance.pins.items()
                                            if p in stage.view.logic.inputs and p != stage.pin}
