@@ -116,14 +116,15 @@ def command_char(args):
         for plan in plans:
             plan.save_waveforms()
 
-        jobs, total = [], 0
+        missing = {}
         for plan in plans:
             plan.plan()
-            missing = plan.missing_rows()
-            total += sum(len(row.targets) for row in missing) * len(plan.loads)
+            missing[plan.view.name] = plan.missing_rows()
+        total = sum(len(row.targets) * len(plan.loads) for plan in plans for row in missing[plan.view.name])
         progress = measure.Progress(f"char {corner.name}", total)
+        jobs = []
         for plan in plans:
-            jobs += plan.row_jobs(plan.missing_rows(), progress)
+            jobs += plan.row_jobs(missing[plan.view.name], progress)
             jobs += plan.capacitance_jobs(progress)
         workers.run(jobs)
         for plan in plans:

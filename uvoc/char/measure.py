@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from .. import decks, kit
+from .. import decks
 from . import stage, store, twin, waveform
 
 ROWS_PER_SESSION = 24
@@ -243,10 +243,6 @@ class CellPlan:
                 for i, slew in enumerate(self.slews):
                     self.rows.append(self.make_row(related, side, in_edge, i, slew, targets))
         return self.rows
-
-    def rows_for(self, output, related, condition_index, in_edge):
-        return [row for row in self.rows if row.related == related and row.in_edge == in_edge and
-                any(t.output == output and t.condition_index == condition_index for t in row.targets)]
 
     def _bench_row(self, name, row, stop):
         return self.bench.row(name, row.related, row.side, row.in_edge,
