@@ -1,3 +1,4 @@
+import glob
 import json
 import os
 import re
@@ -93,3 +94,24 @@ def test_wrong_kit(monkeypatch, tmp_path):
     assert result.returncode != 0
     assert "no kit at" in result.stderr and "nokit" in result.stderr
     assert "Traceback" not in result.stderr
+
+
+def test_two_runs_at_once(tmp_path):
+    commands = [["nand2_1", "inv_1"], ["nand2_1"]]
+    runs = [subprocess.Popen([sys.executable, "-m", "uvoc.cli", "arcs", *cells], cwd=tmp_path,
+                             stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True) for cells in commands]
+    results = [run.communicate(timeout=600) for run in runs]
+    for run, (out, err) in zip(runs, results):
+        assert run.returncode == 0, err
+        assert err == ""
+
+    decks = sorted(glob.glob(str(tmp_path / "build" / "arcs" / "dc-*" / "deck.sp")))
+    assert len(decks) == 2
+    assert os.path.dirname(decks[0]) != os.path.dirname(decks[1])
+    counts = sorted(open(deck).read().count(".subckt sky130_fd_sc_hd__") for deck in decks)
+    assert counts == [1, 2]
+
+    for name in ("nand2_1", "inv_1"):
+        with open(tmp_path / "build" / "arcs" / f"{kit.full_name(name)}.json") as handle:
+            assert json.load(handle)["cell"] == kit.full_name(name)
+    assert not glob.glob(str(tmp_path / "build" / "arcs" / "*.tmp"))

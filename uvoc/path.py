@@ -311,8 +311,11 @@ class Library:
 
     @classmethod
     def read(cls, path):
-        with open(path) as handle:
-            text = handle.read()
+        try:
+            with open(path) as handle:
+                text = handle.read()
+        except OSError as error:
+            raise PathError(f"cannot read {path}: {error.strerror}") from None
         try:
             return cls(path, parse_liberty(text))
         except Exception as error:
@@ -489,7 +492,8 @@ def simulate(design, stages, corner, rows, thresholds, load, folder, estimate):
     window = max(3 * estimate, 1e-9)
     for _ in range(RETRIES + 1):
         end = start + window
-        deck = decks.render("path.sp.j2", design=design.name, models=decks.model_lines(corner.process),
+        deck = decks.render("path.sp.j2", design=design.name,
+                            models=decks.model_lines(corner.process, [stage.view.subckt for stage in stages]),
                             temp=corner.temp, vdd=vdd, subckts=subckts, launches=launches, load=load,
                             step=step, stop=end + 10 * step, start=start, end=end)
         values = decks.run(folder, deck)

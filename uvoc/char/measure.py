@@ -132,7 +132,7 @@ class CellPlan:
         digest = hashlib.sha256()
         for part in (self.view.subckt.text, self.section, repr(self.corner), self.stage_mode, repr(self.slews),
                      repr(self.loads), decks.template_digest(), decks.ngspice_version(),
-                     decks.models_digest(self.section), repr(self.levels), repr(twin.RAMP_NS),
+                     decks.models_digest(self.section, [self.view.subckt]), repr(self.levels), repr(twin.RAMP_NS),
                      repr(self.bench.thresholds), repr(self.bench.output_thresholds)):
             digest.update(part.encode() + b"\0")
         return digest.hexdigest()

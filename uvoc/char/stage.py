@@ -106,7 +106,7 @@ class Bench:
         if devices > DECK_DEVICES:
             raise decks.SimulationError(f"{self.view.name}: {len(loads)} copies hold {devices} transistors, "
                              f"more than {DECK_DEVICES} in one deck")
-        return decks.render("stage.sp.j2", models=decks.model_lines(self.section), temp=self.corner.temp,
+        return decks.render("stage.sp.j2", models=decks.model_lines(self.section, [self.view.subckt]), temp=self.corner.temp,
                             vdd=self.vdd, cell=self.view.name, cell_text=self.view.subckt.text,
                             inputs=self.view.logic.inputs, copies=self.copies(loads), rows=rows,
                             purpose=purpose)
@@ -120,7 +120,7 @@ class Bench:
         digest = hashlib.sha256()
         digest.update(text.encode())
         digest.update(decks.ngspice_version().encode())
-        digest.update(decks.models_digest(self.section).encode())
+        digest.update(decks.models_digest(self.section, [self.view.subckt]).encode())
         return digest.hexdigest()
 
     def results(self, values, name, output, out_edge, count):

@@ -30,21 +30,49 @@ def template_digest():
     return digest.hexdigest()
 
 
-@lru_cache(maxsize=None)
-def model_lines(section):
-    """The .param and continuous-model lines of one section of the combined library.
+def device_models(subckts):
+    return frozenset(device.model for subckt in subckts for device in subckt.devices)
 
-    The legacy discrete models of the section (RF devices, SONOS, vpp capacitors) take
-    about ten seconds to load and are used by no standard cell, so they are left out.
+
+def model_lines(section, subckts=()):
+    """The .param and continuous-model lines of one section of the combined library, and the
+    corner-file lines of any special FET that the subcircuits use.
+
+    The legacy discrete models of the section (RF devices, SONOS, vpp capacitors) take about
+    ten seconds to load, so only the files of the special FETs in use are added.
     """
-    path = kit.combined_models()
+    return _model_lines(kit.combined_models(), section, device_models(subckts))
+
+
+def models_digest(section, subckts=()):
+    return _models_digest(kit.combined_models(), section, device_models(subckts))
+
+
+_INCLUDE = re.compile(r"^\.include\s+[\"']?([^\"'\s]+)", re.I)
+_DEFINED = re.compile(r"^\.(?:subckt|model)\s+(\S+)", re.I | re.M)
+
+
+def _defined(text):
+    return {re.sub(r"\.\d+$", "", name).lower() for name in _DEFINED.findall(text)}
+
+
+def _read(path, what):
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except OSError as error:
+        raise kit.KitError(f"cannot read {what}: {error}") from None
+
+
+@lru_cache(maxsize=None)
+def _section(path, section):
+    """(.param and continuous lines, continuous model names, corner-file paths) of a section."""
     base = os.path.dirname(path)
-    with open(path) as handle:
-        text = handle.read()
+    text = _read(path, "the combined model library")
     match = re.search(rf"^\.lib {re.escape(section)}\s*$(.*?)^\.endl {re.escape(section)}\s*$", text, re.M | re.S)
     if not match:
         raise kit.KitError(f"model section '{section}' not in {path}")
-    lines = []
+    lines, names, corners = [], set(), []
     for line in match.group(1).splitlines():
         stripped = line.strip()
         if stripped.startswith(".param"):
@@ -53,15 +81,49 @@ def model_lines(section):
             target = stripped.split(None, 1)[1].strip("\"'")
             if target.startswith("continuous/"):
                 lines.append(f".include {os.path.join(base, target)}")
+                names |= _defined(_read(os.path.join(base, target), "a continuous model file"))
+            elif target.startswith("corners/"):
+                corners.append(os.path.join(base, target))
     if not any("models_fet" in line for line in lines):
         raise kit.KitError(f"model section '{section}' has no continuous FET models")
-    return tuple(lines)
+    return tuple(lines), frozenset(names), tuple(corners)
+
+
+def _special_files(corner, model):
+    """Absolute paths of the files that a corner file includes for one device model."""
+    found = []
+    lower = model.lower()
+    for line in _read(corner, f"the corner file for {model}").splitlines():
+        match = _INCLUDE.match(line.strip())
+        if not match:
+            continue
+        name = os.path.basename(match.group(1)).lower()
+        if name.startswith(lower + "__") or name.startswith(lower + "."):
+            found.append(os.path.abspath(os.path.join(os.path.dirname(corner), match.group(1))))
+    return found
 
 
 @lru_cache(maxsize=None)
-def models_digest(section):
+def _model_lines(path, section, models):
+    lines, continuous, corners = _section(path, section)
+    extra = []
+    for model in sorted(models, key=str.lower):
+        lower = model.lower()
+        if lower in continuous:
+            continue
+        files = [name for corner in corners for name in _special_files(corner, model)]
+        defined = set().union(*(_defined(_read(file, f"the model of {model}")) for file in files))
+        if lower not in defined:
+            raise kit.KitError(f"model {model}: model section '{section}' has neither a continuous "
+                               f"nor a corner model for it")
+        extra += [f".include {file}" for file in files if f".include {file}" not in extra]
+    return lines + tuple(extra)
+
+
+@lru_cache(maxsize=None)
+def _models_digest(path, section, models):
     digest = hashlib.sha256()
-    for line in model_lines(section):
+    for line in _model_lines(path, section, models):
         digest.update(line.encode() + b"\n")
         if line.startswith(".include"):
             with open(line.split(None, 1)[1], "rb") as handle:

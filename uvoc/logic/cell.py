@@ -146,7 +146,8 @@ def dc_truth_table(views, folder, section="tt", temp=25.0, vdd=1.8):
             for output in cell["view"].logic.outputs:
                 probes.append((f"s{step}_c{cell['index']}_{output.lower()}", cell["nodes"][output]))
         steps.append({"sources": sources, "probes": probes})
-    deck = decks.render("dc.sp.j2", models=decks.model_lines(section), temp=temp, vdd=vdd,
+    models = decks.model_lines(section, [view.subckt for view in views])
+    deck = decks.render("dc.sp.j2", models=models, temp=temp, vdd=vdd,
                         cells=cells, steps=steps)
     values = decks.run(folder, deck)
     errors = []
@@ -168,7 +169,15 @@ def dc_truth_table(views, folder, section="tt", temp=25.0, vdd=1.8):
 def write_json(view, folder):
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, f"{view.name}.json")
-    with open(path, "w") as handle:
-        json.dump(view.to_json(), handle, indent=1)
-        handle.write("\n")
+    text = json.dumps(view.to_json(), indent=1) + "\n"
+
+    # write aside and rename, so a concurrent reader sees the old file or the new one
+    partial = f"{path}.{os.getpid()}.tmp"
+    try:
+        with open(partial, "w") as handle:
+            handle.write(text)
+        os.replace(partial, path)
+    finally:
+        if os.path.exists(partial):
+            os.remove(partial)
     return path
