@@ -319,26 +319,54 @@ class CellPlan:
         return [lambda worker: self._capacitance(worker, progress)]
 
     def capacitance_rows(self):
-        """One row per input pin and edge, through the pin's slowest condition, at the middle slew
-        and load of the index. The charge from the source over the edge gives the capacitance."""
+        """One row per input pin, edge and sensitising side state, at the middle slew and load of the index."""
         middle = len(self.slews) // 2
         load = self.loads[len(self.loads) // 2]
         rows = []
-        for pin in self.view.logic.inputs:
+        for (pin, side), members in self.conditions().items():
+            output, index, condition = members[0]
             for edge in ("rise", "fall"):
-                probe = self.slowest(pin, in_edge=edge)
-                target = Target(probe["output"], probe["condition_index"], probe["condition"], probe["out_edge"])
+                out_edge = stage.output_edge(edge, condition.sense)
                 times = self.row_times(pin, edge, self.slews[middle])
-                row = Row(pin, dict(probe["condition"].side), edge, middle, self.slews[middle],
-                          list(map(float, times)), self.stop_estimate(times, pin, probe["out_edge"]), [target])
+                row = Row(pin, dict(side), edge, middle, self.slews[middle], list(map(float, times)),
+                          self.stop_estimate(times, pin, out_edge), [Target(output, index, condition, out_edge)])
                 row.key = self.bench.key([load], self._capacitance_row("key", row))
                 rows.append(row)
+        unmeasured = [pin for pin in self.view.logic.inputs if not any(row.related == pin for row in rows)]
+        if unmeasured:
+            raise MeasureError(f"{self.view.name}: no side state sensitises {', '.join(unmeasured)}")
         return rows, load
+
+    def capacitance_window(self, row):
+        """End of the charge window in ns and the fraction of the swing that the input has moved by then.
+
+        The window closes where the input passes the last slew threshold of its edge. A driving
+        arc's delay and slew are both complete at that point, so charge that the pin draws later
+        (most of the Miller charge of an inverting cell) loads none of the driver's table values.
+        """
+        thresholds = self.thresholds(row.in_edge)
+        fraction = thresholds.upper if row.in_edge == "rise" else 1.0 - thresholds.lower
+        where = f"{self.view.name} {row.related} {row.in_edge}"
+        if not 0.0 < fraction < 1.0:
+            raise MeasureError(f"{where}: slew threshold at {fraction:.6g} of the swing is outside the edge")
+        if len(row.times) != len(self.levels) or any(b <= a for a, b in zip(row.times, row.times[1:])):
+            raise MeasureError(f"{where}: the replayed row does not match the waveform levels")
+        return stage.START_NS + float(np.interp(fraction, self.levels, row.times)), fraction
+
+    def charge_capacitance(self, charge, row):
+        """Capacitance in pF from the source charge in coulombs over the window of a row."""
+        _, fraction = self.capacitance_window(row)
+        delivered = -charge if row.in_edge == "rise" else charge
+        capacitance = delivered / (fraction * self.corner.vdd) * 1e12
+        if capacitance <= 0:
+            raise MeasureError(f"{self.view.name} {row.related} {row.in_edge}: charge has the wrong sign")
+        return capacitance
 
     def _capacitance_row(self, name, row):
         built = self.bench.row(name, row.related, row.side, row.in_edge,
                                [(t.output, t.out_edge) for t in row.targets], row.times, self.levels, 1, row.stop)
-        built["measures"] = [f"{name}_q integ i(v_{row.related.lower()}) from=0 to={row.stop * 1e-9:.6e}"]
+        end, _ = self.capacitance_window(row)
+        built["measures"] = [f"{name}_q integ i(v_{row.related.lower()}) from=0 to={end * 1e-9:.6e}"]
         return built
 
     def _capacitance(self, worker, progress):
@@ -352,15 +380,13 @@ class CellPlan:
         for k, row in enumerate(missing):
             charge = values.get(f"q{k}_q")
             if charge is None:
-                raise MeasureError(f"{self.view.name} {row.related} {row.in_edge}: no charge measured")
-            capacitance = (-charge if row.in_edge == "rise" else charge) / self.corner.vdd * 1e12
-            if capacitance <= 0:
-                raise MeasureError(f"{self.view.name} {row.related} {row.in_edge}: charge has the wrong sign")
+                raise MeasureError(f"{self.view.name} {row.related} {row.in_edge} when {row.when()}: "
+                                   "no charge measured")
             points.append({"key": row.key, "kind": "capacitance", "cell": self.view.name,
                            "output": row.targets[0].output, "related": row.related, "when": row.when(),
                            "edge": row.in_edge, "slew_index": row.slew_index, "load_index": len(self.loads) // 2,
                            "slew_ns": row.slew, "load_pf": load, "delay_ns": 0.0, "transition_ns": 0.0,
-                           "capacitance_pf": capacitance})
+                           "capacitance_pf": self.charge_capacitance(charge, row)})
         with self.store_lock:
             self.store.append(points)
 

@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -78,11 +79,17 @@ def assemble(plan, points, omitted=()):
 
 
 def capacitances(plan, rows, points):
-    result = {}
+    """Rise and fall capacitance of every input pin, the mean over the side states measured.
+
+    A pin capacitance carries no condition, and a load pin can sit in any state that lets it
+    switch its cell, so no one state stands for the others.
+    """
+    found = {}
     for row in rows:
         point = points.get(row.key)
         if point is None:
-            raise TableError(f"{plan.view.name} {row.related} {row.in_edge}: input capacitance not measured "
-                             "for the current deck")
-        result.setdefault(row.related, {})[row.in_edge] = point["capacitance_pf"]
-    return result
+            raise TableError(f"{plan.view.name} {row.related} {row.in_edge} when {row.when()}: input capacitance "
+                             "not measured for the current deck")
+        found.setdefault(row.related, {}).setdefault(row.in_edge, []).append(point["capacitance_pf"])
+    return {pin: {edge: math.fsum(values) / len(values) for edge, values in edges.items()}
+            for pin, edges in found.items()}
