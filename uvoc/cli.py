@@ -1,15 +1,18 @@
 import argparse
+import glob
 import json
 import os
 import resource
 import sys
+import tempfile
 import time
 
+from . import bench as bench_module
 from . import decks, kit, netlist
 from . import path as path_module
 from .char import grid as grid_module
 from .char import measure, store, tables, twin, waveform
-from .liberty import writer
+from .liberty import check, writer
 from .logic import arcs as arcs_module
 from .logic import ccc
 from .logic import cell as cell_module
@@ -18,21 +21,28 @@ BUILD = "build"
 GRIDS = os.path.join(os.path.dirname(__file__), "grids", f"{kit.LIBRARY}.json")
 
 
-def read_cell_list(path):
-    try:
-        with open(path) as handle:
-            names = [line.split("#")[0].strip() for line in handle]
-    except OSError as error:
-        raise kit.KitError(f"cannot read cell list: {error}") from None
-    names = [kit.full_name(n) for n in names if n]
-    if not names:
-        raise kit.KitError(f"{path}: no cells")
+def read_cell_list(paths):
+    names = []
+    for path in paths:
+        try:
+            with open(path) as handle:
+                found = [line.split("#")[0].strip() for line in handle]
+        except OSError as error:
+            raise kit.KitError(f"cannot read cell list: {error}") from None
+        found = [kit.full_name(n) for n in found if n]
+        if not found:
+            raise kit.KitError(f"{path}: no cells")
+        names += [n for n in found if n not in names]
     return names
 
 
 def command_arcs(args):
     views = [cell_module.load(cell, args.netlist) for cell in args.cells]
-    errors = cell_module.dc_truth_table(views, os.path.join(BUILD, "arcs", "dc"))
+
+    # each run gets its own deck folder, so two runs from one checkout do not share a deck
+    os.makedirs(os.path.join(BUILD, "arcs"), exist_ok=True)
+    folder = tempfile.mkdtemp(prefix="dc-", dir=os.path.join(BUILD, "arcs"))
+    errors = cell_module.dc_truth_table(views, folder)
     failed = bool(errors)
     for view in views:
         cell_module.write_json(view, os.path.join(BUILD, "arcs"))
@@ -151,28 +161,33 @@ def command_char(args):
     return 0
 
 
+def stored_plan(corner, cell, grids):
+    """The plan of a characterised cell with its stored points, and the arcs left out by failed rows."""
+    folder = char_folder(corner, cell)
+    try:
+        with open(os.path.join(folder, "meta.json")) as handle:
+            meta = json.load(handle)
+    except OSError:
+        raise measure.MeasureError(f"{cell}: not characterised at {corner.name}") from None
+    plan = make_plan(cell, corner, grids, meta["stage"], meta["netlist"])
+    if not plan.load_waveforms():
+        raise measure.MeasureError(f"{cell}: driver waveforms are missing or stale; run uvoc char again")
+    plan.plan()
+    plan.store.load(strict=True)
+    try:
+        with open(os.path.join(folder, "failures.json")) as handle:
+            failures = json.load(handle)
+    except (OSError, json.JSONDecodeError) as error:
+        raise measure.MeasureError(f"{cell}: cannot read the failed rows: {error}") from None
+    return plan, {(f["output"], f["related"]) for f in failures}
+
+
 def write_corner(corner, cells, grids):
     contexts = []
     supplies = {}
     omitted_all = []
     for cell in cells:
-        folder = char_folder(corner, cell)
-        try:
-            with open(os.path.join(folder, "meta.json")) as handle:
-                meta = json.load(handle)
-        except OSError:
-            raise measure.MeasureError(f"{cell}: not characterised at {corner.name}") from None
-        plan = make_plan(cell, corner, grids, meta["stage"], meta["netlist"])
-        if not plan.load_waveforms():
-            raise measure.MeasureError(f"{cell}: driver waveforms are missing or stale; run uvoc char again")
-        plan.plan()
-        plan.store.load(strict=True)
-        try:
-            with open(os.path.join(folder, "failures.json")) as handle:
-                failures = json.load(handle)
-        except (OSError, json.JSONDecodeError) as error:
-            raise measure.MeasureError(f"{cell}: cannot read the failed rows: {error}") from None
-        omitted = {(f["output"], f["related"]) for f in failures}
+        plan, omitted = stored_plan(corner, cell, grids)
         timings = tables.assemble(plan, plan.store.points, omitted)
         capacitance = tables.capacitances(plan, plan.capacitance_rows()[0], plan.store.points)
         width, height = kit.lef_size(plan.view.name)
@@ -206,6 +221,7 @@ def command_grid(args):
             grids = json.load(handle)
     except (OSError, json.JSONDecodeError):
         grids = {"cells": {}}
+    command = " ".join(["uvoc", "grid"] + (sys.argv[2:] if len(sys.argv) > 2 else []))
     restarted = set()
     for corner in corners_of(args):
         header = kit.kit_header(kit.header_liberty(corner))
@@ -223,11 +239,12 @@ def command_grid(args):
                 grids["cells"][view.name] = {"slew": [], "load": [], "history": {}}
                 restarted.add(view.name)
             entry = grids["cells"][view.name]
+            entry["command"] = command
             entry["slew"] = sorted(set(entry["slew"]) | set(slews))
             entry["load"] = sorted(set(entry["load"]) | set(loads))
             entry.setdefault("history", {})[corner.name] = history
-    command = " ".join(["uvoc", "grid"] + (sys.argv[2:] if len(sys.argv) > 2 else []))
-    output = {"generator": f"generated by '{command}'; do not edit", "cells": dict(sorted(grids["cells"].items()))}
+    output = {"generator": "generated by uvoc grid, each cell by the command in its entry; do not edit",
+              "cells": dict(sorted(grids["cells"].items()))}
     with open(args.grids, "w") as handle:
         json.dump(output, handle, indent=1)
         handle.write("\n")
@@ -242,10 +259,31 @@ def command_write(args):
         cells = read_cell_list(args.cells)
     else:
         base = os.path.join(BUILD, "char", corner.name)
-        cells = sorted(os.listdir(base)) if os.path.isdir(base) else []
+        names = os.listdir(base) if os.path.isdir(base) else []
+        cells = sorted(n for n in names if os.path.isdir(os.path.join(base, n)))
         if not cells:
             raise measure.MeasureError(f"nothing characterised at {corner.name}")
     return write_corner(corner, cells, grids)
+
+
+def command_check(args):
+    corner = kit.parse_corner(args.corner, args.vdd)
+    grids = measure.load_grids(args.grids)
+    folder = args.lib or os.path.join(BUILD, "lib", corner.name)
+    files = sorted(glob.glob(os.path.join(folder, "*.lib")))
+    if not files:
+        raise check.CheckError(f"no Liberty under {folder}")
+    findings = []
+    for path in files:
+        cell = os.path.basename(path)[:-4]
+        plan, omitted = stored_plan(corner, cell, grids)
+        found = check.check_cell(plan, omitted, path, grids)
+        print(f"check {cell}: {len(found)} findings")
+        findings += found
+    for finding in findings:
+        print(f"  {finding}")
+    print(f"check {corner.name}: {len(files)} cells, {len(findings)} findings")
+    return 1 if findings else 0
 
 
 def main(argv=None):
@@ -260,7 +298,7 @@ def main(argv=None):
     arcs.set_defaults(handler=command_arcs)
 
     char = commands.add_parser("char", help="measure every arc and write Liberty")
-    char.add_argument("--cells", metavar="FILE")
+    char.add_argument("--cells", action="append", metavar="FILE", help="a cell list; may be given more than once")
     char.add_argument("--cell", action="append", default=[], metavar="NAME")
     char.add_argument("--corners", default="tt", metavar="P,...")
     char.add_argument("--temps", default="25", metavar="T,...")
@@ -274,7 +312,7 @@ def main(argv=None):
     char.set_defaults(handler=command_char)
 
     grid = commands.add_parser("grid", help="refine the index grids by measuring interval centres")
-    grid.add_argument("--cells", required=True, metavar="FILE")
+    grid.add_argument("--cells", action="append", required=True, metavar="FILE")
     grid.add_argument("--corners", default="tt", metavar="P,...")
     grid.add_argument("--temps", default="25", metavar="T,...")
     grid.add_argument("--vdd", type=float)
@@ -286,21 +324,32 @@ def main(argv=None):
     write = commands.add_parser("write", help="write Liberty from stored points")
     write.add_argument("--corner", required=True)
     write.add_argument("--vdd", type=float)
-    write.add_argument("--cells", metavar="FILE")
+    write.add_argument("--cells", action="append", metavar="FILE")
     write.add_argument("--grids", default=GRIDS, metavar="FILE")
     write.set_defaults(handler=command_write)
 
+    checker = commands.add_parser("check", help="written tables against the stored points, senses against the arcs")
+    checker.add_argument("--corner", required=True)
+    checker.add_argument("--vdd", type=float)
+    checker.add_argument("--lib", metavar="FOLDER", help="split Liberty files (default build/lib/CORNER)")
+    checker.add_argument("--grids", default=GRIDS, metavar="FILE")
+    checker.set_defaults(handler=command_check)
+
     commands.add_parser("path", help="time a path with OpenSTA and ngspice (uvoc path --help)")
+
+    commands.add_parser("bench", help="documents' bench against table lookup (uvoc bench --help)")
 
     argv = sys.argv[1:] if argv is None else list(argv)
     if argv[:1] == ["path"]:
         return path_module.main(argv[1:])
+    if argv[:1] == ["bench"]:
+        return bench_module.main(argv[1:])
     args = parser.parse_args(argv)
     try:
         return args.handler(args)
     except (kit.KitError, netlist.NetlistError, ccc.LogicError, arcs_module.ExpressionError,
             decks.SimulationError, measure.MeasureError, store.StoreError, tables.TableError,
-            twin.SearchError, waveform.WaveformError) as error:
+            twin.SearchError, waveform.WaveformError, check.CheckError) as error:
         print(f"uvoc {args.command}: {error}", file=sys.stderr)
         return 2
 

@@ -1,0 +1,211 @@
+Design review table
+===================
+
+Every finding of the design review is listed with its failing case, its severity, the fix or the reason
+for none, and the test or run that covers it. Tests are named as in ``tests/``, and runs are the parts of
+``tests/run``. A part that is not built yet is covered by its row in ``signoff/pending``, which states the
+rule that the part must meet.
+
+Severity is one of three grades.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - grade
+     - meaning
+   * - high
+     - a wrong model can ship, or a check cannot fail
+   * - medium
+     - a run stops or overruns its budget, and nothing wrong ships
+   * - low
+     - time or effort only
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The twin cannot reach the smallest index slews (a221oi_1 at 10 ps and no load gives 42 ps rising), so
+       the load search for the 0.01 ns row fails and every arc is left out.
+     - medium
+     - Index slews below the twin's zero-load slew take the zero-load shape scaled in time. A failed search
+       names the pin, the edge and the slew reached.
+     - ``test_twin.py::test_below_reach_is_scaled``, ``test_above_reach_is_searched``,
+       ``test_search_reach`` (0.9% and 1.1% above the zero-load slew), ``test_search_not_converging``.
+       The char run marks scaled rows in ``waveforms.json``.
+   * - R2
+     - A waveform sampled at 0 and 1 misses its end points (inv_1 at 5 fF undershoots to -64 mV and never
+       reaches 1.8 V).
+     - high
+     - Shapes are sampled between 2% and 98% on their own edge, undershoot is clipped and the end segments
+       are extended to 0 and 1. A replayed row must give its index slew within 1%.
+     - ``test_waveform.py::test_shape_clips_undershoot_and_extends_ends``, ``test_shape_needs_half_swing``,
+       ``test_shape_needs_settling``; ``test_twin.py::test_replayed_slew`` on every measured row.
+   * - R3
+     - The complementarity check over free CCC inputs stops mux2i_2 as not static CMOS.
+     - medium
+     - CCCs are composed first and only vectors reachable from the primary inputs are checked.
+     - ``test_logic.py::test_mux_select``, ``test_mux_internal_select_bar``; the ``arcs --check`` part.
+   * - R4
+     - ``abc -liberty`` fails on the six cells alone (no inverter or buffer), on one-cell files and with
+       several ``-liberty`` files in one call.
+     - high
+     - inv_1, buf_1 and nand2_1 are characterised with the six, and one library per corner is written for
+       synthesis beside the split files.
+     - The nine cells in signoff's ``[library] cells``, signed off in the signoff part.
+       ``test_map.py::test_design_maps_on_corner_library`` (adder4, mux4 and compare4 map on
+       ``build/lib/tt_025C_1v80.lib`` to our cells only), ``test_library_without_inverter_fails_in_abc``
+       (Yosys' "ABC failed" error on the corner library without inv_1 and buf_1); the mapping part;
+       ``test_liberty.py::test_corner_library_holds_the_split_cell_groups``.
+   * - R5
+     - Split files share the kit header's library name, and OpenSTA warns "library already exists" when a
+       corner's files are read together.
+     - medium
+     - Each split file is named ``CELL__CORNER``.
+     - signoff's ``liberty`` check in the signoff part; ``test_path.py::test_same_library_name_warns`` and the
+       timed-path part, which fail on any OpenSTA warning; ``test_liberty.py::test_split_files_are_named_cell_and_corner``.
+   * - R6
+     - Resuming by point identity reuses stale points (the doubled-length A2 copy finds every clean point), a
+       stage change reuses twin points, and a line cut short reads as a valid number.
+     - high
+     - Every point carries the hash of all that its deck is built from, and lines are written whole with a
+       checksum.
+     - ``test_keys.py::test_netlist_changes_key``, ``test_changed_netlist_reuses_no_point``,
+       ``test_stage_changes_key``, ``test_temperature_changes_key``; ``test_store.py``;
+       ``test_tables.py::test_stale_point``. The planted fault ``a221oi_1_a2_length`` re-measures every
+       a221oi_1 point of its copy and is caught by signoff's ``arcs`` check in the signoff part.
+   * - R7
+     - 64 conditions, two edges, about 13 slews and a refined grid at a 1 ps step come to 2.3 to 2.9 CPU
+       hours, beyond the 60 minutes of CI on two cores.
+     - medium
+     - Grids are refined outside CI and committed. The largest step is 10 ps for every row. Every part prints
+       its wall time.
+     - ``test_step.py`` (an xnor2_1 row at 10 ps against 0.5 ps, 0.5% on delay and 1% on slew); the wall
+       times in ``build/ci-times.log`` and ``reports/tt_025C_1v80.md``.
+   * - R8
+     - A 10-sample six-cell Monte Carlo deck of about 30,700 transistors needs about 28 GB and hours of
+       setup.
+     - medium
+     - A deck holds at most 500 transistors.
+     - ``stage.DECK_DEVICES``, which ``Bench.render`` enforces and the grid run meets by splitting its loads.
+       The Monte Carlo packing is ``spec:mc:one-sample-per-deck``.
+   * - R9
+     - A six-cell, 100-sample Monte Carlo takes about 90 CPU minutes, beyond the CI share.
+     - medium
+     - CI runs Monte Carlo on the ring's cell only, and the six-cell run is a release run with a report.
+     - ``spec:mc:pocv``, ``spec:mc:aocv``.
+   * - R10
+     - The A2 fault rebuilds the whole library, about 9 minutes on two cores for a221oi_1's 21 conditions
+       alone.
+     - low
+     - The fault's build characterises a221oi_1 alone from the changed netlist.
+     - ``tests/faults/a221oi_1_a2_length`` runs ``uvoc char --cell sky130_fd_sc_hd__a221oi_1 --netlist FILE``
+       on the changed copy; its time is part of the signoff part's wall time.
+   * - R11
+     - A derate bound of 0.02 alone passes a table with sigma halved or almost doubled (1.011 and 1.041
+       against 1.023 at depth 11).
+     - high
+     - A bound of 30% on the excess (derate - 1) is added, and one arc's sigma is compared with a second
+       seed within 30%.
+     - ``spec:ring:derate``, ``spec:mc:pocv-second-deck``.
+   * - R12
+     - Without ``.option seed`` an inv_1 delay under ``tt_mm`` changed from run to run, and ``reset`` drew
+       new mismatch within one sample.
+     - high
+     - Each deck sets ``.option seed``, and the loop switches sources with ``alter`` and never resets.
+     - ``spec:mc:pocv``, ``spec:mc:seed-sequence``.
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - Rise and fall sigma of 4% each, nearly independent, give a late derate of 1.085 at depth 1 from the
+       two-edge sum, where a path carrying one edge needs 1.12, and the ring check passes on the same sum.
+     - high
+     - Derates are taken per launch edge and the worse is written to ``aocv.txt``. The two-edge figure is
+       the separate ring derate, and a single-edge chain is checked against fresh Monte Carlo.
+     - ``spec:mc:aocv``, ``spec:mc:aocv-single-edge``.
+   * - P2
+     - Only tt is in the lock and in CI, so an ss table 15% wrong between points could ship.
+     - high
+     - ``signoff/release.toml`` includes the lock and lists every shipped corner, and must give SIGNOFF PASS
+       on the release build before a corner is published.
+     - ``spec:release-signoff``.
+   * - P3
+     - 12% of parasitic delay on silicon reads as S = -0.48 on typical silicon when the rings are simulated
+       without wiring.
+     - high
+     - Each row of ``periods.csv`` names the ring's extracted netlist, and no S is given without one.
+     - ``spec:locate``.
+   * - P4
+     - Two seeds share the deck and the statistics code, so a doubled sigma doubles in both.
+     - high
+     - One arc with unequal rise and fall sigma is simulated by a separately written deck, and the test
+       takes each edge's sigma from the raw delays.
+     - ``spec:mc:pocv-second-deck``.
+   * - P5
+     - A corrected measure statement leaves every key unchanged, so Liberty is written from old delays.
+     - high
+     - The key hashes the whole rendered deck, the ngspice version and the model files, and ``write``
+       refuses a stale key.
+     - ``test_keys.py``, ``test_tables.py::test_stale_point``.
+   * - S1
+     - xnor2_1 at ss_n40C_1v60 on the tt grid would declare 0.0696 pF, where its output slew is 3.4 ns
+       against a top slew index of 1.5 ns.
+     - high
+     - A grid per cell and kit Liberty, and ``max_capacitance`` where the slowest arc reaches
+       ``default_max_transition`` at the smallest index slew, held by a second simulation.
+     - ``spec:grid:per-kit-liberty``, ``spec:max-capacitance``.
+   * - S2
+     - The user's own ``uvoc mc`` command writes no derate, because chains were built only for cells named
+       with ``--chain``.
+     - medium
+     - Every cell is chained on its slowest inverting condition by default.
+     - ``spec:mc:chain-every-cell``.
+   * - S3
+     - ``--depth 1..1`` leaves the fit undetermined, ``1..2`` misses depth 11 by about 37%, and fa_1 with 13
+       stages needs 504 transistors.
+     - medium
+     - A fit needs four depths with a and b not negative, depths beyond D are refused without one, and the
+       planner names the largest depth that fits.
+     - ``spec:mc:aocv-fit``.
+   * - S4
+     - Five 100-sample runs packed to 500 transistors spend about 15 minutes in setup alone.
+     - medium
+     - One sample per deck, and the deck size is chosen by measured setup per sample.
+     - ``spec:mc:one-sample-per-deck``.
+   * - S5
+     - numpy's solver gave S not exactly -1 in 2,251 of 10,000 random cases, and a swap of sf and fs
+       leaves S at -1, 0 and 1.
+     - medium
+     - Cramer's rule per quadrant, rows for K exactly -1 and 1, and a planted swap of sf and fs.
+     - ``spec:locate:cramer``.
+   * - L1
+     - Deck seeds of ``--seed`` plus the deck index make a run under seed 8 repeat 96 of the 100 samples of
+       seed 7, so the second-seed check cannot fail.
+     - high
+     - Deck seeds come from numpy's ``SeedSequence`` of the seed and the deck index.
+     - ``spec:mc:seed-sequence``.
+   * - L2
+     - ``mc --corner ss_n40C_1v60`` would draw mismatch on the tt models.
+     - high
+     - The section is ``PROCESS_mm``.
+     - ``spec:mc:process-mm``.

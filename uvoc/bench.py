@@ -1,0 +1,711 @@
+import argparse
+import json
+import os
+import sys
+import time
+from dataclasses import dataclass
+
+from . import decks, kit, netlist, report
+from . import path as path_module
+from .char import grid, measure, stage, twin, waveform
+from .logic import ccc
+from .logic import cell as cell_module
+
+TOLERANCE = 0.10
+FANOUT = 3
+STOP_RETRIES = 2
+CAPACITANCE = "sky130_fd_sc_hd__xnor2_1:A"
+BUILD = "build"
+EDGES = ("rise", "fall")
+CAPACITANCE_UNITS = {"ff": 1e-15, "pf": 1e-12, "nf": 1e-9}
+
+
+class BenchError(Exception):
+    pass
+
+
+def compare(lookup, bench, tolerance=TOLERANCE):
+    """Relative error of a table value against the bench, and whether it is within the tolerance."""
+    try:
+        return path_module.compare(lookup, bench, tolerance)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+
+
+def slowest(candidates):
+    """The item of the (centre delay, item) pair with the largest delay."""
+    if not candidates:
+        raise BenchError("no condition to choose from")
+    return max(candidates, key=lambda pair: pair[0])[1]
+
+
+def _when(text):
+    return "".join(text.split())
+
+
+# written liberty
+
+class CellLiberty:
+    """One cell of a written Liberty file; times in ns and capacitances in pF."""
+
+    def __init__(self, library, cell):
+        self.path = library.path
+        self.cell = cell
+        self.library = library
+        self.group = next((g for g in library.group.get_groups("cell") if kit.liberty_text(g.args[0]) == cell), None)
+        if self.group is None:
+            raise BenchError(f"{self.path}: no cell {cell}")
+        try:
+            self.time_scale = library.time_unit() / 1e-9
+        except path_module.PathError as error:
+            raise BenchError(str(error)) from None
+        unit = library.group["capacitive_load_unit"]
+        try:
+            self.capacitance_scale = float(unit[0]) * CAPACITANCE_UNITS[kit.liberty_text(unit[1]).lower()] / 1e-12
+        except (TypeError, IndexError, KeyError, ValueError):
+            raise BenchError(f"{self.path}: capacitive_load_unit {unit} not understood") from None
+        self.pins = {kit.liberty_text(p.args[0]): p for p in self.group.get_groups("pin")}
+        self.templates = {kit.liberty_text(t.args[0]): t for t in library.group.get_groups("lu_table_template")}
+
+    def pin(self, name):
+        if name not in self.pins:
+            raise BenchError(f"{self.path}: {self.cell} has no pin {name}")
+        return self.pins[name]
+
+    def capacitance(self, pin, edge):
+        value = self.pin(pin)[f"{edge}_capacitance"]
+        if value is None:
+            raise BenchError(f"{self.path}: {self.cell} pin {pin} has no {edge}_capacitance")
+        try:
+            return float(value) * self.capacitance_scale
+        except ValueError:
+            raise BenchError(f"{self.path}: {self.cell} pin {pin}: {edge}_capacitance {value} "
+                             "is not a number") from None
+
+    def arcs(self):
+        """(output, related) of every timing group."""
+        found = set()
+        for name, pin in self.pins.items():
+            for timing in pin.get_groups("timing"):
+                found.add((name, kit.liberty_text(timing["related_pin"])))
+        return found
+
+    def timing(self, output, related, when=None, sense=None):
+        """The conditional group whose when equals the given one, or without a when the default group."""
+        found = []
+        for group in self.pin(output).get_groups("timing"):
+            if group["related_pin"] is None or kit.liberty_text(group["related_pin"]) != related:
+                continue
+            if sense is not None and kit.liberty_text(group["timing_sense"]) != sense:
+                continue
+            written = group["when"]
+            written = None if written is None else _when(kit.liberty_text(written))
+            if written == (None if when is None else _when(when)):
+                found.append(group)
+        if len(found) != 1:
+            label = f"when {when}" if when is not None else " ".join(filter(None, ["default", sense, "group"]))
+            raise BenchError(f"{self.path}: {self.cell} {related} -> {output}: {len(found)} timing groups "
+                             f"match ({label})")
+        return found[0]
+
+    def table(self, timing, name):
+        """(slews, loads, values) of one table of a timing group."""
+        groups = timing.get_groups(name)
+        where = f"{self.path}: {self.cell} {kit.liberty_text(timing['related_pin'])} {name}"
+        if len(groups) != 1:
+            raise BenchError(f"{where}: {len(groups)} tables")
+        table = groups[0]
+        template = self.templates.get(kit.liberty_text(table.args[0])) if table.args else None
+        if template is None or kit.liberty_text(template["variable_1"]) != "input_net_transition" \
+                or kit.liberty_text(template["variable_2"]) != "total_output_net_capacitance":
+            raise BenchError(f"{where}: template is not input_net_transition by total_output_net_capacitance")
+        try:
+            slews = [v * self.time_scale for v in kit.liberty_floats(table["index_1"])]
+            loads = [v * self.capacitance_scale for v in kit.liberty_floats(table["index_2"])]
+            values = [[v * self.time_scale for v in kit.liberty_floats(row)] for row in table["values"]]
+        except (TypeError, ValueError):
+            raise BenchError(f"{where}: index or values missing or not numbers") from None
+        if len(values) != len(slews) or any(len(row) != len(loads) for row in values) or len(slews) < 2 \
+                or len(loads) < 2:
+            raise BenchError(f"{where}: {len(values)} rows for {len(slews)} slews and {len(loads)} loads")
+        return slews, loads, values
+
+    def lookup(self, timing, out_edge, slew, load):
+        """(delay, slew) in ns, bilinear in input slew (ns) and load (pF)."""
+        delay = grid.bilinear(*self.table(timing, f"cell_{out_edge}"), slew, load)
+        transition = grid.bilinear(*self.table(timing, f"{out_edge}_transition"), slew, load)
+        return delay, transition
+
+    def centre(self, timing, out_edge):
+        _, _, values = self.table(timing, f"cell_{out_edge}")
+        return values[len(values) // 2][len(values[0]) // 2]
+
+    def arc_timing(self, arc, condition):
+        if len(arc.conditions) == 1:
+            return self.timing(arc.output, arc.related, None, condition.sense)
+        return self.timing(arc.output, arc.related, condition.when())
+
+
+def read_liberty(pattern, corner):
+    """{cell: CellLiberty} from the split files of a corner."""
+    try:
+        files = path_module.liberty_files(pattern)
+    except path_module.PathError as error:
+        raise BenchError(str(error)) from None
+    cells = {}
+    for file in files:
+        try:
+            library = path_module.Library.read(file)
+        except path_module.PathError as error:
+            raise BenchError(str(error)) from None
+        for attribute, expected in (("nom_voltage", corner.vdd), ("nom_temperature", corner.temp)):
+            value = library.group[attribute]
+            if value is None:
+                raise BenchError(f"{file}: library has no {attribute}")
+            if abs(float(value) - expected) > 1e-6:
+                raise BenchError(f"{file}: {attribute} {value} is not that of corner {corner.name}")
+        names = [kit.liberty_text(g.args[0]) for g in library.group.get_groups("cell")]
+        if not names:
+            raise BenchError(f"{file}: no cell group")
+        for name in names:
+            if name in cells:
+                raise BenchError(f"{name}: in {cells[name].path} and {file}")
+            cells[name] = CellLiberty(library, name)
+    return cells
+
+
+# characterisation records
+
+@dataclass
+class Twin:
+    related: str
+    edge: str
+    output: str
+    condition: object
+
+    @property
+    def ramp_edge(self):
+        return stage.input_edge(self.edge, self.condition.sense)
+
+
+def _condition(view, output, related, when, where):
+    try:
+        arc = view.arc(output, related)
+    except KeyError:
+        raise BenchError(f"{where}: {view.name} has no arc {related} -> {output}") from None
+    for condition in arc.conditions:
+        if condition.when() == (when or ""):
+            return condition
+    raise BenchError(f"{where}: {view.name} {related} -> {output} has no condition {when}")
+
+
+def read_records(view, folder):
+    """The twin of every input pin and edge, and the probes, from the characterisation run."""
+    where = os.path.join(folder, "waveforms.json")
+    try:
+        with open(where) as handle:
+            saved = json.load(handle)
+    except FileNotFoundError:
+        raise BenchError(f"{view.name}: no characterisation ({where} is missing)") from None
+    except (OSError, json.JSONDecodeError) as error:
+        raise BenchError(f"{where}: {error}") from None
+    twins = {}
+    try:
+        for record in saved["waveforms"]:
+            if not record.get("output"):
+                raise BenchError(f"{where}: {record['pin']} {record['edge']} has no twin output")
+            condition = _condition(view, record["output"], record["pin"], record["condition"], where)
+            twins[(record["pin"], record["edge"])] = Twin(record["pin"], record["edge"], record["output"], condition)
+        probes = [dict(p) for p in saved["probes"]]
+        for probe in probes:
+            probe["condition"] = view.arc(probe["output"], probe["related"]).conditions[probe["condition_index"]]
+            float(probe["delay"])
+    except (KeyError, TypeError, IndexError, ValueError) as error:
+        raise BenchError(f"{where}: garbled record ({error!r})") from None
+    missing = [f"{pin} {edge}" for pin in view.logic.inputs for edge in EDGES if (pin, edge) not in twins]
+    if missing:
+        raise BenchError(f"{where}: no twin for {', '.join(missing)}")
+    return twins, probes
+
+
+# bench cases
+
+@dataclass
+class Case:
+    cell: str
+    arc: object
+    condition: object
+    in_edge: str
+    timing: object
+    twin: Twin
+    load: float
+    stop: float
+
+    @property
+    def out_edge(self):
+        return stage.output_edge(self.in_edge, self.condition.sense)
+
+    def label(self):
+        return f"{self.cell} {self.arc.related}->{self.arc.output} when {self.condition.when() or '1'} {self.in_edge}"
+
+
+def plan_cases(view, liberty, twins):
+    """One case per arc and input edge, at the slowest condition for that edge."""
+    written = liberty.arcs()
+    derived = {(arc.output, arc.related) for arc in view.arcs}
+    extra = sorted(written - derived)
+    if extra:
+        raise BenchError(f"{liberty.path}: {view.name} has timing groups for {extra} that the netlist does not give")
+    cases = []
+    for arc in view.arcs:
+        timings = [(condition, liberty.arc_timing(arc, condition)) for condition in arc.conditions]
+        for in_edge in EDGES:
+            candidates = [(liberty.centre(timing, stage.output_edge(in_edge, condition.sense)), (condition, timing))
+                          for condition, timing in timings]
+            condition, timing = slowest(candidates)
+            out_edge = stage.output_edge(in_edge, condition.sense)
+            load = FANOUT * liberty.capacitance(arc.related, out_edge)
+
+            # stop time from the tables, doubled when a crossing is missed
+            source = twins[(arc.related, in_edge)]
+            twin_timing = liberty.arc_timing(view.arc(source.output, source.related), source.condition)
+            twin_delay, twin_slew = liberty.lookup(twin_timing, in_edge, twin.RAMP_NS,
+                                                   liberty.capacitance(arc.related, in_edge))
+            delay, slew = liberty.lookup(timing, out_edge, max(twin_slew, 0.0), load)
+            stop = stage.START_NS + twin.RAMP_NS + 3 * (abs(twin_delay) + abs(twin_slew) + abs(delay) + abs(slew)) + 0.1
+            cases.append(Case(view.name, arc, condition, in_edge, timing, source, load, stop))
+    return cases
+
+
+class Deck:
+    """Benches of one cell in one ngspice deck, each a ramp, a twin, the cell and its fanout."""
+
+    def __init__(self, view, corner, header):
+        self.view = view
+        self.corner = corner
+        self.vdd = corner.vdd
+        self.thresholds = {edge: waveform.Thresholds.from_header(header, edge) for edge in EDGES}
+        self.output_levels = {edge: float(header[f"output_threshold_pct_{edge}"]) / 100 for edge in EDGES}
+        self.benches = []
+        self.sources = []
+        self.copies = []
+
+    def devices(self):
+        return len(self.copies) * len(self.view.subckt.devices)
+
+    def instance(self, connect):
+        nodes = []
+        for pin in self.view.subckt.pins:
+            nodes.append(self.view.rail(pin) if pin in self.view.supplies else connect(pin))
+        self.copies.append({"nodes": nodes, "load": 0.0, "outputs": []})
+
+    def add_bench(self, related, twin_output):
+        """Ramp, twin, the cell under test and FANOUT copies on each of its outputs; returns its index."""
+        index = len(self.benches)
+        tag = f"b{index}"
+        inputs, outputs = self.view.logic.inputs, self.view.logic.outputs
+        sides = [p for p in inputs if p != related]
+        ramp = f"{tag}_ramp"
+        self.sources += [ramp] + [f"{tag}_t_{p.lower()}" for p in sides] + [f"{tag}_c_{p.lower()}" for p in sides]
+        driven = f"{tag}_in"
+
+        def twin_pin(pin):
+            if pin == related:
+                return f"n_{ramp}"
+            if pin in inputs:
+                return f"n_{tag}_t_{pin.lower()}"
+            return driven if pin == twin_output else f"{tag}_t_{pin.lower()}"
+
+        def cell_pin(pin):
+            if pin == related:
+                return driven
+            if pin in inputs:
+                return f"n_{tag}_c_{pin.lower()}"
+            return f"{tag}_y_{pin.lower()}"
+
+        self.instance(twin_pin)
+        self.instance(cell_pin)
+        for output in outputs:
+            for k in range(FANOUT):
+                def load_pin(pin, output=output, k=k):
+                    if pin == related:
+                        return f"{tag}_y_{output.lower()}"
+                    if pin in inputs:
+                        return f"n_{tag}_c_{pin.lower()}"
+                    return f"{tag}_l{k}_{output.lower()}_{pin.lower()}"
+                self.instance(load_pin)
+        self.benches.append((related, twin_output))
+        return index
+
+    def level(self, bit):
+        return self.vdd if bit else 0.0
+
+    def constant(self, level):
+        return f"0 {level:.6g} 1 {level:.6g}"
+
+    def ramp(self, edge):
+        times, levels = twin.ramp()
+        points = waveform.pwl(times, levels, self.vdd, edge == "rise", stage.START_NS)
+        return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
+
+    def row(self, name, bench, case, stop):
+        """Every source of the deck set for one case; the other benches stay at rest."""
+        tag = f"b{bench}"
+        related = case.arc.related
+        settings = {source: self.constant(0.0) for source in self.sources}
+        settings[f"{tag}_ramp"] = self.ramp(case.twin.ramp_edge)
+        for pin in self.view.logic.inputs:
+            if pin == related:
+                continue
+            settings[f"{tag}_t_{pin.lower()}"] = self.constant(self.level(case.twin.condition.side[pin]))
+            settings[f"{tag}_c_{pin.lower()}"] = self.constant(self.level(case.condition.side[pin]))
+        node_in = f"{tag}_in"
+        node_out = f"{tag}_y_{case.arc.output.lower()}"
+        return {"name": name, "sources": list(settings.items()), "step": stage.MAX_STEP_NS * 1e-9,
+                "stop": stop * 1e-9, "max_step": stage.MAX_STEP_NS * 1e-9, "trace": None, "probes": [],
+                "measures": self.measures(name, node_in, case.in_edge, node_out, case.out_edge)}
+
+    def _slew_levels(self, edge):
+        low, high = self.thresholds[edge].lower * self.vdd, self.thresholds[edge].upper * self.vdd
+        return (low, high) if edge == "rise" else (high, low)
+
+    def measures(self, name, node_in, in_edge, node_out, out_edge, slews=True):
+        lines = []
+        if slews:
+            first, second = self._slew_levels(in_edge)
+            lines.append(f"{name}_in trig v({node_in}) val={first:.6g} {in_edge}=1 "
+                         f"targ v({node_in}) val={second:.6g} {in_edge}=1")
+        lines.append(f"{name}_d trig v({node_in}) val={self.thresholds[in_edge].delay * self.vdd:.6g} {in_edge}=1 "
+                     f"targ v({node_out}) val={self.output_levels[out_edge] * self.vdd:.6g} {out_edge}=1")
+        if slews:
+            first, second = self._slew_levels(out_edge)
+            lines.append(f"{name}_s trig v({node_out}) val={first:.6g} {out_edge}=1 "
+                         f"targ v({node_out}) val={second:.6g} {out_edge}=1")
+        return lines
+
+    def render(self, rows, purpose):
+        if self.devices() > stage.DECK_DEVICES:
+            raise BenchError(f"{self.view.name}: {len(self.copies)} instances hold {self.devices()} transistors, "
+                             f"more than {stage.DECK_DEVICES} in one deck")
+        return decks.render("stage.sp.j2", models=decks.model_lines(self.corner.process, [self.view.subckt]),
+                            temp=self.corner.temp, vdd=self.vdd, cell=self.view.name,
+                            cell_text=self.view.subckt.text, inputs=self.sources, copies=self.copies, rows=rows,
+                            purpose=purpose)
+
+    def run(self, folder, name, rows, purpose):
+        """Values of a session, run again with doubled stop times for rows that miss a measure."""
+        pending = {row["name"]: row for row in rows}
+        values = {}
+        for attempt in range(STOP_RETRIES + 1):
+            deck = self.render(list(pending.values()), purpose)
+            found = decks.run(folder, deck, f"{name}.sp" if attempt == 0 else f"{name}_{attempt}.sp")
+            for row_name, row in list(pending.items()):
+                wanted = [m.split()[0] for m in row["measures"]]
+                values.update({w: found[w] for w in wanted if w in found})
+                if all(w in found for w in wanted):
+                    del pending[row_name]
+                else:
+                    row["stop"] *= 2
+            if not pending:
+                return values
+        return values
+
+    def derate(self, edge):
+        return self.thresholds[edge].derate
+
+
+def pack(view, benches):
+    """Split the benches of a cell, in order, into decks of at most the transistor limit."""
+    size = (2 + FANOUT * len(view.logic.outputs)) * len(view.subckt.devices)
+    if size > stage.DECK_DEVICES:
+        raise BenchError(f"{view.name}: one bench holds {size} transistors, more than {stage.DECK_DEVICES}")
+    per_deck = stage.DECK_DEVICES // size
+    return [benches[k:k + per_deck] for k in range(0, len(benches), per_deck)]
+
+
+def simulate_cell(view, corner, header, cases, folder):
+    """Bench results of every case of one cell."""
+    order = []
+    for case in cases:
+        key = (case.arc.related, case.twin.output)
+        if key not in order:
+            order.append(key)
+    results = []
+    for number, keys in enumerate(pack(view, order)):
+        deck = Deck(view, corner, header)
+        index = {key: deck.add_bench(*key) for key in keys}
+        chosen = [case for case in cases if (case.arc.related, case.twin.output) in index]
+        rows = [deck.row(f"r{k}", index[(c.arc.related, c.twin.output)], c, c.stop) for k, c in enumerate(chosen)]
+        values = deck.run(folder, f"bench{number}", rows, "documents' bench")
+        for k, case in enumerate(chosen):
+            name = f"r{k}"
+            missing = [part for part in ("in", "d", "s") if f"{name}_{part}" not in values]
+            if missing:
+                what = {"in": "input slew", "d": "delay", "s": "output slew"}
+                raise BenchError(f"{case.label()}: no {', '.join(what[m] for m in missing)} within "
+                                 f"{case.stop * 2 ** STOP_RETRIES:.3g} ns (see {folder})")
+            input_slew = values[f"{name}_in"] * 1e9 / deck.derate(case.in_edge)
+            delay = values[f"{name}_d"] * 1e9
+            slew = values[f"{name}_s"] * 1e9 / deck.derate(case.out_edge)
+            results.append((case, input_slew, delay, slew))
+    return results
+
+
+def entry(liberty, case, input_slew, delay, slew):
+    lookup_delay, lookup_slew = liberty.lookup(case.timing, case.out_edge, input_slew, case.load)
+    delay_error, delay_ok = compare(lookup_delay, delay)
+    slew_error, slew_ok = compare(lookup_slew, slew)
+    return {"cell": case.cell, "related": case.arc.related, "output": case.arc.output,
+            "when": case.condition.when(), "twin_when": case.twin.condition.when(), "twin_output": case.twin.output,
+            "in_edge": case.in_edge, "out_edge": case.out_edge, "input_slew_ns": input_slew, "load_pf": case.load,
+            "bench_delay_ns": delay, "bench_slew_ns": slew, "lookup_delay_ns": lookup_delay,
+            "lookup_slew_ns": lookup_slew, "delay_error": delay_error, "slew_error": slew_error,
+            "passed": delay_ok and slew_ok}
+
+
+# pin capacitance against a capacitor
+
+def capacitance_check(view, liberty, twins, probes, corner, header, pin, folder):
+    """Twin delay into the real pin, into a capacitor of the written value and into nothing, per edge."""
+    if pin not in view.logic.inputs:
+        raise BenchError(f"{view.name} has no input pin {pin}")
+    deck = Deck(view, corner, header)
+    deck.sources = ["ramp"] + [f"t_{p.lower()}" for p in view.logic.inputs if p != pin] + \
+                   [f"c_{p.lower()}" for p in view.logic.inputs if p != pin]
+    written = {edge: liberty.capacitance(pin, edge) for edge in EDGES}
+    outputs = {edge: twins[(pin, edge)].output for edge in EDGES}
+    loads = ["pin", "capacitor_rise", "capacitor_fall", "open"]
+
+    def twin_pin(load):
+        def connect(p):
+            if p == pin:
+                return "n_ramp"
+            if p in view.logic.inputs:
+                return f"n_t_{p.lower()}"
+            return f"{load}_{p.lower()}"
+        return connect
+
+    for load in loads:
+        deck.instance(twin_pin(load))
+        if load.startswith("capacitor"):
+            edge = load.split("_")[1]
+            deck.copies[-1]["load"] = written[edge] * 1e-12
+            deck.copies[-1]["outputs"] = [(f"_{load}", f"{load}_{outputs[edge].lower()}")]
+
+    # the copy holds the pin's slowest condition, one of the side states that the written mean covers
+    sides = {}
+    for edge in EDGES:
+        chosen = [p for p in probes if p["related"] == pin and p["in_edge"] == edge]
+        if not chosen:
+            raise BenchError(f"{view.name} {pin} {edge}: no probe in the characterisation record")
+        sides[edge] = max(chosen, key=lambda p: p["delay"])["condition"]
+    if outputs["rise"] != outputs["fall"]:
+        raise BenchError(f"{view.name} {pin}: the twin drives from {outputs['rise']} rising and from "
+                         f"{outputs['fall']} falling, one copy cannot take both")
+    driven = f"pin_{outputs['rise'].lower()}"
+
+    def copy_pin(p):
+        if p == pin:
+            return driven
+        if p in view.logic.inputs:
+            return f"n_c_{p.lower()}"
+        return f"copy_{p.lower()}"
+    deck.instance(copy_pin)
+
+    rows = []
+    for edge in EDGES:
+        source = twins[(pin, edge)]
+        settings = {"ramp": deck.ramp(source.ramp_edge)}
+        for p in view.logic.inputs:
+            if p != pin:
+                settings[f"t_{p.lower()}"] = deck.constant(deck.level(source.condition.side[p]))
+                settings[f"c_{p.lower()}"] = deck.constant(deck.level(sides[edge].side[p]))
+        measures = []
+        for load in ("pin", f"capacitor_{edge}", "open"):
+            label = f"{edge}_{load.split('_')[0]}"
+            measures += deck.measures(label, "n_ramp", source.ramp_edge, f"{load}_{source.output.lower()}", edge,
+                                      slews=False)
+        timing = liberty.arc_timing(view.arc(source.output, pin), source.condition)
+        delay, slew = liberty.lookup(timing, edge, twin.RAMP_NS, written[edge])
+        stop = stage.START_NS + twin.RAMP_NS + 4 * (abs(delay) + abs(slew)) + 0.1
+        rows.append({"name": edge, "sources": list(settings.items()), "step": stage.MAX_STEP_NS * 1e-9,
+                     "stop": stop * 1e-9, "max_step": stage.MAX_STEP_NS * 1e-9, "trace": None, "probes": [],
+                     "measures": measures})
+    values = deck.run(folder, "capacitance", rows, "pin capacitance")
+
+    result = []
+    for edge in EDGES:
+        delays = {}
+        for load in ("pin", "capacitor", "open"):
+            name = f"{edge}_{load}_d"
+            if name not in values:
+                raise BenchError(f"{view.name} {pin} {edge}: no twin delay into the {load} (see {folder})")
+            delays[load] = values[name] * 1e9
+        error, passed = compare(delays["capacitor"], delays["pin"])
+        result.append({"cell": view.name, "pin": pin, "edge": edge, "capacitance_pf": written[edge],
+                       "twin_when": twins[(pin, edge)].condition.when(), "when": sides[edge].when(),
+                       "delay_pin_ns": delays["pin"], "delay_capacitor_ns": delays["capacitor"],
+                       "delay_open_ns": delays["open"], "increment_pin_ns": delays["pin"] - delays["open"],
+                       "increment_capacitor_ns": delays["capacitor"] - delays["open"],
+                       "error": error, "passed": passed})
+    return result
+
+
+# command
+
+def prepare(corner, pattern, capacitance):
+    """Everything read and checked before any simulation."""
+    liberties = read_liberty(pattern, corner)
+    header = kit.kit_header(kit.header_liberty(corner))
+    cells = {}
+    for name in sorted(liberties):
+        folder = os.path.join(BUILD, "char", corner.name, name)
+        netlist_path = None
+        meta = os.path.join(folder, "meta.json")
+        if os.path.exists(meta):
+            try:
+                with open(meta) as handle:
+                    netlist_path = json.load(handle).get("netlist")
+            except (OSError, json.JSONDecodeError, AttributeError) as error:
+                raise BenchError(f"{meta}: {error}") from None
+        view = cell_module.load(name, netlist_path, corner=corner.name)
+        twins, probes = read_records(view, folder)
+        cases = plan_cases(view, liberties[name], twins)
+        cells[name] = (view, twins, probes, cases)
+    cell, _, pin = capacitance.partition(":")
+    cell = kit.full_name(cell)
+    if cell not in cells or not pin:
+        raise BenchError(f"--capacitance {capacitance}: give CELL:PIN of a cell in the Liberty files")
+    return liberties, header, cells, (cell, pin)
+
+
+def run(corner, pattern, capacitance, jobs):
+    liberties, header, cells, (cap_cell, cap_pin) = prepare(corner, pattern, capacitance)
+    base = os.path.join(BUILD, "bench", corner.name)
+    outcome = {}
+
+    def cell_job(name):
+        def job(worker):
+            view, _, _, cases = cells[name]
+            found = simulate_cell(view, corner, header, cases, os.path.join(base, name))
+            outcome[name] = [entry(liberties[name], *item) for item in found]
+        return job
+
+    def capacitance_job(worker):
+        view, twins, probes, _ = cells[cap_cell]
+        outcome["capacitance"] = capacitance_check(view, liberties[cap_cell], twins, probes, corner, header,
+                                                   cap_pin, os.path.join(base, "capacitance"))
+
+    workers = measure.Workers(jobs)
+    workers.run([capacitance_job] + [cell_job(name) for name in cells])
+    arcs = [item for name in cells for item in outcome[name]]
+    return arcs, outcome["capacitance"]
+
+
+def worst(item):
+    return max(abs(item["delay_error"]), abs(item["slew_error"]))
+
+
+def percent(value):
+    return f"{100 * value:+.2f}%"
+
+
+def picoseconds(value):
+    return f"{1000 * value:.2f}"
+
+
+def short(item):
+    return (f"{item['cell'][len(kit.LIBRARY) + 2:]} {item['related']} -> {item['output']} "
+            f"when {item['when'] or '1'}, {item['in_edge']}/{item['out_edge']}")
+
+
+def render_report(corner, arcs, capacitance, command, run_commit, wall):
+    misses = sum(not item["passed"] for item in arcs)
+    lines = [f"# Documents' bench at {corner}", "",
+             f"Written by `{command}` at commit {run_commit}, in {wall:.0f} s of wall time.", "",
+             "Every arc of the written Liberty is simulated whole in the bench of the reference document: a 10 ps "
+             "ramp drives the twin, the twin drives the related pin of the cell, and the output is loaded by "
+             f"{FANOUT} copies of the cell through the same pin. The cell holds the side values of its slowest "
+             "condition for each input edge. The table lookup is taken from the matching timing group at the "
+             f"measured input slew and at {FANOUT} times the written pin capacitance. An arc passes when the "
+             f"lookup is within {100 * TOLERANCE:.0f}% of the bench for delay and output slew. "
+             f"{misses} of {len(arcs)} arcs and edges miss.", "",
+             "| figure | worst error | arc |", "|---|---|---|"]
+    for kind in ("delay", "slew"):
+        item = max(arcs, key=lambda entry: abs(entry[f"{kind}_error"]))
+        lines.append(f"| {kind} | {percent(item[f'{kind}_error'])} | {short(item)} |")
+    lines += ["", "| cell | arc | when | edges (in/out) | input slew (ps) | load (fF) | delay, bench (ps) "
+              "| delay, table (ps) | error | slew, bench (ps) | slew, table (ps) | error | result |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for item in sorted(arcs, key=worst, reverse=True):
+        lines.append(f"| {item['cell'][len(kit.LIBRARY) + 2:]} | {item['related']} -> {item['output']} "
+                     f"| {item['when'] or '1'} | {item['in_edge']}/{item['out_edge']} "
+                     f"| {picoseconds(item['input_slew_ns'])} | {1000 * item['load_pf']:.2f} "
+                     f"| {picoseconds(item['bench_delay_ns'])} | {picoseconds(item['lookup_delay_ns'])} "
+                     f"| {percent(item['delay_error'])} | {picoseconds(item['bench_slew_ns'])} "
+                     f"| {picoseconds(item['lookup_slew_ns'])} | {percent(item['slew_error'])} "
+                     f"| {'pass' if item['passed'] else 'over 10%'} |")
+    cell, pin = capacitance[0]["cell"], capacitance[0]["pin"]
+    lines += ["", "## Pin capacitance", "",
+              f"The twin of {cell} pin {pin} drives the real pin of one copy (sides held at the pin's slowest "
+              "condition), a capacitor of the written value and no load. The twin delay into the "
+              f"capacitor must be within {100 * TOLERANCE:.0f}% of the delay into the pin. The increments over the "
+              "unloaded twin show how much of the delay the load accounts for.", "",
+              "| edge | capacitance (fF) | into pin (ps) | into capacitor (ps) | unloaded (ps) | increment, pin (ps) "
+              "| increment, capacitor (ps) | error | result |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for item in capacitance:
+        lines.append(f"| {item['edge']} | {1000 * item['capacitance_pf']:.3f} | {picoseconds(item['delay_pin_ns'])} "
+                     f"| {picoseconds(item['delay_capacitor_ns'])} | {picoseconds(item['delay_open_ns'])} "
+                     f"| {picoseconds(item['increment_pin_ns'])} | {picoseconds(item['increment_capacitor_ns'])} "
+                     f"| {percent(item['error'])} | {'pass' if item['passed'] else 'over 10%'} |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    parser = argparse.ArgumentParser(prog="uvoc bench", description="documents' bench against table lookup")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--lib", help="Liberty glob (default build/lib/CORNER/*.lib)")
+    parser.add_argument("--capacitance", default=CAPACITANCE, metavar="CELL:PIN")
+    parser.add_argument("--jobs", type=int, default=0)
+    args = parser.parse_args(argv)
+    started = time.time()
+    try:
+        corner = kit.parse_corner(args.corner)
+        pattern = args.lib or os.path.join(BUILD, "lib", corner.name, "*.lib")
+        arcs, capacitance = run(corner, pattern, args.capacitance, args.jobs or os.cpu_count() or 1)
+    except (BenchError, kit.KitError, netlist.NetlistError, ccc.LogicError, decks.SimulationError) as error:
+        print(f"uvoc bench: {error}", file=sys.stderr)
+        return 2
+    wall = time.time() - started
+
+    command = " ".join(["uvoc", "bench"] + argv)
+    run_commit = report.commit()
+    folder = os.path.join(BUILD, "bench", corner.name)
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "bench.json"), "w") as handle:
+        json.dump({"corner": corner.name, "command": command, "commit": run_commit, "tolerance": TOLERANCE,
+                   "fanout": FANOUT, "wall_s": round(wall, 1), "arcs": arcs, "capacitance": capacitance},
+                  handle, indent=1)
+    text = render_report(corner.name, arcs, capacitance, command, run_commit, wall)
+    os.makedirs("reports", exist_ok=True)
+    with open(os.path.join("reports", f"bench_{corner.name}.md"), "w") as handle:
+        handle.write(text)
+
+    for item in sorted(arcs, key=worst, reverse=True):
+        print(f"{item['cell']} {item['related']}->{item['output']} when {item['when'] or '1'} "
+              f"{item['in_edge']}/{item['out_edge']}  delay {1000 * item['bench_delay_ns']:.2f} ps "
+              f"{100 * item['delay_error']:+.2f}%  slew {1000 * item['bench_slew_ns']:.2f} ps "
+              f"{100 * item['slew_error']:+.2f}%  {'ok' if item['passed'] else 'over 10%'}")
+    for item in capacitance:
+        print(f"capacitance {item['cell']} {item['pin']} {item['edge']}: twin {1000 * item['delay_pin_ns']:.2f} ps "
+              f"into the pin, {1000 * item['delay_capacitor_ns']:.2f} ps into {1000 * item['capacitance_pf']:.3f} fF, "
+              f"{1000 * item['delay_open_ns']:.2f} ps unloaded, error {100 * item['error']:+.2f}%")
+    passed = all(item["passed"] for item in arcs + capacitance)
+    print(f"bench {corner.name}: {len(arcs)} arcs and edges, {wall:.0f} s, {'PASS' if passed else 'FAIL'}")
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
