@@ -1,4 +1,5 @@
 import json
+import subprocess
 
 import pytest
 
@@ -193,3 +194,21 @@ def test_markdown_holds_the_histograms(tmp_path):
                          "x", "y", kit_lines)
     section = text[text.index("## Errors against the kit's tables"):].splitlines()
     assert printed([line[4:] for line in section[2:]], "xnor2_1")["delay"] == ([0, 1, 0, 0, 0, 0], "7.00%")
+
+
+def test_commit_ignores_the_reports_of_the_run(tmp_path, monkeypatch):
+    def git(*args):
+        subprocess.run(["git", *args], cwd=tmp_path, check=True, capture_output=True)
+
+    git("init", "-q")
+    (tmp_path / "reports").mkdir()
+    (tmp_path / "reports" / "bench.md").write_text("old\n")
+    (tmp_path / "deck.py").write_text("old\n")
+    git("add", ".")
+    git("-c", "user.name=uvoc", "-c", "user.email=uvoc@localhost", "commit", "-q", "-m", "start")
+    monkeypatch.chdir(tmp_path)
+
+    (tmp_path / "reports" / "bench.md").write_text("new\n")
+    assert not report.commit().endswith("with uncommitted changes")
+    (tmp_path / "deck.py").write_text("new\n")
+    assert report.commit().endswith("with uncommitted changes")
