@@ -149,9 +149,9 @@ library ("sky130_fd_sc_hd__nand3b_4__tt_025C_1v80") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.002056747;
-            rise_capacitance : 0.002057061;
-            fall_capacitance : 0.002056433;
+            capacitance : 0.001968427;
+            rise_capacitance : 0.002142472;
+            fall_capacitance : 0.001794382;
             max_transition : 1.5;
             driver_waveform_rise : "nand3b_4_A_N_rise";
             driver_waveform_fall : "nand3b_4_A_N_fall";
@@ -160,9 +160,9 @@ library ("sky130_fd_sc_hd__nand3b_4__tt_025C_1v80") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.008047917;
-            rise_capacitance : 0.008089722;
-            fall_capacitance : 0.008006111;
+            capacitance : 0.007391285;
+            rise_capacitance : 0.007680694;
+            fall_capacitance : 0.007101875;
             max_transition : 1.5;
             driver_waveform_rise : "nand3b_4_B_rise";
             driver_waveform_fall : "nand3b_4_B_fall";
@@ -171,9 +171,9 @@ library ("sky130_fd_sc_hd__nand3b_4__tt_025C_1v80") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.0080275;
-            rise_capacitance : 0.008072556;
-            fall_capacitance : 0.007982444;
+            capacitance : 0.007568333;
+            rise_capacitance : 0.008070278;
+            fall_capacitance : 0.007066389;
             max_transition : 1.5;
             driver_waveform_rise : "nand3b_4_C_rise";
             driver_waveform_fall : "nand3b_4_C_fall";

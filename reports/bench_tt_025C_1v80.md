@@ -1,6 +1,6 @@
 # Documents' bench at tt_025C_1v80
 
-Written by `uvoc bench --corner tt_025C_1v80 --jobs 8` at commit fa6ad366ad5a with uncommitted changes, in 81 s of wall time.
+Written by `uvoc bench --corner tt_025C_1v80 --jobs 2` at commit eee74d3dde75, in 83 s of wall time.
 
 Every arc of the written Liberty is simulated whole in the bench of the reference document: a 10 ps ramp drives the twin, the twin drives the related pin of the cell, and the output is loaded by 3 copies of the cell through the same pin. The cell holds the side values of its slowest condition for each input edge. The table lookup is taken from the matching timing group at the measured input slew and at 3 times the written pin capacitance. An arc passes when the lookup is within 10% of the bench for delay and output slew. 0 of 54 arcs and edges miss.
 
