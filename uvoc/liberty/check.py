@@ -49,8 +49,9 @@ def written_groups(cell_group, path):
 
 def numbers(group, name, path, label):
     try:
-        return kit.liberty_floats(group[name]) if name != "values" else \
-            [kit.liberty_floats(row) for row in group[name]]
+        if name == "values":
+            return [kit.liberty_floats(row) for row in group[name]]
+        return kit.liberty_floats(group[name])
     except (TypeError, ValueError, IndexError):
         raise CheckError(f"{path}: {label}: {name} cannot be read") from None
 
