@@ -146,9 +146,11 @@ Second round
    * - P2
      - Only tt is in the lock and in CI, so an ss table 15% wrong between points could ship.
      - high
-     - ``signoff/release.toml`` includes the lock and lists every shipped corner, and must give SIGNOFF PASS
-       on the release build before a corner is published.
-     - ``spec:release-signoff``.
+     - ``signoff/release.toml`` includes the lock and lists every shipped corner (the five kit corners), and
+       must give SIGNOFF PASS on the release build before a corner is published. ``scripts/release`` runs
+       it after characterising every corner, and ``reports/release.md`` gives its verdict and figures.
+     - ``scripts/release`` (the release run of ``reports/release.md``); the thirteen corners of the user's
+       command stand as ``spec:corner:*`` rows.
    * - P3
      - 12% of parasitic delay on silicon reads as S = -0.48 on typical silicon when the rings are simulated
        without wiring.
@@ -173,7 +175,10 @@ Second round
      - high
      - A grid per cell and kit Liberty, and ``max_capacitance`` where the slowest arc reaches
        ``default_max_transition`` at the smallest index slew, held by a second simulation.
-     - ``spec:grid:per-kit-liberty``, ``spec:max-capacitance``.
+     - ``test_grid.py::test_grid_file_per_kit_corner``, ``test_grid.py::test_grids_garbled_entry``,
+       ``test_tables.py`` (the ``max_capacitance`` cases and the rule on the kit's xnor2_1 tables at
+       ss_n40C_1v60), ``test_liberty.py::test_area_and_max_capacitance``; the second simulation in
+       ``uvoc bench`` at every corner of the release run and at tt_025C_1v80 in CI.
    * - S2
      - The user's own ``uvoc mc`` command writes no derate, because chains were built only for cells named
        with ``--chain``.

@@ -16,6 +16,7 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
     output_threshold_pct_fall : 50.000000000;
     output_threshold_pct_rise : 50.000000000;
     slew_derate_from_library : 1.0000000000;
+    default_max_transition : 1.5000000000;
     slew_lower_threshold_pct_fall : 20.000000000;
     slew_lower_threshold_pct_rise : 20.000000000;
     slew_upper_threshold_pct_fall : 80.00000000;
@@ -52,7 +53,7 @@ def test_well_formed(tmp_path):
 
 
 @pytest.mark.parametrize("drop", ["time_unit", "slew_derate_from_library", "capacitive_load_unit",
-                                  "slew_lower_threshold_pct_fall"])
+                                  "slew_lower_threshold_pct_fall", "default_max_transition"])
 def test_header_lacks_attribute(tmp_path, drop):
     text = "".join(line for line in HEADER.splitlines(keepends=True) if drop not in line)
     path = liberty(tmp_path, f"lacks_{drop}", text + CELL)
@@ -83,3 +84,58 @@ def test_wrong_kit_name(monkeypatch):
     monkeypatch.setenv("PDK", "nokit")
     with pytest.raises(KitError, match="no kit at .*nokit"):
         kit.pdk_path()
+
+
+@pytest.mark.parametrize("name, process, temp, vdd", [
+    ("tt_025C_1v80", "tt", 25.0, 1.80),
+    ("ss_n40C_1v60", "ss", -40.0, 1.60),
+    ("ss_100C_1v60", "ss", 100.0, 1.60),
+    ("ff_n40C_1v95", "ff", -40.0, 1.95),
+    ("ff_100C_1v95", "ff", 100.0, 1.95),
+])
+def test_corner_names(name, process, temp, vdd):
+    corner = kit.parse_corner(name)
+    assert (corner.process, corner.temp, corner.vdd) == (process, temp, pytest.approx(vdd))
+    assert kit.corner_name(process, temp, vdd) == name
+
+
+@pytest.mark.parametrize("name", ["tt_25C_1v80x", "ss_n40_1v60", "ff_100C_195", ""])
+def test_corner_name_garbled(name):
+    with pytest.raises(KitError, match="expected PROCESS_TEMP_VOLTAGE"):
+        kit.parse_corner(name)
+
+
+def test_unknown_process_named():
+    with pytest.raises(KitError, match="unknown process 'nokit'"):
+        kit.parse_corner("nokit_025C_1v80")
+
+
+@pytest.mark.parametrize("names", [["ss_040C_1v40", "ss_070C_1v60"], ["ss_070C_1v60", "ss_040C_1v40"]],
+                         ids=["near-temp-first", "near-temp-last"])
+def test_header_nearest_temperature_before_voltage(names):
+    # ss_050C_1v60: 10 C and 0.20 V from ss_040C_1v40, 20 C and 0 V from ss_070C_1v60
+    assert kit.nearest_kit_corner(kit.parse_corner("ss_050C_1v60"), names) == "ss_040C_1v40"
+
+
+@pytest.mark.parametrize("names", [["ff_100C_1v65", "ff_100C_1v95"], ["ff_100C_1v95", "ff_100C_1v65"]],
+                         ids=["near-vdd-last", "near-vdd-first"])
+def test_header_voltage_breaks_a_temperature_tie(names):
+    # ff_085C_1v90: 15 C from both, 0.25 V from ff_100C_1v65 and 0.05 V from ff_100C_1v95
+    assert kit.nearest_kit_corner(kit.parse_corner("ff_085C_1v90"), names) == "ff_100C_1v95"
+
+
+def test_header_takes_process_not_nearest_corner():
+    names = ["tt_025C_1v80", "ss_n40C_1v60", "ff_n40C_1v95"]
+    assert kit.nearest_kit_corner(kit.parse_corner("ff_025C_1v95"), names) == "ff_n40C_1v95"
+    assert kit.nearest_kit_corner(kit.parse_corner("sf_n40C_1v80"), names) == "tt_025C_1v80"
+    assert kit.nearest_kit_corner(kit.parse_corner("fs_085C_1v80"), names) == "tt_025C_1v80"
+
+
+def test_header_without_kit_liberty_of_process():
+    with pytest.raises(KitError, match="corner ff_025C_1v95: no kit Liberty of process ff"):
+        kit.nearest_kit_corner(kit.parse_corner("ff_025C_1v95"), ["tt_025C_1v80", "ss_n40C_1v60"])
+
+
+def test_kit_corners_pick_their_own_liberty():
+    for name in ("tt_025C_1v80", "ss_n40C_1v60", "ss_100C_1v60", "ff_n40C_1v95", "ff_100C_1v95"):
+        assert kit.header_corner(kit.parse_corner(name)) == name

@@ -1,5 +1,4 @@
 import glob
-import json
 import os
 
 import numpy as np
@@ -13,7 +12,6 @@ from uvoc.liberty import writer
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNER = "tt_025C_1v80"
 SPLIT = os.path.join(ROOT, "build", "lib", CORNER)
-GRIDS = os.path.join(ROOT, "uvoc", "grids", f"{kit.LIBRARY}.json")
 
 pytestmark = pytest.mark.built
 
@@ -34,17 +32,33 @@ def test_split_files_are_named_cell_and_corner():
 
 
 def test_area_and_max_capacitance():
-    with open(GRIDS) as handle:
-        grids = json.load(handle)["cells"]
+    limit = float(kit.kit_header(kit.kit_liberties()[CORNER])["default_max_transition"])
     for path in split_files():
         with open(path) as handle:
-            cell = parse_liberty(handle.read()).get_groups("cell")[0]
+            library = parse_liberty(handle.read())
+        assert float(library["default_max_transition"]) == limit
+        cell = library.get_groups("cell")[0]
         name = kit.liberty_text(cell.args[0])
         width, height = kit.lef_size(name)
         assert float(cell["area"]) == pytest.approx(width * height, rel=1e-6)
         for pin in cell.get_groups("pin"):
-            if kit.liberty_text(pin["direction"]) == "output":
-                assert float(pin["max_capacitance"]) == pytest.approx(grids[name]["load"][-1], rel=1e-6)
+            if kit.liberty_text(pin["direction"]) != "output":
+                continue
+            # the rule again, from the written tables: the least load where a transition row at the
+            # smallest slew reaches the limit, else the largest load
+            reached = []
+            for timing in pin.get_groups("timing"):
+                for table_name in ("rise_transition", "fall_transition"):
+                    table = timing.get_groups(table_name)[0]
+                    loads = kit.liberty_floats(table["index_2"])
+                    row = kit.liberty_floats(table["values"][0])
+                    for j in range(1, len(loads)):
+                        if row[j] >= limit:
+                            reached.append(loads[j - 1] + (limit - row[j - 1]) / (row[j] - row[j - 1])
+                                           * (loads[j] - loads[j - 1]))
+                            break
+            expected = min(reached) if reached else loads[-1]
+            assert float(pin["max_capacitance"]) == pytest.approx(expected, rel=1e-5)
 
 
 def test_driver_waveform_rows_replay_their_slew():

@@ -40,7 +40,7 @@ def test_missing_report_section_fails(tmp_path):
     garbled = tmp_path / "report.json"
     garbled.write_text("{ not json")
     with pytest.raises(report.ReportError):
-        report._load(str(garbled))
+        report.load(str(garbled))
     log = tmp_path / "signoff.log"
     log.write_text("PASS  arcs\n")
     with pytest.raises(report.ReportError):

@@ -101,3 +101,67 @@ def test_slowest_condition(inverter_plan, order):
     assert inverter_plan.slowest("A")["delay"] == 0.066
     with pytest.raises(MeasureError, match="no sensitised condition"):
         inverter_plan.slowest("C")
+
+
+LIMIT_LOADS = [0.001, 0.01, 0.03, 0.07]
+
+
+def test_max_capacitance_no_arc_reaches():
+    curves = {"A": [0.02, 0.3, 0.8, 1.4], "B": [0.03, 0.2, 0.6, 1.49]}
+    assert tables.max_capacitance(LIMIT_LOADS, curves, 1.5) == (0.07, None)
+
+
+def test_max_capacitance_between_two_loads():
+    load, label = tables.max_capacitance(LIMIT_LOADS, {"A": [0.02, 0.3, 0.9, 2.1]}, 1.5)
+    # 0.9 ns at 0.03 pF, 2.1 ns at 0.07 pF: half-way
+    assert label == "A"
+    assert load == pytest.approx(0.05, rel=1e-12)
+
+
+@pytest.mark.parametrize("top, expected", [(1.5 * (1 + 1e-6), 0.03 + 0.04 * 0.6 / (1.5 * (1 + 1e-6) - 0.9)),
+                                           (1.5, 0.07), (1.5 * (1 - 1e-6), 0.07)],
+                         ids=["just-past", "at", "just-short"])
+def test_max_capacitance_just_past_the_limit(top, expected):
+    load, label = tables.max_capacitance(LIMIT_LOADS, {"A": [0.02, 0.3, 0.9, top]}, 1.5)
+    assert load == pytest.approx(expected, rel=1e-9)
+    assert label == ("A" if top >= 1.5 else None)
+
+
+@pytest.mark.parametrize("order", [("A", "B"), ("B", "A")])
+def test_max_capacitance_smaller_load_wins(order):
+    rows = {"A": [0.02, 0.3, 0.9, 2.1], "B": [0.02, 0.6, 1.8, 2.5]}
+    load, label = tables.max_capacitance(LIMIT_LOADS, {name: rows[name] for name in order}, 1.5)
+    # B reaches 1.5 ns at 0.01 + 0.02 * 0.9 / 1.2 = 0.025 pF, A at 0.05 pF
+    assert label == "B"
+    assert load == pytest.approx(0.025, rel=1e-12)
+
+
+def test_max_capacitance_past_the_limit_at_the_smallest_load():
+    with pytest.raises(tables.TableError, match="already at or past"):
+        tables.max_capacitance(LIMIT_LOADS, {"A": [1.6, 1.7, 1.8, 1.9]}, 1.5)
+
+
+@pytest.mark.parametrize("row", [[0.02, float("nan"), 0.9, 2.1], [0.02, 0.3, 0.9]], ids=["nan", "short"])
+def test_max_capacitance_garbled_row(row):
+    with pytest.raises(tables.TableError):
+        tables.max_capacitance(LIMIT_LOADS, {"A": row}, 1.5)
+
+
+def test_max_capacitance_rule_on_the_kit_tables():
+    # the kit's xnor2_1 at ss_n40C_1v60 writes 0.0275 pF; its own tables reach 1.5 ns at about 0.0289 pF
+    path = kit.kit_liberties()["ss_n40C_1v60"]
+    group = kit.kit_cell(path, "sky130_fd_sc_hd__xnor2_1")
+    curves = {}
+    for pin in group.get_groups("pin"):
+        if kit.liberty_text(pin["direction"]) != "output":
+            continue
+        written = float(pin["max_capacitance"])
+        for number, timing in enumerate(pin.get_groups("timing")):
+            for name in ("rise_transition", "fall_transition"):
+                table = timing.get_groups(name)[0]
+                loads = kit.liberty_floats(table["index_2"])
+                curves[(number, name)] = kit.liberty_floats(table["values"][0])
+    load, label = tables.max_capacitance(loads, curves, float(kit.kit_header(path)["default_max_transition"]))
+    assert label is not None
+    assert load == pytest.approx(0.0289, abs=0.0005)
+    assert load == pytest.approx(written, rel=0.06)

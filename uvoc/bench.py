@@ -15,6 +15,8 @@ TOLERANCE = 0.10
 FANOUT = 3
 STOP_RETRIES = 2
 CAPACITANCE = "sky130_fd_sc_hd__xnor2_1:A"
+LIMIT = "sky130_fd_sc_hd__xnor2_1:Y"
+LIMIT_TOLERANCE = 0.05
 BUILD = "build"
 EDGES = ("rise", "fall")
 CAPACITANCE_UNITS = {"ff": 1e-15, "pf": 1e-12, "nf": 1e-9}
@@ -551,6 +553,70 @@ def capacitance_check(view, liberty, twins, probes, corner, header, pin, folder)
     return result
 
 
+# max_capacitance
+
+def limit_pin(limits, preferred):
+    """The output whose max_capacitance the second simulation checks: the preferred one where an
+    arc sets its limit, else the first such output by name, else the preferred one at its top load."""
+    if preferred not in limits:
+        raise BenchError(f"--limit {preferred}: not among the written outputs")
+    if limits[preferred].get("related"):
+        return preferred
+    reached = sorted(name for name, item in limits.items() if item.get("related"))
+    return reached[0] if reached else preferred
+
+
+def limit_check(corner, cell, output, liberty, item, folder):
+    """Output slew of a second simulation at the written max_capacitance, against the limit.
+
+    Where an arc sets the limit, its condition and edge are simulated at the smallest index slew
+    and the slew must be within 5% of default_max_transition. Where no arc reaches it, every
+    condition and edge is simulated at the largest load and none may pass the limit.
+    """
+    from . import cli
+
+    grids = measure.load_grids(cli.GRIDS)
+    stored, _ = cli.stored_plan(corner, cell, grids)
+    limit = float(stored.header["default_max_transition"])
+    written = liberty.pin(output)["max_capacitance"]
+    if written is None:
+        raise BenchError(f"{liberty.path}: {cell} {output} has no max_capacitance")
+    load = float(written) * liberty.capacitance_scale
+    if abs(load - item["max_capacitance_pf"]) > 1e-6 * item["max_capacitance_pf"]:
+        raise BenchError(f"{cell} {output}: max_capacitance {load:g} pF in the Liberty, "
+                         f"{item['max_capacitance_pf']:g} pF in limits.json")
+    plan = measure.CellPlan(stored.view, corner, stored.header, stored.slews, [load], stored.stage_mode, folder)
+    plan.probes, plan.waveforms = stored.probes, stored.waveforms
+    plan.rows = []
+    for arc in stored.view.arcs:
+        if arc.output != output:
+            continue
+        for index, condition in enumerate(arc.conditions):
+            for out_edge in EDGES:
+                if item.get("related") and (arc.related, condition.when(), out_edge) != \
+                        (item["related"], item["when"], item["out_edge"]):
+                    continue
+                target = measure.Target(output, index, condition, out_edge)
+                plan.rows.append(plan.make_row(arc.related, condition.side, stage.input_edge(out_edge, condition.sense),
+                                               0, stored.slews[0], [target]))
+    if not plan.rows:
+        raise BenchError(f"{cell} {output}: the arc of limits.json is not among the arcs")
+    measure.Workers(1).run(plan.row_jobs(plan.rows, lambda count: None))
+    if plan.failures:
+        raise BenchError(f"{cell} {output}: second simulation at {load:g} pF failed: {plan.failures[0]['reason']}")
+    slews = []
+    for row in plan.rows:
+        point = plan.store.points[row.point_keys[output][0]]
+        slews.append((point["transition_ns"], row))
+    slew, row = max(slews, key=lambda pair: pair[0])
+    error = slew / limit - 1.0
+    passed = abs(error) <= LIMIT_TOLERANCE if item.get("related") else slew <= limit
+    return {"cell": cell, "output": output, "max_capacitance_pf": load, "limit_ns": limit,
+            "set_by_arc": bool(item.get("related")), "related": row.related, "when": row.when(),
+            "in_edge": row.in_edge, "input_slew_ns": stored.slews[0], "slew_ns": slew, "error": error,
+            "passed": passed}
+
+
 # command
 
 def prepare(corner, pattern, capacitance):
@@ -579,10 +645,24 @@ def prepare(corner, pattern, capacitance):
     return liberties, header, cells, (cell, pin)
 
 
-def run(corner, pattern, capacitance, jobs):
+def read_limits(corner):
+    path = os.path.join(BUILD, "lib", corner.name, "limits.json")
+    try:
+        with open(path) as handle:
+            return json.load(handle)
+    except (OSError, json.JSONDecodeError) as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+
+
+def run(corner, pattern, capacitance, limit, jobs):
     liberties, header, cells, (cap_cell, cap_pin) = prepare(corner, pattern, capacitance)
     base = os.path.join(BUILD, "bench", corner.name)
     outcome = {}
+    limits = read_limits(corner)
+    cell, _, output = limit.partition(":")
+    limit_cell, _, limit_output = limit_pin(limits, f"{kit.full_name(cell)}/{output}").partition("/")
+    if limit_cell not in liberties:
+        raise BenchError(f"--limit {limit}: {limit_cell} is not in the Liberty files")
 
     def cell_job(name):
         def job(worker):
@@ -596,10 +676,14 @@ def run(corner, pattern, capacitance, jobs):
         outcome["capacitance"] = capacitance_check(view, liberties[cap_cell], twins, probes, corner, header,
                                                    cap_pin, os.path.join(base, "capacitance"))
 
+    def limit_job(worker):
+        outcome["limit"] = limit_check(corner, limit_cell, limit_output, liberties[limit_cell],
+                                       limits[f"{limit_cell}/{limit_output}"], os.path.join(base, "limit"))
+
     workers = measure.Workers(jobs)
-    workers.run([capacitance_job] + [cell_job(name) for name in cells])
+    workers.run([capacitance_job, limit_job] + [cell_job(name) for name in cells])
     arcs = [item for name in cells for item in outcome[name]]
-    return arcs, outcome["capacitance"]
+    return arcs, outcome["capacitance"], outcome["limit"]
 
 
 def worst(item):
@@ -619,7 +703,7 @@ def short(item):
             f"when {item['when'] or '1'}, {item['in_edge']}/{item['out_edge']}")
 
 
-def render_report(corner, arcs, capacitance, command, run_commit, wall):
+def render_report(corner, arcs, capacitance, limit, command, run_commit, wall):
     misses = sum(not item["passed"] for item in arcs)
     lines = [f"# Documents' bench at {corner}", "",
              f"Written by `{command}` at commit {run_commit}, in {wall:.0f} s of wall time.", "",
@@ -659,6 +743,23 @@ def render_report(corner, arcs, capacitance, command, run_commit, wall):
                      f"| {picoseconds(item['delay_capacitor_ns'])} | {picoseconds(item['delay_open_ns'])} "
                      f"| {picoseconds(item['increment_pin_ns'])} | {picoseconds(item['increment_capacitor_ns'])} "
                      f"| {percent(item['error'])} | {'pass' if item['passed'] else 'over 10%'} |")
+    lines += ["", "## max_capacitance", ""]
+    if limit["set_by_arc"]:
+        lines.append(f"The written max_capacitance of {limit['cell']} {limit['output']} is the load at which its "
+                     f"slowest arc ({limit['related']} -> {limit['output']} when {limit['when'] or '1'}, "
+                     f"{limit['in_edge']} in) reaches default_max_transition at the smallest index slew. A second "
+                     f"simulation of that arc at that load must give an output slew within "
+                     f"{100 * LIMIT_TOLERANCE:.0f}% of the limit.")
+    else:
+        lines.append(f"No arc of {limit['cell']} {limit['output']} reaches default_max_transition within the load "
+                     "index, so its max_capacitance is the largest load index. Every condition and edge is simulated "
+                     "again at that load and the smallest index slew, and the slowest output slew must not pass the "
+                     "limit.")
+    lines += ["", "| max_capacitance (fF) | input slew (ps) | output slew (ps) | limit (ps) | error | result |",
+              "|---|---|---|---|---|---|",
+              f"| {1000 * limit['max_capacitance_pf']:.3f} | {picoseconds(limit['input_slew_ns'])} "
+              f"| {picoseconds(limit['slew_ns'])} | {picoseconds(limit['limit_ns'])} | {percent(limit['error'])} "
+              f"| {'pass' if limit['passed'] else 'miss'} |"]
     return "\n".join(lines) + "\n"
 
 
@@ -668,14 +769,18 @@ def main(argv=None):
     parser.add_argument("--corner", required=True)
     parser.add_argument("--lib", help="Liberty glob (default build/lib/CORNER/*.lib)")
     parser.add_argument("--capacitance", default=CAPACITANCE, metavar="CELL:PIN")
+    parser.add_argument("--limit", default=LIMIT, metavar="CELL:PIN",
+                        help="output whose max_capacitance is simulated again (default: this one where an arc sets "
+                             "its limit, else the first output where one does)")
     parser.add_argument("--jobs", type=int, default=0)
     args = parser.parse_args(argv)
     started = time.time()
     try:
         corner = kit.parse_corner(args.corner)
         pattern = args.lib or os.path.join(BUILD, "lib", corner.name, "*.lib")
-        arcs, capacitance = run(corner, pattern, args.capacitance, args.jobs or os.cpu_count() or 1)
-    except (BenchError, kit.KitError, netlist.NetlistError, ccc.LogicError, decks.SimulationError) as error:
+        arcs, capacitance, limit = run(corner, pattern, args.capacitance, args.limit, args.jobs or os.cpu_count() or 1)
+    except (BenchError, kit.KitError, netlist.NetlistError, ccc.LogicError, decks.SimulationError,
+            measure.MeasureError) as error:
         print(f"uvoc bench: {error}", file=sys.stderr)
         return 2
     wall = time.time() - started
@@ -686,9 +791,10 @@ def main(argv=None):
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "bench.json"), "w") as handle:
         json.dump({"corner": corner.name, "command": command, "commit": run_commit, "tolerance": TOLERANCE,
-                   "fanout": FANOUT, "wall_s": round(wall, 1), "arcs": arcs, "capacitance": capacitance},
+                   "fanout": FANOUT, "wall_s": round(wall, 1), "arcs": arcs, "capacitance": capacitance,
+                   "limit": limit},
                   handle, indent=1)
-    text = render_report(corner.name, arcs, capacitance, command, run_commit, wall)
+    text = render_report(corner.name, arcs, capacitance, limit, command, run_commit, wall)
     os.makedirs("reports", exist_ok=True)
     with open(os.path.join("reports", f"bench_{corner.name}.md"), "w") as handle:
         handle.write(text)
@@ -702,7 +808,10 @@ def main(argv=None):
         print(f"capacitance {item['cell']} {item['pin']} {item['edge']}: twin {1000 * item['delay_pin_ns']:.2f} ps "
               f"into the pin, {1000 * item['delay_capacitor_ns']:.2f} ps into {1000 * item['capacitance_pf']:.3f} fF, "
               f"{1000 * item['delay_open_ns']:.2f} ps unloaded, error {100 * item['error']:+.2f}%")
-    passed = all(item["passed"] for item in arcs + capacitance)
+    print(f"max_capacitance {limit['cell']} {limit['output']}: {1000 * limit['max_capacitance_pf']:.3f} fF, "
+          f"output slew {1000 * limit['slew_ns']:.2f} ps against {1000 * limit['limit_ns']:.2f} ps, "
+          f"error {100 * limit['error']:+.2f}%  {'ok' if limit['passed'] else 'miss'}")
+    passed = all(item["passed"] for item in arcs + capacitance + [limit])
     print(f"bench {corner.name}: {len(arcs)} arcs and edges, {wall:.0f} s, {'PASS' if passed else 'FAIL'}")
     return 0 if passed else 1
 

@@ -55,7 +55,7 @@ class Corner:
     vdd: float
 
 
-_CORNER = re.compile(r"^(tt|ss|ff|sf|fs)_(n?)(\d+)C_(\d+)v(\d+)$")
+_CORNER = re.compile(r"^([a-z]+)_(n?)(\d+)C_(\d+)v(\d+)$")
 
 
 def parse_corner(name, vdd=None):
@@ -63,6 +63,8 @@ def parse_corner(name, vdd=None):
     if not match:
         raise KitError(f"corner '{name}': expected PROCESS_TEMP_VOLTAGE such as tt_025C_1v80")
     process, negative, temp, volts, decimals = match.groups()
+    if process not in PROCESSES:
+        raise KitError(f"corner '{name}': unknown process '{process}'")
     temp = -float(temp) if negative else float(temp)
     named = float(f"{volts}.{decimals}")
     return Corner(name, process, temp, vdd if vdd is not None else named)
@@ -78,22 +80,33 @@ def kit_liberties():
     found = {}
     for path in glob.glob(library_path("lib", f"{LIBRARY}__*.lib")):
         stem = os.path.basename(path)[len(LIBRARY) + 2:-4]
-        if _CORNER.match(stem):
+        match = _CORNER.match(stem)
+        if match and match.group(1) in PROCESSES:
             found[stem] = path
     return found
 
 
-def header_liberty(corner):
-    """The kit Liberty whose header serves a corner: same process, nearest temperature, then voltage."""
+def nearest_kit_corner(corner, names):
+    """The kit corner among names that serves a corner: same process (sf and fs: tt), nearest
+    temperature, then nearest voltage."""
     process = HEADER_PROCESS.get(corner.process, corner.process)
     candidates = []
-    for name, path in kit_liberties().items():
+    for name in names:
         kit_corner = parse_corner(name)
         if kit_corner.process == process:
-            candidates.append((abs(kit_corner.temp - corner.temp), abs(kit_corner.vdd - corner.vdd), name, path))
+            candidates.append((abs(kit_corner.temp - corner.temp), abs(kit_corner.vdd - corner.vdd), name))
     if not candidates:
-        raise KitError(f"no kit Liberty for process {process}")
-    return min(candidates)[3]
+        raise KitError(f"corner {corner.name}: no kit Liberty of process {process}")
+    return min(candidates)[2]
+
+
+def header_corner(corner):
+    """Name of the kit Liberty that gives a corner its header and its grid."""
+    return nearest_kit_corner(corner, sorted(kit_liberties()))
+
+
+def header_liberty(corner):
+    return kit_liberties()[header_corner(corner)]
 
 
 def same_as_kit(corner):
@@ -166,7 +179,8 @@ def kit_header(path):
               "output_threshold_pct_rise", "output_threshold_pct_fall",
               "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
               "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
-              "slew_derate_from_library", "leakage_power_unit", "pulling_resistance_unit"]
+              "slew_derate_from_library", "default_max_transition", "leakage_power_unit",
+              "pulling_resistance_unit"]
     cap = re.search(r"capacitive_load_unit\s*\(\s*([0-9.]+)\s*,\s*\"?(\w+)\"?\s*\)", head)
     if cap:
         attributes["capacitive_load_unit"] = (float(cap.group(1)), cap.group(2))
@@ -174,7 +188,8 @@ def kit_header(path):
     if missing:
         raise KitError(f"{os.path.basename(path)}: header lacks {', '.join(missing)}")
     for name in needed:
-        if name.endswith("_pct_rise") or name.endswith("_pct_fall") or name == "slew_derate_from_library":
+        if name.endswith("_pct_rise") or name.endswith("_pct_fall") or name in ("slew_derate_from_library",
+                                                                                  "default_max_transition"):
             try:
                 float(attributes[name])
             except ValueError:

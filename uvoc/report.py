@@ -22,7 +22,7 @@ class ReportError(Exception):
     pass
 
 
-def _load(path):
+def load(path):
     try:
         with open(path) as handle:
             return json.load(handle)
@@ -233,8 +233,8 @@ def main(argv=None):
         if args.histograms:
             print("\n".join(kit_lines))
             return 0
-        signoff_report = _load(os.path.join(BUILD, "signoff", "uvoc", "report.json"))
-        stats = _load(os.path.join(BUILD, "char", args.corner, "stats.json"))
+        signoff_report = load(os.path.join(BUILD, "signoff", "uvoc", "report.json"))
+        stats = load(os.path.join(BUILD, "char", args.corner, "stats.json"))
         text = render(args.corner, signoff_report, verdict(args.signoff_log), stats,
                       parse_path(args.path_log) if os.path.exists(args.path_log) else [],
                       parse_times(args.times) if os.path.exists(args.times) else [],

@@ -74,18 +74,20 @@ class Workers:
             return list(pool.map(wrapped, jobs))
 
 
-def grid_for(grids, cell):
-    if cell not in grids["cells"]:
-        raise MeasureError(f"{cell}: no index grid in the grid file; run uvoc grid")
-    entry = grids["cells"][cell]
+def grid_for(grids, cell, kit_corner):
+    """The slew and load index of a cell under the kit Liberty that gives a corner its header."""
+    entries = grids["cells"].get(cell)
+    if not isinstance(entries, dict) or kit_corner not in entries:
+        raise MeasureError(f"{cell}: no index grid for kit corner {kit_corner} in the grid file; run uvoc grid")
+    entry = entries[kit_corner]
     try:
         slews = [float(s) for s in entry["slew"]]
         loads = [float(c) for c in entry["load"]]
     except (KeyError, TypeError, ValueError) as error:
-        raise MeasureError(f"{cell}: garbled grid entry ({error})") from None
+        raise MeasureError(f"{cell}/{kit_corner}: garbled grid entry ({error})") from None
     for name, values in (("slew", slews), ("load", loads)):
         if len(values) < 2 or any(b <= a for a, b in zip(values, values[1:])) or values[0] <= 0:
-            raise MeasureError(f"{cell}: the {name} index must hold two or more rising positive values")
+            raise MeasureError(f"{cell}/{kit_corner}: the {name} index must hold two or more rising positive values")
     return slews, loads
 
 
@@ -95,7 +97,7 @@ def load_grids(path):
             grids = json.load(handle)
     except (OSError, json.JSONDecodeError) as error:
         raise MeasureError(f"cannot read grids {path}: {error}") from None
-    if "cells" not in grids:
+    if not isinstance(grids, dict) or not isinstance(grids.get("cells"), dict):
         raise MeasureError(f"{path}: no cells")
     return grids
 

@@ -93,3 +93,57 @@ def capacitances(plan, rows, points):
         found.setdefault(row.related, {}).setdefault(row.in_edge, []).append(point["capacitance_pf"])
     return {pin: {edge: math.fsum(values) / len(values) for edge, values in edges.items()}
             for pin, edges in found.items()}
+
+
+def limit_load(loads, transitions, limit):
+    """The load at which a transition curve over the load index first reaches limit, or None."""
+    if len(loads) != len(transitions) or len(loads) < 2:
+        raise TableError("a load index and a transition row of equal length, two or more")
+    if any(not math.isfinite(t) for t in transitions):
+        raise TableError("a transition row holds a value that is not a number")
+    if transitions[0] >= limit:
+        raise TableError(f"the output slew at the smallest load, {transitions[0]:g} ns, is already at or past "
+                         f"the limit of {limit:g} ns")
+    for j in range(1, len(loads)):
+        if transitions[j] >= limit:
+            t0, t1 = transitions[j - 1], transitions[j]
+            return loads[j - 1] + (limit - t0) / (t1 - t0) * (loads[j] - loads[j - 1])
+    return None
+
+
+def max_capacitance(loads, curves, limit):
+    """An output's max_capacitance and the curve that sets it.
+
+    curves maps a label to the output transitions at the smallest index slew over the load
+    index. The limit is the least load at which any curve reaches limit; where none does, it
+    is the largest load index and the label is None.
+    """
+    found = []
+    for label, transitions in curves.items():
+        load = limit_load(loads, list(transitions), limit)
+        if load is not None:
+            found.append((load, label))
+    if not found:
+        return loads[-1], None
+    return min(found, key=lambda item: item[0])
+
+
+def output_limits(plan, timings, limit):
+    """{output: (max_capacitance, (related, when, out_edge) or None)} from the written groups.
+
+    Every condition of an arc is a labelled curve: a conditional group stands for its own,
+    and the default group of a single-condition arc for the only one.
+    """
+    limits = {}
+    conditions = {(arc.output, arc.related): len(arc.conditions) for arc in plan.view.arcs}
+    for output, groups in timings.items():
+        curves = {}
+        for group in groups:
+            if not group.when and conditions[(output, group.related)] > 1:
+                continue
+            for out_edge in ("rise", "fall"):
+                curves[(group.related, group.when, out_edge)] = group.tables[out_edge][1][0]
+        if not curves:
+            raise TableError(f"{plan.view.name} {output}: no timing group to set max_capacitance")
+        limits[output] = max_capacitance(plan.loads, curves, limit)
+    return limits

@@ -48,7 +48,7 @@ values({% for row in matrix %}"{{ row|map("num")|join(", ") }}"{% if not loop.la
             related_power_pin : "{{ cell.power }}";
             related_ground_pin : "{{ cell.ground }}";
             function : "{{ pin.function }}";
-            max_capacitance : {{ cell.loads[-1]|num }};
+            max_capacitance : {{ cell.limits[pin.name]|num }};
 {% for group in pin.timings %}
 {{ timing_group(group, cell.template, cell.slews, cell.loads) -}}
 {% endfor %}
@@ -96,6 +96,7 @@ library ("{{ library.name }}") {
 {% for name, value in library.thresholds %}
     {{ name }} : {{ value }};
 {% endfor %}
+    default_max_transition : {{ library.default_max_transition|num }};
     nom_process : 1.0;
     nom_temperature : {{ library.temp|num }};
     nom_voltage : {{ library.vdd|num }};

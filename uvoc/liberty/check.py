@@ -145,7 +145,7 @@ def check_senses(view, path):
 
 def check_cell(plan, omitted, path, grids):
     try:
-        grid = measure.grid_for(grids, plan.view.name)
+        grid = measure.grid_for(grids, plan.view.name, kit.header_corner(plan.corner))
     except measure.MeasureError as error:
         raise CheckError(str(error)) from None
     return check_tables(plan, omitted, path, grid) + check_senses(plan.view, path)

@@ -15,7 +15,7 @@ def short_name(cell):
     return cell[len(kit.LIBRARY) + 2:] if cell.startswith(kit.LIBRARY + "__") else cell
 
 
-def cell_context(plan, timings, capacitance, area):
+def cell_context(plan, timings, capacitance, area, limits):
     view = plan.view
     short = short_name(view.name)
     inputs = []
@@ -46,6 +46,7 @@ def cell_context(plan, timings, capacitance, area):
         "ground": view.ground,
         "inputs": inputs,
         "outputs": outputs,
+        "limits": limits,
         "slews": plan.slews,
         "loads": plan.loads,
         "levels": plan.levels,
@@ -71,6 +72,7 @@ def library_context(name, corner, header, supplies):
         "leakage_power_unit": header["leakage_power_unit"],
         "cap_unit": header["capacitive_load_unit"],
         "thresholds": [(t, header[t]) for t in THRESHOLDS],
+        "default_max_transition": header["default_max_transition"],
         "voltages": voltages,
     }
 

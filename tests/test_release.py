@@ -1,0 +1,196 @@
+import json
+import os
+
+import pytest
+
+from uvoc import release, report
+from uvoc.report import ReportError
+
+TT, SS = "tt_025C_1v80", "ss_100C_1v60"
+INV = "sky130_fd_sc_hd__inv_1"
+
+
+def item(corner, kind, table, low, high, between=False):
+    name = f"{INV}/{corner}/{kind}/A-Y/rise" + ("/between" if between else "")
+    return {"name": name, "status": "pass", "table_ps": table, "ngspice_ps": [low, high]}
+
+
+ITEMS = [item(TT, "delay", 105.0, 99.0, 100.0), item(TT, "delay", 102.0, 100.0, 101.0, between=True),
+         item(TT, "slew", 50.0, 49.0, 51.0), item(TT, "slew", 48.0, 50.0, 52.0, between=True),
+         item(SS, "delay", 220.0, 200.0, 210.0), item(SS, "delay", 205.0, 200.0, 210.0, between=True),
+         item(SS, "slew", 90.0, 100.0, 100.0), item(SS, "slew", 100.0, 100.0, 100.0, between=True)]
+FIGURES = {f"kit_median_error_{TT}_plain_pct": 12.5, f"kit_median_error_{SS}_plain_pct": {"value": 8.3}}
+
+
+def signoff(items=ITEMS, figures=FIGURES):
+    return {"checks": {"arcs": {"items": list(items)}}, "figures": dict(figures)}
+
+
+def run(planned, measured, cpu, wall, workers):
+    return {"points_planned": planned, "points_measured": measured, "ngspice_cpu_s": cpu, "wall_s": wall,
+            "workers": workers}
+
+
+def write(path, text):
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as handle:
+        handle.write(text)
+
+
+def write_runs(corner, runs):
+    write(os.path.join("build", "char", corner, "runs.jsonl"), "".join(json.dumps(r) + "\n" for r in runs))
+
+
+def write_set(arcs=None):
+    bench_arcs = [{"delay_error": 0.012, "slew_error": -0.034, "passed": True},
+                  {"delay_error": -0.02, "slew_error": 0.01, "passed": True}] if arcs is None else arcs
+    limit = {"cell": INV, "output": "Y", "max_capacitance_pf": 0.1234, "slew_ns": 1.4925, "error": -0.005,
+             "passed": True}
+    reference = "cell,arc,timing_type,table,index,own_ps,kit_ps\n" \
+                f"{INV},A-Y,combinational,cell_rise,0 0,110,100\n{INV},A-Y,combinational,rise_transition,0 0,48,50\n"
+    for corner in (TT, SS):
+        write_runs(corner, [run(400, 150, 300.0, 60.0, 4), run(420, 250, 500.0, 90.0, 2)])
+        write(os.path.join("build", "bench", corner, "bench.json"), json.dumps({"arcs": bench_arcs, "limit": limit}))
+        write(os.path.join("build", "signoff", "release", "models", f"reference.{corner}.csv"), reference)
+    write(os.path.join("build", "signoff", "release", "report.json"), json.dumps(signoff()))
+
+
+def first_table(text):
+    lines = text.splitlines()
+    start = next(i for i, line in enumerate(lines) if line.startswith("| corner | delay, on grid")) + 2
+    end = lines.index("", start)
+    return lines[start:end]
+
+
+def test_resumed_run_adds_up(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    write_runs(TT, [run(400, 150, 300.0, 60.0, 4), run(420, 250, 500.0, 90.0, 2)])
+    runs = release.read_runs(TT)
+    assert (runs["runs"], runs["points_planned"], runs["points_measured"]) == (2, 420, 400)
+    assert (runs["ngspice_cpu_s"], runs["wall_s"], runs["workers"]) == (800.0, 150.0, [2, 4])
+    assert runs["cpu_s_per_point"] == pytest.approx(2.0)
+
+
+def test_no_measured_point_gives_no_cpu_a_point(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    write_runs(TT, [run(400, 0, 3.0, 5.0, 1)])
+    assert release.read_runs(TT)["cpu_s_per_point"] is None
+
+
+@pytest.mark.parametrize("text, where", [
+    (None, "runs.jsonl"),
+    ("", "runs.jsonl"),
+    (json.dumps(run(1, 1, 1.0, 1.0, 1)) + "\n{not json\n", "runs.jsonl:2"),
+    (json.dumps({key: 1 for key in ("points_planned", "points_measured", "ngspice_cpu_s", "wall_s")}) + "\n",
+     "runs.jsonl:1")])
+def test_bad_runs_file_fails(tmp_path, monkeypatch, text, where):
+    monkeypatch.chdir(tmp_path)
+    if text is not None:
+        write(os.path.join("build", "char", TT, "runs.jsonl"), text)
+    with pytest.raises(ReportError, match=where):
+        release.read_runs(TT)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_each_corner_has_its_own_worst(order):
+    found = signoff(ITEMS[::order])
+    tt, ss = release.corner_arcs(found, TT), release.corner_arcs(found, SS)
+    assert tt[("delay", "on")][0] == pytest.approx(5.0)
+    assert ss[("delay", "on")][0] == pytest.approx(100.0 * 10.0 / 210.0)
+    assert tt[("slew", "on")][0] == 0.0
+    assert ss[("slew", "on")][0] == pytest.approx(10.0)
+    assert all(name.split("/")[1] == TT for _, _, name in tt.values())
+
+
+def test_corner_without_items_fails():
+    with pytest.raises(ReportError, match="ff_n40C_1v95"):
+        release.corner_arcs(signoff(), "ff_n40C_1v95")
+    on_grid_only = [entry for entry in ITEMS if not entry["name"].endswith("/between")]
+    with pytest.raises(ReportError, match="between"):
+        release.corner_arcs(signoff(on_grid_only), TT)
+
+
+def test_kit_median_in_both_forms():
+    assert release.corner_median(signoff(), TT) == 12.5
+    assert release.corner_median(signoff(), SS) == 8.3
+    with pytest.raises(ReportError, match=f"kit_median_error_{TT}_plain_pct"):
+        release.corner_median(signoff(figures={}), TT)
+
+
+def test_render_gives_one_row_per_corner(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    write_set()
+    text = release.render([TT, SS], signoff(), "SIGNOFF PASS release", "scripts/release", "abc")
+    rows = first_table(text)
+    assert [row.split(" | ")[0] for row in rows] == [f"| {TT}", f"| {SS}"]
+    percent, _ = report.arc_error(item(SS, "delay", 220.0, 200.0, 210.0))
+    assert percent == pytest.approx(100.0 * (220.0 - 210.0) / 210.0)
+    assert rows[0] == f"| {TT} | 5.00% | 0.99% | 0.00% | 4.00% | 12.5% |"
+    assert rows[1] == f"| {SS} | {percent:.2f}% | 0.00% | 10.00% | 0.00% | 8.3% |"
+    assert f"| {TT} | 2 | 420 | 400 | 800 | 2.000 | 150 | 2, 4 |" in text.splitlines()
+
+
+def test_empty_bench_fails_as_a_report_error(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    write_set(arcs=[])
+    with pytest.raises(ReportError):
+        release.render([TT, SS], signoff(), "SIGNOFF PASS release", "scripts/release", "abc")
+
+
+@pytest.mark.parametrize("limit", [{"cell": INV}, None], ids=["limit-lacks-keys", "limit-missing"])
+def test_garbled_bench_limit_fails(tmp_path, monkeypatch, limit):
+    monkeypatch.chdir(tmp_path)
+    write_set()
+    write(os.path.join("build", "bench", SS, "bench.json"), json.dumps({"arcs": [], "limit": limit}))
+    with pytest.raises(ReportError, match="documents' bench"):
+        release.read_bench(SS)
+
+
+def test_runs_with_a_count_that_is_not_a_number(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    write_runs(TT, [run(400, "150", 300.0, 60.0, 4)])
+    with pytest.raises(ReportError, match="runs.jsonl:1: a count or time is not a number"):
+        release.read_runs(TT)
+
+
+def test_median_figure_without_value():
+    figures = {f"kit_median_error_{TT}_plain_pct": {"recorded": False}}
+    with pytest.raises(ReportError, match="not a number"):
+        release.corner_median(signoff(figures=figures), TT)
+
+
+@pytest.mark.parametrize("log, code", [("PASS  arcs\n", 2), ("PASS  arcs\nSIGNOFF PASS release: 9 passed\n", 0)])
+def test_main_needs_the_verdict_line(tmp_path, monkeypatch, capsys, log, code):
+    monkeypatch.chdir(tmp_path)
+    write_set()
+    write(os.path.join("build", "signoff-release.log"), log)
+    os.makedirs("reports")
+    assert release.main(["--corners", f"{TT},{SS}"]) == code
+    assert os.listdir("reports") == ([] if code else ["release.md"])
+    if code:
+        assert "no verdict line" in capsys.readouterr().err
+
+
+def bench_arc(cell, delay, slew, passed):
+    return {"cell": cell, "delay_error": delay, "slew_error": slew, "passed": passed}
+
+
+def test_leave_out_takes_the_cells_whose_bench_misses(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    nand = "sky130_fd_sc_hd__nand2_1"
+    arcs = [bench_arc(INV, 0.02, -0.05, True), bench_arc(nand, 0.05, -0.18, False),
+            bench_arc(nand, 0.01, -0.11, False), bench_arc(nand, 0.12, -0.02, False)]
+    write_set(arcs=arcs)
+    os.makedirs(os.path.join("build", "lib", TT))
+    lines = release.leave_out(TT, [INV, nand])
+    assert lines == [f"{nand}/{TT}: 3 bench arcs over 10%, worst delay +12.00%, worst slew -18.00%"]
+    with open(os.path.join("build", "lib", TT, "shipped.txt")) as handle:
+        assert handle.read() == f"{INV}\n"
+
+
+def test_leave_out_of_a_cell_not_characterised(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    write_set(arcs=[bench_arc("sky130_fd_sc_hd__nand2_1", 0.05, -0.18, False)])
+    os.makedirs(os.path.join("build", "lib", TT))
+    with pytest.raises(ReportError, match="not characterised"):
+        release.leave_out(TT, [INV])

@@ -26,23 +26,46 @@ Each installs what is missing (Python 3.11 from Debian's packages, then `.venv` 
 | command | reads | writes |
 |---|---|---|
 | `uvoc arcs CELL... [--check] [--json] [--netlist FILE]` | kit netlist, kit Liberty | `build/arcs/CELL.json`, report on stdout |
-| `uvoc grid --cells FILE` | kit index grids | `uvoc/grids/sky130_fd_sc_hd.json` (committed) |
+| `uvoc grid --cells FILE --corners P,... --temps T,... [--restart]` | kit index grids | `uvoc/grids/sky130_fd_sc_hd.json` (committed) |
 | `uvoc char --cells FILE --corners P,... --temps T,... [--stage twin\|ramp] [--jobs N] [--plan]` | arcs, grids | `build/char/CORNER/CELL/points.csv`, then Liberty |
 | `uvoc write --corner CORNER` | stored points | `build/lib/CORNER/CELL.lib`, `build/lib/CORNER.lib` |
 | `uvoc check --corner CORNER [--lib FOLDER]` | written split Liberty, stored points, grids, arcs | findings on stdout |
 | `uvoc path --verilog FILE --lib GLOB` | a structural netlist, written Liberty | OpenSTA arrivals against ngspice |
-| `uvoc bench --corner CORNER [--jobs N]` | written split Liberty, driver waveforms | `build/bench/CORNER/bench.json`, `reports/bench_CORNER.md` |
+| `uvoc bench --corner CORNER [--limit CELL:PIN] [--jobs N]` | written split Liberty, driver waveforms | `build/bench/CORNER/bench.json`, `reports/bench_CORNER.md` |
+| `scripts/release` | everything above | the five kit corners, `build/signoff/release/`, `reports/release.md` |
 | `python -m uvoc.map --liberty LIB DESIGN.v...` | a corner library, Verilog designs | `build/map/TOP.*`, mapped cell counts on stdout |
 
 `uvoc arcs --check` exits 1 on a function or arc-set difference with the kit and 0 on condition findings alone. Bad input (an unknown cell, a garbled netlist, a cell that is not static CMOS, a loop) exits 2 with the reason. `uvoc char --plan` prints one command per cell and corner, which a cluster scheduler can run, and `uvoc write` merges their points. `--cells` may be given more than once.
 
 `uvoc check` holds every written Liberty file against what it was made from: every index of every table equals the cell's grid, every entry equals its stored point (the default group's entry the point of the slowest condition), every stored group is written once, and every `timing_sense` equals the sense that the arcs of the netlist give the group. A written value must equal its stored one within a relative 1e-6, which the seven significant digits of the writer meet. It exits 1 on any finding and 2 on a file or point that cannot be read.
 
+## Corners
+
+A corner is named as the kit names its Liberty files, `PROCESS_TEMP_VOLTAGE` (tt_025C_1v80, ss_n40C_1v60). The process selects the section of `libs.tech/combined/sky130.lib.spice`, and `uvoc char --corners ss,ff --temps -40,100` gives ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95 at the default supplies (1.80 V for tt, sf and fs, 1.60 V for ss, 1.95 V for ff; `--vdd` sets another).
+
+Each corner takes its header from one kit Liberty: the one of the same process (tt for sf and fs) nearest in temperature, and among those nearest in voltage. From it come the units, the delay and slew thresholds, `slew_derate_from_library` and `default_max_transition`. The corner writes its own `operating_conditions`, `nom_voltage` and `nom_temperature`. The same kit Liberty gives the corner its grid.
+
+| kit corner | header and grid of |
+|---|---|
+| tt_025C_1v80 | tt, sf and fs corners nearer 25 C than 100 C |
+| ss_n40C_1v60, ss_100C_1v60 | ss corners, by temperature |
+| ff_n40C_1v95, ff_100C_1v95 | ff corners, by temperature |
+
+The kit also ships tt_100C_1v80 and ss and ff files at lower supplies, which serve as headers only for corners nearer to them.
+
+## Grids
+
+`uvoc/grids/sky130_fd_sc_hd.json` holds one grid per cell and kit corner. `uvoc grid` starts a grid from its kit Liberty's index and, at each corner given, measures the centre of every interval in both axes for the slowest condition of every arc and edge. Where bilinear interpolation of the four neighbours misses by more than 3% and 1.5 ps, the midpoint is added. It does this at most twice and stops at 13 values an index. Each entry records the command that wrote it and, per corner at which it was refined, the misses of each pass. Several `uvoc grid` runs may write the file at once. `uvoc char` reads the grid of the corner's kit Liberty and refines nothing, and fails when that entry is missing or garbled.
+
+An output's `max_capacitance` is the load at which a transition table of the output, at the smallest index slew, first reaches the header's `default_max_transition` (1.5 ns in all five kit files), linear between loads. Every condition of every arc counts, so the slowest sets the limit. Where no table reaches it, the limit is the largest load index. `build/lib/CORNER/limits.json` names the arc, condition and edge that set each limit. `uvoc bench` simulates that arc again at the written load and the smallest index slew, and its output slew must be within 5% of the limit. The output checked is xnor2_1 Y where an arc sets its limit, else the first output by name where one does (`--limit` names another). Where no output's limit is set by an arc, every condition of the named output is simulated at its largest load and none may pass the limit.
+
 ## Sign-off
 
 The project's sign-off is `signoff run signoff/uvoc.toml`, a tool that the project needs and does not write. Its configuration includes the locked limits in `signoff/uvoc.limits.toml`. The last line of its output is the verdict, and only SIGNOFF PASS is signed off. What is not built or not met yet stands in `signoff/pending`, one row each with its reason, and CI prints that list. An accuracy check (the kit median, the points between the grid, the timed path, the documents' bench, the pin capacitance) may not stand on it. A row whose reason starts with `tool:` records a case that signoff does not catch, with the own check that stands in.
 
 The configuration signs off the nine cells at tt_025C_1v80 and plants four faults in copies of the project. Three are patches of the writer under `tests/faults/`, rebuilt by `tests/faults/write_tt` from the stored points in seconds. The fourth, `tests/faults/a221oi_1_a2_length`, writes a copy of the kit netlist of a221oi_1 with its A2 pull-down twice as long and characterises that cell alone from it.
+
+A release is signed off by `signoff run signoff/release.toml`, which includes the same locked limits and lists every shipped corner with its process, supply, temperature and split Liberty. `scripts/release` builds it: for each of the five kit corners it runs `uvoc char` on the nine cells with every core, `uvoc check` and `uvoc bench`, then the release sign-off, and writes `reports/release.md`. Points are kept under their keys, so an interrupted run resumes where it stopped. On a small machine the characterisation can be split into the commands of `uvoc char --plan`, run anywhere, after which `scripts/release` measures nothing again. A corner's library counts as released only when the verdict is SIGNOFF PASS. A cell or corner that misses is left out of `signoff/release.toml` and stands in `signoff/pending` by name with its measured error.
 
 | fault | planted by | caught by |
 |---|---|---|
@@ -76,4 +99,4 @@ This departs from the architecture's charge over the whole transition through th
 
 ## Results
 
-`reports/tt_025C_1v80.md` holds the figures of the last CI-style run: the sign-off verdict, the worst delay and slew errors on and between grid points against signoff's own ngspice runs, the median error against the kit's tables with a histogram per cell (the error of every kit table entry that signoff compared, in 5% bins, from signoff's `models/reference.CORNER.csv`), the timed-path errors, the points measured with their CPU time, and the wall time of each part. It is written by `python -m uvoc.report tt_025C_1v80` and names the command and commit of its run. `reports/bench_tt_025C_1v80.md` holds the documents' bench of the same run, per arc and edge, and the pin-capacitance comparison. `liberty/` holds one written library as a sample.
+`reports/tt_025C_1v80.md` holds the figures of the last CI-style run: the sign-off verdict, the worst delay and slew errors on and between grid points against signoff's own ngspice runs, the median error against the kit's tables with a histogram per cell (the error of every kit table entry that signoff compared, in 5% bins, from signoff's `models/reference.CORNER.csv`), the timed-path errors, the points measured with their CPU time, and the wall time of each part. It is written by `python -m uvoc.report tt_025C_1v80` and names the command and commit of its run. `reports/bench_tt_025C_1v80.md` holds the documents' bench of the same run, per arc and edge, and the pin-capacitance comparison. `reports/release.md` holds the release run of `scripts/release`: the verdict of the release sign-off, per corner the worst delay and slew errors on and between grid points and the kit median, the documents' bench and the `max_capacitance` simulation, the cells left out, the points with their CPU and wall time, and the error histograms against the kit's tables of every kit corner. It is written by `python -m uvoc.release` and names the command and commit of its run, and `reports/bench_CORNER.md` holds each corner's bench. `liberty/` holds written libraries as samples, one for tt and one each for an ss and an ff corner.
