@@ -183,7 +183,7 @@ def test_leave_out_takes_the_cells_whose_bench_misses(tmp_path, monkeypatch):
     write_set(arcs=arcs)
     os.makedirs(os.path.join("build", "lib", TT))
     lines = release.leave_out(TT, [INV, nand])
-    assert lines == [f"{nand}/{TT}: 3 bench arcs over 10%, worst delay +12.00%, worst slew -18.00%"]
+    assert lines == [f"{nand}/{TT}: 3 of its arcs and edges over 10%, worst of those: delay +12.00%, slew -18.00%"]
     with open(os.path.join("build", "lib", TT, "shipped.txt")) as handle:
         assert handle.read() == f"{INV}\n"
 
@@ -194,3 +194,12 @@ def test_leave_out_of_a_cell_not_characterised(tmp_path, monkeypatch):
     os.makedirs(os.path.join("build", "lib", TT))
     with pytest.raises(ReportError, match="not characterised"):
         release.leave_out(TT, [INV])
+
+
+def test_corner_without_lib_is_reported_left_out(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    write_set()
+    items = [entry for entry in ITEMS if f"/{SS}/" not in entry["name"]]
+    text = release.render([TT, SS], signoff(items=items), "SIGNOFF OPEN release", "scripts/release", "abc")
+    assert f"| {SS} | left out of the release, no lib in signoff/release.toml | | | | |" in text.splitlines()
+    assert f"errors against the kit's tables at {SS}" not in text

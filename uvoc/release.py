@@ -54,6 +54,11 @@ def corner_arcs(signoff_report, corner):
     return worst
 
 
+def corner_shipped(signoff_report, corner):
+    """A corner is shipped when signoff judged arcs of it; a corner left out has no lib."""
+    return any(item["name"].split("/")[1:2] == [corner] for item in signoff_report["checks"]["arcs"]["items"])
+
+
 def corner_median(signoff_report, corner):
     figures = signoff_report.get("figures", {})
     name = f"kit_median_error_{corner}_plain_pct"
@@ -106,8 +111,8 @@ def leave_out(corner, cells):
     folder = os.path.join(BUILD, "lib", corner)
     with open(os.path.join(folder, "shipped.txt"), "w") as handle:
         handle.writelines(f"{cell}\n" for cell in cells if cell not in misses)
-    lines = [f"{cell}/{corner}: {count} bench arcs over 10%, worst delay {100 * delay:+.2f}%, "
-             f"worst slew {100 * slew:+.2f}%" for cell, (count, delay, slew) in sorted(misses.items())]
+    lines = [f"{cell}/{corner}: {count} of its arcs and edges over 10%, worst of those: delay {100 * delay:+.2f}%, "
+             f"slew {100 * slew:+.2f}%" for cell, (count, delay, slew) in sorted(misses.items())]
     with open(os.path.join(folder, "left_out.txt"), "w") as handle:
         handle.writelines(f"{line}\n" for line in lines)
     return lines
@@ -122,7 +127,11 @@ def render(corners, signoff_report, verdict_line, command, run_commit):
              "kit's tables of the same corner.", "",
              "| corner | delay, on grid | delay, between | slew, on grid | slew, between | kit median |",
              "|---|---|---|---|---|---|"]
+    shipped = [corner for corner in corners if corner_shipped(signoff_report, corner)]
     for corner in corners:
+        if corner not in shipped:
+            lines.append(f"| {corner} | left out of the release, no lib in signoff/{NAME}.toml | | | | |")
+            continue
         worst = corner_arcs(signoff_report, corner)
         cells = [f"{worst[(kind, place)][0]:.2f}%" for kind in ("delay", "slew") for place in ("on", "between")]
         lines.append(f"| {corner} | " + " | ".join(cells) + f" | {corner_median(signoff_report, corner):.1f}% |")
@@ -167,7 +176,7 @@ def render(corners, signoff_report, verdict_line, command, run_commit):
         lines.append("None: every cell passes the documents' bench at every corner.")
 
     lines += ["", "## Errors against the kit's tables", ""]
-    for corner in corners:
+    for corner in shipped:
         path = os.path.join(BUILD, "signoff", NAME, "models", f"reference.{corner}.csv")
         lines += [f"    {line}" if line else "" for line in report.histogram_lines(corner, path,
                                                                                     report.read_reference(path))]
