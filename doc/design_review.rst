@@ -149,8 +149,10 @@ Second round
      - ``signoff/release.toml`` includes the lock and lists every shipped corner (the five kit corners), and
        must give SIGNOFF PASS on the release build before a corner is published. ``scripts/release`` runs
        it after characterising every corner, and ``reports/release.md`` gives its verdict and figures.
-     - ``scripts/release`` (the release run of ``reports/release.md``); the thirteen corners of the user's
-       command stand as ``spec:corner:*`` rows.
+     - ``scripts/release``. Its run at 1edc83a (``reports/release.md``) gives SIGNOFF OPEN: ss_100C_1v60
+       is left out by its kit median and nine cells of the other corners by the documents' bench, each a ``release:liberty``
+       row, so no corner counts as released yet. The thirteen other corners of the user's command stand as
+       ``spec:corner:*`` rows.
    * - P3
      - 12% of parasitic delay on silicon reads as S = -0.48 on typical silicon when the rings are simulated
        without wiring.

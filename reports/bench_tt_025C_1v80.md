@@ -1,6 +1,6 @@
 # Documents' bench at tt_025C_1v80
 
-Written by `uvoc bench --corner tt_025C_1v80 --jobs 2` at commit eee74d3dde75, in 83 s of wall time.
+Written by `uvoc bench --corner tt_025C_1v80 --jobs 8` at commit 1edc83a1f25c with uncommitted changes, in 84 s of wall time.
 
 Every arc of the written Liberty is simulated whole in the bench of the reference document: a 10 ps ramp drives the twin, the twin drives the related pin of the cell, and the output is loaded by 3 copies of the cell through the same pin. The cell holds the side values of its slowest condition for each input edge. The table lookup is taken from the matching timing group at the measured input slew and at 3 times the written pin capacitance. An arc passes when the lookup is within 10% of the bench for delay and output slew. 0 of 54 arcs and edges miss.
 
@@ -74,3 +74,11 @@ The twin of sky130_fd_sc_hd__xnor2_1 pin A drives the real pin of one copy (side
 |---|---|---|---|---|---|---|---|---|
 | rise | 3.981 | 118.58 | 120.57 | 57.81 | 60.77 | 62.76 | +1.68% | pass |
 | fall | 3.688 | 78.47 | 81.21 | 55.21 | 23.25 | 25.99 | +3.49% | pass |
+
+## max_capacitance
+
+The written max_capacitance of sky130_fd_sc_hd__a221oi_1 Y is the load at which its slowest arc (C1 -> Y when A1&!A2&B1&!B2, fall in) reaches default_max_transition at the smallest index slew. A second simulation of that arc at that load must give an output slew within 5% of the limit.
+
+| max_capacitance (fF) | input slew (ps) | output slew (ps) | limit (ps) | error | result |
+|---|---|---|---|---|---|
+| 45.046 | 10.00 | 1500.08 | 1500.00 | +0.01% | pass |
