@@ -1,6 +1,9 @@
+import re
+
 import pytest
 
 from uvoc import cli, kit
+from uvoc.char import stage, twin, waveform
 from uvoc.kit import KitError
 
 USER = "uvoc char --cells six.txt --corners tt,ss,ff,sf,fs --temps -40,27,85".split()[1:]
@@ -44,3 +47,17 @@ def test_unknown_process_fails_with_its_name():
 def test_repeated_process_fails():
     with pytest.raises(KitError, match="ss given twice"):
         corners("--corners", "ss,tt,ss", "--temps", "25")
+
+
+@pytest.mark.parametrize("name", ["sf_027C_1v80", "fs_n40C_1v80", "ss_n40C_1v60", "ff_100C_1v95"])
+def test_deck_takes_the_section_of_its_process(kit_views, name):
+    corner = kit.parse_corner(name)
+    header = kit.kit_header(kit.header_liberty(corner))
+    bench = stage.Bench(kit_views["inv_1"], corner, corner.process, header)
+    levels = waveform.levels_for(bench.thresholds.values())
+    times = twin.ramp_rows("A", "rise", [0.05], levels, bench.thresholds["rise"])["rows"][0]["times"]
+    row = bench.row("r0", "A", {}, "rise", [("Y", "fall")], times, levels, 1, 2.0)
+    deck = bench.render([0.001], [row], "table")
+    parameters = re.findall(r"parameters_fet_(\w+)\.spice", deck)
+    assert parameters == [corner.process]
+    assert [float(t) for t in re.findall(r"^\.temp\s+(\S+)", deck, re.M)] == [corner.temp]
