@@ -201,6 +201,8 @@ def write_corner(corner, cells, grids):
     supplies = {}
     omitted_all = []
     limits = {}
+    folder = os.path.join(BUILD, "lib", corner.name)
+    os.makedirs(folder, exist_ok=True)
     for cell in cells:
         plan, omitted = stored_plan(corner, cell, grids)
         timings = tables.assemble(plan, plan.store.points, omitted)
@@ -214,8 +216,7 @@ def write_corner(corner, cells, grids):
                                       {output: load for output, (load, label) in found.items()})
         library = writer.library_context(f"{plan.view.name}__{corner.name}", corner, plan.header,
                                          plan.view.supplies)
-        os.makedirs(os.path.join(BUILD, "lib", corner.name), exist_ok=True)
-        with open(os.path.join(BUILD, "lib", corner.name, f"{plan.view.name}.lib"), "w") as handle:
+        with open(os.path.join(folder, f"{plan.view.name}.lib"), "w") as handle:
             handle.write(writer.render(library, [context]))
         contexts.append(context)
         supplies.update(plan.view.supplies)
@@ -226,14 +227,12 @@ def write_corner(corner, cells, grids):
         with open(os.path.join(BUILD, "lib", f"{corner.name}.lib"), "w") as handle:
             handle.write(writer.render(library, contexts))
     # a cell left out of this write must not stay behind in the split folder
-    folder = os.path.join(BUILD, "lib", corner.name)
-    os.makedirs(folder, exist_ok=True)
     for path in glob.glob(os.path.join(folder, "*.lib")):
         if os.path.basename(path)[:-4] not in cells:
             os.remove(path)
-    with open(os.path.join(BUILD, "lib", corner.name, "limits.json"), "w") as handle:
+    with open(os.path.join(folder, "limits.json"), "w") as handle:
         json.dump(limits, handle, indent=1)
-    with open(os.path.join(BUILD, "lib", corner.name, "omitted.txt"), "w") as handle:
+    with open(os.path.join(folder, "omitted.txt"), "w") as handle:
         handle.writelines(f"{item}\n" for item in omitted_all)
     for item in omitted_all:
         print(f"omitted from the library: {item}")
@@ -248,12 +247,7 @@ def command_grid(args):
     """Refine the grid of each cell under the kit Liberty of each corner, at that corner."""
     cells = read_cell_list(args.cells)
     workers = measure.Workers(args.jobs or os.cpu_count() or 1)
-    try:
-        grids = measure.load_grids(args.grids)
-    except measure.MeasureError:
-        if os.path.exists(args.grids):
-            raise
-        grids = {"cells": {}}
+    grids = grids_or_none(args.grids)
     command = " ".join(["uvoc", "grid"] + (sys.argv[2:] if len(sys.argv) > 2 else []))
     done = {}
     for corner in corners_of(args):
@@ -284,18 +278,20 @@ def command_grid(args):
     return 0
 
 
+def grids_or_none(path):
+    """The grid file, or an empty one where there is no file yet; a garbled file fails."""
+    if not os.path.exists(path):
+        return {"cells": {}}
+    return measure.load_grids(path)
+
+
 def merge_grids(path, entries):
     """Write entries into the grid file under a lock, keeping what other runs wrote meanwhile."""
     import fcntl
 
     with open(path + ".lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
-        try:
-            grids = measure.load_grids(path)
-        except measure.MeasureError:
-            if os.path.exists(path):
-                raise
-            grids = {"cells": {}}
+        grids = grids_or_none(path)
         for (cell, kit_corner), entry in entries.items():
             grids["cells"].setdefault(cell, {})[kit_corner] = entry
         cells = {cell: dict(sorted(by_corner.items())) for cell, by_corner in sorted(grids["cells"].items())}

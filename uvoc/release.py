@@ -10,6 +10,7 @@ from .report import ReportError
 
 BUILD = "build"
 NAME = "release"
+RUN_KEYS = ("points_planned", "points_measured", "ngspice_cpu_s", "wall_s", "workers")
 
 
 def read_runs(corner):
@@ -24,12 +25,10 @@ def read_runs(corner):
     for number, line in enumerate(lines, 1):
         try:
             run = json.loads(line)
-            run = {key: run[key] for key in ("points_planned", "points_measured", "ngspice_cpu_s", "wall_s",
-                                             "workers")}
+            run = {key: run[key] for key in RUN_KEYS}
         except (json.JSONDecodeError, KeyError, TypeError) as error:
             raise ReportError(f"{path}:{number}: not a run record ({error})") from None
-        if not all(isinstance(run[key], (int, float)) for key in ("points_planned", "points_measured",
-                                                                      "ngspice_cpu_s", "wall_s", "workers")):
+        if not all(isinstance(run[key], (int, float)) for key in RUN_KEYS):
             raise ReportError(f"{path}:{number}: a count or time is not a number")
         runs.append(run)
     if not runs:
@@ -41,9 +40,13 @@ def read_runs(corner):
             "wall_s": sum(run["wall_s"] for run in runs), "workers": sorted({run["workers"] for run in runs})}
 
 
+def corner_items(signoff_report, corner):
+    return [item for item in signoff_report["checks"]["arcs"]["items"] if item["name"].split("/")[1:2] == [corner]]
+
+
 def corner_arcs(signoff_report, corner):
     """Worst delay and slew errors of one corner's arcs items, on and between grid points."""
-    items = [item for item in signoff_report["checks"]["arcs"]["items"] if item["name"].split("/")[1:2] == [corner]]
+    items = corner_items(signoff_report, corner)
     if not items:
         raise ReportError(f"signoff report has no arcs item at {corner}")
     worst = report.arc_figures({"checks": {"arcs": {"items": items}}})
@@ -56,7 +59,7 @@ def corner_arcs(signoff_report, corner):
 
 def corner_shipped(signoff_report, corner):
     """A corner is shipped when signoff judged arcs of it; a corner left out has no lib."""
-    return any(item["name"].split("/")[1:2] == [corner] for item in signoff_report["checks"]["arcs"]["items"])
+    return bool(corner_items(signoff_report, corner))
 
 
 def corner_median(signoff_report, corner):
@@ -88,9 +91,8 @@ def read_bench(corner):
     return found, arcs, limit
 
 
-def bench_misses(corner):
+def bench_misses(arcs):
     """{cell: (arcs and edges over 10%, worst delay error, worst slew error)} of a corner's bench."""
-    _, arcs, _ = read_bench(corner)
     misses = {}
     for item in arcs:
         if item["passed"]:
@@ -104,7 +106,7 @@ def bench_misses(corner):
 def leave_out(corner, cells):
     """Split the characterised cells of a corner into shipped and left out by the documents' bench,
     and write both lists beside the corner's Liberty."""
-    misses = bench_misses(corner)
+    misses = bench_misses(read_bench(corner)[1])
     unknown = sorted(set(misses) - set(cells))
     if unknown:
         raise ReportError(f"the bench at {corner} names cells that were not characterised: {', '.join(unknown)}")
@@ -154,8 +156,10 @@ def render(corners, signoff_report, verdict_line, command, run_commit):
               "default_max_transition where an arc sets the limit).", "",
               "| corner | bench arcs | worst delay | worst slew | max_capacitance pin | load (fF) | output slew (ps) "
               "| error | result |", "|---|---|---|---|---|---|---|---|---|"]
+    left = []
     for corner in corners:
         _, arcs, limit = read_bench(corner)
+        left += [(corner, cell, found) for cell, found in sorted(bench_misses(arcs).items())]
         delay = max(arcs, key=lambda item: abs(item["delay_error"]))["delay_error"]
         slew = max(arcs, key=lambda item: abs(item["slew_error"]))["slew_error"]
         passed = all(item["passed"] for item in arcs)
@@ -164,7 +168,6 @@ def render(corners, signoff_report, verdict_line, command, run_commit):
                      f"| {1000 * limit['max_capacitance_pf']:.3f} | {1000 * limit['slew_ns']:.1f} "
                      f"| {100 * limit['error']:+.2f}% | {'pass' if limit['passed'] else 'miss'} |")
 
-    left = [(corner, cell, found) for corner in corners for cell, found in sorted(bench_misses(corner).items())]
     lines += ["", "## Cells left out", ""]
     if left:
         lines += ["A cell whose documents' bench misses 10% at a corner is left out of that corner's library and "
