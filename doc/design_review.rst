@@ -226,3 +226,61 @@ Second round
      - The section is ``PROCESS_mm``.
      - ``tests/test_mc.py::test_deck_draws_mismatch_from_the_mm_section_with_its_seed`` (tt_mm and ss_mm
        parameters in the rendered deck).
+
+Third round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - The hdll CDL's ``sa``, ``sb`` and ``sd`` feed the length-of-diffusion terms of the models. Without them
+       an hdll inv_1 at tt with 5 fF moved from 44.1 to 46.6 ps falling and from 81.1 to 72.5 ps rising.
+     - high
+     - Keep ``sa``, ``sb`` and ``sd`` and hash them into the point keys, drop only ``area``, ``perim`` and
+       ``topography``, and hold one cell's mapped device lines against lines written from the CDL.
+     - ``spec:hdll-twins`` (not built).
+   * - T2
+     - At 1ffff7f the Monte Carlo parts took 796 s against 10 minutes, and a fresh 100-sample ring run at
+       about 25 CPU-s a sample would take about 20 minutes on two cores.
+     - medium
+     - Ring and Monte Carlo decks run trapezoidal integration with ``trtol=3`` and device bypass at a 10 ps
+       largest step, chosen against the characterisation settings at a 0.5 ps step. The fresh ring run
+       takes its stop time from the nominal ring and is a CI part.
+     - ``tests/test_sample_step.py`` (3- and 11-stage xnor2_1 ring periods within 0.1%, depth-11 chain
+       arrivals and bench delays within 0.5%); CI parts "mc, ..." and "ring derate against a fresh
+       100-sample ring run" print their wall times.
+   * - T3
+     - nand2_1 at fs_085C_1v80 passes the bench with a two-part receiver model (4.1%), but OpenSTA 3.1
+       ignores receiver capacitance under every delay calculator, so its users would still see -20.3% on
+       the slew.
+     - high
+     - No receiver model. The bench judges the NLDM pin capacitance that OpenSTA reads, and cells that
+       miss stay out of their corner's library with their error.
+     - ``uvoc bench`` at every corner of ``scripts/release`` and at tt_025C_1v80 in CI; the
+       ``release:liberty`` rows of ``signoff/pending``.
+   * - T4
+     - signoff's ``parasitics = "c"`` extracts the kit GDS itself, and other extractions differ by more than
+       the 5% of its arcs check, so every extracted table would fail.
+     - high
+     - uvoc's own Magic extraction is signed off with signoff's ``extracted`` key, which matches it against
+       the kit netlist and simulates that netlist. ``uvoc extract`` checks only the pin list.
+     - ``spec:extracted`` (not built).
+   * - T5
+     - An OpenSTA 3.1 script that reports a plain arrival and then switches to POCV mode ends with a
+       segmentation fault (exit 139).
+     - medium
+     - The POCV run is its own ``sta`` process with the mode set first, the mean comes from a plain run,
+       and a run ended by a signal fails.
+     - ``spec:pocv-sigma-liberty`` (not built).
+   * - T6
+     - Supply corners beyond the kit would refine the grid that their kit corner shares with CI.
+     - medium
+     - Such a corner refines a grid entry of its own.
+     - ``spec:voltage-beyond-kit`` (not built).

@@ -325,7 +325,7 @@ def test_failed_measure_is_an_error(tmp_path, kit_views, monkeypatch):
     cases = bench.plan_cases(view, liberty, xnor_twins(view))
     stops = []
 
-    def run(folder, deck, name="deck.sp"):
+    def run(folder, deck, name="deck.sp", usage=None):
         stops.append(name)
         return {"r0_in": 1e-11, "r0_s": 1e-11}
 

@@ -1,6 +1,9 @@
+import re
+from types import SimpleNamespace
+
 import pytest
 
-from uvoc import bench, kit
+from uvoc import bench, decks, kit
 from uvoc.stats import mc, proofs
 from uvoc.stats.mc import McError
 from uvoc.stats.proofs import ProofError
@@ -36,6 +39,16 @@ def test_chain_of_500_transistors_fits_and_501_does_not():
     assert mc.check_chain("x", 10, 48) == 500
     with pytest.raises(McError, match="largest depth that fits is 48"):
         mc.check_chain("x", 10, 49)
+
+
+def test_ring_stream_shares_no_deck_seed_with_the_mc_runs():
+    from uvoc.ring import derate
+
+    runs = {mc.deck_seed(seed, k) for seed in (7, 8, 1007) for k in range(400)}
+    ring = derate.ring_seeds(7, 100)
+    assert len(set(ring)) == 100 and not set(ring) & runs
+    assert ring[0] != mc.deck_seed(1007, 0)
+    assert mc.deck_seed(7, 3) == mc.deck_seed(7, 3, ())
 
 
 def test_seeds_7_and_8_share_no_deck_seed():
@@ -80,6 +93,11 @@ def test_deck_draws_mismatch_from_the_mm_section_with_its_seed(kit_views):
     text = deck.render([], "mc")
     assert ".option seed=123457" in text
     assert ".param MC_MM_SWITCH=1" in text and "parameters_fet_tt.spice" in text
+    assert f".option {decks.SAMPLE_OPTIONS}" in text and "rusage all" in text
+    row = deck.row("r0", 0, SimpleNamespace(arc=SimpleNamespace(related="A", output="Y"), twin=SimpleNamespace(
+        ramp_edge="rise", condition=SimpleNamespace(side={"B": 0})), condition=SimpleNamespace(side={"B": 0}),
+        in_edge="rise", out_edge="fall"), 1.0)
+    assert re.search(r"^tran 1\.000000e-11 1\.000000e-09 0 1\.000000e-11$", deck.render([row], "mc"), re.M)
     corner = kit.parse_corner("ss_n40C_1v60")
     text = mc.McDeck(kit_views["xnor2_1"], corner, header(), 1, 0).render([], "mc")
     assert "parameters_fet_ss.spice" in text and ".param MC_MM_SWITCH=1" in text
@@ -111,8 +129,8 @@ def test_failed_measure_names_the_sample(kit_views, monkeypatch, tmp_path):
     arc = view.arc("Y", "A")
     condition = next(c for c in arc.conditions if c.sense == "negative_unate")
     plan = mc.CellPlan(view, [], mc.Chain(condition, arc, [1, 2]), [([], True)])
-    monkeypatch.setattr(mc.McDeck, "run", lambda self, folder, name, rows, purpose: {"cr_a1": 1e-10, "cr_a2": 2e-10,
-                                                                                      "cf_a1": 1e-10})
+    monkeypatch.setattr(mc.McDeck, "run", lambda self, folder, name, rows, purpose, usage=None: {
+        "cr_a1": 1e-10, "cr_a2": 2e-10, "cf_a1": 1e-10})
     monkeypatch.setattr(mc, "chain_stop", lambda plan, liberty: 1.0)
     with pytest.raises(McError, match="sample 17 .*fall launch: no arrival after 2 stages"):
         mc.simulate_part(plan, ([], True), kit.parse_corner("tt_025C_1v80"), header(), None, 99, 17, str(tmp_path))
@@ -146,6 +164,16 @@ def test_second_seed_with_other_arcs_fails():
     (1.279, 1.30, False),
     (0.95, 0.96, True),       # early: 0.01 apart, excess 0.05 against 0.04 is 25% past
     (0.94, 0.96, False),      # 0.02 apart exactly is within, excess 50% past is not
+    (1.0209, 1.03, False),    # excess 0.0209 is 30.3% short of 0.03
+    (1.0211, 1.03, True),     # 29.7% short
+    (1.0389, 1.03, True),     # 29.7% past
+    (0.9791, 0.97, False),    # early excess 0.0209 against 0.03, 30.3% short
+    (0.9611, 0.97, True),     # early 29.7% past
+    (0.9609, 0.97, False),    # early 30.3% past
+    (1.2, 1.2201, False),     # excess within 30%, 0.0201 apart
+    (1.2201, 1.2, False),
+    (1.2, 1.2199, True),
+    (1.2199, 1.2, True),
 ])
 def test_derate_agreement(predicted, measured, passed):
     if passed is None:

@@ -23,6 +23,7 @@ VDD = 1.8
 RAMP_START = 50e-12
 RAMP_TIME = 10e-12
 STEP = 1e-12
+MAX_STEP = 5e-12
 STOP = 1.5e-9
 
 # pin order of the kit subcircuit: A B VGND VNB VPB VPWR Y
@@ -91,10 +92,10 @@ def deck(seed, cell_text, models):
 
     # the twin inverts, so a falling ramp gives the cell a rising A
     lines += [".control",
-              f"tran {STEP:g} {STOP:g}",
+              f"tran {STEP:g} {STOP:g} 0 {MAX_STEP:g}",
               f"meas tran delay_rise trig v(a_in) val={half} rise=1 targ v(y) val={half} fall=1",
               f"alter @vramp[pwl] = [ {ramp(falling=False)} ]",
-              f"tran {STEP:g} {STOP:g}",
+              f"tran {STEP:g} {STOP:g} 0 {MAX_STEP:g}",
               f"meas tran delay_fall trig v(a_in) val={half} fall=1 targ v(y) val={half} rise=1",
               ".endc",
               ".end"]

@@ -163,3 +163,22 @@ def test_mux4_dc(uvoc):
     assert len(deck) == 1
     with open(deck[0]) as handle:
         assert f"{NFET}__tt.pm3.spice" in handle.read()
+
+
+RUSAGE = """Total elapsed time (seconds) = 2.197
+Stack = 0 bytes.
+Netlist loading time = 0.192759
+Subckt and Param expansion time = 0.296551
+Netlist parsing time = 0.122631
+Total analysis time (seconds) = 1.69332
+Transient analysis time = 1.63801
+Transient load time = 1.11867
+"""
+
+
+def test_usage_of_a_run():
+    usage = decks.read_usage(RUSAGE)
+    assert usage["setup"] == pytest.approx(0.192759 + 0.296551 + 0.122631)
+    assert usage["transient"] == pytest.approx(1.63801)
+    assert decks.read_usage("rise4 = 1e-9\n") == {}
+    assert decks.read_usage("Transient analysis time = fast\n") == {}

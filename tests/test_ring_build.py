@@ -3,7 +3,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from uvoc import kit
+from uvoc import decks, kit
 from uvoc.logic.arcs import Arc, Condition
 from uvoc.ring import build
 from uvoc.ring.build import RingError
@@ -105,15 +105,35 @@ def test_too_few_crossings_fail():
 def test_short_runs_double_then_fail(xnor, monkeypatch, tmp_path):
     stops = []
 
-    def fake_run(folder, deck, name):
+    def fake_run(folder, deck, name, usage=None):
         stops.append(float(re.search(r"^tran \S+ (\S+)", deck, re.M).group(1)))
         return {"rise4": 1e-9, "rise5": 2e-9}
 
     monkeypatch.setattr(build.decks, "run", fake_run)
-    with pytest.raises(RingError, match="2 of 6 rising crossings"):
+    with pytest.raises(RingError, match="sky130_fd_sc_hd__xnor2_1 ring of 11 at tt_025C_1v80: 2 of 6 rising crossings"):
         build.simulate_ring(xnor, CORNER, 11, {"B": 0}, str(tmp_path))
     assert len(stops) == 4
     assert [later / earlier for earlier, later in zip(stops, stops[1:])] == pytest.approx([2, 2, 2])
+
+
+def test_ring_with_no_crossing_names_the_ring(xnor, tmp_path):
+    with pytest.raises(RingError, match="sky130_fd_sc_hd__xnor2_1 ring of 3 at tt_025C_1v80: 0 of 6 rising crossings"):
+        build.simulate_ring(xnor, CORNER, 3, {"B": 0}, str(tmp_path), stop_ns=0.01)
+
+
+def test_stop_from_an_expected_period():
+    assert build.first_stop(11) == pytest.approx(22.0)
+    assert build.first_stop(11, 2.5) == pytest.approx(25.0)
+
+
+def test_deck_takes_the_sample_settings(xnor):
+    plan = build.ring_plan(xnor, 3, {"B": 0})
+    deck = build.ring_deck(plan, CORNER, 10.0)
+    assert f".option {decks.SAMPLE_OPTIONS}" in deck
+    assert re.search(r"^tran 1\.000000e-11 1\.000000e-08 0 1\.000000e-11$", deck, re.M)
+    assert "rusage all" in deck
+    fine = build.ring_deck(plan, CORNER, 10.0, options=decks.CHARACTERISATION_OPTIONS, max_step_ns=0.0005)
+    assert f".option {decks.CHARACTERISATION_OPTIONS}" in fine and "tran 5.000000e-13" in fine
 
 
 @pytest.mark.built

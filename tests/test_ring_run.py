@@ -39,3 +39,21 @@ def test_ring_derate_against_fresh_periods(tmp_path):
         derate.compare(periods, path, XNOR, 12)
     with pytest.raises(build.RingError, match="no ring derate"):
         derate.compare(periods, path, "sky130_fd_sc_hd__inv_1", 11)
+
+
+def test_ring_seeds_shared_with_an_mc_run_stop(tmp_path):
+    import json
+
+    from uvoc.ring import derate
+
+    seeds = derate.ring_seeds(7, 10)
+    (tmp_path / "seed7").mkdir()
+    (tmp_path / "seed7" / "seeds.json").write_text(json.dumps({"seed": 7, "deck_seeds": [1, 2, 3]}))
+    derate.check_seeds(seeds, str(tmp_path))
+    (tmp_path / "fresh").mkdir()
+    (tmp_path / "fresh" / "seeds.json").write_text(json.dumps({"seed": 1007, "deck_seeds": [5, seeds[4]]}))
+    with pytest.raises(build.RingError, match="also deck seeds of .*fresh"):
+        derate.check_seeds(seeds, str(tmp_path))
+    (tmp_path / "fresh" / "seeds.json").write_text("{\"seed\": 1007")
+    with pytest.raises(build.RingError, match="cannot read the deck seeds"):
+        derate.check_seeds(seeds, str(tmp_path))

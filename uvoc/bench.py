@@ -394,13 +394,13 @@ class Deck:
                             cell_text=self.view.subckt.text, inputs=self.sources, copies=self.copies, rows=rows,
                             purpose=purpose)
 
-    def run(self, folder, name, rows, purpose):
+    def run(self, folder, name, rows, purpose, usage=None):
         """Values of a session, run again with doubled stop times for rows that miss a measure."""
         pending = {row["name"]: row for row in rows}
         values = {}
         for attempt in range(STOP_RETRIES + 1):
             deck = self.render(list(pending.values()), purpose)
-            found = decks.run(folder, deck, f"{name}.sp" if attempt == 0 else f"{name}_{attempt}.sp")
+            found = decks.run(folder, deck, f"{name}.sp" if attempt == 0 else f"{name}_{attempt}.sp", usage)
             for row_name, row in list(pending.items()):
                 wanted = [m.split()[0] for m in row["measures"]]
                 values.update({w: found[w] for w in wanted if w in found})

@@ -7,8 +7,14 @@ from functools import lru_cache
 from .. import kit, templates
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+CHARACTERISATION_OPTIONS = "method=gear trtol=0.15 chgtol=1e-16"
+
+# ring and Monte Carlo decks: trapezoidal with bypass, held against a 0.5 ps step by tests/test_sample_step.py
+SAMPLE_OPTIONS = "method=trap trtol=3 chgtol=1e-16 bypass=1"
+SAMPLE_MAX_STEP_NS = 0.010
 
 _environment = templates.environment(os.path.dirname(__file__), {"si": lambda value: f"{value:.6e}"})
+_environment.globals["characterisation_options"] = CHARACTERISATION_OPTIONS
 
 
 class SimulationError(Exception):
@@ -148,10 +154,24 @@ def ngspice_version():
 
 
 _VALUE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\b")
+USAGE_PARTS = {"setup": ("Netlist loading time", "Subckt and Param expansion time", "Netlist parsing time"),
+               "transient": ("Transient analysis time",)}
 
 
-def run(folder, deck, name="deck.sp"):
-    """Run one deck in batch mode in its own folder; return the name = value results."""
+def read_usage(output):
+    """CPU seconds of setup and transient from the lines of 'rusage all'; a part with no line is left out."""
+    found = {}
+    for part, labels in USAGE_PARTS.items():
+        for label in labels:
+            match = re.search(rf"^{re.escape(label)}\s*=\s*([0-9.]+(?:[eE][-+]?\d+)?)\s*$", output, re.M)
+            if match:
+                found[part] = found.get(part, 0.0) + float(match.group(1))
+    return found
+
+
+def run(folder, deck, name="deck.sp", usage=None):
+    """Run one deck in batch mode in its own folder; return the name = value results. A usage dict
+    gathers the setup and transient seconds of decks that print them."""
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
@@ -168,6 +188,9 @@ def run(folder, deck, name="deck.sp"):
     if result.returncode != 0 or fatal:
         detail = fatal[0] if fatal else output.strip().splitlines()[-1:] or ["no output"]
         raise SimulationError(f"ngspice failed in {folder}: {detail if isinstance(detail, str) else detail[0]}")
+    if usage is not None:
+        for part, seconds in read_usage(result.stdout).items():
+            usage[part] = usage.get(part, 0.0) + seconds
     values = {}
     for line in result.stdout.splitlines():
         match = _VALUE.match(line)

@@ -1,10 +1,10 @@
-{% macro header(models, temp, vdd) -%}
+{% macro header(models, temp, vdd, options=characterisation_options) -%}
 {% for line in models %}
 {{ line }}
 {% endfor %}
 .temp {{ temp }}
 .option num_threads=1
-.option method=gear trtol=0.15 chgtol=1e-16
+.option {{ options }}
 vpwr vpwr 0 {{ vdd }}
 vgnd vgnd 0 0
 {%- endmacro %}

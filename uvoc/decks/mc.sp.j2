@@ -1,6 +1,6 @@
 * uvoc mc {{ cell }} sample {{ sample }}
 {% from "common.j2" import header %}
-{{ header(models, temp, vdd) }}
+{{ header(models, temp, vdd, options) }}
 .option seed={{ seed }}
 {{ cell_text }}
 {% for pin in inputs %}
@@ -31,5 +31,6 @@ meas tran {{ measure }}
 wrdata {{ row.trace }} {{ row.probes|join(" ") }}
 {% endif %}
 {% endfor %}
+rusage all
 .endc
 .end

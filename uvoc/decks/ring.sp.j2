@@ -1,6 +1,6 @@
 * uvoc ring {{ cell }} {{ stages }} stages
 {% from "common.j2" import header %}
-{{ header(models, temp, vdd) }}
+{{ header(models, temp, vdd, options) }}
 {% if seed is not none %}
 .option seed={{ seed }}
 {% endif %}
@@ -15,5 +15,6 @@ tran {{ step|si }} {{ stop|si }} 0 {{ max_step|si }}
 {% for count in rises %}
 meas tran rise{{ count }} when v({{ probe }})={{ half }} rise={{ count }}
 {% endfor %}
+rusage all
 .endc
 .end

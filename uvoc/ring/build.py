@@ -9,7 +9,6 @@ MEASURED_PERIODS = 5
 MARGIN_PERIODS = 2
 STAGE_GUESS_NS = 0.1
 STOP_DOUBLINGS = 3
-MAX_STEP_NS = 0.002
 
 
 class RingError(Exception):
@@ -109,7 +108,8 @@ def ring_plan(view, stages, side):
                     f"inverting: {_inverting(arcs)}")
 
 
-def ring_deck(plan, corner, stop_ns, seed=None):
+def ring_deck(plan, corner, stop_ns, seed=None, options=decks.SAMPLE_OPTIONS,
+              max_step_ns=decks.SAMPLE_MAX_STEP_NS):
     view = plan.view
     section = f"{corner.process}_mm" if seed is not None else corner.process
     models = decks.model_lines(section, [view.subckt])
@@ -122,7 +122,8 @@ def ring_deck(plan, corner, stop_ns, seed=None):
                         cell=view.name, cell_text=view.subckt.text, stages=plan.stages,
                         instances=[plan.stage_nodes(k) for k in range(1, plan.stages + 1)],
                         start="s1", start_level=0, probe="s1", half=f"{corner.vdd / 2:.6g}",
-                        rises=rises, step=MAX_STEP_NS * 1e-9, max_step=MAX_STEP_NS * 1e-9, stop=stop_ns * 1e-9)
+                        rises=rises, step=max_step_ns * 1e-9, max_step=max_step_ns * 1e-9, stop=stop_ns * 1e-9,
+                        options=options)
 
 
 def period_of(crossings):
@@ -136,21 +137,23 @@ def period_of(crossings):
     return sum(intervals) / len(intervals)
 
 
-def first_stop(stages):
-    return (SETTLE_PERIODS + MEASURED_PERIODS + MARGIN_PERIODS) * 2 * stages * STAGE_GUESS_NS
+def first_stop(stages, period_ns=None):
+    """Stop time from an expected period, else from a guess of the stage delay."""
+    period = period_ns if period_ns else 2 * stages * STAGE_GUESS_NS
+    return (SETTLE_PERIODS + MEASURED_PERIODS + MARGIN_PERIODS) * period
 
 
-def simulate_ring(view, corner, stages, side, folder, seed=None):
+def simulate_ring(view, corner, stages, side, folder, seed=None, stop_ns=None, usage=None, **transient):
     """(period in ns, rising crossing times in ns) of the ring, after SETTLE_PERIODS periods."""
     if isinstance(corner, str):
         corner = kit.parse_corner(corner)
     plan = ring_plan(view, stages, side)
-    stop = first_stop(stages)
+    stop = stop_ns or first_stop(stages)
     first = SETTLE_PERIODS + 1
     for attempt in range(STOP_DOUBLINGS + 1):
         if attempt:
             stop *= 2
-        values = decks.run(folder, ring_deck(plan, corner, stop, seed), name="ring.sp")
+        values = decks.run(folder, ring_deck(plan, corner, stop, seed, **transient), name="ring.sp", usage=usage)
         crossings = []
         for count in range(first, first + MEASURED_PERIODS + 1):
             name = f"rise{count}"

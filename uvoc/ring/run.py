@@ -21,16 +21,22 @@ def compare(predicted, simulated, tolerance=TOLERANCE):
     return error, abs(error) <= tolerance
 
 
-def ring(cell, stages, side_text, corner_name, folder=None):
-    """(plan, simulated period, prediction, error, passed) of one ring at one corner, in ns."""
+def ring(cell, stages, side_text, corner_name, folder=None, predict=True):
+    """(plan, simulated period, prediction, error, passed) of one ring at one corner, in ns; without
+    predict the last three are None."""
     corner = kit.parse_corner(corner_name)
     view = cell_module.load(kit.full_name(cell), None, corner=corner.name)
     plan = build.ring_plan(view, stages, build.parse_side(side_text))
     label = f"{view.name.split('__')[-1]}_{stages}_{side_text.replace('=', '').replace(',', '_')}"
     folder = folder or os.path.join(BUILD, "ring", corner.name, label)
-    simulated, _ = build.simulate_ring(view, corner, stages, plan.side, os.path.join(folder, "spice"))
-    prediction = sta.predict_period(view.name, stages, plan.related, plan.output, plan.side, corner,
-                                    folder=os.path.join(folder, "sta"))
+    prediction = None
+    if predict:
+        prediction = sta.predict_period(view.name, stages, plan.related, plan.output, plan.side, corner,
+                                        folder=os.path.join(folder, "sta"))
+    stop = build.first_stop(stages, prediction.period if prediction else None)
+    simulated, _ = build.simulate_ring(view, corner, stages, plan.side, os.path.join(folder, "spice"), stop_ns=stop)
+    if prediction is None:
+        return plan, simulated, None, None, None
     error, passed = compare(prediction.period, simulated)
     return plan, simulated, prediction, error, passed
 

@@ -37,10 +37,12 @@ def parse_depths(text):
     return list(range(low, high + 1))
 
 
-def deck_seed(seed, index):
+def deck_seed(seed, index, stream=()):
     """The .option seed of deck number index under --seed: from numpy's SeedSequence, so that two
-    values of --seed share no deck seed, kept within ngspice's positive 31-bit range."""
-    state = numpy.random.SeedSequence([seed, index]).generate_state(1, dtype=numpy.uint32)[0]
+    values of --seed share no deck seed, kept within ngspice's positive 31-bit range. Another stream
+    (the fresh ring run's) draws apart from uvoc mc's under the same seed."""
+    sequence = numpy.random.SeedSequence([seed, index], spawn_key=tuple(stream))
+    state = sequence.generate_state(1, dtype=numpy.uint32)[0]
     return int(state) & 0x7FFFFFFF or 1
 
 
@@ -153,10 +155,13 @@ def plan_cell(name, corner, liberty, depths, chained, with_arcs=True):
 # decks
 
 class McDeck(bench.Deck):
-    def __init__(self, view, corner, header, seed, sample):
+    def __init__(self, view, corner, header, seed, sample, options=decks.SAMPLE_OPTIONS,
+                 max_step_ns=decks.SAMPLE_MAX_STEP_NS):
         super().__init__(view, corner, header)
         self.seed = seed
         self.sample = sample
+        self.options = options
+        self.max_step_ns = max_step_ns
 
     def add_chain(self, chain):
         related = chain.arc.related
@@ -185,8 +190,7 @@ class McDeck(bench.Deck):
             out_level = self.output_levels[edge] * self.vdd
             measures.append(f"{name}_a{d} trig v(ch_0) val={level:.6g} {launch}=1 "
                             f"targ v(ch_{d}) val={out_level:.6g} {edge}=1")
-        return {"name": name, "sources": list(settings.items()), "step": stage.MAX_STEP_NS * 1e-9,
-                "stop": stop * 1e-9, "max_step": stage.MAX_STEP_NS * 1e-9, "trace": None, "probes": [],
+        return {"name": name, "sources": list(settings.items()), "stop": stop * 1e-9, "trace": None, "probes": [],
                 "measures": measures}
 
     def render(self, rows, purpose):
@@ -194,9 +198,10 @@ class McDeck(bench.Deck):
             raise McError(f"{self.view.name}: {len(self.copies)} instances hold {self.devices()} transistors, "
                           f"more than {stage.DECK_DEVICES} in one deck")
         models = decks.model_lines(f"{self.corner.process}_mm", [self.view.subckt])
+        rows = [dict(row, step=self.max_step_ns * 1e-9, max_step=self.max_step_ns * 1e-9) for row in rows]
         return decks.render("mc.sp.j2", models=models, temp=self.corner.temp, vdd=self.vdd, cell=self.view.name,
                             cell_text=self.view.subckt.text, inputs=self.sources, copies=self.copies, rows=rows,
-                            seed=self.seed, sample=self.sample)
+                            seed=self.seed, sample=self.sample, options=self.options)
 
 
 def chain_stop(plan, liberty):
@@ -211,10 +216,10 @@ def arc_key(case):
     return (case.cell, case.arc.related, case.arc.output, case.condition.when(), case.in_edge, case.out_edge)
 
 
-def build_deck(plan, part, corner, header, liberty, seed, sample):
+def build_deck(plan, part, corner, header, liberty, seed, sample, **transient):
     """(deck, bench cases, rows) of one sample part, as it is run and as its key hashes it."""
     pairs, with_chain = part
-    deck = McDeck(plan.view, corner, header, seed, sample)
+    deck = McDeck(plan.view, corner, header, seed, sample, **transient)
     index = {key: deck.add_bench(*key) for key in pairs}
     cases = [case for case in plan.cases if (case.arc.related, case.twin.output) in index]
     rows = [deck.row(f"r{k}", index[(c.arc.related, c.twin.output)], c, c.stop) for k, c in enumerate(cases)]
@@ -225,11 +230,11 @@ def build_deck(plan, part, corner, header, liberty, seed, sample):
     return deck, cases, rows
 
 
-def simulate_part(plan, part, corner, header, liberty, seed, sample, folder):
+def simulate_part(plan, part, corner, header, liberty, seed, sample, folder, usage=None, **transient):
     """The delays of one sample in one deck: {arc key: ns} and {(cell, launch edge): [ns by depth]}."""
     _, with_chain = part
-    deck, cases, rows = build_deck(plan, part, corner, header, liberty, seed, sample)
-    values = deck.run(folder, "sample", rows, "mc")
+    deck, cases, rows = build_deck(plan, part, corner, header, liberty, seed, sample, **transient)
+    values = deck.run(folder, "sample", rows, "mc", usage)
     found = {}
     for k, case in enumerate(cases):
         name = f"r{k}_d"
@@ -282,7 +287,7 @@ def run(args, corner, cells, chained, depths):
             key = deck_key(plan, part, corner, header, liberties[name], seed, sample)
 
             # resume: a stored deck result is reused only when the deck text is the same
-            found = None
+            found, usage = None, {}
             if os.path.exists(stored):
                 try:
                     with open(stored) as handle:
@@ -291,29 +296,32 @@ def run(args, corner, cells, chained, depths):
                     saved = None
                 if saved and saved.get("key") == key:
                     found = {tuple(entry): value for entry, value in saved["values"]}
+                    usage = saved.get("usage", {})
             if found is None:
-                found = simulate_part(plan, part, corner, header, liberties[name], seed, sample, folder)
+                found = simulate_part(plan, part, corner, header, liberties[name], seed, sample, folder, usage)
                 with open(stored + ".tmp", "w") as handle:
-                    json.dump({"key": key, "seed": seed,
+                    json.dump({"key": key, "seed": seed, "usage": usage,
                                "values": [[list(entry), value] for entry, value in found.items()]}, handle)
                 os.replace(stored + ".tmp", stored)
-            results[(sample, name, number)] = (seed, found)
+            results[(sample, name, number)] = (seed, found, usage)
             progress(1)
         return work
 
     workers = measure.Workers(args.jobs or os.cpu_count() or 1)
     workers.run([job(item) for item in jobs])
 
-    samples, seeds = [], []
+    samples, seeds, usage = [], [], {}
     for sample in range(args.samples):
         merged = {}
         for name in cells:
             for number in range(len(plans[name].parts)):
-                seed, found = results[(sample, name, number)]
+                seed, found, spent = results[(sample, name, number)]
                 seeds.append(seed)
                 merged.update(found)
+                for part, seconds in spent.items():
+                    usage[part] = usage.get(part, 0.0) + seconds
         samples.append(merged)
-    return samples, seeds, plans
+    return samples, seeds, plans, usage
 
 
 def deck_key(plan, part, corner, header, liberty, seed, sample):
@@ -323,6 +331,12 @@ def deck_key(plan, part, corner, header, liberty, seed, sample):
     digest.update(decks.ngspice_version().encode())
     digest.update(decks.models_digest(f"{corner.process}_mm", [plan.view.subckt]).encode())
     return digest.hexdigest()
+
+
+def usage_text(usage, samples):
+    """Setup and transient seconds a sample, as its decks' ngspice reported them when they ran."""
+    parts = [f"{part} {usage[part] / samples:.2f} s" for part in decks.USAGE_PARTS if part in usage]
+    return ", ".join(parts) if parts else "not reported by these decks"
 
 
 def write_outputs(folder, samples, header, chained, extra_depths, library):
@@ -412,7 +426,7 @@ def main(argv=None):
                     what = f"the chain to depth {depths[-1]}" if with_chain else f"the bench of {pairs[0][0]}"
                     print(f"{name}: deck of {what}, {copies * plan.devices} transistors")
             return 0
-        samples, seeds, plans = run(args, corner, cells, chained, depths)
+        samples, seeds, plans, usage = run(args, corner, cells, chained, depths)
         folder = os.path.join(BUILD, "mc", corner.name, args.name)
         command = " ".join(["uvoc", "mc"] + argv)
         header = {"corner": corner.name, "samples": args.samples, "seed": args.seed, "command": command}
@@ -432,4 +446,5 @@ def main(argv=None):
         print(f"{cell} aocv late " + " ".join(f"{d}:{table['late'][d]:.4f}" for d in table["depths"]))
         print(f"{cell} aocv early " + " ".join(f"{d}:{table['early'][d]:.4f}" for d in table["depths"]))
     print(f"mc {corner.name} {args.name}: {args.samples} samples, {len(seeds)} decks, {time.time() - started:.0f} s")
+    print(f"ngspice CPU a sample: {usage_text(usage, args.samples)}")
     return 0

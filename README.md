@@ -36,6 +36,8 @@ Each installs what is missing (Python 3.11 from Debian's packages, then `.venv` 
 | `python -m uvoc.stats.proofs --first RUN --second RUN --fresh RUN --depth D` | two `uvoc mc` runs and a fresh chain run | sigma and derate comparison on stdout |
 | `uvoc ring CELL --stages N --side PIN=V,... [--corner C]` | kit netlist, written Liberty of the corner | simulated and predicted period on stdout, `build/ring/` |
 | `python -m uvoc.ring.report --output FILE` | the same, for the six cells and two more xnor2_1 rings | the period table |
+| `python -m uvoc.ring.report --corners` | the same at the five release corners at 27 C | `reports/ring_corners.md` |
+| `python -m uvoc.ring.derate CELL --stages N --side PIN=V,... --mc RUN [--samples N] [--output FILE]` | a `uvoc mc` run's `ring_derate.txt`, written Liberty | fresh Monte Carlo periods of the ring, derates on stdout |
 | `scripts/release` | everything above | eighteen corners, `build/signoff/release/`, `reports/release.md` |
 | `python -m uvoc.map --liberty LIB DESIGN.v...` | a corner library, Verilog designs | `build/map/TOP.*`, mapped cell counts on stdout |
 
@@ -85,6 +87,7 @@ A release is signed off by `signoff run signoff/release.toml`, which includes th
 |---|---|
 | models | the section of `libs.tech/combined/sky130.lib.spice`, its `.param` and `continuous/` lines, and the special FET files of its corner file that the cell uses |
 | transient | Gear integration, `trtol=0.15`, `chgtol=1e-16`, largest step 10 ps |
+| transient of ring and Monte Carlo decks | trapezoidal integration, `trtol=3`, `chgtol=1e-16`, device bypass, largest step 10 ps |
 | delay | input to output crossing at the kit's `*_threshold_pct_*` |
 | slew | between the slew thresholds, divided by `slew_derate_from_library` |
 | deck size | at most 500 transistors |
@@ -93,6 +96,8 @@ A release is signed off by `signoff run signoff/release.toml`, which includes th
 The legacy discrete models of a section (RF devices, SONOS, capacitors) are left out because they take about ten seconds to load. The continuous FET models are the same files as in the full section. Most cells use only those, but 67 cells of sky130_fd_sc_hd (mux4_2, mux4_4 and most flip-flops and latches) also use `sky130_fd_pr__special_nfet_01v8` or `sky130_fd_pr__special_pfet_01v8_hvt`, whose models the section takes from its corner file (`corners/tt.spice` for tt). The deck of such a cell also includes the files that the corner file names for those devices (the `PROCESS.pm3.spice` model and its `mismatch.corner.spice` parameters), and the point keys hash them with the other model files. The deck of a cell without special devices is unchanged. A device model that the section serves in neither way stops the run with its name, as do the special FETs in the `mc` section, which has no corner file.
 
 The largest step is 10 ps for every row, also for input slews below 100 ps, because the points of the replayed waveform are breakpoints that resolve the input edge. `tests/test_step.py` holds the delays and slews of an xnor2_1 row at 10 ps and 200 ps input slew within 0.5% and 1% of the same row at a 0.5 ps largest step. The default charge tolerance (`chgtol=1e-14`) is larger than the charge on a light output node, so it is lowered to keep the step control active on fast edges.
+
+Ring and Monte Carlo decks run hundreds of samples, so they take a faster transient. With the characterisation settings the step of a ring is set by `trtol=0.15`, not by the largest step. In a trial on the ring decks that 6b1ef77 renders (xnor2_1 with B=0, mismatch seed 1234), with only the options and the step changed, the 11-stage ring took 26 s of ngspice CPU at a 10 ps largest step and 22 ns of simulated time, as at 2 ps, and 3.9 s with trapezoidal integration, `trtol=3` and device bypass, 0.03% from the period at 0.5 ps. `trtol=7` put the 3-stage ring 0.09 to 0.11% off. `tests/test_sample_step.py` holds the 3- and 11-stage xnor2_1 ring periods within 0.1%, and the depth-11 chain arrivals and the bench delays of one Monte Carlo sample within 0.5%, of the same decks at the characterisation settings with a 0.5 ps largest step. Both `uvoc mc` and the fresh ring run print where a sample's time goes, as the setup and transient seconds that ngspice reports.
 
 Input capacitance is measured by charge. Each input pin replays its driver waveform at the middle slew of the index, with the middle load on every output, once for every side state that sensitises an output to it. The charge that the pin's source delivers from the start of the edge until the input passes the last slew threshold of the edge (80% of the swing with the kit's thresholds) is divided by the voltage moved, and `rise_capacitance` and `fall_capacitance` are the mean over those side states. The window ends there because a driving arc's delay and slew are complete once its output passes that threshold, so the charge that the pin draws later, most of the Miller charge of an inverting cell, changes no value of the driver's tables. The mean is taken because a pin capacitance carries no condition, and a load pin can sit in any sensitising state (xnor2_1 B rising draws 3.31 fF with A at 1 and 3.70 fF with A at 0).
 
@@ -125,7 +130,7 @@ At most other corners the same bench misses 10% on some cells, in the release ru
 
 `uvoc mc` draws mismatch from the `PROCESS_mm` section of the corner (`tt_mm` at the default tt_025C_1v80), in which only mismatch varies. Every deck sets `.option seed` to a value drawn by numpy's `SeedSequence` from `--seed` and the deck's index, so runs under two seeds share no deck seed, and its `.control` loop switches sources with `alter` and never resets, so every row of a deck sees the same draw. The default cells are the six cells, and every cell is chained.
 
-For every arc, timing sense and input edge, the documents' bench is simulated at the slowest condition of that sense (xnor2_1 A to Y gives the rows when B, positive, and when !B, negative, each for a rising and a falling input). The chain of a cell is its slowest negative-unate condition, D stages in a row with side pins tied to the rails, driven by one more stage from a 10 ps ramp and loaded by one more stage. The arrival after d stages is taken from the 50% crossing at the input of stage 1 to that at the output of stage d, once with a rising and once with a falling edge into stage 1. A sample is one deck per bench and one for the chain: in a trial on one xnor2_1 sample deck of seed 7, run by hand at 38bf342, the four rows of one bench took 14.7 s in a deck that also held the other bench and the chain (22 instances) and 1.4 s in a deck of that bench alone (5 instances), because every idle instance is evaluated at every step of every row. This departs from the architecture's one deck for all of a cell's benches and chain: each bench has its own copy of the cell in either form, so no statistic changes. The planner stops before running when a chain at depth D exceeds 500 transistors and names the largest depth that fits. A missing measure stops the run and names the sample and its deck seed. Each deck's result is stored under a hash of its rendered text, the ngspice version and the model files, so an interrupted run resumes.
+For every arc, timing sense and input edge, the documents' bench is simulated at the slowest condition of that sense (xnor2_1 A to Y gives the rows when B, positive, and when !B, negative, each for a rising and a falling input). The chain of a cell is its slowest negative-unate condition, D stages in a row with side pins tied to the rails, driven by one more stage from a 10 ps ramp and loaded by one more stage. The arrival after d stages is taken from the 50% crossing at the input of stage 1 to that at the output of stage d, once with a rising and once with a falling edge into stage 1. A sample is one deck per bench and one for the chain, because every idle instance of a deck is still evaluated at each step of every row. In a trial on the xnor2_1 decks that 6b1ef77 renders for sample 0 under seed 7, with the ring and Monte Carlo settings put in, both benches in one deck took 2.2 s of ngspice CPU against 1.6 s in two decks, and one deck with both benches and the chain to depth 11 took 10.2 s against 3.6 s in three. This departs from the architecture's one deck for all of a cell's benches and chain: each bench has its own copy of the cell in either form, so no statistic changes. The planner stops before running when a chain at depth D exceeds 500 transistors and names the largest depth that fits. A missing measure stops the run and names the sample and its deck seed. Each deck's result is stored under a hash of its rendered text, the ngspice version and the model files, so an interrupted run resumes.
 
 `pocv.csv` holds, per arc and edge, the mean, sigma and sigma/mean of the bench delay, after a header with the corner, sample count, seed and command. `pocv.ocvm` holds the same sigma/mean as POCV coefficients in the side-file form of timing tools, one entry per cell, arc and edge, with the arc named in a comment above each. `aocv.txt` holds, per chained cell, the early derate (mean - 3 sigma) / mean and the late derate (mean + 3 sigma) / mean of the arrival at depths 1 to D, each taken from the worse launch edge, in the AOCV table form, with the fit sigma/mean = a / sqrt(d) + b per launch edge (a and b not negative, four depths or more) in comment lines. The fit minimises relative residuals, each depth weighted by 1 / (sigma/mean)^2, because the sampling error of a sigma is proportional to the sigma. In the CI run at dc6c58e the plain least-squares fit put the late derate of xnor2_1 at depth 11 at 1.0412 against 1.0305 in the fresh run (35% over the measured excess), and on the first run's own data it predicted depth 10 from depths 1 to 9 34% high (rise launch), because the shallow depths of a rise-launch chain fall faster than 1 / sqrt(d). With the weights that prediction is 8% high, and the fresh run's depth 11 is met within 9.1% of its excess. Depths given by `--extra-depths` take the fit; without a fit they are refused. `ring_derate.txt` holds the same derates of the sum of the rise-launch and fall-launch arrivals, which is what a ring adds up in one period.
 
@@ -139,9 +144,11 @@ CI runs these on xnor2_1 (`tests/cases/mc.txt`) at 100 samples each.
 
 ## Ring
 
-`uvoc ring` builds a ring of N instances of a cell from an inverting arc: each output drives the related pin of the next stage, the related pin is the one input that `--side` leaves open, and the side pins are tied to the rails. The side values must be a condition under which the arc is negative, else the command stops and lists the inverting conditions (xnor2_1 with B=1 gives "A -> Y is not inverting when B; inverting: !B"). N must be odd and at least 3. The ring starts from `.ic v(s1)=0`, and the period is the mean of the five intervals between the 4th and the 9th rising 50% crossing of one node, so three periods settle first. The stop time starts from a count of stage delays and doubles, at most three times, when a crossing is missing.
+`uvoc ring` builds a ring of N instances of a cell from an inverting arc: each output drives the related pin of the next stage, the related pin is the one input that `--side` leaves open, and the side pins are tied to the rails. The side values must be a condition under which the arc is negative, else the command stops and lists the inverting conditions (xnor2_1 with B=1 gives "A -> Y is not inverting when B; inverting: !B"). N must be odd and at least 3. The ring starts from `.ic v(s1)=0`, and the period is the mean of the five intervals between the 4th and the 9th rising 50% crossing of one node, so three periods settle first. The stop time is ten periods of OpenSTA's prediction, or of a guess of 100 ps a stage where the cell has no prediction, and doubles, at most three times, when a crossing is missing. A ring still short of a crossing after that stops the command and is named with its corner.
 
-The prediction is OpenSTA's (`uvoc/sta/ring.tcl`) on the written Liberty of the corner: the ring opened before stage 1, side pins tied to constants, the open output loaded by stage 1's rise and fall capacitance, and the input slew set to the output slew until it changes by less than 0.1% (at most ten runs). The period is the rise-launch plus the fall-launch arrival. OpenSTA 3.1 takes a stage's output slew as the worst over every timing group of the arc, including groups that the tied constants disable, so the script disables every group into a stage output but the one that the constants select. The simulated period must be within 10% of the prediction. `reports/ring_tt_025C_1v80.md` holds the six cells' 11-stage rings on their slowest inverting conditions and 3- and 21-stage xnor2_1 rings, and CI runs the 11-stage xnor2_1 ring with B=0. `python -m uvoc.ring.derate` checks the ring derate of a `uvoc mc` run at depth N against a fresh Monte Carlo run of the ring (100 samples, deck seeds from `--seed` + 1000): OpenSTA's period times the derate against the measured early and late derate of the periods, within 0.02 and 30% of the excess. It is a release run, not part of CI.
+The prediction is OpenSTA's (`uvoc/sta/ring.tcl`) on the written Liberty of the corner: the ring opened before stage 1, side pins tied to constants, the open output loaded by stage 1's rise and fall capacitance, and the input slew set to the output slew until it changes by less than 0.1% (at most ten runs). The period is the rise-launch plus the fall-launch arrival. OpenSTA 3.1 takes a stage's output slew as the worst over every timing group of the arc, including groups that the tied constants disable, so the script disables every group into a stage output but the one that the constants select. The simulated period must be within 10% of the prediction. `reports/ring_tt_025C_1v80.md` holds the six cells' 11-stage rings on their slowest inverting conditions and 3- and 21-stage xnor2_1 rings, and CI runs the 11-stage xnor2_1 ring with B=0. `python -m uvoc.ring.derate` checks the ring derate of a `uvoc mc` run at depth N against a fresh Monte Carlo run of the ring: OpenSTA's period times the derate against the measured early and late derate of the periods, within 0.02 and 30% of the excess. The fresh run has the same sample count, and its deck seeds come from `--seed` + 1000 in a `SeedSequence` stream of its own, because the fresh chain run of `uvoc mc` takes seed 1007 as well. Before it runs, the command stops if any of its deck seeds is also one of a `uvoc mc` run of the corner (`seeds.json`). The nominal ring is simulated first, and every sample stops 5% after the nominal ring's last measured crossing. CI runs it on the 11-stage xnor2_1 ring with B=0 against the ring derate at depth 11 of the seed-7 run, which was fitted on depths 1 to 10.
+
+`python -m uvoc.ring.report --corners` simulates the same eight rings at the five release corners at 27 C (tt_027C_1v80, ss_027C_1v60, ff_027C_1v95, sf_027C_1v80 and fs_027C_1v80) and predicts each from that corner's written Liberty, after `scripts/release` has left out the cells whose bench misses. A ring of a cell that was left out gives its simulated period and the reason. `reports/ring_corners.md` holds the table, and `tests/test_ring_corners.py` holds that ss is the slowest and ff the fastest corner of every ring in it.
 
 ## Results
 
