@@ -1,33 +1,43 @@
 import argparse
+import math
 import os
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 
-from .. import bench, kit, report
+from .. import bench, decks, kit, netlist, release, report
+from ..logic import ccc
 from ..logic import cell as cell_module
+from ..report import ReportError
 from ..stats import mc
 from . import build, run
 
 SIX = mc.SIX
+XNOR = "sky130_fd_sc_hd__xnor2_1"
+PREFIX = "sky130_fd_sc_hd__"
+CORNERS = ("tt_027C_1v80", "ss_027C_1v60", "ff_027C_1v95", "sf_027C_1v80", "fs_027C_1v80")
+OUTPUT = os.path.join("reports", "ring_corners.md")
+PERIODS = "## Period by corner"
+RING_HEADS = ("cell", "stages", "side")
+RING_ERRORS = (build.RingError, kit.KitError, netlist.NetlistError, ccc.LogicError, decks.SimulationError)
+
+
+def side_text(view, liberty):
+    arc, condition = mc.slowest_inverting(view, liberty)
+    return ",".join(f"{pin}={value}" for pin, value in sorted(condition.side.items()))
 
 
 def slowest_side(name, corner):
     """Side values of a cell's slowest inverting condition, from the corner's written Liberty."""
     liberty = bench.read_liberty(os.path.join("build", "lib", corner.name, "*.lib"), corner)[name]
-    view = cell_module.load(name, None, corner=corner.name)
-    arc, condition = mc.slowest_inverting(view, liberty)
-    return ",".join(f"{pin}={value}" for pin, value in sorted(condition.side.items()))
+    return side_text(cell_module.load(name, None, corner=corner.name), liberty)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m uvoc.ring.report")
-    parser.add_argument("--corner", default="tt_025C_1v80")
-    parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--output", required=True)
-    args = parser.parse_args(argv)
-    corner = kit.parse_corner(args.corner)
+def corner_main(args):
+    corner = kit.parse_corner(args.corner or "tt_025C_1v80")
     rings = [(name, 11, slowest_side(name, corner)) for name in SIX]
-    rings += [("sky130_fd_sc_hd__xnor2_1", 3, "B=0"), ("sky130_fd_sc_hd__xnor2_1", 21, "B=0")]
+    rings += [(XNOR, 3, "B=0"), (XNOR, 21, "B=0")]
 
     def one(item):
         name, stages, side = item
@@ -61,6 +71,306 @@ def main(argv=None):
         handle.write("\n".join(lines) + "\n")
     print("\n".join(lines))
     return 1 if failed else 0
+
+
+# rings at several corners
+
+@dataclass
+class Outcome:
+    """One ring at one corner, periods in ns. A left-out cell carries the reason instead of a prediction."""
+    cell: str
+    stages: int
+    side: str
+    corner: str
+    arc: str = ""
+    simulated: float | None = None
+    predicted: float | None = None
+    error: float | None = None
+    passed: bool | None = None
+    left_out: str | None = None
+    failure: str | None = None
+
+    @property
+    def ring(self):
+        return self.cell, self.stages, self.side
+
+
+def parse_corners(text):
+    names = [name.strip() for name in text.split(",") if name.strip()]
+    if not names:
+        raise ReportError("--corners: no corner given")
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise ReportError(f"--corners: {', '.join(repeated)} given twice")
+    for name in names:
+        kit.parse_corner(name)
+    return sorted(names, key=release.corner_sort_key)
+
+
+def read_left_out(corner):
+    """{cell: reason} of build/lib/CORNER/left_out.txt, as written by python -m uvoc.release --leave-out."""
+    path = os.path.join("build", "lib", corner, "left_out.txt")
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise ReportError(f"cannot read the cells left out at {corner} from {path}: {error.strerror}; "
+                          f"run python -m uvoc.release --leave-out {corner} first") from None
+    reasons = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        item, colon, reason = line.partition(": ")
+        cell, _, name = item.partition("/")
+        if not colon or name != corner or not cell or not reason.strip():
+            raise ReportError(f"{path}:{number}: expected CELL/{corner}: REASON, not '{line}'")
+        reasons[cell] = reason.strip()
+    return reasons
+
+
+def plan_rings(corners, libraries):
+    """The eight rings, one circuit at every corner: each of the six cells on its slowest inverting
+    condition at the first tt corner that ships it (else the first corner that does)."""
+    order = sorted(corners, key=lambda name: kit.parse_corner(name).process != "tt")
+    rings = []
+    for name in SIX:
+        chosen = next((corner for corner in order if name in libraries[corner]), None)
+        if chosen is None:
+            raise ReportError(f"{name} is left out at every corner, so no Liberty gives its slowest inverting "
+                              "condition")
+        view = cell_module.load(name, None, corner=chosen)
+        rings.append((name, 11, side_text(view, libraries[chosen][name]), chosen))
+    return rings + [(XNOR, 3, "B=0", None), (XNOR, 21, "B=0", None)]
+
+
+def simulate(item, libraries, left_outs):
+    (name, stages, side), corner = item
+    outcome = Outcome(name, stages, side, corner)
+    shipped = name in libraries[corner]
+    if not shipped and name not in left_outs[corner]:
+        outcome.failure = f"not in the library of {corner} and not in its left_out.txt"
+        return outcome
+    if shipped and name in left_outs[corner]:
+        outcome.failure = f"in the library of {corner} and also in its left_out.txt"
+        return outcome
+    try:
+        plan, simulated, prediction, error, passed = run.ring(name, stages, side, corner, predict=shipped)
+    except RING_ERRORS as failure:
+        outcome.failure = str(failure)
+        return outcome
+    outcome.arc = f"{plan.related} -> {plan.output}"
+    outcome.simulated = simulated
+    if shipped:
+        outcome.predicted, outcome.error, outcome.passed = prediction.period, error, passed
+    else:
+        outcome.left_out = left_outs[corner][name]
+    return outcome
+
+
+def ring_label(ring):
+    cell, stages, side = ring
+    return f"{cell[len(PREFIX):]} {stages} {side}"
+
+
+def period_table(corners, rings, outcomes):
+    """Markdown lines: a row per ring, a column per corner, the simulated period in ps."""
+    lines = ["| " + " | ".join(RING_HEADS + tuple(corners)) + " |", "|---|---|---|" + "---|" * len(corners)]
+    for ring in rings:
+        cells = []
+        for corner in corners:
+            found = outcomes[ring, corner]
+            cells.append("failed" if found.simulated is None else f"{1000 * found.simulated:.1f}")
+        lines.append(f"| {ring[0][len(PREFIX):]} | {ring[1]} | {ring[2]} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def read_period_table(text, corners=CORNERS):
+    """[{"cell", "stages", "side", "period_ps": {corner: ps}}] back from the period-by-corner table of a
+    ring report, which must hold exactly the given corners."""
+    lines = text.splitlines()
+    try:
+        start = lines.index(PERIODS)
+    except ValueError:
+        raise ReportError("no period-by-corner table in the ring report") from None
+    table = []
+    for line in lines[start + 1:]:
+        if line.startswith("|"):
+            table.append(line)
+        elif table or line.startswith("#"):
+            break
+    if len(table) < 3:
+        raise ReportError("the period-by-corner table has no ring row")
+    heads = [cell.strip() for cell in table[0].strip().strip("|").split("|")]
+    found = heads[len(RING_HEADS):]
+    if tuple(heads[:len(RING_HEADS)]) != RING_HEADS or sorted(found) != sorted(corners) \
+            or len(set(found)) != len(found):
+        raise ReportError(f"the period-by-corner table has columns {', '.join(heads)}; expected "
+                          f"{', '.join(RING_HEADS)} and one for each of {', '.join(corners)}")
+    rows = []
+    for line in table[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != len(heads):
+            raise ReportError(f"period-by-corner row has {len(cells)} cells, not {len(heads)}: {line}")
+        try:
+            stages = int(cells[1])
+            periods = {name: float(value) for name, value in zip(found, cells[len(RING_HEADS):])}
+        except ValueError as error:
+            raise ReportError(f"period-by-corner row not understood ({error}): {line}") from None
+        bad = [name for name, value in periods.items() if not (math.isfinite(value) and value > 0)]
+        if not cells[0] or bad:
+            raise ReportError(f"period-by-corner row not understood ({', '.join(bad) or 'no cell'}): {line}")
+        rows.append({"cell": PREFIX + cells[0], "stages": stages, "side": cells[2], "period_ps": periods})
+    return rows
+
+
+def order_misses(rows):
+    """Rings out of corner order: at each temperature, ss must give a longer period than every other
+    corner and ff a shorter one. A temperature without an ss or an ff corner is a miss."""
+    misses = []
+    for row in rows:
+        label = ring_label((row["cell"], row["stages"], row["side"]))
+        by_temp = {}
+        for name, period in row["period_ps"].items():
+            corner = kit.parse_corner(name)
+            by_temp.setdefault(corner.temp, {})[corner.process] = (name, period)
+        for temp, found in sorted(by_temp.items()):
+            for bound, slower in (("ss", True), ("ff", False)):
+                if bound not in found:
+                    misses.append(f"{label} at {temp:g} C: no {bound} corner")
+                    continue
+                other, limit = found[bound]
+                for process, (name, period) in sorted(found.items()):
+                    if process != bound and ((period >= limit) if slower else (period <= limit)):
+                        misses.append(f"{label} at {temp:g} C: {name} {period:.1f} ps is not "
+                                      f"{'shorter' if slower else 'longer'} than {other} {limit:.1f} ps")
+    return misses
+
+
+def read_order(path=OUTPUT, corners=CORNERS):
+    """Order misses of a committed ring report."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise ReportError(f"cannot read the ring report {path}: {error.strerror}") from None
+    return order_misses(read_period_table(text, corners))
+
+
+def checks_order(corners):
+    processes = {}
+    for name in corners:
+        corner = kit.parse_corner(name)
+        processes.setdefault(corner.temp, set()).add(corner.process)
+    return all({"ss", "ff"} <= found for found in processes.values())
+
+
+def render_corners(corners, rings, side_corners, outcomes, command, run_commit, wall_s):
+    """(report lines, failures): a failure is a ring that did not simulate, a prediction over 10% or a
+    ring out of corner order."""
+    results = [outcomes[ring, corner] for corner in corners for ring in rings]
+    predicted = [found for found in results if found.predicted is not None]
+    over = [found for found in predicted if not found.passed]
+    failed = [found for found in results if found.failure]
+    left = [found for found in results if found.left_out]
+    complete = [ring for ring in rings if all(outcomes[ring, corner].simulated is not None for corner in corners)]
+    rows = [{"cell": ring[0], "stages": ring[1], "side": ring[2],
+             "period_ps": {corner: 1000 * outcomes[ring, corner].simulated for corner in corners}}
+            for ring in complete]
+    ordered = checks_order(corners)
+    misses = order_misses(rows) if ordered else []
+
+    chosen = sorted(set(side_corners.values()), key=release.corner_sort_key)
+    lines = ["# Ring periods by corner", "",
+             f"Generated by `{command}` at commit {run_commit}, {wall_s:.0f} s of wall time. Each ring is "
+             "simulated in ngspice at every corner (mean of 5 periods after 3) and predicted by OpenSTA from the "
+             "corner's written Liberty, `build/lib/CORNER/*.lib` (rise-launch plus fall-launch arrival of the "
+             "ring opened before stage 1, loop slew iterated). A ring is the same circuit at every corner: the "
+             f"six cells ring on their slowest inverting condition at {' or '.join(chosen)}, and xnor2_1 also "
+             "rings with 3 and 21 stages. A cell that the documents' bench leaves out of a corner's library is "
+             "simulated there but has no prediction, and its row gives the reason from "
+             "`build/lib/CORNER/left_out.txt`. Bound: 10%.", "",
+             f"Of {len(results)} rings, {len(predicted)} are predicted, {len(predicted) - len(over)} of them "
+             f"within 10%, {len(left)} have no prediction because the cell is left out, and {len(failed)} "
+             "failed to simulate.", "",
+             PERIODS, "",
+             "Simulated period in ps."]
+    lines += [""] + period_table(corners, rings, outcomes) + [""]
+    if not ordered:
+        lines.append("The corner order is not checked, because some temperature lacks an ss or an ff corner.")
+    elif misses:
+        lines += ["Rings out of corner order (ss must be the slowest and ff the fastest):", ""]
+        lines += [f"- {miss}" for miss in misses]
+    elif len(complete) < len(rings):
+        lines.append(f"On each of the {len(complete)} rings that simulated at every corner, ss gives the longest "
+                     "period and ff the shortest.")
+    else:
+        lines.append("On every ring ss gives the longest period and ff the shortest.")
+    for corner in corners:
+        lines += ["", f"## {corner}", "",
+                  "| cell | stages | side | arc | ngspice (ps) | OpenSTA (ps) | error | result |",
+                  "|---|---|---|---|---|---|---|---|"]
+        for ring in rings:
+            found = outcomes[ring, corner]
+            start = f"| {found.cell[len(PREFIX):]} | {found.stages} | {found.side} |"
+            if found.failure:
+                lines.append(f"{start} | | | | error: {found.failure} |")
+            elif found.left_out:
+                lines.append(f"{start} {found.arc} | {1000 * found.simulated:.1f} | none | | "
+                             f"no prediction, left out of the library: {found.left_out} |")
+            else:
+                lines.append(f"{start} {found.arc} | {1000 * found.simulated:.1f} | {1000 * found.predicted:.1f} "
+                             f"| {100 * found.error:+.2f}% | {'pass' if found.passed else 'over 10%'} |")
+    return lines, len(over) + len(failed) + len(misses)
+
+
+def corners_main(args):
+    started = time.time()
+    try:
+        corners = parse_corners(args.corners)
+        libraries, left_outs = {}, {}
+        for name in corners:
+            corner = kit.parse_corner(name)
+            libraries[name] = bench.read_liberty(os.path.join("build", "lib", name, "*.lib"), corner)
+            left_outs[name] = read_left_out(name)
+        plans = plan_rings(corners, libraries)
+    except (ReportError, bench.BenchError, kit.KitError, mc.McError) as error:
+        print(f"python -m uvoc.ring.report: {error}", file=sys.stderr)
+        return 2
+    rings = [plan[:3] for plan in plans]
+    side_corners = {plan[:3]: plan[3] for plan in plans if plan[3]}
+
+    # the long rings first, so the pool does not end on one of them
+    items = sorted(((ring, corner) for corner in corners for ring in rings), key=lambda item: -item[0][1])
+    with ThreadPoolExecutor(args.jobs) as pool:
+        found = list(pool.map(lambda item: simulate(item, libraries, left_outs), items))
+    outcomes = {(outcome.ring, outcome.corner): outcome for outcome in found}
+
+    command = "python -m uvoc.ring.report --corners"
+    if tuple(corners) != tuple(sorted(CORNERS, key=release.corner_sort_key)):
+        command += " " + ",".join(corners)
+    lines, failures = render_corners(corners, rings, side_corners, outcomes, command, report.commit(),
+                                     time.time() - started)
+    with open(args.output or OUTPUT, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    return 1 if failures else 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m uvoc.ring.report")
+    parser.add_argument("--corner")
+    parser.add_argument("--corners", nargs="?", const=",".join(CORNERS), metavar="CORNER,...",
+                        help="the rings at several corners, by default the five release corners at 27 C")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--output", help=f"required with --corner; {OUTPUT} with --corners")
+    args = parser.parse_args(argv)
+    if args.corners is not None:
+        if args.corner is not None:
+            parser.error("give --corner or --corners, not both")
+        return corners_main(args)
+    if args.output is None:
+        parser.error("the following arguments are required: --output")
+    return corner_main(args)
 
 
 if __name__ == "__main__":
