@@ -213,10 +213,15 @@ def test_report_of_a_run(tmp_path):
 
     files = written_run(tmp_path)
     assert 11 in files["aocv"][XNOR]["depths"]
+    from uvoc.stats.derates import StatsError
+
+    with pytest.raises(StatsError, match="seeds.json"):
+        mc_report.render(str(tmp_path))
+    (tmp_path / "seeds.json").write_text('{"seed": 7, "deck_seeds": [1], "commit": "0123456789ab"}')
     text = mc_report.render(str(tmp_path))
+    assert "from the run of `uvoc mc --samples 6 --seed 7` (6 samples, seed 7) at commit 0123456789ab." in text
     assert "| xnor2_1 | A -> Y | !B | rise/fall | 102.50 |" in text
     assert "derate_type: late" in text and "table:" in text
-    from uvoc.stats.derates import StatsError
 
     (tmp_path / "aocv.txt").unlink()
     with pytest.raises(StatsError):
