@@ -15,6 +15,12 @@ tran {{ step|si }} {{ stop|si }} 0 {{ max_step|si }}
 {% for count in rises %}
 meas tran rise{{ count }} when v({{ probe }})={{ half }} rise={{ count }}
 {% endfor %}
+{% if trace %}
+set wr_singlescale
+set wr_vecnames
+wrdata {{ trace }} {% for k in range(1, stages + 1) %}v(s{{ k }}) {% endfor %}
+
+{% endif %}
 rusage all
 .endc
 .end

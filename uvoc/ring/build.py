@@ -109,7 +109,7 @@ def ring_plan(view, stages, side):
 
 
 def ring_deck(plan, corner, stop_ns, seed=None, options=decks.SAMPLE_OPTIONS,
-              max_step_ns=decks.SAMPLE_MAX_STEP_NS):
+              max_step_ns=decks.SAMPLE_MAX_STEP_NS, trace=None):
     view = plan.view
     section = f"{corner.process}_mm" if seed is not None else corner.process
     models = decks.model_lines(section, [view.subckt])
@@ -123,7 +123,7 @@ def ring_deck(plan, corner, stop_ns, seed=None, options=decks.SAMPLE_OPTIONS,
                         instances=[plan.stage_nodes(k) for k in range(1, plan.stages + 1)],
                         start="s1", start_level=0, probe="s1", half=f"{corner.vdd / 2:.6g}",
                         rises=rises, step=max_step_ns * 1e-9, max_step=max_step_ns * 1e-9, stop=stop_ns * 1e-9,
-                        options=options)
+                        options=options, trace=trace)
 
 
 def period_of(crossings):
