@@ -109,7 +109,7 @@ def test_missing_table_or_report_fails(tmp_path):
     text = committed_text()
     lines = text.splitlines()
     first, last = table_bounds(lines)
-    with pytest.raises(ReportError, match="no ring row"):
+    with pytest.raises(ReportError, match="period-by-corner table has no row"):
         report.read_period_table("\n".join(lines[:first + 2] + lines[last:]))
     with pytest.raises(ReportError, match="cannot read"):
         report.read_order(str(tmp_path / "missing.md"))

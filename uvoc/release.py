@@ -232,19 +232,7 @@ def read_delay_table(text):
     """Rows of delay_rows back from the delay table of a release report (ps to ns)."""
     from . import kit
 
-    lines = text.splitlines()
-    try:
-        start = lines.index("## Delay by corner")
-    except ValueError:
-        raise ReportError("no delay-by-corner table in the report") from None
-    table = []
-    for line in lines[start + 1:]:
-        if line.startswith("|"):
-            table.append(line)
-        elif table or line.startswith("#"):
-            break
-    if len(table) < 3:
-        raise ReportError("the delay-by-corner table has no corner row")
+    table = report.table_after(text, "## Delay by corner", "delay-by-corner table")
     heads = [cell.strip() for cell in table[0].strip("|").split("|")][1:]
     rows = []
     for head in heads:

@@ -22,6 +22,24 @@ class ReportError(Exception):
     pass
 
 
+def table_after(text, heading, what):
+    """Lines of the first markdown table under a heading, header and rule included."""
+    lines = text.splitlines()
+    try:
+        start = lines.index(heading)
+    except ValueError:
+        raise ReportError(f"no {what} in the report") from None
+    table = []
+    for line in lines[start + 1:]:
+        if line.startswith("|"):
+            table.append(line)
+        elif table or line.startswith("#"):
+            break
+    if len(table) < 3:
+        raise ReportError(f"the {what} has no row")
+    return table
+
+
 def load(path):
     try:
         with open(path) as handle:

@@ -218,19 +218,7 @@ def period_table(corners, rings, outcomes):
 def read_period_table(text, corners=CORNERS):
     """[{"cell", "stages", "side", "period_ps": {corner: ps}}] back from the period-by-corner table of a
     ring report, which must hold exactly the given corners."""
-    lines = text.splitlines()
-    try:
-        start = lines.index(PERIODS)
-    except ValueError:
-        raise ReportError("no period-by-corner table in the ring report") from None
-    table = []
-    for line in lines[start + 1:]:
-        if line.startswith("|"):
-            table.append(line)
-        elif table or line.startswith("#"):
-            break
-    if len(table) < 3:
-        raise ReportError("the period-by-corner table has no ring row")
+    table = report.table_after(text, PERIODS, "period-by-corner table")
     heads = [cell.strip() for cell in table[0].strip().strip("|").split("|")]
     found = heads[len(RING_HEADS):]
     if tuple(heads[:len(RING_HEADS)]) != RING_HEADS or sorted(found) != sorted(corners) \

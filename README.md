@@ -167,7 +167,7 @@ The figures are from `reports/ring_study_xnor2_1_11.md`, `reports/ring_study_xno
 
 Two causes dominate. The written capacitance is larger than the charge that the next pin draws in a ring: xnor2_1 A draws 3.78 fF rising and 3.40 fF falling up to 80% of its edge in the 11-stage ring against 3.98 and 3.69 fF written, and o2bb2ai_1 B2 1.92 fF rising against 2.10 fF. The written value is measured at the middle index slew (0.47 ns for xnor2_1), slow enough for the pin's own output to switch inside the window and draw its Miller charge there, while the ring's edges take 49 to 119 ps. The second cause is the state of the stage before its edge: every table point starts from a settled cell, while a ring stage switched half a period earlier and its internal nodes still hold part of that charge. The step is 1.2% to 1.4% at 11 stages and up to 7.2% at 3 stages, where the previous edge is only about 0.2 to 0.3 ns back. No table measured from a settled cell can carry that, so a 3-stage ring keeps a bias of its own.
 
-A different pin capacitance was looked for on the documents' bench, not on the rings. In a study with scripts outside the repository, seventeen rules (input slew at the middle, a quarter or the least index or at the slew of the pin's own fanout, output load at the middle index, open or one copy of the pin, charge up to 80% or 50% of the edge, always the mean over side states) were measured at tt_025C_1v80 and the five corners at 27 C, which reproduced today's written values exactly, and judged by the load window of every bench arc. No rule kept the bench at every corner: each one left nand2_1 out at tt_025C_1v80, whose A rising arc is +9.5% on delay and -9.5% on slew at today's value. The only rule that brings both 3-stage rings within 10% (charge up to 50%: +9.17% and +8.50%) fails 10 bench arcs and leaves out 7 cells at tt_025C_1v80. A driver waveform closer to a ring stage's output and tables measured after a preceding edge were not tried, because either would change every table point away from the settled single edge that signoff simulates. The definitions are therefore unchanged, and the 3-stage rings of a221oi_1 and o2bb2ai_1 stand in `signoff/pending` with their errors. CI runs both beside the 11-stage xnor2_1 ring: a listed ring that misses passes CI, a listed ring that passes fails it until its row is removed, and any other ring over 10% fails it.
+A different pin capacitance was looked for on the documents' bench, not on the rings. In a study with scripts outside the repository, seventeen rules (input slew at the middle, a quarter or the least index or at the slew of the pin's own fanout, output load at the middle index, open or one copy of the pin, charge up to 80% or 50% of the edge, always the mean over side states) were measured at tt_025C_1v80 and the five corners at 27 C, which reproduced today's written values exactly, and judged by the load window of every bench arc. No rule kept the bench at every corner: each one left nand2_1 out at tt_025C_1v80, whose A rising arc is +9.5% on delay and -9.5% on slew at today's value. The only rule that brings both 3-stage rings within 10% (charge up to 50%: +9.17% and +8.50%) fails 10 bench arcs and leaves out 7 cells at tt_025C_1v80. Two other definitions were not tried. Tables measured after a preceding edge would disagree with signoff, whose arcs decks drive one edge into a settled cell (`build/signoff/uvoc/models/CELL/CORNER/arcs*.sp`). A driver waveform closer to a ring stage's output would leave the reference document's stage, a twin driven by a 10 ps ramp, which the documents' bench drives its cells with, and by the waveform step of the study even the ring's own input waveform would take only 1.3 to 1.6 ps a stage off these two rings, which would leave a221oi_1 near +9.6% and o2bb2ai_1 near +9.9% before any change of the slews. The definitions are therefore unchanged, and the 3-stage rings of a221oi_1 and o2bb2ai_1 stand in `signoff/pending` with their errors. CI runs both beside the 11-stage xnor2_1 ring: a listed ring that misses passes CI, a listed ring that passes fails it until its row is removed, and any other ring over 10% fails it.
 
 ## Results
 
