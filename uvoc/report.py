@@ -22,6 +22,15 @@ class ReportError(Exception):
     pass
 
 
+def publish(lines, output=None):
+    """Print a report and, when a path is given, write it there too."""
+    text = "\n".join(lines) + "\n"
+    print(text)
+    if output:
+        with open(output, "w") as handle:
+            handle.write(text)
+
+
 def table_after(text, heading, what):
     """Lines of the first markdown table under a heading, header and rule included."""
     lines = text.splitlines()

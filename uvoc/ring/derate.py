@@ -123,11 +123,7 @@ def main(argv=None):
         lines.append(f"| {kind} | {predicted:.4f} | {value:.4f} | {difference:+.4f} | {100 * share:+.1f}% "
                      f"| {1000 * predicted * prediction.period:.2f} | {'pass' if passed else 'miss'} |")
     lines += ["", f"ngspice CPU a sample: {mc.usage_text(usage, args.samples)}; wall {time.time() - started:.0f} s."]
-    text = "\n".join(lines) + "\n"
-    print(text)
-    if args.output:
-        with open(args.output, "w") as handle:
-            handle.write(text)
+    report.publish(lines, args.output)
     return 1 if misses else 0
 
 

@@ -218,19 +218,12 @@ class Study:
 
 
 def simulate_ring_trace(view, plan, corner, folder, period_guess):
-    stop = build.first_stop(plan.stages, period_guess) * RING_PERIODS / (build.SETTLE_PERIODS
-                                                                       + build.MEASURED_PERIODS
-                                                                       + build.MARGIN_PERIODS)
-    deck = build.ring_deck(plan, corner, stop, options=decks.CHARACTERISATION_OPTIONS, max_step_ns=STEP_NS,
-                           trace="ring.txt")
-    values = decks.run(folder, deck, name="ring.sp")
-    crossings_found = [values.get(f"rise{k}") for k in range(build.SETTLE_PERIODS + 1,
-                                                             build.SETTLE_PERIODS + build.MEASURED_PERIODS + 2)]
-    if None in crossings_found:
-        raise StudyError(f"{view.name} ring of {plan.stages}: too few rising crossings within {stop:g} ns")
-    period = build.period_of([1e9 * value for value in crossings_found])
+    """(period in ns, time in ns, node voltages as fractions of the supply) of the ring at the
+    characterisation settings, over RING_PERIODS expected periods."""
+    period, _ = build.simulate_ring(view, corner, plan.stages, plan.side, folder, stop_ns=RING_PERIODS * period_guess,
+                                    options=decks.CHARACTERISATION_OPTIONS, max_step_ns=STEP_NS, trace="ring.txt")
     time, volts = read_trace(os.path.join(folder, "ring.txt"), plan.stages)
-    return period, time, volts / corner.vdd, stop
+    return period, time, volts / corner.vdd
 
 
 def study(cell, stages, side_text, corner_name="tt_025C_1v80", folder=None, jobs=2):
@@ -250,8 +243,7 @@ def study(cell, stages, side_text, corner_name="tt_025C_1v80", folder=None, jobs
                                     folder=os.path.join(folder, "sta"))
 
     # the ring, every stage over the last whole period
-    period, time, fraction, stop = simulate_ring_trace(view, plan, corner, os.path.join(folder, "ring"),
-                                                       prediction.period)
+    period, time, fraction = simulate_ring_trace(view, plan, corner, os.path.join(folder, "ring"), prediction.period)
     after = time[-1] - 1.6 * period
     rows = []
     for k in range(stages):
@@ -276,7 +268,7 @@ def study(cell, stages, side_text, corner_name="tt_025C_1v80", folder=None, jobs
     def one(item):
         label, (points, load, edge) = item
         sub = os.path.join(folder, label.replace(" ", "_").replace(",", "").replace("(", "").replace(")", ""))
-        end = max(stop, SETTLED_START_NS + 2 * period)
+        end = max(time[-1], SETTLED_START_NS + 2 * period)
         decks.run(sub, study_deck(view, plan, corner, label, points, load, end, "trace.txt"), name="study.sp")
         run_time, values = read_trace(os.path.join(sub, "trace.txt"), 3)
         start = SETTLED_START_NS - 0.5 if label.startswith("driver waveform from rest") else after
@@ -391,11 +383,7 @@ def main(argv=None):
     command = " ".join(["python -m uvoc.ring.study"] + argv)
     lines = render(plan, prediction, result, command, report.commit(), args.corner)
     lines += ["", f"Wall time {time.time() - started:.0f} s."]
-    text = "\n".join(lines) + "\n"
-    print(text)
-    if args.output:
-        with open(args.output, "w") as handle:
-            handle.write(text)
+    report.publish(lines, args.output)
     return 0
 
 
