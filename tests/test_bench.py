@@ -6,8 +6,10 @@ from types import SimpleNamespace
 import pytest
 from liberty.parser import parse_liberty
 
-from uvoc import bench, kit
-from uvoc.bench import BenchError
+from uvoc import kit
+from uvoc.char import bench
+from uvoc.char.bench import BenchError
+from uvoc.liberty import read
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNER = kit.parse_corner("tt_025C_1v80")
@@ -73,7 +75,7 @@ def write(path, text):
 
 def cell_liberty(tmp_path, timings, **options):
     path = write(os.path.join(tmp_path, "lib", "cell.lib"), library_text("cellx", timings, **options))
-    return bench.read_liberty(path, CORNER)["cellx"]
+    return read.read_corner(path, CORNER)["cellx"]
 
 
 # lookup
@@ -121,8 +123,8 @@ def test_group_by_when(tmp_path, kit_views):
     by_when = {c.when(): c for c in arc.conditions}
     inverting = liberty.arc_timing(arc, by_when["!B"])
     following = liberty.arc_timing(arc, by_when["B"])
-    assert kit.liberty_text(inverting["when"]) == "!B"
-    assert kit.liberty_text(following["when"]) == "B"
+    assert read.text(inverting["when"]) == "!B"
+    assert read.text(following["when"]) == "B"
     assert liberty.centre(inverting, "rise") == pytest.approx(0.145)
     assert liberty.centre(following, "fall") == pytest.approx(0.145)
     assert liberty.centre(following, "rise") == pytest.approx(0.045)
@@ -146,15 +148,15 @@ def test_missing_group_fails(tmp_path, kit_views):
     liberty = cell_liberty(tmp_path, timings)
     arc = view.arc("Y", "B")
     condition = next(c for c in arc.conditions if c.when() == "!A")
-    with pytest.raises(BenchError, match=r"B -> Y: 0 timing groups match \(when !A\)"):
+    with pytest.raises(read.LibertyError, match=r"B -> Y: 0 timing groups match \(when !A\)"):
         liberty.arc_timing(arc, condition)
 
 
 def test_missing_pin_fails(tmp_path):
     liberty = cell_liberty(tmp_path, [timing_text("A", "negative_unate")], inputs=("A",))
-    with pytest.raises(BenchError, match="has no pin B"):
+    with pytest.raises(read.LibertyError, match="has no pin B"):
         liberty.capacitance("B", "rise")
-    with pytest.raises(BenchError, match="has no pin Z"):
+    with pytest.raises(read.LibertyError, match="has no pin Z"):
         liberty.timing("Z", "A")
 
 
@@ -162,9 +164,9 @@ def test_missing_capacitance_fails(tmp_path):
     text = library_text("cellx", [timing_text("A", "negative_unate")], inputs=("A",))
     text = text.replace("fall_capacitance : 0.003;", "")
     path = write(os.path.join(tmp_path, "cell.lib"), text)
-    liberty = bench.read_liberty(path, CORNER)["cellx"]
+    liberty = read.read_corner(path, CORNER)["cellx"]
     assert liberty.capacitance("A", "rise") == pytest.approx(0.004)
-    with pytest.raises(BenchError, match="pin A has no fall_capacitance"):
+    with pytest.raises(read.LibertyError, match="pin A has no fall_capacitance"):
         liberty.capacitance("A", "fall")
 
 
@@ -172,16 +174,16 @@ def test_ragged_table_fails(tmp_path):
     text = library_text("cellx", [timing_text("A", "negative_unate")], inputs=("A",))
     text = text.replace('"0.01, 0.03, 0.11"', '"0.01, 0.03"', 1)
     path = write(os.path.join(tmp_path, "cell.lib"), text)
-    liberty = bench.read_liberty(path, CORNER)["cellx"]
-    with pytest.raises(BenchError, match="cell_rise: 3 rows for 3 slews and 3 loads"):
+    liberty = read.read_corner(path, CORNER)["cellx"]
+    with pytest.raises(read.LibertyError, match="cell_rise: 3 rows for 3 slews and 3 loads"):
         liberty.lookup(liberty.timing("Y", "A"), "rise", 0.05, 0.005)
 
 
 def test_wrong_corner_fails(tmp_path):
     path = write(os.path.join(tmp_path, "cell.lib"),
                  library_text("cellx", [timing_text("A", "negative_unate")], inputs=("A",), voltage=1.6))
-    with pytest.raises(BenchError, match="nom_voltage 1.6 is not that of corner tt_025C_1v80"):
-        bench.read_liberty(path, CORNER)
+    with pytest.raises(read.LibertyError, match="nom_voltage 1.6 is not that of corner tt_025C_1v80"):
+        read.read_corner(path, CORNER)
 
 
 # comparison at 10%
@@ -264,7 +266,7 @@ def test_case_takes_the_slowest_condition(tmp_path, kit_views, slower, rise_when
     assert chosen["rise"].condition.when() == rise_when
     assert chosen["fall"].condition.when() == fall_when
     for case in chosen.values():
-        assert kit.liberty_text(case.timing["when"]) == case.condition.when()
+        assert read.text(case.timing["when"]) == case.condition.when()
         capacitance = 0.004 if case.out_edge == "rise" else 0.003
         assert case.load == pytest.approx(3 * capacitance)
 
@@ -272,7 +274,7 @@ def test_case_takes_the_slowest_condition(tmp_path, kit_views, slower, rise_when
 def test_every_derived_arc_must_be_written(tmp_path, kit_views):
     view = kit_views["xnor2_1"]
     liberty = cell_liberty(tmp_path, [t for t in xnor_timings() if 'related_pin : "B"' not in t])
-    with pytest.raises(BenchError, match="B -> Y: 0 timing groups match"):
+    with pytest.raises(read.LibertyError, match="B -> Y: 0 timing groups match"):
         bench.plan_cases(view, liberty, xnor_twins(view))
 
 
@@ -347,7 +349,7 @@ def test_garbled_liberty_fails(uvoc):
     write(os.path.join("build", "lib", "tt_025C_1v80", f"{XNOR}.lib"), library_text(XNOR, xnor_timings())[:400])
     code, out, err = uvoc("bench", "--corner", "tt_025C_1v80")
     assert code == 2
-    assert f"{XNOR}.lib: cannot parse Liberty" in err
+    assert f"{XNOR}.lib:9: cannot parse Liberty" in err
 
 
 def test_missing_waveforms_fail(uvoc):
@@ -405,11 +407,11 @@ def test_bench_holds_every_written_arc():
         with open(path) as handle:
             library = parse_liberty(handle.read())
         for cell in library.get_groups("cell"):
-            name = kit.liberty_text(cell.args[0])
+            name = read.text(cell.args[0])
             for pin in cell.get_groups("pin"):
                 for timing in pin.get_groups("timing"):
                     for edge in ("rise", "fall"):
-                        expected.add((name, kit.liberty_text(pin.args[0]), kit.liberty_text(timing["related_pin"]),
+                        expected.add((name, read.text(pin.args[0]), read.text(timing["related_pin"]),
                                       edge))
     assert expected, "no timing group in the written Liberty"
     assert sorted(expected - found) == []

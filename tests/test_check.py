@@ -1,4 +1,6 @@
+import json
 import os
+import pathlib
 import re
 import shutil
 import subprocess
@@ -8,6 +10,7 @@ import numpy as np
 import pytest
 
 from uvoc import cli
+from uvoc.char import tables
 from uvoc.liberty import check
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -96,6 +99,48 @@ def set_sense(text, related, when, sense):
     return text[:start] + block + text[end:]
 
 
+def delete_group(text, related, when):
+    start, end = find_group(text, related, when)
+    start = text.rindex("\n", 0, start) + 1
+    end = text.index("\n", end) + 1
+    return text[:start] + text[end:]
+
+
+def delete_when(text, related, when):
+    start, end = find_group(text, related, when)
+    block = text[start:end].replace(f'                when : "{when}";\n', "", 1)
+    return text[:start] + block + text[end:]
+
+
+def set_related(text, related, when, new):
+    start, end = find_group(text, related, when)
+    block = text[start:end].replace(f'related_pin : "{related}"', f'related_pin : "{new}"', 1)
+    return text[:start] + block + text[end:]
+
+
+def pin_span(text, pin):
+    start = text.index(f'pin ("{pin}") {{')
+    return start, text.index("\n        }", start)
+
+
+def pin_attribute(text, pin, name):
+    start, end = pin_span(text, pin)
+    found = re.compile(rf"^ +{name} : ([^;]*);\n", re.M).search(text, start, end)
+    assert found, f"{pin} has no {name}"
+    return found
+
+
+def set_pin_attribute(text, pin, name, change):
+    found = pin_attribute(text, pin, name)
+    value = change(float(found.group(1)))
+    return text[:found.start(1)] + value + text[found.end(1):]
+
+
+def delete_pin_attribute(text, pin, name):
+    found = pin_attribute(text, pin, name)
+    return text[:found.start()] + text[found.end():]
+
+
 def copy_with(tmp_path, cell, edit):
     folder = tmp_path / "lib"
     shutil.copytree(SPLIT, folder)
@@ -112,6 +157,10 @@ def run_check(monkeypatch, capsys, folder):
     code = cli.main(["check", "--corner", CORNER, "--lib", folder])
     out, err = capsys.readouterr()
     return code, out, err
+
+
+def findings(out):
+    return [line.strip() for line in out.splitlines() if line.startswith("  ")]
 
 
 @pytest.mark.built
@@ -188,3 +237,196 @@ def test_planted_writer_fault(tmp_path, fault, finding):
                             capture_output=True, text=True)
     assert result.returncode == 1, result.stdout + result.stderr
     assert finding in result.stdout
+
+
+@pytest.mark.built
+def test_conditional_group_deleted(tmp_path, monkeypatch, capsys):
+    folder = copy_with(tmp_path, "a221oi_1", lambda text: delete_group(text, "B2", "!A1&!A2&B1&!C1"))
+    code, out, err = run_check(monkeypatch, capsys, folder)
+    assert code == 1
+    assert findings(out) == ["sky130_fd_sc_hd__a221oi_1 B2->Y when !A1&!A2&B1&!C1: stored but not written"]
+
+
+@pytest.mark.built
+def test_when_deleted_with_its_sdf_cond_left(tmp_path, monkeypatch, capsys):
+    folder = copy_with(tmp_path, "mux2i_2", lambda text: delete_when(text, "A1", "!A0&S"))
+    code, out, err = run_check(monkeypatch, capsys, folder)
+    assert code == 1
+    assert findings(out) == [
+        "sky130_fd_sc_hd__mux2i_2 A1->Y default negative_unate: written twice",
+        "sky130_fd_sc_hd__mux2i_2 A1->Y when !A0&S: stored but not written",
+        "sky130_fd_sc_hd__mux2i_2 A1->Y default negative_unate: sdf_cond \"A0 == 1'b0 && S == 1'b1\" written "
+        "without a when",
+        "sky130_fd_sc_hd__mux2i_2 A1->Y: default groups written ['negative_unate', 'negative_unate'], "
+        "the netlist gives ['negative_unate']",
+    ]
+
+
+@pytest.mark.built
+def test_sdf_cond_that_differs_from_its_when(tmp_path, monkeypatch, capsys):
+    def edit(text):
+        start, end = find_group(text, "A1", "!A0&S")
+        block = text[start:end].replace('sdf_cond : "A0 == 1\'b0 && S == 1\'b1"', 'sdf_cond : "A0 == 1\'b1 && S == 1\'b1"')
+        return text[:start] + block + text[end:]
+
+    code, out, err = run_check(monkeypatch, capsys, copy_with(tmp_path, "mux2i_2", edit))
+    assert code == 1
+    assert findings(out) == ["sky130_fd_sc_hd__mux2i_2 A1->Y when !A0&S: sdf_cond \"A0 == 1'b1 && S == 1'b1\", "
+                             "the when gives \"A0 == 1'b0 && S == 1'b1\""]
+
+
+@pytest.mark.built
+def test_related_pin_named_in_its_own_when(tmp_path, monkeypatch, capsys):
+    folder = copy_with(tmp_path, "o2bb2ai_1", lambda text: set_related(text, "A2_N", "A1_N&!B1&B2", "A1_N"))
+    code, out, err = run_check(monkeypatch, capsys, folder)
+    assert code == 1
+    assert findings(out) == [
+        "sky130_fd_sc_hd__o2bb2ai_1 A1_N->Y when A1_N&!B1&B2: no such group in the stored points",
+        "sky130_fd_sc_hd__o2bb2ai_1 A2_N->Y when A1_N&!B1&B2: stored but not written",
+        "sky130_fd_sc_hd__o2bb2ai_1 A1_N->Y when A1_N&!B1&B2: the netlist gives no condition A1_N&!B1&B2",
+    ]
+
+
+# pin capacitance and max_capacitance
+
+FA = "sky130_fd_sc_hd__fa_1"
+
+
+@pytest.fixture(scope="module")
+def fa_plan(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("fa")
+    for name in (f"{FA}.lib", "limits.json"):
+        shutil.copy(os.path.join(SPLIT, name), folder)
+    calls = []
+    check_cell = check.check_cell
+
+    def keep(*args):
+        calls.append(args)
+        return check_cell(*args)
+
+    # take the plan from the call that uvoc check makes, so the test does not depend on where the cli builds it
+    with pytest.MonkeyPatch.context() as patch:
+        patch.chdir(ROOT)
+        patch.setattr(check, "check_cell", keep)
+        assert cli.main(["check", "--corner", CORNER, "--lib", str(folder)]) == 0
+    plan, omitted, path, grids = calls[0]
+    stored = tables.capacitances(plan, plan.capacitance_rows()[0], plan.store.points)
+    return plan, omitted, grids, stored
+
+
+def check_fa(monkeypatch, folder, fa_plan):
+    plan, omitted, grids, stored = fa_plan
+    monkeypatch.chdir(ROOT)
+    return check.check_cell(plan, omitted, os.path.join(folder, f"{FA}.lib"), grids)
+
+
+@pytest.mark.built
+def test_input_capacitance_raised(tmp_path, monkeypatch, capsys):
+    original = (pathlib.Path(SPLIT) / f"{FA}.lib").read_text()
+    rise, fall = (float(pin_attribute(original, "CIN", name).group(1))
+                  for name in ("rise_capacitance", "fall_capacitance"))
+
+    def raise_both(text):
+        for name in ("rise_capacitance", "fall_capacitance"):
+            text = set_pin_attribute(text, "CIN", name, lambda value: f"{value * 1.5:.7g}")
+        return text
+
+    code, out, err = run_check(monkeypatch, capsys, copy_with(tmp_path, "fa_1", raise_both))
+    assert code == 1
+    assert findings(out) == [
+        f"{FA} CIN rise_capacitance: written {rise * 1.5:.7g}, stored {rise:.7g}",
+        f"{FA} CIN fall_capacitance: written {fall * 1.5:.7g}, stored {fall:.7g}",
+    ]
+
+
+@pytest.mark.built
+@pytest.mark.parametrize("factor, caught", [(1 + 1.1e-6, True), (1 + 0.9e-6, False)])
+def test_capacitance_at_the_rounding_limit(tmp_path, monkeypatch, fa_plan, factor, caught):
+    stored = fa_plan[3]["CIN"]
+    mean = (stored["rise"] + stored["fall"]) / 2
+    folder = copy_with(tmp_path, "fa_1", lambda text: set_pin_attribute(
+        text, "CIN", "capacitance", lambda value: f"{mean * factor:.12g}"))
+    found = check_fa(monkeypatch, folder, fa_plan)
+    if caught:
+        assert found == [f"{FA} CIN capacitance: written {mean * factor:.7g}, stored {mean:.7g}"]
+    else:
+        assert found == []
+
+
+@pytest.mark.built
+def test_max_capacitance_changed(tmp_path, monkeypatch, capsys):
+    with open(os.path.join(SPLIT, "limits.json")) as handle:
+        limit = json.load(handle)[f"{FA}/SUM"]["max_capacitance_pf"]
+    written = float(pin_attribute((pathlib.Path(SPLIT) / f"{FA}.lib").read_text(), "SUM", "max_capacitance").group(1))
+    folder = copy_with(tmp_path, "fa_1", lambda text: set_pin_attribute(
+        text, "SUM", "max_capacitance", lambda value: f"{value * 1.02:.7g}"))
+    code, out, err = run_check(monkeypatch, capsys, folder)
+    assert code == 1
+    assert findings(out) == [f"{FA} SUM max_capacitance: written {written * 1.02:.7g}, limits.json gives {limit:.7g}"]
+
+
+@pytest.mark.built
+@pytest.mark.parametrize("pin, name", [("CIN", "capacitance"), ("A", "fall_capacitance"),
+                                       ("COUT", "max_capacitance")])
+def test_capacitance_attribute_missing(tmp_path, monkeypatch, fa_plan, pin, name):
+    folder = copy_with(tmp_path, "fa_1", lambda text: delete_pin_attribute(text, pin, name))
+    assert check_fa(monkeypatch, folder, fa_plan) == [f"{FA} {pin} {name}: written 0 times"]
+
+
+@pytest.mark.built
+def test_capacitance_attribute_written_twice(tmp_path, monkeypatch, fa_plan):
+    def twice(text):
+        found = pin_attribute(text, "B", "rise_capacitance")
+        return text[:found.end()] + found.group(0) + text[found.end():]
+
+    folder = copy_with(tmp_path, "fa_1", twice)
+    assert check_fa(monkeypatch, folder, fa_plan) == [f"{FA} B rise_capacitance: written 2 times"]
+
+
+@pytest.mark.built
+def test_capacitive_load_unit_is_read(tmp_path, monkeypatch, fa_plan):
+    unit = 'capacitive_load_unit (1, "pf");'
+    folder = copy_with(tmp_path, "fa_1", lambda text: text.replace(unit, 'capacitive_load_unit (1000, "ff");'))
+    assert check_fa(monkeypatch, folder, fa_plan) == []
+
+    folder = copy_with(tmp_path / "ff", "fa_1", lambda text: text.replace(unit, 'capacitive_load_unit (1, "ff");'))
+    found = check_fa(monkeypatch, folder, fa_plan)
+    assert len(found) == 3 * 3 + 2
+    assert all(re.match(rf"{FA} \w+ (\w+_)?capacitance: written", line) for line in found)
+
+    folder = copy_with(tmp_path / "kf", "fa_1", lambda text: text.replace(unit, 'capacitive_load_unit (1, "kf");'))
+    with pytest.raises(check.CheckError, match="capacitive_load_unit"):
+        check_fa(monkeypatch, folder, fa_plan)
+
+
+def drop_sum(limits):
+    del limits[f"{FA}/SUM"]
+
+
+def sum_as_text(limits):
+    limits[f"{FA}/SUM"]["max_capacitance_pf"] = str(limits[f"{FA}/SUM"]["max_capacitance_pf"])
+
+
+@pytest.mark.built
+@pytest.mark.parametrize("edit, message", [
+    (None, "cannot read"),
+    (lambda path: path.write_text(path.read_text()[:100]), "cannot parse"),
+    (lambda path: path.write_text("[]"), "not a table of outputs"),
+    (drop_sum, f"no max_capacitance_pf for {FA}/SUM"),
+    (sum_as_text, "is not a positive number"),
+], ids=["missing", "truncated", "list", "entry_dropped", "value_as_text"])
+def test_limits_missing_or_garbled(tmp_path, monkeypatch, capsys, edit, message):
+    folder = tmp_path / "lib"
+    shutil.copytree(SPLIT, folder)
+    limits = folder / "limits.json"
+    if edit is None:
+        limits.unlink()
+    elif edit in (drop_sum, sum_as_text):
+        entries = json.loads(limits.read_text())
+        edit(entries)
+        limits.write_text(json.dumps(entries))
+    else:
+        edit(limits)
+    code, out, err = run_check(monkeypatch, capsys, str(folder))
+    assert code == 2
+    assert "limits.json" in err and message in err

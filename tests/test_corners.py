@@ -3,7 +3,7 @@ import re
 import pytest
 
 from uvoc import cli, kit
-from uvoc.char import stage, twin, waveform
+from uvoc.char import plan, stage, twin, waveform
 from uvoc.kit import KitError
 
 USER = "uvoc char --cells six.txt --corners tt,ss,ff,sf,fs --temps -40,27,85".split()[1:]
@@ -12,7 +12,8 @@ USER = "uvoc char --cells six.txt --corners tt,ss,ff,sf,fs --temps -40,27,85".sp
 def corners(*argv):
     if argv[:1] != ("char",):
         argv = ("char", "--cell", "inv_1") + argv
-    return cli.corners_of(cli.build_parser().parse_args(cli.joined_values(list(argv))))
+    args = cli.build_parser().parse_args(cli.joined_values(list(argv)))
+    return plan.corners(args.corners, args.temps, args.vdd)
 
 
 def test_user_command_gives_fifteen_corners_in_order():

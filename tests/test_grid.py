@@ -115,3 +115,42 @@ def test_grid_file_per_kit_corner():
             index = kit.kit_grid(kit.kit_cell(kit.kit_liberties()[corner], cell))
             # refinement adds midpoints and never drops a kit value
             assert set(index[0]) <= set(slews) and set(index[1]) <= set(loads)
+
+
+def grid_file(tmp_path, cells):
+    path = tmp_path / "grids.json"
+    entries = {cell: {"tt_025C_1v80": {"slew": [0.01, 0.1], "load": [0.001, 0.01]}} for cell in cells}
+    path.write_text(json.dumps({"cells": entries}))
+    return str(path)
+
+
+def test_plan_stops_at_a_missing_grid_entry(uvoc, tmp_path):
+    path = grid_file(tmp_path, ["sky130_fd_sc_hd__inv_1"])
+    code, out, err = uvoc("char", "--cell", "inv_1", "--cell", "nand2_1", "--plan", "--grids", path)
+    assert code == 2 and out == ""
+    assert "sky130_fd_sc_hd__nand2_1: no index grid for kit corner tt_025C_1v80" in err
+    code, out, err = uvoc("char", "--cell", "inv_1", "--plan", "--grids", path)
+    assert code == 0 and out.splitlines()[-1] == "uvoc write --corner tt_025C_1v80"
+
+
+def test_grid_writes_each_cell_as_it_is_done(uvoc, tmp_path, monkeypatch, case):
+    done = []
+
+    def refine(view, corner, header, slews, loads, folder, workers, log):
+        if done:
+            raise MeasureError(f"{view.name}: run stopped")
+        done.append(view.name)
+        return slews + [slews[-1] * 2], loads, [{"pass": 1}]
+
+    monkeypatch.setattr(grid, "refine", refine)
+    path = tmp_path / "grids.json"
+    cells = tmp_path / "two.txt"
+    cells.write_text("inv_1\nnand2_1\n")
+    code, out, err = uvoc("grid", "--cells", str(cells), "--grids", str(path))
+    assert code == 2 and "sky130_fd_sc_hd__nand2_1: run stopped" in err
+    written = json.loads(path.read_text())["cells"]
+    assert list(written) == ["sky130_fd_sc_hd__inv_1"]
+    entry = written["sky130_fd_sc_hd__inv_1"]["tt_025C_1v80"]
+    assert entry["command"].startswith("uvoc grid --cells") and entry["history"] == {"tt_025C_1v80": [{"pass": 1}]}
+    slews, loads = measure.grid_for({"cells": written}, "sky130_fd_sc_hd__inv_1", "tt_025C_1v80")
+    assert len(slews) == 8 and slews[-1] == 2 * slews[-2]

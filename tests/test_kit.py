@@ -49,7 +49,7 @@ def test_well_formed(tmp_path):
     header = kit.kit_header(path)
     assert header["slew_upper_threshold_pct_rise"] == "80.00000000"
     assert header["capacitive_load_unit"] == (1.0, "pf")
-    assert kit.kit_pins(kit.kit_cell(path, "sky130_fd_sc_hd__inv_1"))["Y"]["function"] == "(!A)"
+    assert kit.kit_cell(path, "sky130_fd_sc_hd__inv_1").signal_pins()["Y"]["function"] == "(!A)"
 
 
 @pytest.mark.parametrize("drop", ["time_unit", "slew_derate_from_library", "capacitive_load_unit",

@@ -8,6 +8,7 @@ from liberty.parser import parse_liberty
 from uvoc import kit
 from uvoc.char import waveform
 from uvoc.liberty import writer
+from uvoc.liberty import read
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNER = "tt_025C_1v80"
@@ -28,7 +29,7 @@ def test_split_files_are_named_cell_and_corner():
             library = parse_liberty(handle.read())
         cells = library.get_groups("cell")
         assert len(cells) == 1
-        assert kit.liberty_text(library.args[0]) == f"{kit.liberty_text(cells[0].args[0])}__{CORNER}"
+        assert read.text(library.args[0]) == f"{read.text(cells[0].args[0])}__{CORNER}"
 
 
 def test_area_and_max_capacitance():
@@ -38,11 +39,11 @@ def test_area_and_max_capacitance():
             library = parse_liberty(handle.read())
         assert float(library["default_max_transition"]) == limit
         cell = library.get_groups("cell")[0]
-        name = kit.liberty_text(cell.args[0])
+        name = read.text(cell.args[0])
         width, height = kit.lef_size(name)
         assert float(cell["area"]) == pytest.approx(width * height, rel=1e-6)
         for pin in cell.get_groups("pin"):
-            if kit.liberty_text(pin["direction"]) != "output":
+            if read.text(pin["direction"]) != "output":
                 continue
             # the rule again, from the written tables: the least load where a transition row at the
             # smallest slew reaches the limit, else the largest load
@@ -50,8 +51,8 @@ def test_area_and_max_capacitance():
             for timing in pin.get_groups("timing"):
                 for table_name in ("rise_transition", "fall_transition"):
                     table = timing.get_groups(table_name)[0]
-                    loads = kit.liberty_floats(table["index_2"])
-                    row = kit.liberty_floats(table["values"][0])
+                    loads = read.floats(table["index_2"])
+                    row = read.floats(table["values"][0])
                     for j in range(1, len(loads)):
                         if row[j] >= limit:
                             reached.append(loads[j - 1] + (limit - row[j - 1]) / (row[j] - row[j - 1])
@@ -66,16 +67,16 @@ def test_driver_waveform_rows_replay_their_slew():
     for path in split_files():
         with open(path) as handle:
             library = parse_liberty(handle.read())
-        groups = {kit.liberty_text(g["driver_waveform_name"]): g for g in library.get_groups("normalized_driver_waveform")}
+        groups = {read.text(g["driver_waveform_name"]): g for g in library.get_groups("normalized_driver_waveform")}
         cell = library.get_groups("cell")[0]
         for pin in cell.get_groups("pin"):
-            if kit.liberty_text(pin["direction"]) != "input":
+            if read.text(pin["direction"]) != "input":
                 continue
             for edge in ("rise", "fall"):
-                group = groups[kit.liberty_text(pin[f"driver_waveform_{edge}"])]
+                group = groups[read.text(pin[f"driver_waveform_{edge}"])]
                 thresholds = waveform.Thresholds.from_header(header, edge)
-                levels = kit.liberty_floats(group["index_2"])
-                for slew, row in zip(kit.liberty_floats(group["index_1"]), [kit.liberty_floats(r) for r in group["values"]]):
+                levels = read.floats(group["index_2"])
+                for slew, row in zip(read.floats(group["index_1"]), [read.floats(r) for r in group["values"]]):
                     assert row[0] == 0.0 and np.all(np.diff(row) > 0)
                     assert waveform.slew_of(levels, row, thresholds) == pytest.approx(slew, rel=0.01)
 
@@ -86,5 +87,5 @@ def test_corner_library_holds_the_split_cell_groups():
     for path in split_files():
         with open(path) as handle:
             split_text = handle.read()
-        name = kit.liberty_text(parse_liberty(split_text).get_groups("cell")[0].args[0])
+        name = read.text(parse_liberty(split_text).get_groups("cell")[0].args[0])
         assert writer.cell_text(split_text, name) == writer.cell_text(corner_text, name)

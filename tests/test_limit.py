@@ -1,6 +1,6 @@
 import pytest
 
-from uvoc.bench import BenchError, limit_pin
+from uvoc.char.bench import BenchError, limit_pin
 
 FA = "sky130_fd_sc_hd__fa_1"
 

@@ -3,7 +3,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from uvoc import bench, decks, kit
+from uvoc import cli, decks, kit
+from uvoc.char import bench
 from uvoc.stats import mc, proofs
 from uvoc.stats.mc import McError
 from uvoc.stats.proofs import ProofError
@@ -60,26 +61,30 @@ def test_seeds_7_and_8_share_no_deck_seed():
     assert all(0 < seed < 2 ** 31 for seed in first + second)
 
 
+def settings(argv):
+    return mc.settings(cli.build_parser().parse_args(["mc"] + argv))
+
+
 def test_user_command_chains_every_cell_to_depth_ten():
-    args, corner, cells, chained, depths, extra = mc.settings(["--samples", "100", "--seed", "7", "--depth", "1..10"])
+    args, corner, cells, chained, depths, extra = settings(["--samples", "100", "--seed", "7", "--depth", "1..10"])
     assert cells == list(mc.SIX) and chained == cells
     assert depths == list(range(1, 11)) and extra == []
     assert corner.name == "tt_025C_1v80" and args.samples == 100 and args.name == "seed7"
 
 
 def test_chain_option_narrows_and_no_chain_empties(case):
-    _, _, cells, chained, _, _ = mc.settings(["--seed", "7", "--chain", "xnor2_1"])
+    _, _, cells, chained, _, _ = settings(["--seed", "7", "--chain", "xnor2_1"])
     assert chained == [XNOR] and len(cells) == 6
-    _, _, _, chained, _, _ = mc.settings(["--seed", "7", "--no-chain"])
+    _, _, _, chained, _, _ = settings(["--seed", "7", "--no-chain"])
     assert chained == []
     with pytest.raises(McError):
-        mc.settings(["--seed", "7", "--no-chain", "--no-arcs"])
+        settings(["--seed", "7", "--no-chain", "--no-arcs"])
     with pytest.raises(McError, match="not in the run"):
-        mc.settings(["--seed", "7", "--cells", case("central.txt"), "--chain", "xnor2_1"])
+        settings(["--seed", "7", "--cells", case("central.txt"), "--chain", "xnor2_1"])
     with pytest.raises(McError):
-        mc.settings(["--seed", "7", "--samples", "1"])
+        settings(["--seed", "7", "--samples", "1"])
     with pytest.raises(kit.KitError):
-        mc.settings(["--seed", "7", "--corner", "nokit_025C_1v80"])
+        settings(["--seed", "7", "--corner", "nokit_025C_1v80"])
 
 
 def header():

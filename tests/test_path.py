@@ -4,7 +4,9 @@ import re
 
 import pytest
 
-from uvoc import path
+from uvoc import cli
+from uvoc.liberty import read
+from uvoc.sta import path, runner
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 PATH6 = os.path.join(CASES, "path6.v")
@@ -51,17 +53,8 @@ def test_compare_needs_a_positive_reference(spice):
         path.compare(1e-12, spice)
 
 
-def test_read_path6():
-    design = path.read_verilog(BASE)
-    assert (design.name, design.inputs, design.outputs) == ("path6", ["in"], ["out"])
-    assert [i.cell[len("sky130_fd_sc_hd__"):] for i in design.instances] == \
-        ["a221oi_1", "mux2i_2", "xnor2_1", "nand3b_4", "o2bb2ai_1", "fa_1"]
-    first = design.instances[0]
-    assert first.pins == {"A1": "in", "A2": 1, "B1": 0, "B2": 0, "C1": 0, "Y": "n1"}
-
-
-def test_path6_is_one_sensitised_path(kit_views):
-    design = path.read_verilog(PATH6)
+def test_path6_is_one_sensitised_path(tmp_path, kit_views):
+    design = path.read_verilog(PATH6, str(tmp_path))
     stages = path.trace(design, views_by_name(kit_views))
     assert [s.instance.name for s in stages] == ["u1", "u2", "u3", "u4", "u5", "u6"]
     assert stages[-1].output == "SUM"
@@ -71,21 +64,9 @@ def test_path6_is_one_sensitised_path(kit_views):
         assert path.output_edge(stages, launch) == expected
 
 
-@pytest.mark.parametrize("old, new, message", [
-    (".A2(1'b1), .B1(1'b0)", ".A2(1'b1) .B1(1'b0)", r"edited\.v:6: expected '\)'"),
-    ("  sky130_fd_sc_hd__xnor2_1 u3", "  sky130_fd_sc_hd__xnor2_1 u3 u3", r"edited\.v:8: expected '\('"),
-    (".B(1'b1)", ".B(1'bx)", r"edited\.v:8: constant 1'bx"),
-    ("endmodule", "", r"expected a declaration, an instance or 'endmodule', found the end"),
-    (".Y(n2));", ".Y(n9));", r"net n9 is not declared"),
-])
-def test_garbled_verilog_is_an_error(tmp_path, old, new, message):
-    with pytest.raises(path.PathError, match=message):
-        path.read_verilog(edited(tmp_path, old, new))
-
-
 def test_garbled_verilog_stops_the_gate(tmp_path, capsys):
     garbled = edited(tmp_path, ".S(1'b0), .Y(n2)", ".S(1'b0), Y(n2)")
-    code = path.main(["--verilog", garbled, "--lib", LIBERTY])
+    code = cli.main(["path", "--verilog", garbled, "--lib", LIBERTY])
     assert code == 2
     assert "edited.v:7" in capsys.readouterr().err
 
@@ -98,19 +79,19 @@ def test_garbled_verilog_stops_the_gate(tmp_path, capsys):
     (".COUT(carry)", ".COUT(n5)", "net n5 has more than one driver"),
 ])
 def test_bad_path_is_an_error(tmp_path, kit_views, old, new, message):
-    design = path.read_verilog(edited(tmp_path, old, new))
+    design = path.read_verilog(edited(tmp_path, old, new), str(tmp_path))
     with pytest.raises(path.PathError, match=message):
         path.trace(design, views_by_name(kit_views))
 
 
 def test_missing_liberty_is_an_error(tmp_path, capsys):
-    design = path.read_verilog(PATH6)
+    design = path.read_verilog(PATH6, str(tmp_path))
     for instance in design.instances[:-1]:
         (tmp_path / f"{instance.cell}.lib").write_text(f'library ({instance.cell}__x) {{\n'
                                                       f'  cell ("{instance.cell}") {{\n  }}\n}}\n')
-    with pytest.raises(path.PathError, match="sky130_fd_sc_hd__fa_1: in none of the Liberty files"):
+    with pytest.raises(read.LibertyError, match="sky130_fd_sc_hd__fa_1: in none of the Liberty files"):
         path.gate(PATH6, str(tmp_path / "*.lib"), folder=str(tmp_path / "run"))
-    assert path.main(["--verilog", PATH6, "--lib", str(tmp_path / "nothing" / "*.lib")]) == 2
+    assert cli.main(["path", "--verilog", PATH6, "--lib", str(tmp_path / "nothing" / "*.lib")]) == 2
     assert "no Liberty file matches" in capsys.readouterr().err
 
 
@@ -118,14 +99,8 @@ def test_warning_lines_are_collected():
     text = ("Warning 1140: a.lib line 1, library x already exists.\n"
             "arrival rise rise 0.5\n"
             "Error: cannot read file b.lib.\n")
-    assert path.sta_warnings(text) == ["Warning 1140: a.lib line 1, library x already exists.",
-                                       "Error: cannot read file b.lib."]
-
-
-def test_a_warning_fails_a_close_match():
-    launches = [path.Launch(edge, edge, 1.0e-9, 1.0e-9, 0.0, True) for edge in path.EDGES]
-    assert path.Outcome(launches, []).passed
-    assert not path.Outcome(launches, ["Warning 1140: library x already exists."]).passed
+    assert runner.warnings(text) == ["Warning 1140: a.lib line 1, library x already exists.",
+                                     "Error: cannot read file b.lib."]
 
 
 @needs_liberty
@@ -136,9 +111,8 @@ def test_same_library_name_warns(tmp_path):
     with open(files[0]) as handle:
         name = re.search(r'^\s*library\s*\(\s*"?([^")\s]+)', handle.read(), re.M).group(1)
     (tmp_path / "zz_same_name.lib").write_text(f'library ("{name}") {{\n}}\n')
-    outcome = path.gate(PATH6, str(tmp_path / "*.lib"), folder=str(tmp_path / "run"))
-    assert any("already exists" in warning for warning in outcome.warnings)
-    assert not outcome.passed
+    with pytest.raises(runner.StaError, match="already exists"):
+        path.gate(PATH6, str(tmp_path / "*.lib"), folder=str(tmp_path / "run"))
 
 
 @needs_liberty
@@ -146,13 +120,12 @@ def test_timed_path(tmp_path):
     outcome = path.gate(PATH6, LIBERTY, folder=str(tmp_path))
     report = "; ".join(f"{l.edge}: sta {l.sta * 1e12:.1f} ps, ngspice {l.spice * 1e12:.1f} ps, "
                        f"{l.error * 100:+.1f}%" for l in outcome.launches)
-    assert not outcome.warnings, outcome.warnings
     assert outcome.passed, report
 
 
 @needs_liberty
-def test_path6_sides_are_the_slowest_conditions(kit_views):
-    design = path.read_verilog(PATH6)
+def test_path6_sides_are_the_slowest_conditions(tmp_path, kit_views):
+    design = path.read_verilog(PATH6, str(tmp_path))
     stages = path.trace(design, views_by_name(kit_views))
     expected = path.slowest_sides(stages, LIBERTY)
     for stage in stages:

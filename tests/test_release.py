@@ -293,10 +293,9 @@ def test_report_without_delay_table_fails():
 
 
 def test_delay_is_read_at_the_middle_of_the_tt_grid():
-    from uvoc import cli
-    from uvoc.char import measure
+    from uvoc.char import measure, plan
 
-    rows = release.delay_rows(["tt_025C_1v80"], measure.load_grids(cli.GRIDS),
+    rows = release.delay_rows(["tt_025C_1v80"], measure.load_grids(plan.GRIDS),
                               pattern="liberty/sky130_fd_sc_hd__nand3b_4__{corner}.lib")
     # the cell_rise entry at slew index 5 and load index 6 of the A_N default group, read off the file
     assert rows[0]["arc"] == "A_N -> Y"
@@ -304,21 +303,19 @@ def test_delay_is_read_at_the_middle_of_the_tt_grid():
 
 
 def test_delay_rows_ss_against_ff_sample():
-    from uvoc import cli
-    from uvoc.char import measure
+    from uvoc.char import measure, plan
 
-    rows = release.delay_rows(["ss_n40C_1v60", "ff_n40C_1v95"], measure.load_grids(cli.GRIDS),
+    rows = release.delay_rows(["ss_n40C_1v60", "ff_n40C_1v95"], measure.load_grids(plan.GRIDS),
                               pattern="liberty/sky130_fd_sc_hd__buf_1__{corner}.lib")
     assert release.order_misses(rows) == []
     assert rows[0]["delay_ns"]["ss_n40C_1v60"]["rise"] > 2 * rows[0]["delay_ns"]["ff_n40C_1v95"]["rise"]
 
 
 def test_delay_rows_with_a_corner_not_written_fails():
-    from uvoc import cli
-    from uvoc.char import measure
+    from uvoc.char import measure, plan
 
     with pytest.raises(ReportError):
-        release.delay_rows(["ss_n40C_1v60", "tt_025C_1v80"], measure.load_grids(cli.GRIDS),
+        release.delay_rows(["ss_n40C_1v60", "tt_025C_1v80"], measure.load_grids(plan.GRIDS),
                            pattern="liberty/sky130_fd_sc_hd__buf_1__{corner}.lib")
 
 

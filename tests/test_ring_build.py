@@ -141,3 +141,9 @@ def test_xnor_ring_oscillates(xnor, tmp_path):
     period, crossings = build.simulate_ring(xnor, CORNER, 11, {"B": 0}, str(tmp_path))
     assert len(crossings) == 6
     assert 0.5 < period < 10.0
+
+
+def test_side_that_does_not_sensitise_the_arc(kit_views):
+    # A1&A2 holds Y low whatever B2 does
+    with pytest.raises(RingError, match=re.escape("B2 -> Y is not sensitised when A1&A2&B1&!C1")):
+        build.ring_plan(kit_views["a221oi_1"], 3, {"A1": 1, "A2": 1, "B1": 1, "C1": 0})

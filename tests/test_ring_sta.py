@@ -2,9 +2,11 @@ import os
 
 import pytest
 
-from uvoc import bench, kit
+from uvoc import kit
+from uvoc.char import bench
 from uvoc.ring import sta
 from uvoc.ring.build import RingError
+from uvoc.liberty import read
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNER = kit.parse_corner("tt_025C_1v80")
@@ -44,7 +46,7 @@ def test_settled_slew_gives_the_sum_of_both_arrivals(tmp_path):
     calls = []
 
     def runner(settings, folder, label):
-        calls.append({edge: float(settings[f"UVOC_RING_SLEW_{edge.upper()}"]) for edge in sta.EDGES})
+        calls.append({edge: float(settings[f"UVOC_STA_SLEW_{edge.upper()}"]) for edge in sta.EDGES})
         return report_text()
 
     prediction = predict(tmp_path, runner)
@@ -59,7 +61,7 @@ def test_slew_that_never_settles_stops_at_the_count(tmp_path):
 
     def runner(settings, folder, label):
         calls.append(label)
-        rise, fall = (1.01 * float(settings[f"UVOC_RING_SLEW_{edge}"]) + 0.01 for edge in ("RISE", "FALL"))
+        rise, fall = (1.01 * float(settings[f"UVOC_STA_SLEW_{edge}"]) + 0.01 for edge in ("RISE", "FALL"))
         return report_text(rise_slew=rise * 1e-9, fall_slew=fall * 1e-9)
 
     with pytest.raises(RingError, match=r"did not settle within 10 OpenSTA runs"):
@@ -137,7 +139,7 @@ def test_ring_must_invert(tmp_path, stages, side, message):
 
 def hand_period(cell, related, output, when, stages):
     """Stage by stage lookups round the loop, the loop slew iterated as predict_period does; (period, runs)."""
-    liberty = bench.read_liberty(LIBERTY, CORNER)[cell]
+    liberty = read.read_corner(LIBERTY, CORNER)[cell]
     timing = liberty.timing(output, related, when)
     loop = {"rise": 0.0, "fall": 0.0}
     for run in range(1, sta.ROUNDS + 1):
@@ -167,3 +169,9 @@ def test_period_against_a_hand_calculation(tmp_path, cell, related, side, when):
     print(f"{cell} 3 stages: OpenSTA {prediction.period * 1e3:.3f} ps, hand {expected * 1e3:.3f} ps")
     assert all(sta.same_when(enabled, when) for enabled in prediction.whens.values()), prediction.whens
     assert prediction.period == pytest.approx(expected, rel=0.02)
+
+
+def test_side_that_does_not_sensitise_the_arc(kit_views):
+    view = kit_views["a221oi_1"]
+    with pytest.raises(RingError, match="B2 -> Y is not sensitised with A1=1 A2=1 B1=1 C1=0"):
+        sta.expected_when(view, "B2", "Y", {"A1": 1, "A2": 1, "B1": 1, "C1": 0})

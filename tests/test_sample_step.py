@@ -3,10 +3,12 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from uvoc import bench, decks, kit
+from uvoc import decks, kit
+from uvoc.char import bench
 from uvoc.logic import cell
 from uvoc.ring import build
 from uvoc.stats import mc
+from uvoc.liberty import read
 
 CORNER = kit.parse_corner("tt_025C_1v80")
 XNOR = "sky130_fd_sc_hd__xnor2_1"
@@ -38,7 +40,7 @@ def test_ring_period_at_the_sample_step(tmp_path, stages):
 
 @pytest.mark.built
 def test_chain_arrival_and_bench_delays_at_the_sample_step(tmp_path):
-    liberty = bench.read_liberty(os.path.join("build", "lib", CORNER.name, "*.lib"), CORNER)[XNOR]
+    liberty = read.read_corner(os.path.join("build", "lib", CORNER.name, "*.lib"), CORNER)[XNOR]
     header = kit.kit_header(kit.header_liberty(CORNER))
     plan = mc.plan_cell(XNOR, CORNER, liberty, list(range(1, DEPTH + 1)), True)
     seed = mc.deck_seed(7, 0)

@@ -7,6 +7,7 @@ from uvoc import kit
 from uvoc.char import measure, tables
 from uvoc.char.measure import MeasureError, Row, Target
 from uvoc.char.tables import TableError
+from uvoc.liberty import read
 
 SLEWS = [0.1, 0.5]
 LOADS = [0.001, 0.01]
@@ -150,17 +151,17 @@ def test_max_capacitance_garbled_row(row):
 def test_max_capacitance_rule_on_the_kit_tables():
     # the kit's xnor2_1 at ss_n40C_1v60 writes 0.0275 pF; its own tables reach 1.5 ns at about 0.0289 pF
     path = kit.kit_liberties()["ss_n40C_1v60"]
-    group = kit.kit_cell(path, "sky130_fd_sc_hd__xnor2_1")
+    group = kit.kit_cell(path, "sky130_fd_sc_hd__xnor2_1").group
     curves = {}
     for pin in group.get_groups("pin"):
-        if kit.liberty_text(pin["direction"]) != "output":
+        if read.text(pin["direction"]) != "output":
             continue
         written = float(pin["max_capacitance"])
         for number, timing in enumerate(pin.get_groups("timing")):
             for name in ("rise_transition", "fall_transition"):
                 table = timing.get_groups(name)[0]
-                loads = kit.liberty_floats(table["index_2"])
-                curves[(number, name)] = kit.liberty_floats(table["values"][0])
+                loads = read.floats(table["index_2"])
+                curves[(number, name)] = read.floats(table["values"][0])
     load, label = tables.max_capacitance(loads, curves, float(kit.kit_header(path)["default_max_transition"]))
     assert label is not None
     assert load == pytest.approx(0.0289, abs=0.0005)

@@ -146,14 +146,15 @@ def delay_rows(corners, grids, pattern=os.path.join(BUILD, "lib", "{corner}", "*
     """Rise and fall delay of one arc of each cell (the first by output and related pin, its default
     group) at every corner, looked up at the middle slew and load of the cell's tt_025C_1v80 grid so
     that every corner is read at the same point."""
-    from . import bench, kit
+    from . import kit
     from .char import measure
+    from .liberty import read
 
     libraries = {}
     for name in corners:
         try:
-            libraries[name] = bench.read_liberty(pattern.format(corner=name), kit.parse_corner(name))
-        except (bench.BenchError, kit.KitError) as error:
+            libraries[name] = read.read_corner(pattern.format(corner=name), kit.parse_corner(name))
+        except (read.LibertyError, kit.KitError) as error:
             raise ReportError(str(error)) from None
     cells = sorted(set.union(*(set(found) for found in libraries.values())))
     rows = []
@@ -171,13 +172,13 @@ def delay_rows(corners, grids, pattern=os.path.join(BUILD, "lib", "{corner}", "*
         for name in corners:
             liberty = libraries[name][cell]
             try:
-                senses = sorted(kit.liberty_text(group["timing_sense"]) for group in liberty.pin(output).get_groups("timing")
-                                if kit.liberty_text(group["related_pin"]) == related and group["when"] is None)
+                senses = sorted(read.text(group["timing_sense"]) for group in liberty.pin(output).get_groups("timing")
+                                if read.text(group["related_pin"]) == related and group["when"] is None)
                 if not senses:
                     raise ReportError(f"{liberty.path}: {cell} {related} -> {output} has no default group")
                 timing = liberty.timing(output, related, None, senses[0])
                 delays[name] = {edge: liberty.lookup(timing, edge, slew, load)[0] for edge in ("rise", "fall")}
-            except bench.BenchError as error:
+            except read.LibertyError as error:
                 raise ReportError(str(error)) from None
         rows.append({"cell": cell, "arc": f"{related} -> {output}", "sense": senses[0], "slew_ns": slew,
                      "load_pf": load, "delay_ns": delays})
@@ -364,12 +365,13 @@ def main(argv=None):
     parser.add_argument("--output", default=os.path.join("reports", "release.md"))
     args = parser.parse_args(argv)
     if args.leave_out:
-        from . import cli, kit
+        from . import kit
+        from .char import plan
 
         try:
             if not args.cells:
                 parser.error("--leave-out needs --cells")
-            cells = cli.read_cell_list(args.cells)
+            cells = plan.read_cell_list(args.cells)
             for line in leave_out(args.leave_out, cells):
                 print(f"left out: {line}")
         except (ReportError, kit.KitError) as error:
@@ -377,12 +379,11 @@ def main(argv=None):
             return 2
         return 0
     if args.delays:
-        from . import cli
-        from .char import measure
+        from .char import measure, plan
 
         corners = [c.strip() for c in args.delays.split(",") if c.strip()]
         try:
-            rows = delay_rows(corners, measure.load_grids(cli.GRIDS))
+            rows = delay_rows(corners, measure.load_grids(plan.GRIDS))
         except (ReportError, measure.MeasureError) as error:
             print(f"release: {error}", file=sys.stderr)
             return 2

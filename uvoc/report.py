@@ -22,6 +22,14 @@ class ReportError(Exception):
     pass
 
 
+def compare(value, reference, tolerance):
+    """Relative error of a value against its simulated reference, and whether it is within the tolerance."""
+    if not reference > 0 or not math.isfinite(reference) or not math.isfinite(value):
+        raise ValueError(f"values must be finite and the reference positive (value {value}, reference {reference})")
+    error = (value - reference) / reference
+    return error, abs(error) <= tolerance
+
+
 def publish(lines, output=None):
     """Print a report and, when a path is given, write it there too."""
     text = "\n".join(lines) + "\n"

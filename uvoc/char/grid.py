@@ -1,9 +1,7 @@
-import bisect
 import os
 import sys
 
-import numpy as np
-
+from ..liberty.read import bilinear
 from . import measure, stage
 
 ERROR_PCT = 3.0
@@ -14,19 +12,6 @@ PASSES = 2
 
 def midpoints(values):
     return [(a + b) / 2 for a, b in zip(values, values[1:])]
-
-
-def bilinear(xs, ys, table, x, y):
-    """Bilinear interpolation of table[i][j] over xs by ys, linear beyond the last interval."""
-    table = np.asarray(table, dtype=float)
-    if len(xs) < 2 or len(ys) < 2:
-        raise ValueError("interpolation needs two values on each axis")
-    i = min(max(bisect.bisect_right(xs, x) - 1, 0), len(xs) - 2)
-    j = min(max(bisect.bisect_right(ys, y) - 1, 0), len(ys) - 2)
-    u = (x - xs[i]) / (xs[i + 1] - xs[i])
-    v = (y - ys[j]) / (ys[j + 1] - ys[j])
-    return float((1 - u) * (1 - v) * table[i, j] + u * (1 - v) * table[i + 1, j]
-                 + (1 - u) * v * table[i, j + 1] + u * v * table[i + 1, j + 1])
 
 
 def misses(simulated, interpolated):

@@ -106,10 +106,10 @@ class Bench:
         if devices > DECK_DEVICES:
             raise decks.SimulationError(f"{self.view.name}: {len(loads)} copies hold {devices} transistors, "
                              f"more than {DECK_DEVICES} in one deck")
-        return decks.render("stage.sp.j2", models=decks.model_lines(self.section, [self.view.subckt]), temp=self.corner.temp,
-                            vdd=self.vdd, cell=self.view.name, cell_text=self.view.subckt.text,
-                            inputs=self.view.logic.inputs, copies=self.copies(loads), rows=rows,
-                            purpose=purpose)
+        return decks.stage_deck(f"stage {self.view.name} {purpose}",
+                                models=decks.model_lines(self.section, [self.view.subckt]), temp=self.corner.temp,
+                                vdd=self.vdd, cell=self.view.name, cell_text=self.view.subckt.text,
+                                inputs=self.view.logic.inputs, copies=self.copies(loads), rows=rows)
 
     def key(self, loads, row):
         """Hash of the whole deck that measures one row (built with the name 'key'),

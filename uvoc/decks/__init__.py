@@ -25,12 +25,17 @@ def render(template, **context):
     return _environment.get_template(template).render(**context)
 
 
+def stage_deck(title, options=CHARACTERISATION_OPTIONS, seed=None, usage=False, **context):
+    """The one stage deck of characterisation, the documents' bench and Monte Carlo; a seed draws
+    the mismatch of a Monte Carlo sample and usage prints ngspice's time at the end."""
+    return render("stage.sp.j2", title=title, options=options, seed=seed, usage=usage, **context)
+
+
 CHARACTERISATION_TEMPLATES = ("common.j2", "dc.sp.j2", "path.sp.j2", "stage.sp.j2")
 
 
 def template_digest():
-    """Hash of the characterisation templates, for results that are not keyed by a rendered deck.
-    mc.sp.j2 is left out: Monte Carlo results are keyed by their rendered decks."""
+    """Hash of the characterisation templates, for results that are not keyed by a rendered deck."""
     digest = hashlib.sha256()
     folder = os.path.dirname(__file__)
     for name in sorted(os.listdir(folder)):

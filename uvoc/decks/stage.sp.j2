@@ -1,6 +1,9 @@
-* uvoc stage {{ cell }} {{ purpose }}
+* uvoc {{ title }}
 {% from "common.j2" import header %}
-{{ header(models, temp, vdd) }}
+{{ header(models, temp, vdd, options) }}
+{% if seed is not none %}
+.option seed={{ seed }}
+{% endif %}
 {{ cell_text }}
 {% for pin in inputs %}
 v_{{ pin|lower }} n_{{ pin|lower }} 0 pwl(0 0 1 0)
@@ -30,5 +33,8 @@ meas tran {{ measure }}
 wrdata {{ row.trace }} {{ row.probes|join(" ") }}
 {% endif %}
 {% endfor %}
+{% if usage %}
+rusage all
+{% endif %}
 .endc
 .end

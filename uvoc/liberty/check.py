@@ -1,7 +1,10 @@
-from liberty.parser import parse_liberty
+import json
+import math
+import os
 
 from .. import kit
 from ..char import measure, tables
+from . import read
 
 RELATIVE = 1e-6
 TABLES = (("cell_rise", "rise", 0), ("rise_transition", "rise", 1),
@@ -17,32 +20,33 @@ def equal(written, stored, relative=RELATIVE):
     return abs(written - stored) <= relative * abs(stored)
 
 
-def read_cell(path, cell):
+def read_library(path):
     try:
-        with open(path) as handle:
-            library = parse_liberty(handle.read())
-    except OSError as error:
-        raise CheckError(f"cannot read {path}: {error}") from None
-    except Exception as error:
-        raise CheckError(f"{path}: cannot parse Liberty: {error}") from None
-    found = [g for g in library.get_groups("cell") if kit.liberty_text(g.args[0]) == cell]
-    if len(found) != 1:
-        raise CheckError(f"{path}: {len(found)} cell groups named {cell}")
-    return found[0]
+        return read.Library.read(path)
+    except read.LibertyError as error:
+        raise CheckError(str(error)) from None
+
+
+def read_cell(path, cell, library=None):
+    """The cell group of a written file."""
+    try:
+        return (library or read_library(path)).cell(cell).group
+    except read.LibertyError as error:
+        raise CheckError(str(error)) from None
 
 
 def written_groups(cell_group, path):
     """Every timing group of a written cell as (output, related, when, sense, group)."""
     groups = []
     for pin in cell_group.get_groups("pin"):
-        output = kit.liberty_text(pin.args[0])
+        output = read.text(pin.args[0])
         for timing in pin.get_groups("timing"):
             fields = []
             for name in ("related_pin", "timing_sense"):
                 if timing[name] is None:
                     raise CheckError(f"{path}: {output}: a timing group has no {name}")
-                fields.append(kit.liberty_text(timing[name]))
-            when = kit.liberty_text(timing["when"]) if timing["when"] is not None else ""
+                fields.append(read.text(timing[name]))
+            when = read.text(timing["when"]) if timing["when"] is not None else ""
             groups.append((output, fields[0], when, fields[1], timing))
     return groups
 
@@ -50,8 +54,8 @@ def written_groups(cell_group, path):
 def numbers(group, name, path, label):
     try:
         if name == "values":
-            return [kit.liberty_floats(row) for row in group[name]]
-        return kit.liberty_floats(group[name])
+            return [read.floats(row) for row in group[name]]
+        return read.floats(group[name])
     except (TypeError, ValueError, IndexError):
         raise CheckError(f"{path}: {label}: {name} cannot be read") from None
 
@@ -117,11 +121,13 @@ def check_tables(plan, omitted, path, grid):
 
 
 def check_senses(view, path):
-    """The timing_sense of every written group equals the sense that the arcs of the netlist give it."""
+    """The timing_sense of every written group equals the sense that the arcs of the netlist give it, and
+    its sdf_cond the SDF form of its when."""
     findings = []
     defaults = {}
     for output, related, when, sense, group in written_groups(read_cell(path, view.name), path):
         label = group_label(view.name, output, related, when, sense)
+        sdf_cond = read.text(group["sdf_cond"]) if group["sdf_cond"] is not None else ""
         try:
             arc = view.arc(output, related)
         except KeyError:
@@ -129,12 +135,17 @@ def check_senses(view, path):
             continue
         if not when:
             defaults.setdefault((output, related), []).append(sense)
+            if sdf_cond:
+                findings.append(f"{label}: sdf_cond \"{sdf_cond}\" written without a when")
             continue
         conditions = [c for c in arc.conditions if c.when() == when]
         if len(conditions) != 1:
             findings.append(f"{label}: the netlist gives no condition {when}")
-        elif conditions[0].sense != sense:
+            continue
+        if conditions[0].sense != sense:
             findings.append(f"{label}: written {sense}, the netlist gives {conditions[0].sense}")
+        if sdf_cond != conditions[0].sdf_cond():
+            findings.append(f"{label}: sdf_cond \"{sdf_cond}\", the when gives \"{conditions[0].sdf_cond()}\"")
     for (output, related), senses in sorted(defaults.items()):
         arc = view.arc(output, related)
         if sorted(senses) != sorted(arc.senses):
@@ -143,9 +154,127 @@ def check_senses(view, path):
     return findings
 
 
+def capacitance_unit(library, path):
+    """The capacitive_load_unit of a written library, in pF."""
+    try:
+        scale = library.capacitance_unit() / 1e-12
+    except read.LibertyError as error:
+        raise CheckError(str(error)) from None
+    if not scale > 0 or not math.isfinite(scale):
+        raise CheckError(f"{path}: capacitive_load_unit {library.group['capacitive_load_unit']} cannot be read")
+    return scale
+
+
+def read_limits(folder):
+    """The max_capacitance of every output as limits.json beside the Liberty gives it, in pF."""
+    path = os.path.join(folder, "limits.json")
+    try:
+        with open(path) as handle:
+            entries = json.load(handle)
+    except OSError as error:
+        raise CheckError(f"cannot read {path}: {error}") from None
+    except ValueError as error:
+        raise CheckError(f"{path}: cannot parse: {error}") from None
+    if not isinstance(entries, dict):
+        raise CheckError(f"{path}: not a table of outputs")
+    limits = {}
+    for key, entry in entries.items():
+        value = entry.get("max_capacitance_pf") if isinstance(entry, dict) else None
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise CheckError(f"{path}: {key}: max_capacitance_pf {value!r} is not a positive number")
+        limits[key] = float(value)
+    return limits, path
+
+
+def pin_number(pin, name, label):
+    """A pin attribute written exactly once as one number, else the finding."""
+    found = pin.get_attributes(name)
+    if len(found) != 1:
+        return None, f"{label} {name}: written {len(found)} times"
+    try:
+        values = read.floats(found[0])
+    except (TypeError, ValueError):
+        values = []
+    if len(values) != 1:
+        return None, f"{label} {name}: {found[0]} is not a number"
+    return values[0], None
+
+
+def compare_pin(pin, name, expected, unit, label, source):
+    """A written pin attribute against a value in pF from source."""
+    value, finding = pin_number(pin, name, label)
+    if finding:
+        return [finding]
+    if not equal(value, expected / unit):
+        return [f"{label} {name}: written {value:.7g}, {source} {expected / unit:.7g}"]
+    return []
+
+
+def check_capacitances(plan, path):
+    """Every input capacitance against the stored charge points, every max_capacitance against limits.json."""
+    view = plan.view
+    cell = view.name
+    library = read_library(path)
+    unit = capacitance_unit(library, path)
+    try:
+        stored = tables.capacitances(plan, plan.capacitance_rows()[0], plan.store.points)
+    except (tables.TableError, measure.MeasureError) as error:
+        raise CheckError(str(error)) from None
+    limits, limits_path = read_limits(os.path.dirname(path))
+    pins = {}
+    for pin in read_cell(path, cell, library).get_groups("pin"):
+        pins.setdefault(read.text(pin.args[0]), []).append(pin)
+    findings = [f"{cell} {name}: the netlist has no such pin"
+                for name in sorted(set(pins) - set(view.logic.inputs) - set(view.logic.outputs))]
+    for name in list(view.logic.inputs) + list(view.logic.outputs):
+        if len(pins.get(name, [])) != 1:
+            findings.append(f"{cell} {name}: {len(pins.get(name, []))} pin groups")
+    for name in view.logic.inputs:
+        if len(pins.get(name, [])) != 1:
+            continue
+        rise, fall = stored[name]["rise"], stored[name]["fall"]
+        for attribute, expected in (("capacitance", (rise + fall) / 2), ("rise_capacitance", rise),
+                                    ("fall_capacitance", fall)):
+            findings += compare_pin(pins[name][0], attribute, expected, unit, f"{cell} {name}", "stored")
+    for name in view.logic.outputs:
+        key = f"{cell}/{name}"
+        if key not in limits:
+            raise CheckError(f"{limits_path}: no max_capacitance_pf for {key}")
+        if len(pins.get(name, [])) == 1:
+            findings += compare_pin(pins[name][0], "max_capacitance", limits[key], unit, f"{cell} {name}",
+                                    "limits.json gives")
+    return findings
+
+
 def check_cell(plan, omitted, path, grids):
     try:
         grid = measure.grid_for(grids, plan.view.name, kit.header_corner(plan.corner))
     except measure.MeasureError as error:
         raise CheckError(str(error)) from None
-    return check_tables(plan, omitted, path, grid) + check_senses(plan.view, path)
+    return check_tables(plan, omitted, path, grid) + check_senses(plan.view, path) + check_capacitances(plan, path)
+
+
+def command(args):
+    """uvoc check: every split Liberty file of a corner against its stored points and arcs."""
+    import glob
+    import os
+
+    from ..char import plan as plan_module
+
+    corner = kit.parse_corner(args.corner, args.vdd)
+    grids = measure.load_grids(args.grids)
+    folder = args.lib or os.path.join(plan_module.BUILD, "lib", corner.name)
+    files = sorted(glob.glob(os.path.join(folder, "*.lib")))
+    if not files:
+        raise CheckError(f"no Liberty under {folder}")
+    findings = []
+    for path in files:
+        cell = os.path.basename(path)[:-4]
+        plan, omitted = plan_module.stored_plan(corner, cell, grids)
+        found = check_cell(plan, omitted, path, grids)
+        print(f"check {cell}: {len(found)} findings")
+        findings += found
+    for finding in findings:
+        print(f"  {finding}")
+    print(f"check {corner.name}: {len(files)} cells, {len(findings)} findings")
+    return 1 if findings else 0

@@ -1,5 +1,7 @@
 import json
 import os
+import sys
+import tempfile
 from dataclasses import dataclass, field
 
 from .. import decks, kit, netlist
@@ -74,7 +76,7 @@ def load(cell, netlist_path=None, corner="tt_025C_1v80"):
             raise kit.KitError(f"{name}: unknown cell (not in the kit Liberty)") from None
         kit_group = None
     subckt = netlist.read_cell(path, name)
-    supplies = kit.pg_pins(kit_group) if kit_group is not None else {
+    supplies = kit_group.pg_pins() if kit_group is not None else {
         "VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
     power = next(p for p, t in supplies.items() if t == "primary_power")
     ground = next(p for p, t in supplies.items() if t == "primary_ground")
@@ -90,7 +92,7 @@ def load(cell, netlist_path=None, corner="tt_025C_1v80"):
 
 def compare_with_kit(view, kit_group):
     findings = []
-    pins = kit.kit_pins(kit_group)
+    pins = kit_group.signal_pins()
     for pin, info in pins.items():
         direction = "output" if pin in view.logic.outputs else "input" if pin in view.logic.inputs else None
         if direction != info["direction"]:
@@ -106,14 +108,14 @@ def compare_with_kit(view, kit_group):
             if table != view.logic.table(pin):
                 findings.append(Finding("function", f"{pin}: kit '{info['function']}' differs from "
                                                     f"derived '{view.functions[pin]}'"))
-    kit_arcs = kit.kit_arcs(kit_group)
+    kit_arcs = kit_group.arcs()
     mine = {(a.output, a.related): a.senses for a in view.arcs}
     for key in sorted(set(kit_arcs) | set(mine)):
         ours, theirs = mine.get(key, set()), kit_arcs.get(key, set())
         if ours != theirs:
             findings.append(Finding("arc-set", f"{key[1]} -> {key[0]}: derived {sorted(ours) or 'none'}, "
                                                f"kit {sorted(theirs) or 'none'}"))
-    kit_whens = {(o, r, w) for o, r, w in kit.kit_whens(kit_group)}
+    kit_whens = {(o, r, w) for o, r, w in kit_group.whens()}
     for arc in view.arcs:
         for condition in arc.conditions:
             if not condition.side:
@@ -181,3 +183,36 @@ def write_json(view, folder):
         if os.path.exists(partial):
             os.remove(partial)
     return path
+
+
+def command(args):
+    """uvoc arcs: derive, simulate and compare the arcs of each cell."""
+    views = [load(cell, args.netlist) for cell in args.cells]
+
+    # each run gets its own deck folder, so two runs from one checkout do not share a deck
+    os.makedirs(os.path.join("build", "arcs"), exist_ok=True)
+    folder = tempfile.mkdtemp(prefix="dc-", dir=os.path.join("build", "arcs"))
+    errors = dc_truth_table(views, folder)
+    failed = bool(errors)
+    for view in views:
+        write_json(view, os.path.join("build", "arcs"))
+        if args.json:
+            print(json.dumps(view.to_json(), indent=1))
+            continue
+        print(f"cell {view.name}")
+        print(f"  inputs  {' '.join(view.logic.inputs)}")
+        for output, function in view.functions.items():
+            print(f"  {output} = {function}")
+        for arc in view.arcs:
+            print(f"  arc {arc.related} -> {arc.output} {arc.sense}")
+            for condition in arc.conditions:
+                print(f"    when {condition.when() or '1'} {condition.sense}")
+        for finding in view.findings:
+            print(f"  finding {finding.kind}: {finding.text}")
+    for error in errors:
+        print(f"dc: {error}", file=sys.stderr)
+    if args.check:
+        for view in views:
+            if any(f.kind in ("function", "arc-set", "pins") for f in view.findings):
+                failed = True
+    return 1 if failed else 0

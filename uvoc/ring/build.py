@@ -104,7 +104,9 @@ def ring_plan(view, stages, side):
                 return RingPlan(view, stages, ordered, related, arc.output, arc, condition)
     outputs = "/".join(arc.output for arc in arcs)
     when = Condition(ordered, "negative_unate").when() or "1"
-    raise RingError(f"{view.name}: {related} -> {outputs} is not inverting when {when}; "
+    sensitised = any(condition.side == ordered for arc in arcs for condition in arc.conditions)
+    state = "not inverting" if sensitised else "not sensitised"
+    raise RingError(f"{view.name}: {related} -> {outputs} is {state} when {when}; "
                     f"inverting: {_inverting(arcs)}")
 
 

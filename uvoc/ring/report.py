@@ -6,7 +6,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
-from .. import bench, decks, kit, netlist, release, report
+from .. import decks, kit, netlist, release, report
+from ..liberty import read
 from ..logic import ccc
 from ..logic import cell as cell_module
 from ..report import ReportError
@@ -50,7 +51,7 @@ def side_text(view, liberty):
 
 def slowest_side(name, corner):
     """Side values of a cell's slowest inverting condition, from the corner's written Liberty."""
-    liberty = bench.read_liberty(os.path.join("build", "lib", corner.name, "*.lib"), corner)[name]
+    liberty = read.read_corner(os.path.join("build", "lib", corner.name, "*.lib"), corner)[name]
     return side_text(cell_module.load(name, None, corner=corner.name), liberty)
 
 
@@ -61,7 +62,7 @@ def corner_main(args):
         rings += [(PREFIX + cell, 3, side or slowest_side(PREFIX + cell, corner)) for cell, side in THREE_STAGES]
         rings += [(XNOR, 21, "B=0")]
         listed = listed_rings()
-    except (ReportError, bench.BenchError, kit.KitError, mc.McError) as error:
+    except (ReportError, read.LibertyError, kit.KitError, mc.McError) as error:
         print(f"python -m uvoc.ring.report: {error}", file=sys.stderr)
         return 2
 
@@ -349,10 +350,10 @@ def corners_main(args):
         libraries, left_outs = {}, {}
         for name in corners:
             corner = kit.parse_corner(name)
-            libraries[name] = bench.read_liberty(os.path.join("build", "lib", name, "*.lib"), corner)
+            libraries[name] = read.read_corner(os.path.join("build", "lib", name, "*.lib"), corner)
             left_outs[name] = read_left_out(name)
         plans = plan_rings(corners, libraries)
-    except (ReportError, bench.BenchError, kit.KitError, mc.McError) as error:
+    except (ReportError, read.LibertyError, kit.KitError, mc.McError) as error:
         print(f"python -m uvoc.ring.report: {error}", file=sys.stderr)
         return 2
     rings = [plan[:3] for plan in plans]

@@ -1,12 +1,8 @@
-import argparse
 import os
-import sys
 import time
 
-from .. import kit, netlist
-from ..logic import ccc
+from .. import kit
 from ..logic import cell as cell_module
-from .. import decks
 from . import build, sta
 
 BUILD = "build"
@@ -41,20 +37,9 @@ def ring(cell, stages, side_text, corner_name, folder=None, predict=True):
     return plan, simulated, prediction, error, passed
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else list(argv)
-    parser = argparse.ArgumentParser(prog="uvoc ring", description="ring period in ngspice against OpenSTA")
-    parser.add_argument("cell")
-    parser.add_argument("--stages", type=int, required=True)
-    parser.add_argument("--side", default="", metavar="PIN=V,...")
-    parser.add_argument("--corner", default="tt_025C_1v80")
-    args = parser.parse_args(argv)
+def command(args):
     started = time.time()
-    try:
-        plan, simulated, prediction, error, passed = ring(args.cell, args.stages, args.side, args.corner)
-    except (build.RingError, kit.KitError, netlist.NetlistError, ccc.LogicError, decks.SimulationError) as error:
-        print(f"uvoc ring: {error}", file=sys.stderr)
-        return 2
+    plan, simulated, prediction, error, passed = ring(args.cell, args.stages, args.side, args.corner)
     print(f"ring {plan.view.name} {args.stages} stages {args.side or '-'} at {args.corner}: "
           f"{plan.related} -> {plan.output} when {plan.condition.when() or '1'}")
     print(f"period: ngspice {1000 * simulated:.2f} ps, OpenSTA {1000 * prediction.period:.2f} ps "
@@ -62,7 +47,3 @@ def main(argv=None):
           f"{1000 * prediction.arrivals['fall']:.2f} ps), error {100 * error:+.2f}%, "
           f"{'pass' if passed else 'over 10%'}, {time.time() - started:.0f} s")
     return 0 if passed else 1
-
-
-if __name__ == "__main__":
-    sys.exit(main())

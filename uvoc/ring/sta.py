@@ -1,15 +1,14 @@
 import math
 import os
 import re
-import subprocess
 from dataclasses import dataclass
 
-from .. import bench, kit
-from .. import path as path_module
+from .. import kit
+from ..liberty import read
 from ..logic import cell as cell_module
+from ..sta import runner
 from .build import RingError
 
-SCRIPT = os.path.join(os.path.dirname(os.path.dirname(__file__)), "sta", "ring.tcl")
 BUILD = os.path.join("build", "ring_sta")
 SETTLE = 1e-3
 ROUNDS = 10
@@ -59,7 +58,8 @@ def expected_when(view, related, output, side):
     if condition is None or condition.sense != "negative_unate":
         inverting = [c.when() or "1" for c in arc.conditions if c.sense == "negative_unate"]
         held = " ".join(f"{pin}={value}" for pin, value in side.items())
-        raise RingError(f"{view.name}: {related} -> {output} is not inverting with {held}; "
+        state = "not sensitised" if condition is None else "not inverting"
+        raise RingError(f"{view.name}: {related} -> {output} is {state} with {held}; "
                         f"inverting: {', '.join(inverting) or 'none'}")
     return "1" if len(arc.conditions) == 1 else condition.when()
 
@@ -127,37 +127,19 @@ def read_report(text, instances):
 
 
 def run_sta(settings, folder, label):
-    """OpenSTA's standard output for one run of ring.tcl; any warning or error line fails the run."""
-    environment = dict(os.environ, **settings)
+    """OpenSTA's standard output for one run of ring.tcl."""
     try:
-        result = subprocess.run(["sta", "-no_init", "-no_splash", "-threads", "1", "-exit", SCRIPT],
-                                cwd=folder, env=environment, capture_output=True, text=True,
-                                stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise RingError("sta (OpenSTA) is not on PATH") from None
-    log = os.path.join(folder, f"sta_{label}.log")
-    with open(log, "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    warnings = path_module.sta_warnings(result.stdout + result.stderr)
-    if warnings:
-        raise RingError(f"OpenSTA: {warnings[0]} ({len(warnings)} warning or error lines); see {log}")
-    if result.returncode != 0:
-        raise RingError(f"OpenSTA exit {result.returncode}; see {log}")
-    return result.stdout
+        return runner.run("ring.tcl", settings, folder, f"sta_{label}")
+    except runner.StaError as error:
+        raise RingError(str(error)) from None
 
 
 def _library(pattern, cell, corner):
     try:
-        library = path_module.Library.read(path_module.library_of(path_module.liberty_files(pattern), cell))
-    except path_module.PathError as error:
-        raise RingError(str(error)) from None
-    for attribute, expected in (("nom_voltage", corner.vdd), ("nom_temperature", corner.temp)):
-        value = library.group[attribute]
-        if value is None or abs(float(value) - expected) > 1e-6:
-            raise RingError(f"{library.path}: {attribute} {value} is not that of corner {corner.name}")
-    try:
-        return bench.CellLiberty(library, cell)
-    except bench.BenchError as error:
+        found = read.Library.read(read.library_of(read.files(pattern), cell))
+        found.check_corner(corner)
+        return found.cell(cell)
+    except read.LibertyError as error:
         raise RingError(str(error)) from None
 
 
@@ -185,11 +167,11 @@ def predict_period(cell, stages, related, output, side, corner="tt_025C_1v80", l
     os.makedirs(folder, exist_ok=True)
     verilog = os.path.join(folder, "ring.v")
     instances = write_netlist(verilog, name, stages, related, output, side)
-    settings = {"UVOC_RING_LIBERTY": os.path.abspath(liberty.path),
-                "UVOC_RING_VERILOG": os.path.abspath(verilog),
-                "UVOC_RING_TOP": TOP,
-                "UVOC_RING_INPUT": "s0",
-                "UVOC_RING_OUTPUT": f"s{stages}",
+    settings = {"UVOC_STA_LIBERTY": os.path.abspath(liberty.path),
+                "UVOC_STA_VERILOG": os.path.abspath(verilog),
+                "UVOC_STA_TOP": TOP,
+                "UVOC_STA_INPUT": "s0",
+                "UVOC_STA_OUTPUT": f"s{stages}",
                 "UVOC_RING_STAGES": " ".join(instances),
                 "UVOC_RING_PIN_RELATED": related,
                 "UVOC_RING_PIN_OUTPUT": output,
@@ -200,7 +182,7 @@ def predict_period(cell, stages, related, output, side, corner="tt_025C_1v80", l
     slews = {edge: 0.0 for edge in EDGES}
     change = math.inf
     for run in range(1, ROUNDS + 1):
-        settings.update({f"UVOC_RING_SLEW_{edge.upper()}": f"{slews[edge]:.9g}" for edge in EDGES})
+        settings.update({f"UVOC_STA_SLEW_{edge.upper()}": f"{slews[edge]:.9g}" for edge in EDGES})
         report = read_report(runner(settings, folder, run), instances)
 
         for instance, enabled in report["when"].items():

@@ -8,7 +8,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .. import bench, decks, kit, netlist, report
+from .. import decks, kit, netlist, report
+from ..liberty import read
 from ..char import waveform
 from ..logic import ccc
 from ..logic import cell as cell_module
@@ -231,7 +232,7 @@ def study(cell, stages, side_text, corner_name="tt_025C_1v80", folder=None, jobs
     name = kit.full_name(cell)
     view = cell_module.load(name, None, corner=corner.name)
     plan = build.ring_plan(view, stages, build.parse_side(side_text))
-    liberty = bench.read_liberty(os.path.join(BUILD, "lib", corner.name, "*.lib"), corner).get(name)
+    liberty = read.read_corner(os.path.join(BUILD, "lib", corner.name, "*.lib"), corner).get(name)
     if liberty is None:
         raise StudyError(f"{name} is not in the written Liberty of {corner.name}")
     timing = liberty.arc_timing(plan.arc, plan.condition)
@@ -376,7 +377,7 @@ def main(argv=None):
     started = time.time()
     try:
         plan, prediction, result = study(args.cell, args.stages, args.side, args.corner, jobs=args.jobs)
-    except (StudyError, build.RingError, bench.BenchError, kit.KitError, netlist.NetlistError, ccc.LogicError,
+    except (StudyError, build.RingError, read.LibertyError, kit.KitError, netlist.NetlistError, ccc.LogicError,
             decks.SimulationError) as error:
         print(f"stage study: {error}", file=sys.stderr)
         return 2

@@ -1,14 +1,4 @@
-foreach library [split $::env(UVOC_RING_LIBERTY) "\n"] {
-  read_liberty $library
-}
-read_verilog $::env(UVOC_RING_VERILOG)
-link_design $::env(UVOC_RING_TOP)
-
-set_cmd_units -time ns -capacitance pF
-set input [get_ports $::env(UVOC_RING_INPUT)]
-set output [get_ports $::env(UVOC_RING_OUTPUT)]
-set_input_transition -rise $::env(UVOC_RING_SLEW_RISE) $input
-set_input_transition -fall $::env(UVOC_RING_SLEW_FALL) $input
+source [file join [file dirname [info script]] common.tcl]
 set_load -rise $::env(UVOC_RING_LOAD_RISE) $output
 set_load -fall $::env(UVOC_RING_LOAD_FALL) $output
 

@@ -1,16 +1,15 @@
-import argparse
 import hashlib
 import json
 import os
-import sys
 import time
 from dataclasses import dataclass
 
 import numpy
 
-from .. import bench, decks, kit, netlist, report
-from ..char import measure, stage, twin
-from ..logic import ccc
+from .. import decks, kit, report
+from ..char import bench, measure, stage, twin
+from ..char.plan import read_cell_list
+from ..liberty import read
 from ..logic import cell as cell_module
 from . import derates
 
@@ -199,9 +198,9 @@ class McDeck(bench.Deck):
                           f"more than {stage.DECK_DEVICES} in one deck")
         models = decks.model_lines(f"{self.corner.process}_mm", [self.view.subckt])
         rows = [dict(row, step=self.max_step_ns * 1e-9, max_step=self.max_step_ns * 1e-9) for row in rows]
-        return decks.render("mc.sp.j2", models=models, temp=self.corner.temp, vdd=self.vdd, cell=self.view.name,
-                            cell_text=self.view.subckt.text, inputs=self.sources, copies=self.copies, rows=rows,
-                            seed=self.seed, sample=self.sample, options=self.options)
+        return decks.stage_deck(f"mc {self.view.name} sample {self.sample}", options=self.options, seed=self.seed,
+                                usage=True, models=models, temp=self.corner.temp, vdd=self.vdd, cell=self.view.name,
+                                cell_text=self.view.subckt.text, inputs=self.sources, copies=self.copies, rows=rows)
 
 
 def chain_stop(plan, liberty):
@@ -255,7 +254,7 @@ def simulate_part(plan, part, corner, header, liberty, seed, sample, folder, usa
 
 
 def run(args, corner, cells, chained, depths):
-    liberties = bench.read_liberty(os.path.join(BUILD, "lib", corner.name, "*.lib"), corner)
+    liberties = read.read_corner(os.path.join(BUILD, "lib", corner.name, "*.lib"), corner)
     missing = [name for name in cells if name not in liberties]
     if missing:
         raise McError(f"no written Liberty at {corner.name} for {', '.join(missing)}; run uvoc char first")
@@ -356,23 +355,6 @@ def write_outputs(folder, samples, header, chained, extra_depths, library):
     return files
 
 
-def build_parser():
-    parser = argparse.ArgumentParser(prog="uvoc mc", description="Monte Carlo of mismatch: POCV sigma and AOCV derates")
-    parser.add_argument("--samples", type=int, default=100)
-    parser.add_argument("--seed", type=int, required=True)
-    parser.add_argument("--depth", default="1..10", help="chain depths, 1..D")
-    parser.add_argument("--corner", default=CORNER)
-    parser.add_argument("--cells", action="append", metavar="FILE", help="a cell list (default: the six cells)")
-    parser.add_argument("--chain", metavar="CELL,...", help="chain only these cells (default: every cell)")
-    parser.add_argument("--no-arcs", action="store_true", help="chains only")
-    parser.add_argument("--no-chain", action="store_true", help="arcs only")
-    parser.add_argument("--extra-depths", default="", metavar="D,...", help="fitted depths beyond D, in aocv.txt")
-    parser.add_argument("--name", help="run folder under build/mc/CORNER (default: seedN)")
-    parser.add_argument("--jobs", type=int, default=0)
-    parser.add_argument("--plan", action="store_true", help="print the decks of one sample and stop")
-    return parser
-
-
 def check_extra(depths, extra):
     """Depths beyond the last measured one take the fit, which needs MIN_FIT_DEPTHS depths."""
     if extra and extra[0] <= depths[-1]:
@@ -383,17 +365,14 @@ def check_extra(depths, extra):
     return extra
 
 
-def settings(argv):
+def settings(args):
     """(args, corner, cells, chained cells, depths, extra depths) of a command line, checked."""
-    args = build_parser().parse_args(argv)
     args.name = args.name or f"seed{args.seed}"
     if args.samples < 2:
         raise McError(f"--samples {args.samples}: a sigma needs two samples or more")
     corner = kit.parse_corner(args.corner)
     depths = parse_depths(args.depth)
-    from .. import cli
-
-    cells = cli.read_cell_list(args.cells) if args.cells else list(SIX)
+    cells = read_cell_list(args.cells) if args.cells else list(SIX)
     chained = [kit.full_name(c.strip()) for c in args.chain.split(",") if c.strip()] if args.chain else list(cells)
     if args.no_chain:
         chained = []
@@ -409,35 +388,28 @@ def settings(argv):
     return args, corner, cells, chained, depths, check_extra(depths, extra)
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else list(argv)
+def command(args):
     started = time.time()
-    try:
-        args, corner, cells, chained, depths, extra = settings(argv)
-        if args.plan:
-            liberties = bench.read_liberty(os.path.join(BUILD, "lib", corner.name, "*.lib"), corner)
-            for name in cells:
-                if name not in liberties:
-                    raise McError(f"no written Liberty at {corner.name} for {name}")
-                plan = plan_cell(name, corner, liberties[name], depths, name in chained, not args.no_arcs)
-                for pairs, with_chain in plan.parts:
-                    copies = len(pairs) * bench_copies(plan.view) + (chain_copies(plan.chain.stages) if with_chain
-                                                                      else 0)
-                    what = f"the chain to depth {depths[-1]}" if with_chain else f"the bench of {pairs[0][0]}"
-                    print(f"{name}: deck of {what}, {copies * plan.devices} transistors")
-            return 0
-        samples, seeds, plans, usage = run(args, corner, cells, chained, depths)
-        folder = os.path.join(BUILD, "mc", corner.name, args.name)
-        command = " ".join(["uvoc", "mc"] + argv)
-        header = {"corner": corner.name, "samples": args.samples, "seed": args.seed, "command": command}
-        library = f"sky130_fd_sc_hd__{corner.name}"
-        files = write_outputs(folder, samples, header, chained, extra, library)
-        with open(os.path.join(folder, "seeds.json"), "w") as handle:
-            json.dump({"seed": args.seed, "deck_seeds": seeds, "commit": report.commit()}, handle)
-    except (McError, derates.StatsError, bench.BenchError, kit.KitError, netlist.NetlistError, ccc.LogicError,
-            decks.SimulationError, measure.MeasureError) as error:
-        print(f"uvoc mc: {error}", file=sys.stderr)
-        return 2
+    args, corner, cells, chained, depths, extra = settings(args)
+    if args.plan:
+        liberties = read.read_corner(os.path.join(BUILD, "lib", corner.name, "*.lib"), corner)
+        for name in cells:
+            if name not in liberties:
+                raise McError(f"no written Liberty at {corner.name} for {name}")
+            plan = plan_cell(name, corner, liberties[name], depths, name in chained, not args.no_arcs)
+            for pairs, with_chain in plan.parts:
+                copies = len(pairs) * bench_copies(plan.view) + (chain_copies(plan.chain.stages) if with_chain
+                                                                  else 0)
+                what = f"the chain to depth {depths[-1]}" if with_chain else f"the bench of {pairs[0][0]}"
+                print(f"{name}: deck of {what}, {copies * plan.devices} transistors")
+        return 0
+    samples, seeds, plans, usage = run(args, corner, cells, chained, depths)
+    folder = os.path.join(BUILD, "mc", corner.name, args.name)
+    header = {"corner": corner.name, "samples": args.samples, "seed": args.seed, "command": args.line}
+    library = f"sky130_fd_sc_hd__{corner.name}"
+    files = write_outputs(folder, samples, header, chained, extra, library)
+    with open(os.path.join(folder, "seeds.json"), "w") as handle:
+        json.dump({"seed": args.seed, "deck_seeds": seeds, "commit": report.commit()}, handle)
     for row in files.get("pocv", []):
         print(f"{row['cell']} {row['related']}->{row['output']} when {row['when'] or '1'} {row['in_edge']}/"
               f"{row['out_edge']}  mean {1000 * row['mean_ns']:.2f} ps  sigma {1000 * row['sigma_ns']:.3f} ps  "

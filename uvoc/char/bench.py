@@ -1,15 +1,12 @@
-import argparse
 import json
 import os
-import sys
 import time
 from dataclasses import dataclass
 
-from . import decks, kit, netlist, report
-from . import path as path_module
-from .char import grid, measure, stage, twin, waveform
-from .logic import ccc
-from .logic import cell as cell_module
+from .. import decks, kit, report
+from ..liberty import read
+from ..logic import cell as cell_module
+from . import measure, plan as plan_module, stage, twin, waveform
 
 TOLERANCE = 0.10
 FANOUT = 3
@@ -19,7 +16,6 @@ LIMIT = "sky130_fd_sc_hd__xnor2_1:Y"
 LIMIT_TOLERANCE = 0.05
 BUILD = "build"
 EDGES = ("rise", "fall")
-CAPACITANCE_UNITS = {"ff": 1e-15, "pf": 1e-12, "nf": 1e-9}
 
 
 class BenchError(Exception):
@@ -29,7 +25,7 @@ class BenchError(Exception):
 def compare(lookup, bench, tolerance=TOLERANCE):
     """Relative error of a table value against the bench, and whether it is within the tolerance."""
     try:
-        return path_module.compare(lookup, bench, tolerance)
+        return report.compare(lookup, bench, tolerance)
     except ValueError as error:
         raise BenchError(str(error)) from None
 
@@ -39,141 +35,6 @@ def slowest(candidates):
     if not candidates:
         raise BenchError("no condition to choose from")
     return max(candidates, key=lambda pair: pair[0])[1]
-
-
-def _when(text):
-    return "".join(text.split())
-
-
-# written liberty
-
-class CellLiberty:
-    """One cell of a written Liberty file; times in ns and capacitances in pF."""
-
-    def __init__(self, library, cell):
-        self.path = library.path
-        self.cell = cell
-        self.library = library
-        self.group = next((g for g in library.group.get_groups("cell") if kit.liberty_text(g.args[0]) == cell), None)
-        if self.group is None:
-            raise BenchError(f"{self.path}: no cell {cell}")
-        try:
-            self.time_scale = library.time_unit() / 1e-9
-        except path_module.PathError as error:
-            raise BenchError(str(error)) from None
-        unit = library.group["capacitive_load_unit"]
-        try:
-            self.capacitance_scale = float(unit[0]) * CAPACITANCE_UNITS[kit.liberty_text(unit[1]).lower()] / 1e-12
-        except (TypeError, IndexError, KeyError, ValueError):
-            raise BenchError(f"{self.path}: capacitive_load_unit {unit} not understood") from None
-        self.pins = {kit.liberty_text(p.args[0]): p for p in self.group.get_groups("pin")}
-        self.templates = {kit.liberty_text(t.args[0]): t for t in library.group.get_groups("lu_table_template")}
-
-    def pin(self, name):
-        if name not in self.pins:
-            raise BenchError(f"{self.path}: {self.cell} has no pin {name}")
-        return self.pins[name]
-
-    def capacitance(self, pin, edge):
-        value = self.pin(pin)[f"{edge}_capacitance"]
-        if value is None:
-            raise BenchError(f"{self.path}: {self.cell} pin {pin} has no {edge}_capacitance")
-        try:
-            return float(value) * self.capacitance_scale
-        except ValueError:
-            raise BenchError(f"{self.path}: {self.cell} pin {pin}: {edge}_capacitance {value} "
-                             "is not a number") from None
-
-    def arcs(self):
-        """(output, related) of every timing group."""
-        found = set()
-        for name, pin in self.pins.items():
-            for timing in pin.get_groups("timing"):
-                found.add((name, kit.liberty_text(timing["related_pin"])))
-        return found
-
-    def timing(self, output, related, when=None, sense=None):
-        """The conditional group whose when equals the given one, or without a when the default group."""
-        found = []
-        for group in self.pin(output).get_groups("timing"):
-            if group["related_pin"] is None or kit.liberty_text(group["related_pin"]) != related:
-                continue
-            if sense is not None and kit.liberty_text(group["timing_sense"]) != sense:
-                continue
-            written = group["when"]
-            written = None if written is None else _when(kit.liberty_text(written))
-            if written == (None if when is None else _when(when)):
-                found.append(group)
-        if len(found) != 1:
-            label = f"when {when}" if when is not None else " ".join(filter(None, ["default", sense, "group"]))
-            raise BenchError(f"{self.path}: {self.cell} {related} -> {output}: {len(found)} timing groups "
-                             f"match ({label})")
-        return found[0]
-
-    def table(self, timing, name):
-        """(slews, loads, values) of one table of a timing group."""
-        groups = timing.get_groups(name)
-        where = f"{self.path}: {self.cell} {kit.liberty_text(timing['related_pin'])} {name}"
-        if len(groups) != 1:
-            raise BenchError(f"{where}: {len(groups)} tables")
-        table = groups[0]
-        template = self.templates.get(kit.liberty_text(table.args[0])) if table.args else None
-        if template is None or kit.liberty_text(template["variable_1"]) != "input_net_transition" \
-                or kit.liberty_text(template["variable_2"]) != "total_output_net_capacitance":
-            raise BenchError(f"{where}: template is not input_net_transition by total_output_net_capacitance")
-        try:
-            slews = [v * self.time_scale for v in kit.liberty_floats(table["index_1"])]
-            loads = [v * self.capacitance_scale for v in kit.liberty_floats(table["index_2"])]
-            values = [[v * self.time_scale for v in kit.liberty_floats(row)] for row in table["values"]]
-        except (TypeError, ValueError):
-            raise BenchError(f"{where}: index or values missing or not numbers") from None
-        if len(values) != len(slews) or any(len(row) != len(loads) for row in values) or len(slews) < 2 \
-                or len(loads) < 2:
-            raise BenchError(f"{where}: {len(values)} rows for {len(slews)} slews and {len(loads)} loads")
-        return slews, loads, values
-
-    def lookup(self, timing, out_edge, slew, load):
-        """(delay, slew) in ns, bilinear in input slew (ns) and load (pF)."""
-        delay = grid.bilinear(*self.table(timing, f"cell_{out_edge}"), slew, load)
-        transition = grid.bilinear(*self.table(timing, f"{out_edge}_transition"), slew, load)
-        return delay, transition
-
-    def centre(self, timing, out_edge):
-        _, _, values = self.table(timing, f"cell_{out_edge}")
-        return values[len(values) // 2][len(values[0]) // 2]
-
-    def arc_timing(self, arc, condition):
-        if len(arc.conditions) == 1:
-            return self.timing(arc.output, arc.related, None, condition.sense)
-        return self.timing(arc.output, arc.related, condition.when())
-
-
-def read_liberty(pattern, corner):
-    """{cell: CellLiberty} from the split files of a corner."""
-    try:
-        files = path_module.liberty_files(pattern)
-    except path_module.PathError as error:
-        raise BenchError(str(error)) from None
-    cells = {}
-    for file in files:
-        try:
-            library = path_module.Library.read(file)
-        except path_module.PathError as error:
-            raise BenchError(str(error)) from None
-        for attribute, expected in (("nom_voltage", corner.vdd), ("nom_temperature", corner.temp)):
-            value = library.group[attribute]
-            if value is None:
-                raise BenchError(f"{file}: library has no {attribute}")
-            if abs(float(value) - expected) > 1e-6:
-                raise BenchError(f"{file}: {attribute} {value} is not that of corner {corner.name}")
-        names = [kit.liberty_text(g.args[0]) for g in library.group.get_groups("cell")]
-        if not names:
-            raise BenchError(f"{file}: no cell group")
-        for name in names:
-            if name in cells:
-                raise BenchError(f"{name}: in {cells[name].path} and {file}")
-            cells[name] = CellLiberty(library, name)
-    return cells
 
 
 # characterisation records
@@ -253,7 +114,7 @@ class Case:
 
 def plan_cases(view, liberty, twins):
     """One case per arc and input edge, at the slowest condition for that edge."""
-    written = liberty.arcs()
+    written = set(liberty.arcs())
     derived = {(arc.output, arc.related) for arc in view.arcs}
     extra = sorted(written - derived)
     if extra:
@@ -389,10 +250,10 @@ class Deck:
         if self.devices() > stage.DECK_DEVICES:
             raise BenchError(f"{self.view.name}: {len(self.copies)} instances hold {self.devices()} transistors, "
                              f"more than {stage.DECK_DEVICES} in one deck")
-        return decks.render("stage.sp.j2", models=decks.model_lines(self.corner.process, [self.view.subckt]),
-                            temp=self.corner.temp, vdd=self.vdd, cell=self.view.name,
-                            cell_text=self.view.subckt.text, inputs=self.sources, copies=self.copies, rows=rows,
-                            purpose=purpose)
+        return decks.stage_deck(f"stage {self.view.name} {purpose}",
+                                models=decks.model_lines(self.corner.process, [self.view.subckt]),
+                                temp=self.corner.temp, vdd=self.vdd, cell=self.view.name,
+                                cell_text=self.view.subckt.text, inputs=self.sources, copies=self.copies, rows=rows)
 
     def run(self, folder, name, rows, purpose, usage=None):
         """Values of a session, run again with doubled stop times for rows that miss a measure."""
@@ -590,15 +451,13 @@ def limit_check(corner, cell, output, liberty, item, folder):
     and the slew must be within 5% of default_max_transition. Where no arc reaches it, every
     condition and edge is simulated at the largest load and none may pass the limit.
     """
-    from . import cli
-
-    grids = measure.load_grids(cli.GRIDS)
-    stored, _ = cli.stored_plan(corner, cell, grids)
+    grids = measure.load_grids(plan_module.GRIDS)
+    stored, _ = plan_module.stored_plan(corner, cell, grids)
     limit = float(stored.header["default_max_transition"])
     written = liberty.pin(output)["max_capacitance"]
     if written is None:
         raise BenchError(f"{liberty.path}: {cell} {output} has no max_capacitance")
-    load = float(written) * liberty.capacitance_scale
+    load = float(written) * liberty.capacitance_scale()
     if abs(load - item["max_capacitance_pf"]) > 1e-6 * item["max_capacitance_pf"]:
         raise BenchError(f"{cell} {output}: max_capacitance {load:g} pF in the Liberty, "
                          f"{item['max_capacitance_pf']:g} pF in limits.json")
@@ -638,7 +497,7 @@ def limit_check(corner, cell, output, liberty, item, folder):
 
 def prepare(corner, pattern, capacitance):
     """Everything read and checked before any simulation."""
-    liberties = read_liberty(pattern, corner)
+    liberties = read.read_corner(pattern, corner)
     header = kit.kit_header(kit.header_liberty(corner))
     cells = {}
     for name in sorted(liberties):
@@ -786,38 +645,22 @@ def render_report(corner, arcs, capacitance, limit, command, run_commit, wall):
     return "\n".join(lines) + "\n"
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else list(argv)
-    parser = argparse.ArgumentParser(prog="uvoc bench", description="documents' bench against table lookup")
-    parser.add_argument("--corner", required=True)
-    parser.add_argument("--lib", help="Liberty glob (default build/lib/CORNER/*.lib)")
-    parser.add_argument("--capacitance", default=CAPACITANCE, metavar="CELL:PIN")
-    parser.add_argument("--limit", default=LIMIT, metavar="CELL:PIN",
-                        help="output whose max_capacitance is simulated again (default: this one where an arc sets "
-                             "its limit, else the first output where one does)")
-    parser.add_argument("--jobs", type=int, default=0)
-    args = parser.parse_args(argv)
+def command(args):
     started = time.time()
-    try:
-        corner = kit.parse_corner(args.corner)
-        pattern = args.lib or os.path.join(BUILD, "lib", corner.name, "*.lib")
-        arcs, capacitance, limit = run(corner, pattern, args.capacitance, args.limit, args.jobs or os.cpu_count() or 1)
-    except (BenchError, kit.KitError, netlist.NetlistError, ccc.LogicError, decks.SimulationError,
-            measure.MeasureError) as error:
-        print(f"uvoc bench: {error}", file=sys.stderr)
-        return 2
+    corner = kit.parse_corner(args.corner)
+    pattern = args.lib or os.path.join(BUILD, "lib", corner.name, "*.lib")
+    arcs, capacitance, limit = run(corner, pattern, args.capacitance, args.limit, args.jobs or os.cpu_count() or 1)
     wall = time.time() - started
 
-    command = " ".join(["uvoc", "bench"] + argv)
     run_commit = report.commit()
     folder = os.path.join(BUILD, "bench", corner.name)
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "bench.json"), "w") as handle:
-        json.dump({"corner": corner.name, "command": command, "commit": run_commit, "tolerance": TOLERANCE,
+        json.dump({"corner": corner.name, "command": args.line, "commit": run_commit, "tolerance": TOLERANCE,
                    "fanout": FANOUT, "wall_s": round(wall, 1), "arcs": arcs, "capacitance": capacitance,
                    "limit": limit},
                   handle, indent=1)
-    text = render_report(corner.name, arcs, capacitance, limit, command, run_commit, wall)
+    text = render_report(corner.name, arcs, capacitance, limit, args.line, run_commit, wall)
     os.makedirs("reports", exist_ok=True)
     with open(os.path.join("reports", f"bench_{corner.name}.md"), "w") as handle:
         handle.write(text)
@@ -837,7 +680,3 @@ def main(argv=None):
     passed = all(item["passed"] for item in arcs + capacitance + [limit])
     print(f"bench {corner.name}: {len(arcs)} arcs and edges, {wall:.0f} s, {'PASS' if passed else 'FAIL'}")
     return 0 if passed else 1
-
-
-if __name__ == "__main__":
-    sys.exit(main())

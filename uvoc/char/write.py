@@ -1,0 +1,68 @@
+import glob
+import json
+import os
+
+from .. import kit
+from ..liberty import writer
+from . import measure, tables
+from .plan import BUILD, read_cell_list, stored_plan
+
+
+def write_corner(corner, cells, grids):
+    contexts = []
+    supplies = {}
+    omitted_all = []
+    limits = {}
+    folder = os.path.join(BUILD, "lib", corner.name)
+    os.makedirs(folder, exist_ok=True)
+    for cell in cells:
+        plan, omitted = stored_plan(corner, cell, grids)
+        timings = tables.assemble(plan, plan.store.points, omitted)
+        capacitance = tables.capacitances(plan, plan.capacitance_rows()[0], plan.store.points)
+        width, height = kit.lef_size(plan.view.name)
+        found = tables.output_limits(plan, timings, float(plan.header["default_max_transition"]))
+        for output, (load, label) in found.items():
+            limits[f"{cell}/{output}"] = {"max_capacitance_pf": load, "related": label and label[0],
+                                          "when": label and label[1], "out_edge": label and label[2]}
+        context = writer.cell_context(plan, timings, capacitance, width * height,
+                                      {output: load for output, (load, label) in found.items()})
+        library = writer.library_context(f"{plan.view.name}__{corner.name}", corner, plan.header,
+                                         plan.view.supplies)
+        with open(os.path.join(folder, f"{plan.view.name}.lib"), "w") as handle:
+            handle.write(writer.render(library, [context]))
+        contexts.append(context)
+        supplies.update(plan.view.supplies)
+        omitted_all += [f"{cell}/{corner.name}/{related}-{output}" for output, related in sorted(omitted)]
+    if contexts:
+        library = writer.library_context(f"uvoc_{kit.LIBRARY}__{corner.name}", corner,
+                                         kit.kit_header(kit.header_liberty(corner)), supplies)
+        with open(os.path.join(BUILD, "lib", f"{corner.name}.lib"), "w") as handle:
+            handle.write(writer.render(library, contexts))
+    # a cell left out of this write must not stay behind in the split folder
+    for path in glob.glob(os.path.join(folder, "*.lib")):
+        if os.path.basename(path)[:-4] not in cells:
+            os.remove(path)
+    with open(os.path.join(folder, "limits.json"), "w") as handle:
+        json.dump(limits, handle, indent=1)
+    with open(os.path.join(folder, "omitted.txt"), "w") as handle:
+        handle.writelines(f"{item}\n" for item in omitted_all)
+    for item in omitted_all:
+        print(f"omitted from the library: {item}")
+    print(f"write {corner.name}: {len(contexts)} cells")
+    return 0
+
+
+def characterised(corner):
+    base = os.path.join(BUILD, "char", corner.name)
+    names = os.listdir(base) if os.path.isdir(base) else []
+    cells = sorted(n for n in names if os.path.isdir(os.path.join(base, n)))
+    if not cells:
+        raise measure.MeasureError(f"nothing characterised at {corner.name}")
+    return cells
+
+
+def command(args):
+    corner = kit.parse_corner(args.corner, args.vdd)
+    grids = measure.load_grids(args.grids)
+    cells = read_cell_list(args.cells) if args.cells else characterised(corner)
+    return write_corner(corner, cells, grids)

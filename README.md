@@ -42,9 +42,28 @@ Each installs what is missing (Python 3.11 from Debian's packages, then `.venv` 
 | `scripts/release` | everything above | eighteen corners, `build/signoff/release/`, `reports/release.md` |
 | `python -m uvoc.map --liberty LIB DESIGN.v...` | a corner library, Verilog designs | `build/map/TOP.*`, mapped cell counts on stdout |
 
-`uvoc arcs --check` exits 1 on a function or arc-set difference with the kit and 0 on condition findings alone. Bad input (an unknown cell, a garbled netlist, a cell that is not static CMOS, a loop) exits 2 with the reason. `uvoc char --plan` prints one command per cell and corner, which a cluster scheduler can run, and `uvoc write` merges their points. `--cells` may be given more than once.
+`uvoc arcs --check` exits 1 on a function or arc-set difference with the kit and 0 on condition findings alone. Bad input (an unknown cell, a garbled netlist, a cell that is not static CMOS, a loop) exits 2 with the reason. `uvoc char --plan` prints one command per cell and corner, which a cluster scheduler can run, and `uvoc write` merges their points. It stops with the same error as `uvoc char` when the grid file has no entry for a cell under a corner's kit Liberty, so no command is printed that would fail. `--cells` may be given more than once.
 
-`uvoc check` holds every written Liberty file against what it was made from: every index of every table equals the cell's grid, every entry equals its stored point (the default group's entry the point of the slowest condition), every stored group is written once, and every `timing_sense` equals the sense that the arcs of the netlist give the group. A written value must equal its stored one within a relative 1e-6, which the seven significant digits of the writer meet. It exits 1 on any finding and 2 on a file or point that cannot be read.
+`uvoc check` holds every written Liberty file against what it was made from: every index of every table equals the cell's grid, every entry equals its stored point (the default group's entry the point of the slowest condition), every stored group is written once, every `timing_sense` equals the sense that the arcs of the netlist give the group, and every `sdf_cond` is the SDF form of its group's `when`. Every input's `capacitance`, `rise_capacitance` and `fall_capacitance` equal the means of its stored charge points, and every output's `max_capacitance` equals the load in `limits.json` beside the file, read in the file's `capacitive_load_unit`; a missing or garbled `limits.json` stops the check. A written value must equal its stored one within a relative 1e-6, which the seven significant digits of the writer meet. It exits 1 on any finding and 2 on a file or point that cannot be read.
+
+## Package layout
+
+Each step is one package, and `uvoc/cli.py` only parses the command line and calls the step's entry function. No module imports `uvoc.cli`, and `tests/test_imports.py` walks every import of the package (those inside functions too) and fails on a circle.
+
+| path | contents |
+|---|---|
+| `uvoc/cli.py` | argument parsing, one entry function per subcommand |
+| `uvoc/kit.py` | kit paths, corner names, kit header and index grids, LEF sizes |
+| `uvoc/netlist.py` | SPICE subcircuit reader |
+| `uvoc/logic/` | channel-connected components, switch-level functions, arcs, `uvoc arcs` |
+| `uvoc/decks/` | deck templates and the ngspice runner; `stage.sp.j2` serves characterisation, the documents' bench and Monte Carlo |
+| `uvoc/char/` | stage, driver waveforms, plans (`plan.py`), point store, tables, writing (`write.py`), the documents' bench (`bench.py`), and the `char`, `grid` and `write` commands (`run.py`) |
+| `uvoc/liberty/` | the one Liberty reader (`read.py`, kit and written files), the writer and `uvoc check` |
+| `uvoc/stats/` | Monte Carlo, POCV and AOCV |
+| `uvoc/ring/` | ring builder, period measurement and prediction, the stage study |
+| `uvoc/sta/` | the OpenSTA runner (`runner.py`) with its Tcl (`common.tcl` read by `path.tcl` and `ring.tcl`), the timed path, and the Yosys reader of structural Verilog (`verilog.py`) |
+
+The OpenSTA runner fails a run that prints a warning or error line, exits non-zero or is ended by a signal. Structural Verilog is read by Yosys (`read_verilog -noautowire`, then `write_json`), and a design must hold named instances of library cells on scalar nets with 1'b0 and 1'b1 as the only constants.
 
 ## Corners
 
@@ -63,13 +82,15 @@ The kit also ships ss and ff files at lower supplies, which serve only corners n
 
 ## Grids
 
-`uvoc/grids/sky130_fd_sc_hd.json` holds one grid per cell and kit corner. `uvoc grid` starts a grid from its kit Liberty's index and, at each corner given, measures the centre of every interval in both axes for the slowest condition of every arc and edge. Where bilinear interpolation of the four neighbours misses by more than 3% and 1.5 ps, the midpoint is added. It does this at most twice and stops at 13 values an index. Each entry records the command that wrote it and, per corner at which it was refined, the misses of each pass. Several `uvoc grid` runs may write the file at once. `uvoc char` reads the grid of the corner's kit Liberty and refines nothing, and fails when that entry is missing or garbled.
+`uvoc/grids/sky130_fd_sc_hd.json` holds one grid per cell and kit corner. `uvoc grid` starts a grid from its kit Liberty's index and, at each corner given, measures the centre of every interval in both axes for the slowest condition of every arc and edge. Where bilinear interpolation of the four neighbours misses by more than 3% and 1.5 ps, the midpoint is added. It does this at most twice and stops at 13 values an index. Each entry records the command that wrote it and, per corner at which it was refined, the misses of each pass. A cell's entry is written as soon as that cell is refined at a corner, so a run that stops keeps every entry it finished. Several `uvoc grid` runs may write the file at once. `uvoc char` reads the grid of the corner's kit Liberty and refines nothing, and fails when that entry is missing or garbled.
 
 An output's `max_capacitance` is the load at which a transition table of the output, at the smallest index slew, first reaches the header's `default_max_transition` (1.5 ns in all five kit files), linear between loads. Every condition of every arc counts, so the slowest sets the limit. Where no table reaches it, the limit is the largest load index. `build/lib/CORNER/limits.json` names the arc, condition and edge that set each limit. `uvoc bench` simulates that arc again at the written load and the smallest index slew, and its output slew must be within 5% of the limit. The output checked is xnor2_1 Y where an arc sets its limit, else the first output by name where one does (`--limit` names another). Where no output's limit is set by an arc, every condition of the named output is simulated at its largest load and none may pass the limit.
 
 ## Sign-off
 
 The project's sign-off is `signoff run signoff/uvoc.toml`, a tool that the project needs and does not write. Its configuration includes the locked limits in `signoff/uvoc.limits.toml`. The last line of its output is the verdict, and only SIGNOFF PASS is signed off. What is not built or not met yet stands in `signoff/pending`, one row each with its reason, and CI prints that list. An accuracy check (the kit median, the points between the grid, the timed path, the documents' bench, the pin capacitance) may not stand on it. A row whose reason starts with `tool:` records a case that signoff does not catch, with the own check that stands in.
+
+`signoff/uvoc.limits.toml` carries the corner tt_025C_1v80 as well as the limits, so a configuration that includes it signs off tt_025C_1v80 too and needs a library for it. To sign off another corner, its configuration lists that corner beside tt_025C_1v80 with both libraries built, as `signoff/release.toml` does.
 
 The configuration signs off the nine cells at tt_025C_1v80 and plants four faults in copies of the project. Three are patches of the writer under `tests/faults/`, rebuilt by `tests/faults/write_tt` from the stored points in seconds. The fourth, `tests/faults/a221oi_1_a2_length`, writes a copy of the kit netlist of a221oi_1 with its A2 pull-down twice as long and characterises that cell alone from it.
 
