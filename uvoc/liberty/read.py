@@ -203,10 +203,15 @@ def read_corner(pattern, corner):
 def _read_cell(cls, key, cell):
     path = key[0]
     content = file_text(path)
-    match = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)', content, re.M)
-    if not match:
-        raise LibertyError(f"{cell}: not in {os.path.basename(path)}")
-    start = content.index("cell", match.start())
+
+    # plain finds first: a pattern search over a kit file takes several times longer
+    start = next((found for found in (content.find(f'cell ("{cell}")'), content.find(f"cell ({cell})"))
+                  if found >= 0), -1)
+    if start < 0:
+        match = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)', content, re.M)
+        if not match:
+            raise LibertyError(f"{cell}: not in {os.path.basename(path)}")
+        start = content.index("cell", match.start())
     body = content[start:_group_end(path, content, start)]
     head = _head(path).rstrip()
 
