@@ -160,8 +160,10 @@ Second round
      - 12% of parasitic delay on silicon reads as S = -0.48 on typical silicon when the rings are simulated
        without wiring.
      - high
-     - Each row of ``periods.csv`` names the ring's extracted netlist, and no S is given without one.
-     - ``spec:locate``.
+     - Each row of ``periods.csv`` names the ring's extracted netlist, and no S is given without one. The
+       rings of ``tests/fixtures/locate/`` are laid out and extracted by ``make_rings.sh``.
+     - ``test_locate.py::test_row_without_netlist_gets_no_s`` and ``test_committed_rings``; the locate part
+       of ``tests/run``; ``reports/locate.md`` (plain against extracted periods).
    * - P4
      - Two seeds share the deck and the statistics code, so a doubled sigma doubles in both.
      - high
@@ -213,7 +215,8 @@ Second round
        leaves S at -1, 0 and 1.
      - medium
      - Cramer's rule per quadrant, rows for K exactly -1 and 1, and a planted swap of sf and fs.
-     - ``spec:locate:cramer``.
+     - ``test_locate.py::test_corner_rings_are_exact`` (3,000 random pairs of ring kinds) and
+       ``test_planted_skew_swap_fails_the_k_rows``; the corner-ring rows of the locate part of ``tests/run``.
    * - L1
      - Deck seeds of ``--seed`` plus the deck index make a run under seed 8 repeat 96 of the 100 samples of
        seed 7, so the second-seed check cannot fail.

@@ -9,6 +9,7 @@ from .logic import arcs as arcs_module
 from .logic import ccc
 from .logic import cell
 from .ring import build as ring_build
+from .ring import locate as ring_locate
 from .ring import run as ring_run
 from .sta import path, runner, verilog
 from .stats import derates, mc as mc_module
@@ -16,7 +17,8 @@ from .stats import derates, mc as mc_module
 ERRORS = (kit.KitError, netlist.NetlistError, ccc.LogicError, arcs_module.ExpressionError, decks.SimulationError,
           measure.MeasureError, store.StoreError, tables.TableError, twin.SearchError, waveform.WaveformError,
           check.CheckError, read.LibertyError, bench.BenchError, path.PathError, verilog.VerilogError,
-          runner.StaError, ring_build.RingError, mc_module.McError, derates.StatsError, report.ReportError)
+          runner.StaError, ring_build.RingError, ring_locate.LocateError, mc_module.McError, derates.StatsError,
+          report.ReportError)
 
 
 def joined_values(argv):
@@ -121,6 +123,12 @@ def build_parser():
     ring.add_argument("--side", default="", metavar="PIN=V,...")
     ring.add_argument("--corner", default="tt_025C_1v80")
     ring.set_defaults(entry=ring_run.command)
+
+    locate = commands.add_parser("locate", help="measured ring periods onto the speed parameter S and the skew K")
+    locate.add_argument("periods", metavar="PERIODS.csv")
+    locate.add_argument("--report", metavar="FILE", help="also simulate the plain rings and write the report here")
+    locate.add_argument("--jobs", type=int, default=0)
+    locate.set_defaults(entry=ring_locate.command)
 
     return parser
 

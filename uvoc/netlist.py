@@ -25,6 +25,7 @@ class Subckt:
     pins: list
     devices: list = field(default_factory=list)
     text: str = ""
+    parasitics: int = 0
 
 
 def _logical_lines(text):
@@ -55,8 +56,10 @@ def device_kind(model):
     return None
 
 
-def find_subckt(text, cell):
-    """The named subcircuit of a SPICE text, with its devices read."""
+def find_subckt(text, cell, extracted=False):
+    """The named subcircuit of a SPICE text, with its devices read. An extracted netlist may also hold
+    capacitors and instances of the kit's other devices (the poly resistor of a tie cell), which are
+    counted as parasitics; a cell netlist holds transistors only."""
     current = None
     opened = 0
     for number, line in _logical_lines(text):
@@ -80,10 +83,14 @@ def find_subckt(text, cell):
             return current
         if head.startswith("."):
             continue
-        if head[0] in "xm":
+        nodes = [w for w in words[1:] if "=" not in w]
+        if head[0] in "xm" and (not extracted or nodes and device_kind(nodes[-1])):
             current.devices.append(_device(words, number))
+        elif extracted and head[0] in "xc":
+            current.parasitics += 1
         else:
-            raise NetlistError(f"line {number}: {words[0]}: only transistors are supported")
+            raise NetlistError(f"line {number}: {words[0]}: only transistors are read"
+                               + (", with capacitors and kit devices in an extracted netlist" if extracted else ""))
     if current is not None:
         raise NetlistError(f"line {opened}: subcircuit {cell} has no .ends")
     return None

@@ -150,12 +150,19 @@ def simulate_ring(view, corner, stages, side, folder, seed=None, stop_ns=None, u
     if isinstance(corner, str):
         corner = kit.parse_corner(corner)
     plan = ring_plan(view, stages, side)
-    stop = stop_ns or first_stop(stages)
+    return measure_period(f"{view.name} ring of {stages} at {corner.name}", folder,
+                          lambda stop: ring_deck(plan, corner, stop, seed, **transient),
+                          stop_ns or first_stop(stages), usage)
+
+
+def measure_period(label, folder, deck, stop, usage=None):
+    """(period in ns, rising crossing times in ns) of a ring deck made by deck(stop in ns), whose stop
+    time is doubled until the measured crossings are all there."""
     first = SETTLE_PERIODS + 1
     for attempt in range(STOP_DOUBLINGS + 1):
         if attempt:
             stop *= 2
-        values = decks.run(folder, ring_deck(plan, corner, stop, seed, **transient), name="ring.sp", usage=usage)
+        values = decks.run(folder, deck(stop), name="ring.sp", usage=usage)
         crossings = []
         for count in range(first, first + MEASURED_PERIODS + 1):
             name = f"rise{count}"
@@ -165,6 +172,6 @@ def simulate_ring(view, corner, stages, side, folder, seed=None, stop_ns=None, u
         if len(crossings) == MEASURED_PERIODS + 1:
             return period_of(crossings), crossings
     found = len(crossings)
-    raise RingError(f"{view.name} ring of {stages} at {corner.name}: {found} of {MEASURED_PERIODS + 1} rising "
+    raise RingError(f"{label}: {found} of {MEASURED_PERIODS + 1} rising "
                     f"crossings after rise {SETTLE_PERIODS} within {stop:g} ns, the stop time after "
                     f"{STOP_DOUBLINGS} doublings (see {os.path.join(folder, 'ring.out')})")

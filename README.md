@@ -35,6 +35,7 @@ Each installs what is missing (Python 3.11 from Debian's packages, then `.venv` 
 | `uvoc mc --samples N --seed S --depth 1..D [--cells FILE] [--chain CELL,...] [--no-arcs\|--no-chain] [--extra-depths D,...] [--name RUN]` | written Liberty and driver waveforms of the corner | `build/mc/CORNER/RUN/pocv.csv`, `pocv.ocvm`, `aocv.txt`, `ring_derate.txt` |
 | `python -m uvoc.stats.proofs --first RUN --second RUN --fresh RUN --depth D` | two `uvoc mc` runs and a fresh chain run | sigma and derate comparison on stdout |
 | `uvoc ring CELL --stages N --side PIN=V,... [--corner C]` | kit netlist, written Liberty of the corner | simulated and predicted period on stdout, `build/ring/` |
+| `uvoc locate PERIODS.csv [--report FILE] [--jobs N]` | measured periods, extracted ring netlists | S and K on stdout, the report with `--report` |
 | `python -m uvoc.ring.report --output FILE` | the same, for the six cells and two more xnor2_1 rings | the period table |
 | `python -m uvoc.ring.study CELL --stages N --side PIN=V,... [--output FILE]` | kit netlist, written Liberty and driver waveforms of the corner | each stage of the ring against the table, stage 1 part by part |
 | `python -m uvoc.ring.report --corners` | the same at the five release corners at 27 C | `reports/ring_corners.md` |
@@ -60,7 +61,7 @@ Each step is one package, and `uvoc/cli.py` only parses the command line and cal
 | `uvoc/char/` | stage, driver waveforms, plans (`plan.py`), point store, tables, writing (`write.py`), the documents' bench (`bench.py`), and the `char`, `grid` and `write` commands (`run.py`) |
 | `uvoc/liberty/` | the one Liberty reader (`read.py`, kit and written files), the writer and `uvoc check` |
 | `uvoc/stats/` | Monte Carlo, POCV and AOCV |
-| `uvoc/ring/` | ring builder, period measurement and prediction, the stage study |
+| `uvoc/ring/` | ring builder, period measurement and prediction, the stage study, the location of S (`locate.py`) |
 | `uvoc/sta/` | the OpenSTA runner (`runner.py`) with its Tcl (`common.tcl` read by `path.tcl` and `ring.tcl`), the timed path, and the Yosys reader of structural Verilog (`verilog.py`) |
 
 The OpenSTA runner fails a run that prints a warning or error line, exits non-zero or is ended by a signal. Structural Verilog is read by Yosys (`read_verilog -noautowire`, then `write_json`), and a design must hold named instances of library cells on scalar nets with 1'b0 and 1'b1 as the only constants.
@@ -189,6 +190,21 @@ The figures are from `reports/ring_study_xnor2_1_11.md`, `reports/ring_study_xno
 Two causes dominate. The written capacitance is larger than the charge that the next pin draws in a ring: xnor2_1 A draws 3.78 fF rising and 3.40 fF falling up to 80% of its edge in the 11-stage ring against 3.98 and 3.69 fF written, and o2bb2ai_1 B2 1.92 fF rising against 2.10 fF. The written value is measured at the middle index slew (0.47 ns for xnor2_1), slow enough for the pin's own output to switch inside the window and draw its Miller charge there, while the ring's edges take 49 to 119 ps. The second cause is the state of the stage before its edge: every table point starts from a settled cell, while a ring stage switched half a period earlier and its internal nodes still hold part of that charge. The step is 1.2% to 1.4% at 11 stages and up to 7.2% at 3 stages, where the previous edge is only about 0.2 to 0.3 ns back. No table measured from a settled cell can carry that, so a 3-stage ring keeps a bias of its own.
 
 A different pin capacitance was looked for on the documents' bench, not on the rings. In a study with scripts outside the repository, seventeen rules (input slew at the middle, a quarter or the least index or at the slew of the pin's own fanout, output load at the middle index, open or one copy of the pin, charge up to 80% or 50% of the edge, always the mean over side states) were measured at tt_025C_1v80 and the five corners at 27 C, which reproduced today's written values exactly, and judged by the load window of every bench arc. No rule kept the bench at every corner: each one left nand2_1 out at tt_025C_1v80, whose A rising arc is +9.5% on delay and -9.5% on slew at today's value. The only rule that brings both 3-stage rings within 10% (charge up to 50%: +9.17% and +8.50%) fails 10 bench arcs and leaves out 7 cells at tt_025C_1v80. Two other definitions were not tried. Tables measured after a preceding edge would disagree with signoff, whose arcs decks drive one edge into a settled cell (`build/signoff/uvoc/models/CELL/CORNER/arcs*.sp`). A driver waveform closer to a ring stage's output would leave the reference document's stage, a twin driven by a 10 ps ramp, which the documents' bench drives its cells with, and by the waveform step of the study even the ring's own input waveform would take only 1.3 to 1.6 ps a stage off these two rings, which would leave a221oi_1 near +9.6% and o2bb2ai_1 near +9.9% before any change of the slews. The definitions are therefore unchanged, and the 3-stage rings of a221oi_1 and o2bb2ai_1 stand in `signoff/pending` with their errors. CI runs both beside the 11-stage xnor2_1 ring: a listed ring that misses passes CI, a listed ring that passes fails it until its row is removed, and any other ring over 10% fails it.
+
+## Location of S
+
+`uvoc locate PERIODS.csv` places measured ring periods on the speed parameter S of the reference document (Example 6.1): S is -1 at ss, 0 at tt and 1 at ff, and the period is interpolated linearly on each side of tt, x = xt(1 - |S|) + xs(|S| - S)/2 + xf(|S| + S)/2. The skew K runs the same way from -1 at sf to 1 at fs. Each row names its ring and the ring's extracted netlist, which uvoc simulates at the five corners at the row's temperature and supply, with the ring deck's settings (three periods to settle, five measured, `.ic` on the ring node K).
+
+| column | meaning |
+|---|---|
+| `ring` | `CELL:STAGES:SIDE`, as `sky130_fd_sc_hd__xnor2_1:11:B=0` (quoted when the side holds a comma) |
+| `period_ns` | measured period |
+| `netlist` | extracted netlist, relative to the file: one `.subckt` with the ports VPWR, VGND, Y (the buffered output) and K (a ring node) |
+| `temp`, `vdd` | optional, 25 C and 1.8 V by default |
+
+A row without a netlist gets no S, and the output says so. A garbled row, an unknown cell, a missing netlist or a period that is not positive stops the command with the file and line. The ss, tt and ff periods of each ring kind must fall in that order, else the command stops and prints them. S is the exact inverse of the interpolation on the side of tt that the period lies on, and |S| > 1 is flagged as outside the kit's corners. Every pair of rows of two ring kinds at one temperature and supply gives S and K together: in each quadrant of (S, K) both kinds' periods are linear, the two equations are solved by Cramer's rule, and the solution is kept in the quadrant whose signs it has. Two kinds that give more than one such solution weight NMOS and PMOS too alike, and the pair gets no S and K. For every ring kind the command also locates its own corner rings again and fails unless S is exactly -1, 0 and 1 at ss, tt and ff, and unless the first two kinds together give exactly (S, K) = (-1, 0), (0, 0), (1, 0), (0, -1) and (0, 1) at ss, tt, ff, sf and fs. `tests/faults/locate_skew_swap.patch` swaps the ends of the K axis in a copy, and `tests/test_locate.py` holds that the K rows then fail. With `--report FILE` the same rings are simulated from the kit's plain cell netlists as well, and the report compares both.
+
+The two ring kinds of `tests/fixtures/locate/` are 11-stage rings of xnor2_1 (B tied low by conb_1) and nand2_1 (B tied high), each with a buf_1 on the ring node K. `tests/fixtures/locate/make_rings.sh` places and routes the structural netlists of `tests/cases/locate/` with the OpenROAD flow scripts on sky130hd (the netlist used as written, repair steps off, stage 1's arc disabled in the SDC, supplies connected before the cells and signal nets are marked don't-touch) and extracts the routed DEF with Magic, flattened, with the net names of the DEF, devices with junction areas and perimeters, and every capacitance (no resistance). The DEF, logs and flow folders stay outside the repository. A ring of nor2_1, whose arc has two PMOS in series, was the first second kind, but the xnor2_1 arc with B low has two PMOS in series as well, and the two rings moved alike at sf and fs, so nand2_1 (two NMOS in series) is the second kind. The kit's `sf` section, despite its header's label (slow N, fast P), makes `nfet_01v8` faster and `pfet_01v8_hvt` slower (`continuous/parameters_fet_sf.spice`: threshold -0.027 V, mobility +5% and saturation velocity +15% on the NMOS; mobility -10% and saturation velocity -35% on the PMOS), so every ring is slower at sf than at fs. K = -1 stays the `sf` section by name. `reports/locate.md` holds the corner periods of both kinds, plain and extracted, and S and K at every corner ring; `tests/cases/locate/periods.csv` holds example periods written here, not measurements. CI runs `uvoc locate` on that file.
 
 ## Results
 
