@@ -319,7 +319,8 @@ def render(rows, extracted, plain, proof_rows, figures, pairs, command, run_comm
     lines = ["# Location of S", "",
              f"Written by `{command}` at commit {run_commit}.", "",
              "Each ring kind's extracted netlist is simulated at the five process corners at the row's temperature "
-             "and supply, and the same ring of the kit's plain cell netlists beside it. S is the speed parameter of "
+             "and supply, and beside it the same stages built from the kit's plain cell netlists, without the "
+             "output buffer, the tie cell and any wiring. S is the speed parameter of "
              "the reference document (Example 6.1): -1 at ss, 0 at tt and 1 at ff, interpolated linearly on each "
              "side of tt. K is the skew: -1 at sf and 1 at fs. Two ring kinds of different NMOS and PMOS weight "
              "give S and K together.", ""]
