@@ -204,7 +204,7 @@ A different pin capacitance was looked for on the documents' bench, not on the r
 
 A row without a netlist gets no S, and the output says so. A garbled row, an unknown cell, a missing netlist or a period that is not positive stops the command with the file and line. The ss, tt and ff periods of each ring kind must fall in that order, else the command stops and prints them. S is the exact inverse of the interpolation on the side of tt that the period lies on, and |S| > 1 is flagged as outside the kit's corners. Every pair of rows of two ring kinds at one temperature and supply gives S and K together: in each quadrant of (S, K) both kinds' periods are linear, the two equations are solved by Cramer's rule, and the solution is kept in the quadrant whose signs it has. Two kinds that give more than one such solution weight NMOS and PMOS too alike, and the pair gets no S and K. For every ring kind the command also locates its own corner rings again and fails unless S is exactly -1, 0 and 1 at ss, tt and ff, and unless the first two kinds together give exactly (S, K) = (-1, 0), (0, 0), (1, 0), (0, -1) and (0, 1) at ss, tt, ff, sf and fs. `tests/faults/locate_skew_swap.patch` swaps the ends of the K axis in a copy, and `tests/test_locate.py` holds that the K rows then fail. With `--report FILE` the same rings are simulated from the kit's plain cell netlists as well, and the report compares both.
 
-The two ring kinds of `tests/fixtures/locate/` are 11-stage rings of xnor2_1 (B tied low by conb_1) and nand2_1 (B tied high), each with a buf_1 on the ring node K. `tests/fixtures/locate/make_rings.sh` places and routes the structural netlists of `tests/cases/locate/` with the OpenROAD flow scripts on sky130hd (the netlist used as written, repair steps off, stage 1's arc disabled in the SDC, supplies connected before the cells and signal nets are marked don't-touch) and extracts the routed DEF with Magic, flattened, with the net names of the DEF, devices with junction areas and perimeters, and every capacitance (no resistance). The DEF, logs and flow folders stay outside the repository. A ring of nor2_1, whose arc has two PMOS in series, was the first second kind, but the xnor2_1 arc with B low has two PMOS in series as well, and the two rings moved alike at sf and fs, so nand2_1 (two NMOS in series) is the second kind. The kit's `sf` section, despite its header's label (slow N, fast P), makes `nfet_01v8` faster and `pfet_01v8_hvt` slower (`continuous/parameters_fet_sf.spice`: threshold -0.027 V, mobility +5% and saturation velocity +15% on the NMOS; mobility -10% and saturation velocity -35% on the PMOS), so every ring is slower at sf than at fs. K = -1 stays the `sf` section by name. `reports/locate.md` holds the corner periods of both kinds, plain and extracted, and S and K at every corner ring; `tests/cases/locate/periods.csv` holds example periods written here, not measurements. CI runs `uvoc locate` on that file.
+The two ring kinds of `tests/fixtures/locate/` are 11-stage rings of xnor2_1 (B tied low by conb_1) and nand2_1 (B tied high), each with a buf_1 on the ring node K. `tests/fixtures/locate/make_rings.sh` places and routes the structural netlists of `tests/cases/locate/` with the OpenROAD flow scripts on sky130hd (the netlist used as written, repair steps off, stage 1's arc disabled in the SDC, supplies connected before the cells and signal nets are marked don't-touch) and extracts the routed DEF with Magic, flattened, with the net names of the DEF, devices with junction areas and perimeters, and every capacitance (no resistance). The DEF, logs and flow folders stay outside the repository. A ring of nor2_1, whose arc has two PMOS in series, was the first second kind, but the xnor2_1 arc with B low has two PMOS in series as well, and the two rings moved alike at sf and fs, so nand2_1 (two NMOS in series) is the second kind. The kit's `sf` section, despite its header's label (slow N, fast P), makes `nfet_01v8` faster and `pfet_01v8_hvt` slower (`continuous/parameters_fet_sf.spice`: threshold -0.027 V, mobility +5% and saturation velocity +15% on the NMOS; mobility -10% and saturation velocity -35% on the PMOS), so every ring is slower at sf than at fs. K = -1 stays the `sf` section by name. `reports/locate.md` holds the corner periods of both kinds, plain and extracted, and S and K at every corner ring. In that run (at 92da09f) the extracted xnor2_1 ring is 1.527 times as slow as the plain one at tt, against 1.48 in the architecture's trial, whose plain ring kept its buffer, and the nand2_1 ring 1.707 times; the fs/sf period ratios are 0.8864 and 0.9591. `tests/cases/locate/periods.csv` holds example periods written here, not measurements. CI runs `uvoc locate` on that file.
 
 ## Results
 
