@@ -59,6 +59,8 @@ def build_parser():
     char.add_argument("--jobs", type=int, default=0)
     char.add_argument("--plan", action="store_true", help="print one command per job and stop")
     char.add_argument("--no-write", action="store_true")
+    char.add_argument("--flavour", choices=plan.FLAVOURS, default="plain",
+                      help="netlists to simulate: the kit's (plain) or uvoc extract's (extracted)")
     char.set_defaults(entry=run.char)
 
     refine = commands.add_parser("grid", help="refine the index grids by measuring interval centres")
@@ -69,6 +71,8 @@ def build_parser():
     refine.add_argument("--grids", default=plan.GRIDS, metavar="FILE")
     refine.add_argument("--jobs", type=int, default=0)
     refine.add_argument("--restart", action="store_true", help="start again from the kit's index")
+    refine.add_argument("--flavour", choices=plan.FLAVOURS, default="plain",
+                        help="netlists to simulate: the kit's (plain) or uvoc extract's (extracted)")
     refine.set_defaults(entry=run.grid)
 
     writer = commands.add_parser("write", help="write Liberty from stored points")
@@ -76,6 +80,8 @@ def build_parser():
     writer.add_argument("--vdd", type=float)
     writer.add_argument("--cells", action="append", metavar="FILE")
     writer.add_argument("--grids", default=plan.GRIDS, metavar="FILE")
+    writer.add_argument("--flavour", choices=plan.FLAVOURS, default="plain",
+                        help="netlists to simulate: the kit's (plain) or uvoc extract's (extracted)")
     writer.set_defaults(entry=write.command)
 
     checker = commands.add_parser("check", help="written tables against the stored points, senses against the arcs")
@@ -83,6 +89,8 @@ def build_parser():
     checker.add_argument("--vdd", type=float)
     checker.add_argument("--lib", metavar="FOLDER", help="split Liberty files (default build/lib/CORNER)")
     checker.add_argument("--grids", default=plan.GRIDS, metavar="FILE")
+    checker.add_argument("--flavour", choices=plan.FLAVOURS, default="plain",
+                         help="netlists to simulate: the kit's (plain) or uvoc extract's (extracted)")
     checker.set_defaults(entry=check.command)
 
     timed = commands.add_parser("path", help="OpenSTA arrival against ngspice on a timed path")
@@ -100,6 +108,8 @@ def build_parser():
                            help="output whose max_capacitance is simulated again (default: this one where an arc "
                                 "sets its limit, else the first output where one does)")
     documents.add_argument("--jobs", type=int, default=0)
+    documents.add_argument("--flavour", choices=plan.FLAVOURS, default="plain",
+                           help="netlists to simulate: the kit's (plain) or uvoc extract's (extracted)")
     documents.set_defaults(entry=bench.command)
 
     mc = commands.add_parser("mc", help="Monte Carlo of mismatch: POCV sigma and AOCV derates")
@@ -122,6 +132,8 @@ def build_parser():
     ring.add_argument("--stages", type=int, required=True)
     ring.add_argument("--side", default="", metavar="PIN=V,...")
     ring.add_argument("--corner", default="tt_025C_1v80")
+    ring.add_argument("--flavour", choices=plan.FLAVOURS, default="plain",
+                      help="netlists to simulate: the kit's (plain) or uvoc extract's (extracted)")
     ring.set_defaults(entry=ring_run.command)
 
     locate = commands.add_parser("locate", help="measured ring periods onto the speed parameter S and the skew K")

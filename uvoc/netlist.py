@@ -115,13 +115,13 @@ def _device(words, number):
     return Device(words[0], drain, gate, source, bulk, model, kind, tuple(values), number)
 
 
-def read_cell(path, cell):
+def read_cell(path, cell, extracted=False):
     try:
         with open(path) as handle:
             text = handle.read()
     except OSError as error:
         raise NetlistError(f"cannot read netlist: {error}") from None
-    found = find_subckt(text, cell)
+    found = find_subckt(text, cell, extracted)
     if found is None:
         raise NetlistError(f"{cell}: no such subcircuit in {path}")
     return found

@@ -5,7 +5,6 @@ from dataclasses import dataclass
 
 from .. import decks, kit, report
 from ..liberty import read
-from ..logic import cell as cell_module
 from . import measure, plan as plan_module, stage, twin, waveform
 
 TOLERANCE = 0.10
@@ -14,7 +13,6 @@ STOP_RETRIES = 2
 CAPACITANCE = "sky130_fd_sc_hd__xnor2_1:A"
 LIMIT = "sky130_fd_sc_hd__xnor2_1:Y"
 LIMIT_TOLERANCE = 0.05
-BUILD = "build"
 EDGES = ("rise", "fall")
 
 
@@ -444,7 +442,7 @@ def limit_pin(limits, preferred):
     return reached[0] if reached else preferred
 
 
-def limit_check(corner, cell, output, liberty, item, folder):
+def limit_check(corner, cell, output, liberty, item, folder, flavour="plain"):
     """Output slew of a second simulation at the written max_capacitance, against the limit.
 
     Where an arc sets the limit, its condition and edge are simulated at the smallest index slew
@@ -452,7 +450,7 @@ def limit_check(corner, cell, output, liberty, item, folder):
     condition and edge is simulated at the largest load and none may pass the limit.
     """
     grids = measure.load_grids(plan_module.GRIDS)
-    stored, _ = plan_module.stored_plan(corner, cell, grids)
+    stored, _ = plan_module.stored_plan(corner, cell, grids, flavour)
     limit = float(stored.header["default_max_transition"])
     written = liberty.pin(output)["max_capacitance"]
     if written is None:
@@ -495,13 +493,13 @@ def limit_check(corner, cell, output, liberty, item, folder):
 
 # command
 
-def prepare(corner, pattern, capacitance):
+def prepare(corner, pattern, capacitance, flavour="plain"):
     """Everything read and checked before any simulation."""
     liberties = read.read_corner(pattern, corner)
     header = kit.kit_header(kit.header_liberty(corner))
     cells = {}
     for name in sorted(liberties):
-        folder = os.path.join(BUILD, "char", corner.name, name)
+        folder = plan_module.char_folder(corner, name, flavour)
         netlist_path = None
         meta = os.path.join(folder, "meta.json")
         if os.path.exists(meta):
@@ -510,7 +508,7 @@ def prepare(corner, pattern, capacitance):
                     netlist_path = json.load(handle).get("netlist")
             except (OSError, json.JSONDecodeError, AttributeError) as error:
                 raise BenchError(f"{meta}: {error}") from None
-        view = cell_module.load(name, netlist_path, corner=corner.name)
+        view = plan_module.load_view(name, netlist_path, flavour, corner.name)
         twins, probes = read_records(view, folder)
         cases = plan_cases(view, liberties[name], twins)
         cells[name] = (view, twins, probes, cases)
@@ -521,8 +519,8 @@ def prepare(corner, pattern, capacitance):
     return liberties, header, cells, (cell, pin)
 
 
-def read_limits(corner):
-    path = os.path.join(BUILD, "lib", corner.name, "limits.json")
+def read_limits(corner, flavour="plain"):
+    path = os.path.join(plan_module.lib_folder(corner, flavour), "limits.json")
     try:
         with open(path) as handle:
             return json.load(handle)
@@ -530,11 +528,11 @@ def read_limits(corner):
         raise BenchError(f"cannot read {path}: {error}") from None
 
 
-def run(corner, pattern, capacitance, limit, jobs):
-    liberties, header, cells, (cap_cell, cap_pin) = prepare(corner, pattern, capacitance)
-    base = os.path.join(BUILD, "bench", corner.name)
+def run(corner, pattern, capacitance, limit, jobs, flavour="plain"):
+    liberties, header, cells, (cap_cell, cap_pin) = prepare(corner, pattern, capacitance, flavour)
+    base = os.path.join(plan_module.flavour_folder("bench", flavour), corner.name)
     outcome = {}
-    limits = read_limits(corner)
+    limits = read_limits(corner, flavour)
     cell, _, output = limit.partition(":")
     limit_cell, _, limit_output = limit_pin(limits, f"{kit.full_name(cell)}/{output}").partition("/")
     if limit_cell not in liberties:
@@ -554,7 +552,7 @@ def run(corner, pattern, capacitance, limit, jobs):
 
     def limit_job(worker):
         outcome["limit"] = limit_check(corner, limit_cell, limit_output, liberties[limit_cell],
-                                       limits[f"{limit_cell}/{limit_output}"], os.path.join(base, "limit"))
+                                       limits[f"{limit_cell}/{limit_output}"], os.path.join(base, "limit"), flavour)
 
     workers = measure.Workers(jobs)
     workers.run([capacitance_job, limit_job] + [cell_job(name) for name in cells])
@@ -648,21 +646,24 @@ def render_report(corner, arcs, capacitance, limit, command, run_commit, wall):
 def command(args):
     started = time.time()
     corner = kit.parse_corner(args.corner)
-    pattern = args.lib or os.path.join(BUILD, "lib", corner.name, "*.lib")
-    arcs, capacitance, limit = run(corner, pattern, args.capacitance, args.limit, args.jobs or os.cpu_count() or 1)
+    pattern = args.lib or os.path.join(plan_module.lib_folder(corner, args.flavour), "*.lib")
+    arcs, capacitance, limit = run(corner, pattern, args.capacitance, args.limit, args.jobs or os.cpu_count() or 1,
+                                   args.flavour)
     wall = time.time() - started
 
     run_commit = report.commit()
-    folder = os.path.join(BUILD, "bench", corner.name)
+    folder = os.path.join(plan_module.flavour_folder("bench", args.flavour), corner.name)
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "bench.json"), "w") as handle:
         json.dump({"corner": corner.name, "command": args.line, "commit": run_commit, "tolerance": TOLERANCE,
                    "fanout": FANOUT, "wall_s": round(wall, 1), "arcs": arcs, "capacitance": capacitance,
                    "limit": limit},
                   handle, indent=1)
-    text = render_report(corner.name, arcs, capacitance, limit, args.line, run_commit, wall)
+    label = corner.name if args.flavour == "plain" else f"{corner.name}, {args.flavour} flavour"
+    text = render_report(label, arcs, capacitance, limit, args.line, run_commit, wall)
     os.makedirs("reports", exist_ok=True)
-    with open(os.path.join("reports", f"bench_{corner.name}.md"), "w") as handle:
+    name = f"bench_{corner.name}" if args.flavour == "plain" else f"bench_{args.flavour}_{corner.name}"
+    with open(os.path.join("reports", f"{name}.md"), "w") as handle:
         handle.write(text)
 
     for item in sorted(arcs, key=worst, reverse=True):

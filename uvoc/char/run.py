@@ -5,10 +5,10 @@ import sys
 import time
 
 from .. import kit
-from ..logic import cell as cell_module
 from . import grid as grid_module
 from . import measure
-from .plan import BUILD, corners, grids_or_none, make_plan, merge_grids, read_cell_list
+from .plan import (corner_folder, corners, flavour_folder, grids_or_none, load_view, make_plan, merge_grids,
+                   read_cell_list)
 from .write import write_corner
 
 
@@ -23,12 +23,14 @@ def char(args):
     for corner in corners(args.corners, args.temps, args.vdd):
         started = time.time()
         cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        plans = [make_plan(cell, corner, grids, args.stage, args.netlist) for cell in cells]
+        plans = [make_plan(cell, corner, grids, args.stage, args.netlist, args.flavour) for cell in cells]
         for plan in plans:
             os.makedirs(plan.folder, exist_ok=True)
+            meta = {"netlist": os.path.abspath(args.netlist) if args.netlist else None, "stage": args.stage}
+            if args.flavour != "plain":
+                meta["flavour"] = args.flavour
             with open(os.path.join(plan.folder, "meta.json"), "w") as handle:
-                json.dump({"netlist": os.path.abspath(args.netlist) if args.netlist else None,
-                           "stage": args.stage}, handle)
+                json.dump(meta, handle)
             plan.store.load(strict=False)
             for note in plan.store.rejected:
                 print(f"note: {note}: line rejected, its point is measured again", file=sys.stderr)
@@ -64,15 +66,16 @@ def char(args):
                  "points_measured": total, "ngspice_cpu_s": round(cpu, 1),
                  "cpu_s_per_point": round(cpu / total, 4) if total else None,
                  "wall_s": round(time.time() - started, 1), "workers": workers.count}
-        with open(os.path.join(BUILD, "char", corner.name, "stats.json"), "w") as handle:
+        base = corner_folder(corner, args.flavour)
+        with open(os.path.join(base, "stats.json"), "w") as handle:
             json.dump(stats, handle, indent=1)
         # every run of a corner, so a run resumed or split by --plan adds up
-        with open(os.path.join(BUILD, "char", corner.name, "runs.jsonl"), "a") as handle:
+        with open(os.path.join(base, "runs.jsonl"), "a") as handle:
             handle.write(json.dumps(stats) + "\n")
         print(f"char {corner.name}: {planned} points planned, {total} measured in this run, "
               f"{cpu:.0f} s of ngspice CPU" + (f", {cpu / total:.3f} s a point" if total else ""))
         if not args.no_write:
-            code = write_corner(corner, [p.view.name for p in plans], grids)
+            code = write_corner(corner, [p.view.name for p in plans], grids, args.flavour)
             if code:
                 return code
     return 0
@@ -84,12 +87,13 @@ def print_plan(args, cells, grids):
     for corner in chosen:
         for cell in cells:
             measure.grid_for(grids, cell, kit.header_corner(corner))
+    flavour = "" if args.flavour == "plain" else f" --flavour {args.flavour}"
     for corner in chosen:
         for cell in cells:
             netlist_option = f" --netlist {args.netlist}" if args.netlist else ""
             print(f"uvoc char --cell {cell} --corners {corner.process} --temps {corner.temp:g} "
-                  f"--vdd {corner.vdd:g} --stage {args.stage}{netlist_option} --no-write")
-        print(f"uvoc write --corner {corner.name}")
+                  f"--vdd {corner.vdd:g} --stage {args.stage}{netlist_option}{flavour} --no-write")
+        print(f"uvoc write --corner {corner.name}{flavour}")
     return 0
 
 
@@ -105,7 +109,7 @@ def grid(args):
         kit_corner = kit.header_corner(corner)
         header = kit.kit_header(kit.header_liberty(corner))
         for cell in cells:
-            view = cell_module.load(cell)
+            view = load_view(cell, None, args.flavour)
             key = (view.name, kit_corner)
             if key in done:
                 slews, loads = done[key]["slew"], done[key]["load"]
@@ -113,7 +117,7 @@ def grid(args):
                 slews, loads = measure.grid_for(grids, view.name, kit_corner)
             else:
                 slews, loads = kit.kit_grid(kit.kit_cell(kit.kit_liberties()[kit_corner], view.name))
-            folder = os.path.join(BUILD, "grid", corner.name, view.name)
+            folder = os.path.join(flavour_folder("grid", args.flavour), corner.name, view.name)
             slews, loads, history = grid_module.refine(view, corner, header, slews, loads, folder, workers,
                                                        grid_module.log_stderr)
             if key not in done:

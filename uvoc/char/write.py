@@ -5,18 +5,18 @@ import os
 from .. import kit
 from ..liberty import writer
 from . import measure, tables
-from .plan import BUILD, read_cell_list, stored_plan
+from .plan import corner_folder, corner_library, lib_folder, library_name, read_cell_list, stored_plan
 
 
-def write_corner(corner, cells, grids):
+def write_corner(corner, cells, grids, flavour="plain"):
     contexts = []
     supplies = {}
     omitted_all = []
     limits = {}
-    folder = os.path.join(BUILD, "lib", corner.name)
+    folder = lib_folder(corner, flavour)
     os.makedirs(folder, exist_ok=True)
     for cell in cells:
-        plan, omitted = stored_plan(corner, cell, grids)
+        plan, omitted = stored_plan(corner, cell, grids, flavour)
         timings = tables.assemble(plan, plan.store.points, omitted)
         capacitance = tables.capacitances(plan, plan.capacitance_rows()[0], plan.store.points)
         width, height = kit.lef_size(plan.view.name)
@@ -26,7 +26,7 @@ def write_corner(corner, cells, grids):
                                           "when": label and label[1], "out_edge": label and label[2]}
         context = writer.cell_context(plan, timings, capacitance, width * height,
                                       {output: load for output, (load, label) in found.items()})
-        library = writer.library_context(f"{plan.view.name}__{corner.name}", corner, plan.header,
+        library = writer.library_context(library_name(plan.view.name, corner, flavour), corner, plan.header,
                                          plan.view.supplies)
         with open(os.path.join(folder, f"{plan.view.name}.lib"), "w") as handle:
             handle.write(writer.render(library, [context]))
@@ -34,9 +34,9 @@ def write_corner(corner, cells, grids):
         supplies.update(plan.view.supplies)
         omitted_all += [f"{cell}/{corner.name}/{related}-{output}" for output, related in sorted(omitted)]
     if contexts:
-        library = writer.library_context(f"uvoc_{kit.LIBRARY}__{corner.name}", corner,
+        library = writer.library_context(library_name(f"uvoc_{kit.LIBRARY}", corner, flavour), corner,
                                          kit.kit_header(kit.header_liberty(corner)), supplies)
-        with open(os.path.join(BUILD, "lib", f"{corner.name}.lib"), "w") as handle:
+        with open(corner_library(corner, flavour), "w") as handle:
             handle.write(writer.render(library, contexts))
     # a cell left out of this write must not stay behind in the split folder
     for path in glob.glob(os.path.join(folder, "*.lib")):
@@ -48,12 +48,12 @@ def write_corner(corner, cells, grids):
         handle.writelines(f"{item}\n" for item in omitted_all)
     for item in omitted_all:
         print(f"omitted from the library: {item}")
-    print(f"write {corner.name}: {len(contexts)} cells")
+    print(f"write {corner.name}{'' if flavour == 'plain' else f' {flavour}'}: {len(contexts)} cells")
     return 0
 
 
-def characterised(corner):
-    base = os.path.join(BUILD, "char", corner.name)
+def characterised(corner, flavour="plain"):
+    base = corner_folder(corner, flavour)
     names = os.listdir(base) if os.path.isdir(base) else []
     cells = sorted(n for n in names if os.path.isdir(os.path.join(base, n)))
     if not cells:
@@ -64,5 +64,5 @@ def characterised(corner):
 def command(args):
     corner = kit.parse_corner(args.corner, args.vdd)
     grids = measure.load_grids(args.grids)
-    cells = read_cell_list(args.cells) if args.cells else characterised(corner)
-    return write_corner(corner, cells, grids)
+    cells = read_cell_list(args.cells) if args.cells else characterised(corner, args.flavour)
+    return write_corner(corner, cells, grids, args.flavour)

@@ -263,14 +263,14 @@ def command(args):
 
     corner = kit.parse_corner(args.corner, args.vdd)
     grids = measure.load_grids(args.grids)
-    folder = args.lib or os.path.join(plan_module.BUILD, "lib", corner.name)
+    folder = args.lib or plan_module.lib_folder(corner, args.flavour)
     files = sorted(glob.glob(os.path.join(folder, "*.lib")))
     if not files:
         raise CheckError(f"no Liberty under {folder}")
     findings = []
     for path in files:
         cell = os.path.basename(path)[:-4]
-        plan, omitted = plan_module.stored_plan(corner, cell, grids)
+        plan, omitted = plan_module.stored_plan(corner, cell, grids, args.flavour)
         found = check_cell(plan, omitted, path, grids)
         print(f"check {cell}: {len(found)} findings")
         findings += found

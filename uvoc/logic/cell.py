@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import os
 import sys
@@ -88,6 +89,16 @@ def load(cell, netlist_path=None, corner="tt_025C_1v80"):
     if kit_group is not None:
         view.findings = compare_with_kit(view, kit_group)
     return view
+
+
+def with_netlist(view, path):
+    """The view simulated from an extracted netlist of the cell, whose pins must be the view's in order;
+    the logic and arcs stay those of the kit netlist."""
+    subckt = netlist.read_cell(path, view.name, extracted=True)
+    if subckt.pins != view.subckt.pins:
+        raise netlist.NetlistError(f"{path}: {view.name} has pins {' '.join(subckt.pins)}, the kit netlist "
+                                   f"{' '.join(view.subckt.pins)}")
+    return dataclasses.replace(view, subckt=subckt)
 
 
 def compare_with_kit(view, kit_group):
