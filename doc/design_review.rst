@@ -274,7 +274,9 @@ Third round
      - high
      - uvoc's own Magic extraction is signed off with signoff's ``extracted`` key, which matches it against
        the kit netlist and simulates that netlist. ``uvoc extract`` checks only the pin list.
-     - ``spec:extracted`` (not built).
+     - ``signoff run signoff/extracted.toml`` in the extracted-flavour part of ``tests/run``;
+       ``test_extract.py``; the release of the flavour stands in ``signoff/pending`` until it has run at
+       every corner.
    * - T5
      - An OpenSTA 3.1 script that reports a plain arrival and then switches to POCV mode ends with a
        segmentation fault (exit 139).

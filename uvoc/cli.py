@@ -4,6 +4,7 @@ import sys
 
 from . import decks, kit, netlist, report
 from .char import bench, measure, plan, run, store, tables, twin, waveform, write
+from .extract import magic
 from .liberty import check, read
 from .logic import arcs as arcs_module
 from .logic import ccc
@@ -16,7 +17,7 @@ from .stats import derates, mc as mc_module
 
 ERRORS = (kit.KitError, netlist.NetlistError, ccc.LogicError, arcs_module.ExpressionError, decks.SimulationError,
           measure.MeasureError, store.StoreError, tables.TableError, twin.SearchError, waveform.WaveformError,
-          check.CheckError, read.LibertyError, bench.BenchError, path.PathError, verilog.VerilogError,
+          check.CheckError, read.LibertyError, magic.ExtractError, bench.BenchError, path.PathError, verilog.VerilogError,
           runner.StaError, ring_build.RingError, ring_locate.LocateError, mc_module.McError, derates.StatsError,
           report.ReportError)
 
@@ -46,6 +47,11 @@ def build_parser():
     arcs.add_argument("--json", action="store_true")
     arcs.add_argument("--netlist", metavar="FILE")
     arcs.set_defaults(entry=cell.command)
+
+    extract = commands.add_parser("extract", help="extract cells from the kit's Magic views into build/extract")
+    extract.add_argument("cells", nargs="+", metavar="CELL")
+    extract.add_argument("--jobs", type=int, default=0)
+    extract.set_defaults(entry=magic.command)
 
     char = commands.add_parser("char", help="measure every arc and write Liberty")
     char.add_argument("--cells", action="append", metavar="FILE", help="a cell list; may be given more than once")

@@ -12,14 +12,29 @@ BUILD = "build"
 NAME = "release"
 RUN_KEYS = ("points_planned", "points_measured", "ngspice_cpu_s", "wall_s", "workers")
 DELAYS = os.path.join(BUILD, "release", "delays.json")
+FLAVOURS = ("plain", "extracted")
+KIT_CORNERS = ("tt_025C_1v80", "ss_n40C_1v60", "ss_100C_1v60", "ff_n40C_1v95", "ff_100C_1v95")
 ORDER_CORNER = "tt_025C_1v80"
 PROCESS_ORDER = ("ss", "sf", "tt", "fs", "ff")
 PREFIX = "sky130_fd_sc_hd__"
 
 
-def read_runs(corner):
+def flavour_path(kind, flavour, *parts):
+    """build/KIND/... for the plain flavour, build/KIND/FLAVOUR/... for another."""
+    return os.path.join(BUILD, kind, *(() if flavour == "plain" else (flavour,)), *parts)
+
+
+def config_name(flavour):
+    return NAME if flavour == "plain" else f"{NAME}_{flavour}"
+
+
+def delays_path(flavour):
+    return flavour_path("release", flavour, "delays.json")
+
+
+def read_runs(corner, flavour="plain"):
     """Every char run of a corner (runs.jsonl), summed: a run resumed or split by --plan adds up."""
-    path = os.path.join(BUILD, "char", corner, "runs.jsonl")
+    path = flavour_path("char", flavour, corner, "runs.jsonl")
     try:
         with open(path) as handle:
             lines = [line for line in handle if line.strip()]
@@ -66,9 +81,9 @@ def corner_shipped(signoff_report, corner):
     return bool(corner_items(signoff_report, corner))
 
 
-def corner_median(signoff_report, corner):
+def corner_median(signoff_report, corner, flavour="plain"):
     figures = signoff_report.get("figures", {})
-    name = f"kit_median_error_{corner}_plain_pct"
+    name = f"kit_median_error_{corner}_{flavour}_pct"
     if name not in figures:
         raise ReportError(f"signoff report has no figure {name}")
     value = figures[name]
@@ -91,8 +106,8 @@ def unlike_kit(path=os.path.join("signoff", f"{NAME}.toml")):
         raise ReportError(f"cannot read the corners of {path}: {error!r}") from None
 
 
-def read_bench(corner):
-    path = os.path.join(BUILD, "bench", corner, "bench.json")
+def read_bench(corner, flavour="plain"):
+    path = flavour_path("bench", flavour, corner, "bench.json")
     try:
         with open(path) as handle:
             found = json.load(handle)
@@ -124,14 +139,14 @@ def bench_misses(arcs):
     return misses
 
 
-def leave_out(corner, cells):
+def leave_out(corner, cells, flavour="plain"):
     """Split the characterised cells of a corner into shipped and left out by the documents' bench,
     and write both lists beside the corner's Liberty."""
-    misses = bench_misses(read_bench(corner)[1])
+    misses = bench_misses(read_bench(corner, flavour)[1])
     unknown = sorted(set(misses) - set(cells))
     if unknown:
         raise ReportError(f"the bench at {corner} names cells that were not characterised: {', '.join(unknown)}")
-    folder = os.path.join(BUILD, "lib", corner)
+    folder = flavour_path("lib", flavour, corner)
     with open(os.path.join(folder, "shipped.txt"), "w") as handle:
         handle.writelines(f"{cell}\n" for cell in cells if cell not in misses)
     lines = [f"{cell}/{corner}: {count} of its arcs and edges over 10%, worst of those: delay {100 * delay:+.2f}%, "
@@ -265,26 +280,63 @@ def read_delays(path=DELAYS):
     return rows
 
 
-def render(corners, signoff_report, verdict_line, command, run_commit, delays=None, unlike=None):
-    lines = ["# Release run", "",
+def subset_config(flavour, corners, output):
+    """The release configuration of a flavour cut down to some of its corners, for a release run split
+    by corner; the locked limits stay included."""
+    import tomllib
+
+    path = os.path.join("signoff", f"{config_name(flavour)}.toml")
+    try:
+        with open(path, "rb") as handle:
+            config = tomllib.load(handle)
+        listed = [entry["name"] for entry in config["corner"]]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise ReportError(f"cannot read the corners of {path}: {error!r}") from None
+    unknown = [corner for corner in corners if corner not in listed]
+    if unknown:
+        raise ReportError(f"{', '.join(unknown)}: not among the corners of {path}")
+
+    def value(item):
+        if isinstance(item, str):
+            return json.dumps(item)
+        if isinstance(item, list):
+            return "[" + ", ".join(value(entry) for entry in item) + "]"
+        return json.dumps(item)
+
+    lines = [f"# {', '.join(corners)} of {path}, written by python -m uvoc.release --subset; do not edit",
+             f"include = {value(config['include'])}", f"name = {value(config_name(flavour))}"]
+    for entry in config["corner"]:
+        if entry["name"] in corners:
+            lines += ["", "[[corner]]"] + [f"{key} = {value(item)}" for key, item in entry.items()]
+    lines += ["", "[library]"] + [f"{key} = {value(item)}" for key, item in config["library"].items()]
+    with open(output, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return output
+
+
+def render(corners, signoff_report, verdict_line, command, run_commit, delays=None, unlike=None, flavour="plain",
+           config=None, plain_report=None):
+    name = config_name(flavour)
+    title = "# Release run" if flavour == "plain" else f"# Release run of the {flavour} flavour"
+    lines = [title, "",
              f"Generated by `python -m uvoc.release` from the run of `{command}` at commit {run_commit}.", "",
-             f"Verdict of `signoff run signoff/{NAME}.toml`: `{verdict_line}`", "",
+             f"Verdict of `signoff run {config or f'signoff/{name}.toml'}`: `{verdict_line}`", "",
              "Errors are signoff's: each table against its own ngspice run, at one grid point and one point "
              "between grid points per table, the worst in per cent with its difference in ps (the bound is 5% or 2 ps); the kit median is the median error of delays and slews against the "
              "kit's tables of the same corner, where the kit ships one (every other corner is declared "
-             f"`unlike_kit` in `signoff/{NAME}.toml`).", "",
+             f"`unlike_kit` in `signoff/{name}.toml`).", "",
              "| corner | delay, on grid | delay, between | slew, on grid | slew, between | kit median |",
              "|---|---|---|---|---|---|"]
     shipped = [corner for corner in corners if corner_shipped(signoff_report, corner)]
     for corner in corners:
         if corner not in shipped:
-            lines.append(f"| {corner} | left out of the release, no lib in signoff/{NAME}.toml | | | | |")
+            lines.append(f"| {corner} | left out of the release, no lib in signoff/{name}.toml | | | | |")
             continue
         worst = corner_arcs(signoff_report, corner)
         cells = [f"{worst[(kind, place)][0]:.2f}% ({worst[(kind, place)][1]:.2f} ps)" for kind in ("delay", "slew")
                  for place in ("on", "between")]
         median = "not compared, unlike_kit" if corner in (unlike or {}) \
-            else f"{corner_median(signoff_report, corner):.1f}%"
+            else f"{corner_median(signoff_report, corner, flavour):.1f}%"
         lines.append(f"| {corner} | " + " | ".join(cells) + f" | {median} |")
 
     if delays is not None:
@@ -304,7 +356,7 @@ def render(corners, signoff_report, verdict_line, command, run_commit, delays=No
               "| corner | runs | points | measured | CPU (s) | CPU a point (s) | wall (s) | workers |",
               "|---|---|---|---|---|---|---|---|"]
     for corner in corners:
-        runs = read_runs(corner)
+        runs = read_runs(corner, flavour)
         per_point = f"{runs['cpu_s_per_point']:.3f}" if runs["cpu_s_per_point"] is not None else "-"
         lines.append(f"| {corner} | {runs['runs']} | {runs['points_planned']} | {runs['points_measured']} "
                      f"| {runs['ngspice_cpu_s']:.0f} | {per_point} | {runs['wall_s']:.0f} "
@@ -318,7 +370,7 @@ def render(corners, signoff_report, verdict_line, command, run_commit, delays=No
               "| error | result |", "|---|---|---|---|---|---|---|---|---|"]
     left = []
     for corner in corners:
-        _, arcs, limit = read_bench(corner)
+        _, arcs, limit = read_bench(corner, flavour)
         left += [(corner, cell, found) for cell, found in sorted(bench_misses(arcs).items())]
         delay = max(arcs, key=lambda item: abs(item["delay_error"]))["delay_error"]
         slew = max(arcs, key=lambda item: abs(item["slew_error"]))["slew_error"]
@@ -331,7 +383,7 @@ def render(corners, signoff_report, verdict_line, command, run_commit, delays=No
     lines += ["", "## Cells left out", ""]
     if left:
         lines += ["A cell whose documents' bench misses 10% at a corner is left out of that corner's library and "
-                  "stands in `signoff/pending` as `release:liberty:CELL/CORNER/present`. The last column counts the "
+                  f"stands in `signoff/pending` as `{name}:liberty:CELL/CORNER/present`. The last column counts the "
                   "arcs over 10% that no single pin capacitance would bring within 10% (no factor from 0.50 to "
                   "2.00 on the lookup load passes both delay and slew, `reports/bench_CORNER.md`).", "",
                   "| corner | cell | bench arcs over 10% | worst delay | worst slew | no capacitance serves |",
@@ -341,11 +393,29 @@ def render(corners, signoff_report, verdict_line, command, run_commit, delays=No
     else:
         lines.append("None: every cell passes the documents' bench at every corner.")
 
+    if plain_report is not None:
+        lines += ["", "## Both flavours at the kit's corners", "",
+                  "Kit median of each flavour (signoff's bound: 25% on plain netlists, 10% on netlists with "
+                  "parasitics), and the cells that the documents' bench leaves out of each flavour's library.", "",
+                  "| corner | kit median, plain | kit median, " + flavour + " | left out, plain | left out, " + flavour
+                  + " |", "|---|---|---|---|---|"]
+        for corner in corners:
+            if corner not in KIT_CORNERS:
+                continue
+            medians = []
+            for found, kind in ((plain_report, "plain"), (signoff_report, flavour)):
+                medians.append(f"{corner_median(found, corner, kind):.2f}%" if corner_shipped(found, corner)
+                               or f"kit_median_error_{corner}_{kind}_pct" in found.get("figures", {})
+                               else "not signed off")
+            outs = [", ".join(cell[len(PREFIX):] for cell in sorted(bench_misses(read_bench(corner, kind)[1])))
+                    or "none" for kind in ("plain", flavour)]
+            lines.append(f"| {corner} | {medians[0]} | {medians[1]} | {outs[0]} | {outs[1]} |")
+
     lines += ["", "## Errors against the kit's tables", ""]
     for corner in shipped:
         if corner in (unlike or {}):
             continue
-        path = os.path.join(BUILD, "signoff", NAME, "models", f"reference.{corner}.csv")
+        path = os.path.join(BUILD, "signoff", name, "models", f"reference.{corner}.csv")
         lines += [f"    {line}" if line else "" for line in report.histogram_lines(corner, path,
                                                                                     report.read_reference(path))]
         lines.append("")
@@ -354,56 +424,64 @@ def render(corners, signoff_report, verdict_line, command, run_commit, delays=No
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m uvoc.release")
-    parser.add_argument("--corners", metavar="C,...", help="write reports/release.md for these corners")
+    parser.add_argument("--corners", metavar="C,...", help="write the release report for these corners")
+    parser.add_argument("--flavour", choices=FLAVOURS, default="plain")
     parser.add_argument("--leave-out", metavar="CORNER",
                         help="write shipped.txt and left_out.txt of a corner from its bench, for the cells of --cells")
     parser.add_argument("--cells", action="append", metavar="FILE")
     parser.add_argument("--delays", metavar="C,...",
-                        help=f"look up the delay of one arc of each cell at these corners into {DELAYS}")
-    parser.add_argument("--signoff-log", default=os.path.join(BUILD, f"signoff-{NAME}.log"))
+                        help="look up the delay of one arc of each cell at these corners into build/release")
+    parser.add_argument("--subset", metavar="C,...",
+                        help="write the flavour's release configuration cut down to these corners to --output")
+    parser.add_argument("--config", help="the configuration that signoff ran, when not the flavour's own")
+    parser.add_argument("--signoff-log")
     parser.add_argument("--command", default="scripts/release")
-    parser.add_argument("--output", default=os.path.join("reports", "release.md"))
+    parser.add_argument("--output")
     args = parser.parse_args(argv)
-    if args.leave_out:
-        from . import kit
-        from .char import plan
+    name = config_name(args.flavour)
+    from . import kit
+    from .char import measure, plan
 
-        try:
+    try:
+        if args.subset:
+            if not args.output:
+                parser.error("--subset needs --output")
+            corners = [c.strip() for c in args.subset.split(",") if c.strip()]
+            print(subset_config(args.flavour, corners, args.output))
+            return 0
+        if args.leave_out:
             if not args.cells:
                 parser.error("--leave-out needs --cells")
             cells = plan.read_cell_list(args.cells)
-            for line in leave_out(args.leave_out, cells):
+            for line in leave_out(args.leave_out, cells, args.flavour):
                 print(f"left out: {line}")
-        except (ReportError, kit.KitError) as error:
-            print(f"release: {error}", file=sys.stderr)
-            return 2
-        return 0
-    if args.delays:
-        from .char import measure, plan
-
-        corners = [c.strip() for c in args.delays.split(",") if c.strip()]
-        try:
-            rows = delay_rows(corners, measure.load_grids(plan.GRIDS))
-        except (ReportError, measure.MeasureError) as error:
-            print(f"release: {error}", file=sys.stderr)
-            return 2
-        os.makedirs(os.path.dirname(DELAYS), exist_ok=True)
-        with open(DELAYS, "w") as handle:
-            json.dump(rows, handle, indent=1)
-        for line in delay_table(rows) + order_misses(rows):
-            print(line)
-        return 0
-    if not args.corners:
-        parser.error("give --corners, --delays or --leave-out")
-    corners = [c.strip() for c in args.corners.split(",") if c.strip()]
-    try:
-        signoff_report = report.load(os.path.join(BUILD, "signoff", NAME, "report.json"))
-        text = render(corners, signoff_report, report.verdict(args.signoff_log), args.command, report.commit(),
-                      read_delays(), unlike_kit())
-    except (ReportError, OSError) as error:
+            return 0
+        if args.delays:
+            corners = [c.strip() for c in args.delays.split(",") if c.strip()]
+            pattern = flavour_path("lib", args.flavour, "{corner}", "*.lib")
+            rows = delay_rows(corners, measure.load_grids(plan.GRIDS), pattern)
+            path = delays_path(args.flavour)
+            os.makedirs(os.path.dirname(path), exist_ok=True)
+            with open(path, "w") as handle:
+                json.dump(rows, handle, indent=1)
+            for line in delay_table(rows) + order_misses(rows):
+                print(line)
+            return 0
+        if not args.corners:
+            parser.error("give --corners, --delays, --leave-out or --subset")
+        corners = [c.strip() for c in args.corners.split(",") if c.strip()]
+        signoff_report = report.load(os.path.join(BUILD, "signoff", name, "report.json"))
+        plain_report = None if args.flavour == "plain" else \
+            report.load(os.path.join(BUILD, "signoff", NAME, "report.json"))
+        log = args.signoff_log or os.path.join(BUILD, f"signoff-{name}.log")
+        text = render(corners, signoff_report, report.verdict(log), args.command, report.commit(),
+                      read_delays(delays_path(args.flavour)), unlike_kit(os.path.join("signoff", f"{name}.toml")),
+                      args.flavour, args.config, plain_report)
+    except (ReportError, OSError, kit.KitError, measure.MeasureError) as error:
         print(f"release: {error}", file=sys.stderr)
         return 2
-    with open(args.output, "w") as handle:
+    output = args.output or os.path.join("reports", f"{name}.md")
+    with open(output, "w") as handle:
         handle.write(text)
     print(text)
     return 0
