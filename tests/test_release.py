@@ -1,5 +1,6 @@
 import json
 import os
+import subprocess
 
 import pytest
 
@@ -376,3 +377,48 @@ def test_committed_delay_table_fails_on_a_swapped_pair(first, second):
         delays[first], delays[second] = delays[second], delays[first]
     misses = release.order_misses(rows)
     assert len({miss.split()[0] for miss in misses}) == 9
+
+
+def test_subset_configuration(tmp_path):
+    import tomllib
+
+    path = release.subset_config("extracted", ["tt_025C_1v80", "ss_n40C_1v60"], str(tmp_path / "subset.toml"))
+    with open(path, "rb") as handle:
+        config = tomllib.load(handle)
+    assert config["include"] == "signoff/uvoc.limits.toml" and config["name"] == "release_extracted"
+    assert [entry["name"] for entry in config["corner"]] == ["tt_025C_1v80", "ss_n40C_1v60"]
+    assert config["corner"][1]["lib"] == ["build/lib/extracted/ss_n40C_1v60/*.lib"]
+    assert config["library"]["extracted"] == "build/extract/{cell}.sp" and len(config["library"]["cells"]) == 9
+    result = subprocess.run(["signoff", "validate", path], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    with pytest.raises(ReportError, match="nokit_025C_1v80: not among the corners of signoff/release_extracted.toml"):
+        release.subset_config("extracted", ["nokit_025C_1v80"], str(tmp_path / "other.toml"))
+
+
+def test_render_of_the_extracted_flavour_sets_both_flavours_side_by_side(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    write_set()
+    missed = [{"cell": INV, "delay_error": 0.02, "slew_error": -0.15, "load_window": None, "passed": False}]
+    write(os.path.join("build", "bench", TT, "bench.json"), json.dumps(
+        {"arcs": missed, "limit": {"cell": INV, "output": "Y", "max_capacitance_pf": 0.1, "slew_ns": 1.5,
+                                   "error": 0.0, "passed": True}}))
+    extracted_figures = {f"kit_median_error_{TT}_extracted_pct": 3.25, f"kit_median_error_{SS}_extracted_pct": 6.5}
+    for corner in (TT, SS):
+        write(os.path.join("build", "char", "extracted", corner, "runs.jsonl"),
+              json.dumps(run(500, 500, 800.0, 100.0, 6)) + "\n")
+        with open(os.path.join("build", "bench", SS, "bench.json")) as handle:
+            write(os.path.join("build", "bench", "extracted", corner, "bench.json"), handle.read())
+        with open(os.path.join("build", "signoff", "release", "models", f"reference.{corner}.csv")) as handle:
+            write(os.path.join("build", "signoff", "release_extracted", "models", f"reference.{corner}.csv"),
+                  handle.read())
+    text = release.render([TT, SS], signoff(figures=extracted_figures), "SIGNOFF PASS release_extracted",
+                          "scripts/release --flavour extracted", "abc", flavour="extracted",
+                          config="build/release/extracted/release_extracted.toml", plain_report=signoff())
+    lines = text.splitlines()
+    assert lines[0] == "# Release run of the extracted flavour"
+    assert "Verdict of `signoff run build/release/extracted/release_extracted.toml`: `SIGNOFF PASS release_extracted`" \
+        in lines
+    assert first_table(text)[0].endswith("| 3.2% |")
+    assert f"| {TT} | 12.50% | 3.25% | inv_1 | none |" in lines
+    assert f"| {SS} | 8.30% | 6.50% | none | none |" in lines
+    assert f"| {TT} | 1 | 500 | 500 | 800 | 1.600 | 100 | 6 |" in lines

@@ -12,7 +12,7 @@ The default timing group of an arc carries, at each point, the delay and slew of
 
 ## Set-up
 
-The kit must be at `$PDK_ROOT/sky130A`, and ngspice 45, OpenSTA (`sta`), Yosys and `signoff` must be on the path. uvoc needs Python 3.11 with numpy, scipy, networkx, sympy, jinja2, liberty-parser and pytest, all served by PyPI. Two commands do the whole set-up on a fresh machine.
+The kit must be at `$PDK_ROOT/sky130A`, and ngspice 45, OpenSTA (`sta`), Yosys, Magic and `signoff` must be on the path. uvoc needs Python 3.11 with numpy, scipy, networkx, sympy, jinja2, liberty-parser and pytest, all served by PyPI. Two commands do the whole set-up on a fresh machine.
 
 ```
 scripts/main
@@ -27,7 +27,8 @@ Each installs what is missing (Python 3.11 from Debian's packages, then `.venv` 
 |---|---|---|
 | `uvoc arcs CELL... [--check] [--json] [--netlist FILE]` | kit netlist, kit Liberty | `build/arcs/CELL.json`, report on stdout |
 | `uvoc grid --cells FILE --corners P,... --temps T,... [--restart]` | kit index grids | `uvoc/grids/sky130_fd_sc_hd.json` (committed) |
-| `uvoc char --cells FILE --corners P,... --temps T,... [--stage twin\|ramp] [--jobs N] [--plan]` | arcs, grids | `build/char/CORNER/CELL/points.csv`, then Liberty |
+| `uvoc extract CELL... [--jobs N]` | the kit's Magic views | `build/extract/CELL.sp` |
+| `uvoc char --cells FILE --corners P,... --temps T,... [--stage twin\|ramp] [--jobs N] [--plan] [--flavour extracted]` | arcs, grids | `build/char/CORNER/CELL/points.csv`, then Liberty |
 | `uvoc write --corner CORNER` | stored points | `build/lib/CORNER/CELL.lib`, `build/lib/CORNER.lib` |
 | `uvoc check --corner CORNER [--lib FOLDER]` | written split Liberty, stored points, grids, arcs | findings on stdout |
 | `uvoc path --verilog FILE --lib GLOB` | a structural netlist, written Liberty | OpenSTA arrivals against ngspice |
@@ -148,6 +149,23 @@ At most other corners the same bench misses 10% on some cells, in the release ru
 | fs_n40C_1v80 | inv_1, mux2i_2, nand2_1 | 0 |
 | fs_027C_1v80 | inv_1, mux2i_2, nand2_1 | 3 |
 | fs_085C_1v80 | a221oi_1, inv_1, mux2i_2, nand2_1, nand3b_4, o2bb2ai_1 | 4 |
+
+## Extracted cells
+
+The kit's cell netlists carry no diffusion areas and no wiring, so tables measured from them are fast against the layout, and the kit's own tables, made from layout, sit above them (kit median 15.4% at tt_025C_1v80 in CI). The extracted flavour characterises each cell from its own layout instead. The plain flavour stays the default and is the one that the sign-off of `signoff/uvoc.toml` and the release of `signoff/release.toml` judge.
+
+`uvoc extract CELL...` runs Magic in batch mode with the kit's `sky130A.magicrc` on the cell's view in `libs.ref/sky130_fd_sc_hd/mag`, in one folder a worker: `extract all` with capacitance and coupling and no resistance, then `ext2spice` with `cthresh 0`, `scale off` and the top cell as a subcircuit. It writes `build/extract/CELL.sp`: the cell's transistors with their diffusion areas and perimeters, and every capacitor, with the kit netlist's pin order. Magic lists the capacitors in another order on every run, so they are sorted by their nodes and value, which keeps the text, and so every point key, the same from one extraction to the next. A cell whose extracted ports differ from the kit netlist's pins is refused with both lists, and a missing view or a Magic error stops with Magic's own line. The arcs still come from the kit netlist.
+
+| command | writes |
+|---|---|
+| `uvoc extract CELL... [--jobs N]` | `build/extract/CELL.sp` |
+| `uvoc char ... --flavour extracted` | `build/char/extracted/CORNER/CELL/`, then Liberty |
+| `uvoc write --corner C --flavour extracted` | `build/lib/extracted/CORNER/CELL.lib`, named `CELL__CORNER__extracted`, and `build/lib/extracted/CORNER.lib` |
+| `uvoc grid`, `uvoc check`, `uvoc bench`, `uvoc ring` with `--flavour extracted` | the same steps on the extracted netlists and libraries |
+| `signoff run signoff/extracted.toml` | the flavour's sign-off at tt_025C_1v80 |
+| `scripts/release --flavour extracted [--corners C,...]` | `reports/release_extracted.md` |
+
+The point keys hash the whole deck and so the netlist: the two flavours never share a point, and each keeps its own stores, driver waveforms and libraries. Both use the same grids. `signoff/extracted.toml` includes the locked limits and gives signoff's `extracted` key, so signoff matches each extraction against the kit netlist, simulates that very netlist and holds the kit median to its bound for netlists with parasitics, 10%. CI runs the flavour on xnor2_1, inv_1 and nand2_1 at tt_025C_1v80 with its sign-off, and the 11-stage xnor2_1 ring built from the extracted cells against OpenSTA on the extracted library.
 
 ## Monte Carlo
 
