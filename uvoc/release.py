@@ -406,7 +406,7 @@ def render(corners, signoff_report, verdict_line, command, run_commit, delays=No
             for found, kind in ((plain_report, "plain"), (signoff_report, flavour)):
                 medians.append(f"{corner_median(found, corner, kind):.2f}%" if corner_shipped(found, corner)
                                or f"kit_median_error_{corner}_{kind}_pct" in found.get("figures", {})
-                               else "not signed off")
+                               else "left out, see signoff/pending")
             outs = [", ".join(cell[len(PREFIX):] for cell in sorted(bench_misses(read_bench(corner, kind)[1])))
                     or "none" for kind in ("plain", flavour)]
             lines.append(f"| {corner} | {medians[0]} | {medians[1]} | {outs[0]} | {outs[1]} |")
