@@ -167,6 +167,18 @@ The kit's cell netlists carry no diffusion areas and no wiring, so tables measur
 
 The point keys hash the whole deck and so the netlist: the two flavours never share a point, and each keeps its own stores, driver waveforms and libraries. Both use the same grids. `signoff/extracted.toml` includes the locked limits and gives signoff's `extracted` key, so signoff matches each extraction against the kit netlist, simulates that very netlist and holds the kit median to its bound for netlists with parasitics, 10%. CI runs the flavour on xnor2_1, inv_1 and nand2_1 at tt_025C_1v80 with its sign-off, and the 11-stage xnor2_1 ring built from the extracted cells against OpenSTA on the extracted library.
 
+`reports/release_extracted.md` is the release run of the flavour at the five kit corners (`scripts/release --flavour extracted --corners ...` at 7101af6, after the plain flavour's run at the same corners). The eighteen-corner run of the flavour has not been made and stands in `signoff/pending`. The extracted medians at the three corners left out were measured by the first sign-off of that run, before their libraries were dropped.
+
+| corner | kit median, plain | kit median, extracted | left out by the bench, plain | extracted |
+|---|---|---|---|---|
+| tt_025C_1v80 | 15.42% | 6.73% | none | none |
+| ss_n40C_1v60 | 21.79% | 9.37% | inv_1, mux2i_2, nand2_1, nand3b_4 | buf_1, mux2i_2, nand2_1, o2bb2ai_1 |
+| ss_100C_1v60 | over 25%, corner left out | 11.71%, corner left out | a221oi_1, buf_1, inv_1, mux2i_2, nand2_1 | a221oi_1, inv_1, o2bb2ai_1 |
+| ff_n40C_1v95 | 12.90% | 19.62%, corner left out | nand2_1 | buf_1, fa_1, nand2_1 |
+| ff_100C_1v95 | 13.42% | 24.41%, corner left out | inv_1, mux2i_2, nand2_1, nand3b_4 | buf_1, mux2i_2, nand2_1 |
+
+At tt and ss_n40C_1v60 the extracted tables are within signoff's 10% of the kit's, where the plain ones were 15% and 22% off. At ff the extracted tables move away from the kit's, which the plain ones were nearer. The bench still leaves out cells at ss and ff in both flavours, nearly always on the output slew. The 11-stage xnor2_1 ring of extracted cells was +4.57% against OpenSTA on the extracted library (CI at 5f5ba02), where the plain ring is +5.40%.
+
 ## Monte Carlo
 
 `uvoc mc` draws mismatch from the `PROCESS_mm` section of the corner (`tt_mm` at the default tt_025C_1v80), in which only mismatch varies. Every deck sets `.option seed` to a value drawn by numpy's `SeedSequence` from `--seed` and the deck's index, so runs under two seeds share no deck seed, and its `.control` loop switches sources with `alter` and never resets, so every row of a deck sees the same draw. The default cells are the six cells, and every cell is chained.
