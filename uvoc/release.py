@@ -20,8 +20,9 @@ PREFIX = "sky130_fd_sc_hd__"
 
 
 def flavour_path(kind, flavour, *parts):
-    """build/KIND/... for the plain flavour, build/KIND/FLAVOUR/... for another."""
-    return os.path.join(BUILD, kind, *(() if flavour == "plain" else (flavour,)), *parts)
+    from .char import plan
+
+    return os.path.join(plan.flavour_folder(kind, flavour), *parts)
 
 
 def config_name(flavour):
