@@ -4,31 +4,49 @@ import re
 
 import pytest
 
-from uvoc import cli
+from uvoc import cli, kit
 from uvoc.liberty import read
 from uvoc.sta import path, runner
+from uvoc.sta.verilog import read_verilog
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 PATH6 = os.path.join(CASES, "path6.v")
-BASE = os.path.join(CASES, "path_base.v")
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+FANOUT = os.path.join(CASES, "paths", "fanout.v")
+FALSE = os.path.join(CASES, "paths", "false_path.v")
+SAMPLE = os.path.join(ROOT, "liberty", "sky130_fd_sc_hd__nand3b_4__tt_025C_1v80.lib")
+CORNER = kit.parse_corner("tt_025C_1v80")
 
-# UVOC_PATH_LIB points the gate at another set of split libraries while build/lib is not written
+# UVOC_PATH_LIB points the built tests at another set of split libraries while build/lib is not written
 LIBERTY = os.environ.get("UVOC_PATH_LIB", os.path.join(ROOT, "build", "lib", "tt_025C_1v80", "*.lib"))
 needs_liberty = pytest.mark.built
 
 
-def edited(tmp_path, old, new):
-    with open(BASE) as handle:
+def edited(tmp_path, source, *changes):
+    with open(source) as handle:
         text = handle.read()
-    assert old in text
+    for old, new in zip(changes[::2], changes[1::2]):
+        assert old in text
+        text = text.replace(old, new, 1)
     target = tmp_path / "edited.v"
-    target.write_text(text.replace(old, new, 1))
+    target.write_text(text)
     return str(target)
 
 
-def views_by_name(kit_views):
-    return {view.name: view for view in kit_views.values()}
+def netlist_of(tmp_path, source, kit_views):
+    design = read_verilog(source, str(tmp_path / "yosys"))
+    views = {view.name: view for view in kit_views.values()}
+    return path.connect(design, {cell: views[cell] for cell in {i.cell for i in design.instances}})
+
+
+def chain(netlist, launch, edge, hops):
+    """A Path through (instance, pin, output) hops, with OpenSTA's points left out."""
+    instances = {i.name: i for i in netlist.design.instances}
+    points = [path.Point(launch, edge, 0.0, 50e-12)]
+    for name, pin, output in hops:
+        points += [path.Point(f"{name}/{pin}", edge, 0.0, 50e-12), path.Point(f"{name}/{output}", edge, 0.0, 50e-12)]
+    end = instances[hops[-1][0]].pins[hops[-1][2]]
+    return path.path_of(netlist, points + [path.Point(end, edge, 0.0, 50e-12)])
 
 
 @pytest.mark.parametrize("sta, spice, passed", [
@@ -42,66 +60,218 @@ def views_by_name(kit_views):
     (90.01e-12, 100e-12, True),
 ])
 def test_compare_at_ten_percent(sta, spice, passed):
-    error, ok = path.compare(sta, spice)
+    error, ok = path.report.compare(sta, spice, path.TOLERANCE)
     assert ok is passed
     assert error == pytest.approx((sta - spice) / spice)
 
 
-@pytest.mark.parametrize("spice", [0.0, -1e-12, float("nan")])
-def test_compare_needs_a_positive_reference(spice):
-    with pytest.raises(ValueError):
-        path.compare(1e-12, spice)
+# the design's logic and sensitisation
+
+def test_path_with_no_vector_is_false(tmp_path, kit_views):
+    netlist = netlist_of(tmp_path, FALSE, kit_views)
+    timed = chain(netlist, "in", "rise", [("u1", "B", "Y"), ("u2", "B", "Y")])
+    assert path.sensitise(netlist, timed) is None
+    through_a_n = chain(netlist, "s", "rise", [("u2", "A_N", "Y")])
+    vector, conditions, edges, forced, before, after = path.sensitise(netlist, through_a_n)
+    assert vector == {"in": 0} and edges == ["rise"] and forced == {}
 
 
-def test_path6_is_one_sensitised_path(tmp_path, kit_views):
-    design = path.read_verilog(PATH6, str(tmp_path))
-    stages = path.trace(design, views_by_name(kit_views))
-    assert [s.instance.name for s in stages] == ["u1", "u2", "u3", "u4", "u5", "u6"]
-    assert stages[-1].output == "SUM"
-    for launch in path.EDGES:
-        inverted = sum(s.sense == "negative_unate" for s in stages) % 2
-        expected = launch if not inverted else {"rise": "fall", "fall": "rise"}[launch]
-        assert path.output_edge(stages, launch) == expected
+def test_path6_needs_no_vector(tmp_path, kit_views):
+    netlist = netlist_of(tmp_path, PATH6, kit_views)
+    hops = [("u1", "A1", "Y"), ("u2", "A0", "Y"), ("u3", "A", "Y"), ("u4", "B", "Y"), ("u5", "B1", "Y"),
+            ("u6", "A", "SUM")]
+    vector, conditions, edges, forced, _, _ = path.sensitise(netlist, chain(netlist, "in", "rise", hops))
+    assert vector == {} and forced == {}
+    assert edges == ["fall", "rise", "fall", "rise", "fall", "rise"]
+    assert [c.when() for c in conditions][:2] == ["A2&B1&!B2&!C1", "A1&!S"]
 
 
-def test_garbled_verilog_stops_the_gate(tmp_path, capsys):
-    garbled = edited(tmp_path, ".S(1'b0), .Y(n2)", ".S(1'b0), Y(n2)")
-    code = cli.main(["path", "--verilog", garbled, "--lib", LIBERTY])
-    assert code == 2
-    assert "edited.v:7" in capsys.readouterr().err
+@pytest.mark.parametrize("slow, chosen", [(1, 1), (0, 0)])
+def test_vector_of_the_slowest_groups(tmp_path, kit_views, slow, chosen):
+    source = edited(tmp_path, PATH6, "(in, out);\n  input in;", "(in, x, out);\n  input in, x;", ".B1(1'b1)", ".B1(x)")
+    netlist = netlist_of(tmp_path, source, kit_views)
+    hops = [("u1", "A1", "Y"), ("u2", "A0", "Y"), ("u3", "A", "Y"), ("u4", "B", "Y"), ("u5", "B1", "Y"),
+            ("u6", "A", "SUM")]
+    timed = chain(netlist, "in", "rise", hops)
+
+    def delay(stage, condition, edge):
+        if stage.instance.name != "u1":
+            return 0.0
+        return 2.0 if condition.side["B1"] == slow else 1.0
+
+    vector, conditions, _, _, _, _ = path.sensitise(netlist, timed, delay)
+    assert vector == {"x": chosen}
+    assert conditions[0].side["B1"] == chosen
 
 
-@pytest.mark.parametrize("old, new, message", [
-    (".C1(1'b0)", ".C1(1'b1)", "does not sensitise A1 -> Y"),
-    (".B(1'b1)", ".B(n1)", "feed exactly one cell input"),
-    (", .CIN(1'b0)", "", "input CIN left open"),
-    (".COUT(carry), .SUM(out)", ".COUT(out), .SUM(carry)", "does not sensitise A -> COUT"),
-    (".COUT(carry)", ".COUT(n5)", "net n5 has more than one driver"),
+def test_side_pin_on_an_earlier_net_of_the_path_is_forced(tmp_path, kit_views):
+    source = edited(tmp_path, PATH6, ".A_N(1'b0), .B(n3)", ".A_N(n2), .B(n3)")
+    netlist = netlist_of(tmp_path, source, kit_views)
+    hops = [("u1", "A1", "Y"), ("u2", "A0", "Y"), ("u3", "A", "Y"), ("u4", "B", "Y"), ("u5", "B1", "Y"),
+            ("u6", "A", "SUM")]
+    assert path.sensitise(netlist, chain(netlist, "in", "rise", hops)) is None
+    _, conditions, _, forced, _, _ = path.sensitise(netlist, chain(netlist, "in", "fall", hops))
+    assert forced == {"u4/A_N": 0}
+    assert conditions[3].side == {"A_N": 0, "C": 1}
+
+
+def test_too_many_inputs_to_enumerate(tmp_path, kit_views):
+    count = path.MAX_INPUTS + 1
+    ports = ", ".join(f"p{i}" for i in range(count))
+    lines = [f"module wide (in, {ports}, out);", f"  input in, {ports};", "  output out;",
+             "  wire " + ", ".join(f"n{i}" for i in range(count)) + ";"]
+    previous = "in"
+    for i in range(count):
+        net = "out" if i == count - 1 else f"n{i}"
+        lines.append(f"  sky130_fd_sc_hd__nand3b_4 u{i} (.A_N(1'b0), .B({previous}), .C(p{i}), .Y({net}));")
+        previous = net
+    source = tmp_path / "wide.v"
+    source.write_text("\n".join(lines + ["endmodule", ""]))
+    netlist = netlist_of(tmp_path, str(source), kit_views)
+    timed = chain(netlist, "in", "rise", [(f"u{i}", "B", "Y") for i in range(count)])
+    with pytest.raises(path.PathError, match=rf"{count} inputs decide its side inputs, at most {path.MAX_INPUTS}"):
+        path.sensitise(netlist, timed)
+
+
+@pytest.mark.parametrize("changes", [
+    (".Y(n1));\n  sky130_fd_sc_hd__nand3b_4 u2", ".Y(n1));\n  sky130_fd_sc_hd__nand3b_4 u9 (.A_N(1'b0), .B(in), "
+     ".C(1'b1), .Y(n1));\n  sky130_fd_sc_hd__nand3b_4 u2", "net n1 is driven twice: by u1.Y and by u9.Y"),
+    (".C(s), .Y(n1)", ".C(s), .Y(in)", "net in is driven twice: by the input port and by u1.Y"),
+    ("wire n1;", "wire n1, n2;", ".C(1'b1), .Y(out)", ".C(1'b1), .Y(n2)", "output out is driven by no cell"),
 ])
-def test_bad_path_is_an_error(tmp_path, kit_views, old, new, message):
-    design = path.read_verilog(edited(tmp_path, old, new), str(tmp_path))
-    with pytest.raises(path.PathError, match=message):
-        path.trace(design, views_by_name(kit_views))
+def test_refused_design(tmp_path, kit_views, changes):
+    with pytest.raises(path.PathError, match=re.escape(changes[-1])):
+        netlist_of(tmp_path, edited(tmp_path, FALSE, *changes[:-1]), kit_views)
 
 
-def test_missing_liberty_is_an_error(tmp_path, capsys):
-    design = path.read_verilog(PATH6, str(tmp_path))
-    for instance in design.instances[:-1]:
-        (tmp_path / f"{instance.cell}.lib").write_text(f'library ({instance.cell}__x) {{\n'
-                                                      f'  cell ("{instance.cell}") {{\n  }}\n}}\n')
-    with pytest.raises(read.LibertyError, match="sky130_fd_sc_hd__fa_1: in none of the Liberty files"):
-        path.gate(PATH6, str(tmp_path / "*.lib"), folder=str(tmp_path / "run"))
-    assert cli.main(["path", "--verilog", PATH6, "--lib", str(tmp_path / "nothing" / "*.lib")]) == 2
+def test_net_driven_twice_is_refused_by_the_command(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    source = edited(tmp_path, FALSE, ".A_N(s), .B(n1), .C(1'b1), .Y(out)", ".A_N(s), .B(in), .C(1'b1), .Y(n1)")
+    assert cli.main(["path", "--design", source, "--lib", SAMPLE]) == 2
+    assert "net n1 is driven twice: by u1.Y and by u2.Y" in capsys.readouterr().err
+
+
+def test_unknown_cell_is_refused(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    source = edited(tmp_path, FALSE, "sky130_fd_sc_hd__nand3b_4 u2", "sky130_fd_sc_hd__nosuch_1 u2")
+    assert cli.main(["path", "--design", source, "--lib", SAMPLE]) == 2
+    assert "sky130_fd_sc_hd__nosuch_1: unknown cell" in capsys.readouterr().err
+
+
+def test_missing_library_is_refused(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["path", "--design", PATH6, "--lib", SAMPLE]) == 2
+    assert re.search(r"sky130_fd_sc_hd__\w+: in none of the Liberty files", capsys.readouterr().err)
+    assert cli.main(["path", "--design", FALSE, "--lib", str(tmp_path / "nothing" / "*.lib")]) == 2
     assert "no Liberty file matches" in capsys.readouterr().err
 
 
-def test_warning_lines_are_collected():
-    text = ("Warning 1140: a.lib line 1, library x already exists.\n"
-            "arrival rise rise 0.5\n"
-            "Error: cannot read file b.lib.\n")
-    assert runner.warnings(text) == ["Warning 1140: a.lib line 1, library x already exists.",
-                                     "Error: cannot read file b.lib."]
+def test_garbled_verilog_is_refused(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    source = edited(tmp_path, FALSE, ".C(s), .Y(n1)", ".C(s), Y(n1)")
+    assert cli.main(["path", "--design", source, "--lib", SAMPLE]) == 2
+    assert "edited.v:7: ERROR" in capsys.readouterr().err
 
+
+# OpenSTA's output
+
+def test_paths_are_read_from_openstas_lines():
+    text = ("cond u1 (A1_N*!A2_N)*!B2\ncond u2 \npath rise\npoint in ^ 0.0 5e-11\n"
+            "point u1/B ^ 0.0 5e-11\npoint u1/Y v 7.2e-11 5.6e-11\n")
+    (entry,) = path.read_paths(text, "case.log")
+    assert entry["launch"] == "rise"
+    assert [(p.pin, p.edge, p.arrival) for p in entry["points"]][2] == ("u1/Y", "fall", 7.2e-11)
+    assert entry["conds"] == {"u1": ["(A1_N*!A2_N)*!B2"], "u2": [""]}
+
+
+@pytest.mark.parametrize("line", ["point in ^ 0.0", "point in x 0.0 5e-11", "point in ^ zero 5e-11"])
+def test_garbled_openstas_line_fails(line):
+    with pytest.raises(path.PathError, match="unread OpenSTA line"):
+        path.read_paths("path rise\n" + line + "\n", "worst.log")
+
+
+def test_group_that_openstas_takes_must_be_the_vectors(tmp_path, kit_views):
+    netlist = netlist_of(tmp_path, PATH6, kit_views)
+    timed = chain(netlist, "in", "rise", [("u1", "A1", "Y"), ("u2", "A0", "Y"), ("u3", "A", "Y"), ("u4", "B", "Y"),
+                                          ("u5", "B1", "Y"), ("u6", "A", "SUM")])
+    _, conditions, _, _, _, _ = path.sensitise(netlist, timed)
+    for stage, condition in zip(timed.stages, conditions):
+        stage.condition = condition
+    conds = {"u1": ["((A2*B1)*!B2)*!C1"], "u2": ["A1*!S"], "u3": ["!B"], "u4": [""], "u5": ["(!A1_N*A2_N)*!B2"],
+             "u6": ["!B*CIN"]}
+    path.check_groups(timed, conds)
+    with pytest.raises(path.PathError, match="u2: OpenSTA takes the groups"):
+        path.check_groups(timed, dict(conds, u2=["A1*!S", "!A1*!S"]))
+    with pytest.raises(path.PathError, match="u6: OpenSTA takes the groups"):
+        path.check_groups(timed, dict(conds, u6=["B*!CIN"]))
+
+
+def test_openstas_end_by_a_signal_fails(tmp_path, monkeypatch, capsys):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (folder / "sta").write_text("#!/bin/sh\necho 'path rise'\nkill -KILL $$\n")
+    (folder / "sta").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["path", "--design", FANOUT, "--lib", SAMPLE]) == 2
+    assert "OpenSTA ended by signal 9" in capsys.readouterr().err
+
+
+def test_slew_off_the_driver_waveform_is_refused(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["path", "--design", FANOUT, "--lib", SAMPLE, "--slew", "50"]) == 2
+    assert re.search(r"input slew 50 ps is not a row of the driver waveform of .*nand3b_4/B \(10, 23\.0506, 53\.1329",
+                     capsys.readouterr().err)
+
+
+# one run on the committed nand3b_4 sample
+
+@pytest.fixture(scope="module")
+def fanout_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("fanout")
+    return path.time_design(FANOUT, SAMPLE, worst=1, folder=str(folder))
+
+
+def test_first_stage_against_the_tables(fanout_run):
+    """The first stage of the rise launch, looked up by hand: bilinear in the default group's tables
+    at the deck's input slew and the summed pin capacitance of both loads of n1."""
+    result = next(r for r in fanout_run if r.path.edge == "rise")
+    stage = result.stages[0]
+    assert (stage["instance"], stage["arc"], stage["edges"]) == ("u1", "B->Y", "rise->fall")
+    cell = read.Library.read(SAMPLE).cell("sky130_fd_sc_hd__nand3b_4")
+    load = cell.capacitance("B", "fall") + cell.capacitance("C", "fall")
+    assert stage["load"] == pytest.approx(load * 1e-12, rel=1e-9)
+    timing = next(t for t in cell.pin("Y").get_groups("timing") if read.text(t["related_pin"]) == "B")
+    slews, loads, delays = cell.raw_table(timing, "cell_fall")
+    _, _, transitions = cell.raw_table(timing, "fall_transition")
+    delay = read.bilinear(slews, loads, delays, 0.0531329, load) * 1e-9
+    slew = read.bilinear(slews, loads, transitions, 0.0531329, load) * 1e-9
+    assert stage["sta_delay"] == pytest.approx(delay, rel=1e-3)
+    assert stage["sta_slew"] == pytest.approx(slew, rel=1e-3)
+    # the other edge's table is 11% away, so the lookups above tell the edges apart
+    rise = read.bilinear(slews, loads, cell.raw_table(timing, "cell_rise")[2], 0.0531329, load) * 1e-9
+    assert abs(rise - delay) > 0.05 * delay
+    assert stage["spice_delay"] == pytest.approx(delay, rel=0.06)
+    assert stage["spice_slew"] == pytest.approx(slew, rel=0.06)
+
+
+def test_fanout_run_is_within_ten_percent(fanout_run):
+    assert [r.path.edge for r in fanout_run] == ["rise", "fall"]
+    for result in fanout_run:
+        assert result.passed, f"{result.path.label()}: {result.error * 100:+.2f}%"
+        assert [f["pin"] for f in result.stages[0]["fanout"]] == ["u2/B", "u3/C"]
+
+
+def test_false_path_is_reported_and_not_simulated(tmp_path):
+    results = path.time_design(FALSE, SAMPLE, worst=1, folder=str(tmp_path))
+    false = [r for r in results if r.false]
+    assert "in u1/Y u2/Y" in [r.path.label() for r in false]
+    assert all(r.spice is None and r.sta is None for r in false)
+    lines = path.render([path.to_json(r) for r in results], "tt_025C_1v80", "uvoc path", "test")
+    assert any("| false_path | in " in line and "false path" in line for line in lines)
+
+
+# built libraries
 
 @needs_liberty
 def test_same_library_name_warns(tmp_path):
@@ -112,22 +282,12 @@ def test_same_library_name_warns(tmp_path):
         name = re.search(r'^\s*library\s*\(\s*"?([^")\s]+)', handle.read(), re.M).group(1)
     (tmp_path / "zz_same_name.lib").write_text(f'library ("{name}") {{\n}}\n')
     with pytest.raises(runner.StaError, match="already exists"):
-        path.gate(PATH6, str(tmp_path / "*.lib"), folder=str(tmp_path / "run"))
+        path.time_design(PATH6, str(tmp_path / "*.lib"), folder=str(tmp_path / "run"))
 
 
 @needs_liberty
-def test_timed_path(tmp_path):
-    outcome = path.gate(PATH6, LIBERTY, folder=str(tmp_path))
-    report = "; ".join(f"{l.edge}: sta {l.sta * 1e12:.1f} ps, ngspice {l.spice * 1e12:.1f} ps, "
-                       f"{l.error * 100:+.1f}%" for l in outcome.launches)
-    assert outcome.passed, report
-
-
-@needs_liberty
-def test_path6_sides_are_the_slowest_conditions(tmp_path, kit_views):
-    design = path.read_verilog(PATH6, str(tmp_path))
-    stages = path.trace(design, views_by_name(kit_views))
-    expected = path.slowest_sides(stages, LIBERTY)
-    for stage in stages:
-        sides = {p: v for p, v in stage.instance.pins.items() if p in stage.view.logic.inputs and p != stage.pin}
-        assert sides == expected[stage.instance.name], stage.instance.name
+def test_timed_path6(tmp_path):
+    results = path.time_design(PATH6, LIBERTY, worst=1, folder=str(tmp_path))
+    assert [r.path.edge for r in results] == ["rise", "fall"]
+    report = "; ".join(f"{r.path.edge}: {r.error * 100:+.1f}%" for r in results)
+    assert all(r.passed for r in results), report

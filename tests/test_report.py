@@ -212,3 +212,13 @@ def test_commit_ignores_the_reports_of_the_run(tmp_path, monkeypatch):
     assert not report.commit().endswith("with uncommitted changes")
     (tmp_path / "deck.py").write_text("new\n")
     assert report.commit().endswith("with uncommitted changes")
+
+
+def test_path_lines_of_uvoc_path(tmp_path):
+    log = tmp_path / "path.log"
+    log.write_text("compare4: a[2] _26_/Y _46_/Y: false path, not simulated\n"
+                   "compare4: a[3] rise -> equal rise  sta 484.4 ps  ngspice 458.5 ps  error  +5.65%  ok\n"
+                   "PASS\nrise -> rise  sta 1 ps\n")
+    assert report.parse_path(str(log)) == [
+        "compare4: a[2] _26_/Y _46_/Y: false path, not simulated",
+        "compare4: a[3] rise -> equal rise  sta 484.4 ps  ngspice 458.5 ps  error  +5.65%  ok"]

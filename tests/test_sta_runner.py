@@ -43,7 +43,7 @@ def test_missing_sta(tmp_path, monkeypatch):
 
 
 def test_scripts_share_the_common_lines():
-    for script in ("path.tcl", "ring.tcl"):
+    for script, common in (("path.tcl", "link.tcl"), ("ring.tcl", "common.tcl"), ("common.tcl", "link.tcl")):
         with open(os.path.join(runner.SCRIPTS, script)) as handle:
             first = handle.readline().strip()
-        assert first == "source [file join [file dirname [info script]] common.tcl]"
+        assert first == f"source [file join [file dirname [info script]] {common}]"

@@ -68,9 +68,9 @@ def test_rtl_is_refused(tmp_path, name):
     (".B(1'b0), .Y(n3)", ".B(1'bz), .Y(n3)", r"edited\.v:9: u3\.B: constant 1'bz"),
     (".Y(n2));", ".Y(n9));", r"edited\.v:8: net n9 is not declared"),
     (".B(1'b0), .Y(n3)", ".B({n1, carry}), .Y(n3)", r"edited\.v:9: u3\.B is bound to 2 bits"),
-    ("  wire n1,", "  wire [1:0] pair;\n  wire n1,", r"edited\.v:5: net pair is 2 bits wide"),
     ("endmodule", "endmodule\n\nmodule spare (a);\n  input a;\nendmodule", r"edited\.v: 2 modules \(path6, spare\)"),
-    ("carry;", "carry, spare;\n  assign spare = n5;", r"edited\.v:5: nets n5 and spare are joined by an assign"),
+    ("(in, out);\n  input in;\n  output out;", "(in, out, copy);\n  input in;\n  output out, copy;\n  assign copy = out;",
+     r"edited\.v:\d+: ports \w+ and \w+ are joined by an assign"),
     ("carry;", "carry, tie;\n  assign tie = 1'b1;", r"edited\.v:5: net tie is tied to 1'b1 by an assign"),
     (".B(1'b0), .Y(n3)", ".B(~n1), .Y(n3)", r"edited\.v:9: \$not is not a library cell"),
     ("(.A(n2), .B(1'b0), .Y(n3))", "(n2, 1'b0, n3)", r"edited\.v:9: u3 connects its pins by position"),
@@ -80,6 +80,32 @@ def test_rtl_is_refused(tmp_path, name):
 def test_refused(tmp_path, old, new, message):
     with pytest.raises(verilog.VerilogError, match=message):
         read(tmp_path, edited(tmp_path, old, new))
+
+
+def test_bus_bits_are_named_by_index(tmp_path):
+    source = edited(tmp_path, "module path6 (in, out);\n  input in;", "module path6 (in, out);\n  input [2:1] in;",
+                    ".A1(in)", ".A1(in[1])", ".B2(1'b0)", ".B2(in[2])")
+    design = read(tmp_path, source)
+    assert design.inputs == ["in[1]", "in[2]"]
+    assert design.instances[0].pins["A1"] == "in[1]" and design.instances[0].pins["B2"] == "in[2]"
+
+
+def test_ascending_bus_is_named_by_index(tmp_path):
+    source = edited(tmp_path, "  wire n1,", "  wire [0:1] pair;\n  wire n1,", ".Y(n1)", ".Y(pair[0])",
+                    ".A0(n1)", ".A0(pair[0])")
+    design = read(tmp_path, source)
+    assert "pair[0]" in design.wires and "pair[1]" in design.wires
+    assert design.instances[1].pins["A0"] == "pair[0]"
+
+
+def test_joined_nets_take_the_port_or_first_name(tmp_path):
+    source = edited(tmp_path, "carry;", "carry, spare;\n  assign spare = n5;", "u6 (.A(n5)", "u6 (.A(spare)")
+    design = read(tmp_path, source)
+    assert "n5" in design.wires and "spare" not in design.wires
+    assert design.instances[-1].pins["A"] == "n5"
+    source = edited(tmp_path, "carry;", "carry, late;\n  assign out = late;", ".SUM(out)", ".SUM(late)")
+    design = read(tmp_path, source)
+    assert "late" not in design.wires and design.instances[-1].pins["SUM"] == "out"
 
 
 def test_bus_pin_is_refused_at_the_pin(tmp_path):

@@ -99,11 +99,17 @@ def build_parser():
                          help="netlists to simulate: the kit's (plain) or uvoc extract's (extracted)")
     checker.set_defaults(entry=check.command)
 
-    timed = commands.add_parser("path", help="OpenSTA arrival against ngspice on a timed path")
-    timed.add_argument("--verilog", default=os.path.join("tests", "cases", "path6.v"))
+    timed = commands.add_parser("path", help="OpenSTA's worst paths of mapped designs against ngspice")
+    timed.add_argument("--design", action="append", required=True, metavar="FILE.v",
+                       help="a mapped structural netlist; repeat for more designs")
     timed.add_argument("--lib", help="Liberty glob (default build/lib/CORNER/*.lib)")
     timed.add_argument("--corner", default="tt_025C_1v80")
-    timed.add_argument("--load", type=float, default=path.LOAD * 1e15, help="output load in fF")
+    timed.add_argument("--worst", type=int, default=2, metavar="N",
+                       help="paths with a sensitising vector timed per launch edge and design")
+    timed.add_argument("--load", type=float, default=path.LOAD * 1e15, help="output port load in fF")
+    timed.add_argument("--slew", type=float, default=path.SLEW * 1e12,
+                       help="input slew in ps, a row of the first cell's driver waveform")
+    timed.add_argument("--report", metavar="FILE.md", help="write the path tables there")
     timed.set_defaults(entry=path.command)
 
     documents = commands.add_parser("bench", help="documents' bench against table lookup")

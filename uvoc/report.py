@@ -201,10 +201,11 @@ def parse_times(path):
 
 
 def parse_path(path):
+    """The path lines of uvoc path's output: one per timed or false path."""
     launches = []
     with open(path) as handle:
         for line in handle:
-            if line.startswith(("rise", "fall")):
+            if re.match(r"^\S+: .*( sta .* ngspice |: false path)", line):
                 launches.append(line.strip())
     return launches
 

@@ -1,30 +1,30 @@
-* uvoc timed path {{ design }}
+* uvoc timed path {{ title }}
 {% from "common.j2" import header %}
 {{ header(models, temp, vdd) }}
 
 {% for text in subckts %}
 {{ text }}
 {% endfor %}
-{% for launch in launches %}
-* {{ launch.edge }} launch
-{% for stage in launch.stages %}
-{{ stage.name }} {% for node in stage.nodes %}{{ node }} {% endfor %}{{ stage.cell }}
+* every cell that drives or loads a path net, side pins tied at the vector's levels
+{% for instance in instances %}
+{{ instance.name }} {% for node in instance.nodes %}{{ node }} {% endfor %}{{ instance.cell }}
 {% endfor %}
-v{{ launch.edge }} {{ launch.input }} 0 pwl(
-{% for time, level in launch.source %}
+vlaunch {{ launch }} 0 pwl(
+{% for time, level in source %}
 + {{ time|si }} {{ level|si }}
 {% endfor %}
 + )
-c{{ launch.edge }} {{ launch.output }} 0 {{ load|si }}
-
+{% for node in loads %}
+cload{{ loop.index }} {{ node }} 0 {{ load|si }}
 {% endfor %}
+
 .control
 set noaskquit
 tran {{ step|si }} {{ stop|si }} 0 {{ step|si }}
-{% for launch in launches %}
-meas tran delay_{{ launch.edge }} trig v({{ launch.input }}) val={{ launch.input_level|si }} {{ launch.edge }}=1 targ v({{ launch.output }}) val={{ launch.output_level|si }} {{ launch.output_edge }}=1
-meas tran before_{{ launch.edge }} find v({{ launch.output }}) at={{ start|si }}
-meas tran after_{{ launch.edge }} find v({{ launch.output }}) at={{ end|si }}
+{% for m in measures %}
+meas tran {{ m.name }} trig v({{ m.trig }}) val={{ m.trig_level|si }} {{ m.trig_edge }}=1 targ v({{ m.targ }}) val={{ m.targ_level|si }} {{ m.targ_edge }}=1
 {% endfor %}
+meas tran before find v({{ endpoint }}) at={{ start|si }}
+meas tran after find v({{ endpoint }}) at={{ end|si }}
 .endc
 .end

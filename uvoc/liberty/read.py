@@ -439,16 +439,19 @@ class Cell:
                     return first, second
         raise LibertyError(f"{self.path}: {self.name} has no delay table")
 
-    def driver_waveform(self, pin, edge, row):
-        """(slew, [(time, normalized voltage)]) of row `row` of the pin's driver waveform, in seconds."""
+    def driver_waveform_table(self, pin, edge):
+        """(name, slews, voltages, rows) of the pin's driver waveform, in library units."""
         pin_group = self.pin(pin)
         name = None
         for group in (pin_group, self.group):
             for attribute in (f"driver_waveform_{edge}", "driver_waveform"):
                 if name is None and group[attribute] is not None:
                     name = text(group[attribute])
-        where = f"{self.path}: {self.name}/{pin} {edge}"
-        slews, voltages, rows = self.library.driver_waveform(name, where)
+        return (name,) + self.library.driver_waveform(name, f"{self.path}: {self.name}/{pin} {edge}")
+
+    def driver_waveform(self, pin, edge, row):
+        """(slew, [(time, normalized voltage)]) of row `row` of the pin's driver waveform, in seconds."""
+        name, slews, voltages, rows = self.driver_waveform_table(pin, edge)
         label = f"{self.path}: driver waveform '{name}'"
         if len(slews) <= row:
             raise LibertyError(f"{label} has no row {row + 1}")

@@ -1,8 +1,4 @@
-foreach library [split $::env(UVOC_STA_LIBERTY) "\n"] {
-  read_liberty $library
-}
-read_verilog $::env(UVOC_STA_VERILOG)
-link_design $::env(UVOC_STA_TOP)
+source [file join [file dirname [info script]] link.tcl]
 
 set_cmd_units -time ns -capacitance pF
 set input [get_ports $::env(UVOC_STA_INPUT)]

@@ -1,324 +1,668 @@
+import itertools
+import json
 import os
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from .. import decks, kit, report
 from ..liberty import read
 from ..logic import cell as cell_module
 from . import runner
-from .verilog import Instance, read_verilog
+from .verilog import read_verilog
 
 TOLERANCE = 0.10
-LOAD = 0.010e-12
-SLEW_ROW = 2
+LOAD = 5e-15
+SLEW = 0.0531329e-9
+MAX_INPUTS = 16
+SEARCH = 10
 RETRIES = 2
 BUILD = os.path.join("build", "path")
 EDGES = ("rise", "fall")
+FLIP = {"rise": "fall", "fall": "rise"}
+MARK = {"^": "rise", "v": "fall"}
 
 
 class PathError(Exception):
     pass
 
 
-def compare(sta, spice, tolerance=TOLERANCE):
-    """Relative error of the STA arrival against ngspice, and whether it is within the tolerance."""
-    return report.compare(sta, spice, tolerance)
+# the design's nets
+
+@dataclass
+class Netlist:
+    design: object
+    views: dict
+    drivers: dict
+    readers: dict
+    order: list
+
+    def value(self, net, values):
+        return net if isinstance(net, int) else values[net]
+
+    def evaluate(self, inputs):
+        """Every net's level for levels of all primary inputs, from the cells' functions."""
+        values = dict(inputs)
+        for instance in self.order:
+            logic = self.views[instance.cell].logic
+            bits = "".join(str(self.value(instance.pins[p], values)) for p in logic.inputs)
+            index = int(bits, 2) if bits else 0
+            for output in logic.outputs:
+                net = instance.pins.get(output)
+                if isinstance(net, str):
+                    values[net] = logic.table(output)[index]
+        return values
+
+    def cone(self, nets):
+        """Primary inputs in the fan-in of the nets, in the design's order."""
+        found, stack, seen = set(), list(nets), set()
+        while stack:
+            net = stack.pop()
+            if net in seen or isinstance(net, int):
+                continue
+            seen.add(net)
+            if net in self.design.inputs:
+                found.add(net)
+                continue
+            instance, _ = self.drivers[net]
+            stack += [instance.pins[p] for p in self.views[instance.cell].logic.inputs]
+        return [net for net in self.design.inputs if net in found]
 
 
-# path through the cells
+def connect(design, views):
+    drivers, readers = {}, {}
+    for instance in design.instances:
+        logic = views[instance.cell].logic
+        for pin, net in instance.pins.items():
+            if pin not in logic.inputs and pin not in logic.outputs:
+                raise PathError(f"{instance.name}: {instance.cell} has no signal pin {pin}")
+            if pin in logic.outputs:
+                if not isinstance(net, str):
+                    raise PathError(f"{instance.name}.{pin}: an output is tied to a constant")
+                if net in design.inputs:
+                    raise PathError(f"net {net} is driven twice: by the input port and by {instance.name}.{pin}")
+                if net in drivers:
+                    first = drivers[net]
+                    raise PathError(f"net {net} is driven twice: by {first[0].name}.{first[1]} "
+                                      f"and by {instance.name}.{pin}")
+                drivers[net] = (instance, pin)
+            elif isinstance(net, str):
+                readers.setdefault(net, []).append((instance, pin))
+        missing = [p for p in logic.inputs if p not in instance.pins]
+        if missing:
+            raise PathError(f"{instance.name}: input {', '.join(missing)} left open")
+    for net, found in readers.items():
+        if net not in drivers and net not in design.inputs:
+            raise PathError(f"net {net} is driven by nothing (read by {found[0][0].name}.{found[0][1]})")
+    for net in design.outputs:
+        if net not in drivers:
+            raise PathError(f"output {net} is driven by no cell")
+
+    # cells in an order where every input is known before it is read
+    order, placed, waiting = [], set(design.inputs), list(design.instances)
+    while waiting:
+        ready = [i for i in waiting
+                 if all(not isinstance(i.pins[p], str) or i.pins[p] in placed for p in views[i.cell].logic.inputs)]
+        if not ready:
+            raise PathError(f"combinational loop through {', '.join(i.name for i in waiting)}")
+        for instance in ready:
+            order.append(instance)
+            placed.update(n for p, n in instance.pins.items() if p in views[instance.cell].logic.outputs)
+        waiting = [i for i in waiting if i not in ready]
+    return Netlist(design, views, drivers, readers, order)
+
+
+# paths
+
+@dataclass
+class Point:
+    pin: str
+    edge: str
+    arrival: float
+    slew: float
+
 
 @dataclass
 class Stage:
-    instance: Instance
+    instance: object
     view: object
     pin: str
     output: str
-    sense: str
+    in_edge: str
+    out_edge: str
+    condition: object = None
+    liberty: object = None
+    when: str = ""
+
+    @property
+    def input_net(self):
+        return self.instance.pins[self.pin]
+
+    @property
+    def output_net(self):
+        return self.instance.pins[self.output]
 
 
-def trace(design, views):
-    """The stages from the single input port to the single output port, each sensitised by its constants."""
-    if len(design.inputs) != 1 or len(design.outputs) != 1:
-        raise PathError(f"{design.name}: a timed path needs exactly one input and one output port")
-    readers = {}
-    drivers = {}
-    for instance in design.instances:
-        view = views[instance.cell]
-        signals = set(view.logic.inputs) | set(view.logic.outputs)
-        for pin, net in instance.pins.items():
-            if pin not in signals:
-                raise PathError(f"{instance.name}: {instance.cell} has no signal pin {pin}")
-            if pin in view.logic.outputs and not isinstance(net, str):
-                raise PathError(f"{instance.name}.{pin}: an output is tied to a constant")
-            if isinstance(net, str):
-                table = drivers if pin in view.logic.outputs else readers
-                table.setdefault(net, []).append((instance, pin))
-        missing = [pin for pin in view.logic.inputs if pin not in instance.pins]
-        if missing:
-            raise PathError(f"{instance.name}: input {', '.join(missing)} left open")
-    for net, found in drivers.items():
-        if len(found) > 1 or net in design.inputs:
-            raise PathError(f"net {net} has more than one driver")
+@dataclass
+class Path:
+    launch: str
+    edge: str
+    endpoint: str
+    end_edge: str
+    stages: list
+    points: list
 
+    @property
+    def nets(self):
+        return [self.launch] + [stage.output_net for stage in self.stages]
+
+    def label(self):
+        return " ".join([self.launch] + [f"{s.instance.name}/{s.output}" for s in self.stages])
+
+
+def path_of(netlist, points):
+    """Stages of one OpenSTA path, given as its points from the input port to the output port."""
+    design = netlist.design
+    instances = {instance.name: instance for instance in design.instances}
+    if len(points) < 4 or len(points) % 2:
+        raise PathError(f"OpenSTA path of {len(points)} points: {' '.join(p.pin for p in points)}")
+    first, last = points[0], points[-1]
+    if first.pin not in design.inputs or last.pin not in design.outputs:
+        raise PathError(f"OpenSTA path from {first.pin} to {last.pin} is not from an input to an output port")
     stages = []
-    net = design.inputs[0]
-    while net != design.outputs[0]:
-        found = readers.get(net, [])
-        if len(found) != 1:
-            raise PathError(f"net {net} must feed exactly one cell input, it feeds {len(found)}")
-        instance, pin = found[0]
-        if any(stage.instance is instance for stage in stages):
-            raise PathError(f"{instance.name}: the path loops")
-        view = views[instance.cell]
-        sides = {p: v for p, v in instance.pins.items() if p in view.logic.inputs and p != pin}
-        loose = [p for p, v in sides.items() if isinstance(v, str)]
-        if loose:
-            raise PathError(f"{instance.name}: side input {', '.join(loose)} is not tied to a constant")
-        onward = [p for p in view.logic.outputs
-                  if isinstance(instance.pins.get(p), str)
-                  and (instance.pins[p] == design.outputs[0] or instance.pins[p] in readers)]
-        if len(onward) != 1:
-            raise PathError(f"{instance.name}: exactly one output must carry the path on")
-        output = onward[0]
-        stages.append(Stage(instance, view, pin, output, _sense(instance, view, pin, output, sides)))
-        net = instance.pins[output]
-    left = [instance.name for instance in design.instances if not any(s.instance is instance for s in stages)]
-    if left:
-        raise PathError(f"not on the path from {design.inputs[0]} to {design.outputs[0]}: {', '.join(left)}")
-    return stages
+    for into, out in zip(points[1:-1:2], points[2:-1:2]):
+        name, pin = into.pin.rsplit("/", 1)
+        other, output = out.pin.rsplit("/", 1)
+        if name != other or name not in instances:
+            raise PathError(f"OpenSTA path steps from {into.pin} to {out.pin}")
+        instance = instances[name]
+        view = netlist.views[instance.cell]
+        if pin not in view.logic.inputs or output not in view.logic.outputs:
+            raise PathError(f"OpenSTA path goes through {into.pin} to {out.pin}, not an input to an output")
+        stages.append(Stage(instance, view, pin, output, into.edge, out.edge))
+    nets = [first.pin] + [stage.output_net for stage in stages]
+    for stage, net in zip(stages, nets):
+        if stage.input_net != net:
+            raise PathError(f"OpenSTA path enters {stage.instance.name}.{stage.pin} from {stage.input_net}, "
+                              f"not from {net}")
+    if nets[-1] != last.pin:
+        raise PathError(f"OpenSTA path ends at {last.pin}, its last stage drives {nets[-1]}")
+    return Path(first.pin, first.edge, last.pin, last.edge, stages, points)
 
 
-def _sense(instance, view, pin, output, sides):
-    levels = []
-    for bit in (0, 1):
-        assignment = dict(sides, **{pin: bit})
-        index = int("".join(str(assignment[p]) for p in view.logic.inputs), 2)
-        levels.append(view.logic.table(output)[index])
-    if levels[0] == levels[1]:
-        held = " ".join(f"{p}={v}" for p, v in sides.items())
-        raise PathError(f"{instance.name}: {held} does not sensitise {pin} -> {output}")
-    return "positive_unate" if levels[1] else "negative_unate"
+def _level(edge, after):
+    return int((edge == "rise") == after)
 
 
-def output_edge(stages, launch):
-    inversions = sum(stage.sense == "negative_unate" for stage in stages)
-    return launch if inversions % 2 == 0 else ("fall" if launch == "rise" else "rise")
+def sensitise(netlist, path, delay=lambda stage, condition, edge: 0.0):
+    """The levels of the other primary inputs under which the launch switches every stage of the path
+    and every side input holds one level, or switches only where it is an earlier net of the path
+    itself, which has settled when the path's edge arrives. Side levels are those after the launch.
+    The vector also gives each stage's edges. Of several vectors, the one whose conditional groups
+    give the greatest summed delay, the first in binary order on a tie. Returns (vector, conditions,
+    output edges, forced side pins, levels before, levels after), or None for a false path."""
+    sides = [stage.instance.pins[p] for stage in path.stages for p in stage.view.logic.inputs if p != stage.pin]
+    cone = [net for net in netlist.cone(sides) if net != path.launch]
+    if len(cone) > MAX_INPUTS:
+        raise PathError(f"path {path.label()}: {len(cone)} inputs decide its side inputs, "
+                          f"at most {MAX_INPUTS} are enumerated")
+    held = {net: 0 for net in netlist.design.inputs if net != path.launch}
+    nets = path.nets
+    best = None
+    for bits in itertools.product((0, 1), repeat=len(cone)):
+        vector = dict(held, **dict(zip(cone, bits)))
+        before = netlist.evaluate(dict(vector, **{path.launch: _level(path.edge, False)}))
+        after = netlist.evaluate(dict(vector, **{path.launch: _level(path.edge, True)}))
+        conditions, edges, forced = [], [], {}
+        for index, stage in enumerate(path.stages):
+            logic = stage.view.logic
+            side = {p: netlist.value(stage.instance.pins[p], after) for p in logic.inputs if p != stage.pin}
+            moving = [p for p in side if netlist.value(stage.instance.pins[p], before) != side[p]]
+            if any(stage.instance.pins[p] not in nets[:index] for p in moving):
+                break
+            if before[stage.output_net] == after[stage.output_net]:
+                break
+            edge = "rise" if after[stage.output_net] else "fall"
+            condition = next((c for c in stage.view.arc(stage.output, stage.pin).conditions if c.side == side), None)
+            if condition is None:
+                break
+            conditions.append(condition)
+            edges.append(edge)
+            forced.update({f"{stage.instance.name}/{p}": side[p] for p in moving})
+        else:
+            score = sum(delay(stage, condition, edge)
+                        for stage, condition, edge in zip(path.stages, conditions, edges))
+            if best is None or score > best[0]:
+                best = (score, vector, conditions, edges, forced, before, after)
+    return None if best is None else best[1:]
 
 
 # liberty
 
-def cell_of(paths, name):
-    return read.Library.read(read.library_of(paths, name)).cell(name)
+def net_load(netlist, libraries, net, edge, load):
+    """OpenSTA's load on a net: the edge's capacitance of every pin it drives, and the port load."""
+    total = load if net in netlist.design.outputs else 0.0
+    for instance, pin in netlist.readers.get(net, []):
+        total += libraries[instance.cell].capacitance(pin, edge) * 1e-12
+    return total
 
 
-def slowest_sides(stages, pattern):
-    """Per stage, the side-input values of the arc's slowest conditional group.
+def group_delay(libraries, stage, condition, edge, slew, load):
+    """Delay in seconds of the arc's group for one condition and output edge, bilinear in input slew
+    and load."""
+    cell = libraries[stage.instance.cell]
+    arc = stage.view.arc(stage.output, stage.pin)
+    timing = cell.arc_timing(arc, condition)
+    delay, _ = cell.lookup(timing, edge, slew * 1e9, load * 1e12)
+    return delay * 1e-9
 
-    The slowest group has the largest mean of cell_rise and cell_fall at the centre of
-    its table. A stage whose arc has no conditional group keeps its own constants.
-    """
-    paths = read.files(pattern)
-    result = {}
-    for stage in stages:
-        cell = cell_of(paths, stage.instance.cell)
-        best = None
-        for timing in cell.pin(stage.output).get_groups("timing"):
-            if read.text(timing["related_pin"]) != stage.pin or timing["when"] is None:
-                continue
-            centre = []
-            for table in ("cell_rise", "cell_fall"):
-                _, _, rows = cell.raw_table(timing, table)
-                centre.append(rows[len(rows) // 2][len(rows[0]) // 2])
-            mean = sum(centre) / 2
-            if best is None or mean > best[0]:
-                best = (mean, read.text(timing["when"]))
-        if best is None:
-            result[stage.instance.name] = {p: v for p, v in stage.instance.pins.items()
-                                           if p in stage.view.logic.inputs and p != stage.pin}
+
+# OpenSTA
+
+def _settings(files, verilog, design, slew, load):
+    return {"UVOC_STA_LIBERTY": "\n".join(os.path.abspath(f) for f in files),
+            "UVOC_STA_VERILOG": os.path.abspath(verilog),
+            "UVOC_STA_TOP": design.name,
+            "UVOC_STA_SLEW": f"{slew * 1e9:.9g}",
+            "UVOC_PATH_LOAD": f"{load * 1e12:.9g}"}
+
+
+_LINE = re.compile(r"^(path|point|cond|end)\b ?(.*)$")
+
+
+def read_paths(output, where):
+    """Paths printed by path.tcl: each a list of points and the conditions of its enabled groups."""
+    paths, current, conds = [], None, {}
+    for line in output.splitlines():
+        match = _LINE.match(line)
+        if not match:
             continue
-        sides = {}
-        for literal in best[1].split("&"):
-            literal = literal.strip()
-            sides[literal.lstrip("!")] = 0 if literal.startswith("!") else 1
-        result[stage.instance.name] = sides
-    return result
+        kind, rest = match.groups()
+        fields = rest.split()
+        try:
+            if kind == "path":
+                current = {"launch": fields[0], "points": [], "conds": {}}
+                paths.append(current)
+            elif kind == "point":
+                pin, mark, arrival, slew = fields
+                current["points"].append(Point(pin, MARK[mark], float(arrival), float(slew)))
+            elif kind == "cond":
+                name, text = rest.split(" ", 1) if " " in rest else (rest, "")
+                conds.setdefault(name, []).append(text.strip())
+        except (ValueError, KeyError, TypeError, IndexError):
+            raise PathError(f"unread OpenSTA line '{line}'; see {where}") from None
+    for entry in paths:
+        entry["conds"] = conds
+    return paths
 
 
-# simulation
-
-@dataclass
-class Launch:
-    edge: str
-    output_edge: str
-    sta: float
-    spice: float
-    error: float
-    passed: bool
+def worst_paths(files, verilog, design, slew, load, count, folder):
+    """OpenSTA's worst paths of each launch edge, without a vector, worst first."""
+    settings = dict(_settings(files, verilog, design, slew, load), UVOC_PATH_COUNT=str(count))
+    output = runner.run("path.tcl", settings, folder, "worst")
+    return read_paths(output, os.path.join(folder, "worst.log"))
 
 
-@dataclass
-class Outcome:
-    launches: list
+def case_path(files, verilog, design, slew, load, path, vector, forced, folder):
+    """OpenSTA's arrival on the path with the other inputs, and side pins on the path's own earlier
+    nets, set by set_case_analysis."""
+    through = []
+    for stage in path.stages:
+        through += [f"{stage.instance.name}/{stage.pin} {stage.in_edge}",
+                    f"{stage.instance.name}/{stage.output} {stage.out_edge}"]
+    settings = dict(_settings(files, verilog, design, slew, load),
+                    UVOC_PATH_CASES="\n".join([f"port {net} {level}" for net, level in vector.items()]
+                                              + [f"pin {pin} {level}" for pin, level in forced.items()]),
+                    UVOC_PATH_FROM=path.launch, UVOC_PATH_LAUNCH=path.edge,
+                    UVOC_PATH_TO=path.endpoint, UVOC_PATH_EDGE=path.end_edge,
+                    UVOC_PATH_THROUGH="\n".join(through))
+    output = runner.run("path.tcl", settings, folder, "case")
+    found = read_paths(output, os.path.join(folder, "case.log"))
+    if len(found) != 1:
+        raise PathError(f"OpenSTA gave {len(found)} paths for {path.label()} under the vector; "
+                          f"see {os.path.join(folder, 'case.log')}")
+    return found[0]
 
-    @property
-    def passed(self):
-        return all(launch.passed for launch in self.launches)
+
+def _literals(cond):
+    """{pin: level} of an OpenSTA condition that is one product of literals."""
+    text = cond.replace("(", "").replace(")", "").replace(" ", "")
+    if not text:
+        return {}
+    literals = {}
+    for literal in text.split("*"):
+        if not re.fullmatch(r"!?\w+", literal):
+            raise PathError(f"OpenSTA condition {cond} is not a product of pins")
+        literals[literal.lstrip("!")] = 0 if literal.startswith("!") else 1
+    return literals
 
 
-def _nodes(design, suffix):
+def check_groups(path, conds):
+    """Each stage under the vector must take exactly the group of its condition."""
+    for stage, condition in zip(path.stages, (s.condition for s in path.stages)):
+        found = conds.get(stage.instance.name, [])
+        single = len(stage.view.arc(stage.output, stage.pin).conditions) == 1
+        expected = {} if single else condition.side
+        if len(found) != 1 or _literals(found[0]) != expected:
+            raise PathError(f"{stage.instance.name}: OpenSTA takes the groups {found or 'none'} under the "
+                              f"vector, the vector gives {condition.when() if not single else 'the default group'}")
+
+
+# ngspice
+
+def _nodes(nets):
     nodes = {}
-    for net in design.inputs + design.outputs + design.wires:
-        node = f"{net.lower()}_{suffix}"
+    for net in nets:
+        node = "n" + re.sub(r"[^a-z0-9]", "_", net.lower())
         if node in nodes.values():
             raise PathError(f"net {net} collides with another net in ngspice, which ignores case")
         nodes[net] = node
     return nodes
 
 
-def _deck_stages(stages, nodes, suffix):
-    rows = []
-    for stage in stages:
-        view = stage.view
-        instance = stage.instance
+def deck_context(netlist, path, before, after, load):
+    """Instances, tied pins and loads of the deck: every cell that drives or loads a path net."""
+    design = netlist.design
+    nets = path.nets
+    included = [instance for instance in design.instances
+                if any(instance.pins.get(p) in nets for p in instance.pins)]
+    driven = {net for instance in included for pin, net in instance.pins.items()
+              if pin in netlist.views[instance.cell].logic.outputs}
+    live = set(nets) | driven
+    nodes = _nodes(sorted(n for n in live if isinstance(n, str)))
+    rows, held = [], []
+    for instance in included:
+        view = netlist.views[instance.cell]
         connections = []
         for pin in view.subckt.pins:
             net = instance.pins.get(pin)
             if pin in view.supplies:
                 connections.append(view.rail(pin))
-            elif net is None:
-                connections.append(f"{instance.name.lower()}_{pin.lower()}_{suffix}")
-            elif isinstance(net, str):
+            elif isinstance(net, int):
+                connections.append("vpwr" if net else "vgnd")
+            elif net in live:
                 connections.append(nodes[net])
             else:
-                connections.append("vpwr" if net else "vgnd")
-        rows.append({"name": f"x{instance.name.lower()}_{suffix}", "nodes": connections, "cell": instance.cell})
-    return rows
+                connections.append("vpwr" if after[net] else "vgnd")
+                if before[net] != after[net]:
+                    held.append(f"{instance.name}.{pin}")
+        rows.append({"name": f"x{instance.name.lower()}", "nodes": connections, "cell": instance.cell})
+    loads = [nodes[net] for net in design.outputs if net in live]
+    return rows, nodes, loads, held
 
 
-def simulate(design, stages, corner, rows, thresholds, load, folder, estimate):
-    """ngspice delay of both launches, from the input's threshold crossing to the output's."""
+def simulate(netlist, path, corner, libraries, before, after, load, slew, folder, estimate):
+    """ngspice arrival, stage delays and slews of one path, in seconds."""
+    rows, nodes, loads, held = deck_context(netlist, path, before, after, load)
+    first = libraries[path.stages[0].instance.cell]
+    slew_row, points = first.driver_waveform(path.stages[0].pin, path.edge, _row(first, path, slew))
     vdd = corner.vdd
-    step = min(10e-12, min(row[0] for row in rows.values()) / 10)
     start = 100e-12
-    subckts = []
-    for stage in stages:
-        if stage.view.subckt.text not in subckts:
-            subckts.append(stage.view.subckt.text)
+    step = min(10e-12, slew_row / 10)
+    levels = [vdd * (level if path.edge == "rise" else 1 - level) for _, level in points]
+    source = [(0.0, levels[0])] + [(start + time - points[0][0], level) for (time, _), level in zip(points, levels)]
 
-    # Each launch gets its own copy of the path, so both start from an operating point. A second
-    # edge on one copy meets internal nodes still drifting by leakage (path6 fall moved by up to 17 ps).
-    launches = []
-    for edge in EDGES:
-        nodes = _nodes(design, edge)
-        points = rows[edge][1]
-        levels = [vdd * (level if edge == "rise" else 1 - level) for _, level in points]
-        source = [(0.0, levels[0])] + [(start + time - points[0][0], level)
-                                       for (time, _), level in zip(points, levels)]
-        edge_out = output_edge(stages, edge)
-        launches.append({"edge": edge, "output_edge": edge_out, "stages": _deck_stages(stages, nodes, edge),
-                         "input": nodes[design.inputs[0]], "output": nodes[design.outputs[0]], "source": source,
-                         "input_level": vdd * thresholds[f"input_threshold_pct_{edge}"] / 100,
-                         "output_level": vdd * thresholds[f"output_threshold_pct_{edge_out}"] / 100})
+    def threshold(cell, kind, edge):
+        return vdd * libraries[cell].library.number(f"{kind}_threshold_pct_{edge}") / 100
 
+    measures = []
+    last = path.stages[-1].instance.cell
+    measures.append({"name": "arrival", "trig": nodes[path.launch], "targ": nodes[path.endpoint],
+                     "trig_level": threshold(path.stages[0].instance.cell, "input", path.edge),
+                     "trig_edge": path.edge, "targ_edge": path.end_edge,
+                     "targ_level": threshold(last, "output", path.end_edge)})
+    for index, stage in enumerate(path.stages):
+        cell = stage.instance.cell
+        out = nodes[stage.output_net]
+        measures.append({"name": f"delay_{index}", "trig": nodes[stage.input_net], "targ": out,
+                         "trig_level": threshold(cell, "input", stage.in_edge), "trig_edge": stage.in_edge,
+                         "targ_level": threshold(cell, "output", stage.out_edge), "targ_edge": stage.out_edge})
+        lower, upper = threshold(cell, "slew_lower", stage.out_edge), threshold(cell, "slew_upper", stage.out_edge)
+        first_level, second_level = (lower, upper) if stage.out_edge == "rise" else (upper, lower)
+        measures.append({"name": f"slew_{index}", "trig": out, "targ": out, "trig_level": first_level,
+                         "targ_level": second_level, "trig_edge": stage.out_edge, "targ_edge": stage.out_edge})
+
+    cells = sorted({row["cell"] for row in rows})
+    subckts = [netlist.views[c].subckt for c in cells]
+    final = vdd if path.end_edge == "rise" else 0.0
     window = max(3 * estimate, 1e-9)
     for _ in range(RETRIES + 1):
         end = start + window
-        deck = decks.render("path.sp.j2", design=design.name,
-                            models=decks.model_lines(corner.process, [stage.view.subckt for stage in stages]),
-                            temp=corner.temp, vdd=vdd, subckts=subckts, launches=launches, load=load,
+        deck = decks.render("path.sp.j2", title=f"{netlist.design.name} {path.label()}",
+                            models=decks.model_lines(corner.process, subckts), temp=corner.temp, vdd=vdd,
+                            subckts=[subckt.text for subckt in subckts], instances=rows, launch=nodes[path.launch], source=source,
+                            loads=loads, load=load, measures=measures, endpoint=nodes[path.endpoint],
                             step=step, stop=end + 10 * step, start=start, end=end)
         values = decks.run(folder, deck)
-        settled = True
-        for launch in launches:
-            edge = launch["edge"]
-            final = vdd if launch["output_edge"] == "rise" else 0.0
-            before, after = values.get(f"before_{edge}"), values.get(f"after_{edge}")
-            if before is None or after is None:
-                raise PathError(f"{folder}: ngspice gave no output level around the {edge} launch")
-            if abs(before - (vdd - final)) > 0.1 * vdd:
-                raise PathError(f"output at {before:.3f} V before the {edge} launch, expected {vdd - final:.2f} V")
-            if f"delay_{edge}" not in values or abs(after - final) > 0.1 * vdd:
-                settled = False
-        if settled:
-            return {edge: values[f"delay_{edge}"] for edge in EDGES}
+        before_level, after_level = values.get("before"), values.get("after")
+        if before_level is None or after_level is None:
+            raise PathError(f"{folder}: ngspice gave no output level around the launch")
+        if abs(before_level - (vdd - final)) > 0.1 * vdd:
+            raise PathError(f"{folder}: output at {before_level:.3f} V before the launch, "
+                              f"expected {vdd - final:.2f} V")
+        wanted = ["arrival"] + [f"{kind}_{i}" for i in range(len(path.stages)) for kind in ("delay", "slew")]
+        if abs(after_level - final) <= 0.1 * vdd and all(name in values for name in wanted):
+            derates = [libraries[s.instance.cell].library.number("slew_derate_from_library") for s in path.stages]
+            return {"arrival": values["arrival"],
+                    "delays": [values[f"delay_{i}"] for i in range(len(path.stages))],
+                    "slews": [values[f"slew_{i}"] / derate for i, derate in enumerate(derates)],
+                    "held": held, "slew": slew_row}
         window *= 2
-    raise PathError(f"{folder}: the output did not settle within {window / 2 * 1e9:.2f} ns "
-                    f"after {RETRIES} doublings of the window")
+    raise PathError(f"{folder}: the path did not settle within {window / 2 * 1e9:.2f} ns "
+                      f"after {RETRIES} doublings of the window")
 
 
-_ARRIVAL = re.compile(r"^arrival (rise|fall) (rise|fall) ([-+0-9.eE]+)\s*$", re.M)
+def _row(cell, path, slew):
+    """Row of the first stage's driver waveform at the given slew."""
+    pin = path.stages[0].pin
+    _, slews, _, _ = cell.driver_waveform_table(pin, path.edge)
+    unit = cell.library.time_unit()
+    for row, value in enumerate(slews):
+        if abs(value * unit - slew) <= 1e-6 * slew:
+            return row
+    raise PathError(f"input slew {slew * 1e12:g} ps is not a row of the driver waveform of "
+                      f"{cell.name}/{pin} ({', '.join(f'{s * unit * 1e12:g}' for s in slews)} ps)")
 
 
-def run_sta(verilog, design, files, slews, load, folder):
-    """OpenSTA arrivals {launch: (output edge, seconds)}."""
-    settings = {"UVOC_STA_LIBERTY": "\n".join(os.path.abspath(f) for f in files),
-                "UVOC_STA_VERILOG": os.path.abspath(verilog),
-                "UVOC_STA_TOP": design.name,
-                "UVOC_STA_INPUT": design.inputs[0],
-                "UVOC_STA_OUTPUT": design.outputs[0],
-                "UVOC_STA_SLEW_RISE": f"{slews['rise'] * 1e9:.9g}",
-                "UVOC_STA_SLEW_FALL": f"{slews['fall'] * 1e9:.9g}",
-                "UVOC_PATH_LOAD": f"{load * 1e12:.9g}"}
-    output = runner.run("path.tcl", settings, folder, "sta")
-    arrivals = {}
-    for launch, edge, value in _ARRIVAL.findall(output):
-        if launch in arrivals:
-            raise PathError(f"OpenSTA found a path to both output edges for the {launch} launch")
-        arrivals[launch] = (edge, float(value) * 1e-9)
-    if set(arrivals) != set(EDGES):
-        raise PathError(f"OpenSTA gave arrivals for {sorted(arrivals) or 'no launch'}; "
-                        f"see {os.path.join(folder, 'sta.log')}")
-    return arrivals
+# the flow
+
+@dataclass
+class Result:
+    design: str
+    path: object
+    first: float
+    vector: dict = None
+    forced: dict = None
+    sta: float = None
+    spice: dict = None
+    error: float = None
+    passed: bool = None
+    stages: list = field(default_factory=list)
+
+    @property
+    def false(self):
+        return self.vector is None
 
 
-def gate(verilog, pattern, corner_name="tt_025C_1v80", folder=None, load=LOAD):
-    corner = kit.parse_corner(corner_name)
-    folder = folder or os.path.join(BUILD, corner.name)
+def load_design(verilog, pattern, corner, folder):
     design = read_verilog(verilog, folder)
     files = read.files(pattern)
     cells = sorted({instance.cell for instance in design.instances})
+    views = {}
     for cell in cells:
-        read.library_of(files, cell)
-    try:
-        views = {cell: cell_module.load(cell, corner=corner.name) for cell in cells}
-    except kit.KitError as error:
-        raise PathError(str(error)) from None
-    stages = trace(design, views)
-
-    first = cell_of(files, stages[0].instance.cell)
-    last = first if len(stages) == 1 else cell_of(files, stages[-1].instance.cell)
-    for cell in (first, last):
-        cell.library.check_corner(corner)
-    thresholds = {f"input_threshold_pct_{e}": first.library.number(f"input_threshold_pct_{e}") for e in EDGES}
-    thresholds.update({f"output_threshold_pct_{e}": last.library.number(f"output_threshold_pct_{e}")
-                       for e in EDGES})
-    rows = {edge: first.driver_waveform(stages[0].pin, edge, SLEW_ROW) for edge in EDGES}
-
-    arrivals = run_sta(verilog, design, files, {e: rows[e][0] for e in EDGES}, load, folder)
-    for launch in EDGES:
-        if arrivals[launch][0] != output_edge(stages, launch):
-            raise PathError(f"OpenSTA times the {launch} launch to a {arrivals[launch][0]} output, "
-                            f"the cell functions give {output_edge(stages, launch)}")
-    estimate = max(value for _, value in arrivals.values())
-    delays = simulate(design, stages, corner, rows, thresholds, load, folder, estimate)
-
-    launches = []
-    for launch in EDGES:
-        edge, sta = arrivals[launch]
         try:
-            error, passed = compare(sta, delays[launch])
+            views[cell] = cell_module.load(cell, corner=corner.name)
+        except kit.KitError as error:
+            raise PathError(str(error)) from None
+    libraries = {cell: read.Library.read(read.library_of(files, cell)).cell(cell) for cell in cells}
+    for cell in libraries.values():
+        cell.library.check_corner(corner)
+    return design, files, connect(design, views), libraries
+
+
+def time_design(verilog, pattern, corner_name="tt_025C_1v80", worst=2, load=LOAD, slew=SLEW, folder=None):
+    corner = kit.parse_corner(corner_name)
+    name = os.path.splitext(os.path.basename(verilog))[0]
+    folder = folder or os.path.join(BUILD, corner.name, name)
+    design, files, netlist, libraries = load_design(verilog, pattern, corner, folder)
+    found = worst_paths(files, verilog, design, slew, load, SEARCH * worst, folder)
+    if not found:
+        raise PathError(f"{verilog}: OpenSTA found no path from an input to an output")
+    results = []
+    timed = {edge: 0 for edge in EDGES}
+    seen = set()
+    for number, entry in enumerate(found, 1):
+        if timed[entry["launch"]] == worst:
+            continue
+        path = path_of(netlist, entry["points"])
+        if (path.edge, path.label()) in seen:
+            continue
+        seen.add((path.edge, path.label()))
+        if path.edge != entry["launch"]:
+            raise PathError(f"OpenSTA listed a {path.edge} launch among the {entry['launch']} paths")
+        slews = {point.pin: point.slew for point in path.points}
+
+        def ranked(stage, condition, edge):
+            out = net_load(netlist, libraries, stage.output_net, edge, load)
+            return group_delay(libraries, stage, condition, edge, slews[f"{stage.instance.name}/{stage.pin}"], out)
+
+        result = Result(design.name, path, path.points[-1].arrival)
+        results.append(result)
+        chosen = sensitise(netlist, path, ranked)
+        if chosen is None:
+            continue
+        timed[path.edge] += 1
+        vector, conditions, edges, forced, before, after = chosen
+        for stage, condition, into, edge in zip(path.stages, conditions, [path.edge] + edges, edges):
+            stage.condition, stage.in_edge, stage.out_edge = condition, into, edge
+        path.end_edge = edges[-1]
+        result.vector = vector
+        where = os.path.join(folder, f"path{number}")
+        result.forced = forced
+        case = case_path(files, verilog, design, slew, load, path, vector, forced, where)
+        again = path_of(netlist, case["points"])
+        if again.label() != path.label() or [s.out_edge for s in again.stages] != [s.out_edge for s in path.stages]:
+            raise PathError(f"OpenSTA under the vector times {again.label()}, not {path.label()}")
+        check_groups(path, case["conds"])
+        result.sta = again.points[-1].arrival
+        result.spice = simulate(netlist, path, corner, libraries, before, after, load, slew, where, result.sta)
+        try:
+            result.error, result.passed = report.compare(result.sta, result.spice["arrival"], TOLERANCE)
         except ValueError as problem:
-            raise PathError(f"{launch} launch: {problem}") from None
-        launches.append(Launch(launch, edge, sta, delays[launch], error, passed))
-    return Outcome(launches)
+            raise PathError(f"{path.label()}: {problem}") from None
+        arrivals = {point.pin: point for point in again.points}
+        for index, stage in enumerate(path.stages):
+            into = arrivals[f"{stage.instance.name}/{stage.pin}"]
+            out = arrivals[f"{stage.instance.name}/{stage.output}"]
+            fanout = []
+            for instance, pin in netlist.readers.get(stage.output_net, []):
+                logic = netlist.views[instance.cell].logic
+                others = " ".join(f"{p}={netlist.value(instance.pins[p], after)}" for p in logic.inputs if p != pin)
+                switches = any(before[instance.pins[o]] != after[instance.pins[o]]
+                               for o in logic.outputs if isinstance(instance.pins.get(o), str))
+                fanout.append({"pin": f"{instance.name}/{pin}", "cell": instance.cell,
+                               "capacitance": libraries[instance.cell].capacitance(pin, stage.out_edge) * 1e-12,
+                               "state": f"{others} {'switches' if switches else 'held'}".strip()})
+            result.stages.append({
+                "instance": stage.instance.name, "cell": stage.instance.cell,
+                "arc": f"{stage.pin}->{stage.output}", "edges": f"{stage.in_edge}->{stage.out_edge}",
+                "when": stage.condition.when() if len(stage.view.arc(stage.output, stage.pin).conditions) > 1
+                else "", "input_slew": into.slew,
+                "load": net_load(netlist, libraries, stage.output_net, stage.out_edge, load),
+                "port": load if stage.output_net in design.outputs else 0.0, "fanout": fanout,
+                "sta_delay": out.arrival - into.arrival, "spice_delay": result.spice["delays"][index],
+                "sta_slew": out.slew, "spice_slew": result.spice["slews"][index]})
+    return results
+
+
+# report
+
+def _ps(value):
+    return f"{value * 1e12:.1f}"
+
+
+def to_json(result):
+    path = result.path
+    return {"design": result.design, "launch": path.launch, "edge": path.edge, "endpoint": path.endpoint,
+            "end_edge": path.end_edge, "path": path.label(), "first": result.first,
+            "false": result.false, "vector": result.vector, "forced": result.forced, "sta": result.sta,
+            "spice": result.spice, "error": result.error, "passed": result.passed, "stages": result.stages}
+
+
+def path_lines(entry):
+    """Markdown of one path: its vector, arrivals and stage table."""
+    head = f"### {entry['design']}: {entry['launch']} {entry['edge']} to {entry['endpoint']} {entry['end_edge']}"
+    lines = [head, "", f"Path: `{entry['path']}`. OpenSTA without a vector: {_ps(entry['first'])} ps.", ""]
+    if entry["false"]:
+        return lines + ["No vector holds the side inputs of this path; it is false and was not simulated.", ""]
+    vector = " ".join(f"{net}={level}" for net, level in entry["vector"].items()) or "no other input"
+    spice = entry["spice"]
+    lines += [f"Vector: `{vector}`.", "",
+              f"Arrival: OpenSTA {_ps(entry['sta'])} ps, ngspice {_ps(spice['arrival'])} ps, "
+              f"error {entry['error'] * 100:+.2f}% ({'within' if entry['passed'] else 'over'} 10%).", ""]
+    if entry["forced"]:
+        lines += [f"Side pins on earlier nets of the path, set for OpenSTA at their level after the launch: "
+                  f"{', '.join(f'{pin}={level}' for pin, level in entry['forced'].items())}.", ""]
+    if spice["held"]:
+        lines += [f"Tied at their level after the launch though they switch in the design: "
+                  f"{', '.join(spice['held'])}.", ""]
+    lines += ["| stage | cell | arc | edges | when | slew in (ps) | load (fF) | fanout pins and states "
+              "| delay OpenSTA | delay ngspice | error | slew OpenSTA | slew ngspice | error |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for stage in entry["stages"]:
+        fanout = "; ".join(f"{f['pin']} {f['capacitance'] * 1e15:.2f} fF, {f['state']}" for f in stage["fanout"])
+        if stage["port"]:
+            fanout = "; ".join(filter(None, [fanout, f"port {stage['port'] * 1e15:.2f} fF"]))
+        cell = stage["cell"].split("__")[-1]
+        delay = (stage["sta_delay"] - stage["spice_delay"]) / stage["spice_delay"]
+        slew = (stage["sta_slew"] - stage["spice_slew"]) / stage["spice_slew"]
+        lines.append(f"| {stage['instance']} | {cell} | {stage['arc']} | {stage['edges']} | {stage['when'] or '-'} "
+                     f"| {_ps(stage['input_slew'])} | {stage['load'] * 1e15:.2f} | {fanout} "
+                     f"| {_ps(stage['sta_delay'])} | {_ps(stage['spice_delay'])} | {delay * 100:+.1f}% "
+                     f"| {_ps(stage['sta_slew'])} | {_ps(stage['spice_slew'])} | {slew * 100:+.1f}% |")
+    return lines + [""]
+
+
+def render(entries, corner, command, run_commit):
+    lines = [f"# Timed paths at {corner}", "",
+             f"Generated by `{command}` at commit {run_commit}.", "",
+             "| design | launch | endpoint | OpenSTA (ps) | ngspice (ps) | error | result |",
+             "|---|---|---|---|---|---|---|"]
+    for entry in entries:
+        start = f"{entry['launch']} {entry['edge']}"
+        end = f"{entry['endpoint']} {entry['end_edge']}"
+        if entry["false"]:
+            lines.append(f"| {entry['design']} | {start} | {end} | {_ps(entry['first'])} | | | false path |")
+            continue
+        lines.append(f"| {entry['design']} | {start} | {end} | {_ps(entry['sta'])} | {_ps(entry['spice']['arrival'])} "
+                     f"| {entry['error'] * 100:+.2f}% | {'pass' if entry['passed'] else 'over 10%'} |")
+    lines.append("")
+    for entry in entries:
+        lines += path_lines(entry)
+    return lines
 
 
 def command(args):
-    pattern = args.lib or os.path.join("build", "lib", args.corner, "*.lib")
-    outcome = gate(args.verilog, pattern, args.corner, load=args.load * 1e-15)
-    for launch in outcome.launches:
-        print(f"{launch.edge:4} -> {launch.output_edge:4}  sta {launch.sta * 1e12:9.2f} ps  "
-              f"ngspice {launch.spice * 1e12:9.2f} ps  error {launch.error * 100:+6.2f}%  "
-              f"{'ok' if launch.passed else 'over 10%'}")
-    print("PASS" if outcome.passed else "FAIL")
-    return 0 if outcome.passed else 1
+    corner = kit.parse_corner(args.corner)
+    pattern = args.lib or os.path.join("build", "lib", corner.name, "*.lib")
+    entries = []
+    for verilog in args.design:
+        for result in time_design(verilog, pattern, corner.name, args.worst, args.load * 1e-15, args.slew * 1e-12):
+            entry = to_json(result)
+            entries.append(entry)
+            if result.false:
+                print(f"{entry['design']}: {entry['path']}: false path, not simulated")
+                continue
+            print(f"{entry['design']}: {entry['launch']} {entry['edge']} -> {entry['endpoint']} {entry['end_edge']}  "
+                  f"sta {_ps(result.sta)} ps  ngspice {_ps(result.spice['arrival'])} ps  "
+                  f"error {result.error * 100:+6.2f}%  {'ok' if result.passed else 'over 10%'}")
+    os.makedirs(os.path.join(BUILD, corner.name), exist_ok=True)
+    with open(os.path.join(BUILD, corner.name, "paths.json"), "w") as handle:
+        json.dump(entries, handle, indent=1)
+    if args.report:
+        line = "uvoc path " + " ".join(f"--design {d}" for d in args.design) + f" --worst {args.worst}"
+        text = "\n".join(render(entries, corner.name, line, report.commit())) + "\n"
+        with open(args.report, "w") as handle:
+            handle.write(text)
+    missed = [e for e in entries if not e["false"] and not e["passed"]]
+    print("PASS" if not missed else f"FAIL: {len(missed)} paths over 10%")
+    return 1 if missed else 0

@@ -39,6 +39,19 @@ def _place(entry):
     return (int(match.group(1)), int(match.group(2))) if match else (0, 0)
 
 
+def _bit_index(entry, position):
+    width = len(entry["bits"])
+    offset = entry.get("offset", 0)
+    return offset + (width - 1 - position if entry.get("upto") else position)
+
+
+def _port_bit(module, port, position):
+    entry = module["netnames"].get(port, {})
+    if len(module["ports"][port]["bits"]) == 1:
+        return port
+    return f"{port}[{_bit_index(entry, position)}]"
+
+
 def _signal_name(number):
     try:
         return signal.Signals(number).name
@@ -127,30 +140,37 @@ def _design(path, name, module):
             if bits[0] not in ("0", "1") and isinstance(bits[0], str):
                 raise VerilogError(f"{where}: {instance}.{pin}: constant 1'b{bits[0]}: only 1'b0 and 1'b1 are read")
 
-    # one declared name per bit
+    # one name per bit: a bus bit is named net[index], and of names joined by an assign the port's
     names = {}
     declared = []
+    ported = {}
     for net, entry in sorted(netnames.items(), key=lambda item: _place(item[1])):
         if entry.get("hide_name"):
             continue
         where = f"{path}:{_place(entry)[0]}"
         bits = entry["bits"]
-        if len(bits) != 1:
-            raise VerilogError(f"{where}: net {net} is {len(bits)} bits wide, only scalar nets are read")
-        bit = bits[0]
-        if isinstance(bit, str):
-            raise VerilogError(f"{where}: net {net} is tied to 1'b{bit} by an assign, "
-                               f"only cell outputs and ports may drive a net")
-        if bit in names:
-            raise VerilogError(f"{where}: nets {names[bit]} and {net} are joined by an assign, "
-                               f"the module must hold cell instances only")
-        names[bit] = net
-        declared.append(net)
+        for position, bit in enumerate(bits):
+            label = net if len(bits) == 1 else f"{net}[{_bit_index(entry, position)}]"
+            if isinstance(bit, str):
+                raise VerilogError(f"{where}: net {label} is tied to 1'b{bit} by an assign, "
+                                   f"only cell outputs and ports may drive a net")
+            if net in module["ports"]:
+                if bit in ported:
+                    raise VerilogError(f"{where}: ports {ported[bit]} and {label} are joined by an assign")
+                ported[bit] = label
+            elif bit in names:
+                continue
+            names.setdefault(bit, label)
+            declared.append(label)
+    names.update(ported)
+    port_bits = {p: [_port_bit(module, p, position) for position in range(len(module["ports"][p]["bits"]))]
+                 for p in ports}
+    bit_names = [label for p in ports for label in port_bits[p]]
 
-    design = Design(name, ports,
-                    inputs=[p for p in ports if module["ports"][p]["direction"] == "input"],
-                    outputs=[p for p in ports if module["ports"][p]["direction"] == "output"],
-                    wires=[net for net in declared if net not in ports])
+    design = Design(name, bit_names,
+                    inputs=[b for p in ports if module["ports"][p]["direction"] == "input" for b in port_bits[p]],
+                    outputs=[b for p in ports if module["ports"][p]["direction"] == "output" for b in port_bits[p]],
+                    wires=[net for net in declared if net not in bit_names and net in names.values()])
     for instance, cell in cells:
         line = _place(cell)[0]
         pins = {}

@@ -31,7 +31,7 @@ Each installs what is missing (Python 3.11 from Debian's packages, then `.venv` 
 | `uvoc char --cells FILE --corners P,... --temps T,... [--stage twin\|ramp] [--jobs N] [--plan] [--flavour extracted]` | arcs, grids | `build/char/CORNER/CELL/points.csv`, then Liberty |
 | `uvoc write --corner CORNER` | stored points | `build/lib/CORNER/CELL.lib`, `build/lib/CORNER.lib` |
 | `uvoc check --corner CORNER [--lib FOLDER]` | written split Liberty, stored points, grids, arcs | findings on stdout |
-| `uvoc path --verilog FILE --lib GLOB` | a structural netlist, written Liberty | OpenSTA arrivals against ngspice |
+| `uvoc path --design FILE.v --lib GLOB --worst N` | mapped structural netlists, written Liberty | OpenSTA's worst paths of each launch edge against ngspice, with a sensitising vector each |
 | `uvoc bench --corner CORNER [--limit CELL:PIN] [--jobs N]` | written split Liberty, driver waveforms | `build/bench/CORNER/bench.json`, `reports/bench_CORNER.md` |
 | `uvoc mc --samples N --seed S --depth 1..D [--cells FILE] [--chain CELL,...] [--no-arcs\|--no-chain] [--extra-depths D,...] [--name RUN]` | written Liberty and driver waveforms of the corner | `build/mc/CORNER/RUN/pocv.csv`, `pocv.ocvm`, `aocv.txt`, `ring_derate.txt` |
 | `python -m uvoc.stats.proofs --first RUN --second RUN --fresh RUN --depth D` | two `uvoc mc` runs and a fresh chain run | sigma and derate comparison on stdout |
@@ -63,7 +63,7 @@ Each step is one package, and `uvoc/cli.py` only parses the command line and cal
 | `uvoc/liberty/` | the one Liberty reader (`read.py`, kit and written files), the writer and `uvoc check` |
 | `uvoc/stats/` | Monte Carlo, POCV and AOCV |
 | `uvoc/ring/` | ring builder, period measurement and prediction, the stage study, the location of S (`locate.py`) |
-| `uvoc/sta/` | the OpenSTA runner (`runner.py`) with its Tcl (`common.tcl` read by `path.tcl` and `ring.tcl`), the timed path, and the Yosys reader of structural Verilog (`verilog.py`) |
+| `uvoc/sta/` | the OpenSTA runner (`runner.py`) with its Tcl (`link.tcl` read by `path.tcl` and by `common.tcl`, which `ring.tcl` reads), the timed paths of mapped designs (`path.py`), and the Yosys reader of structural Verilog (`verilog.py`) |
 
 The OpenSTA runner fails a run that prints a warning or error line, exits non-zero or is ended by a signal. Structural Verilog is read by Yosys (`read_verilog -noautowire`, then `write_json`), and a design must hold named instances of library cells on scalar nets with 1'b0 and 1'b1 as the only constants.
 
@@ -178,6 +178,17 @@ The point keys hash the whole deck and so the netlist: the two flavours never sh
 | ff_100C_1v95 | 13.42% | 24.41%, corner left out | inv_1, mux2i_2, nand2_1, nand3b_4 | buf_1, mux2i_2, nand2_1 |
 
 At tt and ss_n40C_1v60 the extracted tables are within signoff's 10% of the kit's, where the plain ones were 15% and 22% off. At ff the extracted tables move away from the kit's, which the plain ones were nearer. The bench still leaves out cells at ss and ff in both flavours, nearly always on the output slew. The 11-stage xnor2_1 ring of extracted cells was +4.57% against OpenSTA on the extracted library (CI at 5f5ba02), where the plain ring is +5.40%.
+
+## Timed paths
+
+`uvoc path` times mapped designs. The netlist is read through Yosys: scalar nets, bus bits named `net[i]`, `1'b0` and `1'b1`, and cell instances with named pins. A net joined to a port by an assign takes the port's name. A net driven twice, an undriven output, a combinational loop, a cell that the kit does not have and a cell in none of the Liberty files are refused by name. The flow runs as follows.
+
+1. OpenSTA (`uvoc/sta/path.tcl`) lists the worst paths from an input port to an output port for each launch edge. It reads every input at the given slew (default 53.1329 ps, the third row of the grid) and every output at the given load (default 5 fF). Paths with the same pins are listed once.
+2. The design's logic comes from the cells' functions, which are derived from the kit netlists. For each path, every level of the inputs that decide its side pins is tried, up to 16 of them. A vector must switch every stage. Every side pin must hold its level across the launch, or else sit on an earlier net of the same path, which has settled when the path's edge arrives. The side levels after the launch pick each stage's conditional group. Of the vectors that do this, the one whose groups give the greatest summed table delay is taken, with the stage edges that it gives. A path that no vector sensitises is reported as false and is not simulated. The search goes on down OpenSTA's list, up to ten times N paths, until N paths of each launch edge have a vector.
+3. OpenSTA is run again with the vector as `set_case_analysis` on the other inputs, and on any side pin that sits on an earlier path net. The default groups of conditional arcs are disabled, and so is every other edge into a stage output, because OpenSTA would otherwise take the output slew from them. The run must take exactly the group of each stage's condition, or the path fails. Its arrival is the prediction.
+4. The ngspice deck (`uvoc/decks/path.sp.j2`) holds every cell that drives or loads a path net, as kit subcircuits. Pins on other nets are tied at their level after the launch. The launching input is driven by the first cell's driver waveform at the given slew, every output port carries the load, and the deck uses the corner's temperature and supply and the characterisation's transient settings. The arrival, and each stage's delay and slew, are measured at the library's thresholds.
+
+Each path's arrival must be within 10% of ngspice. A path that misses fails CI, and it is never put on the pending list. The report gives, per path, the vector, both arrivals and the stage table. For each stage the table shows the group taken, the input slew, and the load as OpenSTA sums it: the written capacitance of each fanout pin for the net's edge, with the levels of that cell's other pins and whether its output switches. It also shows both delays and both slews.
 
 ## Monte Carlo
 
