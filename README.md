@@ -190,6 +190,32 @@ At tt and ss_n40C_1v60 the extracted tables are within signoff's 10% of the kit'
 
 Each path's arrival must be within 10% of ngspice. A path that misses fails CI, and it is never put on the pending list. The report gives, per path, the vector, both arrivals and the stage table. For each stage the table shows the group taken, the input slew, and the load as OpenSTA sums it: the written capacitance of each fanout pin for the net's edge, with the levels of that cell's other pins and whether its output switches. It also shows both delays and both slews.
 
+CI maps `tests/cases/compare4.v`, `mux4.v` and `adder4.v` onto the written tt_025C_1v80 library with `python -m uvoc.map` and times the two worst paths of each launch edge of each, and of `tests/cases/path6.v`. The report is `reports/paths_tt_025C_1v80.md`. In its run (at 4d659b7), all 14 timed paths are within 10%:
+
+| design | launch to endpoint | OpenSTA (ps) | ngspice (ps) | error |
+|---|---|---|---|---|
+| compare4 | a[3] rise to equal rise | 484.4 | 458.5 | +5.65% |
+| compare4 | a[2] rise to equal rise | 474.0 | 453.9 | +4.43% |
+| compare4 | a[2] fall to less rise | 531.0 | 489.9 | +8.40% |
+| compare4 | a[3] fall to less rise | 480.7 | 442.2 | +8.70% |
+| mux4 | select[0] rise to out fall, through \_2\_ and \_3\_ | 199.7, 199.6 | 194.1, 194.0 | +2.91%, +2.89% |
+| mux4 | select[0] fall to out rise, through \_3\_ and \_2\_ | 217.6, 217.4 | 215.6, 215.6 | +0.91%, +0.87% |
+| adder4 | a[0] rise to sum[3] rise | 740.0 | 703.0 | +5.27% |
+| adder4 | a[0] rise to carry_out rise | 668.6 | 637.3 | +4.91% |
+| adder4 | a[0] fall to sum[3] rise | 605.7 | 590.6 | +2.56% |
+| adder4 | b[0] fall to sum[3] rise | 574.2 | 560.8 | +2.40% |
+| path6 | in rise to out rise | 748.4 | 756.5 | -1.08% |
+| path6 | in fall to out fall | 1009.5 | 1004.4 | +0.51% |
+
+The two worst rise paths of compare4 (a[2] to less, 574.1 and 573.5 ps without a vector) are false. No vector of the other inputs carries the edge through their last stage, a221oi_1, with its side pins held. Where the edge gets there, either a side pin blocks the stage, or C1 switches as well. C1 comes from a[2] through the nand3b_4 and inv_1 of another branch, so it is not an earlier net of the path. These two are reported, not simulated.
+
+Of the 87 stages of the timed paths, the median stage delay error is +3.5% and 15 stages are over 10%. All are slower in OpenSTA. Two causes show in the stage tables:
+
+- **A fanout pin whose own output does not switch.** The worst stage, +34.8% on inv_1 \_35\_ of compare4 (a[2] fall), drives 8.94 fF in OpenSTA. Of that, 7.10 fF is the B pin of nand3b_4 \_40\_, whose C is low, so that cell's output is held. The written capacitance is the mean over the side states that sensitise the pin, so it carries the channel and Miller charge that a held pin does not draw. The seven stages with a held fanout pin have a median error of +8.1%, against +3.4% for the 80 stages whose fanout pins all switch.
+- **Fast edges.** Inside mapped logic the edges take 20 to 70 ps. The written capacitance is taken at the middle index slew, which is slow enough for the load pin's own output to switch within the charge window (see Why the prediction runs long). An example is inv_1 \_42\_ of adder4, +16.3%, which loads xnor2_1 A, whose output switches.
+
+A definition for held pins would need the charge of every pin in its non-sensitising states, and a choice judged on cases other than these paths. That study has not been run, and it stands in `signoff/pending`.
+
 ## Monte Carlo
 
 `uvoc mc` draws mismatch from the `PROCESS_mm` section of the corner (`tt_mm` at the default tt_025C_1v80), in which only mismatch varies. Every deck sets `.option seed` to a value drawn by numpy's `SeedSequence` from `--seed` and the deck's index, so runs under two seeds share no deck seed, and its `.control` loop switches sources with `alter` and never resets, so every row of a deck sees the same draw. The default cells are the six cells, and every cell is chained.
@@ -249,4 +275,4 @@ The two ring kinds of `tests/fixtures/locate/` are 11-stage rings of xnor2_1 (B 
 
 ## Results
 
-`reports/tt_025C_1v80.md` holds the figures of the last CI-style run: the sign-off verdict, the worst delay and slew errors on and between grid points against signoff's own ngspice runs, the median error against the kit's tables with a histogram per cell (the error of every kit table entry that signoff compared, in 5% bins, from signoff's `models/reference.CORNER.csv`), the timed-path errors, the points measured with their CPU time, and the wall time of each part. It is written by `python -m uvoc.report tt_025C_1v80` and names the command and commit of its run. `reports/bench_tt_025C_1v80.md` holds the documents' bench of the same run, per arc and edge, and the pin-capacitance comparison. `reports/release.md` holds the release run of `scripts/release`: the verdict of the release sign-off, per corner the worst delay and slew errors on and between grid points and the kit median, the rise and fall delay of one arc of each cell at every corner (looked up at the middle of the cell's tt_025C_1v80 grid, rows by temperature and from ss to ff, with the pairs out of order; `tests/test_release.py` holds that ss is the slowest and ff the fastest at each temperature on the committed table), the documents' bench and the `max_capacitance` simulation, the cells left out, the points with their CPU and wall time, and the error histograms against the kit's tables of every kit corner. It is written by `python -m uvoc.release` and names the command and commit of its run, and `reports/bench_CORNER.md` holds each corner's bench. `reports/mc_tt_025C_1v80.md` holds the Monte Carlo run of the user's command on the six cells (per arc and edge the mean, sigma and sigma/mean, and `aocv.txt` and `ring_derate.txt` as written), by `python -m uvoc.stats.report`. `reports/ring_tt_025C_1v80.md` holds the ring periods, simulated and predicted, by `python -m uvoc.ring.report`, `reports/ring_derate_tt_025C_1v80.md` the ring derate of the six-cell run against a fresh ring run, by `python -m uvoc.ring.derate`, and `reports/ring_corners.md` the ring periods at the five release corners at 27 C, by `python -m uvoc.ring.report --corners`. `reports/ring_study_xnor2_1_3.md`, `reports/ring_study_xnor2_1_11.md` and `reports/ring_study_o2bb2ai_1_3.md` hold the stage studies of three rings, by `python -m uvoc.ring.study`. `liberty/` holds written libraries as samples, one for tt, one each for an ss and an ff corner, and one for fs at 27 C (an `unlike_kit` corner).
+`reports/tt_025C_1v80.md` holds the figures of the last CI-style run: the sign-off verdict, the worst delay and slew errors on and between grid points against signoff's own ngspice runs, the median error against the kit's tables with a histogram per cell (the error of every kit table entry that signoff compared, in 5% bins, from signoff's `models/reference.CORNER.csv`), the timed-path errors, the points measured with their CPU time, and the wall time of each part. It is written by `python -m uvoc.report tt_025C_1v80` and names the command and commit of its run. `reports/bench_tt_025C_1v80.md` holds the documents' bench of the same run, per arc and edge, and the pin-capacitance comparison. `reports/release.md` holds the release run of `scripts/release`: the verdict of the release sign-off, per corner the worst delay and slew errors on and between grid points and the kit median, the rise and fall delay of one arc of each cell at every corner (looked up at the middle of the cell's tt_025C_1v80 grid, rows by temperature and from ss to ff, with the pairs out of order; `tests/test_release.py` holds that ss is the slowest and ff the fastest at each temperature on the committed table), the documents' bench and the `max_capacitance` simulation, the cells left out, the points with their CPU and wall time, and the error histograms against the kit's tables of every kit corner. It is written by `python -m uvoc.release` and names the command and commit of its run, and `reports/bench_CORNER.md` holds each corner's bench. `reports/mc_tt_025C_1v80.md` holds the Monte Carlo run of the user's command on the six cells (per arc and edge the mean, sigma and sigma/mean, and `aocv.txt` and `ring_derate.txt` as written), by `python -m uvoc.stats.report`. `reports/ring_tt_025C_1v80.md` holds the ring periods, simulated and predicted, by `python -m uvoc.ring.report`, `reports/ring_derate_tt_025C_1v80.md` the ring derate of the six-cell run against a fresh ring run, by `python -m uvoc.ring.derate`, and `reports/ring_corners.md` the ring periods at the five release corners at 27 C, by `python -m uvoc.ring.report --corners`. `reports/ring_study_xnor2_1_3.md`, `reports/ring_study_xnor2_1_11.md` and `reports/ring_study_o2bb2ai_1_3.md` hold the stage studies of three rings, by `python -m uvoc.ring.study`. `reports/paths_tt_025C_1v80.md` holds the timed paths of the three mapped designs and path6, by `uvoc path --report`. `liberty/` holds written libraries as samples, one for tt, one each for an ss and an ff corner, and one for fs at 27 C (an `unlike_kit` corner).
