@@ -229,7 +229,8 @@ def test_slew_off_the_driver_waveform_is_refused(tmp_path, monkeypatch, capsys):
 @pytest.fixture(scope="module")
 def fanout_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("fanout")
-    return path.time_design(FANOUT, SAMPLE, worst=1, folder=str(folder))
+    results, _ = path.time_design(FANOUT, SAMPLE, worst=1, folder=str(folder))
+    return results
 
 
 def test_first_stage_against_the_tables(fanout_run):
@@ -263,12 +264,27 @@ def test_fanout_run_is_within_ten_percent(fanout_run):
 
 
 def test_false_path_is_reported_and_not_simulated(tmp_path):
-    results = path.time_design(FALSE, SAMPLE, worst=1, folder=str(tmp_path))
+    results, searches = path.time_design(FALSE, SAMPLE, worst=1, folder=str(tmp_path))
     false = [r for r in results if r.false]
     assert "in u1/Y u2/Y" in [r.path.label() for r in false]
     assert all(r.spice is None and r.sta is None for r in false)
-    lines = path.render([path.to_json(r) for r in results], "tt_025C_1v80", "uvoc path", "test")
+    lines = path.render([path.to_json(r) for r in results], searches, "tt_025C_1v80", "uvoc path", "test")
     assert any("| false_path | in " in line and "false path" in line for line in lines)
+    assert [s.note() for s in searches] == ["1 timed of 3 examined", "1 timed of 1 examined"]
+
+
+def test_search_limit_is_reported(tmp_path, monkeypatch):
+    monkeypatch.setattr(path, "SEARCH", 1)
+    results, searches = path.time_design(FALSE, SAMPLE, worst=1, folder=str(tmp_path))
+    assert [r.false for r in results] == [True, False]
+    assert [s.note() for s in searches] == ["only 0 of 1 timed: the search stopped at its limit of 1 listed paths",
+                                            "1 timed of 1 examined"]
+
+
+def test_short_list_is_reported(tmp_path):
+    results, searches = path.time_design(FANOUT, SAMPLE, worst=3, folder=str(tmp_path))
+    assert len(results) == 4
+    assert [s.note() for s in searches] == ["only 2 of 3 timed: OpenSTA lists 2 paths, all examined"] * 2
 
 
 # built libraries
@@ -287,7 +303,7 @@ def test_same_library_name_warns(tmp_path):
 
 @needs_liberty
 def test_timed_path6(tmp_path):
-    results = path.time_design(PATH6, LIBERTY, worst=1, folder=str(tmp_path))
+    results, _ = path.time_design(PATH6, LIBERTY, worst=1, folder=str(tmp_path))
     assert [r.path.edge for r in results] == ["rise", "fall"]
     report = "; ".join(f"{r.path.edge}: {r.error * 100:+.1f}%" for r in results)
     assert all(r.passed for r in results), report
