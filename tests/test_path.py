@@ -270,7 +270,7 @@ def test_false_path_is_reported_and_not_simulated(tmp_path):
     assert all(r.spice is None and r.sta is None for r in false)
     lines = path.render([path.to_json(r) for r in results], searches, "tt_025C_1v80", "uvoc path", "test")
     assert any("| false_path | in " in line and "false path" in line for line in lines)
-    assert [s.note() for s in searches] == ["1 timed of 3 examined", "1 timed of 1 examined"]
+    assert [s.note() for s in searches] == ["1 timed of 3 distinct paths examined", "1 timed of 1 distinct paths examined"]
 
 
 def test_search_limit_is_reported(tmp_path, monkeypatch):
@@ -278,13 +278,13 @@ def test_search_limit_is_reported(tmp_path, monkeypatch):
     results, searches = path.time_design(FALSE, SAMPLE, worst=1, folder=str(tmp_path))
     assert [r.false for r in results] == [True, False]
     assert [s.note() for s in searches] == ["only 0 of 1 timed: the search stopped at its limit of 1 listed paths",
-                                            "1 timed of 1 examined"]
+                                            "1 timed of 1 distinct paths examined"]
 
 
 def test_short_list_is_reported(tmp_path):
     results, searches = path.time_design(FANOUT, SAMPLE, worst=3, folder=str(tmp_path))
     assert len(results) == 4
-    assert [s.note() for s in searches] == ["only 2 of 3 timed: OpenSTA lists 2 paths, all examined"] * 2
+    assert [s.note() for s in searches] == ["only 2 of 3 timed: OpenSTA lists 2, all examined"] * 2
 
 
 # built libraries

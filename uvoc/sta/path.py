@@ -496,11 +496,11 @@ class Search:
 
     def note(self):
         if self.timed == self.worst:
-            return f"{self.timed} timed of {self.examined} examined"
+            return f"{self.timed} timed of {self.examined} distinct paths examined"
         if self.listed >= self.limit:
             return (f"only {self.timed} of {self.worst} timed: the search stopped at its limit of "
                     f"{self.limit} listed paths")
-        return f"only {self.timed} of {self.worst} timed: OpenSTA lists {self.listed} paths, all examined"
+        return f"only {self.timed} of {self.worst} timed: OpenSTA lists {self.listed}, all examined"
 
 
 def load_design(verilog, pattern, corner, folder):
@@ -534,11 +534,11 @@ def time_design(verilog, pattern, corner_name="tt_025C_1v80", worst=2, load=LOAD
     for number, entry in enumerate(found, 1):
         if timed[entry["launch"]] == worst:
             continue
-        examined[entry["launch"]] += 1
         path = path_of(netlist, entry["points"])
         if (path.edge, path.label()) in seen:
             continue
         seen.add((path.edge, path.label()))
+        examined[entry["launch"]] += 1
         if path.edge != entry["launch"]:
             raise PathError(f"OpenSTA listed a {path.edge} launch among the {entry['launch']} paths")
         slews = {point.pin: point.slew for point in path.points}
