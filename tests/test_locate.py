@@ -6,6 +6,7 @@ import sys
 
 import pytest
 
+from uvoc import kit
 from uvoc.ring import locate
 from uvoc.ring.locate import LocateError
 
@@ -214,7 +215,7 @@ def test_committed_rings(kind, devices):
 
 def test_deck_starts_the_ring_on_k_and_measures_y():
     subckt = locate.read_ring(os.path.join(FIXTURES, "nand2_1_11.sp"))
-    deck = locate.ring_deck(subckt, 11, locate.corner("sf", 85.0, 1.6), 20.0)
+    deck = locate.ring_deck(subckt, 11, kit.corner_at("sf", 85.0, 1.6), 20.0)
     assert "\n.ic v(k)=0\n" in deck and "\nx1 vpwr vgnd y k nand2_1_11_ring\n" in deck
     assert "when v(y)=0.8 rise=4" in deck and ".temp 85.0" in deck and "vpwr vpwr 0 1.6" in deck
 

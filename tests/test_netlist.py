@@ -1,6 +1,6 @@
 import pytest
 
-from uvoc import kit
+from uvoc import kit, netlist
 from uvoc.netlist import NetlistError, find_subckt, read_cell, spice_number
 
 INVERTER = """\
@@ -75,3 +75,11 @@ def test_spice_number(text, value):
 def test_spice_number_rejects_text():
     with pytest.raises(ValueError):
         spice_number("w")
+
+
+def test_subckt_names_in_order():
+    text = "* two cells\n.SUBCKT first A\n+ Y\nM1 Y A 0 0 nfet\n.ends\n.subckt second B Y\n.ends\n"
+    assert netlist.subckt_names(text) == ["first", "second"]
+    assert netlist.subckt_names("* none\nR1 a b 1\n") == []
+    with pytest.raises(netlist.NetlistError, match="continuation with no line before it"):
+        netlist.subckt_names("+ .subckt orphan A\n")

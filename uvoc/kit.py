@@ -76,6 +76,10 @@ def corner_name(process, temp, vdd):
     return f"{process}_{temp_text}C_{volts}"
 
 
+def corner_at(process, temp, vdd):
+    return Corner(corner_name(process, temp, vdd), process, temp, vdd)
+
+
 def kit_liberties():
     found = {}
     for path in glob.glob(library_path("lib", f"{LIBRARY}__*.lib")):

@@ -47,6 +47,12 @@ def _logical_lines(text):
         yield pending
 
 
+def subckt_names(text):
+    """Names of the subcircuits of a SPICE text, in order."""
+    return [line.split()[1] for _, line in _logical_lines(text)
+            if line.split()[0].lower() == ".subckt" and len(line.split()) > 1]
+
+
 def device_kind(model):
     lower = model.lower()
     if "nfet" in lower:

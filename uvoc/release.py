@@ -12,7 +12,6 @@ BUILD = "build"
 NAME = "release"
 RUN_KEYS = ("points_planned", "points_measured", "ngspice_cpu_s", "wall_s", "workers")
 DELAYS = os.path.join(BUILD, "release", "delays.json")
-FLAVOURS = ("plain", "extracted")
 KIT_CORNERS = ("tt_025C_1v80", "ss_n40C_1v60", "ss_100C_1v60", "ff_n40C_1v95", "ff_100C_1v95")
 ORDER_CORNER = "tt_025C_1v80"
 PROCESS_ORDER = ("ss", "sf", "tt", "fs", "ff")
@@ -424,9 +423,11 @@ def render(corners, signoff_report, verdict_line, command, run_commit, delays=No
 
 
 def main(argv=None):
+    from .char import plan
+
     parser = argparse.ArgumentParser(prog="python -m uvoc.release")
     parser.add_argument("--corners", metavar="C,...", help="write the release report for these corners")
-    parser.add_argument("--flavour", choices=FLAVOURS, default="plain")
+    parser.add_argument("--flavour", choices=plan.FLAVOURS, default="plain")
     parser.add_argument("--leave-out", metavar="CORNER",
                         help="write shipped.txt and left_out.txt of a corner from its bench, for the cells of --cells")
     parser.add_argument("--cells", action="append", metavar="FILE")
@@ -441,7 +442,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     name = config_name(args.flavour)
     from . import kit
-    from .char import measure, plan
+    from .char import measure
 
     try:
         if args.subset:

@@ -49,7 +49,7 @@ def corners(processes_text, temps_text, vdd=None):
             raise kit.KitError(f"unknown process '{process}'")
         supply = vdd if vdd is not None else kit.DEFAULT_VDD[process]
         for temp in temps:
-            result.append(kit.Corner(kit.corner_name(process, temp, supply), process, temp, supply))
+            result.append(kit.corner_at(process, temp, supply))
     return result
 
 

@@ -195,11 +195,11 @@ def extract_cell(cell, folder, output=OUTPUT):
 def count(path):
     with open(path) as handle:
         text = handle.read()
-    match = re.search(r"^\.subckt\s+(\S+)", text, re.M | re.I)
-    if not match:
-        raise ExtractError(f"{path}: no subcircuit")
     try:
-        found = netlist.find_subckt(text, match.group(1), extracted=True)
+        names = netlist.subckt_names(text)
+        if not names:
+            raise ExtractError(f"{path}: no subcircuit")
+        found = netlist.find_subckt(text, names[0], extracted=True)
     except netlist.NetlistError as error:
         raise ExtractError(f"{path}: {error}") from None
     capacitors = [line.split() for line in _logical(text) if line[0] in "cC"]

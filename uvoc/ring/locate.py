@@ -204,8 +204,10 @@ def read_ring(path):
             text = handle.read()
     except OSError as error:
         raise LocateError(f"cannot read {path}: {error.strerror}") from None
-    names = [line.split()[1] for line in text.splitlines() if line.lower().startswith(".subckt") and
-             len(line.split()) > 1]
+    try:
+        names = netlist.subckt_names(text)
+    except netlist.NetlistError as error:
+        raise LocateError(f"{path}: {error}") from None
     if len(names) != 1:
         raise LocateError(f"{path}: {len(names)} subcircuits, an extracted ring is one")
     try:
@@ -231,10 +233,6 @@ def ring_deck(subckt, stages, corner, stop_ns):
                         stop=stop_ns * 1e-9, options=decks.SAMPLE_OPTIONS, trace=None)
 
 
-def corner(process, temp, vdd):
-    return kit.Corner(kit.corner_name(process, temp, vdd), process, temp, vdd)
-
-
 def first_stop(row):
     """Stop time for a slow corner ring: half as long again as the measured period."""
     return build.first_stop(row.stages, SLOW_MARGIN * row.period)
@@ -248,7 +246,7 @@ def extracted_jobs(row, folder, found):
     jobs = []
     for process in PROCESSES:
         def job(worker, process=process):
-            at = corner(process, row.temp, row.vdd)
+            at = kit.corner_at(process, row.temp, row.vdd)
             label = f"{os.path.basename(row.netlist)} at {at.name}"
             periods[process], _ = build.measure_period(
                 label, os.path.join(folder, f"w{worker}"),
@@ -265,7 +263,7 @@ def plain_jobs(row, folder, found):
     jobs = []
     for process in PROCESSES:
         def job(worker, process=process):
-            periods[process], _ = build.simulate_ring(view, corner(process, row.temp, row.vdd), plan.stages,
+            periods[process], _ = build.simulate_ring(view, kit.corner_at(process, row.temp, row.vdd), plan.stages,
                                                       plan.side, os.path.join(folder, f"w{worker}"),
                                                       stop_ns=first_stop(row))
         jobs.append(job)
