@@ -160,3 +160,10 @@ def test_yosys_not_on_path(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(empty))
     with pytest.raises(verilog.VerilogError, match=r"path6\.v: yosys is not on PATH"):
         read(tmp_path, PATH6)
+
+
+# yosys keeps the last of two connections to one pin without a warning; listed in signoff/pending
+@pytest.mark.xfail(strict=True, reason="listed miss verilog:pin-connected-twice in signoff/pending")
+def test_pin_connected_twice(tmp_path):
+    with pytest.raises(verilog.VerilogError, match=r"u3\.A is connected twice"):
+        read(tmp_path, edited(tmp_path, ".A(n2), .B(1'b0)", ".A(n2), .A(n1), .B(1'b0)"))
