@@ -87,7 +87,7 @@ def test_window_ends_at_last_slew_threshold(make_plan, edge):
         assert before < level < after
     else:
         assert before > level > after
-    assert f"to={end * 1e-9:.6e}" in plan._capacitance_row("q0", row)["measures"][0]
+    assert f"to={end * 1e-9:.6e}" in plan.capacitance_row("q0", row)["measures"][0]
 
 
 def test_window_between_waveform_levels(make_plan):

@@ -343,14 +343,16 @@ def entry(liberty, case, input_slew, delay, slew):
 
 # pin capacitance against a capacitor
 
-def capacitance_check(view, liberty, twins, probes, corner, header, pin, folder):
-    """Twin delay into the real pin, into a capacitor of the written value and into nothing, per edge."""
+def capacitance_check(view, liberty, twins, probes, corner, header, pin, folder, states=None, values=None):
+    """Twin delay into the real pin, into a capacitor of the written value and into nothing, per edge.
+    The pin's copy holds its slowest condition, or the side levels of states[edge]; the capacitor takes
+    values[edge] in pF where given."""
     if pin not in view.logic.inputs:
         raise BenchError(f"{view.name} has no input pin {pin}")
     deck = Deck(view, corner, header)
     deck.sources = ["ramp"] + [f"t_{p.lower()}" for p in view.logic.inputs if p != pin] + \
                    [f"c_{p.lower()}" for p in view.logic.inputs if p != pin]
-    written = {edge: liberty.capacitance(pin, edge) for edge in EDGES}
+    written = values or {edge: liberty.capacitance(pin, edge) for edge in EDGES}
     outputs = {edge: twins[(pin, edge)].output for edge in EDGES}
     loads = ["pin", "capacitor_rise", "capacitor_fall", "open"]
 
@@ -373,10 +375,13 @@ def capacitance_check(view, liberty, twins, probes, corner, header, pin, folder)
     # the copy holds the pin's slowest condition, one of the side states that the written mean covers
     sides = {}
     for edge in EDGES:
+        if states is not None:
+            sides[edge] = states[edge]
+            continue
         chosen = [p for p in probes if p["related"] == pin and p["in_edge"] == edge]
         if not chosen:
             raise BenchError(f"{view.name} {pin} {edge}: no probe in the characterisation record")
-        sides[edge] = max(chosen, key=lambda p: p["delay"])["condition"]
+        sides[edge] = max(chosen, key=lambda p: p["delay"])["condition"].side
     if outputs["rise"] != outputs["fall"]:
         raise BenchError(f"{view.name} {pin}: the twin drives from {outputs['rise']} rising and from "
                          f"{outputs['fall']} falling, one copy cannot take both")
@@ -397,7 +402,7 @@ def capacitance_check(view, liberty, twins, probes, corner, header, pin, folder)
         for p in view.logic.inputs:
             if p != pin:
                 settings[f"t_{p.lower()}"] = deck.constant(deck.level(source.condition.side[p]))
-                settings[f"c_{p.lower()}"] = deck.constant(deck.level(sides[edge].side[p]))
+                settings[f"c_{p.lower()}"] = deck.constant(deck.level(sides[edge][p]))
         measures = []
         for load in ("pin", f"capacitor_{edge}", "open"):
             label = f"{edge}_{load.split('_')[0]}"
@@ -421,7 +426,8 @@ def capacitance_check(view, liberty, twins, probes, corner, header, pin, folder)
             delays[load] = values[name] * 1e9
         error, passed = compare(delays["capacitor"], delays["pin"])
         result.append({"cell": view.name, "pin": pin, "edge": edge, "capacitance_pf": written[edge],
-                       "twin_when": twins[(pin, edge)].condition.when(), "when": sides[edge].when(),
+                       "twin_when": twins[(pin, edge)].condition.when(),
+                       "when": "&".join(p if v else f"!{p}" for p, v in sides[edge].items()),
                        "delay_pin_ns": delays["pin"], "delay_capacitor_ns": delays["capacitor"],
                        "delay_open_ns": delays["open"], "increment_pin_ns": delays["pin"] - delays["open"],
                        "increment_capacitor_ns": delays["capacitor"] - delays["open"],

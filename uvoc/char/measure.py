@@ -332,7 +332,7 @@ class CellPlan:
                 times = self.row_times(pin, edge, self.slews[middle])
                 row = Row(pin, dict(side), edge, middle, self.slews[middle], list(map(float, times)),
                           self.stop_estimate(times, pin, out_edge), [Target(output, index, condition, out_edge)])
-                row.key = self.bench.key([load], self._capacitance_row("key", row))
+                row.key = self.bench.key([load], self.capacitance_row("key", row))
                 rows.append(row)
         unmeasured = [pin for pin in self.view.logic.inputs if not any(row.related == pin for row in rows)]
         if unmeasured:
@@ -364,7 +364,7 @@ class CellPlan:
             raise MeasureError(f"{self.view.name} {row.related} {row.in_edge}: charge has the wrong sign")
         return capacitance
 
-    def _capacitance_row(self, name, row):
+    def capacitance_row(self, name, row):
         built = self.bench.row(name, row.related, row.side, row.in_edge,
                                [(t.output, t.out_edge) for t in row.targets], row.times, self.levels, 1, row.stop)
         end, _ = self.capacitance_window(row)
@@ -376,7 +376,7 @@ class CellPlan:
         missing = [row for row in rows if row.key not in self.store.points]
         if not missing:
             return
-        session = [self._capacitance_row(f"q{k}", row) for k, row in enumerate(missing)]
+        session = [self.capacitance_row(f"q{k}", row) for k, row in enumerate(missing)]
         values = decks.run(os.path.join(self.folder, f"w{worker}"), self.bench.render([load], session, "capacitance"))
         points = []
         for k, row in enumerate(missing):
