@@ -214,7 +214,9 @@ Of the 87 stages of the timed paths, the median stage delay error is +3.5% and 1
 - **A fanout pin whose own output does not switch.** The worst stage, +34.8% on inv_1 \_35\_ of compare4 (a[2] fall), drives 8.94 fF in OpenSTA. Of that, 7.10 fF is the B pin of nand3b_4 \_40\_, whose C is low, so that cell's output is held. The written capacitance is the mean over the side states that sensitise the pin, so it carries the channel and Miller charge that a held pin does not draw. The seven stages with a held fanout pin have a median error of +8.1%, against +3.4% for the 80 stages whose fanout pins all switch.
 - **Fast edges.** Inside mapped logic the edges take 20 to 70 ps. The written capacitance is taken at the middle index slew, which is slow enough for the load pin's own output to switch within the charge window (see Why the prediction runs long). An example is inv_1 \_42\_ of adder4, +16.3%, which loads xnor2_1 A, whose output switches.
 
-A definition for held pins would need the charge of every pin in its non-sensitising states, and a choice judged on cases other than these paths. That study has not been run, and it stands in `signoff/pending`.
+`python -m uvoc.char.states` measures the charge of every input pin in every side state, by the same method as the written capacitance: driver waveform at the middle index slew, middle index load, and charge up to the last slew threshold. It runs the sensitising states again, and each of them must give its stored charge point within 0.1%. Given uvoc path's `paths.json`, it also looks up each stage that has a held fanout pin with that pin's held charge. It then simulates each held pin again behind its twin, against a capacitor of its held charge and one of its written value, as the documents' bench checks a pin capacitance. `reports/pin_states_tt_025C_1v80.md` holds the nine cells at tt_025C_1v80 (run at ba7ec1e, on the paths of the run at ebfc655). Some pins draw much less when held, because the held cell's stack is off and its output does not move: nand3b_4 B with C low draws 5.28 fF falling against 7.10 fF written, and nand2_1 A with B low draws 1.36 fF against 1.86 fF. Other pins barely change: nand3b_4 A_N and C, and mux2i_2 S. Behind their twins, the held pins' delays are matched within -4.0% to +8.9% by their held charge, and within +2.6% to +24.4% by their written value. With the held charge, the worst stage, inv_1 \_35\_ (a[2] fall), goes from +34.8% to +18.4% against ngspice.
+
+A Liberty pin capacitance has no state, so a held pin cannot get its own value. The mean over all states would come nearer to held pins, but it would give nand2_1 A falling 1.612 fF. That is outside the 1.851 to 1.877 fF that keeps the documents' bench within 10% (see Measurement settings). The definition is therefore unchanged.
 
 ## Monte Carlo
 
@@ -275,4 +277,4 @@ The two ring kinds of `tests/fixtures/locate/` are 11-stage rings of xnor2_1 (B 
 
 ## Results
 
-`reports/tt_025C_1v80.md` holds the figures of the last CI-style run: the sign-off verdict, the worst delay and slew errors on and between grid points against signoff's own ngspice runs, the median error against the kit's tables with a histogram per cell (the error of every kit table entry that signoff compared, in 5% bins, from signoff's `models/reference.CORNER.csv`), the timed-path errors, the points measured with their CPU time, and the wall time of each part. It is written by `python -m uvoc.report tt_025C_1v80` and names the command and commit of its run. `reports/bench_tt_025C_1v80.md` holds the documents' bench of the same run, per arc and edge, and the pin-capacitance comparison. `reports/release.md` holds the release run of `scripts/release`: the verdict of the release sign-off, per corner the worst delay and slew errors on and between grid points and the kit median, the rise and fall delay of one arc of each cell at every corner (looked up at the middle of the cell's tt_025C_1v80 grid, rows by temperature and from ss to ff, with the pairs out of order; `tests/test_release.py` holds that ss is the slowest and ff the fastest at each temperature on the committed table), the documents' bench and the `max_capacitance` simulation, the cells left out, the points with their CPU and wall time, and the error histograms against the kit's tables of every kit corner. It is written by `python -m uvoc.release` and names the command and commit of its run, and `reports/bench_CORNER.md` holds each corner's bench. `reports/mc_tt_025C_1v80.md` holds the Monte Carlo run of the user's command on the six cells (per arc and edge the mean, sigma and sigma/mean, and `aocv.txt` and `ring_derate.txt` as written), by `python -m uvoc.stats.report`. `reports/ring_tt_025C_1v80.md` holds the ring periods, simulated and predicted, by `python -m uvoc.ring.report`, `reports/ring_derate_tt_025C_1v80.md` the ring derate of the six-cell run against a fresh ring run, by `python -m uvoc.ring.derate`, and `reports/ring_corners.md` the ring periods at the five release corners at 27 C, by `python -m uvoc.ring.report --corners`. `reports/ring_study_xnor2_1_3.md`, `reports/ring_study_xnor2_1_11.md` and `reports/ring_study_o2bb2ai_1_3.md` hold the stage studies of three rings, by `python -m uvoc.ring.study`. `reports/paths_tt_025C_1v80.md` holds the timed paths of the three mapped designs and path6, by `uvoc path --report`. `liberty/` holds written libraries as samples, one for tt, one each for an ss and an ff corner, and one for fs at 27 C (an `unlike_kit` corner).
+`reports/tt_025C_1v80.md` holds the figures of the last CI-style run: the sign-off verdict, the worst delay and slew errors on and between grid points against signoff's own ngspice runs, the median error against the kit's tables with a histogram per cell (the error of every kit table entry that signoff compared, in 5% bins, from signoff's `models/reference.CORNER.csv`), the timed-path errors, the points measured with their CPU time, and the wall time of each part. It is written by `python -m uvoc.report tt_025C_1v80` and names the command and commit of its run. `reports/bench_tt_025C_1v80.md` holds the documents' bench of the same run, per arc and edge, and the pin-capacitance comparison. `reports/release.md` holds the release run of `scripts/release`: the verdict of the release sign-off, per corner the worst delay and slew errors on and between grid points and the kit median, the rise and fall delay of one arc of each cell at every corner (looked up at the middle of the cell's tt_025C_1v80 grid, rows by temperature and from ss to ff, with the pairs out of order; `tests/test_release.py` holds that ss is the slowest and ff the fastest at each temperature on the committed table), the documents' bench and the `max_capacitance` simulation, the cells left out, the points with their CPU and wall time, and the error histograms against the kit's tables of every kit corner. It is written by `python -m uvoc.release` and names the command and commit of its run, and `reports/bench_CORNER.md` holds each corner's bench. `reports/mc_tt_025C_1v80.md` holds the Monte Carlo run of the user's command on the six cells (per arc and edge the mean, sigma and sigma/mean, and `aocv.txt` and `ring_derate.txt` as written), by `python -m uvoc.stats.report`. `reports/ring_tt_025C_1v80.md` holds the ring periods, simulated and predicted, by `python -m uvoc.ring.report`, `reports/ring_derate_tt_025C_1v80.md` the ring derate of the six-cell run against a fresh ring run, by `python -m uvoc.ring.derate`, and `reports/ring_corners.md` the ring periods at the five release corners at 27 C, by `python -m uvoc.ring.report --corners`. `reports/ring_study_xnor2_1_3.md`, `reports/ring_study_xnor2_1_11.md` and `reports/ring_study_o2bb2ai_1_3.md` hold the stage studies of three rings, by `python -m uvoc.ring.study`. `reports/paths_tt_025C_1v80.md` holds the timed paths of the three mapped designs and path6, by `uvoc path --report`, and `reports/pin_states_tt_025C_1v80.md` the input charge of every pin in every side state, by `python -m uvoc.char.states`. `liberty/` holds written libraries as samples, one for tt, one each for an ss and an ff corner, and one for fs at 27 C (an `unlike_kit` corner).
