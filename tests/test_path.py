@@ -144,18 +144,16 @@ def test_refused_design(tmp_path, kit_views, changes):
         netlist_of(tmp_path, edited(tmp_path, FALSE, *changes[:-1]), kit_views)
 
 
-def test_net_driven_twice_is_refused_by_the_command(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("old, new, message", [
+    (".A_N(s), .B(n1), .C(1'b1), .Y(out)", ".A_N(s), .B(in), .C(1'b1), .Y(n1)",
+     "net n1 is driven twice: by u1.Y and by u2.Y"),
+    ("sky130_fd_sc_hd__nand3b_4 u2", "sky130_fd_sc_hd__nosuch_1 u2", "sky130_fd_sc_hd__nosuch_1: unknown cell"),
+    (".C(s), .Y(n1)", ".C(s), Y(n1)", "edited.v:7: ERROR"),
+])
+def test_design_refused_by_the_command(tmp_path, monkeypatch, capsys, old, new, message):
     monkeypatch.chdir(tmp_path)
-    source = edited(tmp_path, FALSE, ".A_N(s), .B(n1), .C(1'b1), .Y(out)", ".A_N(s), .B(in), .C(1'b1), .Y(n1)")
-    assert cli.main(["path", "--design", source, "--lib", SAMPLE]) == 2
-    assert "net n1 is driven twice: by u1.Y and by u2.Y" in capsys.readouterr().err
-
-
-def test_unknown_cell_is_refused(tmp_path, monkeypatch, capsys):
-    monkeypatch.chdir(tmp_path)
-    source = edited(tmp_path, FALSE, "sky130_fd_sc_hd__nand3b_4 u2", "sky130_fd_sc_hd__nosuch_1 u2")
-    assert cli.main(["path", "--design", source, "--lib", SAMPLE]) == 2
-    assert "sky130_fd_sc_hd__nosuch_1: unknown cell" in capsys.readouterr().err
+    assert cli.main(["path", "--design", edited(tmp_path, FALSE, old, new), "--lib", SAMPLE]) == 2
+    assert message in capsys.readouterr().err
 
 
 def test_missing_library_is_refused(tmp_path, monkeypatch, capsys):
@@ -164,13 +162,6 @@ def test_missing_library_is_refused(tmp_path, monkeypatch, capsys):
     assert re.search(r"sky130_fd_sc_hd__\w+: in none of the Liberty files", capsys.readouterr().err)
     assert cli.main(["path", "--design", FALSE, "--lib", str(tmp_path / "nothing" / "*.lib")]) == 2
     assert "no Liberty file matches" in capsys.readouterr().err
-
-
-def test_garbled_verilog_is_refused(tmp_path, monkeypatch, capsys):
-    monkeypatch.chdir(tmp_path)
-    source = edited(tmp_path, FALSE, ".C(s), .Y(n1)", ".C(s), Y(n1)")
-    assert cli.main(["path", "--design", source, "--lib", SAMPLE]) == 2
-    assert "edited.v:7: ERROR" in capsys.readouterr().err
 
 
 # OpenSTA's output
