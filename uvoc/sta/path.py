@@ -686,6 +686,11 @@ def command(args):
             print(f"{entry['design']}: {entry['launch']} {entry['edge']} -> {entry['endpoint']} {entry['end_edge']}  "
                   f"sta {_ps(result.sta)} ps  ngspice {_ps(result.spice['arrival'])} ps  "
                   f"error {result.error * 100:+6.2f}%  {'ok' if result.passed else 'over 10%'}")
+            for stage in result.stages:
+                error = (stage["sta_delay"] - stage["spice_delay"]) / stage["spice_delay"]
+                print(f"    {stage['instance']:>8} {stage['cell'].split('__')[-1]:<10} {stage['arc']:<9} "
+                      f"{stage['edges']:<10}  sta {_ps(stage['sta_delay']):>7} ps  "
+                      f"ngspice {_ps(stage['spice_delay']):>7} ps  {error * 100:+6.1f}%")
         for search in found:
             print(f"{search.design}: {search.edge} launch: {search.note()}")
         searches += found
