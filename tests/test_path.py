@@ -197,6 +197,17 @@ def test_group_that_openstas_takes_must_be_the_vectors(tmp_path, kit_views):
         path.check_groups(timed, dict(conds, u6=["B*!CIN"]))
 
 
+@pytest.mark.parametrize("values, message", [
+    ({"first_0": 1e-10, "last_0": 1e-10, "first_1": 2e-10, "last_1": 3e-10}, "n2 crosses its threshold more than once"),
+    ({"first_0": 1e-10, "last_0": 0.9e-10, "first_1": 2e-10, "last_1": 2e-10}, "n1 crosses its threshold more than once"),
+    ({"first_0": 1e-10, "last_0": 1e-10, "first_1": 2e-10}, "no crossing of n2"),
+])
+def test_path_net_that_crosses_twice_fails(values, message):
+    with pytest.raises(path.PathError, match=message):
+        path.check_crossings(values, ["n1", "n2"], "run")
+    path.check_crossings({"first_0": 1e-10, "last_0": 1e-10, "first_1": 2e-10, "last_1": 2e-10}, ["n1", "n2"], "run")
+
+
 def test_openstas_end_by_a_signal_fails(tmp_path, monkeypatch, capsys):
     folder = tmp_path / "bin"
     folder.mkdir()

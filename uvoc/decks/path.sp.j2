@@ -24,6 +24,10 @@ tran {{ step|si }} {{ stop|si }} 0 {{ step|si }}
 {% for m in measures %}
 meas tran {{ m.name }} trig v({{ m.trig }}) val={{ m.trig_level|si }} {{ m.trig_edge }}=1 targ v({{ m.targ }}) val={{ m.targ_level|si }} {{ m.targ_edge }}=1
 {% endfor %}
+{% for c in crossings %}
+meas tran first_{{ c.index }} when v({{ c.node }})={{ c.level|si }} cross=1
+meas tran last_{{ c.index }} when v({{ c.node }})={{ c.level|si }} cross=last
+{% endfor %}
 meas tran before find v({{ endpoint }}) at={{ start|si }}
 meas tran after find v({{ endpoint }}) at={{ end|si }}
 .endc

@@ -421,6 +421,9 @@ def simulate(netlist, path, corner, libraries, before, after, load, slew, folder
         measures.append({"name": f"slew_{index}", "trig": out, "targ": out, "trig_level": first_level,
                          "targ_level": second_level, "trig_edge": stage.out_edge, "targ_edge": stage.out_edge})
 
+    crossings = [{"index": i, "node": nodes[stage.output_net],
+                  "level": threshold(stage.instance.cell, "output", stage.out_edge)}
+                 for i, stage in enumerate(path.stages)]
     cells = sorted({row["cell"] for row in rows})
     subckts = [netlist.views[c].subckt for c in cells]
     final = vdd if path.end_edge == "rise" else 0.0
@@ -430,7 +433,8 @@ def simulate(netlist, path, corner, libraries, before, after, load, slew, folder
         deck = decks.render("path.sp.j2", title=f"{netlist.design.name} {path.label()}",
                             models=decks.model_lines(corner.process, subckts), temp=corner.temp, vdd=vdd,
                             subckts=[subckt.text for subckt in subckts], instances=rows, launch=nodes[path.launch], source=source,
-                            loads=loads, load=load, measures=measures, endpoint=nodes[path.endpoint],
+                            loads=loads, load=load, measures=measures, crossings=crossings,
+                            endpoint=nodes[path.endpoint],
                             step=step, stop=end + 10 * step, start=start, end=end)
         values = decks.run(folder, deck)
         before_level, after_level = values.get("before"), values.get("after")
@@ -441,6 +445,7 @@ def simulate(netlist, path, corner, libraries, before, after, load, slew, folder
                               f"expected {vdd - final:.2f} V")
         wanted = ["arrival"] + [f"{kind}_{i}" for i in range(len(path.stages)) for kind in ("delay", "slew")]
         if abs(after_level - final) <= 0.1 * vdd and all(name in values for name in wanted):
+            check_crossings(values, [stage.output_net for stage in path.stages], folder)
             derates = [libraries[s.instance.cell].library.number("slew_derate_from_library") for s in path.stages]
             return {"arrival": values["arrival"],
                     "delays": [values[f"delay_{i}"] for i in range(len(path.stages))],
@@ -449,6 +454,18 @@ def simulate(netlist, path, corner, libraries, before, after, load, slew, folder
         window *= 2
     raise PathError(f"{folder}: the path did not settle within {window / 2 * 1e9:.2f} ns "
                       f"after {RETRIES} doublings of the window")
+
+
+def check_crossings(values, nets, folder):
+    """Each path net must cross its output threshold once: a second crossing is a glitch, and the
+    stage delay measured at the first one would not be the path's."""
+    for index, net in enumerate(nets):
+        first, last = values.get(f"first_{index}"), values.get(f"last_{index}")
+        if first is None or last is None:
+            raise PathError(f"{folder}: ngspice found no crossing of {net} at its threshold")
+        if last != first:
+            raise PathError(f"{folder}: {net} crosses its threshold more than once "
+                            f"(at {first * 1e12:.1f} and {last * 1e12:.1f} ps)")
 
 
 def _row(cell, path, slew):

@@ -186,7 +186,7 @@ At tt and ss_n40C_1v60 the extracted tables are within signoff's 10% of the kit'
 1. OpenSTA (`uvoc/sta/path.tcl`) lists the worst paths from an input port to an output port for each launch edge. It reads every input at the given slew (default 53.1329 ps, the third row of the grid) and every output at the given load (default 5 fF). Paths with the same pins are listed once.
 2. The design's logic comes from the cells' functions, which are derived from the kit netlists. For each path, every level of the inputs that decide its side pins is tried, up to 16 of them. A vector must switch every stage. Every side pin must hold its level across the launch, or else sit on an earlier net of the same path, which has settled when the path's edge arrives. The side levels after the launch pick each stage's conditional group. Of the vectors that do this, the one whose groups give the greatest summed table delay is taken, with the stage edges that it gives. A path that no vector sensitises is reported as false and is not simulated. The search goes on down OpenSTA's list, up to ten times N paths, until N paths of each launch edge have a vector.
 3. OpenSTA is run again with the vector as `set_case_analysis` on the other inputs, and on any side pin that sits on an earlier path net. The default groups of conditional arcs are disabled, and so is every other edge into a stage output, because OpenSTA would otherwise take the output slew from them. The run must take exactly the group of each stage's condition, or the path fails. Its arrival is the prediction.
-4. The ngspice deck (`uvoc/decks/path.sp.j2`) holds every cell that drives or loads a path net, as kit subcircuits. Pins on other nets are tied at their level after the launch. The launching input is driven by the first cell's driver waveform at the given slew, every output port carries the load, and the deck uses the corner's temperature and supply and the characterisation's transient settings. The arrival, and each stage's delay and slew, are measured at the library's thresholds.
+4. The ngspice deck (`uvoc/decks/path.sp.j2`) holds every cell that drives or loads a path net, as kit subcircuits. Pins on other nets are tied at their level after the launch. The launching input is driven by the first cell's driver waveform at the given slew, every output port carries the load, and the deck uses the corner's temperature and supply and the characterisation's transient settings. The arrival, and each stage's delay and slew, are measured at the library's thresholds. Each path net must cross its output threshold once, and a second crossing (a glitch) fails the path.
 
 Each path's arrival must be within 10% of ngspice. A path that misses fails CI, and it is never put on the pending list. The report gives, per path, the vector, both arrivals and the stage table. For each stage the table shows the group taken, the input slew, and the load as OpenSTA sums it: the written capacitance of each fanout pin for the net's edge, with the levels of that cell's other pins and whether its output switches. It also shows both delays and both slews.
 
