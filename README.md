@@ -190,7 +190,7 @@ At tt and ss_n40C_1v60 the extracted tables are within signoff's 10% of the kit'
 
 Each path's arrival must be within 10% of ngspice. A path that misses fails CI, and it is never put on the pending list. The report gives, per path, the vector, both arrivals and the stage table. For each stage the table shows the group taken, the input slew, and the load as OpenSTA sums it: the written capacitance of each fanout pin for the net's edge, with the levels of that cell's other pins and whether its output switches. It also shows both delays and both slews.
 
-CI maps `tests/cases/compare4.v`, `mux4.v` and `adder4.v` onto the written tt_025C_1v80 library with `python -m uvoc.map` and times the two worst paths of each launch edge of each, and the one path of each launch edge of `tests/cases/path6.v`. The report is `reports/paths_tt_025C_1v80.md`; it also says how far down OpenSTA's list each launch edge was searched. In its run (at ebfc655), all 14 timed paths are within 10%:
+CI maps `tests/cases/compare4.v`, `mux4.v` and `adder4.v` onto the written tt_025C_1v80 library with `python -m uvoc.map` and times the two worst paths of each launch edge of each, and the one path of each launch edge of `tests/cases/path6.v`. The report is `reports/paths_tt_025C_1v80.md`; it also says how far down OpenSTA's list each launch edge was searched. In its run (at 4138f0e), all 14 timed paths are within 10%:
 
 | design | launch to endpoint | OpenSTA (ps) | ngspice (ps) | error |
 |---|---|---|---|---|
