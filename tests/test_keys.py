@@ -1,3 +1,4 @@
+import os
 import numpy as np
 import pytest
 
@@ -74,3 +75,18 @@ def test_changed_netlist_reuses_no_point(kit_views, long_inverter, header, tmp_p
     assert len(set(clean)) == len(clean) == 2 * len(SLEWS) * len(LOADS)
     assert point_keys(kit_views["inv_1"], header, tmp_path / "again") == clean
     assert not set(clean) & set(point_keys(long_inverter, header, tmp_path / "long"))
+
+
+def test_driver_waveform_key_follows_only_the_characterisation_templates(tmp_path, monkeypatch):
+    import shutil
+
+    from uvoc import decks
+
+    copy = tmp_path / "decks"
+    shutil.copytree(os.path.dirname(decks.__file__), copy)
+    monkeypatch.setattr(decks, "__file__", str(copy / "__init__.py"))
+    before = decks.template_digest()
+    (copy / "path.sp.j2").write_text((copy / "path.sp.j2").read_text() + "* timed paths only\n")
+    assert decks.template_digest() == before
+    (copy / "stage.sp.j2").write_text((copy / "stage.sp.j2").read_text() + "* a stage edit\n")
+    assert decks.template_digest() != before

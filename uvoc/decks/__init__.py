@@ -31,7 +31,7 @@ def stage_deck(title, options=CHARACTERISATION_OPTIONS, seed=None, usage=False, 
     return render("stage.sp.j2", title=title, options=options, seed=seed, usage=usage, **context)
 
 
-CHARACTERISATION_TEMPLATES = ("common.j2", "dc.sp.j2", "path.sp.j2", "stage.sp.j2")
+CHARACTERISATION_TEMPLATES = ("common.j2", "dc.sp.j2", "stage.sp.j2")
 
 
 def template_digest():
