@@ -167,17 +167,30 @@ The kit's cell netlists carry no diffusion areas and no wiring, so tables measur
 
 The point keys hash the whole deck and so the netlist: the two flavours never share a point, and each keeps its own stores, driver waveforms and libraries. Both use the same grids. `signoff/extracted.toml` includes the locked limits and gives signoff's `extracted` key, so signoff matches each extraction against the kit netlist, simulates that very netlist and holds the kit median to its bound for netlists with parasitics, 10%. CI runs the flavour on xnor2_1, inv_1 and nand2_1 at tt_025C_1v80 with its sign-off, and the 11-stage xnor2_1 ring built from the extracted cells against OpenSTA on the extracted library.
 
-`reports/release_extracted.md` is the release run of the flavour at the five kit corners (`scripts/release --flavour extracted --corners ...` at 7101af6, after the plain flavour's run at the same corners). The eighteen-corner run of the flavour has not been made and stands in `signoff/pending`. The extracted medians at the three corners left out were measured by the first sign-off of that run, before their libraries were dropped.
+`reports/release_extracted.md` is the release run of the flavour over the eighteen corners. `scripts/release --flavour extracted` ran at 7e8a267 with six workers, resuming the five kit corners of the run at 7101af6 by point keys. Its characterisation, checks, benches and libraries are those of the report. Its sign-off found the cells left out by the bench missing from `signoff/pending`, so after they were added, `signoff run signoff/release_extracted.toml` and the report were run again at df5a87c. The verdict is `SIGNOFF OPEN release_extracted (not signed off): 4 passed; open: liberty`, where the open items are the cells and corners left out. The thirteen new corners took 37,243 s of ngspice CPU and 7,153 s of wall time to characterise, and the checks, benches and rewrites of all eighteen took 1,807 s. Over every run, the flavour's 279,616 points took 57,143 s of ngspice CPU (0.13 to 0.35 s a point, against about 0.10 s for the plain tables). The extracted medians at the three kit corners left out were measured by the first sign-off of the five-corner run, before their libraries were dropped.
 
 | corner | kit median, plain | kit median, extracted | left out by the bench, plain | extracted |
 |---|---|---|---|---|
+| tt_n40C_1v80 | | | none | buf_1, fa_1 |
 | tt_025C_1v80 | 15.42% | 6.73% | none | none |
+| tt_027C_1v80 | | | none | none |
+| tt_085C_1v80 | | | inv_1, mux2i_2, nand2_1 | inv_1, mux2i_2, nand2_1 |
 | ss_n40C_1v60 | 21.79% | 9.37% | inv_1, mux2i_2, nand2_1, nand3b_4 | buf_1, mux2i_2, nand2_1, o2bb2ai_1 |
+| ss_027C_1v60 | | | inv_1, mux2i_2, nand2_1 | a221oi_1, mux2i_2, nand2_1, o2bb2ai_1 |
+| ss_085C_1v60 | | | a221oi_1, buf_1, inv_1, mux2i_2, nand2_1 | a221oi_1, inv_1, o2bb2ai_1 |
 | ss_100C_1v60 | over 25%, corner left out | 11.71%, corner left out | a221oi_1, buf_1, inv_1, mux2i_2, nand2_1 | a221oi_1, inv_1, o2bb2ai_1 |
 | ff_n40C_1v95 | 12.90% | 19.62%, corner left out | nand2_1 | buf_1, fa_1, nand2_1 |
+| ff_027C_1v95 | | | mux2i_2, nand2_1 | buf_1, mux2i_2, nand2_1 |
+| ff_085C_1v95 | | | inv_1, mux2i_2, nand2_1, nand3b_4 | buf_1, mux2i_2, nand2_1 |
 | ff_100C_1v95 | 13.42% | 24.41%, corner left out | inv_1, mux2i_2, nand2_1, nand3b_4 | buf_1, mux2i_2, nand2_1 |
+| sf_n40C_1v80 | | | fa_1, nand3b_4 | fa_1, nand3b_4 |
+| sf_027C_1v80 | | | fa_1, nand3b_4 | fa_1, nand3b_4 |
+| sf_085C_1v80 | | | nand2_1 | fa_1, nand2_1 |
+| fs_n40C_1v80 | | | inv_1, mux2i_2, nand2_1 | inv_1, o2bb2ai_1 |
+| fs_027C_1v80 | | | inv_1, mux2i_2, nand2_1 | inv_1, o2bb2ai_1 |
+| fs_085C_1v80 | | | a221oi_1, inv_1, mux2i_2, nand2_1, nand3b_4, o2bb2ai_1 | inv_1, nand2_1, o2bb2ai_1 |
 
-At tt and ss_n40C_1v60 the extracted tables are within signoff's 10% of the kit's, where the plain ones were 15% and 22% off. At ff the extracted tables move away from the kit's, which the plain ones were nearer. The bench still leaves out cells at ss and ff in both flavours, nearly always on the output slew. The 11-stage xnor2_1 ring of extracted cells was +4.57% against OpenSTA on the extracted library (CI at 5f5ba02), where the plain ring is +5.40%.
+The plain columns are those of `reports/release.md` (`scripts/release` at 32b4514), and, at the kit corners, of the plain flavour's run at the same corners before the extracted one. The bench leaves out 48 cell-corners of the plain flavour and 44 of the extracted one, counting the bench of the three corners whose libraries are dropped. At tt and ss_n40C_1v60 the extracted tables are within signoff's 10% of the kit's, where the plain ones were 15% and 22% off. At ff the extracted tables move away from the kit's, which the plain ones were nearer. In both flavours the bench misses are nearly all on the output slew. The extracted flavour leaves out fewer cells at the three fs corners, ss_085C_1v60, ss_100C_1v60, ff_085C_1v95 and ff_100C_1v95. It leaves out more at tt_n40C_1v80, ss_027C_1v60, ff_n40C_1v95, ff_027C_1v95 and sf_085C_1v80. The 11-stage xnor2_1 ring of extracted cells was +4.57% against OpenSTA on the extracted library (CI at 5f5ba02), where the plain ring is +5.40%.
 
 ## Timed paths
 
