@@ -138,6 +138,7 @@ def test_too_many_inputs_to_enumerate(tmp_path, kit_views):
      ".C(1'b1), .Y(n1));\n  sky130_fd_sc_hd__nand3b_4 u2", "net n1 is driven twice: by u1.Y and by u9.Y"),
     (".C(s), .Y(n1)", ".C(s), .Y(in)", "net in is driven twice: by the input port and by u1.Y"),
     ("wire n1;", "wire n1, n2;", ".C(1'b1), .Y(out)", ".C(1'b1), .Y(n2)", "output out is driven by no cell"),
+    (".B(in), .C(s)", ".B(out), .C(s)", "combinational loop through u1, u2"),
 ])
 def test_refused_design(tmp_path, kit_views, changes):
     with pytest.raises(path.PathError, match=re.escape(changes[-1])):
@@ -179,6 +180,13 @@ def test_paths_are_read_from_openstas_lines():
 def test_garbled_openstas_line_fails(line):
     with pytest.raises(path.PathError, match="unread OpenSTA line"):
         path.read_paths("path rise\n" + line + "\n", "worst.log")
+
+
+def test_path_that_steps_through_a_port_is_refused(tmp_path, kit_views):
+    netlist = netlist_of(tmp_path, FANOUT, kit_views)
+    points = [path.Point(name, "rise", 0.0, 5e-11) for name in ("in", "u1/B", "out1", "u2/Y", "out1")]
+    with pytest.raises(path.PathError, match="OpenSTA path steps from u1/B to out1"):
+        path.path_of(netlist, points + [path.Point("out1", "rise", 0.0, 5e-11)])
 
 
 def test_group_that_openstas_takes_must_be_the_vectors(tmp_path, kit_views):

@@ -18,7 +18,6 @@ SEARCH = 10
 RETRIES = 2
 BUILD = os.path.join("build", "path")
 EDGES = ("rise", "fall")
-FLIP = {"rise": "fall", "fall": "rise"}
 MARK = {"^": "rise", "v": "fall"}
 
 
@@ -83,7 +82,7 @@ def connect(design, views):
                 if net in drivers:
                     first = drivers[net]
                     raise PathError(f"net {net} is driven twice: by {first[0].name}.{first[1]} "
-                                      f"and by {instance.name}.{pin}")
+                                    f"and by {instance.name}.{pin}")
                 drivers[net] = (instance, pin)
             elif isinstance(net, str):
                 readers.setdefault(net, []).append((instance, pin))
@@ -130,8 +129,6 @@ class Stage:
     in_edge: str
     out_edge: str
     condition: object = None
-    liberty: object = None
-    when: str = ""
 
     @property
     def input_net(self):
@@ -170,6 +167,8 @@ def path_of(netlist, points):
         raise PathError(f"OpenSTA path from {first.pin} to {last.pin} is not from an input to an output port")
     stages = []
     for into, out in zip(points[1:-1:2], points[2:-1:2]):
+        if "/" not in into.pin or "/" not in out.pin:
+            raise PathError(f"OpenSTA path steps from {into.pin} to {out.pin}")
         name, pin = into.pin.rsplit("/", 1)
         other, output = out.pin.rsplit("/", 1)
         if name != other or name not in instances:
@@ -183,7 +182,7 @@ def path_of(netlist, points):
     for stage, net in zip(stages, nets):
         if stage.input_net != net:
             raise PathError(f"OpenSTA path enters {stage.instance.name}.{stage.pin} from {stage.input_net}, "
-                              f"not from {net}")
+                            f"not from {net}")
     if nets[-1] != last.pin:
         raise PathError(f"OpenSTA path ends at {last.pin}, its last stage drives {nets[-1]}")
     return Path(first.pin, first.edge, last.pin, last.edge, stages, points)
@@ -204,7 +203,7 @@ def sensitise(netlist, path, delay=lambda stage, condition, edge: 0.0):
     cone = [net for net in netlist.cone(sides) if net != path.launch]
     if len(cone) > MAX_INPUTS:
         raise PathError(f"path {path.label()}: {len(cone)} inputs decide its side inputs, "
-                          f"at most {MAX_INPUTS} are enumerated")
+                        f"at most {MAX_INPUTS} are enumerated")
     held = {net: 0 for net in netlist.design.inputs if net != path.launch}
     nets = path.nets
     best = None
@@ -319,7 +318,7 @@ def case_path(files, verilog, design, slew, load, path, vector, forced, folder):
     found = read_paths(output, os.path.join(folder, "case.log"))
     if len(found) != 1:
         raise PathError(f"OpenSTA gave {len(found)} paths for {path.label()} under the vector; "
-                          f"see {os.path.join(folder, 'case.log')}")
+                        f"see {os.path.join(folder, 'case.log')}")
     return found[0]
 
 
@@ -338,13 +337,14 @@ def _literals(cond):
 
 def check_groups(path, conds):
     """Each stage under the vector must take exactly the group of its condition."""
-    for stage, condition in zip(path.stages, (s.condition for s in path.stages)):
+    for stage in path.stages:
+        condition = stage.condition
         found = conds.get(stage.instance.name, [])
         single = len(stage.view.arc(stage.output, stage.pin).conditions) == 1
         expected = {} if single else condition.side
         if len(found) != 1 or _literals(found[0]) != expected:
             raise PathError(f"{stage.instance.name}: OpenSTA takes the groups {found or 'none'} under the "
-                              f"vector, the vector gives {condition.when() if not single else 'the default group'}")
+                            f"vector, the vector gives {condition.when() if not single else 'the default group'}")
 
 
 # ngspice
@@ -354,12 +354,12 @@ def _nodes(nets):
     for net in nets:
         node = "n" + re.sub(r"[^a-z0-9]", "_", net.lower())
         if node in nodes.values():
-            raise PathError(f"net {net} collides with another net in ngspice, which ignores case")
+            raise PathError(f"net {net} takes the ngspice node {node} of another net")
         nodes[net] = node
     return nodes
 
 
-def deck_context(netlist, path, before, after, load):
+def deck_context(netlist, path, before, after):
     """Instances, tied pins and loads of the deck: every cell that drives or loads a path net."""
     design = netlist.design
     nets = path.nets
@@ -392,7 +392,7 @@ def deck_context(netlist, path, before, after, load):
 
 def simulate(netlist, path, corner, libraries, before, after, load, slew, folder, estimate):
     """ngspice arrival, stage delays and slews of one path, in seconds."""
-    rows, nodes, loads, held = deck_context(netlist, path, before, after, load)
+    rows, nodes, loads, held = deck_context(netlist, path, before, after)
     first = libraries[path.stages[0].instance.cell]
     slew_row, points = first.driver_waveform(path.stages[0].pin, path.edge, _row(first, path, slew))
     vdd = corner.vdd
@@ -442,7 +442,7 @@ def simulate(netlist, path, corner, libraries, before, after, load, slew, folder
             raise PathError(f"{folder}: ngspice gave no output level around the launch")
         if abs(before_level - (vdd - final)) > 0.1 * vdd:
             raise PathError(f"{folder}: output at {before_level:.3f} V before the launch, "
-                              f"expected {vdd - final:.2f} V")
+                            f"expected {vdd - final:.2f} V")
         wanted = ["arrival"] + [f"{kind}_{i}" for i in range(len(path.stages)) for kind in ("delay", "slew")]
         if abs(after_level - final) <= 0.1 * vdd and all(name in values for name in wanted):
             check_crossings(values, [stage.output_net for stage in path.stages], folder)
@@ -453,7 +453,7 @@ def simulate(netlist, path, corner, libraries, before, after, load, slew, folder
                     "held": held, "slew": slew_row}
         window *= 2
     raise PathError(f"{folder}: the path did not settle within {window / 2 * 1e9:.2f} ns "
-                      f"after {RETRIES} doublings of the window")
+                    f"after {RETRIES} doublings of the window")
 
 
 def check_crossings(values, nets, folder):
@@ -477,7 +477,7 @@ def _row(cell, path, slew):
         if abs(value * unit - slew) <= 1e-6 * slew:
             return row
     raise PathError(f"input slew {slew * 1e12:g} ps is not a row of the driver waveform of "
-                      f"{cell.name}/{pin} ({', '.join(f'{s * unit * 1e12:g}' for s in slews)} ps)")
+                    f"{cell.name}/{pin} ({', '.join(f'{s * unit * 1e12:g}' for s in slews)} ps)")
 
 
 # the flow
