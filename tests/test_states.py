@@ -19,8 +19,9 @@ def stored_plan(value):
 
 
 def entry(value, side=None, sensitises=True, edge="fall"):
-    return {"cell": NAND3B, "pin": "B", "edge": edge, "side": side or {"A_N": 0, "C": 1},
-            "sensitises": sensitises, "capacitance_pf": value}
+    side = side or {"A_N": 0, "C": 1}
+    return {"cell": NAND3B, "pin": "B", "edge": edge, "side": side, "sensitises": sensitises,
+            "when": "&".join(p if v else f"!{p}" for p, v in side.items()), "capacitance_pf": value}
 
 
 @pytest.mark.parametrize("value, agrees", [(7.0e-3 * 1.00099, True), (7.0e-3 * 1.00101, False),
@@ -47,10 +48,15 @@ def test_summary_ranges_in_either_order(values):
     assert row["all"] == pytest.approx((7.1e-3 + 5.0e-3 + 6.0e-3) / 3)
 
 
-def path_entry(state="A_N=0 C=0 held"):
-    fanout = [{"pin": "u2/B", "cell": NAND3B, "capacitance": 7.102e-15, "state": "A_N=0 C=1 switches"},
-              {"pin": "u3/B", "cell": NAND3B, "capacitance": 7.102e-15, "state": state}]
+def path_entry(side=None):
+    side = side or {"A_N": 0, "C": 0}
+    state = " ".join(f"{p}={v}" for p, v in side.items()) + " held"
+    fanout = [{"pin": "u2/B", "cell": NAND3B, "capacitance": 7.102e-15, "side": {"A_N": 0, "C": 1},
+               "switches": True, "state": "A_N=0 C=1 switches"},
+              {"pin": "u3/B", "cell": NAND3B, "capacitance": 7.102e-15, "side": side, "switches": False,
+               "state": state}]
     stage = {"instance": "u1", "cell": NAND3B, "arc": "B->Y", "edges": "rise->fall", "when": "",
+             "sense": "negative_unate",
              "input_slew": 53.1329e-12, "load": 14.204e-15, "fanout": fanout, "sta_delay": 80e-12,
              "spice_delay": 70e-12}
     return {"design": "d", "launch": "in", "edge": "rise", "false": False, "stages": [stage]}
@@ -65,13 +71,14 @@ def test_held_stage_against_the_tables():
     timing = next(t for t in cell.pin("Y").get_groups("timing") if read.text(t["related_pin"]) == "B")
     slews, loads, values = cell.raw_table(timing, "cell_fall")
     assert stage["table_held"] == pytest.approx(read.bilinear(slews, loads, values, 0.0531329, 0.012102) * 1e-9)
-    assert states.held_pins([stage], found) == [(NAND3B, "B", {"A_N": 0, "C": 0})]
+    assert states.held_pins([stage]) == [(NAND3B, "B", {"A_N": 0, "C": 0})]
 
 
 def test_held_stage_of_a_state_not_measured_fails():
     cell = read.Library.read(SAMPLE).cell(NAND3B)
     with pytest.raises(measure.MeasureError, match=r"u3/B .* fall with A_N=1 C=0: not measured"):
-        states.held_stages([path_entry("A_N=1 C=0 held")], [entry(5.0e-3, {"A_N": 0, "C": 0}, False)], {NAND3B: cell})
+        states.held_stages([path_entry({"A_N": 1, "C": 0})], [entry(5.0e-3, {"A_N": 0, "C": 0}, False)],
+                           {NAND3B: cell})
 
 
 @pytest.mark.parametrize("text", [None, "{not json", '{"search": []}'])

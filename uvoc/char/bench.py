@@ -5,6 +5,7 @@ from dataclasses import dataclass
 
 from .. import decks, kit, report
 from ..liberty import read
+from ..logic import arcs
 from . import measure, plan as plan_module, stage, twin, waveform
 
 TOLERANCE = 0.10
@@ -427,7 +428,7 @@ def capacitance_check(view, liberty, twins, probes, corner, header, pin, folder,
         error, passed = compare(delays["capacitor"], delays["pin"])
         result.append({"cell": view.name, "pin": pin, "edge": edge, "capacitance_pf": written[edge],
                        "twin_when": twins[(pin, edge)].condition.when(),
-                       "when": "&".join(p if v else f"!{p}" for p, v in sides[edge].items()),
+                       "when": arcs.when_of(sides[edge]),
                        "delay_pin_ns": delays["pin"], "delay_capacitor_ns": delays["capacitor"],
                        "delay_open_ns": delays["open"], "increment_pin_ns": delays["pin"] - delays["open"],
                        "increment_capacitor_ns": delays["capacitor"] - delays["open"],

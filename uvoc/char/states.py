@@ -8,6 +8,7 @@ import sys
 
 from .. import decks, kit, report
 from ..liberty import read
+from ..logic import arcs
 from . import bench, measure, stage
 from . import plan as plan_module
 
@@ -54,7 +55,8 @@ def measure_states(plan, folder):
             raise measure.MeasureError(f"{plan.view.name} {row.related} {row.in_edge} with "
                                        f"{_state(row.side)}: no charge measured")
         found.append({"cell": plan.view.name, "pin": row.related, "edge": row.in_edge, "side": row.side,
-                      "sensitises": condition is not None, "capacitance_pf": plan.charge_capacitance(charge, row)})
+                      "sensitises": condition is not None, "when": arcs.when_of(row.side) or "1",
+                      "capacitance_pf": plan.charge_capacitance(charge, row)})
     return found
 
 
@@ -71,7 +73,7 @@ def check_stored(plan, found):
     for entry in found:
         if not entry["sensitises"]:
             continue
-        when = "&".join(p if v else f"!{p}" for p, v in entry["side"].items()) or "1"
+        when = entry["when"]
         key = (entry["pin"], entry["edge"], when)
         if key not in stored:
             raise measure.MeasureError(f"{plan.view.name} {entry['pin']} {entry['edge']} when {when}: "
@@ -95,33 +97,40 @@ def summary(found, written):
     return rows
 
 
+def _key(cell, pin, edge, side):
+    return cell, pin, edge, tuple(sorted(side.items()))
+
+
 def held_stages(paths, found, libraries):
     """Stages of timed paths with a held fanout pin: OpenSTA's delay, ngspice's, and the table at the
     same input slew with each held pin's load replaced by its measured charge in its state."""
-    measured = {(e["cell"], e["pin"], e["edge"], _state(e["side"])): e["capacitance_pf"] for e in found}
+    measured = {_key(e["cell"], e["pin"], e["edge"], e["side"]): e["capacitance_pf"] for e in found}
     result = []
     for entry in paths:
         if entry["false"]:
             continue
         for stage_entry in entry["stages"]:
-            held = [f for f in stage_entry["fanout"] if f["state"].endswith(" held")]
+            held = [f for f in stage_entry["fanout"] if not f["switches"]]
             if not held:
                 continue
             out_edge = stage_entry["edges"].split("->")[1]
             load = stage_entry["load"]
-            for pin in held:
-                state = pin["state"][:-len(" held")] or "no other input"
-                key = (pin["cell"], pin["pin"].split("/")[1], out_edge, state)
+            pins = []
+            for fanout in held:
+                pin = fanout["pin"].split("/")[1]
+                key = _key(fanout["cell"], pin, out_edge, fanout["side"])
                 if key not in measured:
-                    raise measure.MeasureError(f"{pin['pin']} ({pin['cell']}) {out_edge} with {state}: not measured")
-                load += measured[key] * 1e-12 - pin["capacitance"]
+                    raise measure.MeasureError(f"{fanout['pin']} ({fanout['cell']}) {out_edge} with "
+                                               f"{_state(fanout['side'])}: not measured")
+                load += measured[key] * 1e-12 - fanout["capacitance"]
+                pins.append((fanout["cell"], pin, fanout["side"]))
             cell = libraries[stage_entry["cell"]]
             related, output = stage_entry["arc"].split("->")
-            timing = _timing(cell, output, related, stage_entry["when"], stage_entry["edges"])
+            when = stage_entry["when"] or None
+            timing = cell.timing(output, related, when, None if when else stage_entry["sense"])
             delay, _ = cell.lookup(timing, out_edge, stage_entry["input_slew"] * 1e9, load * 1e12)
             result.append({"design": entry["design"], "launch": f"{entry['launch']} {entry['edge']}",
-                           "fanout_cells": {p["pin"]: p["cell"] for p in held},
-                           "instance": stage_entry["instance"], "cell": stage_entry["cell"],
+                           "held_pins": pins, "instance": stage_entry["instance"], "cell": stage_entry["cell"],
                            "arc": stage_entry["arc"], "edges": stage_entry["edges"],
                            "held": ", ".join(f"{p['pin']} ({p['state']})" for p in held),
                            "load": stage_entry["load"], "load_held": load, "sta": stage_entry["sta_delay"],
@@ -129,16 +138,12 @@ def held_stages(paths, found, libraries):
     return result
 
 
-def held_pins(stages, found):
+def held_pins(stages):
     """(cell, pin, side) of every held fanout pin of the stages, once each."""
-    sides = {(e["cell"], e["pin"], _state(e["side"])): e["side"] for e in found if not e["sensitises"]}
     pins = {}
     for entry in stages:
-        for text in entry["held"].split(", "):
-            name, state = text[:-1].split(" (", 1)
-            state = state[:-len(" held")] or "no other input"
-            cell = entry["fanout_cells"][name]
-            pins[(cell, name.split("/")[1], state)] = sides[(cell, name.split("/")[1], state)]
+        for cell, pin, side in entry["held_pins"]:
+            pins[(cell, pin, tuple(sorted(side.items())))] = side
     return [(cell, pin, side) for (cell, pin, _), side in sorted(pins.items())]
 
 
@@ -159,13 +164,6 @@ def second_simulation(corner, cell, pin, side, found, liberty, folder):
              "written_pf": w["capacitance_pf"], "pin_ns": h["delay_pin_ns"], "held_ns": h["delay_capacitor_ns"],
              "written_ns": w["delay_capacitor_ns"], "held_error": h["error"], "written_error": w["error"]}
             for h, w in zip(held, written)]
-
-
-def _timing(cell, output, related, when, edges):
-    if when:
-        return cell.timing(output, related, when)
-    senses = {"rise->rise": "positive_unate", "fall->fall": "positive_unate"}
-    return cell.timing(output, related, None, senses.get(edges, "negative_unate"))
 
 
 def render(corner, rows, stages, second, command, run_commit):
@@ -231,16 +229,15 @@ def main(argv=None):
             cell_found = measure_states(plan, os.path.join(BUILD, corner.name, name))
             check_stored(plan, cell_found)
             found += cell_found
-            cell = libraries[name] if name in libraries else None
-            if cell is None:
+            if name not in libraries:
                 raise measure.MeasureError(f"{name}: no written Liberty at {corner.name}")
             for pin in plan.view.logic.inputs:
                 for edge in EDGES:
-                    written[(name, pin, edge)] = cell.capacitance(pin, edge)
+                    written[(name, pin, edge)] = libraries[name].capacitance(pin, edge)
         stages, second = [], []
         if entries is not None:
             stages = held_stages(entries, found, libraries)
-            for cell, pin, side in held_pins(stages, found):
+            for cell, pin, side in held_pins(stages):
                 folder = os.path.join(BUILD, corner.name, "second", f"{cell}_{pin}_{_state(side).replace(' ', '_')}")
                 second += second_simulation(corner, cell, pin, side, found, libraries[cell], folder)
     except (OSError, ValueError, KeyError, TypeError, kit.KitError, measure.MeasureError, read.LibertyError,

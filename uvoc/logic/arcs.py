@@ -10,13 +10,18 @@ class ExpressionError(Exception):
     pass
 
 
+def when_of(side):
+    """The Liberty when of side levels, in their order."""
+    return "&".join(pin if bit else f"!{pin}" for pin, bit in side.items())
+
+
 @dataclass
 class Condition:
     side: dict
     sense: str
 
     def when(self):
-        return "&".join(pin if bit else f"!{pin}" for pin, bit in self.side.items())
+        return when_of(self.side)
 
     def sdf_cond(self):
         return " && ".join(f"{pin} == 1'b{bit}" for pin, bit in self.side.items())

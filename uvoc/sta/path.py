@@ -595,17 +595,19 @@ def time_design(verilog, pattern, corner_name="tt_025C_1v80", worst=2, load=LOAD
             fanout = []
             for instance, pin in netlist.readers.get(stage.output_net, []):
                 logic = netlist.views[instance.cell].logic
-                others = " ".join(f"{p}={netlist.value(instance.pins[p], after)}" for p in logic.inputs if p != pin)
+                side = {p: netlist.value(instance.pins[p], after) for p in logic.inputs if p != pin}
+                others = " ".join(f"{p}={level}" for p, level in side.items())
                 switches = any(before[instance.pins[o]] != after[instance.pins[o]]
                                for o in logic.outputs if isinstance(instance.pins.get(o), str))
                 fanout.append({"pin": f"{instance.name}/{pin}", "cell": instance.cell,
                                "capacitance": libraries[instance.cell].capacitance(pin, stage.out_edge) * 1e-12,
+                               "side": side, "switches": switches,
                                "state": f"{others} {'switches' if switches else 'held'}".strip()})
             result.stages.append({
                 "instance": stage.instance.name, "cell": stage.instance.cell,
                 "arc": f"{stage.pin}->{stage.output}", "edges": f"{stage.in_edge}->{stage.out_edge}",
                 "when": stage.condition.when() if len(stage.view.arc(stage.output, stage.pin).conditions) > 1
-                else "", "input_slew": into.slew,
+                else "", "sense": stage.condition.sense, "input_slew": into.slew,
                 "load": net_load(netlist, libraries, stage.output_net, stage.out_edge, load),
                 "port": load if stage.output_net in design.outputs else 0.0, "fanout": fanout,
                 "sta_delay": out.arrival - into.arrival, "spice_delay": result.spice["delays"][index],
