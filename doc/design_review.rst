@@ -289,3 +289,74 @@ Third round
      - medium
      - Such a corner refines a grid entry of its own.
      - ``spec:voltage-beyond-kit`` (not built).
+
+Fourth round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - LVF on xnor2_1 is 72 sigma points a sample (4 conditions, 2 edges, 9 points); 100 samples at about
+       0.12 s a point take 12 to 14 minutes on two loaded cores against a share of 5, which puts CI at 64 to
+       66 minutes.
+     - medium
+     - CI writes LVF for inv_1 (18 points a sample) with its own fresh 11-stage chain run, and the xnor2_1
+       chain proof is a release run.
+     - ``spec:pocv-sigma-liberty`` (not built).
+   * - V2
+     - Yosys's ABC refuses a library that holds xnor2_1 alone ("Library with only 1 cell classes cannot be
+       used"), on a mixed and on an XNOR-only design.
+     - medium
+     - CI's library at tt_025C_1v40 holds xnor2_1, inv_1 and nand2_1.
+     - ``spec:voltage-beyond-kit`` (not built); the case of a library that cannot map stands as
+       ``test_map.py::test_library_without_inverter_fails_in_abc``.
+   * - V3
+     - LVF written for one cell only breaks the equality of the corner library with its split files, and a
+       sign-off that runs before Monte Carlo lets tables added later ship unsigned.
+     - high
+     - A cell holds the sigma tables of all its groups or of none, the corner library carries what the split
+       files do, and ``uvoc mc --lvf`` runs before the final ``write`` and ``signoff run``.
+     - ``spec:pocv-sigma-liberty`` (not built); the equality of the corner library with the split files is
+       ``test_liberty.py::test_corner_library_holds_the_split_cell_groups``.
+   * - V4
+     - The bench-point sigmas of xnor2_1 differ by 1.02 to 1.36 times between edges, so with 30% bounds and
+       about 10% noise on two 100-sample estimates a swapped edge passes in three of its four groups, and
+       an inverting chain alternates edges, so the chain proof cannot see it either.
+     - high
+     - The per-edge check takes the group and point whose edges differ most and fails unless they differ by
+       at least 1.6 times (fa_1 A to SUM at !B&CIN is 1.61 times at the bench point).
+     - ``spec:pocv-sigma-liberty`` (not built).
+   * - V5
+     - sf and fs at 1.40 V planned at 25 C have no corner of the same temperature at 1.80 V to pair with,
+       and a supply proof read from libraries has no delay for cells that a corner leaves out (inv_1,
+       mux2i_2, nand2_1 and nand3b_4 at ss_n40C_1v60).
+     - medium
+     - sf and fs low-supply corners at 27 C, and delays read from the stored points.
+     - ``spec:voltage-beyond-kit`` (not built).
+   * - V6
+     - The README gave ``default_max_transition`` as 1.5 ns in every kit file, while the ss files at lower
+       supplies give 5.0 or 10 ns.
+     - low
+     - The README's Grids section gives the values that the kit files hold.
+     - ``test_kit.py::test_default_max_transition_of_the_kit_headers`` (10 ns at ss_100C_1v40, 5 ns at
+       ss_n40C_1v28, 1.5 ns at ss_n40C_1v60 and ff_n40C_1v56); ``test_liberty.py::test_area_and_max_capacitance``
+       holds the written value to the header's; the README's Grids section.
+   * - V7
+     - signoff refuses a configuration that includes the limits files of two kits, so an hdll configuration
+       that included the hd limits could not run.
+     - medium
+     - ``signoff/hdll.toml`` and ``signoff/release_hdll.toml`` include only ``signoff/hdll.limits.toml``,
+       which is copied from the lock unchanged.
+     - ``signoff lock``; ``spec:hdll-twins`` (not built).
+   * - V8
+     - An hd cell set beside its hdll twin at different slews or loads compares the grids, not the cells.
+     - low
+     - The delays are taken at the hd grid's middle point, interpolated in the hdll table.
+     - ``spec:hdll-twins`` (not built).

@@ -139,3 +139,11 @@ def test_header_without_kit_liberty_of_process():
 def test_kit_corners_pick_their_own_liberty():
     for name in ("tt_025C_1v80", "ss_n40C_1v60", "ss_100C_1v60", "ff_n40C_1v95", "ff_100C_1v95"):
         assert kit.header_corner(kit.parse_corner(name)) == name
+
+
+@pytest.mark.parametrize("corner, limit", [("ss_100C_1v40", 10.0), ("ss_n40C_1v28", 5.0), ("ss_n40C_1v60", 1.5),
+                                           ("ff_n40C_1v56", 1.5)])
+def test_default_max_transition_of_the_kit_headers(corner, limit):
+    # the ss files at low supplies set 5 or 10 ns, the rest 1.5 ns
+    header = kit.kit_header(kit.kit_liberties()[corner])
+    assert float(header["default_max_transition"]) == limit
