@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from uvoc import kit, netlist
@@ -83,3 +85,57 @@ def test_subckt_names_in_order():
     assert netlist.subckt_names("* none\nR1 a b 1\n") == []
     with pytest.raises(netlist.NetlistError, match="continuation with no line before it"):
         netlist.subckt_names("+ .subckt orphan A\n")
+
+
+def extracted(*lines):
+    return ".subckt c A Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n" + "\n".join(lines) + "\n.ends\n"
+
+
+def test_resistor_read_into_its_nets_and_size():
+    subckt = find_subckt(extracted("C0 A Y 0.1f", "R0A m5_250_389# Y sky130_fd_pr__res_generic_m5 W=3.02 l=2.5m",
+                                   "R1 Y A sky130_fd_pr__res_generic_m1 l=0.4 w=1.5e-1"), "c", extracted=True)
+    assert [d.name for d in subckt.devices] == ["X0"]
+    assert subckt.parasitics == 1
+    first, second = subckt.resistors
+    assert (first.name, first.first, first.second, first.model, first.line) == (
+        "R0A", "m5_250_389#", "Y", "sky130_fd_pr__res_generic_m5", 4)
+    assert (first.width, first.length) == pytest.approx((3.02, 0.0025))
+    assert (second.first, second.second, second.width, second.length) == ("Y", "A", pytest.approx(0.15), 0.4)
+
+
+def test_resistor_refused_in_a_cell_netlist():
+    line = "R0 A Y sky130_fd_pr__res_generic_m5 w=1 l=1"
+    with pytest.raises(NetlistError, match=rf"line 3: R0: only transistors are read: {line}$"):
+        find_subckt(extracted(line), "c")
+
+
+@pytest.mark.parametrize("line, reason", [
+    ("R0 A Y sky130_fd_pr__res_generic_m5 w=-7598.44238k l=1.2", "w is not positive"),
+    ("R0 A Y sky130_fd_pr__res_generic_m5 w=1 l=0", "l is not positive"),
+    ("R0 A Y sky130_fd_pr__res_generic_m5 w=1", "no l"),
+    ("R0 A Y sky130_fd_pr__res_generic_m5 l=1", "no w"),
+    ("R0 A Y sky130_fd_pr__res_generic_m5 w=0.48 w=0.045", "w given twice"),
+    ("R0 A Y sky130_fd_pr__res_generic_m5 w=wide l=1", "bad parameter 'w=wide'"),
+    ("R0 A Y sky130_fd_pr__res_generic_m5 w=1 l=1 =2", "bad parameter '=2'"),
+    ("R0 A Y sky130_fd_pr__res_generic_m5 w=1 l=", "bad parameter 'l='"),
+    ("R0 A sky130_fd_pr__res_generic_m5 w=1 l=1", "expected two nets and a model, got 2 fields"),
+    ("R0 A Y VGND sky130_fd_pr__res_generic_m5 w=1 l=1", "expected two nets and a model, got 4 fields"),
+    ("R0 A Y sky130_fd_pr__nfet_01v8 w=1 l=1", "model sky130_fd_pr__nfet_01v8 is not a resistor"),
+], ids=["negative-width", "zero-length", "no-length", "no-width", "width-twice", "bad-value", "no-key",
+        "no-value", "one-net", "three-nets", "not-a-resistor"])
+def test_garbled_resistor_refused_with_its_line(line, reason):
+    with pytest.raises(NetlistError, match=rf"line 3: R0: {reason}: {re.escape(line)}$"):
+        find_subckt(extracted(line), "c", extracted=True)
+
+
+@pytest.mark.parametrize("line", [
+    "R0 A Y 1k",
+    "D0 VGND A sky130_fd_pr__diode_pw2nd_05v5 area=0.4",
+    "L0 A Y 1n",
+    "V0 A Y 0",
+], ids=["value-resistor", "diode", "inductor", "source"])
+def test_unknown_device_refused_with_its_line(line):
+    with pytest.raises(NetlistError, match=rf"line 3: {line.split()[0]}: only transistors are read, with capacitors, "
+                                           rf"resistors of a model and kit devices in an extracted netlist: "
+                                           rf"{re.escape(line)}$"):
+        find_subckt(extracted(line), "c", extracted=True)

@@ -19,6 +19,17 @@ class Device:
     line: int
 
 
+@dataclass(frozen=True)
+class Resistor:
+    name: str
+    first: str
+    second: str
+    model: str
+    width: float
+    length: float
+    line: int
+
+
 @dataclass
 class Subckt:
     name: str
@@ -26,6 +37,7 @@ class Subckt:
     devices: list = field(default_factory=list)
     text: str = ""
     parasitics: int = 0
+    resistors: list = field(default_factory=list)
 
 
 def _logical_lines(text):
@@ -65,7 +77,8 @@ def device_kind(model):
 def find_subckt(text, cell, extracted=False):
     """The named subcircuit of a SPICE text, with its devices read. An extracted netlist may also hold
     capacitors and instances of the kit's other devices (the poly resistor of a tie cell), which are
-    counted as parasitics; a cell netlist holds transistors only."""
+    counted as parasitics, and resistors of a model (the metal resistors that Magic writes as R lines),
+    which are read; a cell netlist holds transistors only."""
     current = None
     opened = 0
     for number, line in _logical_lines(text):
@@ -94,9 +107,12 @@ def find_subckt(text, cell, extracted=False):
             current.devices.append(_device(words, number))
         elif extracted and head[0] in "xc":
             current.parasitics += 1
+        elif extracted and head[0] == "r" and not _is_number(nodes[-1] if nodes else ""):
+            current.resistors.append(_resistor(words, number, line))
         else:
             raise NetlistError(f"line {number}: {words[0]}: only transistors are read"
-                               + (", with capacitors and kit devices in an extracted netlist" if extracted else ""))
+                               + (", with capacitors, resistors of a model and kit devices in an extracted netlist"
+                                  if extracted else "") + f": {line}")
     if current is not None:
         raise NetlistError(f"line {opened}: subcircuit {cell} has no .ends")
     return None
@@ -119,6 +135,46 @@ def _device(words, number):
             raise NetlistError(f"line {number}: {words[0]}: bad parameter '{item}'")
         values.append((key.lower(), value))
     return Device(words[0], drain, gate, source, bulk, model, kind, tuple(values), number)
+
+
+def _is_number(text):
+    try:
+        spice_number(text)
+    except ValueError:
+        return False
+    return True
+
+
+def _resistor(words, number, line):
+    def refuse(reason):
+        return NetlistError(f"line {number}: {words[0]}: {reason}: {line}")
+
+    nodes = [w for w in words[1:] if "=" not in w]
+    if len(nodes) != 3:
+        raise refuse(f"expected two nets and a model, got {len(nodes)} fields")
+    first, second, model = nodes
+    if "res" not in model.lower():
+        raise refuse(f"model {model} is not a resistor")
+    values = {}
+    for item in words[1:]:
+        if "=" not in item:
+            continue
+        key, _, value = item.partition("=")
+        key = key.lower()
+        if key in values:
+            raise refuse(f"{key} given twice")
+        try:
+            if not key:
+                raise ValueError(item)
+            values[key] = spice_number(value)
+        except ValueError:
+            raise refuse(f"bad parameter '{item}'") from None
+    for key in ("w", "l"):
+        if key not in values:
+            raise refuse(f"no {key}")
+        if values[key] <= 0:
+            raise refuse(f"{key} is not positive")
+    return Resistor(words[0], first, second, model, values["w"], values["l"], number)
 
 
 def read_cell(path, cell, extracted=False):

@@ -11,11 +11,16 @@ from ..char.measure import Workers
 OUTPUT = os.path.join("build", "extract")
 HEADER = "* extracted by uvoc extract from the kit's mag view; do not edit"
 DONE = "uvoc extract: script done"
+BOX = "uvoc extract: box"
 
-# without local, magic writes the .ext files beside the kit's own view
+# without local, magic writes the .ext files beside the kit's own view.
+# resistor tee splits each resistor in two halves around its body node, which otherwise keeps the body's
+# capacitors on a node with no DC path and leaves ngspice with a singular matrix at the operating point.
 SCRIPT = """\
 load {view}
 select top cell
+units microns
+puts "{box} [box values]"
 extract do local
 extract do capacitance
 extract do coupling
@@ -26,6 +31,7 @@ extract all
 ext2spice format ngspice
 ext2spice scale off
 ext2spice cthresh 0
+ext2spice resistor tee on
 ext2spice subcircuits top on
 ext2spice merge none
 ext2spice -o {raw}
@@ -36,7 +42,7 @@ quit -noprompt
 _PROBLEM = re.compile(r"error|couldn't|could not|cannot|can't|unrecognized|no such|not found|nothing here"
                       r"|creating new cell", re.I)
 
-Count = namedtuple("Count", "pins transistors capacitors femtofarads")
+Count = namedtuple("Count", "pins transistors resistors capacitors femtofarads")
 
 
 class ExtractError(Exception):
@@ -111,13 +117,34 @@ def canonical(body):
     return devices + [f"C{index} {' '.join(fields)}" for index, fields in enumerate(sorted(capacitors))]
 
 
-def _check(cell, text):
+def _box(cell, log, log_path):
+    """Width and height of the layout in microns, as Magic printed them."""
+    match = re.search(rf"^{re.escape(BOX)} (\S+) (\S+) (\S+) (\S+)\s*$", log, re.M)
+    try:
+        left, bottom, right, top = (float(value) for value in match.groups())
+    except (AttributeError, ValueError):
+        raise ExtractError(f"{cell}: magic printed no layout box (log {log_path})") from None
+    if right <= left or top <= bottom:
+        raise ExtractError(f"{cell}: magic printed an empty layout box {left} {bottom} {right} {top} (log {log_path})")
+    return right - left, top - bottom
+
+
+def _check(cell, text, box):
     try:
         found = netlist.find_subckt(text, cell, extracted=True)
     except netlist.NetlistError as error:
         raise ExtractError(f"{cell}: extracted netlist: {error}") from None
     if found is None or not found.devices:
         raise ExtractError(f"{cell}: the extracted netlist holds no transistors")
+
+    # magic has written the width of a bent resistor as a new value on every run, negative or far too large
+    width, height = box
+    lines = text.splitlines()
+    for resistor in found.resistors:
+        if resistor.width * resistor.length > width * height:
+            raise ExtractError(f"{cell}: resistor {resistor.name} of {resistor.width:g} x {resistor.length:g} um "
+                               f"does not fit in the layout of {width:g} x {height:g} um: "
+                               f"{lines[resistor.line - 1]}")
     return found
 
 
@@ -139,7 +166,7 @@ def extract_cell(cell, folder, output=OUTPUT):
         if os.path.exists(os.path.join(folder, name)):
             os.remove(os.path.join(folder, name))
     with open(os.path.join(folder, script), "w") as handle:
-        handle.write(SCRIPT.format(view=view, raw=raw, done=DONE))
+        handle.write(SCRIPT.format(view=view, raw=raw, box=BOX, done=DONE))
 
     # run
     command = [program, "-dnull", "-noconsole", "-rcfile", rcfile(), script]
@@ -171,18 +198,19 @@ def extract_cell(cell, folder, output=OUTPUT):
     if ports is None:
         raise ExtractError(f"{cell}: no subcircuit {cell} in magic's output {os.path.join(folder, raw)}")
     body = canonical(body)
+    box = _box(cell, log, log_path)
 
     # check the devices, then the ports against the kit
     def assemble(pins):
         return "\n".join([HEADER, f".subckt {cell} {' '.join(pins)}", *body, ".ends"]) + "\n"
 
-    _check(cell, assemble(ports))
+    _check(cell, assemble(ports), box)
     pins = kit_pins(cell)
     if set(ports) != set(pins):
         raise ExtractError(f"{cell}: extracted ports {' '.join(ports)} differ from the kit netlist's pins "
                            f"{' '.join(pins)}")
     written = assemble(pins)
-    _check(cell, written)
+    _check(cell, written, box)
 
     # write
     os.makedirs(output, exist_ok=True)
@@ -204,7 +232,7 @@ def count(path):
         raise ExtractError(f"{path}: {error}") from None
     capacitors = [line.split() for line in _logical(text) if line[0] in "cC"]
     total = sum(netlist.spice_number(words[3]) for words in capacitors)
-    return Count(len(found.pins), len(found.devices), len(capacitors), total * 1e15)
+    return Count(len(found.pins), len(found.devices), len(found.resistors), len(capacitors), total * 1e15)
 
 
 def command(args):
@@ -218,6 +246,6 @@ def command(args):
     paths = workers.run([job(cell) for cell in cells])
     for cell, path in zip(cells, paths):
         found = count(path)
-        print(f"extract {cell}: {found.transistors} transistors, {found.capacitors} capacitors, "
-              f"{found.femtofarads:.3f} fF in all ({path})")
+        print(f"extract {cell}: {found.transistors} transistors, {found.resistors} resistors, "
+              f"{found.capacitors} capacitors, {found.femtofarads:.3f} fF in all ({path})")
     return 0

@@ -154,7 +154,11 @@ At most other corners the same bench misses 10% on some cells, in the release ru
 
 The kit's cell netlists carry no diffusion areas and no wiring, so tables measured from them are fast against the layout, and the kit's own tables, made from layout, sit above them (kit median 15.4% at tt_025C_1v80 in CI). The extracted flavour characterises each cell from its own layout instead. The plain flavour stays the default and is the one that the sign-off of `signoff/uvoc.toml` and the release of `signoff/release.toml` judge.
 
-`uvoc extract CELL...` runs Magic in batch mode with the kit's `sky130A.magicrc` on the cell's view in `libs.ref/sky130_fd_sc_hd/mag`, in one folder a worker: `extract all` with capacitance and coupling and no resistance, then `ext2spice` with `cthresh 0`, `scale off` and the top cell as a subcircuit. It writes `build/extract/CELL.sp`: the cell's transistors with their diffusion areas and perimeters, and every capacitor, with the kit netlist's pin order. Magic lists the capacitors in another order on every run, so they are sorted by their nodes and value, which keeps the text, and so every point key, the same from one extraction to the next. A cell whose extracted ports differ from the kit netlist's pins is refused with both lists, and a missing view or a Magic error stops with Magic's own line. The arcs still come from the kit netlist.
+`uvoc extract CELL...` runs Magic in batch mode with the kit's `sky130A.magicrc` on the cell's view in `libs.ref/sky130_fd_sc_hd/mag`, in one folder a worker: `extract all` with capacitance and coupling and no resistance, then `ext2spice` with `cthresh 0`, `scale off`, `resistor tee on` and the top cell as a subcircuit. It writes `build/extract/CELL.sp`: the cell's transistors with their diffusion areas and perimeters, any resistor that the layout marks, and every capacitor, with the kit netlist's pin order. Magic lists the capacitors in another order on every run, so they are sorted by their nodes and value, which keeps the text, and so every point key, the same from one extraction to the next. A cell whose extracted ports differ from the kit netlist's pins is refused with both lists, and a missing view or a Magic error stops with Magic's own line. The arcs still come from the kit netlist.
+
+A marked metal resistor is written by Magic as an R line with a kit model, its width and its length in microns. In probe_p_8 the met5 pad carries a `sky130_fd_pr__res_generic_m5` of 3.02 by 0.005 um with both ends on X. The kit netlist of the cell holds no resistor, and the combined models define this one as an ngspice `r` model with a sheet resistance, which ngspice 45 loads with a warning that it ignores the model's `tref`. Without `resistor tee`, the capacitors of the resistor's body sit on a node with no DC path, and ngspice finds a singular matrix at the operating point. With it, each resistor is written as two halves (R0A, R0B) that meet at the body node. The netlist reader takes an R line of an extracted netlist as a resistor between two nets. It refuses the line, quoting it, when it holds other than two nets and a model, when the model does not name a resistor, or when w or l is missing, given twice, not a number or not positive. A resistor whose w times l exceeds the area of the layout's bounding box, which Magic prints, is refused with its line as well. Any other device line (a diode, a resistor given by its value) stops with its line.
+
+probec_p_8 is not extracted. Magic 8.3.629 writes the width of its two bent met5 resistors, each from a supply to a met5 island of 0.1 by 0.1 um, as a new value on every run (from -7,598k to +7,985k um over twelve runs), so one of the two rules above refuses it. It stands in `signoff/pending`.
 
 | command | writes |
 |---|---|
