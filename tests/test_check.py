@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from uvoc import cli
-from uvoc.char import tables
+from uvoc.char import measure, tables
 from uvoc.liberty import check
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -56,6 +56,79 @@ def test_unreadable_liberty(tmp_path):
     garbled.write_text('library ("x") {\n  cell ("y") {\n')
     with pytest.raises(check.CheckError, match="garbled.lib"):
         check.read_cell(str(garbled), "y")
+
+
+def stored_record(pin, edge):
+    return {"pin": pin, "edge": edge, "levels": [0.0, 0.5, 1.0], "samples": [[0.0, 0.006], [0.001, 0.009]],
+            "rows": [{"slew": 0.01, "times": [0.0, 0.004, 0.01]}, {"slew": 0.1, "times": [0.0, 0.04, 0.1]}]}
+
+
+def stored_file(*edits):
+    saved = {"waveforms": [stored_record(pin, edge) for pin in ("A", "B") for edge in ("rise", "fall")]}
+    for edit in edits:
+        edit(saved["waveforms"])
+    return saved
+
+
+def test_stored_waveforms_are_read():
+    found = measure.stored_waveforms(stored_file(), ["A", "B"], "w.json")
+    assert sorted(found) == [("A", "fall"), ("A", "rise"), ("B", "fall"), ("B", "rise")]
+    assert found[("B", "rise")]["rows"][1]["times"] == [0.0, 0.04, 0.1]
+
+
+def set_time(value):
+    def edit(records):
+        records[2]["rows"][1]["times"][1] = value
+    return edit
+
+
+def add_record(pin, edge):
+    return lambda records: records.append(stored_record(pin, edge))
+
+
+def shorten_row(records):
+    records[2]["rows"][0]["times"].pop()
+
+
+def negative_slew(records):
+    records[0]["rows"][0]["slew"] = -0.01
+
+
+def no_rows(records):
+    records[0]["rows"] = []
+
+
+def short_sample(records):
+    records[3]["samples"].append([0.1])
+
+
+def no_levels(records):
+    del records[3]["levels"]
+
+
+def record_as_text(records):
+    records[0] = "A rise"
+
+
+@pytest.mark.parametrize("edit, message", [
+    (add_record("A", "rise"), "w.json: A rise: stored twice"),
+    (add_record("C", "rise"), "twin of C rise, not an input edge"),
+    (lambda records: records.pop(1), "no twin for A fall"),
+    (set_time(float("nan")), "B rise: the row at slew 0.1 is not 3 times"),
+    (set_time(True), "B rise: the row at slew 0.1 is not 3 times"),
+    (set_time("0.04"), "B rise: the row at slew 0.1 is not 3 times"),
+    (shorten_row, "the row at slew 0.01 is not 3 times"),
+    (negative_slew, "slew -0.01 is not a positive number"),
+    (no_rows, "A rise: no rows"),
+    (short_sample, "load sample [0.1] is not a load and a slew"),
+    (no_levels, "garbled driver waveform (KeyError('levels'))"),
+    (record_as_text, "garbled driver waveform"),
+], ids=["twice", "not_an_input", "record_missing", "nan", "bool", "text", "row_short", "negative_slew",
+        "no_rows", "short_sample", "no_levels", "record_as_text"])
+def test_stored_waveforms_refused(edit, message):
+    with pytest.raises(measure.MeasureError) as caught:
+        measure.stored_waveforms(stored_file(edit), ["A", "B"], "w.json")
+    assert message in str(caught.value)
 
 
 # edits of a copy of the written Liberty
@@ -430,3 +503,208 @@ def test_limits_missing_or_garbled(tmp_path, monkeypatch, capsys, edit, message)
     code, out, err = run_check(monkeypatch, capsys, str(folder))
     assert code == 2
     assert "limits.json" in err and message in err
+
+
+# driver waveforms
+
+XNOR = "sky130_fd_sc_hd__xnor2_1"
+A221OI = "sky130_fd_sc_hd__a221oi_1"
+WAVEFORM_FAULT = os.path.join(FAULTS, "driver_waveform")
+
+
+def plant_waveform(tmp_path, cell, *arguments):
+    folder = tmp_path / "lib"
+    shutil.copytree(SPLIT, folder)
+    path = folder / f"{cell}.lib"
+    subprocess.run([sys.executable, WAVEFORM_FAULT, str(path), *arguments], check=True)
+    return str(folder)
+
+
+def waveform_block(text, name):
+    anchor = text.index(f'driver_waveform_name : "{name}";')
+    start = text.rindex("    normalized_driver_waveform (", 0, anchor)
+    return start, text.index("\n    }\n", anchor) + len("\n    }\n")
+
+
+@pytest.fixture(scope="module")
+def xnor_plan(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("xnor")
+    for name in (f"{XNOR}.lib", "limits.json"):
+        shutil.copy(os.path.join(SPLIT, name), folder)
+    calls = []
+    check_cell = check.check_cell
+
+    def keep(*args):
+        calls.append(args)
+        return check_cell(*args)
+
+    with pytest.MonkeyPatch.context() as patch:
+        patch.chdir(ROOT)
+        patch.setattr(check, "check_cell", keep)
+        assert cli.main(["check", "--corner", CORNER, "--lib", str(folder)]) == 0
+    return calls[0][0]
+
+
+def check_xnor_waveforms(monkeypatch, folder, plan):
+    monkeypatch.chdir(ROOT)
+    return check.check_waveforms(plan, os.path.join(folder, f"{XNOR}.lib"))
+
+
+@pytest.mark.built
+def test_waveform_rows_one_slew_late(tmp_path, monkeypatch, capsys):
+    folder = plant_waveform(tmp_path, XNOR, "xnor2_1_A_rise", "late")
+    code, out, err = run_check(monkeypatch, capsys, folder)
+    assert code == 1
+    found = findings(out)
+    label = f"{XNOR} driver waveform xnor2_1_A_rise: entry"
+    assert found and all(line.startswith(label) for line in found)
+    places = {tuple(map(int, re.search(r"entry \((\d+), (\d+)\)", line).groups())) for line in found}
+    assert {row for row, column in places} == set(range(11))
+    assert all(column > 0 for row, column in places)
+
+
+@pytest.mark.built
+def test_one_waveform_value_moved_by_eight_percent(tmp_path, monkeypatch, capsys):
+    folder = plant_waveform(tmp_path, A221OI, "a221oi_1_A2_rise", "scale", "5", "7", "1.08")
+    code, out, err = run_check(monkeypatch, capsys, folder)
+    assert code == 1
+    found = findings(out)
+    assert len(found) == 1
+    assert found[0].startswith(f"{A221OI} driver waveform a221oi_1_A2_rise: entry (5, 7) is ")
+
+
+@pytest.mark.built
+@pytest.mark.parametrize("factor, caught", [(1 + 1.1e-6, True), (1 - 1.1e-6, True), (1 + 0.9e-6, False),
+                                            (1 - 0.9e-6, False)])
+@pytest.mark.parametrize("part", ["values", "index_1"])
+def test_waveform_at_the_rounding_limit(tmp_path, monkeypatch, xnor_plan, part, factor, caught):
+    record = xnor_plan.waveforms[("B", "fall")]
+    name = "xnor2_1_B_fall"
+    if part == "values":
+        stored = record["rows"][3]["times"][7]
+        line = 3
+    else:
+        stored = record["rows"][3]["slew"]
+        line = None
+
+    def edit(text):
+        start, end = waveform_block(text, name)
+        block = text[start:end]
+        if line is None:
+            head = block.index("index_1(")
+            tail = block.index(");", head)
+            numbers = block[head + len('index_1("'):tail - 1].split(", ")
+            numbers[3] = f"{stored * factor:.12g}"
+            block = block[:head] + 'index_1("' + ", ".join(numbers) + '"' + block[tail:]
+        else:
+            rows = re.findall(r'"([^"]*)"', block[block.index("values("):])
+            numbers = rows[line].split(", ")
+            numbers[7] = f"{stored * factor:.12g}"
+            block = block.replace(rows[line], ", ".join(numbers), 1)
+        return text[:start] + block + text[end:]
+
+    found = check_xnor_waveforms(monkeypatch, copy_with(tmp_path, "xnor2_1", edit), xnor_plan)
+    if not caught:
+        assert found == []
+    elif part == "values":
+        assert found == [f"{XNOR} driver waveform {name}: entry (3, 7) is {stored * factor:.7g}, stored {stored:.7g}"]
+    else:
+        assert len(found) == 1 and found[0].startswith(f"{XNOR} driver waveform {name} index_1: index ")
+        assert "differs from the stored slews" in found[0]
+
+
+def rename_waveform(text, name, new):
+    return text.replace(f'driver_waveform_name : "{name}";', f'driver_waveform_name : "{new}";', 1)
+
+
+def repeat_waveform(text, name):
+    start, end = waveform_block(text, name)
+    return text[:end] + text[start:end] + text[end:]
+
+
+def drop_waveform(text, name):
+    start, end = waveform_block(text, name)
+    return text[:start] + text[end:]
+
+
+@pytest.mark.built
+@pytest.mark.parametrize("edit, expected", [
+    (lambda text: repeat_waveform(text, "xnor2_1_B_rise"), [f"{XNOR} driver waveform xnor2_1_B_rise: written 2 times"]),
+    (lambda text: drop_waveform(text, "xnor2_1_A_fall"), [f"{XNOR} driver waveform xnor2_1_A_fall: stored but not written"]),
+    (lambda text: rename_waveform(text, "xnor2_1_A_fall", "xnor2_1_C_fall"),
+     [f"{XNOR} driver waveform xnor2_1_C_fall: written but not stored",
+      f"{XNOR} driver waveform xnor2_1_A_fall: stored but not written"]),
+    (lambda text: text.replace('driver_waveform_rise : "xnor2_1_B_rise";', 'driver_waveform_rise : "xnor2_1_A_rise";'),
+     [f"{XNOR} B driver_waveform_rise: names xnor2_1_A_rise, its own group is xnor2_1_B_rise"]),
+    (lambda text: text.replace('            driver_waveform_fall : "xnor2_1_A_fall";\n', ""),
+     [f"{XNOR} A driver_waveform_fall: written 0 times"]),
+], ids=["written_twice", "dropped", "renamed", "pin_names_another", "pin_without_fall"])
+def test_waveform_groups_and_pins(tmp_path, monkeypatch, xnor_plan, edit, expected):
+    assert check_xnor_waveforms(monkeypatch, copy_with(tmp_path, "xnor2_1", edit), xnor_plan) == expected
+
+
+@pytest.mark.built
+def test_garbled_written_waveform(tmp_path, monkeypatch, capsys):
+    def edit(text):
+        start, end = waveform_block(text, "xnor2_1_A_rise")
+        block = text[start:end].replace("0.0003524082", "0.00035x4082", 1)
+        return text[:start] + block + text[end:]
+
+    code, out, err = run_check(monkeypatch, capsys, copy_with(tmp_path, "xnor2_1", edit))
+    assert code == 2 and "xnor2_1_A_rise: values cannot be read" in err
+
+
+def first_row(saved):
+    return saved["waveforms"][0]["rows"][0]
+
+
+def time_as_text(saved):
+    first_row(saved)["times"][3] = str(first_row(saved)["times"][3])
+
+
+def row_short(saved):
+    first_row(saved)["times"].pop()
+
+
+def record_dropped(saved):
+    saved["waveforms"].pop(0)
+
+
+def rows_missing(saved):
+    del saved["waveforms"][0]["rows"]
+
+
+@pytest.mark.built
+@pytest.mark.parametrize("edit, message", [
+    (None, "driver waveforms are missing or stale"),
+    ("truncate", "waveforms.json"),
+    (time_as_text, "is not 15 times"),
+    (row_short, "is not 15 times"),
+    (record_dropped, "no twin for"),
+    (rows_missing, "garbled driver waveform"),
+], ids=["missing", "truncated", "time_as_text", "row_short", "record_dropped", "rows_missing"])
+def test_stored_waveforms_missing_or_garbled(tmp_path, monkeypatch, capsys, edit, message):
+    source = os.path.join(ROOT, "build", "char", CORNER, XNOR)
+    stored = tmp_path / "build" / "char" / CORNER / XNOR
+    shutil.copytree(source, stored, ignore=shutil.ignore_patterns("w[0-9]*"))
+    folder = tmp_path / "lib"
+    folder.mkdir()
+    for name in (f"{XNOR}.lib", "limits.json"):
+        shutil.copy(os.path.join(SPLIT, name), folder)
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["check", "--corner", CORNER, "--lib", str(folder)]) == 0
+    capsys.readouterr()
+
+    path = stored / "waveforms.json"
+    if edit is None:
+        path.unlink()
+    elif edit == "truncate":
+        path.write_text(path.read_text()[:200])
+    else:
+        saved = json.loads(path.read_text())
+        edit(saved)
+        path.write_text(json.dumps(saved))
+    code = cli.main(["check", "--corner", CORNER, "--lib", str(folder)])
+    out, err = capsys.readouterr()
+    assert code == 2, out + err
+    assert message in err

@@ -1,5 +1,6 @@
 import hashlib
 import json
+import math
 import os
 import sys
 import threading
@@ -102,6 +103,46 @@ def load_grids(path):
     return grids
 
 
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def stored_waveforms(saved, inputs, path):
+    """The stored twin of every input pin and edge: a row per slew, each with one time per level."""
+    waveforms = {}
+    try:
+        for record in saved["waveforms"]:
+            key = (record["pin"], record["edge"])
+            label = f"{path}: {key[0]} {key[1]}"
+            if key in waveforms:
+                raise MeasureError(f"{label}: stored twice")
+            levels = record["levels"]
+            if len(levels) < 2 or not all(_number(level) for level in levels):
+                raise MeasureError(f"{label}: levels {levels!r} are not numbers")
+            if not record["rows"]:
+                raise MeasureError(f"{label}: no rows")
+            for row in record["rows"]:
+                if not _number(row["slew"]) or row["slew"] <= 0:
+                    raise MeasureError(f"{label}: slew {row['slew']!r} is not a positive number")
+                times = row["times"]
+                if len(times) != len(levels) or not all(_number(t) for t in times):
+                    raise MeasureError(f"{label}: the row at slew {row['slew']} is not {len(levels)} times")
+            for sample in record["samples"]:
+                if len(sample) != 2 or not all(_number(v) for v in sample):
+                    raise MeasureError(f"{label}: load sample {sample!r} is not a load and a slew")
+            waveforms[key] = record
+    except (KeyError, TypeError) as error:
+        raise MeasureError(f"{path}: garbled driver waveform ({error!r})") from None
+    wanted = {(pin, edge) for pin in inputs for edge in ("rise", "fall")}
+    missing = sorted(wanted - set(waveforms))
+    if missing:
+        raise MeasureError(f"{path}: no twin for {', '.join(f'{pin} {edge}' for pin, edge in missing)}")
+    extra = sorted(set(waveforms) - wanted)
+    if extra:
+        raise MeasureError(f"{path}: twin of {', '.join(f'{pin} {edge}' for pin, edge in extra)}, not an input edge")
+    return waveforms
+
+
 class CellPlan:
     """Everything measured for one cell at one corner."""
 
@@ -157,10 +198,14 @@ class CellPlan:
             return False
         except json.JSONDecodeError as error:
             raise MeasureError(f"{path}: {error}") from None
-        if saved.get("key") != self.waveform_key():
+        if not isinstance(saved, dict) or saved.get("key") != self.waveform_key():
             return False
-        self.probes = [dict(p, condition=self._condition(p)) for p in saved["probes"]]
-        self.waveforms = {(w["pin"], w["edge"]): w for w in saved["waveforms"]}
+        waveforms = stored_waveforms(saved, self.view.logic.inputs, path)
+        try:
+            self.probes = [dict(p, condition=self._condition(p)) for p in saved["probes"]]
+        except (KeyError, TypeError, IndexError, AttributeError) as error:
+            raise MeasureError(f"{path}: garbled probe ({error!r})") from None
+        self.waveforms = waveforms
         return True
 
     def prepare_waveforms(self):

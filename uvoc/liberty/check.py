@@ -2,13 +2,16 @@ import json
 import math
 import os
 
+import numpy as np
+
 from .. import kit
 from ..char import measure, tables
-from . import read
+from . import read, writer
 
 RELATIVE = 1e-6
 TABLES = (("cell_rise", "rise", 0), ("rise_transition", "rise", 1),
           ("cell_fall", "fall", 0), ("fall_transition", "fall", 1))
+EDGES = ("rise", "fall")
 
 
 class CheckError(Exception):
@@ -60,9 +63,9 @@ def numbers(group, name, path, label):
         raise CheckError(f"{path}: {label}: {name} cannot be read") from None
 
 
-def compare_index(written, grid, label):
+def compare_index(written, grid, label, source="the grid"):
     if len(written) != len(grid) or not all(equal(w, g) for w, g in zip(written, grid)):
-        return [f"{label}: index {written} differs from the grid {grid}"]
+        return [f"{label}: index {written} differs from {source} {grid}"]
     return []
 
 
@@ -246,12 +249,64 @@ def check_capacitances(plan, path):
     return findings
 
 
+def written_waveforms(library, path):
+    """Every normalized_driver_waveform group of a written library, by its driver_waveform_name."""
+    groups = {}
+    for group in library.group.get_groups("normalized_driver_waveform"):
+        if group["driver_waveform_name"] is None:
+            raise CheckError(f"{path}: a normalized_driver_waveform group has no driver_waveform_name")
+        groups.setdefault(read.text(group["driver_waveform_name"]), []).append(group)
+    return groups
+
+
+def check_waveforms(plan, path):
+    """Every written driver waveform against the stored twin that it was written from, row by row, and every
+    input's driver_waveform_rise and driver_waveform_fall against the name of its own group."""
+    cell = plan.view.name
+    library = read_library(path)
+    stored = {writer.waveform_name(cell, pin, edge): record for (pin, edge), record in plan.waveforms.items()}
+    written = written_waveforms(library, path)
+    findings = []
+    for name in sorted(written):
+        label = f"{cell} driver waveform {name}"
+        if name not in stored:
+            findings.append(f"{label}: written but not stored")
+            continue
+        if len(written[name]) > 1:
+            findings.append(f"{label}: written {len(written[name])} times")
+            continue
+        group, record = written[name][0], stored[name]
+        slews = [row["slew"] for row in record["rows"]]
+        findings += compare_index(numbers(group, "index_1", path, label), slews, f"{label} index_1",
+                                  "the stored slews")
+        findings += compare_index(numbers(group, "index_2", path, label), record["levels"], f"{label} index_2",
+                                  "the stored levels")
+        findings += compare_values(numbers(group, "values", path, label),
+                                   np.array([row["times"] for row in record["rows"]], dtype=float), label)
+    findings += [f"{cell} driver waveform {name}: stored but not written" for name in sorted(set(stored) - set(written))]
+
+    pins = {read.text(pin.args[0]): pin for pin in read_cell(path, cell, library).get_groups("pin")}
+    for pin in plan.view.logic.inputs:
+        if pin not in pins:
+            continue
+        for edge in EDGES:
+            attribute = f"driver_waveform_{edge}"
+            found = pins[pin].get_attributes(attribute)
+            own = writer.waveform_name(cell, pin, edge)
+            if len(found) != 1:
+                findings.append(f"{cell} {pin} {attribute}: written {len(found)} times")
+            elif read.text(found[0]) != own:
+                findings.append(f"{cell} {pin} {attribute}: names {read.text(found[0])}, its own group is {own}")
+    return findings
+
+
 def check_cell(plan, omitted, path, grids):
     try:
         grid = measure.grid_for(grids, plan.view.name, kit.header_corner(plan.corner))
     except measure.MeasureError as error:
         raise CheckError(str(error)) from None
-    return check_tables(plan, omitted, path, grid) + check_senses(plan.view, path) + check_capacitances(plan, path)
+    return (check_tables(plan, omitted, path, grid) + check_senses(plan.view, path) + check_capacitances(plan, path)
+            + check_waveforms(plan, path))
 
 
 def command(args):

@@ -15,6 +15,10 @@ def short_name(cell):
     return cell[len(kit.LIBRARY) + 2:] if cell.startswith(kit.LIBRARY + "__") else cell
 
 
+def waveform_name(cell, pin, edge):
+    return f"{short_name(cell)}_{pin}_{edge}"
+
+
 def cell_context(plan, timings, capacitance, area, limits):
     view = plan.view
     short = short_name(view.name)
@@ -23,11 +27,11 @@ def cell_context(plan, timings, capacitance, area, limits):
     for pin in view.logic.inputs:
         rise, fall = capacitance[pin]["rise"], capacitance[pin]["fall"]
         inputs.append({"name": pin, "capacitance": (rise + fall) / 2, "rise_capacitance": rise,
-                       "fall_capacitance": fall, "waveform_rise": f"{short}_{pin}_rise",
-                       "waveform_fall": f"{short}_{pin}_fall"})
+                       "fall_capacitance": fall, "waveform_rise": waveform_name(view.name, pin, "rise"),
+                       "waveform_fall": waveform_name(view.name, pin, "fall")})
         for edge in ("rise", "fall"):
             record = plan.waveforms[(pin, edge)]
-            waveforms.append({"name": f"{short}_{pin}_{edge}", "slews": [r["slew"] for r in record["rows"]],
+            waveforms.append({"name": waveform_name(view.name, pin, edge), "slews": [r["slew"] for r in record["rows"]],
                               "rows": [r["times"] for r in record["rows"]]})
     outputs = []
     for output in view.logic.outputs:
