@@ -1,11 +1,14 @@
 import json
 import os
+import shutil
 import subprocess
 
 import pytest
 
 from uvoc import release, report
 from uvoc.report import ReportError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 TT, SS = "tt_025C_1v80", "ss_100C_1v60"
 INV = "sky130_fd_sc_hd__inv_1"
@@ -393,6 +396,33 @@ def test_subset_configuration(tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
     with pytest.raises(ReportError, match="nokit_025C_1v80: not among the corners of signoff/release_extracted.toml"):
         release.subset_config("extracted", ["nokit_025C_1v80"], str(tmp_path / "other.toml"))
+
+
+def test_subset_keeps_the_samples_of_its_corners(tmp_path):
+    import tomllib
+
+    path = release.subset_config("plain", ["tt_025C_1v80", "ss_n40C_1v60"], str(tmp_path / "subset.toml"))
+    with open(path, "rb") as handle:
+        config = tomllib.load(handle)
+    assert [entry["built"] for entry in config["rebuilt"]] == [
+        "build/lib/tt_025C_1v80/sky130_fd_sc_hd__nand3b_4.lib", "build/lib/ss_n40C_1v60/sky130_fd_sc_hd__buf_1.lib"]
+    assert config["library"]["verilog"][0].endswith("/verilog/primitives.v")
+    result = subprocess.run(["signoff", "validate", path], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    path = release.subset_config("plain", ["ff_027C_1v95"], str(tmp_path / "ff.toml"))
+    with open(path, "rb") as handle:
+        assert "rebuilt" not in tomllib.load(handle)
+
+
+def test_subset_of_a_garbled_rebuilt_entry_fails(tmp_path, monkeypatch):
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(os.path.join(ROOT, "signoff", "release.toml"), tmp_path / "signoff")
+    with open(tmp_path / "signoff" / "release.toml", "a") as handle:
+        handle.write('\n[[rebuilt]]\ncommitted = "liberty/x.lib"\nbuilt = ["build/lib/ss_n40C_1v60/x.lib"]\n')
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(ReportError, match="built path is not a string"):
+        release.subset_config("plain", ["ss_n40C_1v60"], str(tmp_path / "subset.toml"))
 
 
 def test_render_of_the_extracted_flavour_sets_both_flavours_side_by_side(tmp_path, monkeypatch):

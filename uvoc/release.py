@@ -1,6 +1,7 @@
 """reports/release.md from the release run: signoff's verdict and figures per corner, the errors
 against the kit's tables, the documents' bench and the characterisation effort."""
 import argparse
+import fnmatch
 import json
 import os
 import sys
@@ -282,7 +283,7 @@ def read_delays(path=DELAYS):
 
 def subset_config(flavour, corners, output):
     """The release configuration of a flavour cut down to some of its corners, for a release run split
-    by corner; the locked limits stay included."""
+    by corner; the locked limits stay included, and so does every [[rebuilt]] sample that those corners build."""
     import tomllib
 
     path = os.path.join("signoff", f"{config_name(flavour)}.toml")
@@ -290,6 +291,9 @@ def subset_config(flavour, corners, output):
         with open(path, "rb") as handle:
             config = tomllib.load(handle)
         listed = [entry["name"] for entry in config["corner"]]
+        rebuilt = config.get("rebuilt", [])
+        if not all(isinstance(entry["built"], str) for entry in rebuilt):
+            raise TypeError("a [[rebuilt]] built path is not a string")
     except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
         raise ReportError(f"cannot read the corners of {path}: {error!r}") from None
     unknown = [corner for corner in corners if corner not in listed]
@@ -309,6 +313,10 @@ def subset_config(flavour, corners, output):
         if entry["name"] in corners:
             lines += ["", "[[corner]]"] + [f"{key} = {value(item)}" for key, item in entry.items()]
     lines += ["", "[library]"] + [f"{key} = {value(item)}" for key, item in config["library"].items()]
+    patterns = [pattern for entry in config["corner"] if entry["name"] in corners for pattern in entry.get("lib", [])]
+    for entry in rebuilt:
+        if any(fnmatch.fnmatch(entry["built"], pattern) for pattern in patterns):
+            lines += ["", "[[rebuilt]]"] + [f"{key} = {value(item)}" for key, item in entry.items()]
     with open(output, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     return output

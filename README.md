@@ -94,7 +94,9 @@ The project's sign-off is `signoff run signoff/uvoc.toml`, a tool that the proje
 
 `signoff/uvoc.limits.toml` carries the corner tt_025C_1v80 as well as the limits, so a configuration that includes it signs off tt_025C_1v80 too and needs a library for it. To sign off another corner, its configuration lists that corner beside tt_025C_1v80 with both libraries built, as `signoff/release.toml` does.
 
-The configuration signs off the nine cells at tt_025C_1v80 and plants four faults in copies of the project. Three are patches of the writer under `tests/faults/`, rebuilt by `tests/faults/write_tt` from the stored points in seconds. The fourth, `tests/faults/a221oi_1_a2_length`, writes a copy of the kit netlist of a221oi_1 with its A2 pull-down twice as long and characterises that cell alone from it.
+The configuration signs off the nine cells at tt_025C_1v80. Every sign-off configuration names the kit's LEF and Verilog under `[library]`, so that signoff holds each cell's area and pins to them. The Verilog is `primitives.v` followed by `sky130_fd_sc_hd.v`, because the cell models instantiate the kit's primitives (mux2i_2 fails logic and liberty without them). The committed samples of `liberty/` are named as `[[rebuilt]]` views of the split files that the build writes, the tt sample in `signoff/uvoc.toml` and all four in `signoff/release.toml`, so a sample that no longer matches the build fails.
+
+The configuration plants seven faults in copies of the project. Four are patches of the writer under `tests/faults/`, rebuilt by `tests/faults/write_tt` from the stored points in seconds. `tests/faults/a221oi_1_a2_length` writes a copy of the kit netlist of a221oi_1 with its A2 pull-down twice as long and characterises that cell alone from it. The last two rewrite one driver waveform of the written library with `tests/faults/driver_waveform`, and signoff runs `uvoc check` in the copy, which must report it.
 
 A release is signed off by `signoff run signoff/release.toml`, which includes the same locked limits and lists eighteen corners with their process, supply, temperature and split Liberty: the fifteen of `uvoc char --corners tt,ss,ff,sf,fs --temps -40,27,85` and the kit-only tt_025C_1v80, ss_100C_1v60 and ff_100C_1v95. `scripts/release` builds it: it runs `uvoc char` on the nine cells at every corner with every core, looks up the delay-by-corner table from the libraries as written, runs `uvoc check` and `uvoc bench` at each corner and rewrites its library without the cells whose bench misses, simulates and predicts the ring periods at the five corners at 27 C, then runs the release sign-off and writes `reports/release.md`. Points are kept under their keys, so an interrupted run resumes where it stopped. On a small machine the characterisation can be split into the commands of `uvoc char --plan`, run anywhere, after which `scripts/release` measures nothing again. A corner's library counts as released only when the verdict is SIGNOFF PASS. A cell or corner that misses is left out of `signoff/release.toml` and stands in `signoff/pending` by name with its measured error.
 
@@ -104,6 +106,9 @@ A release is signed off by `signoff run signoff/release.toml`, which includes th
 | the positive default group of the mux2i_2 select written `negative_unate` | `mux2i_2_select_sense.patch` | signoff `arcs` |
 | the `when` of a221oi_1's fastest C1 group dropped | `a221oi_1_dropped_when.patch` | `uvoc check` (a `tool:` row: signoff accepts it) |
 | the A2 pull-down of a221oi_1 twice as long | `a221oi_1_a2_length` | signoff `arcs` |
+| the area of nand2_1 doubled | `nand2_1_area_doubled.patch` | signoff `liberty` (7.5072 um2 in Liberty, 3.7536 in LEF) |
+| every row of xnor2_1's A rising driver waveform written with the next slew's row | `driver_waveform` | `uvoc check` (a `tool:` row: signoff's figures move by 0.81% at most) |
+| one value of a221oi_1's A2 rising driver waveform raised by 8% | `driver_waveform` | `uvoc check` (a `tool:` row: signoff's figures do not move) |
 
 ## Measurement settings
 
@@ -290,4 +295,4 @@ The two ring kinds of `tests/fixtures/locate/` are 11-stage rings of xnor2_1 (B 
 
 ## Results
 
-`reports/tt_025C_1v80.md` holds the figures of the last CI-style run: the sign-off verdict, the worst delay and slew errors on and between grid points against signoff's own ngspice runs, the median error against the kit's tables with a histogram per cell (the error of every kit table entry that signoff compared, in 5% bins, from signoff's `models/reference.CORNER.csv`), the timed-path errors, the points measured with their CPU time, and the wall time of each part. It is written by `python -m uvoc.report tt_025C_1v80` and names the command and commit of its run. `reports/bench_tt_025C_1v80.md` holds the documents' bench of the same run, per arc and edge, and the pin-capacitance comparison. `reports/release.md` holds the release run of `scripts/release`: the verdict of the release sign-off, per corner the worst delay and slew errors on and between grid points and the kit median, the rise and fall delay of one arc of each cell at every corner (looked up at the middle of the cell's tt_025C_1v80 grid, rows by temperature and from ss to ff, with the pairs out of order; `tests/test_release.py` holds that ss is the slowest and ff the fastest at each temperature on the committed table), the documents' bench and the `max_capacitance` simulation, the cells left out, the points with their CPU and wall time, and the error histograms against the kit's tables of every kit corner. It is written by `python -m uvoc.release` and names the command and commit of its run, and `reports/bench_CORNER.md` holds each corner's bench. `reports/mc_tt_025C_1v80.md` holds the Monte Carlo run of the user's command on the six cells (per arc and edge the mean, sigma and sigma/mean, and `aocv.txt` and `ring_derate.txt` as written), by `python -m uvoc.stats.report`. `reports/ring_tt_025C_1v80.md` holds the ring periods, simulated and predicted, by `python -m uvoc.ring.report`, `reports/ring_derate_tt_025C_1v80.md` the ring derate of the six-cell run against a fresh ring run, by `python -m uvoc.ring.derate`, and `reports/ring_corners.md` the ring periods at the five release corners at 27 C, by `python -m uvoc.ring.report --corners`. `reports/ring_study_xnor2_1_3.md`, `reports/ring_study_xnor2_1_11.md` and `reports/ring_study_o2bb2ai_1_3.md` hold the stage studies of three rings, by `python -m uvoc.ring.study`. `reports/paths_tt_025C_1v80.md` holds the timed paths of the three mapped designs and path6, by `uvoc path --report`, and `reports/pin_states_tt_025C_1v80.md` the input charge of every pin in every side state, by `python -m uvoc.char.states`. `liberty/` holds written libraries as samples, one for tt, one each for an ss and an ff corner, and one for fs at 27 C (an `unlike_kit` corner).
+`reports/tt_025C_1v80.md` holds the figures of the last CI-style run: the sign-off verdict, the worst delay and slew errors on and between grid points against signoff's own ngspice runs, the median error against the kit's tables with a histogram per cell (the error of every kit table entry that signoff compared, in 5% bins, from signoff's `models/reference.CORNER.csv`), the timed-path errors, the points measured with their CPU time, and the wall time of each part. It is written by `python -m uvoc.report tt_025C_1v80` and names the command and commit of its run. `reports/bench_tt_025C_1v80.md` holds the documents' bench of the same run, per arc and edge, and the pin-capacitance comparison. `reports/release.md` holds the release run of `scripts/release`: the verdict of the release sign-off, per corner the worst delay and slew errors on and between grid points and the kit median, the rise and fall delay of one arc of each cell at every corner (looked up at the middle of the cell's tt_025C_1v80 grid, rows by temperature and from ss to ff, with the pairs out of order; `tests/test_release.py` holds that ss is the slowest and ff the fastest at each temperature on the committed table), the documents' bench and the `max_capacitance` simulation, the cells left out, the points with their CPU and wall time, and the error histograms against the kit's tables of every kit corner. It is written by `python -m uvoc.release` and names the command and commit of its run, and `reports/bench_CORNER.md` holds each corner's bench. `reports/mc_tt_025C_1v80.md` holds the Monte Carlo run of the user's command on the six cells (per arc and edge the mean, sigma and sigma/mean, and `aocv.txt` and `ring_derate.txt` as written), by `python -m uvoc.stats.report`. `reports/ring_tt_025C_1v80.md` holds the ring periods, simulated and predicted, by `python -m uvoc.ring.report`, `reports/ring_derate_tt_025C_1v80.md` the ring derate of the six-cell run against a fresh ring run, by `python -m uvoc.ring.derate`, and `reports/ring_corners.md` the ring periods at the five release corners at 27 C, by `python -m uvoc.ring.report --corners`. `reports/ring_study_xnor2_1_3.md`, `reports/ring_study_xnor2_1_11.md` and `reports/ring_study_o2bb2ai_1_3.md` hold the stage studies of three rings, by `python -m uvoc.ring.study`. `reports/paths_tt_025C_1v80.md` holds the timed paths of the three mapped designs and path6, by `uvoc path --report`, and `reports/pin_states_tt_025C_1v80.md` the input charge of every pin in every side state, by `python -m uvoc.char.states`. `liberty/` holds written libraries as samples, one for tt, one each for an ss and an ff corner, and one for fs at 27 C (an `unlike_kit` corner). Each is a copy of one split file, `liberty/CELL__CORNER.lib` of `build/lib/CORNER/CELL.lib`, and signoff holds it to the build as a `[[rebuilt]]` view (see Sign-off). When the tables move, the sample is replaced by a copy of the new build.
