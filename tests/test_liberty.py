@@ -1,5 +1,6 @@
 import glob
 import os
+import re
 
 import numpy as np
 import pytest
@@ -89,3 +90,9 @@ def test_corner_library_holds_the_split_cell_groups():
             split_text = handle.read()
         name = read.text(parse_liberty(split_text).get_groups("cell")[0].args[0])
         assert writer.cell_text(split_text, name) == writer.cell_text(corner_text, name)
+
+        # the driver waveforms are library groups, so they are held apart
+        blocks = re.findall(r"^    normalized_driver_waveform \(.*?^    \}$", split_text, re.M | re.S)
+        assert blocks
+        for block in blocks:
+            assert corner_text.count(block) == 1
