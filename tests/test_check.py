@@ -300,7 +300,7 @@ def test_planted_writer_fault(tmp_path, fault, finding):
     shutil.copytree(os.path.join(ROOT, "uvoc"), copy / "uvoc", ignore=shutil.ignore_patterns("__pycache__"))
     shutil.copytree(os.path.join(ROOT, "build", "char"), copy / "build" / "char",
                     ignore=shutil.ignore_patterns("w[0-9]*"))
-    subprocess.run(["patch", "-p1", "-i", os.path.join(FAULTS, f"{fault}.patch")], cwd=copy, check=True,
+    subprocess.run(["patch", "-p1", "--fuzz=0", "-i", os.path.join(FAULTS, f"{fault}.patch")], cwd=copy, check=True,
                    capture_output=True)
     environment = dict(os.environ, PYTHONPATH=str(copy))
     command = [sys.executable, "-m", "uvoc.cli"]

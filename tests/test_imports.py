@@ -103,7 +103,7 @@ def test_circles_are_found():
 
 def planted(tmp_path, fault):
     shutil.copytree(os.path.join(ROOT, "uvoc"), tmp_path / "uvoc", ignore=shutil.ignore_patterns("__pycache__"))
-    subprocess.run(["patch", "-p1", "-i", os.path.join(FAULTS, f"{fault}.patch")], cwd=tmp_path, check=True,
+    subprocess.run(["patch", "-p1", "--fuzz=0", "-i", os.path.join(FAULTS, f"{fault}.patch")], cwd=tmp_path, check=True,
                    capture_output=True)
     return imports(str(tmp_path))
 

@@ -93,7 +93,7 @@ def test_kinds_that_move_alike_give_no_k():
 
 def planted(tmp_path, fault):
     shutil.copytree(os.path.join(ROOT, "uvoc"), tmp_path / "uvoc", ignore=shutil.ignore_patterns("__pycache__"))
-    subprocess.run(["patch", "-p1", "-i", os.path.join(FAULTS, f"{fault}.patch")], cwd=tmp_path, check=True,
+    subprocess.run(["patch", "-p1", "--fuzz=0", "-i", os.path.join(FAULTS, f"{fault}.patch")], cwd=tmp_path, check=True,
                    capture_output=True)
     script = ("from uvoc.ring import locate\n"
               f"kinds = [('a', {CORNERS!r}), ('b', {OTHER!r})]\n"
