@@ -37,6 +37,15 @@ def joined_values(argv):
     return result
 
 
+def library_option(parser):
+    parser.add_argument("--library", metavar="KIT",
+                        help=f"cell library of the kit, found under $PDK_ROOT (default {kit.LIBRARY})")
+
+
+def grids_option(parser):
+    parser.add_argument("--grids", metavar="FILE", help="grid file (default uvoc/grids/KIT.json)")
+
+
 def build_parser():
     parser = argparse.ArgumentParser(prog="uvoc", description="sky130 standard-cell characterisation")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -45,7 +54,8 @@ def build_parser():
     arcs.add_argument("cells", nargs="+", metavar="CELL")
     arcs.add_argument("--check", action="store_true", help="exit non-zero on a function or arc-set difference")
     arcs.add_argument("--json", action="store_true")
-    arcs.add_argument("--netlist", metavar="FILE")
+    arcs.add_argument("--netlist", metavar="FILE", help="SPICE netlist, or CDL where its name ends in .cdl")
+    library_option(arcs)
     arcs.set_defaults(entry=cell.command)
 
     extract = commands.add_parser("extract", help="extract cells from the kit's Magic views into build/extract")
@@ -61,7 +71,8 @@ def build_parser():
     char.add_argument("--vdd", type=float)
     char.add_argument("--stage", choices=measure.STAGES, default="twin")
     char.add_argument("--netlist", metavar="FILE")
-    char.add_argument("--grids", default=plan.GRIDS, metavar="FILE")
+    grids_option(char)
+    library_option(char)
     char.add_argument("--jobs", type=int, default=0)
     char.add_argument("--plan", action="store_true", help="print one command per job and stop")
     char.add_argument("--no-write", action="store_true")
@@ -74,7 +85,8 @@ def build_parser():
     refine.add_argument("--corners", default="tt", metavar="P,...")
     refine.add_argument("--temps", default="25", metavar="T,...")
     refine.add_argument("--vdd", type=float)
-    refine.add_argument("--grids", default=plan.GRIDS, metavar="FILE")
+    grids_option(refine)
+    library_option(refine)
     refine.add_argument("--jobs", type=int, default=0)
     refine.add_argument("--restart", action="store_true", help="start again from the kit's index")
     refine.add_argument("--flavour", choices=plan.FLAVOURS, default="plain",
@@ -85,7 +97,8 @@ def build_parser():
     writer.add_argument("--corner", required=True)
     writer.add_argument("--vdd", type=float)
     writer.add_argument("--cells", action="append", metavar="FILE")
-    writer.add_argument("--grids", default=plan.GRIDS, metavar="FILE")
+    grids_option(writer)
+    library_option(writer)
     writer.add_argument("--flavour", choices=plan.FLAVOURS, default="plain",
                         help="netlists to simulate: the kit's (plain) or uvoc extract's (extracted)")
     writer.set_defaults(entry=write.command)
@@ -93,8 +106,10 @@ def build_parser():
     checker = commands.add_parser("check", help="written tables against the stored points, senses against the arcs")
     checker.add_argument("--corner", required=True)
     checker.add_argument("--vdd", type=float)
-    checker.add_argument("--lib", metavar="FOLDER", help="split Liberty files (default build/lib/CORNER)")
-    checker.add_argument("--grids", default=plan.GRIDS, metavar="FILE")
+    checker.add_argument("--lib", metavar="FOLDER", help="split Liberty files (default build/lib/CORNER, "
+                                                         "build/lib/KIT/CORNER for another kit than the default)")
+    grids_option(checker)
+    library_option(checker)
     checker.add_argument("--flavour", choices=plan.FLAVOURS, default="plain",
                          help="netlists to simulate: the kit's (plain) or uvoc extract's (extracted)")
     checker.set_defaults(entry=check.command)
@@ -114,11 +129,15 @@ def build_parser():
 
     documents = commands.add_parser("bench", help="documents' bench against table lookup")
     documents.add_argument("--corner", required=True)
-    documents.add_argument("--lib", help="Liberty glob (default build/lib/CORNER/*.lib)")
-    documents.add_argument("--capacitance", default=bench.CAPACITANCE, metavar="CELL:PIN")
-    documents.add_argument("--limit", default=bench.LIMIT, metavar="CELL:PIN",
-                           help="output whose max_capacitance is simulated again (default: this one where an arc "
-                                "sets its limit, else the first output where one does)")
+    documents.add_argument("--lib", help="Liberty glob (default build/lib/CORNER/*.lib, "
+                                         "build/lib/KIT/CORNER/*.lib for another kit than the default)")
+    documents.add_argument("--capacitance", metavar="CELL:PIN",
+                           help=f"input pin of the capacitance comparison (default {bench.CAPACITANCE} "
+                                "or its twin in the kit)")
+    documents.add_argument("--limit", metavar="CELL:PIN",
+                           help=f"output whose max_capacitance is simulated again (default: {bench.LIMIT} or its "
+                                "twin in the kit where an arc sets its limit, else the first output where one does)")
+    library_option(documents)
     documents.add_argument("--jobs", type=int, default=0)
     documents.add_argument("--flavour", choices=plan.FLAVOURS, default="plain",
                            help="netlists to simulate: the kit's (plain) or uvoc extract's (extracted)")
@@ -129,7 +148,8 @@ def build_parser():
     mc.add_argument("--seed", type=int, required=True)
     mc.add_argument("--depth", default="1..10", help="chain depths, 1..D")
     mc.add_argument("--corner", default=mc_module.CORNER)
-    mc.add_argument("--cells", action="append", metavar="FILE", help="a cell list (default: the six cells)")
+    mc.add_argument("--cells", action="append", metavar="FILE",
+                    help="a cell list (default: the six cells, or their twins in the kit)")
     mc.add_argument("--chain", metavar="CELL,...", help="chain only these cells (default: every cell)")
     mc.add_argument("--no-arcs", action="store_true", help="chains only")
     mc.add_argument("--no-chain", action="store_true", help="arcs only")
@@ -137,6 +157,7 @@ def build_parser():
     mc.add_argument("--name", help="run folder under build/mc/CORNER (default: seedN)")
     mc.add_argument("--jobs", type=int, default=0)
     mc.add_argument("--plan", action="store_true", help="print the decks of one sample and stop")
+    library_option(mc)
     mc.set_defaults(entry=mc_module.command)
 
     ring = commands.add_parser("ring", help="ring period in ngspice against OpenSTA")
@@ -146,6 +167,7 @@ def build_parser():
     ring.add_argument("--corner", default="tt_025C_1v80")
     ring.add_argument("--flavour", choices=plan.FLAVOURS, default="plain",
                       help="netlists to simulate: the kit's (plain) or uvoc extract's (extracted)")
+    library_option(ring)
     ring.set_defaults(entry=ring_run.command)
 
     locate = commands.add_parser("locate", help="measured ring periods onto the speed parameter S and the skew K")
@@ -162,10 +184,19 @@ def main(argv=None):
     args = build_parser().parse_args(joined_values(argv))
     args.line = " ".join(["uvoc"] + argv)
     try:
+        kit.select(getattr(args, "library", None))
+        if "grids" in args and args.grids is None:
+            args.grids = plan.grids_path()
+        for option, default in (("capacitance", bench.CAPACITANCE), ("limit", bench.LIMIT)):
+            if option in args and getattr(args, option) is None:
+                cell_name, _, pin = default.partition(":")
+                setattr(args, option, f"{kit.twin_of(cell_name)}:{pin}")
         return args.entry(args)
     except ERRORS as error:
         print(f"uvoc {args.command}: {error}", file=sys.stderr)
         return 2
+    finally:
+        kit.select(None)
 
 
 if __name__ == "__main__":

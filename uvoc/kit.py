@@ -11,6 +11,8 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 DEFAULT_VDD = {"tt": 1.80, "sf": 1.80, "fs": 1.80, "ss": 1.60, "ff": 1.95}
 HEADER_PROCESS = {"sf": "tt", "fs": "tt"}
 
+_chosen = None
+
 
 class KitError(Exception):
     pass
@@ -27,6 +29,110 @@ def pdk_path():
     return path
 
 
+@dataclass(frozen=True)
+class Kit:
+    name: str
+    netlist: str
+    liberties: str
+    lef: str
+
+
+def _layouts(name):
+    """The two layouts of a kit: under the PDK's libs.ref with a SPICE netlist and plain Liberty (hd),
+    or beside the PDK with a CDL netlist and gzipped Liberty (hdll)."""
+    reference = os.path.join(pdk_path(), "libs.ref", name)
+    beside = os.path.join(os.path.dirname(pdk_path()), name)
+    return (Kit(name, os.path.join(reference, "spice", f"{name}.spice"),
+                os.path.join(reference, "lib", f"{name}__*.lib"), os.path.join(reference, "lef", f"{name}.lef")),
+            Kit(name, os.path.join(beside, "cdl", f"{name}.cdl"),
+                os.path.join(beside, "nldm", f"{name}__*.lib.gz"), os.path.join(beside, "lef", f"{name}_merged.lef")))
+
+
+def _liberty_files(found):
+    files = {}
+    prefix, suffix = found.liberties.split("*")
+    for path in glob.glob(found.liberties):
+        stem = os.path.basename(path)[len(os.path.basename(prefix)):-len(suffix)]
+        match = _CORNER.match(stem)
+        if match and match.group(1) in PROCESSES:
+            files[stem] = path
+    return files
+
+
+@lru_cache(maxsize=4)
+def _kits(pdk):
+    found = {}
+    folders = [os.path.join(pdk, "libs.ref"), os.path.dirname(pdk)]
+    names = sorted({name for folder in folders if os.path.isdir(folder) for name in os.listdir(folder)})
+    for name in names:
+        for layout in _layouts(name):
+            if name not in found and os.path.isfile(layout.netlist) and _liberty_files(layout):
+                found[name] = layout
+    return found
+
+
+def kits():
+    """{name: Kit} of every cell library found on disk with a netlist and kit Liberty."""
+    return _kits(pdk_path())
+
+
+def kit_of(name):
+    found = kits()
+    if name not in found:
+        raise KitError(f"no kit {name} under {os.path.dirname(pdk_path())}; kits found: "
+                       f"{', '.join(sorted(found)) or 'none'}")
+    return found[name]
+
+
+def select(name):
+    """Make a kit the one that commands use; None goes back to sky130_fd_sc_hd."""
+    global _chosen
+    if name is not None:
+        kit_of(name)
+    _chosen = name
+
+
+def library():
+    return _chosen or LIBRARY
+
+
+def adopt(cells):
+    """Select the kit that full cell names carry where no kit was chosen, and refuse a cell of another
+    kit than the chosen one."""
+    named = {}
+    for cell in cells:
+        owner = library_of(cell)
+        if owner:
+            named.setdefault(owner, []).append(cell)
+    if _chosen is None and len(named) == 1:
+        select(next(iter(named)))
+    others = {owner: found for owner, found in named.items() if owner != library()}
+    if others:
+        listed = "; ".join(f"{', '.join(found)} of {owner}" for owner, found in sorted(others.items()))
+        raise KitError(f"cells of another kit than {library()}: {listed}")
+
+
+def library_of(cell):
+    """The kit whose name a cell name starts with, or None."""
+    owner, separator, _ = cell.partition("__")
+    return owner if separator and owner in kits() else None
+
+
+def short_name(cell):
+    return cell.split("__", 1)[1] if library_of(cell) else cell
+
+
+def twin_of(cell):
+    """The cell of the same short name in the chosen kit."""
+    return full_name(short_name(cell))
+
+
+def build_folder(path):
+    """A build folder of the chosen kit: the folder itself for sky130_fd_sc_hd, a folder named after
+    the kit inside it for any other."""
+    return path if library() == LIBRARY else os.path.join(path, library())
+
+
 def library_path(*parts):
     return os.path.join(pdk_path(), "libs.ref", LIBRARY, *parts)
 
@@ -35,16 +141,25 @@ def spice_netlist():
     return library_path("spice", f"{LIBRARY}.spice")
 
 
+def kit_for(cell=None):
+    """The kit whose name a cell carries, else the chosen one."""
+    return kit_of(cell and library_of(cell) or library())
+
+
+def netlist_path(cell=None):
+    return kit_for(cell).netlist
+
+
 def combined_models():
     return os.path.join(pdk_path(), "libs.tech", "combined", "sky130.lib.spice")
 
 
-def lef_path():
-    return library_path("lef", f"{LIBRARY}.lef")
+def lef_path(cell=None):
+    return kit_for(cell).lef
 
 
 def full_name(cell):
-    return cell if cell.startswith(LIBRARY + "__") else f"{LIBRARY}__{cell}"
+    return cell if library_of(cell) else f"{library()}__{cell}"
 
 
 @dataclass(frozen=True)
@@ -80,14 +195,9 @@ def corner_at(process, temp, vdd):
     return Corner(corner_name(process, temp, vdd), process, temp, vdd)
 
 
-def kit_liberties():
-    found = {}
-    for path in glob.glob(library_path("lib", f"{LIBRARY}__*.lib")):
-        stem = os.path.basename(path)[len(LIBRARY) + 2:-4]
-        match = _CORNER.match(stem)
-        if match and match.group(1) in PROCESSES:
-            found[stem] = path
-    return found
+def kit_liberties(kit_name=None):
+    """{kit corner: path} of a kit's Liberty files, of the chosen kit by default."""
+    return _liberty_files(kit_of(kit_name or library()))
 
 
 def nearest_kit_corner(corner, names):
@@ -104,13 +214,13 @@ def nearest_kit_corner(corner, names):
     return min(candidates)[2]
 
 
-def header_corner(corner):
+def header_corner(corner, kit_name=None):
     """Name of the kit Liberty that gives a corner its header and its grid."""
-    return nearest_kit_corner(corner, sorted(kit_liberties()))
+    return nearest_kit_corner(corner, sorted(kit_liberties(kit_name)))
 
 
-def header_liberty(corner):
-    return kit_liberties()[header_corner(corner)]
+def header_liberty(corner, kit_name=None):
+    return kit_liberties(kit_name)[header_corner(corner, kit_name)]
 
 
 def same_as_kit(corner):
@@ -157,7 +267,7 @@ def _lef_text(path):
 
 def lef_size(cell):
     """(width, height) in microns from the LEF SIZE statement."""
-    text = _lef_text(lef_path())
+    text = _lef_text(lef_path(cell))
     start = text.find(f"MACRO {cell}\n")
     if start < 0:
         raise KitError(f"{cell}: not in the LEF")

@@ -2,6 +2,14 @@ import re
 from dataclasses import dataclass, field
 
 
+# short CDL model names of the kits' cells and the combined models' subcircuits they stand for
+CDL_MODELS = {"nfet_01v8": "sky130_fd_pr__nfet_01v8", "pfet_01v8_hvt": "sky130_fd_pr__pfet_01v8_hvt"}
+
+# kept in their CDL order; the models take no topography, area or perim
+CDL_KEPT = ("m", "w", "l", "mult", "sa", "sb", "sd")
+CDL_DROPPED = ("topography", "area", "perim")
+
+
 class NetlistError(Exception):
     pass
 
@@ -74,11 +82,13 @@ def device_kind(model):
     return None
 
 
-def find_subckt(text, cell, extracted=False):
+def find_subckt(text, cell, extracted=False, cdl=False):
     """The named subcircuit of a SPICE text, with its devices read. An extracted netlist may also hold
     capacitors and instances of the kit's other devices (the poly resistor of a tie cell), which are
     counted as parasitics, and resistors of a model (the metal resistors that Magic writes as R lines),
-    which are read; a cell netlist holds transistors only."""
+    which are read; a cell netlist holds transistors only. In a CDL text every transistor is an M line,
+    which becomes an instance of the combined models' subcircuit, and the subcircuit's text holds the
+    instances."""
     current = None
     opened = 0
     for number, line in _logical_lines(text):
@@ -92,17 +102,25 @@ def find_subckt(text, cell, extracted=False):
             if words[1] == cell:
                 current = Subckt(cell, [w for w in words[2:] if "=" not in w])
                 opened = number
-                body = [line]
+                body = [" ".join([".subckt", cell] + current.pins) if cdl else line]
             continue
         if current is None:
             continue
-        body.append(line)
         if head == ".ends":
+            body.append(f".ends {cell}" if cdl else line)
             current.text = "\n".join(body) + "\n"
             return current
+        if cdl and head[0] == "m":
+            device, instance = _cdl_device(words, number, line)
+            current.devices.append(device)
+            body.append(instance)
+            continue
+        body.append(line)
         if head.startswith("."):
             continue
         nodes = [w for w in words[1:] if "=" not in w]
+        if cdl:
+            raise NetlistError(f"line {number}: {words[0]}: only transistors are read: {line}")
         if head[0] in "xm" and (not extracted or nodes and device_kind(nodes[-1])):
             current.devices.append(_device(words, number))
         elif extracted and head[0] in "xc":
@@ -135,6 +153,49 @@ def _device(words, number):
             raise NetlistError(f"line {number}: {words[0]}: bad parameter '{item}'")
         values.append((key.lower(), value))
     return Device(words[0], drain, gate, source, bulk, model, kind, tuple(values), number)
+
+
+def _cdl_device(words, number, line):
+    """(device, instance line) of one CDL transistor, which keeps its nodes, the parameters that the
+    models read in their order, and its name with the M turned into an X."""
+    def refuse(reason):
+        return NetlistError(f"line {number}: {words[0]}: {reason}: {line}")
+
+    nodes = [w for w in words[1:] if "=" not in w]
+    if len(nodes) != 5:
+        raise refuse(f"expected drain gate source bulk model, got {len(nodes)} fields")
+    *terminals, short = nodes
+    if short not in CDL_MODELS:
+        raise refuse(f"unknown model {short} (known: {', '.join(CDL_MODELS)})")
+    kept, seen = [], set()
+    for item in words[len(nodes) + 1:]:
+        key, equal, value = item.partition("=")
+        key = key.lower()
+        if not equal or not key or not value:
+            raise refuse(f"bad parameter '{item}'")
+        if key in seen:
+            raise refuse(f"{key} given twice")
+        seen.add(key)
+        if key in CDL_DROPPED:
+            continue
+        if key not in CDL_KEPT:
+            raise refuse(f"unknown parameter {key}")
+        try:
+            size = spice_number(value)
+        except ValueError:
+            raise refuse(f"bad parameter '{item}'") from None
+        if key in ("m", "w", "l", "mult") and size <= 0:
+            raise refuse(f"{key} is not positive")
+        if size < 0:
+            raise refuse(f"{key} is negative")
+        kept.append((key, value))
+    for key in ("w", "l"):
+        if key not in seen:
+            raise refuse(f"no {key}")
+    model = CDL_MODELS[short]
+    name = "X" + words[0][1:]
+    instance = " ".join([name, *terminals, model] + [f"{key}={value}" for key, value in kept])
+    return Device(name, *terminals, model, device_kind(model), tuple(kept), number), instance
 
 
 def _is_number(text):
@@ -178,12 +239,19 @@ def _resistor(words, number, line):
 
 
 def read_cell(path, cell, extracted=False):
+    """A cell of a netlist file; a file named .cdl is read as CDL."""
     try:
         with open(path) as handle:
             text = handle.read()
     except OSError as error:
         raise NetlistError(f"cannot read netlist: {error}") from None
-    found = find_subckt(text, cell, extracted)
+    cdl = path.lower().endswith(".cdl")
+    try:
+        found = find_subckt(text, cell, extracted, cdl)
+    except NetlistError as error:
+        if not cdl:
+            raise
+        raise NetlistError(f"{path}: {error}") from None
     if found is None:
         raise NetlistError(f"{cell}: no such subcircuit in {path}")
     return found

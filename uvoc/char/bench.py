@@ -456,7 +456,7 @@ def limit_check(corner, cell, output, liberty, item, folder, flavour="plain"):
     and the slew must be within 5% of default_max_transition. Where no arc reaches it, every
     condition and edge is simulated at the largest load and none may pass the limit.
     """
-    grids = measure.load_grids(plan_module.GRIDS)
+    grids = measure.load_grids(plan_module.grids_path())
     stored, _ = plan_module.stored_plan(corner, cell, grids, flavour)
     limit = float(stored.header["default_max_transition"])
     written = liberty.pin(output)["max_capacitance"]
@@ -580,7 +580,7 @@ def picoseconds(value):
 
 
 def short(item):
-    return (f"{item['cell'][len(kit.LIBRARY) + 2:]} {item['related']} -> {item['output']} "
+    return (f"{kit.short_name(item['cell'])} {item['related']} -> {item['output']} "
             f"when {item['when'] or '1'}, {item['in_edge']}/{item['out_edge']}")
 
 
@@ -609,7 +609,7 @@ def render_report(corner, arcs, capacitance, limit, command, run_commit, wall):
               "| delay, table (ps) | error | slew, bench (ps) | slew, table (ps) | error | load window | result |",
               "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for item in sorted(arcs, key=worst, reverse=True):
-        lines.append(f"| {item['cell'][len(kit.LIBRARY) + 2:]} | {item['related']} -> {item['output']} "
+        lines.append(f"| {kit.short_name(item['cell'])} | {item['related']} -> {item['output']} "
                      f"| {item['when'] or '1'} | {item['in_edge']}/{item['out_edge']} "
                      f"| {picoseconds(item['input_slew_ns'])} | {1000 * item['load_pf']:.2f} "
                      f"| {picoseconds(item['bench_delay_ns'])} | {picoseconds(item['lookup_delay_ns'])} "
@@ -670,6 +670,8 @@ def command(args):
     text = render_report(label, arcs, capacitance, limit, args.line, run_commit, wall)
     os.makedirs("reports", exist_ok=True)
     name = f"bench_{corner.name}" if args.flavour == "plain" else f"bench_{args.flavour}_{corner.name}"
+    if kit.library() != kit.LIBRARY:
+        name = f"bench_{kit.library()}_{name[len('bench_'):]}"
     with open(os.path.join("reports", f"{name}.md"), "w") as handle:
         handle.write(text)
 

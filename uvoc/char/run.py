@@ -16,6 +16,7 @@ def char(args):
     cells = read_cell_list(args.cells) if args.cells else [kit.full_name(c) for c in args.cell]
     if not cells:
         raise kit.KitError("give --cells FILE or --cell NAME")
+    kit.adopt(cells)
     grids = measure.load_grids(args.grids)
     if args.plan:
         return print_plan(args, cells, grids)
@@ -88,12 +89,13 @@ def print_plan(args, cells, grids):
         for cell in cells:
             measure.grid_for(grids, cell, kit.header_corner(corner))
     flavour = "" if args.flavour == "plain" else f" --flavour {args.flavour}"
+    library = "" if kit.library() == kit.LIBRARY else f" --library {kit.library()}"
     for corner in chosen:
         for cell in cells:
             netlist_option = f" --netlist {args.netlist}" if args.netlist else ""
             print(f"uvoc char --cell {cell} --corners {corner.process} --temps {corner.temp:g} "
-                  f"--vdd {corner.vdd:g} --stage {args.stage}{netlist_option}{flavour} --no-write")
-        print(f"uvoc write --corner {corner.name}{flavour}")
+                  f"--vdd {corner.vdd:g} --stage {args.stage}{netlist_option}{flavour}{library} --no-write")
+        print(f"uvoc write --corner {corner.name}{flavour}{library}")
     return 0
 
 
@@ -101,6 +103,7 @@ def grid(args):
     """Refine the grid of each cell under the kit Liberty of each corner, at that corner; each cell's
     entry is written to the grid file as soon as it is refined, so a stopped run keeps what it did."""
     cells = read_cell_list(args.cells)
+    kit.adopt(cells)
     workers = measure.Workers(args.jobs or os.cpu_count() or 1)
     grids = grids_or_none(args.grids)
     command = args.line

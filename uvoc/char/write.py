@@ -34,7 +34,7 @@ def write_corner(corner, cells, grids, flavour="plain"):
         supplies.update(plan.view.supplies)
         omitted_all += [f"{cell}/{corner.name}/{related}-{output}" for output, related in sorted(omitted)]
     if contexts:
-        library = writer.library_context(library_name(f"uvoc_{kit.LIBRARY}", corner, flavour), corner,
+        library = writer.library_context(library_name(f"uvoc_{kit.library()}", corner, flavour), corner,
                                          kit.kit_header(kit.header_liberty(corner)), supplies)
         with open(corner_library(corner, flavour), "w") as handle:
             handle.write(writer.render(library, contexts))
@@ -65,4 +65,5 @@ def command(args):
     corner = kit.parse_corner(args.corner, args.vdd)
     grids = measure.load_grids(args.grids)
     cells = read_cell_list(args.cells) if args.cells else characterised(corner, args.flavour)
+    kit.adopt(cells)
     return write_corner(corner, cells, grids, args.flavour)

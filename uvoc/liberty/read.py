@@ -1,5 +1,6 @@
 import bisect
 import glob
+import gzip
 import os
 import re
 from functools import lru_cache
@@ -71,12 +72,16 @@ def file_text(path):
 
 @lru_cache(maxsize=16)
 def _file_text(key):
+    """The text of a Liberty file; a name ending in .gz is read through gzip."""
     path = key[0]
     try:
+        if path.endswith(".gz"):
+            with gzip.open(path, "rt") as handle:
+                return handle.read()
         with open(path) as handle:
             return handle.read()
-    except OSError as error:
-        raise LibertyError(f"cannot read {path}: {error.strerror}") from None
+    except (OSError, EOFError, UnicodeDecodeError) as error:
+        raise LibertyError(f"cannot read {path}: {getattr(error, 'strerror', None) or error}") from None
 
 
 _PARSE_PLACE = re.compile(r"line (\d+), position (\d+)")

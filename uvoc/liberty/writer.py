@@ -12,7 +12,7 @@ _environment = templates.environment(os.path.dirname(__file__), {"num": lambda v
 
 
 def short_name(cell):
-    return cell[len(kit.LIBRARY) + 2:] if cell.startswith(kit.LIBRARY + "__") else cell
+    return kit.short_name(cell)
 
 
 def waveform_name(cell, pin, edge):

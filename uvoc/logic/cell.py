@@ -68,8 +68,9 @@ class CellView:
 def load(cell, netlist_path=None, corner="tt_025C_1v80"):
     """Read a cell, derive its logic and arcs, and compare them with the kit Liberty."""
     name = kit.full_name(cell)
-    path = netlist_path or kit.spice_netlist()
-    liberty = kit.kit_liberties().get(corner) or kit.header_liberty(kit.parse_corner(corner))
+    owner = kit.library_of(name)
+    path = netlist_path or kit.netlist_path(name)
+    liberty = kit.kit_liberties(owner).get(corner) or kit.header_liberty(kit.parse_corner(corner), owner)
     try:
         kit_group = kit.kit_cell(liberty, name)
     except kit.KitError:
@@ -198,7 +199,9 @@ def write_json(view, folder):
 
 def command(args):
     """uvoc arcs: derive, simulate and compare the arcs of each cell."""
-    views = [load(cell, args.netlist) for cell in args.cells]
+    names = [kit.full_name(cell) for cell in args.cells]
+    kit.adopt(names)
+    views = [load(name, args.netlist) for name in names]
 
     # each run gets its own deck folder, so two runs from one checkout do not share a deck
     os.makedirs(os.path.join("build", "arcs"), exist_ok=True)

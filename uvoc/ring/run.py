@@ -40,6 +40,7 @@ def ring(cell, stages, side_text, corner_name, folder=None, predict=True, flavou
 
 def command(args):
     started = time.time()
+    kit.adopt([kit.full_name(args.cell)])
     plan, simulated, prediction, error, passed = ring(args.cell, args.stages, args.side, args.corner,
                                                       flavour=args.flavour)
     flavour = "" if args.flavour == "plain" else f", {args.flavour} flavour"

@@ -8,7 +8,7 @@ import numpy
 
 from .. import decks, kit, report
 from ..char import bench, measure, stage, twin
-from ..char.plan import read_cell_list
+from ..char.plan import char_folder, lib_folder, read_cell_list
 from ..liberty import read
 from ..logic import cell as cell_module
 from . import derates
@@ -129,7 +129,7 @@ def slowest_inverting(view, liberty):
 
 
 def plan_cell(name, corner, liberty, depths, chained, with_arcs=True):
-    folder = os.path.join(BUILD, "char", corner.name, name)
+    folder = char_folder(corner, name)
     view = cell_module.load(name, None, corner=corner.name)
     twins, _ = bench.read_records(view, folder)
     cases = plan_cases(view, liberty, twins) if with_arcs else []
@@ -254,7 +254,7 @@ def simulate_part(plan, part, corner, header, liberty, seed, sample, folder, usa
 
 
 def run(args, corner, cells, chained, depths):
-    liberties = read.read_corner(os.path.join(BUILD, "lib", corner.name, "*.lib"), corner)
+    liberties = read.read_corner(os.path.join(lib_folder(corner), "*.lib"), corner)
     missing = [name for name in cells if name not in liberties]
     if missing:
         raise McError(f"no written Liberty at {corner.name} for {', '.join(missing)}; run uvoc char first")
@@ -269,7 +269,7 @@ def run(args, corner, cells, chained, depths):
         for name in cells:
             for number, part in enumerate(plans[name].parts):
                 jobs.append((len(jobs), sample, name, number, part))
-    base = os.path.join(BUILD, "mc", corner.name, args.name)
+    base = os.path.join(kit.build_folder(os.path.join(BUILD, "mc")), corner.name, args.name)
     raw = os.path.join(base, "raw")
     os.makedirs(raw, exist_ok=True)
     results = {}
@@ -372,7 +372,8 @@ def settings(args):
         raise McError(f"--samples {args.samples}: a sigma needs two samples or more")
     corner = kit.parse_corner(args.corner)
     depths = parse_depths(args.depth)
-    cells = read_cell_list(args.cells) if args.cells else list(SIX)
+    cells = read_cell_list(args.cells) if args.cells else [kit.twin_of(name) for name in SIX]
+    kit.adopt(cells)
     chained = [kit.full_name(c.strip()) for c in args.chain.split(",") if c.strip()] if args.chain else list(cells)
     if args.no_chain:
         chained = []
@@ -392,7 +393,7 @@ def command(args):
     started = time.time()
     args, corner, cells, chained, depths, extra = settings(args)
     if args.plan:
-        liberties = read.read_corner(os.path.join(BUILD, "lib", corner.name, "*.lib"), corner)
+        liberties = read.read_corner(os.path.join(lib_folder(corner), "*.lib"), corner)
         for name in cells:
             if name not in liberties:
                 raise McError(f"no written Liberty at {corner.name} for {name}")
@@ -404,9 +405,9 @@ def command(args):
                 print(f"{name}: deck of {what}, {copies * plan.devices} transistors")
         return 0
     samples, seeds, plans, usage = run(args, corner, cells, chained, depths)
-    folder = os.path.join(BUILD, "mc", corner.name, args.name)
+    folder = os.path.join(kit.build_folder(os.path.join(BUILD, "mc")), corner.name, args.name)
     header = {"corner": corner.name, "samples": args.samples, "seed": args.seed, "command": args.line}
-    library = f"sky130_fd_sc_hd__{corner.name}"
+    library = f"{kit.library()}__{corner.name}"
     files = write_outputs(folder, samples, header, chained, extra, library)
     with open(os.path.join(folder, "seeds.json"), "w") as handle:
         json.dump({"seed": args.seed, "deck_seeds": seeds, "commit": report.commit()}, handle)

@@ -1,6 +1,6 @@
 # uvoc
 
-uvoc characterises sky130 standard cells (sky130_fd_sc_hd) for the ring-oscillator bench. It reads a cell's transistor netlist from the kit, derives the cell's logic and timing arcs from the transistors, measures every arc in ngspice and writes Liberty that OpenSTA and Yosys read. Every number in the written Liberty comes from uvoc's own ngspice runs. The kit Liberty is read for its header, its index grids, its functions and its arc list, and for comparison, but none of its tables is copied.
+uvoc characterises sky130 standard cells (sky130_fd_sc_hd, and with `--library` the hdll twins of sky130_fd_sc_hdll) for the ring-oscillator bench. It reads a cell's transistor netlist from the kit, derives the cell's logic and timing arcs from the transistors, measures every arc in ngspice and writes Liberty that OpenSTA and Yosys read. Every number in the written Liberty comes from uvoc's own ngspice runs. The kit Liberty is read for its header, its index grids, its functions and its arc list, and for comparison, but none of its tables is copied.
 
 The arcs come from the switch-level view of the netlist. Transistors are grouped into channel-connected components, each component's pull-up and pull-down networks are evaluated at every primary input vector in topological order, and a component that does not have exactly one network conducting at a reachable vector stops the run. The Boolean difference of each output with respect to each input gives one sensitising `when` condition per minterm of the other inputs, each with its own sense. The function and arc set are compared with the kit Liberty, and a DC truth table is run in ngspice.
 
@@ -25,17 +25,17 @@ Each installs what is missing (Python 3.11 from Debian's packages, then `.venv` 
 
 | command | reads | writes |
 |---|---|---|
-| `uvoc arcs CELL... [--check] [--json] [--netlist FILE]` | kit netlist, kit Liberty | `build/arcs/CELL.json`, report on stdout |
-| `uvoc grid --cells FILE --corners P,... --temps T,... [--restart]` | kit index grids | `uvoc/grids/sky130_fd_sc_hd.json` (committed) |
+| `uvoc arcs CELL... [--check] [--json] [--netlist FILE] [--library KIT]` | kit netlist, kit Liberty | `build/arcs/CELL.json`, report on stdout |
+| `uvoc grid --cells FILE --corners P,... --temps T,... [--restart] [--library KIT]` | kit index grids | `uvoc/grids/KIT.json` (committed) |
 | `uvoc extract CELL... [--jobs N]` | the kit's Magic views | `build/extract/CELL.sp` |
-| `uvoc char --cells FILE --corners P,... --temps T,... [--stage twin\|ramp] [--jobs N] [--plan] [--flavour extracted]` | arcs, grids | `build/char/CORNER/CELL/points.csv`, then Liberty |
-| `uvoc write --corner CORNER` | stored points | `build/lib/CORNER/CELL.lib`, `build/lib/CORNER.lib` |
-| `uvoc check --corner CORNER [--lib FOLDER]` | written split Liberty, stored points, grids, arcs | findings on stdout |
+| `uvoc char --cells FILE --corners P,... --temps T,... [--stage twin\|ramp] [--jobs N] [--plan] [--flavour extracted] [--library KIT]` | arcs, grids | `build/char/CORNER/CELL/points.csv`, then Liberty |
+| `uvoc write --corner CORNER [--library KIT]` | stored points | `build/lib/CORNER/CELL.lib`, `build/lib/CORNER.lib` |
+| `uvoc check --corner CORNER [--lib FOLDER] [--library KIT]` | written split Liberty, stored points, grids, arcs | findings on stdout |
 | `uvoc path --design FILE.v --lib GLOB --worst N` | mapped structural netlists, written Liberty | OpenSTA's worst paths of each launch edge against ngspice, with a sensitising vector each |
-| `uvoc bench --corner CORNER [--limit CELL:PIN] [--jobs N]` | written split Liberty, driver waveforms | `build/bench/CORNER/bench.json`, `reports/bench_CORNER.md` |
-| `uvoc mc --samples N --seed S --depth 1..D [--cells FILE] [--chain CELL,...] [--no-arcs\|--no-chain] [--extra-depths D,...] [--name RUN]` | written Liberty and driver waveforms of the corner | `build/mc/CORNER/RUN/pocv.csv`, `pocv.ocvm`, `aocv.txt`, `ring_derate.txt` |
+| `uvoc bench --corner CORNER [--limit CELL:PIN] [--jobs N] [--library KIT]` | written split Liberty, driver waveforms | `build/bench/CORNER/bench.json`, `reports/bench_CORNER.md` |
+| `uvoc mc --samples N --seed S --depth 1..D [--cells FILE] [--chain CELL,...] [--no-arcs\|--no-chain] [--extra-depths D,...] [--name RUN] [--library KIT]` | written Liberty and driver waveforms of the corner | `build/mc/CORNER/RUN/pocv.csv`, `pocv.ocvm`, `aocv.txt`, `ring_derate.txt` |
 | `python -m uvoc.stats.proofs --first RUN --second RUN --fresh RUN --depth D` | two `uvoc mc` runs and a fresh chain run | sigma and derate comparison on stdout |
-| `uvoc ring CELL --stages N --side PIN=V,... [--corner C]` | kit netlist, written Liberty of the corner | simulated and predicted period on stdout, `build/ring/` |
+| `uvoc ring CELL --stages N --side PIN=V,... [--corner C] [--library KIT]` | kit netlist, written Liberty of the corner | simulated and predicted period on stdout, `build/ring/` |
 | `uvoc locate PERIODS.csv [--report FILE] [--jobs N]` | measured periods, extracted ring netlists | S and K on stdout, the report with `--report` |
 | `python -m uvoc.ring.report --output FILE` | the same, for the six cells and two more xnor2_1 rings | the period table |
 | `python -m uvoc.ring.study CELL --stages N --side PIN=V,... [--output FILE]` | kit netlist, written Liberty and driver waveforms of the corner | each stage of the ring against the table, stage 1 part by part |
@@ -55,8 +55,8 @@ Each step is one package, and `uvoc/cli.py` only parses the command line and cal
 | path | contents |
 |---|---|
 | `uvoc/cli.py` | argument parsing, one entry function per subcommand |
-| `uvoc/kit.py` | kit paths, corner names, kit header and index grids, LEF sizes |
-| `uvoc/netlist.py` | SPICE subcircuit reader |
+| `uvoc/kit.py` | the two kit layouts and the chosen kit, corner names, kit header and index grids, LEF sizes |
+| `uvoc/netlist.py` | SPICE and CDL subcircuit reader |
 | `uvoc/logic/` | channel-connected components, switch-level functions, arcs, `uvoc arcs` |
 | `uvoc/decks/` | deck templates and the ngspice runner; `stage.sp.j2` serves characterisation, the documents' bench and Monte Carlo |
 | `uvoc/char/` | stage, driver waveforms, plans (`plan.py`), point store, tables, writing (`write.py`), the documents' bench (`bench.py`), and the `char`, `grid` and `write` commands (`run.py`) |
@@ -200,6 +200,43 @@ The point keys hash the whole deck and so the netlist: the two flavours never sh
 | fs_085C_1v80 | | | a221oi_1, inv_1, mux2i_2, nand2_1, nand3b_4, o2bb2ai_1 | inv_1, nand2_1, o2bb2ai_1 |
 
 The plain columns are those of `reports/release.md` (`scripts/release` at 32b4514), and, at the kit corners, of the plain flavour's run at the same corners before the extracted one. The bench leaves out 48 cell-corners of the plain flavour and 44 of the extracted one, counting the bench of the three corners whose libraries are dropped. At tt and ss_n40C_1v60 the extracted tables are within signoff's 10% of the kit's, where the plain ones were 15% and 22% off. At ff the extracted tables move away from the kit's, which the plain ones were nearer. In both flavours the bench misses are nearly all on the output slew. The extracted flavour leaves out fewer cells at the three fs corners, ss_085C_1v60, ss_100C_1v60, ff_085C_1v95 and ff_100C_1v95. It leaves out more at tt_n40C_1v80, ss_027C_1v60, ff_n40C_1v95, ff_027C_1v95 and sf_085C_1v80. The 11-stage xnor2_1 ring of extracted cells was +4.57% against OpenSTA on the extracted library (CI at 5f5ba02), where the plain ring is +5.40%.
+
+## The hdll kit
+
+`--library KIT` selects the cell library of `arcs`, `grid`, `char`, `write`, `check`, `bench`, `ring` and `mc`, and the default is sky130_fd_sc_hd. The kit gives the netlist, the kit Liberty (header, grids, functions and arcs for comparison), the LEF sizes and the pg pins. Kits are found on disk in one of two layouts, which only `uvoc/kit.py` knows. A folder is a kit when its netlist and at least one Liberty file named by a corner are there, and a name that is not found is refused with the list of kits found.
+
+| layout | netlist | kit Liberty | LEF |
+|---|---|---|---|
+| `$PDK_ROOT/$PDK/libs.ref/KIT/` (sky130_fd_sc_hd) | `spice/KIT.spice` | `lib/KIT__CORNER.lib` | `lef/KIT.lef` |
+| `$PDK_ROOT/KIT/` (sky130_fd_sc_hdll) | `cdl/KIT.cdl` | `nldm/KIT__CORNER.lib.gz` | `lef/KIT_merged.lef` |
+
+A full cell name carries its kit (`sky130_fd_sc_hdll__inv_1`), and a command given full names of one kit takes that kit without the option. A short name takes the kit of `--library`. Cells of two kits in one command, or a cell of another kit than the option names, are refused. `write`, `check` and `bench` take no cell, so they need the option. The build folders of another kit than sky130_fd_sc_hd carry the kit's name after their kind, so no hd path, library name or point key changes:
+
+| what | sky130_fd_sc_hdll |
+|---|---|
+| grids | `uvoc/grids/sky130_fd_sc_hdll.json`, per cell and hdll kit Liberty |
+| points | `build/char/sky130_fd_sc_hdll/CORNER/CELL/` |
+| split Liberty | `build/lib/sky130_fd_sc_hdll/CORNER/CELL.lib`, named `CELL__CORNER` |
+| corner library | `build/lib/sky130_fd_sc_hdll/CORNER.lib`, named `uvoc_sky130_fd_sc_hdll__CORNER` |
+| bench, Monte Carlo, rings | `build/bench/sky130_fd_sc_hdll/`, `build/mc/sky130_fd_sc_hdll/`, `build/ring/sky130_fd_sc_hdll/`, `reports/bench_sky130_fd_sc_hdll_CORNER.md` |
+
+The hdll kit ships Liberty at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, so by the rule of Corners every ss corner takes its header and grid from ss_n40C_1v44, every ff corner from ff_100C_1v95, and tt, sf and fs corners from tt_025C_1v80. The kit's own ss corner needs `--vdd 1.44`, because the ss default is 1.60 V.
+
+A netlist file whose name ends in `.cdl` is read as CDL. Each `M` line becomes an instance of the combined models' subcircuit with the same nodes (drain, gate, source, bulk), its name's `M` turned into an `X`, and the parameters that the models read in their CDL order. The layout's own description is left out:
+
+```
+MMIN1 Y A VGND VNB nfet_01v8 m=1 w=0.65 l=0.15 mult=1 sa=0.265 sb=0.265 sd=0.28 topography=normal area=0.063 perim=1.14
+XMIN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.65 l=0.15 mult=1 sa=0.265 sb=0.265 sd=0.28
+```
+
+| CDL | read as |
+|---|---|
+| `nfet_01v8`, `pfet_01v8_hvt` | `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8_hvt`, the only models of the kit CDL's 3,914 transistors |
+| `m`, `w`, `l`, `mult`, `sa`, `sb`, `sd` | kept as written (w and l required, m, w, l and mult positive, sa, sb and sd not negative) |
+| `topography`, `area`, `perim` | left out |
+| `+` continuations, `*.PININFO`, `.SUBCKT`, `.ENDS NAME` | read as in SPICE |
+
+Any other model, parameter or device line, a parameter given twice and a line with other than four nodes and a model stop the run with the file, the line number and the line. The combined models set `.option scale=1.0u`, so the CDL's `w=0.65` and the hd netlist's `w=650000u` are both 0.65 um. `tests/test_cdl.py` holds this in ngspice on hdll inv_1: the mapped nfet has w 0.65 um, l 0.15 um, sa and sb 0.265 um and sd 0.28 um, and draws the same current as the same device written in the hd form, `m=4` draws four times the current, and without `sa`, `sb` and `sd` the device draws 6.2% more. The kit CDL writes wide devices with `m` and keeps `mult=1`. Note that under `uvoc mc` the models draw the mismatch of an instance once from `mult`, `w` and `l`, so an `m=4` device of nand3b_4 varies as one finger would, while the hd netlist writes four instances that vary apart.
 
 ## Timed paths
 
