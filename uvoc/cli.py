@@ -52,7 +52,7 @@ def build_parser():
 
     arcs = commands.add_parser("arcs", help="derive logic and arcs from the transistor netlist")
     arcs.add_argument("cells", nargs="+", metavar="CELL")
-    arcs.add_argument("--check", action="store_true", help="exit non-zero on a function or arc-set difference")
+    arcs.add_argument("--check", action="store_true", help="exit non-zero on a function, arc-set or when difference")
     arcs.add_argument("--json", action="store_true")
     arcs.add_argument("--netlist", metavar="FILE", help="SPICE netlist, or CDL where its name ends in .cdl")
     library_option(arcs)

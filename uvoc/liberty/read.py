@@ -366,7 +366,8 @@ class Cell:
         return found
 
     def whens(self):
-        return [(name, text(timing["related_pin"]), text(timing["when"]))
+        """(pin, related, when, sense) of every timing group that carries a when."""
+        return [(name, text(timing["related_pin"]), text(timing["when"]), text(timing["timing_sense"]))
                 for name, timing in self.timings() if timing["when"] is not None]
 
     def timing(self, output, related, when=None, sense=None):

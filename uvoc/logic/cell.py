@@ -127,14 +127,37 @@ def compare_with_kit(view, kit_group):
         if ours != theirs:
             findings.append(Finding("arc-set", f"{key[1]} -> {key[0]}: derived {sorted(ours) or 'none'}, "
                                                f"kit {sorted(theirs) or 'none'}"))
-    kit_whens = {(o, r, w) for o, r, w in kit_group.whens()}
+    written = {}
+    for output, related, when, sense in kit_group.whens():
+        written.setdefault((output, related), []).append((when, sense))
     for arc in view.arcs:
+        if (arc.output, arc.related) in written:
+            findings += compare_whens(view, arc, written[(arc.output, arc.related)])
+            continue
         for condition in arc.conditions:
-            if not condition.side:
-                continue
-            if (arc.output, arc.related, condition.when()) not in kit_whens:
+            if condition.side:
                 findings.append(Finding("not-in-kit", f"{arc.related} -> {arc.output} when "
                                                       f"{condition.when()} ({condition.sense})"))
+    return findings
+
+
+def compare_whens(view, arc, written):
+    """Findings of kind when between the conditions of an arc and the kit's whens of the same arc,
+    each a sense and a truth table over the cell's inputs."""
+    inputs = view.logic.inputs
+    label = f"{arc.related} -> {arc.output}"
+    derived = {(c.sense, arcs_module.evaluate(c.when() or "1", inputs)): c.when() or "1" for c in arc.conditions}
+    kit_side = {}
+    findings = []
+    for when, sense in written:
+        try:
+            kit_side[(sense, arcs_module.evaluate(when, inputs))] = when
+        except arcs_module.ExpressionError as error:
+            findings.append(Finding("when", f"{label}: kit when unreadable: {error}"))
+    for key in sorted(set(kit_side) - set(derived), key=lambda key: (kit_side[key], key[0])):
+        findings.append(Finding("when", f"{label}: kit when {kit_side[key]} ({key[0]}) is no derived condition"))
+    for key in sorted(set(derived) - set(kit_side), key=lambda key: (derived[key], key[0])):
+        findings.append(Finding("when", f"{label} when {derived[key]} ({key[0]}): derived, not in the kit"))
     return findings
 
 
@@ -227,6 +250,6 @@ def command(args):
         print(f"dc: {error}", file=sys.stderr)
     if args.check:
         for view in views:
-            if any(f.kind in ("function", "arc-set", "pins") for f in view.findings):
+            if any(f.kind in ("function", "arc-set", "pins", "when") for f in view.findings):
                 failed = True
     return 1 if failed else 0

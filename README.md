@@ -44,7 +44,7 @@ Each installs what is missing (Python 3.11 from Debian's packages, then `.venv` 
 | `scripts/release` | everything above | eighteen corners, `build/signoff/release/`, `reports/release.md` |
 | `python -m uvoc.map --liberty LIB DESIGN.v...` | a corner library, Verilog designs | `build/map/TOP.*`, mapped cell counts on stdout |
 
-`uvoc arcs --check` exits 1 on a function or arc-set difference with the kit and 0 on condition findings alone. Bad input (an unknown cell, a garbled netlist, a cell that is not static CMOS, a loop) exits 2 with the reason. `uvoc char --plan` prints one command per cell and corner, which a cluster scheduler can run, and `uvoc write` merges their points. It stops with the same error as `uvoc char` when the grid file has no entry for a cell under a corner's kit Liberty, so no command is printed that would fail. `--cells` may be given more than once.
+`uvoc arcs --check` exits 1 on a function, arc-set or `when` difference with the kit and 0 on conditions that the kit does not write. Bad input (an unknown cell, a garbled netlist, a cell that is not static CMOS, a loop) exits 2 with the reason. `uvoc char --plan` prints one command per cell and corner, which a cluster scheduler can run, and `uvoc write` merges their points. It stops with the same error as `uvoc char` when the grid file has no entry for a cell under a corner's kit Liberty, so no command is printed that would fail. `--cells` may be given more than once.
 
 `uvoc check` holds every written Liberty file against what it was made from: every index of every table equals the cell's grid, every entry equals its stored point (the default group's entry the point of the slowest condition), every stored group is written once, every `timing_sense` equals the sense that the arcs of the netlist give the group, and every `sdf_cond` is the SDF form of its group's `when`. Every input's `capacitance`, `rise_capacitance` and `fall_capacitance` equal the means of its stored charge points, and every output's `max_capacitance` equals the load in `limits.json` beside the file, read in the file's `capacitive_load_unit`; a missing or garbled `limits.json` stops the check. Every `normalized_driver_waveform` group equals, row by row, the twin waveform that the writer took from `waveforms.json` beside the cell's points: its `index_1` the stored slews, its `index_2` the stored normalized voltages and each row of values the stored times. A stored waveform that is not written, a written one that is not stored and one written twice are findings, and every input's `driver_waveform_rise` and `driver_waveform_fall` must name its own group. A missing or garbled `waveforms.json` stops the check. A written value must equal its stored one within a relative 1e-6, which the seven significant digits of the writer meet. It exits 1 on any finding and 2 on a file or point that cannot be read.
 
@@ -237,6 +237,8 @@ XMIN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.65 l=0.15 mult=1 sa=0.265 sb=
 | `+` continuations, `*.PININFO`, `.SUBCKT`, `.ENDS NAME` | read as in SPICE |
 
 Any other model, parameter or device line, a parameter given twice and a line with other than four nodes and a model stop the run with the file, the line number and the line. The combined models set `.option scale=1.0u`, so the CDL's `w=0.65` and the hd netlist's `w=650000u` are both 0.65 um. `tests/test_cdl.py` holds this in ngspice on hdll inv_1: the mapped nfet has w 0.65 um, l 0.15 um, sa and sb 0.265 um and sd 0.28 um, and draws the same current as the same device written in the hd form, `m=4` draws four times the current, and without `sa`, `sb` and `sd` the device draws 6.2% more. The kit CDL writes wide devices with `m` and keeps `mult=1`. Note that under `uvoc mc` the models draw the mismatch of an instance once from `mult`, `w` and `l`, so an `m=4` device of nand3b_4 varies as one finger would, while the hd netlist writes four instances that vary apart.
+
+The hdll kit writes a `when` on every conditional group, so where a kit arc carries `when`s, the set of `when`s of each sense is compared with the derived conditions by truth table over the cell's inputs. A kit `when` that no condition equals, a condition that no kit `when` equals and a kit `when` that cannot be read are findings of kind `when`. The hd kit writes none, and its conditions stay findings of kind `not-in-kit`. `uvoc arcs --check --library sky130_fd_sc_hdll` on the eight twins gives no finding: their functions and arc sets equal the kit's, and all 48 kit `when`s equal the derived conditions, at each of the three kit corners.
 
 ## Timed paths
 
