@@ -236,7 +236,7 @@ XMIN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.65 l=0.15 mult=1 sa=0.265 sb=
 | `topography`, `area`, `perim` | left out |
 | `+` continuations, `*.PININFO`, `.SUBCKT`, `.ENDS NAME` | read as in SPICE |
 
-Any other model, parameter or device line, a parameter given twice and a line with other than four nodes and a model stop the run with the file, the line number and the line. The combined models set `.option scale=1.0u`, so the CDL's `w=0.65` and the hd netlist's `w=650000u` are both 0.65 um. `tests/test_cdl.py` holds this in ngspice on hdll inv_1: the mapped nfet has w 0.65 um, l 0.15 um, sa and sb 0.265 um and sd 0.28 um, and draws the same current as the same device written in the hd form, `m=4` draws four times the current, and without `sa`, `sb` and `sd` the device draws 6.2% more. The kit CDL writes wide devices with `m` and keeps `mult=1`. Note that under `uvoc mc` the models draw the mismatch of an instance once from `mult`, `w` and `l`, so an `m=4` device of nand3b_4 varies as one finger would, while the hd netlist writes four instances that vary apart.
+Any other model, parameter or device line, a parameter given twice and a line with other than four nodes and a model stop the run with the file, the line number and the line. The combined models set `.option scale=1.0u`, so the CDL's `w=0.65` and the hd netlist's `w=650000u` are both 0.65 um. `tests/test_cdl.py` holds this in ngspice on hdll inv_1 at tt and 25 C: the mapped nfet has w 0.65 um, l 0.15 um, sa and sb 0.265 um and sd 0.28 um, each mapped device draws the same current as the same device written in the hd form, and `m=4` draws four times the current. Without `sa`, `sb` and `sd` the nfet draws another current (296.2 against 278.8 uA at 1.8 V on gate and drain, 6.2% more). The kit CDL writes wide devices with `m` and keeps `mult=1`. Note that under `uvoc mc` the models draw the mismatch of an instance once from `mult`, `w` and `l`, so an `m=4` device of nand3b_4 varies as one finger would, while the hd netlist writes four instances that vary apart.
 
 The hdll kit writes a `when` on every conditional group, so where a kit arc carries `when`s, the set of `when`s of each sense is compared with the derived conditions by truth table over the cell's inputs. A kit `when` that no condition equals, a condition that no kit `when` equals and a kit `when` that cannot be read are findings of kind `when`. The hd kit writes none, and its conditions stay findings of kind `not-in-kit`. `uvoc arcs --check --library sky130_fd_sc_hdll` on the eight twins gives no finding: their functions and arc sets equal the kit's, and all 48 kit `when`s equal the derived conditions, at each of the three kit corners.
 
