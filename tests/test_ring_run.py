@@ -1,5 +1,6 @@
 import pytest
 
+from uvoc import cli
 from uvoc.ring import build, run
 
 
@@ -21,6 +22,16 @@ def test_user_example_stops_and_names_the_inverting_condition(uvoc):
     code, out, err = uvoc("ring", "sky130_fd_sc_hd__xnor2_1", "--stages", "11", "--side", "B=1")
     assert code == 2
     assert "not inverting when B" in err and "inverting: !B" in err
+
+
+def test_help_says_how_the_pins_are_chosen(capsys):
+    with pytest.raises(SystemExit):
+        cli.main(["ring", "--help"])
+    text = " ".join(capsys.readouterr().out.split())
+    for words in ["related pin is the one input that --side leaves open", "side pins are tied to the rails",
+                  "must equal a condition", "negative unate", "stops and lists the inverting conditions",
+                  "odd and at least 3", "two outputs (fa_1)", "first by name", "other output is left open"]:
+        assert words in text, words
 
 
 def test_ring_derate_against_fresh_periods(tmp_path):

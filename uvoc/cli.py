@@ -139,10 +139,19 @@ def build_parser():
     mc.add_argument("--plan", action="store_true", help="print the decks of one sample and stop")
     mc.set_defaults(entry=mc_module.command)
 
-    ring = commands.add_parser("ring", help="ring period in ngspice against OpenSTA")
-    ring.add_argument("cell")
-    ring.add_argument("--stages", type=int, required=True)
-    ring.add_argument("--side", default="", metavar="PIN=V,...")
+    ring = commands.add_parser(
+        "ring", help="ring period in ngspice against OpenSTA",
+        description="Builds a ring of N instances of CELL, in which each output drives the related pin of the "
+                    "next stage, and compares its period in ngspice with OpenSTA's on the written Liberty of the "
+                    "corner. The related pin is the one input that --side leaves open, and the side pins are tied "
+                    "to the rails. The side values must equal a condition derived from the netlist under which the "
+                    "arc from the related pin is negative unate, otherwise uvoc stops and lists the inverting "
+                    "conditions. For a cell with two outputs (fa_1), the output is the first by name whose arc "
+                    "from the related pin is negative under the side values, and the other output is left open.")
+    ring.add_argument("cell", metavar="CELL")
+    ring.add_argument("--stages", type=int, required=True, metavar="N", help="stage count, odd and at least 3")
+    ring.add_argument("--side", default="", metavar="PIN=V,...",
+                      help="level (0 or 1) of every input but the related pin")
     ring.add_argument("--corner", default="tt_025C_1v80")
     ring.add_argument("--flavour", choices=plan.FLAVOURS, default="plain",
                       help="netlists to simulate: the kit's (plain) or uvoc extract's (extracted)")

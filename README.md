@@ -249,7 +249,7 @@ CI runs these on xnor2_1 (`tests/cases/mc.txt`) at 100 samples each.
 
 ## Ring
 
-`uvoc ring` builds a ring of N instances of a cell from an inverting arc: each output drives the related pin of the next stage, the related pin is the one input that `--side` leaves open, and the side pins are tied to the rails. The side values must be a condition under which the arc is negative, else the command stops and lists the inverting conditions (xnor2_1 with B=1 gives "A -> Y is not inverting when B; inverting: !B"). N must be odd and at least 3. The ring starts from `.ic v(s1)=0`, and the period is the mean of the five intervals between the 4th and the 9th rising 50% crossing of one node, so three periods settle first. The stop time is ten periods of OpenSTA's prediction, or of a guess of 100 ps a stage where the cell has no prediction, and doubles, at most three times, when a crossing is missing. A ring still short of a crossing after that stops the command and is named with its corner.
+`uvoc ring` builds a ring of N instances of a cell from an inverting arc: each output drives the related pin of the next stage, the related pin is the one input that `--side` leaves open, and the side pins are tied to the rails. The side values must be a condition under which the arc is negative, else the command stops and lists the inverting conditions (xnor2_1 with B=1 gives "A -> Y is not inverting when B; inverting: !B"). N must be odd and at least 3. In a cell with two outputs (fa_1), the ring takes the first output by name whose arc from the related pin is negative under the side values and leaves the other open. The ring starts from `.ic v(s1)=0`, and the period is the mean of the five intervals between the 4th and the 9th rising 50% crossing of one node, so three periods settle first. The stop time is ten periods of OpenSTA's prediction, or of a guess of 100 ps a stage where the cell has no prediction, and doubles, at most three times, when a crossing is missing. A ring still short of a crossing after that stops the command and is named with its corner.
 
 The prediction is OpenSTA's (`uvoc/sta/ring.tcl`) on the written Liberty of the corner: the ring opened before stage 1, side pins tied to constants, the open output loaded by stage 1's rise and fall capacitance, and the input slew set to the output slew until it changes by less than 0.1% (at most ten runs). The period is the rise-launch plus the fall-launch arrival. OpenSTA 3.1 takes a stage's output slew as the worst over every timing group of the arc, including groups that the tied constants disable, so the script disables every group into a stage output but the one that the constants select. The simulated period must be within 10% of the prediction. `reports/ring_tt_025C_1v80.md` holds the six cells' 11-stage rings on their slowest inverting conditions, a 3-stage ring of each of the six cells and the 21-stage xnor2_1 ring, and CI runs the 11-stage xnor2_1 ring with B=0 and two of the 3-stage rings. `python -m uvoc.ring.derate` checks the ring derate of a `uvoc mc` run at depth N against a fresh Monte Carlo run of the ring: OpenSTA's period times the derate against the measured early and late derate of the periods, within 0.02 and 30% of the excess. The fresh run has the same sample count, and its deck seeds come from `--seed` + 1000 in a `SeedSequence` stream of its own, because the fresh chain run of `uvoc mc` takes seed 1007 as well. Before it runs, the command stops if any of its deck seeds is also one of a `uvoc mc` run of the corner (`seeds.json`). The nominal ring is simulated first, and every sample stops 5% after the nominal ring's last measured crossing. CI runs it on the 11-stage xnor2_1 ring with B=0 against the ring derate at depth 11 of the seed-7 run, which was fitted on depths 1 to 10.
 
