@@ -115,10 +115,14 @@ def build_parser():
     documents = commands.add_parser("bench", help="documents' bench against table lookup")
     documents.add_argument("--corner", required=True)
     documents.add_argument("--lib", help="Liberty glob (default build/lib/CORNER/*.lib)")
-    documents.add_argument("--capacitance", default=bench.CAPACITANCE, metavar="CELL:PIN")
-    documents.add_argument("--limit", default=bench.LIMIT, metavar="CELL:PIN",
-                           help="output whose max_capacitance is simulated again (default: this one where an arc "
-                                "sets its limit, else the first output where one does)")
+    documents.add_argument("--capacitance", metavar="CELL:PIN",
+                           help="input whose written capacitance is simulated against the real pin (default: "
+                                "xnor2_1:A where the library holds xnor2_1, else the first input by name of the "
+                                "first cell by name whose twin drives from one output)")
+    documents.add_argument("--limit", metavar="CELL:PIN",
+                           help="output whose max_capacitance is simulated again where an arc sets its limit, "
+                                "else the first output by name where one does (default: xnor2_1:Y where the library "
+                                "holds xnor2_1, else the first output by name)")
     documents.add_argument("--jobs", type=int, default=0)
     documents.add_argument("--flavour", choices=plan.FLAVOURS, default="plain",
                            help="netlists to simulate: the kit's (plain) or uvoc extract's (extracted)")

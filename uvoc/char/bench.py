@@ -1,5 +1,6 @@
 import json
 import os
+import re
 import time
 from dataclasses import dataclass
 
@@ -500,7 +501,53 @@ def limit_check(corner, cell, output, liberty, item, folder, flavour="plain"):
 
 # command
 
-def prepare(corner, pattern, capacitance, flavour="plain"):
+def _cell_pin(option, text, example):
+    cell, colon, pin = (text or "").partition(":")
+    if not colon or not re.fullmatch(r"\w+", cell) or not re.fullmatch(r"\w+", pin):
+        raise BenchError(f"{option} {text}: give CELL:PIN, as {example}")
+    return kit.full_name(cell), pin
+
+
+def choose_pins(inputs, limits, capacitance=None, limit=None, usable=lambda cell, pin: True):
+    """((cell, pin) of the capacitance check, "cell/output" of the max_capacitance check, notes on the
+    defaults taken). inputs maps every cell of the library to its input pins, and limits is limits.json.
+    Without an option, xnor2_1 serves where the library holds it, else the first cell by name: its first
+    usable input, and its first output by name for limit_pin."""
+    notes = []
+    absent = "" if CAPACITANCE.split(":")[0] in inputs else f", {CAPACITANCE.split(':')[0]} is not in the library"
+    if capacitance is None:
+        cell, pin = CAPACITANCE.split(":")
+        if absent:
+            found = [(c, p) for c in sorted(inputs) for p in sorted(inputs[c]) if usable(c, p)]
+            if not found:
+                raise BenchError("no input of the library's cells can take the capacitance check; give --capacitance")
+            cell, pin = found[0]
+        notes.append(f"capacitance checked on {cell}:{pin} (the default{absent})")
+    else:
+        cell, pin = _cell_pin("--capacitance", capacitance, CAPACITANCE)
+        if cell not in inputs or pin not in inputs[cell]:
+            names = ", ".join(name.split("__")[-1] for name in sorted(inputs))
+            raise BenchError(f"--capacitance {capacitance}: give CELL:PIN of an input of a cell in the Liberty "
+                             f"files ({names})")
+
+    held = {key: item for key, item in limits.items() if key.partition("/")[0] in inputs}
+    if limit is None:
+        preferred = LIMIT.replace(":", "/")
+        if preferred not in held:
+            if not held:
+                raise BenchError("limits.json names no output of the library's cells")
+            preferred = sorted(held)[0]
+        chosen = limit_pin(held, preferred)
+        notes.append(f"max_capacitance checked on {chosen.replace('/', ':')} (the default{absent})")
+    else:
+        output = "/".join(_cell_pin("--limit", limit, LIMIT))
+        if output not in held:
+            raise BenchError(f"--limit {limit}: not among the outputs of the Liberty files in limits.json")
+        chosen = limit_pin(held, output)
+    return (cell, pin), chosen, notes
+
+
+def prepare(corner, pattern, flavour="plain"):
     """Everything read and checked before any simulation."""
     liberties = read.read_corner(pattern, corner)
     header = kit.kit_header(kit.header_liberty(corner))
@@ -519,11 +566,7 @@ def prepare(corner, pattern, capacitance, flavour="plain"):
         twins, probes = read_records(view, folder)
         cases = plan_cases(view, liberties[name], twins)
         cells[name] = (view, twins, probes, cases)
-    cell, _, pin = capacitance.partition(":")
-    cell = kit.full_name(cell)
-    if cell not in cells or not pin:
-        raise BenchError(f"--capacitance {capacitance}: give CELL:PIN of a cell in the Liberty files")
-    return liberties, header, cells, (cell, pin)
+    return liberties, header, cells
 
 
 def read_limits(corner, flavour="plain"):
@@ -536,14 +579,21 @@ def read_limits(corner, flavour="plain"):
 
 
 def run(corner, pattern, capacitance, limit, jobs, flavour="plain"):
-    liberties, header, cells, (cap_cell, cap_pin) = prepare(corner, pattern, capacitance, flavour)
+    liberties, header, cells = prepare(corner, pattern, flavour)
     base = os.path.join(plan_module.flavour_folder("bench", flavour), corner.name)
     outcome = {}
     limits = read_limits(corner, flavour)
-    cell, _, output = limit.partition(":")
-    limit_cell, _, limit_output = limit_pin(limits, f"{kit.full_name(cell)}/{output}").partition("/")
-    if limit_cell not in liberties:
-        raise BenchError(f"--limit {limit}: {limit_cell} is not in the Liberty files")
+
+    # the twin of a capacitance pin must drive from one output on both edges
+    def usable(cell, pin):
+        twins = cells[cell][1]
+        return twins[(pin, "rise")].output == twins[(pin, "fall")].output
+
+    inputs = {name: list(view.logic.inputs) for name, (view, _, _, _) in cells.items()}
+    (cap_cell, cap_pin), chosen, notes = choose_pins(inputs, limits, capacitance, limit, usable)
+    for note in notes:
+        print(f"bench {corner.name}: {note}")
+    limit_cell, _, limit_output = chosen.partition("/")
 
     def cell_job(name):
         def job(worker):

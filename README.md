@@ -28,11 +28,11 @@ Each installs what is missing (Python 3.11 from Debian's packages, then `.venv` 
 | `uvoc arcs CELL... [--check] [--json] [--netlist FILE]` | kit netlist, kit Liberty | `build/arcs/CELL.json`, report on stdout |
 | `uvoc grid --cells FILE --corners P,... --temps T,... [--restart]` | kit index grids | `uvoc/grids/sky130_fd_sc_hd.json` (committed) |
 | `uvoc extract CELL... [--jobs N]` | the kit's Magic views | `build/extract/CELL.sp` |
-| `uvoc char --cells FILE --corners P,... --temps T,... [--stage twin\|ramp] [--jobs N] [--plan] [--flavour extracted]` | arcs, grids | `build/char/CORNER/CELL/points.csv`, then Liberty |
-| `uvoc write --corner CORNER` | stored points | `build/lib/CORNER/CELL.lib`, `build/lib/CORNER.lib` |
-| `uvoc check --corner CORNER [--lib FOLDER]` | written split Liberty, stored points, grids, arcs | findings on stdout |
+| `uvoc char --cells FILE --corners P,... --temps T,... [--vdd V] [--stage twin\|ramp] [--jobs N] [--plan] [--flavour extracted]` | arcs, grids | `build/char/CORNER/CELL/points.csv`, then Liberty |
+| `uvoc write --corner CORNER [--vdd V]` | stored points | `build/lib/CORNER/CELL.lib`, `build/lib/CORNER.lib` |
+| `uvoc check --corner CORNER [--vdd V] [--lib FOLDER]` | written split Liberty, stored points, grids, arcs | findings on stdout |
 | `uvoc path --design FILE.v --lib GLOB --worst N` | mapped structural netlists, written Liberty | OpenSTA's worst paths of each launch edge against ngspice, with a sensitising vector each |
-| `uvoc bench --corner CORNER [--limit CELL:PIN] [--jobs N]` | written split Liberty, driver waveforms | `build/bench/CORNER/bench.json`, `reports/bench_CORNER.md` |
+| `uvoc bench --corner CORNER [--capacitance CELL:PIN] [--limit CELL:PIN] [--jobs N]` | written split Liberty, driver waveforms | `build/bench/CORNER/bench.json`, `reports/bench_CORNER.md` |
 | `uvoc mc --samples N --seed S --depth 1..D [--cells FILE] [--chain CELL,...] [--no-arcs\|--no-chain] [--extra-depths D,...] [--name RUN]` | written Liberty and driver waveforms of the corner | `build/mc/CORNER/RUN/pocv.csv`, `pocv.ocvm`, `aocv.txt`, `ring_derate.txt` |
 | `python -m uvoc.stats.proofs --first RUN --second RUN --fresh RUN --depth D` | two `uvoc mc` runs and a fresh chain run | sigma and derate comparison on stdout |
 | `uvoc ring CELL --stages N --side PIN=V,... [--corner C]` | kit netlist, written Liberty of the corner | simulated and predicted period on stdout, `build/ring/` |
@@ -44,7 +44,9 @@ Each installs what is missing (Python 3.11 from Debian's packages, then `.venv` 
 | `scripts/release` | everything above | eighteen corners, `build/signoff/release/`, `reports/release.md` |
 | `python -m uvoc.map --liberty LIB DESIGN.v...` | a corner library, Verilog designs | `build/map/TOP.*`, mapped cell counts on stdout |
 
-`uvoc arcs --check` exits 1 on a function or arc-set difference with the kit and 0 on condition findings alone. Bad input (an unknown cell, a garbled netlist, a cell that is not static CMOS, a loop) exits 2 with the reason. `uvoc char --plan` prints one command per cell and corner, which a cluster scheduler can run, and `uvoc write` merges their points. It stops with the same error as `uvoc char` when the grid file has no entry for a cell under a corner's kit Liberty, so no command is printed that would fail. `--cells` may be given more than once.
+`uvoc arcs --check` exits 1 on a function or arc-set difference with the kit and 0 on condition findings alone. Bad input (an unknown cell, a garbled netlist, a cell that is not static CMOS, a loop) exits 2 with the reason. `uvoc char --plan` prints one command per cell and corner, which a cluster scheduler can run, and `uvoc write` merges their points. It stops with the same error as `uvoc char` when the grid file has no entry for a cell under a corner's kit Liberty, so no command is printed that would fail. `--cells` may be given more than once. `uvoc char --vdd` gives every corner of the command another supply, which the corner's name carries (`uvoc char --corners ss --temps 100 --vdd 1.4` gives ss_100C_1v40). `uvoc write` and `uvoc check` take the supply from the corner's name unless `--vdd` is given.
+
+`uvoc bench` simulates the written capacitance of xnor2_1 A and the `max_capacitance` of xnor2_1 Y by default. Where the library does not hold xnor2_1, it takes the first input by name of the first cell by name whose twin drives from one output on both edges, and the first output by name in `limits.json`, and it prints the pins that it took. A pin given with `--capacitance` or `--limit` that is not in the library, or that is not written as CELL:PIN, stops the command.
 
 `uvoc check` holds every written Liberty file against what it was made from: every index of every table equals the cell's grid, every entry equals its stored point (the default group's entry the point of the slowest condition), every stored group is written once, every `timing_sense` equals the sense that the arcs of the netlist give the group, and every `sdf_cond` is the SDF form of its group's `when`. Every input's `capacitance`, `rise_capacitance` and `fall_capacitance` equal the means of its stored charge points, and every output's `max_capacitance` equals the load in `limits.json` beside the file, read in the file's `capacitive_load_unit`; a missing or garbled `limits.json` stops the check. A written value must equal its stored one within a relative 1e-6, which the seven significant digits of the writer meet. It exits 1 on any finding and 2 on a file or point that cannot be read.
 
@@ -86,7 +88,7 @@ The kit also ships ss and ff files at lower supplies, which serve only corners n
 
 `uvoc/grids/sky130_fd_sc_hd.json` holds one grid per cell and kit corner. `uvoc grid` starts a grid from its kit Liberty's index and, at each corner given, measures the centre of every interval in both axes for the slowest condition of every arc and edge. Where bilinear interpolation of the four neighbours misses by more than 3% and 1.5 ps, the midpoint is added. It does this at most twice and stops at 13 values an index. Each entry records the command that wrote it and, per corner at which it was refined, the misses of each pass. A cell's entry is written as soon as that cell is refined at a corner, so a run that stops keeps every entry it finished. Several `uvoc grid` runs may write the file at once. `uvoc char` reads the grid of the corner's kit Liberty and refines nothing, and fails when that entry is missing or garbled.
 
-An output's `max_capacitance` is the load at which a transition table of the output, at the smallest index slew, first reaches the header's `default_max_transition` (1.5 ns in all five kit files), linear between loads. Every condition of every arc counts, so the slowest sets the limit. Where no table reaches it, the limit is the largest load index. `build/lib/CORNER/limits.json` names the arc, condition and edge that set each limit. `uvoc bench` simulates that arc again at the written load and the smallest index slew, and its output slew must be within 5% of the limit. The output checked is xnor2_1 Y where an arc sets its limit, else the first output by name where one does (`--limit` names another). Where no output's limit is set by an arc, every condition of the named output is simulated at its largest load and none may pass the limit.
+An output's `max_capacitance` is the load at which a transition table of the output, at the smallest index slew, first reaches the header's `default_max_transition`, linear between loads. The kit's files give 1.5 ns at tt and ff and at ss with 1.60 V and 1.76 V, 5.0 ns in ss_n40C_1v28 and ss_n40C_1v44, and 10 ns in ss_n40C_1v35, ss_n40C_1v40 and ss_100C_1v40. Every condition of every arc counts, so the slowest sets the limit. Where no table reaches it, the limit is the largest load index. `build/lib/CORNER/limits.json` names the arc, condition and edge that set each limit. `uvoc bench` simulates that arc again at the written load and the smallest index slew, and its output slew must be within 5% of the limit. The output checked is the default or `--limit` output (see Commands) where an arc sets its limit, else the first output by name where one does. Where no output's limit is set by an arc, every condition of the named output is simulated at its largest load and none may pass the limit.
 
 ## Sign-off
 
