@@ -15,6 +15,9 @@ PATH6 = os.path.join(CASES, "path6.v")
 FANOUT = os.path.join(CASES, "paths", "fanout.v")
 FALSE = os.path.join(CASES, "paths", "false_path.v")
 SAMPLE = os.path.join(ROOT, "liberty", "sky130_fd_sc_hd__nand3b_4__tt_025C_1v80.lib")
+BUFFER = os.path.join(CASES, "paths", "buffer.v")
+BUFFER_LIBRARY = {corner: os.path.join(ROOT, "liberty", f"sky130_fd_sc_hd__buf_1__{corner}.lib")
+                  for corner in ("ss_n40C_1v60", "ff_n40C_1v95")}
 CORNER = kit.parse_corner("tt_025C_1v80")
 
 # UVOC_PATH_LIB points the built tests at another set of split libraries while build/lib is not written
@@ -232,6 +235,91 @@ def test_slew_off_the_driver_waveform_is_refused(tmp_path, monkeypatch, capsys):
     assert cli.main(["path", "--design", FANOUT, "--lib", SAMPLE, "--slew", "50"]) == 2
     assert re.search(r"input slew 50 ps is not a row of the driver waveform of .*nand3b_4/B \(10, 23\.0506, 53\.1329",
                      capsys.readouterr().err)
+
+
+# default input slew
+
+@pytest.mark.parametrize("design, library, corner, slew", [
+    (BUFFER, BUFFER_LIBRARY["ss_n40C_1v60"], "ss_n40C_1v60", 79.3701e-12),
+    (BUFFER, BUFFER_LIBRARY["ff_n40C_1v95"], "ff_n40C_1v95", 53.1329e-12),
+    (FANOUT, SAMPLE, "tt_025C_1v80", 53.1329e-12),
+])
+def test_default_slew_is_the_third_row_at_the_corner(tmp_path, design, library, corner, slew):
+    _, _, netlist, libraries = path.load_design(design, library, kit.parse_corner(corner), str(tmp_path))
+    assert path.default_slew(netlist, libraries) == pytest.approx(slew, rel=1e-12)
+
+
+def test_path_at_ss_takes_the_corners_slew(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    report = tmp_path / "paths.md"
+    code = cli.main(["path", "--design", BUFFER, "--lib", BUFFER_LIBRARY["ss_n40C_1v60"], "--corner", "ss_n40C_1v60",
+                     "--worst", "1", "--report", str(report)])
+    out = capsys.readouterr().out
+    assert code == 0, out
+    assert "buffer: input slew 79.3701 ps, row 3 of the driver waveforms at ss_n40C_1v60" in out
+    text = report.read_text()
+    assert "| buffer | rise | 79.3701 |" in text and "--slew" not in text
+
+
+def test_slew_off_the_corners_rows_is_refused(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["path", "--design", BUFFER, "--lib", BUFFER_LIBRARY["ss_n40C_1v60"], "--corner", "ss_n40C_1v60",
+                     "--slew", "53.1329"]) == 2
+    assert ("input slew 53.1329 ps is not a row of the driver waveform of sky130_fd_sc_hd__buf_1/A "
+            "(10, 28.1727, 79.3701, 223.607") in capsys.readouterr().err
+
+
+def waveform_group(text, name):
+    start = text.index(f'driver_waveform_name : "{name}"')
+    start = text.rindex("normalized_driver_waveform", 0, start)
+    return start, text.index("}", start) + 1
+
+
+def edited_waveform(text, name, change):
+    start, end = waveform_group(text, name)
+    return text[:start] + change(text[start:end]) + text[end:]
+
+
+def two_rows(group):
+    head, values = group.split("values(")
+    rows = re.findall(r'"[^"]*"', values)
+    head = re.sub(r'index_1\("([^,]+), ([^,]+),[^"]*"\)', r'index_1("\1, \2")', head)
+    return f"{head}values({rows[0]}, {rows[1]});\n    }}"
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda group: "", "0 normalized_driver_waveform groups 'buf_1_A_fall'"),
+    (lambda group: group.replace("0.0793701", "0.0793x01", 1), "index or values missing or not numbers"),
+    (lambda group: group.replace("0.009406006", "0.00940b006", 1), "index or values missing or not numbers"),
+    (lambda group: group.replace('"0, 0.003762403', '"0.003762403', 1), "9 rows for 9 slews and 15 voltages"),
+    (two_rows, "the driver waveform of sky130_fd_sc_hd__buf_1/A fall has 2 rows, the default input slew is row 3"),
+    (lambda group: group.replace("0.0793701", "0.0793701873", 1), "row 3 of the driver waveforms that the input "
+     "ports drive is not one slew (sky130_fd_sc_hd__buf_1/A rise 79.3701 ps, sky130_fd_sc_hd__buf_1/A fall "
+     "79.3702 ps"),
+])
+def test_garbled_waveform_is_refused(tmp_path, monkeypatch, capsys, change, message):
+    monkeypatch.chdir(tmp_path)
+    with open(BUFFER_LIBRARY["ss_n40C_1v60"]) as handle:
+        text = handle.read()
+    library = tmp_path / "buf_1.lib"
+    library.write_text(edited_waveform(text, "buf_1_A_fall", change))
+    assert cli.main(["path", "--design", BUFFER, "--lib", str(library), "--corner", "ss_n40C_1v60"]) == 2
+    assert message in capsys.readouterr().err
+
+
+def test_third_rows_within_a_millionth_are_one_slew(tmp_path):
+    with open(BUFFER_LIBRARY["ss_n40C_1v60"]) as handle:
+        text = handle.read()
+    library = tmp_path / "buf_1.lib"
+    library.write_text(edited_waveform(text, "buf_1_A_fall", lambda group: group.replace("0.0793701", "0.0793701714", 1)))
+    _, _, netlist, libraries = path.load_design(BUFFER, str(library), kit.parse_corner("ss_n40C_1v60"), str(tmp_path))
+    assert path.default_slew(netlist, libraries) == pytest.approx(79.3701e-12, rel=1e-12)
+
+
+def test_missing_waveform_file_is_refused(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["path", "--design", BUFFER, "--lib", str(tmp_path / "buf_1.lib"), "--corner", "ss_n40C_1v60"]) == 2
+    assert "no Liberty file matches" in capsys.readouterr().err
 
 
 # one run on the committed nand3b_4 sample

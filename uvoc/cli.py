@@ -107,8 +107,11 @@ def build_parser():
     timed.add_argument("--worst", type=int, default=2, metavar="N",
                        help="paths with a sensitising vector timed per launch edge and design")
     timed.add_argument("--load", type=float, default=path.LOAD * 1e15, help="output port load in fF")
-    timed.add_argument("--slew", type=float, default=path.SLEW * 1e12,
-                       help="input slew in ps, a row of the first cell's driver waveform")
+    timed.add_argument("--slew", type=float, metavar="PS",
+                       help="input slew in ps, which must be a row of the first cell's driver waveform (default: "
+                            f"row {path.SLEW_ROW + 1} of the corner's driver waveforms of the pins that the input "
+                            "ports drive, which must all hold the same slew there: 53.1329 ps at tt, ff, sf and fs and "
+                            "79.3701 ps at ss for the nine cells)")
     timed.add_argument("--report", metavar="FILE.md", help="write the path tables there")
     timed.set_defaults(entry=path.command)
 

@@ -31,7 +31,7 @@ Each installs what is missing (Python 3.11 from Debian's packages, then `.venv` 
 | `uvoc char --cells FILE --corners P,... --temps T,... [--vdd V] [--stage twin\|ramp] [--jobs N] [--plan] [--flavour extracted]` | arcs, grids | `build/char/CORNER/CELL/points.csv`, then Liberty |
 | `uvoc write --corner CORNER [--vdd V]` | stored points | `build/lib/CORNER/CELL.lib`, `build/lib/CORNER.lib` |
 | `uvoc check --corner CORNER [--vdd V] [--lib FOLDER]` | written split Liberty, stored points, grids, arcs | findings on stdout |
-| `uvoc path --design FILE.v --lib GLOB --worst N` | mapped structural netlists, written Liberty | OpenSTA's worst paths of each launch edge against ngspice, with a sensitising vector each |
+| `uvoc path --design FILE.v [--lib GLOB] [--corner CORNER] [--worst N] [--slew PS]` | mapped structural netlists, written Liberty | OpenSTA's worst paths of each launch edge against ngspice, with a sensitising vector each |
 | `uvoc bench --corner CORNER [--capacitance CELL:PIN] [--limit CELL:PIN] [--jobs N]` | written split Liberty, driver waveforms | `build/bench/CORNER/bench.json`, `reports/bench_CORNER.md` |
 | `uvoc mc --samples N --seed S --depth 1..D [--cells FILE] [--chain CELL,...] [--no-arcs\|--no-chain] [--extra-depths D,...] [--name RUN]` | written Liberty and driver waveforms of the corner | `build/mc/CORNER/RUN/pocv.csv`, `pocv.ocvm`, `aocv.txt`, `ring_derate.txt` |
 | `python -m uvoc.stats.proofs --first RUN --second RUN --fresh RUN --depth D` | two `uvoc mc` runs and a fresh chain run | sigma and derate comparison on stdout |
@@ -198,7 +198,7 @@ The plain columns are those of `reports/release.md` (`scripts/release` at 32b451
 
 `uvoc path` times mapped designs. The netlist is read through Yosys: scalar nets, bus bits named `net[i]`, `1'b0` and `1'b1`, and cell instances with named pins. A net joined to a port by an assign takes the port's name. A net driven twice, an undriven output, a combinational loop, a cell that the kit does not have and a cell in none of the Liberty files are refused by name. The flow runs as follows.
 
-1. OpenSTA (`uvoc/sta/path.tcl`) lists the worst paths from an input port to an output port for each launch edge. It reads every input at the given slew (default 53.1329 ps, the third row of the grid) and every output at the given load (default 5 fF). Paths with the same pins are listed once.
+1. OpenSTA (`uvoc/sta/path.tcl`) lists the worst paths from an input port to an output port for each launch edge. It reads every input at the given slew and every output at the given load (default 5 fF). The default slew is the third row of the corner's driver waveforms of every pin that an input port drives, and those rows must all hold the same slew, else the command stops and asks for `--slew` (53.1329 ps at the tt, ff, sf and fs corners and 79.3701 ps at the ss corners, for the nine cells). A `--slew` that is not a row of the first cell's driver waveform stops the command, because the deck replays that row. Paths with the same pins are listed once.
 2. The design's logic comes from the cells' functions, which are derived from the kit netlists. For each path, every level of the inputs that decide its side pins is tried, up to 16 of them. A vector must switch every stage. Every side pin must hold its level across the launch, or else sit on an earlier net of the same path, which has settled when the path's edge arrives. The side levels after the launch pick each stage's conditional group. Of the vectors that do this, the one whose groups give the greatest summed table delay is taken, with the stage edges that it gives. A path that no vector sensitises is reported as false and is not simulated. The search goes on down OpenSTA's list, up to ten times N paths, until N paths of each launch edge have a vector.
 3. OpenSTA is run again with the vector as `set_case_analysis` on the other inputs, and on any side pin that sits on an earlier path net. The default groups of conditional arcs are disabled, and so is every other edge into a stage output, because OpenSTA would otherwise take the output slew from them. The run must take exactly the group of each stage's condition, or the path fails. Its arrival is the prediction.
 4. The ngspice deck (`uvoc/decks/path.sp.j2`) holds every cell that drives or loads a path net, as kit subcircuits. Pins on other nets are tied at their level after the launch. The launching input is driven by the first cell's driver waveform at the given slew, every output port carries the load, and the deck uses the corner's temperature and supply and the characterisation's transient settings. The arrival, and each stage's delay and slew, are measured at the library's thresholds. Each path net must cross its output threshold once, and a second crossing (a glitch) fails the path.
