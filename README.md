@@ -224,6 +224,16 @@ CI maps `tests/cases/compare4.v`, `mux4.v` and `adder4.v` onto the written tt_02
 
 The two worst rise paths of compare4 (a[2] to less, 574.1 and 573.5 ps without a vector) are false. No vector of the other inputs carries the edge through their last stage, a221oi_1, with its side pins held. Where the edge gets there, either a side pin blocks the stage, or C1 switches as well. C1 comes from a[2] through the nand3b_4 and inv_1 of another branch, so it is not an earlier net of the path. These two are reported, not simulated.
 
+CI also times path6 at tt_n40C_1v80. It characterises the six cells there, writes their library, and runs `uvoc path --design tests/cases/path6.v --corner tt_n40C_1v80 --worst 1`. A path over 10% fails CI. The corner was chosen as the cheapest of three, each characterised once with `uvoc char --cells tests/cases/six.txt --jobs 2` on a shared machine. The two ff corners have more points because their grids hold more values.
+
+| corner | points | ngspice CPU (s) | wall time (s) |
+|---|---|---|---|
+| tt_n40C_1v80 | 13,572 | 1,296 | 697 |
+| ff_n40C_1v95 | 16,134 | 1,429 | 749 |
+| ff_100C_1v95 | 15,606 | 1,382 | 715 |
+
+Run again in an empty build folder, the whole part took 570 s of wall time and 1,099 s of ngspice CPU. In `reports/paths_tt_n40C_1v80.md` (at 35834ba) the rise path is -1.51% (OpenSTA 737.7 ps, ngspice 748.9 ps) and the fall path +0.66% (1053.0 ps against 1046.1 ps). The same command on the libraries of the other two corners gave -0.25% and +1.13% at ff_n40C_1v95 and -0.08% and -0.03% at ff_100C_1v95.
+
 Of the 87 stages of the timed paths, the median stage delay error is +3.5% and 15 stages are over 10%. All are slower in OpenSTA. Two causes show in the stage tables:
 
 - **A fanout pin whose own output does not switch.** The worst stage, +34.8% on inv_1 \_35\_ of compare4 (a[2] fall), drives 8.94 fF in OpenSTA. Of that, 7.10 fF is the B pin of nand3b_4 \_40\_, whose C is low, so that cell's output is held. The written capacitance is the mean over the side states that sensitise the pin, so it carries the channel and Miller charge that a held pin does not draw. The seven stages with a held fanout pin have a median error of +8.1%, against +3.4% for the 80 stages whose fanout pins all switch.
@@ -292,4 +302,4 @@ The two ring kinds of `tests/fixtures/locate/` are 11-stage rings of xnor2_1 (B 
 
 ## Results
 
-`reports/tt_025C_1v80.md` holds the figures of the last CI-style run: the sign-off verdict, the worst delay and slew errors on and between grid points against signoff's own ngspice runs, the median error against the kit's tables with a histogram per cell (the error of every kit table entry that signoff compared, in 5% bins, from signoff's `models/reference.CORNER.csv`), the timed-path errors, the points measured with their CPU time, and the wall time of each part. It is written by `python -m uvoc.report tt_025C_1v80` and names the command and commit of its run. `reports/bench_tt_025C_1v80.md` holds the documents' bench of the same run, per arc and edge, and the pin-capacitance comparison. `reports/release.md` holds the release run of `scripts/release`: the verdict of the release sign-off, per corner the worst delay and slew errors on and between grid points and the kit median, the rise and fall delay of one arc of each cell at every corner (looked up at the middle of the cell's tt_025C_1v80 grid, rows by temperature and from ss to ff, with the pairs out of order; `tests/test_release.py` holds that ss is the slowest and ff the fastest at each temperature on the committed table), the documents' bench and the `max_capacitance` simulation, the cells left out, the points with their CPU and wall time, and the error histograms against the kit's tables of every kit corner. It is written by `python -m uvoc.release` and names the command and commit of its run, and `reports/bench_CORNER.md` holds each corner's bench. `reports/mc_tt_025C_1v80.md` holds the Monte Carlo run of the user's command on the six cells (per arc and edge the mean, sigma and sigma/mean, and `aocv.txt` and `ring_derate.txt` as written), by `python -m uvoc.stats.report`. `reports/ring_tt_025C_1v80.md` holds the ring periods, simulated and predicted, by `python -m uvoc.ring.report`, `reports/ring_derate_tt_025C_1v80.md` the ring derate of the six-cell run against a fresh ring run, by `python -m uvoc.ring.derate`, and `reports/ring_corners.md` the ring periods at the five release corners at 27 C, by `python -m uvoc.ring.report --corners`. `reports/ring_study_xnor2_1_3.md`, `reports/ring_study_xnor2_1_11.md` and `reports/ring_study_o2bb2ai_1_3.md` hold the stage studies of three rings, by `python -m uvoc.ring.study`. `reports/paths_tt_025C_1v80.md` holds the timed paths of the three mapped designs and path6, by `uvoc path --report`, and `reports/pin_states_tt_025C_1v80.md` the input charge of every pin in every side state, by `python -m uvoc.char.states`. `liberty/` holds written libraries as samples, one for tt, one each for an ss and an ff corner, and one for fs at 27 C (an `unlike_kit` corner).
+`reports/tt_025C_1v80.md` holds the figures of the last CI-style run: the sign-off verdict, the worst delay and slew errors on and between grid points against signoff's own ngspice runs, the median error against the kit's tables with a histogram per cell (the error of every kit table entry that signoff compared, in 5% bins, from signoff's `models/reference.CORNER.csv`), the timed-path errors, the points measured with their CPU time, and the wall time of each part. It is written by `python -m uvoc.report tt_025C_1v80` and names the command and commit of its run. `reports/bench_tt_025C_1v80.md` holds the documents' bench of the same run, per arc and edge, and the pin-capacitance comparison. `reports/release.md` holds the release run of `scripts/release`: the verdict of the release sign-off, per corner the worst delay and slew errors on and between grid points and the kit median, the rise and fall delay of one arc of each cell at every corner (looked up at the middle of the cell's tt_025C_1v80 grid, rows by temperature and from ss to ff, with the pairs out of order; `tests/test_release.py` holds that ss is the slowest and ff the fastest at each temperature on the committed table), the documents' bench and the `max_capacitance` simulation, the cells left out, the points with their CPU and wall time, and the error histograms against the kit's tables of every kit corner. It is written by `python -m uvoc.release` and names the command and commit of its run, and `reports/bench_CORNER.md` holds each corner's bench. `reports/mc_tt_025C_1v80.md` holds the Monte Carlo run of the user's command on the six cells (per arc and edge the mean, sigma and sigma/mean, and `aocv.txt` and `ring_derate.txt` as written), by `python -m uvoc.stats.report`. `reports/ring_tt_025C_1v80.md` holds the ring periods, simulated and predicted, by `python -m uvoc.ring.report`, `reports/ring_derate_tt_025C_1v80.md` the ring derate of the six-cell run against a fresh ring run, by `python -m uvoc.ring.derate`, and `reports/ring_corners.md` the ring periods at the five release corners at 27 C, by `python -m uvoc.ring.report --corners`. `reports/ring_study_xnor2_1_3.md`, `reports/ring_study_xnor2_1_11.md` and `reports/ring_study_o2bb2ai_1_3.md` hold the stage studies of three rings, by `python -m uvoc.ring.study`. `reports/paths_tt_025C_1v80.md` holds the timed paths of the three mapped designs and path6, and `reports/paths_tt_n40C_1v80.md` those of path6 at tt_n40C_1v80, by `uvoc path --report`, and `reports/pin_states_tt_025C_1v80.md` the input charge of every pin in every side state, by `python -m uvoc.char.states`. `liberty/` holds written libraries as samples, one for tt, one each for an ss and an ff corner, and one for fs at 27 C (an `unlike_kit` corner).
