@@ -1,6 +1,7 @@
 import glob
 import os
 import re
+from types import SimpleNamespace
 
 import pytest
 
@@ -314,6 +315,25 @@ def test_third_rows_within_a_millionth_are_one_slew(tmp_path):
     library.write_text(edited_waveform(text, "buf_1_A_fall", lambda group: group.replace("0.0793701", "0.0793701714", 1)))
     _, _, netlist, libraries = path.load_design(BUFFER, str(library), kit.parse_corner("ss_n40C_1v60"), str(tmp_path))
     assert path.default_slew(netlist, libraries) == pytest.approx(79.3701e-12, rel=1e-12)
+
+
+@pytest.mark.parametrize("name, rise, fall", [("buf_1_A_rise", "79.3702", "79.3701"),
+                                               ("buf_1_A_fall", "79.3701", "79.3702")])
+def test_third_rows_that_differ_are_refused_in_either_order(tmp_path, name, rise, fall):
+    with open(BUFFER_LIBRARY["ss_n40C_1v60"]) as handle:
+        text = handle.read()
+    library = tmp_path / "buf_1.lib"
+    library.write_text(edited_waveform(text, name, lambda group: group.replace("0.0793701", "0.0793701873", 1)))
+    _, _, netlist, libraries = path.load_design(BUFFER, str(library), kit.parse_corner("ss_n40C_1v60"), str(tmp_path))
+    with pytest.raises(path.PathError, match=re.escape(f"A rise {rise} ps, sky130_fd_sc_hd__buf_1/A fall {fall} ps")):
+        path.default_slew(netlist, libraries)
+
+
+def test_design_whose_inputs_drive_no_cell_has_no_default_slew():
+    design = SimpleNamespace(name="empty", inputs=["in"])
+    netlist = path.Netlist(design, {}, {}, {}, [])
+    with pytest.raises(path.PathError, match="empty: no input port drives a cell"):
+        path.default_slew(netlist, {})
 
 
 def test_missing_waveform_file_is_refused(tmp_path, monkeypatch, capsys):
