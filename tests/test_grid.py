@@ -133,6 +133,12 @@ def test_plan_stops_at_a_missing_grid_entry(uvoc, tmp_path):
     assert code == 0 and out.splitlines()[-1] == "uvoc write --corner tt_025C_1v80"
 
 
+def effort(number, twin_cpu, measure_cpu, points):
+    return {"pass": number, "slews": 7, "loads": 7, "twin": {"ngspice_cpu_s": twin_cpu, "wall_s": twin_cpu / 2},
+            "measure": {"ngspice_cpu_s": measure_cpu, "wall_s": measure_cpu / 2, "rows": points // 12,
+                        "points_planned": points, "points_measured": points}}
+
+
 def test_grid_writes_each_cell_as_it_is_done(uvoc, tmp_path, monkeypatch, case):
     done = []
 
@@ -140,7 +146,7 @@ def test_grid_writes_each_cell_as_it_is_done(uvoc, tmp_path, monkeypatch, case):
         if done:
             raise MeasureError(f"{view.name}: run stopped")
         done.append(view.name)
-        return slews + [slews[-1] * 2], loads, [{"pass": 1}]
+        return slews + [slews[-1] * 2], loads, [{"pass": 1}], [effort(1, 2.0, 30.0, 120)]
 
     monkeypatch.setattr(grid, "refine", refine)
     path = tmp_path / "grids.json"
@@ -154,3 +160,94 @@ def test_grid_writes_each_cell_as_it_is_done(uvoc, tmp_path, monkeypatch, case):
     assert entry["command"].startswith("uvoc grid --cells") and entry["history"] == {"tt_025C_1v80": [{"pass": 1}]}
     slews, loads = measure.grid_for({"cells": written}, "sky130_fd_sc_hd__inv_1", "tt_025C_1v80")
     assert len(slews) == 8 and slews[-1] == 2 * slews[-2]
+
+
+def test_grid_statistics_written_and_read_back(uvoc, tmp_path, monkeypatch):
+    passes = [effort(1, 2.5, 40.25, 1352), effort(2, 3.75, 110.5, 3864)]
+
+    def refine(view, corner, header, slews, loads, folder, workers, log):
+        return slews, loads, [{"pass": 1}, {"pass": 2}], passes
+
+    monkeypatch.setattr(grid, "refine", refine)
+    cells = tmp_path / "one.txt"
+    cells.write_text("inv_1\n")
+    code, out, err = uvoc("grid", "--cells", str(cells), "--grids", str(tmp_path / "grids.json"), "--jobs", "2")
+    assert code == 0, err
+    folder = tmp_path / "build" / "grid" / "tt_025C_1v80" / "sky130_fd_sc_hd__inv_1"
+    stats = grid.read_stats(str(folder / "stats.json"))
+    assert stats["passes"] == passes and stats["workers"] == 2 and stats["kit_corner"] == "tt_025C_1v80"
+    # hand sums: 2.5 + 3.75, 40.25 + 110.5, 1352 + 3864
+    assert stats["twin_cpu_s"] == 6.25 and stats["measure_cpu_s"] == 150.75 and stats["ngspice_cpu_s"] == 157.0
+    assert stats["points_measured"] == 5216
+    assert "5216 points measured in 2 passes, 157 s of ngspice CPU (twin search 6 s)" in out
+
+    # a second run appends its record
+    code, out, err = uvoc("grid", "--cells", str(cells), "--grids", str(tmp_path / "grids.json"), "--jobs", "2")
+    runs = (folder / "runs.jsonl").read_text().splitlines()
+    assert code == 0 and len(runs) == 2 and json.loads(runs[1]) == stats | {"wall_s": json.loads(runs[1])["wall_s"]}
+
+
+def good_stats():
+    passes = [effort(1, 2.0, 30.0, 120), effort(2, 4.0, 50.0, 300)]
+    return grid.summary("sky130_fd_sc_hd__xnor2_1", "ss_100C_1v40", "ss_100C_1v40", "uvoc grid", 2, passes, 90.0)
+
+
+def test_grid_statistics_missing(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read grid statistics"):
+        grid.read_stats(str(tmp_path / "stats.json"))
+
+
+def garble_total(stats):
+    stats["ngspice_cpu_s"] += 1.0
+
+
+def garble_pass_order(stats):
+    stats["passes"][1]["pass"] = 3
+
+
+def garble_twin(stats):
+    del stats["passes"][0]["twin"]
+
+
+def garble_points(stats):
+    stats["passes"][0]["measure"]["points_measured"] = "120"
+
+
+def garble_negative(stats):
+    stats["passes"][1]["measure"]["wall_s"] = -1.0
+
+
+def garble_no_passes(stats):
+    stats["passes"] = []
+
+
+def garble_no_cell(stats):
+    del stats["cell"]
+
+
+@pytest.mark.parametrize("garble, message", [
+    (garble_total, "ngspice_cpu_s 87.0 is not the sum of its passes"),
+    (garble_pass_order, "pass 2 is missing or out of order"),
+    (garble_twin, "pass 1 has no twin search"),
+    (garble_points, "pass 1: points_measured is missing or not a number"),
+    (garble_negative, "pass 2: wall_s is missing or not a number"),
+    (garble_no_passes, "no passes"),
+    (garble_no_cell, "no cell"),
+], ids=["total", "order", "no-twin", "text-count", "negative", "no-passes", "no-cell"])
+def test_grid_statistics_garbled(tmp_path, garble, message):
+    stats = good_stats()
+    path = tmp_path / "stats.json"
+    path.write_text(json.dumps(stats))
+    assert grid.read_stats(str(path)) == stats
+    garble(stats)
+    path.write_text(json.dumps(stats))
+    with pytest.raises(MeasureError, match=message):
+        grid.read_stats(str(path))
+
+
+@pytest.mark.parametrize("text", ["", "{\"cell\": ", "[1, 2]"], ids=["empty", "cut-short", "a-list"])
+def test_grid_statistics_not_a_record(tmp_path, text):
+    path = tmp_path / "stats.json"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        grid.read_stats(str(path))

@@ -1,3 +1,4 @@
+import json
 import os
 import sys
 
@@ -51,12 +52,17 @@ def interval_misses(slews, loads, fine, lookup):
 
 
 def refine(view, corner, header, slews, loads, folder, workers, log=print):
-    """Refine one cell's index grid at one corner by measuring interval centres."""
-    history = []
+    """Refine one cell's index grid at one corner by measuring interval centres.
+
+    Returns the grid, the history of each pass for the grid file and the effort of each pass.
+    """
+    history, passes = [], []
     for number in range(1, PASSES + 1):
+        clock = measure.Clock()
         coarse = measure.CellPlan(view, corner, header, slews, loads, "twin", os.path.join(folder, f"pass{number}"))
         workers.run(coarse.prepare_waveforms())
         coarse.save_waveforms()
+        twin_effort = clock.lap()
 
         selected = {}
         for probe in coarse.probes:
@@ -66,7 +72,7 @@ def refine(view, corner, header, slews, loads, folder, workers, log=print):
 
         fine_slews = sorted(set(slews) | set(midpoints(slews)))
         fine_loads = sorted(set(loads) | set(midpoints(loads)))
-        results = {}
+        parts = []
         for part, chunk in enumerate(stage.load_chunks(view, fine_loads)):
             fine = measure.CellPlan(view, corner, header, fine_slews, chunk, "twin",
                                     os.path.join(folder, f"pass{number}", f"part{part}"))
@@ -79,19 +85,27 @@ def refine(view, corner, header, slews, loads, folder, workers, log=print):
                     fine.rows.append(fine.make_row(probe["related"], probe["condition"].side, probe["in_edge"],
                                                    i, slew, [target]))
             fine.store.load(strict=False)
-            missing = fine.missing_rows()
-            progress = measure.Progress(f"grid {view.name} pass {number} part {part}",
-                                        len(missing) * len(chunk))
-            workers.run(fine.row_jobs(missing, progress))
-            if fine.failures:
-                raise measure.MeasureError("; ".join(f"{f['related']}->{f['output']} when {f['when']} "
-                                                     f"{f['edge']} slew {f['slew_ns']:g}: {f['reason']}"
-                                                     for f in fine.failures))
+            parts.append((fine, chunk, fine.missing_rows()))
+
+        planned = sum(len(fine.rows) * len(chunk) for fine, chunk, missing in parts)
+        measured = sum(len(missing) * len(chunk) for fine, chunk, missing in parts)
+        progress = measure.Progress(f"grid {view.name} {corner.name} pass {number}", measured)
+        workers.run([job for fine, chunk, missing in parts for job in fine.row_jobs(missing, progress)])
+        failures = [f for fine, chunk, missing in parts for f in fine.failures]
+        if failures:
+            raise measure.MeasureError("; ".join(f"{f['related']}->{f['output']} when {f['when']} "
+                                                 f"{f['edge']} slew {f['slew_ns']:g}: {f['reason']}"
+                                                 for f in failures))
+        results = {}
+        for fine, chunk, missing in parts:
             for row in fine.rows:
                 target = row.targets[0]
                 for j, key in enumerate(row.point_keys[target.output]):
                     point = fine.store.points[key]
                     results[(target.output, row.related, row.in_edge, target.out_edge, row.slew, chunk[j])] = point
+        passes.append({"pass": number, "slews": len(slews), "loads": len(loads), "twin": twin_effort,
+                       "measure": dict(clock.lap(), rows=sum(len(fine.rows) for fine, chunk, missing in parts),
+                                       points_planned=planned, points_measured=measured)})
 
         found = {}
         for key in selected:
@@ -110,13 +124,82 @@ def refine(view, corner, header, slews, loads, folder, workers, log=print):
         worst = max(found.values()) if found else 0.0
         history.append({"pass": number, "misses": len(found), "worst_pct": round(100 * worst, 2),
                         "added_slews": sorted(new_slews), "added_loads": sorted(new_loads)})
+        effort = passes[-1]
         log(f"grid {view.name} pass {number}: {len(found)} intervals miss, worst {100 * worst:.1f}%, "
-            f"adding {len(new_slews)} slews and {len(new_loads)} loads")
+            f"adding {len(new_slews)} slews and {len(new_loads)} loads; twin search "
+            f"{effort['twin']['ngspice_cpu_s']:.0f} s, {effort['measure']['points_measured']} points "
+            f"{effort['measure']['ngspice_cpu_s']:.0f} s of ngspice CPU")
         if not new_slews and not new_loads:
             break
         slews = sorted(slews + new_slews)
         loads = sorted(loads + new_loads)
-    return slews, loads, history
+    return slews, loads, history, passes
+
+
+def summary(cell, corner, kit_corner, command, workers, passes, wall):
+    """The run statistics of one cell's refinement at one corner, totals over its passes."""
+    twin = sum(p["twin"]["ngspice_cpu_s"] for p in passes)
+    spent = sum(p["measure"]["ngspice_cpu_s"] for p in passes)
+    points = sum(p["measure"]["points_measured"] for p in passes)
+    return {"cell": cell, "corner": corner, "kit_corner": kit_corner, "command": command, "workers": workers,
+            "passes": passes, "points_measured": points, "twin_cpu_s": round(twin, 2),
+            "measure_cpu_s": round(spent, 2), "ngspice_cpu_s": round(twin + spent, 2), "wall_s": round(wall, 2)}
+
+
+def write_stats(folder, stats):
+    """stats.json of the last run beside the pass folders, and every run appended to runs.jsonl."""
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "stats.json"), "w") as handle:
+        json.dump(stats, handle, indent=1)
+    with open(os.path.join(folder, "runs.jsonl"), "a") as handle:
+        handle.write(json.dumps(stats) + "\n")
+
+
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and value >= 0
+
+
+def read_stats(path):
+    """The run statistics of a refinement; a missing, garbled or inconsistent file fails."""
+    try:
+        with open(path) as handle:
+            stats = json.load(handle)
+    except (OSError, json.JSONDecodeError) as error:
+        raise measure.MeasureError(f"cannot read grid statistics {path}: {error}") from None
+
+    def fail(reason):
+        raise measure.MeasureError(f"{path}: {reason}")
+
+    if not isinstance(stats, dict):
+        fail("not a statistics record")
+    for name in ("cell", "corner", "kit_corner"):
+        if not isinstance(stats.get(name), str) or not stats[name]:
+            fail(f"no {name}")
+    for name in ("workers", "points_measured", "twin_cpu_s", "measure_cpu_s", "ngspice_cpu_s", "wall_s"):
+        if not _number(stats.get(name)):
+            fail(f"{name} is missing or not a number")
+    passes = stats.get("passes")
+    if not isinstance(passes, list) or not passes:
+        fail("no passes")
+    for number, record in enumerate(passes, 1):
+        if not isinstance(record, dict) or record.get("pass") != number:
+            fail(f"pass {number} is missing or out of order")
+        twin, spent = record.get("twin"), record.get("measure")
+        if not isinstance(twin, dict) or not isinstance(spent, dict):
+            fail(f"pass {number} has no twin search or measurement")
+        for part, names in ((twin, ("ngspice_cpu_s", "wall_s")),
+                            (spent, ("ngspice_cpu_s", "wall_s", "rows", "points_planned", "points_measured"))):
+            for name in names:
+                if not _number(part.get(name)):
+                    fail(f"pass {number}: {name} is missing or not a number")
+    sums = {"twin_cpu_s": sum(p["twin"]["ngspice_cpu_s"] for p in passes),
+            "measure_cpu_s": sum(p["measure"]["ngspice_cpu_s"] for p in passes),
+            "points_measured": sum(p["measure"]["points_measured"] for p in passes)}
+    sums["ngspice_cpu_s"] = sums["twin_cpu_s"] + sums["measure_cpu_s"]
+    for name, value in sums.items():
+        if abs(stats[name] - value) > 0.01 * (len(passes) + 1):
+            fail(f"{name} {stats[name]} is not the sum of its passes ({value:g})")
+    return stats
 
 
 def log_stderr(text):

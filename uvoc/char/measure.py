@@ -1,8 +1,10 @@
 import hashlib
 import json
 import os
+import resource
 import sys
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
@@ -408,3 +410,25 @@ class Progress:
             if tenth != self.last:
                 self.last = tenth
                 print(f"{self.label}: {self.done} of {self.total} points", file=sys.stderr, flush=True)
+
+
+class Clock:
+    """Wall time and the CPU of finished child processes (ngspice) since the last lap.
+
+    Child CPU is counted per process, so a lap is only meaningful between phases that do not overlap.
+    """
+
+    def __init__(self):
+        self.wall = time.time()
+        self.cpu = self._children()
+
+    @staticmethod
+    def _children():
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return usage.ru_utime + usage.ru_stime
+
+    def lap(self):
+        wall, cpu = time.time(), self._children()
+        spent = {"ngspice_cpu_s": round(cpu - self.cpu, 2), "wall_s": round(wall - self.wall, 2)}
+        self.wall, self.cpu = wall, cpu
+        return spent

@@ -37,10 +37,12 @@ def char(args):
             if plan.store.rejected:
                 plan.store.compact()
 
+        clock = measure.Clock()
         jobs = [job for plan in plans for job in plan.prepare_waveforms()]
         workers.run(jobs)
         for plan in plans:
             plan.save_waveforms()
+        phases = {"waveforms": clock.lap()}
 
         missing = {}
         for plan in plans:
@@ -48,11 +50,11 @@ def char(args):
             missing[plan.view.name] = plan.missing_rows()
         total = sum(len(row.targets) * len(plan.loads) for plan in plans for row in missing[plan.view.name])
         progress = measure.Progress(f"char {corner.name}", total)
-        jobs = []
-        for plan in plans:
-            jobs += plan.row_jobs(missing[plan.view.name], progress)
-            jobs += plan.capacitance_jobs(progress)
-        workers.run(jobs)
+        # rows and charges run apart so that each has its own CPU
+        workers.run([job for plan in plans for job in plan.row_jobs(missing[plan.view.name], progress)])
+        phases["rows"] = clock.lap()
+        workers.run([job for plan in plans for job in plan.capacitance_jobs(progress)])
+        phases["capacitance"] = clock.lap()
         for plan in plans:
             with open(os.path.join(plan.folder, "failures.json"), "w") as handle:
                 json.dump(plan.failures, handle, indent=1)
@@ -65,7 +67,8 @@ def char(args):
         stats = {"corner": corner.name, "cells": [p.view.name for p in plans], "points_planned": planned,
                  "points_measured": total, "ngspice_cpu_s": round(cpu, 1),
                  "cpu_s_per_point": round(cpu / total, 4) if total else None,
-                 "wall_s": round(time.time() - started, 1), "workers": workers.count}
+                 "wall_s": round(time.time() - started, 1), "workers": workers.count,
+                 "phases": phases}
         base = corner_folder(corner, args.flavour)
         with open(os.path.join(base, "stats.json"), "w") as handle:
             json.dump(stats, handle, indent=1)
@@ -118,8 +121,17 @@ def grid(args):
             else:
                 slews, loads = kit.kit_grid(kit.kit_cell(kit.kit_liberties()[kit_corner], view.name))
             folder = os.path.join(flavour_folder("grid", args.flavour), corner.name, view.name)
-            slews, loads, history = grid_module.refine(view, corner, header, slews, loads, folder, workers,
-                                                       grid_module.log_stderr)
+            started = time.time()
+            slews, loads, history, passes = grid_module.refine(view, corner, header, slews, loads, folder, workers,
+                                                               grid_module.log_stderr)
+            stats = grid_module.summary(view.name, corner.name, kit_corner, command, workers.count, passes,
+                                        time.time() - started)
+            grid_module.write_stats(folder, stats)
+            points = stats["points_measured"]
+            print(f"grid {view.name} at {corner.name}: {points} points measured in {len(passes)} passes, "
+                  f"{stats['ngspice_cpu_s']:.0f} s of ngspice CPU (twin search {stats['twin_cpu_s']:.0f} s)"
+                  + (f", {stats['measure_cpu_s'] / points:.3f} s a measured point" if points else "")
+                  + f", {stats['wall_s']:.0f} s wall")
             if key not in done:
                 previous = {} if args.restart else grids["cells"].get(view.name, {}).get(kit_corner, {})
                 done[key] = {"command": command, "slew": [], "load": [],
