@@ -135,7 +135,7 @@ def test_plan_stops_at_a_missing_grid_entry(uvoc, tmp_path):
 
 def effort(number, twin_cpu, measure_cpu, points):
     return {"pass": number, "slews": 7, "loads": 7, "twin": {"ngspice_cpu_s": twin_cpu, "wall_s": twin_cpu / 2},
-            "measure": {"ngspice_cpu_s": measure_cpu, "wall_s": measure_cpu / 2, "rows": points // 12,
+            "measure": {"ngspice_cpu_s": measure_cpu, "wall_s": measure_cpu / 2,
                         "points_planned": points, "points_measured": points}}
 
 

@@ -1,9 +1,17 @@
+import hashlib
 import json
 import os
 import sys
+import threading
+from dataclasses import dataclass
 
+import numpy as np
+
+from .. import decks
 from ..liberty.read import bilinear
-from . import measure, stage
+from . import measure, store, twin
+
+POINTS_PER_SESSION = 48
 
 ERROR_PCT = 3.0
 ERROR_PS = 1.5
@@ -51,67 +59,191 @@ def interval_misses(slews, loads, fine, lookup):
     return found
 
 
+def load_estimates(samples, slews):
+    """Twin loads (pF) at which earlier samples, log-log between them, put each slew."""
+    loaded = sorted((s, c) for c, s in samples if c > 0)
+    if len(loaded) < 2:
+        raise measure.MeasureError("fewer than two loaded twin samples to start a search from")
+    log_slews = np.log([s for s, c in loaded])
+    log_loads = np.log([c for s, c in loaded])
+    return [float(np.exp(np.interp(np.log(slew), log_slews, log_loads))) for slew in slews]
+
+
+def _extend(coarse, pin, edge, old, worker):
+    """Rows of the new slews of one pin and edge, added to the rows of the previous pass.
+
+    The samples stay those of the previous pass, so the stop time, and with it the key, of every
+    point that it measured is the same again and the point is reused.
+    """
+    searched = {row["slew"] for row in old["rows"]}
+    new = [slew for slew in coarse.slews if slew not in searched]
+    if not new:
+        coarse.waveforms[(pin, edge)] = old
+        return
+    probe = coarse.slowest(pin, out_edge=edge)
+    record = twin.search(coarse.view, coarse.corner, coarse.section, coarse.header, pin, edge, probe["output"],
+                         probe["condition"], new, load_estimates(old["samples"], new),
+                         os.path.join(coarse.folder, f"w{worker}"))
+    rows = sorted(old["rows"] + record["rows"], key=lambda row: row["slew"])
+    coarse.waveforms[(pin, edge)] = dict(old, rows=rows)
+
+
+def prepare(coarse, previous, workers):
+    """Slowest conditions and driver waveforms of one pass, found as uvoc char finds them. After the
+    first pass, a pin and edge whose twin keeps its condition keeps its rows and is searched at the
+    new slews only. Returns the key of the waveforms."""
+    key = hashlib.sha256(f"{coarse.waveform_key()}:{previous['key'] if previous else ''}".encode()).hexdigest()
+    if coarse.load_waveforms(key):
+        return key
+    coarse.find_probes()
+    jobs = []
+    for pin in coarse.view.logic.inputs:
+        for edge in ("rise", "fall"):
+            probe = coarse.slowest(pin, out_edge=edge)
+            old = previous["waveforms"].get((pin, edge)) if previous else None
+            if old and old["condition"] == probe["condition"].when() and old["output"] == probe["output"]:
+                jobs.append(lambda worker, pin=pin, edge=edge, old=old: _extend(coarse, pin, edge, old, worker))
+            else:
+                jobs.append(lambda worker, pin=pin, edge=edge: coarse._waveform(pin, edge, worker))
+    workers.run(jobs)
+    coarse.save_waveforms(key)
+    return key
+
+
+@dataclass
+class Point:
+    row: measure.Row
+    load_index: int
+    load: float
+    key: str = ""
+
+
+class Points:
+    """The fine points of one pass, each its own transient on one copy of the cell with its own stop
+    time. A row of many loads runs until its largest load settles, which costs the light loads far
+    more than their own edges do."""
+
+    def __init__(self, coarse, slews, loads, points_store, lock):
+        self.plan = measure.CellPlan(coarse.view, coarse.corner, coarse.header, slews, loads, "twin", coarse.folder)
+        self.plan.probes, self.plan.waveforms = coarse.probes, coarse.waveforms
+        self.store = points_store
+        self.lock = lock
+        self.points = []
+        self.failures = []
+
+    def add(self, probe, slew_index, load_index):
+        plan = self.plan
+        slew, load = plan.slews[slew_index], plan.loads[load_index]
+        target = measure.Target(probe["output"], probe["condition_index"], probe["condition"], probe["out_edge"])
+        times = plan.row_times(probe["related"], probe["in_edge"], slew)
+        stop = plan.stop_estimate(times, probe["related"], probe["out_edge"], load)
+        row = measure.Row(probe["related"], dict(probe["condition"].side), probe["in_edge"], slew_index, slew,
+                          list(map(float, times)), stop, [target])
+        point = Point(row, load_index, load)
+        point.key = plan.bench.single_key(self.deck_row(point, "key", stop))
+        self.points.append(point)
+
+    def deck_row(self, point, name, stop):
+        row, target = point.row, point.row.targets[0]
+        built = self.plan.bench.row(name, row.related, row.side, row.in_edge, [(target.output, target.out_edge)],
+                                    row.times, self.plan.levels, 1, stop)
+        built["load"] = point.load * 1e-12
+        return built
+
+    def missing(self):
+        return [point for point in self.points if point.key not in self.store.points]
+
+    def jobs(self, points, progress):
+        return [lambda worker, chunk=points[start:start + POINTS_PER_SESSION]: self._measure(chunk, worker, progress)
+                for start in range(0, len(points), POINTS_PER_SESSION)]
+
+    def _measure(self, points, worker, progress):
+        plan = self.plan
+        pending = [(point, point.row.stop) for point in points]
+        for attempt in range(measure.STOP_RETRIES + 1):
+            if not pending:
+                break
+            deck = plan.bench.render_single([self.deck_row(point, f"p{k}", stop)
+                                             for k, (point, stop) in enumerate(pending)], "points")
+            values = decks.run(os.path.join(plan.folder, f"w{worker}"), deck)
+            retry, found = [], []
+            for k, (point, stop) in enumerate(pending):
+                row, target = point.row, point.row.targets[0]
+                plan._check_input_slew(values, f"p{k}", row)
+                result = plan.bench.results(values, f"p{k}", target.output, target.out_edge, 1)[0]
+                if result is None:
+                    retry.append((point, stop * 2))
+                    continue
+                found.append({"key": point.key, "kind": "delay", "cell": plan.view.name, "output": target.output,
+                              "related": row.related, "when": row.when(), "edge": row.in_edge,
+                              "slew_index": row.slew_index, "load_index": point.load_index, "slew_ns": row.slew,
+                              "load_pf": point.load, "delay_ns": result[0], "transition_ns": result[1],
+                              "capacitance_pf": 0.0})
+            with self.lock:
+                self.store.append(found)
+            progress(len(found))
+            pending = retry
+        for point, stop in pending:
+            row = point.row
+            self.failures.append({"related": row.related, "output": row.targets[0].output, "when": row.when(),
+                                  "edge": row.in_edge, "slew_ns": row.slew, "load_pf": point.load,
+                                  "reason": f"no output crossing within {stop / 2:.3g} ns"})
+            progress(1)
+
+
 def refine(view, corner, header, slews, loads, folder, workers, log=print):
     """Refine one cell's index grid at one corner by measuring interval centres.
 
-    Returns the grid, the history of each pass for the grid file and the effort of each pass.
+    Every point is kept under its key in one store for all passes, so a point of an earlier pass
+    whose waveform row is unchanged (a slew of the grid it was searched for, or the centre of an
+    interval that was not split) is reused. Returns the grid, the history of each pass for the grid
+    file and the effort of each pass.
     """
-    history, passes = [], []
+    points_store = store.PointStore(os.path.join(folder, "points.csv")).load(strict=False)
+    if points_store.rejected:
+        points_store.compact()
+    lock = threading.Lock()
+    history, passes, previous = [], [], None
     for number in range(1, PASSES + 1):
         clock = measure.Clock()
         coarse = measure.CellPlan(view, corner, header, slews, loads, "twin", os.path.join(folder, f"pass{number}"))
-        workers.run(coarse.prepare_waveforms())
-        coarse.save_waveforms()
+        key = prepare(coarse, previous, workers)
+        previous = {"key": key, "waveforms": coarse.waveforms}
         twin_effort = clock.lap()
 
         selected = {}
         for probe in coarse.probes:
-            key = (probe["output"], probe["related"], probe["in_edge"], probe["out_edge"])
-            if key not in selected or probe["delay"] > selected[key]["delay"]:
-                selected[key] = probe
+            found_key = (probe["output"], probe["related"], probe["in_edge"], probe["out_edge"])
+            if found_key not in selected or probe["delay"] > selected[found_key]["delay"]:
+                selected[found_key] = probe
 
-        fine_slews = sorted(set(slews) | set(midpoints(slews)))
-        fine_loads = sorted(set(loads) | set(midpoints(loads)))
-        parts = []
-        for part, chunk in enumerate(stage.load_chunks(view, fine_loads)):
-            fine = measure.CellPlan(view, corner, header, fine_slews, chunk, "twin",
-                                    os.path.join(folder, f"pass{number}", f"part{part}"))
-            fine.probes, fine.waveforms = coarse.probes, coarse.waveforms
-            fine.rows = []
-            for probe in selected.values():
-                target = measure.Target(probe["output"], probe["condition_index"], probe["condition"],
-                                        probe["out_edge"])
-                for i, slew in enumerate(fine_slews):
-                    fine.rows.append(fine.make_row(probe["related"], probe["condition"].side, probe["in_edge"],
-                                                   i, slew, [target]))
-            fine.store.load(strict=False)
-            parts.append((fine, chunk, fine.missing_rows()))
-
-        planned = sum(len(fine.rows) * len(chunk) for fine, chunk, missing in parts)
-        measured = sum(len(missing) * len(chunk) for fine, chunk, missing in parts)
-        progress = measure.Progress(f"grid {view.name} {corner.name} pass {number}", measured)
-        workers.run([job for fine, chunk, missing in parts for job in fine.row_jobs(missing, progress)])
-        failures = [f for fine, chunk, missing in parts for f in fine.failures]
-        if failures:
-            raise measure.MeasureError("; ".join(f"{f['related']}->{f['output']} when {f['when']} "
-                                                 f"{f['edge']} slew {f['slew_ns']:g}: {f['reason']}"
-                                                 for f in failures))
+        fine = Points(coarse, sorted(set(slews) | set(midpoints(slews))), sorted(set(loads) | set(midpoints(loads))),
+                      points_store, lock)
+        for probe in selected.values():
+            for i in range(len(fine.plan.slews)):
+                for j in range(len(fine.plan.loads)):
+                    fine.add(probe, i, j)
+        missing = fine.missing()
+        progress = measure.Progress(f"grid {view.name} {corner.name} pass {number}", len(missing))
+        workers.run(fine.jobs(missing, progress))
+        if fine.failures:
+            raise measure.MeasureError("; ".join(f"{f['related']}->{f['output']} when {f['when']} {f['edge']} "
+                                                 f"slew {f['slew_ns']:g} load {f['load_pf']:g}: {f['reason']}"
+                                                 for f in fine.failures))
         results = {}
-        for fine, chunk, missing in parts:
-            for row in fine.rows:
-                target = row.targets[0]
-                for j, key in enumerate(row.point_keys[target.output]):
-                    point = fine.store.points[key]
-                    results[(target.output, row.related, row.in_edge, target.out_edge, row.slew, chunk[j])] = point
+        for point in fine.points:
+            row, target = point.row, point.row.targets[0]
+            results[(target.output, row.related, row.in_edge, target.out_edge, row.slew, point.load)] = \
+                points_store.points[point.key]
         passes.append({"pass": number, "slews": len(slews), "loads": len(loads), "twin": twin_effort,
-                       "measure": dict(clock.lap(), rows=sum(len(fine.rows) for fine, chunk, missing in parts),
-                                       points_planned=planned, points_measured=measured)})
+                       "measure": dict(clock.lap(), points_planned=len(fine.points),
+                                       points_measured=len(missing))})
 
         found = {}
-        for key in selected:
+        for selected_key in selected:
             for field in ("delay_ns", "transition_ns"):
-                def value(s, c, key=key, field=field):
-                    return results[key + (s, c)][field]
+                def value(s, c, selected_key=selected_key, field=field):
+                    return results[selected_key + (s, c)][field]
                 for interval, error in interval_misses(slews, loads, value, value).items():
                     found[interval] = max(found.get(interval, 0.0), error)
 
@@ -127,8 +259,8 @@ def refine(view, corner, header, slews, loads, folder, workers, log=print):
         effort = passes[-1]
         log(f"grid {view.name} pass {number}: {len(found)} intervals miss, worst {100 * worst:.1f}%, "
             f"adding {len(new_slews)} slews and {len(new_loads)} loads; twin search "
-            f"{effort['twin']['ngspice_cpu_s']:.0f} s, {effort['measure']['points_measured']} points "
-            f"{effort['measure']['ngspice_cpu_s']:.0f} s of ngspice CPU")
+            f"{effort['twin']['ngspice_cpu_s']:.0f} s, {effort['measure']['points_measured']} points measured and "
+            f"{len(fine.points) - len(missing)} reused, {effort['measure']['ngspice_cpu_s']:.0f} s of ngspice CPU")
         if not new_slews and not new_loads:
             break
         slews = sorted(slews + new_slews)
@@ -188,7 +320,7 @@ def read_stats(path):
         if not isinstance(twin, dict) or not isinstance(spent, dict):
             fail(f"pass {number} has no twin search or measurement")
         for part, names in ((twin, ("ngspice_cpu_s", "wall_s")),
-                            (spent, ("ngspice_cpu_s", "wall_s", "rows", "points_planned", "points_measured"))):
+                            (spent, ("ngspice_cpu_s", "wall_s", "points_planned", "points_measured"))):
             for name in names:
                 if not _number(part.get(name)):
                     fail(f"pass {number}: {name} is missing or not a number")

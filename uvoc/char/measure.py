@@ -149,8 +149,8 @@ class CellPlan:
             raise MeasureError(f"{self.view.name} {pin}: no sensitised condition for this edge")
         return max(chosen, key=lambda p: p["delay"])
 
-    def load_waveforms(self):
-        """Take the stored driver waveforms when their key is current."""
+    def load_waveforms(self, key=None):
+        """Take the stored driver waveforms when their key (by default the waveform key) is current."""
         path = os.path.join(self.folder, "waveforms.json")
         try:
             with open(path) as handle:
@@ -159,18 +159,22 @@ class CellPlan:
             return False
         except json.JSONDecodeError as error:
             raise MeasureError(f"{path}: {error}") from None
-        if saved.get("key") != self.waveform_key():
+        if saved.get("key") != (key or self.waveform_key()):
             return False
         self.probes = [dict(p, condition=self._condition(p)) for p in saved["probes"]]
         self.waveforms = {(w["pin"], w["edge"]): w for w in saved["waveforms"]}
         return True
 
-    def prepare_waveforms(self):
-        if self.load_waveforms():
-            return []
+    def find_probes(self):
+        """Delay of every condition and edge under a 10 ps ramp at the middle load, to find the slowest."""
         middle = self.loads[len(self.loads) // 2]
         self.probes = twin.probe_conditions(self.view, self.corner, self.section, self.header, middle,
                                             os.path.join(self.folder, "w0"))
+
+    def prepare_waveforms(self):
+        if self.load_waveforms():
+            return []
+        self.find_probes()
         jobs = []
         for pin in self.view.logic.inputs:
             for edge in ("rise", "fall"):
@@ -192,11 +196,11 @@ class CellPlan:
         record["condition"] = probe["condition"].when()
         self.waveforms[(pin, edge)] = record
 
-    def save_waveforms(self):
+    def save_waveforms(self, key=None):
         path = os.path.join(self.folder, "waveforms.json")
         probes = [{k: v for k, v in p.items() if k != "condition"} for p in self.probes]
         with open(path, "w") as handle:
-            json.dump({"key": self.waveform_key(), "probes": probes,
+            json.dump({"key": key or self.waveform_key(), "probes": probes,
                        "waveforms": list(self.waveforms.values())}, handle)
 
     # rows and points
@@ -207,7 +211,9 @@ class CellPlan:
         rows = [r["times"] for r in record["rows"]]
         return waveform.interpolate_row(slews, rows, slew)
 
-    def stop_estimate(self, row_times, related, out_edge):
+    def stop_estimate(self, row_times, related, out_edge, load=None):
+        """Stop time in ns of a row: the output slew at the load (by default the largest load) is
+        read off the twin's samples of the same pin."""
         samples = self.waveforms[(related, out_edge)]["samples"]
         loaded = [(c, s) for c, s in samples if c > 0]
         if len(loaded) < 2:
@@ -215,7 +221,7 @@ class CellPlan:
         loads = np.log([c for c, s in loaded])
         slews = np.log([s for c, s in loaded])
         order = np.argsort(loads)
-        target = np.log(max(self.loads))
+        target = np.log(load if load is not None else max(self.loads))
         estimate = float(np.exp(np.interp(target, loads[order], slews[order])))
         if target > loads[order][-1]:
             slope = (slews[order][-1] - slews[order][-2]) / (loads[order][-1] - loads[order][-2])
@@ -269,14 +275,18 @@ class CellPlan:
             jobs.append(lambda worker, chunk=chunk: self._measure(chunk, worker, progress))
         return jobs
 
+    def session_deck(self, pending):
+        """One ngspice session over rows given with their stop times, named r0, r1, ... in order."""
+        session = [self._bench_row(f"r{k}", row, stop) for k, (row, stop) in enumerate(pending)]
+        return self.bench.render(self.loads, session, "table")
+
     def _measure(self, rows, worker, progress):
         pending = [(row, row.stop) for row in rows]
         for attempt in range(STOP_RETRIES + 1):
             if not pending:
                 break
-            session = [self._bench_row(f"r{k}", row, stop) for k, (row, stop) in enumerate(pending)]
             folder = os.path.join(self.folder, f"w{worker}")
-            values = decks.run(folder, self.bench.render(self.loads, session, "table"))
+            values = decks.run(folder, self.session_deck(pending))
             retry = []
             for k, (row, stop) in enumerate(pending):
                 self._check_input_slew(values, f"r{k}", row)

@@ -8,12 +8,6 @@ MAX_STEP_NS = 0.010
 DECK_DEVICES = 500
 
 
-def load_chunks(view, loads):
-    """Split a load list so that no deck holds more than the device limit."""
-    size = max(1, DECK_DEVICES // max(1, len(view.subckt.devices)))
-    return [loads[k:k + size] for k in range(0, len(loads), size)]
-
-
 def other_edge(edge):
     return "fall" if edge == "rise" else "rise"
 
@@ -111,12 +105,32 @@ class Bench:
                                 vdd=self.vdd, cell=self.view.name, cell_text=self.view.subckt.text,
                                 inputs=self.view.logic.inputs, copies=self.copies(loads), rows=rows)
 
+    def render_single(self, rows, purpose):
+        """One copy of the cell, whose output load each row sets (row["load"], farads) before its own
+        transient, so that every point stops at the time its own load needs."""
+        if len(self.view.subckt.devices) > DECK_DEVICES:
+            raise decks.SimulationError(f"{self.view.name}: {len(self.view.subckt.devices)} transistors, "
+                                        f"more than {DECK_DEVICES} in one deck")
+        copy = self.copies([rows[0]["load"] * 1e12])[0]
+        return decks.render("grid.sp.j2", title=f"grid {self.view.name} {purpose}",
+                            models=decks.model_lines(self.section, [self.view.subckt]), temp=self.corner.temp,
+                            vdd=self.vdd, cell=self.view.name, cell_text=self.view.subckt.text,
+                            inputs=self.view.logic.inputs, copy=copy, rows=rows)
+
+    def single_key(self, row):
+        """Hash of the one-copy deck that measures one point (a row named 'key' with its load)."""
+        if row["name"] != "key":
+            raise ValueError("a key row must be named 'key'")
+        return self._digest(self.render_single([row], "key"))
+
     def key(self, loads, row):
         """Hash of the whole deck that measures one row (built with the name 'key'),
         with the simulator version and the model files."""
         if row["name"] != "key":
             raise ValueError("a key row must be named 'key'")
-        text = self.render(loads, [row], "key")
+        return self._digest(self.render(loads, [row], "key"))
+
+    def _digest(self, text):
         digest = hashlib.sha256()
         digest.update(text.encode())
         digest.update(decks.ngspice_version().encode())
