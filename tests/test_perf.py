@@ -1,0 +1,136 @@
+import json
+
+import pytest
+
+from uvoc import perf
+from uvoc.char import grid
+from uvoc.perf import PerfError
+
+
+def char_stats(points=400, waveforms=30.0, rows=80.0, capacitance=10.0):
+    phases = {"waveforms": {"ngspice_cpu_s": waveforms, "wall_s": 20.0},
+              "rows": {"ngspice_cpu_s": rows, "wall_s": 45.0},
+              "capacitance": {"ngspice_cpu_s": capacitance, "wall_s": 5.0}}
+    return {"corner": "tt_025C_1v80", "cells": ["sky130_fd_sc_hd__inv_1"], "points_planned": points,
+            "points_measured": points, "ngspice_cpu_s": waveforms + rows + capacitance, "wall_s": 72.0,
+            "workers": 2, "phases": phases}
+
+
+def bare(points=400, cpu=80.0):
+    return {"points": points, "sessions": 2, "ngspice_cpu_s": cpu, "wall_s": 41.0, "largest_difference": 0.0}
+
+
+def test_compare_by_hand():
+    figures = perf.compare(char_stats(), 126.0, bare())
+    # 80 s over 400 points; 120 s over 400; (120 + 6) s over 400
+    assert figures["bare_s_per_point"] == pytest.approx(0.2)
+    assert figures["char_ngspice_s_per_point"] == pytest.approx(0.3)
+    assert figures["char_s_per_point"] == pytest.approx(0.315)
+    assert figures["uvoc_own_cpu_s"] == pytest.approx(6.0)
+    assert figures["ratio"] == pytest.approx(1.575)
+    assert figures["ratio_ngspice"] == pytest.approx(1.5)
+
+
+def test_compare_bare_faster_than_char_and_the_other_way():
+    slow = perf.compare(char_stats(), 120.0, bare(cpu=240.0))
+    assert slow["ratio"] == pytest.approx(0.5) and slow["uvoc_own_cpu_s"] == 0.0
+    fast = perf.compare(char_stats(), 120.0, bare(cpu=60.0))
+    assert fast["ratio"] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("stats, process, bare_run, message", [
+    (char_stats(), 126.0, bare(points=399), "the bare transients measured 399 points, uvoc char 400"),
+    (char_stats(points=0), 126.0, bare(points=0), "uvoc char measured no point"),
+    (char_stats(), 126.0, bare(cpu=0.0), "the bare transients took no CPU"),
+    (char_stats(), 119.0, bare(), "less than its ngspice runs"),
+], ids=["other-points", "no-points", "no-bare-cpu", "process-below-ngspice"])
+def test_compare_refuses(stats, process, bare_run, message):
+    with pytest.raises(PerfError, match=message):
+        perf.compare(stats, process, bare_run)
+
+
+def test_compare_just_inside_the_rounding():
+    # stats round ngspice CPU to 0.1 s, so a process 0.4 s below it is rounding, 0.6 s is not
+    assert perf.compare(char_stats(), 119.6, bare())["uvoc_own_cpu_s"] == 0.0
+    with pytest.raises(PerfError):
+        perf.compare(char_stats(), 119.4, bare())
+
+
+def test_grid_ratio_by_hand():
+    assert perf.grid_ratio({"ngspice_cpu_s": 300.0}, char_stats()) == pytest.approx(2.5)
+    with pytest.raises(PerfError, match="took no CPU"):
+        perf.grid_ratio({"ngspice_cpu_s": 300.0}, char_stats(waveforms=0.0, rows=0.0, capacitance=0.0))
+
+
+def test_char_statistics_read(tmp_path):
+    path = tmp_path / "stats.json"
+    path.write_text(json.dumps(char_stats()))
+    assert perf.read_char_stats(str(path)) == char_stats()
+
+
+def test_char_statistics_missing(tmp_path):
+    with pytest.raises(PerfError, match="cannot read char statistics"):
+        perf.read_char_stats(str(tmp_path / "stats.json"))
+
+
+def drop_phases(stats):
+    del stats["phases"]
+
+
+def drop_rows(stats):
+    del stats["phases"]["rows"]
+
+
+def text_points(stats):
+    stats["points_measured"] = "400"
+
+
+def wrong_sum(stats):
+    stats["ngspice_cpu_s"] = 121.0
+
+
+def negative_wall(stats):
+    stats["phases"]["capacitance"]["wall_s"] = -5.0
+
+
+@pytest.mark.parametrize("garble, message", [
+    (drop_phases, "no phases"),
+    (drop_rows, "phase rows has no ngspice_cpu_s"),
+    (text_points, "points_measured is missing or not a number"),
+    (wrong_sum, "is not the sum of its phases"),
+    (negative_wall, "phase capacitance has no wall_s"),
+], ids=["no-phases", "no-rows", "text-points", "sum", "negative"])
+def test_char_statistics_garbled(tmp_path, garble, message):
+    stats = char_stats()
+    garble(stats)
+    path = tmp_path / "stats.json"
+    path.write_text(json.dumps(stats))
+    with pytest.raises(PerfError, match=message):
+        perf.read_char_stats(str(path))
+
+
+@pytest.mark.parametrize("text", ["", "{\"points_measured\": 4", "[]"], ids=["empty", "cut-short", "a-list"])
+def test_char_statistics_not_a_record(tmp_path, text):
+    path = tmp_path / "stats.json"
+    path.write_text(text)
+    with pytest.raises(PerfError):
+        perf.read_char_stats(str(path))
+
+
+def test_report_figures():
+    run = {"cells": ["sky130_fd_sc_hd__inv_1"], "stats": char_stats(), "process": {"wall_s": 75.0},
+           "bare": bare(), "figures": perf.compare(char_stats(), 126.0, bare())}
+    passes = [{"pass": 1, "slews": 7, "loads": 7, "twin": {"ngspice_cpu_s": 40.0, "wall_s": 21.0},
+               "measure": {"ngspice_cpu_s": 100.0, "wall_s": 52.0, "points_planned": 1352,
+                           "points_measured": 1352}}]
+    stats = grid.summary("sky130_fd_sc_hd__inv_1", "ss_100C_1v40", "ss_100C_1v40", "uvoc grid", 2, passes, 75.0)
+    refined = {"cell": "sky130_fd_sc_hd__inv_1", "corner": "ss_100C_1v40", "stats": stats, "char": char_stats(),
+               "ratio": perf.grid_ratio(stats, char_stats()), "grid": (9, 8)}
+    text = perf.render("scripts/bench --jobs 2", "0123456789ab", 2, perf.kit.parse_corner("tt_025C_1v80"), run,
+                       refined, ((1.0, 2.0, 3.0), (4.0, 5.0, 6.0)))
+    assert "at commit 0123456789ab" in text
+    assert "| CPU a point | 0.3150 s | 0.2000 s |" in text
+    assert "1.57 times the CPU of the bare transients a point (1.50 times on ngspice's CPU alone)" in text
+    # 140 s against 120 s
+    assert "took 140.0 s of ngspice CPU and the characterisation 120.0 s, 1.17 times" in text
+    assert "1.00 / 2.00 / 3.00 before the run and 4.00 / 5.00 / 6.00 after it" in text
