@@ -17,7 +17,8 @@ def char_stats(points=400, waveforms=30.0, rows=80.0, capacitance=10.0):
 
 
 def bare(points=400, cpu=80.0):
-    return {"points": points, "sessions": 2, "ngspice_cpu_s": cpu, "wall_s": 41.0, "largest_difference": 0.0}
+    return {"points": points, "sessions": 2, "retried_rows": 0, "ngspice_cpu_s": cpu, "wall_s": 41.0,
+            "largest_difference": 0.0}
 
 
 def test_compare_by_hand():
@@ -134,3 +135,67 @@ def test_report_figures():
     # 140 s against 120 s
     assert "took 140.0 s of ngspice CPU and the characterisation 120.0 s, 1.17 times" in text
     assert "1.00 / 2.00 / 3.00 before the run and 4.00 / 5.00 / 6.00 after it" in text
+
+
+class Target:
+    def __init__(self, output):
+        self.output, self.out_edge = output, "rise"
+
+
+class Row:
+    def __init__(self, name, stop, crosses_after):
+        self.related, self.in_edge, self.slew, self.stop = "A", "rise", 0.01, stop
+        self.name, self.crosses_after = name, crosses_after
+        self.targets = [Target("Y")]
+        self.point_keys = {"Y": [f"{name}:0", f"{name}:1"]}
+
+
+class Bench:
+    def results(self, values, name, output, out_edge, count):
+        return [values.get(f"{name}_{k}") for k in range(count)]
+
+
+class Plan:
+    """A cell whose rows cross once their stop time reaches crosses_after; session decks are their
+    rows with stop times, which the fake ngspice reads back."""
+
+    def __init__(self, rows):
+        self.view = type("View", (), {"name": "sky130_fd_sc_hd__inv_1"})()
+        self.bench, self.loads, self.rows = Bench(), [0.001, 0.01], rows
+        self.store = type("Store", (), {"points": {}})()
+        for row in rows:
+            for j, key in enumerate(row.point_keys["Y"]):
+                self.store.points[key] = {"delay_ns": 0.1 * (j + 1), "transition_ns": 0.2 * (j + 1)}
+
+    def session_deck(self, rows):
+        return [(row, stop) for row, stop in rows]
+
+
+def fake_run(decks_seen):
+    def run(folder, deck):
+        decks_seen.append([(row.name, stop) for row, stop in deck])
+        values = {}
+        for k, (row, stop) in enumerate(deck):
+            if stop >= row.crosses_after:
+                values[f"r{k}_0"], values[f"r{k}_1"] = (0.1, 0.2), (0.2, 0.402)
+        return values
+    return run
+
+
+def test_bare_rows_run_again_at_twice_their_stop(monkeypatch):
+    seen = []
+    monkeypatch.setattr(perf.decks, "run", fake_run(seen))
+    plan = Plan([Row("a", 1.0, 1.0), Row("b", 1.0, 3.0), Row("c", 2.0, 2.0)])
+    bare = perf.run_bare([(plan, plan.rows)], 2, "unused")
+    # b runs at 1, 2 and 4 ns; only it is run again
+    assert seen == [[("a", 1.0), ("b", 1.0), ("c", 2.0)], [("b", 2.0)], [("b", 4.0)]]
+    assert bare["points"] == 6 and bare["sessions"] == 3 and bare["retried_rows"] == 1
+    # 0.402 against a stored 0.4
+    assert bare["largest_difference"] == pytest.approx(0.005)
+
+
+def test_bare_row_that_never_crosses_fails(monkeypatch):
+    monkeypatch.setattr(perf.decks, "run", fake_run([]))
+    plan = Plan([Row("a", 1.0, 1.0), Row("b", 1.0, 5.0)])
+    with pytest.raises(PerfError, match="found no crossing within 4 ns"):
+        perf.run_bare([(plan, plan.rows)], 1, "unused")

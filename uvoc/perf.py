@@ -143,33 +143,48 @@ def bare_sessions(cells, corner, grids, jobs):
 
 def run_bare(sessions, jobs, folder):
     """Run every session as one ngspice process, with no Python between its rows, then hold its values
-    against the stored points."""
+    against the stored points. A row without a crossing runs again at twice its stop time, as in
+    uvoc char, in one more session a cell."""
     workers = measure.Workers(jobs)
 
     def job(plan, rows):
-        def run(worker):
-            deck = plan.session_deck([(row, row.stop) for row in rows])
-            return decks.run(os.path.join(folder, f"w{worker}"), deck)
-        return run
+        return lambda worker: decks.run(os.path.join(folder, f"w{worker}"), plan.session_deck(rows))
 
     clock = measure.Clock()
-    results = workers.run([job(plan, rows) for plan, rows in sessions])
+    pending = [(plan, [(row, row.stop) for row in rows]) for plan, rows in sessions]
+    finished, count, retried = [], 0, 0
+    for attempt in range(measure.STOP_RETRIES + 1):
+        if not pending:
+            break
+        results = workers.run([job(plan, rows) for plan, rows in pending])
+        count += len(pending)
+        again = {}
+        for (plan, rows), values in zip(pending, results):
+            for k, (row, stop) in enumerate(rows):
+                found = {target.output: plan.bench.results(values, f"r{k}", target.output, target.out_edge,
+                                                           len(plan.loads)) for target in row.targets}
+                if any(result is None for results_of in found.values() for result in results_of):
+                    again.setdefault(plan.view.name, (plan, []))[1].append((row, stop * 2))
+                else:
+                    finished.append((plan, row, found))
+        pending = list(again.values())
+        if attempt == 0:
+            retried = sum(len(rows) for plan, rows in pending)
     spent = clock.lap()
+    for plan, rows in pending:
+        row = rows[0][0]
+        raise PerfError(f"{plan.view.name} {row.related} {row.in_edge} slew {row.slew:g}: the bare transient found "
+                        f"no crossing within {rows[0][1] / 2:.3g} ns")
 
     points, worst = 0, 0.0
-    for (plan, rows), values in zip(sessions, results):
-        for k, row in enumerate(rows):
-            for target in row.targets:
-                found = plan.bench.results(values, f"r{k}", target.output, target.out_edge, len(plan.loads))
-                for result, key in zip(found, row.point_keys[target.output]):
-                    if result is None:
-                        raise PerfError(f"{plan.view.name} {row.related} {row.in_edge} slew {row.slew:g}: the bare "
-                                        f"transient found no crossing at its planned stop time")
-                    stored = plan.store.points[key]
-                    for value, name in zip(result, ("delay_ns", "transition_ns")):
-                        worst = max(worst, abs(value - stored[name]) / abs(stored[name]))
-                    points += 1
-    return {"points": points, "sessions": len(sessions), "ngspice_cpu_s": spent["ngspice_cpu_s"],
+    for plan, row, found in finished:
+        for output, results_of in found.items():
+            for result, key in zip(results_of, row.point_keys[output]):
+                stored = plan.store.points[key]
+                for value, name in zip(result, ("delay_ns", "transition_ns")):
+                    worst = max(worst, abs(value - stored[name]) / abs(stored[name]))
+                points += 1
+    return {"points": points, "sessions": count, "retried_rows": retried, "ngspice_cpu_s": spent["ngspice_cpu_s"],
             "wall_s": spent["wall_s"], "largest_difference": worst}
 
 
@@ -243,8 +258,11 @@ def render(command, commit, jobs, corner, run, grid, loads):
              "## Characterisation", "",
              f"`uvoc char` measured the {len(cells)} cells at {corner.name} from an empty point store. The bare "
              f"transients are the same table rows, rendered by the same code, run in {bare['sessions']} ngspice "
-             "sessions (at most one a worker and cell) with nothing but their measure statements between rows. "
-             f"Their values differ from the stored points by at most {100 * bare['largest_difference']:.2g}%.", "",
+             "sessions (one a worker and cell, and one a cell for rows run again) with nothing but their measure "
+             "statements between rows. "
+             f"{bare['retried_rows']} rows found no crossing and ran again at twice their stop time, as uvoc char "
+             "runs them. The values of the bare transients differ from the stored points by at most "
+             f"{100 * bare['largest_difference']:.2g}%.", "",
              "| figure | uvoc char | bare transients |", "|---|---|---|",
              f"| points | {figures['points']} | {bare['points']} |",
              f"| ngspice CPU | {stats['ngspice_cpu_s']:.1f} s | {bare['ngspice_cpu_s']:.1f} s |",
