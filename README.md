@@ -26,7 +26,7 @@ Each installs what is missing (Python 3.11 from Debian's packages, then `.venv` 
 | command | reads | writes |
 |---|---|---|
 | `uvoc arcs CELL... [--check] [--json] [--netlist FILE]` | kit netlist, kit Liberty | `build/arcs/CELL.json`, report on stdout |
-| `uvoc grid --cells FILE --corners P,... --temps T,... [--restart]` | kit index grids | `uvoc/grids/sky130_fd_sc_hd.json` (committed) |
+| `uvoc grid --cells FILE --corners P,... --temps T,... [--restart]` | kit index grids | `uvoc/grids/sky130_fd_sc_hd.json` (committed), `build/grid/CORNER/CELL/stats.json` |
 | `uvoc extract CELL... [--jobs N]` | the kit's Magic views | `build/extract/CELL.sp` |
 | `uvoc char --cells FILE --corners P,... --temps T,... [--stage twin\|ramp] [--jobs N] [--plan] [--flavour extracted]` | arcs, grids | `build/char/CORNER/CELL/points.csv`, then Liberty |
 | `uvoc write --corner CORNER` | stored points | `build/lib/CORNER/CELL.lib`, `build/lib/CORNER.lib` |
@@ -42,6 +42,7 @@ Each installs what is missing (Python 3.11 from Debian's packages, then `.venv` 
 | `python -m uvoc.ring.report --corners` | the same at the five release corners at 27 C | `reports/ring_corners.md` |
 | `python -m uvoc.ring.derate CELL --stages N --side PIN=V,... --mc RUN [--samples N] [--output FILE]` | a `uvoc mc` run's `ring_derate.txt`, written Liberty | fresh Monte Carlo periods of the ring, derates on stdout |
 | `scripts/release` | everything above | eighteen corners, `build/signoff/release/`, `reports/release.md` |
+| `scripts/bench [--jobs N] [--grid-cell CELL] [--grid-corner KIT_CORNER]` | the six cells, the grid file | `build/perf/`, `reports/performance.md` |
 | `python -m uvoc.map --liberty LIB DESIGN.v...` | a corner library, Verilog designs | `build/map/TOP.*`, mapped cell counts on stdout |
 
 `uvoc arcs --check` exits 1 on a function or arc-set difference with the kit and 0 on condition findings alone. Bad input (an unknown cell, a garbled netlist, a cell that is not static CMOS, a loop) exits 2 with the reason. `uvoc char --plan` prints one command per cell and corner, which a cluster scheduler can run, and `uvoc write` merges their points. It stops with the same error as `uvoc char` when the grid file has no entry for a cell under a corner's kit Liberty, so no command is printed that would fail. `--cells` may be given more than once.
@@ -58,7 +59,7 @@ Each step is one package, and `uvoc/cli.py` only parses the command line and cal
 | `uvoc/kit.py` | kit paths, corner names, kit header and index grids, LEF sizes |
 | `uvoc/netlist.py` | SPICE subcircuit reader |
 | `uvoc/logic/` | channel-connected components, switch-level functions, arcs, `uvoc arcs` |
-| `uvoc/decks/` | deck templates and the ngspice runner; `stage.sp.j2` serves characterisation, the documents' bench and Monte Carlo |
+| `uvoc/decks/` | deck templates and the ngspice runner; `stage.sp.j2` serves characterisation, the documents' bench and Monte Carlo, `grid.sp.j2` the points of `uvoc grid` |
 | `uvoc/char/` | stage, driver waveforms, plans (`plan.py`), point store, tables, writing (`write.py`), the documents' bench (`bench.py`), and the `char`, `grid` and `write` commands (`run.py`) |
 | `uvoc/liberty/` | the one Liberty reader (`read.py`, kit and written files), the writer and `uvoc check` |
 | `uvoc/stats/` | Monte Carlo, POCV and AOCV |
@@ -85,6 +86,10 @@ The kit also ships ss and ff files at lower supplies, which serve only corners n
 ## Grids
 
 `uvoc/grids/sky130_fd_sc_hd.json` holds one grid per cell and kit corner. `uvoc grid` starts a grid from its kit Liberty's index and, at each corner given, measures the centre of every interval in both axes for the slowest condition of every arc and edge. Where bilinear interpolation of the four neighbours misses by more than 3% and 1.5 ps, the midpoint is added. It does this at most twice and stops at 13 values an index. Each entry records the command that wrote it and, per corner at which it was refined, the misses of each pass. A cell's entry is written as soon as that cell is refined at a corner, so a run that stops keeps every entry it finished. Several `uvoc grid` runs may write the file at once. `uvoc char` reads the grid of the corner's kit Liberty and refines nothing, and fails when that entry is missing or garbled.
+
+The refinement measures its points in another way than `uvoc char`, because only its decisions are kept. Each point is a transient of its own on one copy of the cell, whose load is set before the transient and whose stop time is estimated for that load (`uvoc/decks/grid.sp.j2`). In a row of many copies, every copy runs until the largest load has settled. The points of all passes go to one store under the key of their deck, `build/grid/CORNER/CELL/points.csv`. From the second pass on, the twin of a pin and edge keeps its rows and is searched at the new slews only, unless its slowest condition has changed, and it keeps the load samples of its first search. A point whose waveform row is unchanged (a slew of the earlier grid, or the centre of an interval that was not split) therefore has the same deck again and is taken from the store. A point measured alone differs from the same point in a row of copies by up to about 0.5%, because the copies of a row share one time step, and `tests/test_grid_points.py` holds single-copy points within the bounds that the characterisation row meets against a 0.5 ps step (0.5% on delay, 1% on slew).
+
+`uvoc grid` prints the points done in each pass on stderr and, per cell and corner, the points measured, the ngspice CPU with the twin search apart, and the wall time. It writes the same figures per pass to `build/grid/CORNER/CELL/stats.json` and appends every run to `runs.jsonl` beside it.
 
 An output's `max_capacitance` is the load at which a transition table of the output, at the smallest index slew, first reaches the header's `default_max_transition` (1.5 ns in all five kit files), linear between loads. Every condition of every arc counts, so the slowest sets the limit. Where no table reaches it, the limit is the largest load index. `build/lib/CORNER/limits.json` names the arc, condition and edge that set each limit. `uvoc bench` simulates that arc again at the written load and the smallest index slew, and its output slew must be within 5% of the limit. The output checked is xnor2_1 Y where an arc sets its limit, else the first output by name where one does (`--limit` names another). Where no output's limit is set by an arc, every condition of the named output is simulated at its largest load and none may pass the limit.
 
@@ -291,3 +296,42 @@ The two ring kinds of `tests/fixtures/locate/` are 11-stage rings of xnor2_1 (B 
 ## Results
 
 `reports/tt_025C_1v80.md` holds the figures of the last CI-style run: the sign-off verdict, the worst delay and slew errors on and between grid points against signoff's own ngspice runs, the median error against the kit's tables with a histogram per cell (the error of every kit table entry that signoff compared, in 5% bins, from signoff's `models/reference.CORNER.csv`), the timed-path errors, the points measured with their CPU time, and the wall time of each part. It is written by `python -m uvoc.report tt_025C_1v80` and names the command and commit of its run. `reports/bench_tt_025C_1v80.md` holds the documents' bench of the same run, per arc and edge, and the pin-capacitance comparison. `reports/release.md` holds the release run of `scripts/release`: the verdict of the release sign-off, per corner the worst delay and slew errors on and between grid points and the kit median, the rise and fall delay of one arc of each cell at every corner (looked up at the middle of the cell's tt_025C_1v80 grid, rows by temperature and from ss to ff, with the pairs out of order; `tests/test_release.py` holds that ss is the slowest and ff the fastest at each temperature on the committed table), the documents' bench and the `max_capacitance` simulation, the cells left out, the points with their CPU and wall time, and the error histograms against the kit's tables of every kit corner. It is written by `python -m uvoc.release` and names the command and commit of its run, and `reports/bench_CORNER.md` holds each corner's bench. `reports/mc_tt_025C_1v80.md` holds the Monte Carlo run of the user's command on the six cells (per arc and edge the mean, sigma and sigma/mean, and `aocv.txt` and `ring_derate.txt` as written), by `python -m uvoc.stats.report`. `reports/ring_tt_025C_1v80.md` holds the ring periods, simulated and predicted, by `python -m uvoc.ring.report`, `reports/ring_derate_tt_025C_1v80.md` the ring derate of the six-cell run against a fresh ring run, by `python -m uvoc.ring.derate`, and `reports/ring_corners.md` the ring periods at the five release corners at 27 C, by `python -m uvoc.ring.report --corners`. `reports/ring_study_xnor2_1_3.md`, `reports/ring_study_xnor2_1_11.md` and `reports/ring_study_o2bb2ai_1_3.md` hold the stage studies of three rings, by `python -m uvoc.ring.study`. `reports/paths_tt_025C_1v80.md` holds the timed paths of the three mapped designs and path6, by `uvoc path --report`, and `reports/pin_states_tt_025C_1v80.md` the input charge of every pin in every side state, by `python -m uvoc.char.states`. `liberty/` holds written libraries as samples, one for tt, one each for an ss and an ff corner, and one for fs at 27 C (an `unlike_kit` corner).
+
+## Performance
+
+`scripts/bench` measures the cost of a point of `uvoc char` and of a grid refinement. It runs `uvoc char` on the six cells at tt_025C_1v80 from an empty point store under `build/perf/char`, on every core unless `--jobs` says otherwise, and then the bare ngspice transients of the same rows. These are the decks that `uvoc char` renders from the same driver waveforms, in one session a worker and cell, with nothing between rows but their measure statements. A bare row without a crossing runs again at twice its stop time, as in `uvoc char`, and every bare value must equal its stored point. The script then refines xnor2_1 at ss_100C_1v40, a kit corner without a grid entry, on a scratch copy of the grid file under `build/perf/grid`, and characterises the cell there on that grid. The committed grid file is not written. `reports/performance.md` holds the figures with the command, commit and load average of its run.
+
+| figure | goal | `scripts/bench --jobs 8` at 1f86cc7 |
+|---|---|---|
+| CPU a point of `uvoc char` against the bare transients | at most 1.2 | 1.15 (0.0476 s against 0.0415 s, 13,572 points) |
+| wall time of `uvoc char` and of the bare transients | | 129 s and 96 s |
+| ngspice CPU of `uvoc grid` against `uvoc char` at the new kit corner | at most 1 | 1.10 (169.6 s against 154.2 s) |
+
+The gap between `uvoc char` and the bare transients is its driver waveforms. The probes of the slowest conditions and the twin searches took 101.6 s, 16% of its ngspice CPU, and uvoc's own Python took 5.2 s. Its table rows took 535.5 s, against 562.8 s for the same rows in the longer bare sessions. The twin search cannot be made cheaper without changing the waveform rows, which every point key holds.
+
+CPU seconds on this shared machine vary between runs. The same 13,572 points took 1,402 s of ngspice CPU in a run of the benchmark that began 40 minutes earlier, which stopped in its bare part on a row that needed a longer stop (mended since). Figures are therefore compared within one run only.
+
+### Grid refinement before and after
+
+At review, `uvoc grid` took 2.1 to 2.3 times the CPU of `uvoc char` at a new kit corner. Three causes were mended at 27d0d82:
+
+- A row of many copies runs until its largest load has settled, which costs the light loads far more than their own edges do. Each point is now a transient of its own on one copy (see Grids).
+- Each pass measured into its own store, so nothing was reused. All passes now share one store under the keys of their decks.
+- The twin was searched again at every slew in every pass. After the first pass it is searched at the new slews only.
+
+The fourth suspect, that the whole fine grid is measured where only interval centres decide, does not hold for the rule as written. The rule tests the midpoint of every slew interval at every grid load, the midpoint of every load interval at every grid slew and every interval centre, each against the grid points around it, and together these are the whole fine grid. Fewer points would change what the refinement decides.
+
+The table compares the code at 6be797e (before, with the statistics of this release) and at 27d0d82 (after), run back to back with two workers at ss_100C_1v40 at a load average of 3 to 4. `uvoc char` ran once on the grid written, which is the same before and after. The first twin search does the same work in both, so its spread (27 s against 30 s, 77 s against 64 s) shows how much the CPU of the same decks varies between runs.
+
+| | xnor2_1 before | xnor2_1 after | a221oi_1 before | a221oi_1 after |
+|---|---|---|---|---|
+| pass 1, twin search | 27 s | 30 s | 77 s | 64 s |
+| pass 1, measurement | 162 s, 1,352 points | 81 s, 1,352 points | 246 s, 1,690 points | 104 s, 1,690 points |
+| pass 2, twin search | 32 s | 6 s | 107 s | 26 s |
+| pass 2, measurement | 368 s, 2,888 points | 126 s, 1,848 points and 1,040 reused | 780 s, 5,290 points | 234 s, 4,250 points and 1,040 reused |
+| `uvoc grid`, ngspice CPU | 588 s | 244 s | 1,209 s | 429 s |
+| `uvoc grid`, wall time | 311 s | 129 s | 651 s | 225 s |
+| `uvoc char` on that grid | 260 s | 260 s | 937 s | 937 s |
+| grid against char | 2.26 | 0.94 | 1.29 | 0.46 |
+
+For both cells the grid written after the change equals the one before, with the same misses in each pass. The worst miss of xnor2_1 moved from 10.06% to 10.07% in the first pass and from 3.93% to 3.94% in the second, and those of a221oi_1 did not move. For inv_1 at ff_n40C_1v76, another kit corner without a grid entry, the grid differs. Two tests of the first pass lie at the bounds: a centre delay error of 1.485 ps before and 1.503 ps after (bound 1.5 ps), and a centre slew error of 2.998% before and 3.040% after (bound 3%). The first pass after the change therefore adds the load 0.00093196 pF, which before was added in the second pass, and the grid written has the same 13 loads and one slew fewer (1.28768575 ns). Single-copy points differ from the same points in rows of copies by up to 0.51% (xnor2_1, first pass), so a test that close to a bound can fall either way.
