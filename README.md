@@ -324,13 +324,13 @@ The two ring kinds of `tests/fixtures/locate/` are 11-stage rings of xnor2_1 (B 
 
 `scripts/bench` measures the cost of a point of `uvoc char` and of a grid refinement. It runs `uvoc char` on the six cells at tt_025C_1v80 from an empty point store under `build/perf/char`, on every core unless `--jobs` says otherwise, and then the bare ngspice transients of the same rows. These are the decks that `uvoc char` renders from the same driver waveforms, in one session a worker and cell, with nothing between rows but their measure statements. A bare row without a crossing runs again at twice its stop time, as in `uvoc char`, and every bare value must equal its stored point. The script then refines xnor2_1 at ss_100C_1v40, a kit corner without a grid entry, on a scratch copy of the grid file under `build/perf/grid`, and characterises the cell there on that grid. The committed grid file is not written. `reports/performance.md` holds the figures with the command, commit and load average of its run.
 
-| figure | goal | `scripts/bench --jobs 8` at 1f86cc7 |
+| figure | goal | `scripts/bench --jobs 8` at 04a7e7c |
 |---|---|---|
-| CPU a point of `uvoc char` against the bare transients | at most 1.2 | 1.15 (0.0476 s against 0.0415 s, 13,572 points) |
-| wall time of `uvoc char` and of the bare transients | | 129 s and 96 s |
-| ngspice CPU of `uvoc grid` against `uvoc char` at the new kit corner | at most 1 | 1.10 (169.6 s against 154.2 s) |
+| CPU a point of `uvoc char` against the bare transients | at most 1.2 | 1.02 (0.0653 s against 0.0640 s, 13,572 points) |
+| wall time of `uvoc char` and of the bare transients | | 124 s and 122 s |
+| ngspice CPU of `uvoc grid` against `uvoc char` at the new kit corner | at most 1 | 1.17 (203.8 s against 173.8 s), not met |
 
-The gap between `uvoc char` and the bare transients is its driver waveforms. The probes of the slowest conditions and the twin searches took 101.6 s, 16% of its ngspice CPU, and uvoc's own Python took 5.2 s. Its table rows took 535.5 s, against 562.8 s for the same rows in the longer bare sessions. The twin search cannot be made cheaper without changing the waveform rows, which every point key holds.
+The gap between `uvoc char` and the bare transients is its driver waveforms. The probes of the slowest conditions and the twin searches took 141.8 s, 16% of its ngspice CPU, and uvoc's own Python took 7.3 s. Its table rows took 732.8 s, against 869.1 s for the same rows in the longer bare sessions, so the bare transients are not a strict lower limit on this machine. The twin search cannot be made cheaper without changing the waveform rows, which every point key holds. The grid goal is not met in this run and stands in `signoff/pending`. In the run at 1f86cc7 the same figures were 1.15 and 1.10, and in the back-to-back run of two workers below the grid of xnor2_1 took 0.94 times its characterisation.
 
 CPU seconds on this shared machine vary between runs. The same 13,572 points took 1,402 s of ngspice CPU in a run of the benchmark that began 40 minutes earlier, which stopped in its bare part on a row that needed a longer stop (mended since). Figures are therefore compared within one run only.
 
