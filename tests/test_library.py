@@ -184,7 +184,8 @@ def test_hdll_grid_run_leaves_the_hd_grid_file(uvoc, tmp_path, monkeypatch):
 
     def refine(view, corner, header, slews, loads, *rest):
         calls.append((view.name, corner.name))
-        return slews, loads, [{"pass": 1, "misses": 0}]
+        spent = {"ngspice_cpu_s": 0.0, "points_measured": 0}
+        return slews, loads, [{"pass": 1, "misses": 0}], [{"pass": 1, "twin": spent, "measure": spent}]
 
     monkeypatch.setattr(grid_module, "refine", refine)
     (tmp_path / "cells.txt").write_text("inv_1\n")

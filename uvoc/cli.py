@@ -122,8 +122,11 @@ def build_parser():
     timed.add_argument("--worst", type=int, default=2, metavar="N",
                        help="paths with a sensitising vector timed per launch edge and design")
     timed.add_argument("--load", type=float, default=path.LOAD * 1e15, help="output port load in fF")
-    timed.add_argument("--slew", type=float, default=path.SLEW * 1e12,
-                       help="input slew in ps, a row of the first cell's driver waveform")
+    timed.add_argument("--slew", type=float, metavar="PS",
+                       help="input slew in ps, which must be a row of the first cell's driver waveform (default: "
+                            f"row {path.SLEW_ROW + 1} of the corner's driver waveforms of the pins that the input "
+                            "ports drive, which must all hold the same slew there: 53.1329 ps at tt, ff, sf and fs and "
+                            "79.3701 ps at ss for the nine cells)")
     timed.add_argument("--report", metavar="FILE.md", help="write the path tables there")
     timed.set_defaults(entry=path.command)
 
@@ -132,11 +135,13 @@ def build_parser():
     documents.add_argument("--lib", help="Liberty glob (default build/lib/CORNER/*.lib, "
                                          "build/lib/KIT/CORNER/*.lib for another kit than the default)")
     documents.add_argument("--capacitance", metavar="CELL:PIN",
-                           help=f"input pin of the capacitance comparison (default {bench.CAPACITANCE} "
-                                "or its twin in the kit)")
+                           help="input whose written capacitance is simulated against the real pin (default: "
+                                "xnor2_1:A of the kit where the library holds xnor2_1, else the first input by name "
+                                "of the first cell by name whose twin drives from one output)")
     documents.add_argument("--limit", metavar="CELL:PIN",
-                           help=f"output whose max_capacitance is simulated again (default: {bench.LIMIT} or its "
-                                "twin in the kit where an arc sets its limit, else the first output where one does)")
+                           help="output whose max_capacitance is simulated again where an arc sets its limit, "
+                                "else the first output by name where one does (default: xnor2_1:Y of the kit where "
+                                "the library holds xnor2_1, else the first output by name)")
     library_option(documents)
     documents.add_argument("--jobs", type=int, default=0)
     documents.add_argument("--flavour", choices=plan.FLAVOURS, default="plain",
@@ -160,10 +165,19 @@ def build_parser():
     library_option(mc)
     mc.set_defaults(entry=mc_module.command)
 
-    ring = commands.add_parser("ring", help="ring period in ngspice against OpenSTA")
-    ring.add_argument("cell")
-    ring.add_argument("--stages", type=int, required=True)
-    ring.add_argument("--side", default="", metavar="PIN=V,...")
+    ring = commands.add_parser(
+        "ring", help="ring period in ngspice against OpenSTA",
+        description="Builds a ring of N instances of CELL, in which each output drives the related pin of the "
+                    "next stage, and compares its period in ngspice with OpenSTA's on the written Liberty of the "
+                    "corner. The related pin is the one input that --side leaves open, and the side pins are tied "
+                    "to the rails. The side values must equal a condition derived from the netlist under which the "
+                    "arc from the related pin is negative unate, otherwise uvoc stops and lists the inverting "
+                    "conditions. For a cell with two outputs (fa_1), the output is the first by name whose arc "
+                    "from the related pin is negative under the side values, and the other output is left open.")
+    ring.add_argument("cell", metavar="CELL")
+    ring.add_argument("--stages", type=int, required=True, metavar="N", help="stage count, odd and at least 3")
+    ring.add_argument("--side", default="", metavar="PIN=V,...",
+                      help="level (0 or 1) of every input but the related pin")
     ring.add_argument("--corner", default="tt_025C_1v80")
     ring.add_argument("--flavour", choices=plan.FLAVOURS, default="plain",
                       help="netlists to simulate: the kit's (plain) or uvoc extract's (extracted)")
@@ -187,10 +201,6 @@ def main(argv=None):
         kit.select(getattr(args, "library", None))
         if "grids" in args and args.grids is None:
             args.grids = plan.grids_path()
-        for option, default in (("capacitance", bench.CAPACITANCE), ("limit", bench.LIMIT)):
-            if option in args and getattr(args, option) is None:
-                cell_name, _, pin = default.partition(":")
-                setattr(args, option, f"{kit.twin_of(cell_name)}:{pin}")
         return args.entry(args)
     except ERRORS as error:
         print(f"uvoc {args.command}: {error}", file=sys.stderr)

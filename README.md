@@ -26,13 +26,13 @@ Each installs what is missing (Python 3.11 from Debian's packages, then `.venv` 
 | command | reads | writes |
 |---|---|---|
 | `uvoc arcs CELL... [--check] [--json] [--netlist FILE] [--library KIT]` | kit netlist, kit Liberty | `build/arcs/CELL.json`, report on stdout |
-| `uvoc grid --cells FILE --corners P,... --temps T,... [--restart] [--library KIT]` | kit index grids | `uvoc/grids/KIT.json` (committed) |
+| `uvoc grid --cells FILE --corners P,... --temps T,... [--vdd V] [--restart] [--library KIT]` | kit index grids | `uvoc/grids/KIT.json` (committed), `build/grid/CORNER/CELL/stats.json` |
 | `uvoc extract CELL... [--jobs N]` | the kit's Magic views | `build/extract/CELL.sp` |
-| `uvoc char --cells FILE --corners P,... --temps T,... [--stage twin\|ramp] [--jobs N] [--plan] [--flavour extracted] [--library KIT]` | arcs, grids | `build/char/CORNER/CELL/points.csv`, then Liberty |
-| `uvoc write --corner CORNER [--library KIT]` | stored points | `build/lib/CORNER/CELL.lib`, `build/lib/CORNER.lib` |
-| `uvoc check --corner CORNER [--lib FOLDER] [--library KIT]` | written split Liberty, stored points, grids, arcs | findings on stdout |
-| `uvoc path --design FILE.v --lib GLOB --worst N` | mapped structural netlists, written Liberty | OpenSTA's worst paths of each launch edge against ngspice, with a sensitising vector each |
-| `uvoc bench --corner CORNER [--limit CELL:PIN] [--jobs N] [--library KIT]` | written split Liberty, driver waveforms | `build/bench/CORNER/bench.json`, `reports/bench_CORNER.md` |
+| `uvoc char --cells FILE --corners P,... --temps T,... [--vdd V] [--stage twin\|ramp] [--jobs N] [--plan] [--flavour extracted] [--library KIT]` | arcs, grids | `build/char/CORNER/CELL/points.csv`, then Liberty |
+| `uvoc write --corner CORNER [--vdd V] [--library KIT]` | stored points | `build/lib/CORNER/CELL.lib`, `build/lib/CORNER.lib` |
+| `uvoc check --corner CORNER [--vdd V] [--lib FOLDER] [--library KIT]` | written split Liberty, stored points, grids, arcs | findings on stdout |
+| `uvoc path --design FILE.v [--lib GLOB] [--corner CORNER] [--worst N] [--slew PS]` | mapped structural netlists, written Liberty | OpenSTA's worst paths of each launch edge against ngspice, with a sensitising vector each |
+| `uvoc bench --corner CORNER [--capacitance CELL:PIN] [--limit CELL:PIN] [--jobs N] [--library KIT]` | written split Liberty, driver waveforms | `build/bench/CORNER/bench.json`, `reports/bench_CORNER.md` |
 | `uvoc mc --samples N --seed S --depth 1..D [--cells FILE] [--chain CELL,...] [--no-arcs\|--no-chain] [--extra-depths D,...] [--name RUN] [--library KIT]` | written Liberty and driver waveforms of the corner | `build/mc/CORNER/RUN/pocv.csv`, `pocv.ocvm`, `aocv.txt`, `ring_derate.txt` |
 | `python -m uvoc.stats.proofs --first RUN --second RUN --fresh RUN --depth D` | two `uvoc mc` runs and a fresh chain run | sigma and derate comparison on stdout |
 | `uvoc ring CELL --stages N --side PIN=V,... [--corner C] [--library KIT]` | kit netlist, written Liberty of the corner | simulated and predicted period on stdout, `build/ring/` |
@@ -42,9 +42,12 @@ Each installs what is missing (Python 3.11 from Debian's packages, then `.venv` 
 | `python -m uvoc.ring.report --corners` | the same at the five release corners at 27 C | `reports/ring_corners.md` |
 | `python -m uvoc.ring.derate CELL --stages N --side PIN=V,... --mc RUN [--samples N] [--output FILE]` | a `uvoc mc` run's `ring_derate.txt`, written Liberty | fresh Monte Carlo periods of the ring, derates on stdout |
 | `scripts/release` | everything above | eighteen corners, `build/signoff/release/`, `reports/release.md` |
+| `scripts/bench [--jobs N] [--grid-cell CELL] [--grid-corner KIT_CORNER]` | the six cells, the grid file | `build/perf/`, `reports/performance.md` |
 | `python -m uvoc.map --liberty LIB DESIGN.v...` | a corner library, Verilog designs | `build/map/TOP.*`, mapped cell counts on stdout |
 
-`uvoc arcs --check` exits 1 on a function, arc-set or `when` difference with the kit and 0 on conditions that the kit does not write. Bad input (an unknown cell, a garbled netlist, a cell that is not static CMOS, a loop) exits 2 with the reason. `uvoc char --plan` prints one command per cell and corner, which a cluster scheduler can run, and `uvoc write` merges their points. It stops with the same error as `uvoc char` when the grid file has no entry for a cell under a corner's kit Liberty, so no command is printed that would fail. `--cells` may be given more than once.
+`uvoc arcs --check` exits 1 on a function, arc-set or `when` difference with the kit and 0 on conditions that the kit does not write. Bad input (an unknown cell, a garbled netlist, a cell that is not static CMOS, a loop) exits 2 with the reason. `uvoc char --plan` prints one command per cell and corner, which a cluster scheduler can run, and `uvoc write` merges their points. It stops with the same error as `uvoc char` when the grid file has no entry for a cell under a corner's kit Liberty, so no command is printed that would fail. `--cells` may be given more than once. `uvoc char --vdd` gives every corner of the command another supply, which the corner's name carries (`uvoc char --corners ss --temps 100 --vdd 1.4` gives ss_100C_1v40). `uvoc write` and `uvoc check` take the supply from the corner's name unless `--vdd` is given.
+
+`uvoc bench` simulates the written capacitance of xnor2_1 A and the `max_capacitance` of xnor2_1 Y by default. Where the library does not hold xnor2_1, it takes the first input by name of the first cell by name whose twin drives from one output on both edges, and the first output by name in `limits.json`, and it prints the pins that it took. A pin given with `--capacitance` or `--limit` that is not in the library, or that is not written as CELL:PIN, stops the command.
 
 `uvoc check` holds every written Liberty file against what it was made from: every index of every table equals the cell's grid, every entry equals its stored point (the default group's entry the point of the slowest condition), every stored group is written once, every `timing_sense` equals the sense that the arcs of the netlist give the group, and every `sdf_cond` is the SDF form of its group's `when`. Every input's `capacitance`, `rise_capacitance` and `fall_capacitance` equal the means of its stored charge points, and every output's `max_capacitance` equals the load in `limits.json` beside the file, read in the file's `capacitive_load_unit`; a missing or garbled `limits.json` stops the check. Every `normalized_driver_waveform` group equals, row by row, the twin waveform that the writer took from `waveforms.json` beside the cell's points: its `index_1` the stored slews, its `index_2` the stored normalized voltages and each row of values the stored times. A stored waveform that is not written, a written one that is not stored and one written twice are findings, and every input's `driver_waveform_rise` and `driver_waveform_fall` must name its own group. A missing or garbled `waveforms.json` stops the check. A written value must equal its stored one within a relative 1e-6, which the seven significant digits of the writer meet. It exits 1 on any finding and 2 on a file or point that cannot be read.
 
@@ -58,7 +61,7 @@ Each step is one package, and `uvoc/cli.py` only parses the command line and cal
 | `uvoc/kit.py` | the two kit layouts and the chosen kit, corner names, kit header and index grids, LEF sizes |
 | `uvoc/netlist.py` | SPICE and CDL subcircuit reader |
 | `uvoc/logic/` | channel-connected components, switch-level functions, arcs, `uvoc arcs` |
-| `uvoc/decks/` | deck templates and the ngspice runner; `stage.sp.j2` serves characterisation, the documents' bench and Monte Carlo |
+| `uvoc/decks/` | deck templates and the ngspice runner; `stage.sp.j2` serves characterisation, the documents' bench and Monte Carlo, `grid.sp.j2` the points of `uvoc grid` |
 | `uvoc/char/` | stage, driver waveforms, plans (`plan.py`), point store, tables, writing (`write.py`), the documents' bench (`bench.py`), and the `char`, `grid` and `write` commands (`run.py`) |
 | `uvoc/liberty/` | the one Liberty reader (`read.py`, kit and written files), the writer and `uvoc check` |
 | `uvoc/stats/` | Monte Carlo, POCV and AOCV |
@@ -86,7 +89,13 @@ The kit also ships ss and ff files at lower supplies, which serve only corners n
 
 `uvoc/grids/sky130_fd_sc_hd.json` holds one grid per cell and kit corner. `uvoc grid` starts a grid from its kit Liberty's index and, at each corner given, measures the centre of every interval in both axes for the slowest condition of every arc and edge. Where bilinear interpolation of the four neighbours misses by more than 3% and 1.5 ps, the midpoint is added. It does this at most twice and stops at 13 values an index. Each entry records the command that wrote it and, per corner at which it was refined, the misses of each pass. A cell's entry is written as soon as that cell is refined at a corner, so a run that stops keeps every entry it finished. Several `uvoc grid` runs may write the file at once. `uvoc char` reads the grid of the corner's kit Liberty and refines nothing, and fails when that entry is missing or garbled.
 
-An output's `max_capacitance` is the load at which a transition table of the output, at the smallest index slew, first reaches the header's `default_max_transition` (1.5 ns in all five kit files), linear between loads. Every condition of every arc counts, so the slowest sets the limit. Where no table reaches it, the limit is the largest load index. `build/lib/CORNER/limits.json` names the arc, condition and edge that set each limit. `uvoc bench` simulates that arc again at the written load and the smallest index slew, and its output slew must be within 5% of the limit. The output checked is xnor2_1 Y where an arc sets its limit, else the first output by name where one does (`--limit` names another). Where no output's limit is set by an arc, every condition of the named output is simulated at its largest load and none may pass the limit.
+The refinement measures its points in another way than `uvoc char`, because only its decisions are kept. Each point is a transient of its own on one copy of the cell, whose load is set before the transient and whose stop time is estimated for that load (`uvoc/decks/grid.sp.j2`). In a row of many copies, every copy runs until the largest load has settled. The points of all passes go to one store under the key of their deck, `build/grid/CORNER/CELL/points.csv`. From the second pass on, the twin of a pin and edge keeps its rows and is searched at the new slews only, unless its slowest condition has changed, and it keeps the load samples of its first search. A point whose waveform row is unchanged (a slew of the earlier grid, or the centre of an interval that was not split) therefore has the same deck again and is taken from the store. A point measured alone differs from the same point in a row of copies by up to about 0.5%, because the copies of a row share one time step, and `tests/test_grid_points.py` holds single-copy points within the bounds that the characterisation row meets against a 0.5 ps step (0.5% on delay, 1% on slew).
+
+The entries of the committed grid file were written before 27d0d82, when the points of each pass were measured in rows of copies. They are kept as written, because a new entry changes the points and libraries of CI and of every release corner, and an entry written again today can differ where a test of the first pass lies at a bound (see Performance, Grid refinement before and after).
+
+`uvoc grid` prints the points done in each pass on stderr and, per cell and corner, the points measured, the ngspice CPU with the twin search apart, and the wall time. It writes the same figures per pass to `build/grid/CORNER/CELL/stats.json` and appends every run to `runs.jsonl` beside it.
+
+An output's `max_capacitance` is the load at which a transition table of the output, at the smallest index slew, first reaches the header's `default_max_transition`, linear between loads. The kit's files give 1.5 ns at tt and ff and at ss with 1.60 V and 1.76 V, 5.0 ns in ss_n40C_1v28 and ss_n40C_1v44, and 10 ns in ss_n40C_1v35, ss_n40C_1v40 and ss_100C_1v40. Every condition of every arc counts, so the slowest sets the limit. Where no table reaches it, the limit is the largest load index. `build/lib/CORNER/limits.json` names the arc, condition and edge that set each limit. `uvoc bench` simulates that arc again at the written load and the smallest index slew, and its output slew must be within 5% of the limit. The output checked is the default or `--limit` output (see Commands) where an arc sets its limit, else the first output by name where one does. Where no output's limit is set by an arc, every condition of the named output is simulated at its largest load and none may pass the limit.
 
 ## Sign-off
 
@@ -244,7 +253,7 @@ The hdll kit writes a `when` on every conditional group, so where a kit arc carr
 
 `uvoc path` times mapped designs. The netlist is read through Yosys: scalar nets, bus bits named `net[i]`, `1'b0` and `1'b1`, and cell instances with named pins. A net joined to a port by an assign takes the port's name. A net driven twice, an undriven output, a combinational loop, a cell that the kit does not have and a cell in none of the Liberty files are refused by name. The flow runs as follows.
 
-1. OpenSTA (`uvoc/sta/path.tcl`) lists the worst paths from an input port to an output port for each launch edge. It reads every input at the given slew (default 53.1329 ps, the third row of the grid) and every output at the given load (default 5 fF). Paths with the same pins are listed once.
+1. OpenSTA (`uvoc/sta/path.tcl`) lists the worst paths from an input port to an output port for each launch edge. It reads every input at the given slew and every output at the given load (default 5 fF). The default slew is the third row of the corner's driver waveforms of every pin that an input port drives, and those rows must all hold the same slew, else the command stops and asks for `--slew` (53.1329 ps at the tt, ff, sf and fs corners and 79.3701 ps at the ss corners, for the nine cells). A `--slew` that is not a row of the first cell's driver waveform stops the command, because the deck replays that row. Paths with the same pins are listed once.
 2. The design's logic comes from the cells' functions, which are derived from the kit netlists. For each path, every level of the inputs that decide its side pins is tried, up to 16 of them. A vector must switch every stage. Every side pin must hold its level across the launch, or else sit on an earlier net of the same path, which has settled when the path's edge arrives. The side levels after the launch pick each stage's conditional group. Of the vectors that do this, the one whose groups give the greatest summed table delay is taken, with the stage edges that it gives. A path that no vector sensitises is reported as false and is not simulated. The search goes on down OpenSTA's list, up to ten times N paths, until N paths of each launch edge have a vector.
 3. OpenSTA is run again with the vector as `set_case_analysis` on the other inputs, and on any side pin that sits on an earlier path net. The default groups of conditional arcs are disabled, and so is every other edge into a stage output, because OpenSTA would otherwise take the output slew from them. The run must take exactly the group of each stage's condition, or the path fails. Its arrival is the prediction.
 4. The ngspice deck (`uvoc/decks/path.sp.j2`) holds every cell that drives or loads a path net, as kit subcircuits. Pins on other nets are tied at their level after the launch. The launching input is driven by the first cell's driver waveform at the given slew, every output port carries the load, and the deck uses the corner's temperature and supply and the characterisation's transient settings. The arrival, and each stage's delay and slew, are measured at the library's thresholds. Each path net must cross its output threshold once, and a second crossing (a glitch) fails the path.
@@ -269,6 +278,16 @@ CI maps `tests/cases/compare4.v`, `mux4.v` and `adder4.v` onto the written tt_02
 | path6 | in fall to out fall | 1009.5 | 1004.4 | +0.51% |
 
 The two worst rise paths of compare4 (a[2] to less, 574.1 and 573.5 ps without a vector) are false. No vector of the other inputs carries the edge through their last stage, a221oi_1, with its side pins held. Where the edge gets there, either a side pin blocks the stage, or C1 switches as well. C1 comes from a[2] through the nand3b_4 and inv_1 of another branch, so it is not an earlier net of the path. These two are reported, not simulated.
+
+CI also times path6 at tt_n40C_1v80. It characterises the six cells there, writes their library, and runs `uvoc path --design tests/cases/path6.v --corner tt_n40C_1v80 --worst 1`. A path over 10% fails CI. The corner was chosen as the cheapest of three, each characterised once with `uvoc char --cells tests/cases/six.txt --jobs 2` on a shared machine. The two ff corners have more points because their grids hold more values.
+
+| corner | points | ngspice CPU (s) | wall time (s) |
+|---|---|---|---|
+| tt_n40C_1v80 | 13,572 | 1,296 | 697 |
+| ff_n40C_1v95 | 16,134 | 1,429 | 749 |
+| ff_100C_1v95 | 15,606 | 1,382 | 715 |
+
+Run again in an empty build folder, the whole part took 570 s of wall time and 1,099 s of ngspice CPU. In `reports/paths_tt_n40C_1v80.md` (at 35834ba) the rise path is -1.51% (OpenSTA 737.7 ps, ngspice 748.9 ps) and the fall path +0.66% (1053.0 ps against 1046.1 ps). The same command on the libraries of the other two corners gave -0.25% and +1.13% at ff_n40C_1v95 and -0.08% and -0.03% at ff_100C_1v95.
 
 Of the 87 stages of the timed paths, the median stage delay error is +3.5% and 15 stages are over 10%. All are slower in OpenSTA. Two causes show in the stage tables:
 
@@ -297,7 +316,7 @@ CI runs these on xnor2_1 (`tests/cases/mc.txt`) at 100 samples each.
 
 ## Ring
 
-`uvoc ring` builds a ring of N instances of a cell from an inverting arc: each output drives the related pin of the next stage, the related pin is the one input that `--side` leaves open, and the side pins are tied to the rails. The side values must be a condition under which the arc is negative, else the command stops and lists the inverting conditions (xnor2_1 with B=1 gives "A -> Y is not inverting when B; inverting: !B"). N must be odd and at least 3. The ring starts from `.ic v(s1)=0`, and the period is the mean of the five intervals between the 4th and the 9th rising 50% crossing of one node, so three periods settle first. The stop time is ten periods of OpenSTA's prediction, or of a guess of 100 ps a stage where the cell has no prediction, and doubles, at most three times, when a crossing is missing. A ring still short of a crossing after that stops the command and is named with its corner.
+`uvoc ring` builds a ring of N instances of a cell from an inverting arc: each output drives the related pin of the next stage, the related pin is the one input that `--side` leaves open, and the side pins are tied to the rails. The side values must be a condition under which the arc is negative, else the command stops and lists the inverting conditions (xnor2_1 with B=1 gives "A -> Y is not inverting when B; inverting: !B"). N must be odd and at least 3. In a cell with two outputs (fa_1), the ring takes the first output by name whose arc from the related pin is negative under the side values and leaves the other open. The ring starts from `.ic v(s1)=0`, and the period is the mean of the five intervals between the 4th and the 9th rising 50% crossing of one node, so three periods settle first. The stop time is ten periods of OpenSTA's prediction, or of a guess of 100 ps a stage where the cell has no prediction, and doubles, at most three times, when a crossing is missing. A ring still short of a crossing after that stops the command and is named with its corner.
 
 The prediction is OpenSTA's (`uvoc/sta/ring.tcl`) on the written Liberty of the corner: the ring opened before stage 1, side pins tied to constants, the open output loaded by stage 1's rise and fall capacitance, and the input slew set to the output slew until it changes by less than 0.1% (at most ten runs). The period is the rise-launch plus the fall-launch arrival. OpenSTA 3.1 takes a stage's output slew as the worst over every timing group of the arc, including groups that the tied constants disable, so the script disables every group into a stage output but the one that the constants select. The simulated period must be within 10% of the prediction. `reports/ring_tt_025C_1v80.md` holds the six cells' 11-stage rings on their slowest inverting conditions, a 3-stage ring of each of the six cells and the 21-stage xnor2_1 ring, and CI runs the 11-stage xnor2_1 ring with B=0 and two of the 3-stage rings. `python -m uvoc.ring.derate` checks the ring derate of a `uvoc mc` run at depth N against a fresh Monte Carlo run of the ring: OpenSTA's period times the derate against the measured early and late derate of the periods, within 0.02 and 30% of the excess. The fresh run has the same sample count, and its deck seeds come from `--seed` + 1000 in a `SeedSequence` stream of its own, because the fresh chain run of `uvoc mc` takes seed 1007 as well. Before it runs, the command stops if any of its deck seeds is also one of a `uvoc mc` run of the corner (`seeds.json`). The nominal ring is simulated first, and every sample stops 5% after the nominal ring's last measured crossing. CI runs it on the 11-stage xnor2_1 ring with B=0 against the ring derate at depth 11 of the seed-7 run, which was fitted on depths 1 to 10.
 
@@ -338,4 +357,43 @@ The two ring kinds of `tests/fixtures/locate/` are 11-stage rings of xnor2_1 (B 
 
 ## Results
 
-`reports/tt_025C_1v80.md` holds the figures of the last CI-style run: the sign-off verdict, the worst delay and slew errors on and between grid points against signoff's own ngspice runs, the median error against the kit's tables with a histogram per cell (the error of every kit table entry that signoff compared, in 5% bins, from signoff's `models/reference.CORNER.csv`), the timed-path errors, the points measured with their CPU time, and the wall time of each part. It is written by `python -m uvoc.report tt_025C_1v80` and names the command and commit of its run. `reports/bench_tt_025C_1v80.md` holds the documents' bench of the same run, per arc and edge, and the pin-capacitance comparison. `reports/release.md` holds the release run of `scripts/release`: the verdict of the release sign-off, per corner the worst delay and slew errors on and between grid points and the kit median, the rise and fall delay of one arc of each cell at every corner (looked up at the middle of the cell's tt_025C_1v80 grid, rows by temperature and from ss to ff, with the pairs out of order; `tests/test_release.py` holds that ss is the slowest and ff the fastest at each temperature on the committed table), the documents' bench and the `max_capacitance` simulation, the cells left out, the points with their CPU and wall time, and the error histograms against the kit's tables of every kit corner. It is written by `python -m uvoc.release` and names the command and commit of its run, and `reports/bench_CORNER.md` holds each corner's bench. `reports/mc_tt_025C_1v80.md` holds the Monte Carlo run of the user's command on the six cells (per arc and edge the mean, sigma and sigma/mean, and `aocv.txt` and `ring_derate.txt` as written), by `python -m uvoc.stats.report`. `reports/ring_tt_025C_1v80.md` holds the ring periods, simulated and predicted, by `python -m uvoc.ring.report`, `reports/ring_derate_tt_025C_1v80.md` the ring derate of the six-cell run against a fresh ring run, by `python -m uvoc.ring.derate`, and `reports/ring_corners.md` the ring periods at the five release corners at 27 C, by `python -m uvoc.ring.report --corners`. `reports/ring_study_xnor2_1_3.md`, `reports/ring_study_xnor2_1_11.md` and `reports/ring_study_o2bb2ai_1_3.md` hold the stage studies of three rings, by `python -m uvoc.ring.study`. `reports/paths_tt_025C_1v80.md` holds the timed paths of the three mapped designs and path6, by `uvoc path --report`, and `reports/pin_states_tt_025C_1v80.md` the input charge of every pin in every side state, by `python -m uvoc.char.states`. `liberty/` holds written libraries as samples, one for tt, one each for an ss and an ff corner, and one for fs at 27 C (an `unlike_kit` corner). Each is a copy of one split file, `liberty/CELL__CORNER.lib` of `build/lib/CORNER/CELL.lib`, and signoff holds it to the build as a `[[rebuilt]]` view (see Sign-off). When the tables move, the sample is replaced by a copy of the new build.
+`reports/tt_025C_1v80.md` holds the figures of the last CI-style run: the sign-off verdict, the worst delay and slew errors on and between grid points against signoff's own ngspice runs, the median error against the kit's tables with a histogram per cell (the error of every kit table entry that signoff compared, in 5% bins, from signoff's `models/reference.CORNER.csv`), the timed-path errors, the points measured with their CPU time, and the wall time of each part. It is written by `python -m uvoc.report tt_025C_1v80` and names the command and commit of its run. `reports/bench_tt_025C_1v80.md` holds the documents' bench of the same run, per arc and edge, and the pin-capacitance comparison. `reports/release.md` holds the release run of `scripts/release`: the verdict of the release sign-off, per corner the worst delay and slew errors on and between grid points and the kit median, the rise and fall delay of one arc of each cell at every corner (looked up at the middle of the cell's tt_025C_1v80 grid, rows by temperature and from ss to ff, with the pairs out of order; `tests/test_release.py` holds that ss is the slowest and ff the fastest at each temperature on the committed table), the documents' bench and the `max_capacitance` simulation, the cells left out, the points with their CPU and wall time, and the error histograms against the kit's tables of every kit corner. It is written by `python -m uvoc.release` and names the command and commit of its run, and `reports/bench_CORNER.md` holds each corner's bench. `reports/mc_tt_025C_1v80.md` holds the Monte Carlo run of the user's command on the six cells (per arc and edge the mean, sigma and sigma/mean, and `aocv.txt` and `ring_derate.txt` as written), by `python -m uvoc.stats.report`. `reports/ring_tt_025C_1v80.md` holds the ring periods, simulated and predicted, by `python -m uvoc.ring.report`, `reports/ring_derate_tt_025C_1v80.md` the ring derate of the six-cell run against a fresh ring run, by `python -m uvoc.ring.derate`, and `reports/ring_corners.md` the ring periods at the five release corners at 27 C, by `python -m uvoc.ring.report --corners`. `reports/ring_study_xnor2_1_3.md`, `reports/ring_study_xnor2_1_11.md` and `reports/ring_study_o2bb2ai_1_3.md` hold the stage studies of three rings, by `python -m uvoc.ring.study`. `reports/paths_tt_025C_1v80.md` holds the timed paths of the three mapped designs and path6, and `reports/paths_tt_n40C_1v80.md` those of path6 at tt_n40C_1v80, by `uvoc path --report`, and `reports/pin_states_tt_025C_1v80.md` the input charge of every pin in every side state, by `python -m uvoc.char.states`. `liberty/` holds written libraries as samples, one for tt, one each for an ss and an ff corner, and one for fs at 27 C (an `unlike_kit` corner). Each is a copy of one split file, `liberty/CELL__CORNER.lib` of `build/lib/CORNER/CELL.lib`, and signoff holds it to the build as a `[[rebuilt]]` view (see Sign-off). When the tables move, the sample is replaced by a copy of the new build.
+
+## Performance
+
+`scripts/bench` measures the cost of a point of `uvoc char` and of a grid refinement. It runs `uvoc char` on the six cells at tt_025C_1v80 from an empty point store under `build/perf/char`, on every core unless `--jobs` says otherwise, and then the bare ngspice transients of the same rows. These are the decks that `uvoc char` renders from the same driver waveforms, in one session a worker and cell, with nothing between rows but their measure statements. A bare row without a crossing runs again at twice its stop time, as in `uvoc char`, and every bare value must equal its stored point. The script then refines xnor2_1 at ss_100C_1v40, a kit corner without a grid entry, on a scratch copy of the grid file under `build/perf/grid`, and characterises the cell there on that grid. The committed grid file is not written. `reports/performance.md` holds the figures with the command, commit and load average of its run.
+
+| figure | goal | `scripts/bench --jobs 8` at 04a7e7c |
+|---|---|---|
+| CPU a point of `uvoc char` against the bare transients | at most 1.2 | 1.02 (0.0653 s against 0.0640 s, 13,572 points) |
+| wall time of `uvoc char` and of the bare transients | | 124 s and 122 s |
+| ngspice CPU of `uvoc grid` against `uvoc char` at the new kit corner | at most 1 | 1.17 (203.8 s against 173.8 s), not met |
+
+The gap between `uvoc char` and the bare transients is its driver waveforms. The probes of the slowest conditions and the twin searches took 141.8 s, 16% of its ngspice CPU, and uvoc's own Python took 7.3 s. Its table rows took 732.8 s, against 869.1 s for the same rows in the longer bare sessions, so the bare transients are not a strict lower limit on this machine. The twin search cannot be made cheaper without changing the waveform rows, which every point key holds. The grid goal is not met in this run and stands in `signoff/pending`. In the run at 1f86cc7 the same figures were 1.15 and 1.10, and in the back-to-back run of two workers below the grid of xnor2_1 took 0.94 times its characterisation.
+
+CPU seconds on this shared machine vary between runs. The same 13,572 points took 1,402 s of ngspice CPU in a run of the benchmark that began 40 minutes earlier, which stopped in its bare part on a row that needed a longer stop (mended since). Figures are therefore compared within one run only.
+
+### Grid refinement before and after
+
+At review, `uvoc grid` took 2.1 to 2.3 times the CPU of `uvoc char` at a new kit corner. Three causes were mended at 27d0d82:
+
+- A row of many copies runs until its largest load has settled, which costs the light loads far more than their own edges do. Each point is now a transient of its own on one copy (see Grids).
+- Each pass measured into its own store, so nothing was reused. All passes now share one store under the keys of their decks.
+- The twin was searched again at every slew in every pass. After the first pass it is searched at the new slews only.
+
+The fourth suspect, that the whole fine grid is measured where only interval centres decide, does not hold for the rule as written. The rule tests the midpoint of every slew interval at every grid load, the midpoint of every load interval at every grid slew and every interval centre, each against the grid points around it, and together these are the whole fine grid. Fewer points would change what the refinement decides.
+
+The table compares the code at 6be797e (before, with the statistics of this release) and at 27d0d82 (after), run back to back with two workers at ss_100C_1v40 at a load average of 3 to 4. `uvoc char` ran once on the grid written, which is the same before and after. The first twin search does the same work in both, so its spread (27 s against 30 s, 77 s against 64 s) shows how much the CPU of the same decks varies between runs.
+
+| | xnor2_1 before | xnor2_1 after | a221oi_1 before | a221oi_1 after |
+|---|---|---|---|---|
+| pass 1, twin search | 27 s | 30 s | 77 s | 64 s |
+| pass 1, measurement | 162 s, 1,352 points | 81 s, 1,352 points | 246 s, 1,690 points | 104 s, 1,690 points |
+| pass 2, twin search | 32 s | 6 s | 107 s | 26 s |
+| pass 2, measurement | 368 s, 2,888 points | 126 s, 1,848 points and 1,040 reused | 780 s, 5,290 points | 234 s, 4,250 points and 1,040 reused |
+| `uvoc grid`, ngspice CPU | 588 s | 244 s | 1,209 s | 429 s |
+| `uvoc grid`, wall time | 311 s | 129 s | 651 s | 225 s |
+| `uvoc char` on that grid | 260 s | 260 s | 937 s | 937 s |
+| grid against char | 2.26 | 0.94 | 1.29 | 0.46 |
+
+For both cells the grid written after the change equals the one before, with the same misses in each pass. The worst miss of xnor2_1 moved from 10.06% to 10.07% in the first pass and from 3.93% to 3.94% in the second, and those of a221oi_1 did not move. For inv_1 at ff_n40C_1v76, another kit corner without a grid entry, the grid differs. Two tests of the first pass lie at the bounds: a centre delay error of 1.485 ps before and 1.503 ps after (bound 1.5 ps), and a centre slew error of 2.998% before and 3.040% after (bound 3%). The first pass after the change therefore adds the load 0.00093196 pF, which before was added in the second pass, and the grid written has the same 13 loads and one slew fewer (1.28768575 ns). Single-copy points differ from the same points in rows of copies by up to 0.51% (xnor2_1, first pass), so a test that close to a bound can fall either way.
