@@ -436,6 +436,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m uvoc.release")
     parser.add_argument("--corners", metavar="C,...", help="write the release report for these corners")
     parser.add_argument("--flavour", choices=plan.FLAVOURS, default="plain")
+    parser.add_argument("--library", metavar="KIT", help="the kit whose twins were released (default the hd kit)")
     parser.add_argument("--leave-out", metavar="CORNER",
                         help="write shipped.txt and left_out.txt of a corner from its bench, for the cells of --cells")
     parser.add_argument("--cells", action="append", metavar="FILE")
@@ -448,11 +449,12 @@ def main(argv=None):
     parser.add_argument("--command", default="scripts/release")
     parser.add_argument("--output")
     args = parser.parse_args(argv)
-    name = config_name(args.flavour)
     from . import kit
     from .char import measure
 
     try:
+        kit.select(args.library)
+        name = config_name(args.flavour)
         if args.subset:
             if not args.output:
                 parser.error("--subset needs --output")
