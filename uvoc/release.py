@@ -26,11 +26,19 @@ def flavour_path(kind, flavour, *parts):
 
 
 def config_name(flavour):
-    return NAME if flavour == "plain" else f"{NAME}_{flavour}"
+    """release for the hd kit, release_hdll for sky130_fd_sc_hdll; another flavour adds its name."""
+    from . import kit
+
+    name = NAME if kit.library() == kit.LIBRARY else f"{NAME}_{kit.library().rsplit('_', 1)[-1]}"
+    return name if flavour == "plain" else f"{name}_{flavour}"
 
 
 def delays_path(flavour):
     return flavour_path("release", flavour, "delays.json")
+
+
+def twins_path():
+    return flavour_path("release", "plain", "twins.json")
 
 
 def read_runs(corner, flavour="plain"):
@@ -201,6 +209,189 @@ def delay_rows(corners, grids, pattern=os.path.join(BUILD, "lib", "{corner}", "*
     return rows
 
 
+def interpolate(slews, loads, values, slew, load, where):
+    """Bilinear lookup of a table at a slew and load inside its index; a point outside is refused, because
+    read.bilinear would extrapolate it."""
+    from .liberty import read
+
+    if not (slews[0] <= slew <= slews[-1] and loads[0] <= load <= loads[-1]):
+        raise ReportError(f"{where}: slew {slew:g} ns and load {load:g} pF lie outside the table "
+                          f"({slews[0]:g} to {slews[-1]:g} ns, {loads[0]:g} to {loads[-1]:g} pF)")
+    return read.bilinear(slews, loads, values, slew, load)
+
+
+def input_capacitances(cell):
+    """{input pin: capacitance in pF} of a written cell."""
+    from .liberty import read
+
+    found = {}
+    for name, pin in sorted(cell.signal_pins().items()):
+        if pin["direction"] != "input":
+            continue
+        value = cell.pin(name)["capacitance"]
+        try:
+            found[name] = float(value) * cell.capacitance_scale()
+        except (TypeError, ValueError):
+            raise ReportError(f"{cell.path}: {cell.name} pin {name} has no capacitance that is a number") from None
+    if not found:
+        raise ReportError(f"{cell.path}: {cell.name} has no input pin")
+    return found
+
+
+def area(cell):
+    try:
+        return float(cell.group["area"])
+    except (TypeError, ValueError):
+        raise ReportError(f"{cell.path}: {cell.name} has no area that is a number") from None
+
+
+def twin_delays(hd, twin, slew, load):
+    """The arc of an hd cell that delay_rows takes, and its rise and fall delay in ns at one slew and load
+    of the hd table, read in the hd table and in the twin's. The twin's slew index is the same 20 to 80%
+    edge in its own library's slew_derate_from_library."""
+    from .liberty import read
+
+    output, related = min(hd.arcs())
+    senses = sorted(read.text(group["timing_sense"]) for group in hd.pin(output).get_groups("timing")
+                    if read.text(group["related_pin"]) == related and group["when"] is None)
+    if not senses:
+        raise ReportError(f"{hd.path}: {hd.name} {related} -> {output} has no default group")
+    derates = [cell.library.number("slew_derate_from_library") for cell in (hd, twin)]
+    twin_slew = slew * derates[0] / derates[1]
+    delays = {}
+    for edge in ("rise", "fall"):
+        values = []
+        for cell, at in ((hd, slew), (twin, twin_slew)):
+            timing = cell.timing(output, related, None, senses[0])
+            where = f"{cell.path}: {cell.name} {related} -> {output} cell_{edge}"
+            values.append(interpolate(*cell.table(timing, f"cell_{edge}"), at, load, where))
+        delays[edge] = values
+    return {"arc": f"{related} -> {output}", "sense": senses[0], "slew_ns": slew, "twin_slew_ns": twin_slew,
+            "load_pf": load, "derates": derates, "delay_ns": delays}
+
+
+def twin_rows(corners, grids, hd_pattern=os.path.join(BUILD, "lib", "{corner}", "*.lib")):
+    """Each hd cell beside its twin of the chosen kit at corners that both kits ship, from the Liberty of
+    each as written before any cell is left out: area, input capacitance, and the delay of one arc at the
+    middle slew and load of the hd cell's grid at that corner. A cell that the chosen kit does not have
+    gets a row without a twin; a twin that the kit has but the build did not write fails."""
+    from . import kit
+    from .char import measure
+    from .liberty import read
+
+    rows = []
+    for name in corners:
+        try:
+            corner = kit.parse_corner(name)
+            hd = read.read_corner(hd_pattern.format(corner=name), corner)
+            twins = read.read_corner(os.path.join(flavour_path("lib", "plain", name), "*.lib"), corner)
+            liberty = kit.kit_liberties()[name]
+        except (read.LibertyError, kit.KitError) as error:
+            raise ReportError(str(error)) from None
+        except KeyError:
+            raise ReportError(f"{kit.library()} ships no Liberty at {name}") from None
+        if not hd:
+            raise ReportError(f"no hd cell written at {name} ({hd_pattern.format(corner=name)})")
+        for cell in sorted(hd):
+            twin = kit.twin_of(cell)
+            row = {"corner": name, "cell": cell, "twin": None, "area_um2": [area(hd[cell]), None],
+                   "capacitance_pf": {pin: [value, None] for pin, value in input_capacitances(hd[cell]).items()}}
+            if twin not in twins:
+                try:
+                    kit.kit_cell(liberty, twin)
+                except kit.KitError:
+                    rows.append(row)
+                    continue
+                raise ReportError(f"{twin} is in the kit Liberty but not written at {name}")
+            try:
+                slews, loads = measure.grid_for(grids, cell, kit.header_corner(corner, kit.LIBRARY))
+                row.update(twin_delays(hd[cell], twins[twin], slews[len(slews) // 2], loads[len(loads) // 2]))
+                pins = input_capacitances(twins[twin])
+            except (read.LibertyError, kit.KitError, measure.MeasureError) as error:
+                raise ReportError(str(error)) from None
+            if sorted(pins) != sorted(row["capacitance_pf"]):
+                raise ReportError(f"{twin} has inputs {', '.join(sorted(pins))}, {cell} "
+                                  f"{', '.join(sorted(row['capacitance_pf']))}")
+            row["twin"] = twin
+            row["area_um2"][1] = area(twins[twin])
+            for pin, value in pins.items():
+                row["capacitance_pf"][pin][1] = value
+            rows.append(row)
+    return rows
+
+
+def read_twins(path):
+    try:
+        with open(path) as handle:
+            rows = json.load(handle)
+        for row in rows:
+            row["corner"], row["cell"], row["area_um2"][0]
+            if row["twin"] is not None:
+                for edge in ("rise", "fall"):
+                    float(row["delay_ns"][edge][0]), float(row["delay_ns"][edge][1])
+                for pair in row["capacitance_pf"].values():
+                    float(pair[0]), float(pair[1])
+    except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError, IndexError) as error:
+        raise ReportError(f"cannot read the twin comparison from {path}: {error!r}") from None
+    if not rows:
+        raise ReportError(f"{path}: no cell")
+    return rows
+
+
+def twin_lines(rows, library):
+    """Markdown of the hd cells beside their twins: area and input capacitance, then one arc's delay."""
+    from . import kit
+
+    corners = sorted({row["corner"] for row in rows}, key=corner_sort_key)
+    short = library.rsplit("_", 1)[-1]
+    by_cell = {}
+    for row in rows:
+        by_cell.setdefault(row["cell"], {})[row["corner"]] = row
+    lines = [f"| cell | {short} twin | area, hd / {short} (um2) | pin | "
+             + " | ".join(f"capacitance at {name}, hd / {short} (fF)" for name in corners) + " |",
+             "|---|---|---|---|" + "---|" * len(corners)]
+    for cell, found in by_cell.items():
+        first = found[corners[0]]
+        twin = "no twin" if first["twin"] is None else kit.short_name(first["twin"])
+        size = f"{first['area_um2'][0]:.4f} / " + ("-" if first["twin"] is None else f"{first['area_um2'][1]:.4f}")
+        for index, pin in enumerate(first["capacitance_pf"]):
+            values = []
+            for name in corners:
+                hd_value, twin_value = found[name]["capacitance_pf"][pin]
+                values.append(f"{1000 * hd_value:.3f} / " + ("-" if twin_value is None else f"{1000 * twin_value:.3f}"))
+            head = f"| {kit.short_name(cell)} | {twin} | {size} |" if index == 0 else "| | | |"
+            lines.append(f"{head} {pin} | " + " | ".join(values) + " |")
+    lines += ["", f"| cell | arc | corner | slew, hd / {short} index (ps) | load (fF) | hd rise / fall (ps) "
+              f"| {short} rise / fall (ps) | {short} against hd, rise / fall |", "|---|---|---|---|---|---|---|---|"]
+    for cell, found in by_cell.items():
+        for name in corners:
+            row = found[name]
+            if row["twin"] is None:
+                continue
+            hd_delays = [row["delay_ns"][edge][0] for edge in ("rise", "fall")]
+            twin_values = [row["delay_ns"][edge][1] for edge in ("rise", "fall")]
+            against = " / ".join(f"{100 * (b - a) / a:+.1f}%" for a, b in zip(hd_delays, twin_values))
+            lines.append(f"| {kit.short_name(cell)} | {row['arc']} | {name} | {1000 * row['slew_ns']:.1f} / "
+                         f"{1000 * row['twin_slew_ns']:.1f} | {1000 * row['load_pf']:.3f} | "
+                         + " / ".join(f"{1000 * value:.1f}" for value in hd_delays) + " | "
+                         + " / ".join(f"{1000 * value:.1f}" for value in twin_values) + f" | {against} |")
+    return lines
+
+
+def derates_text(rows):
+    pairs = sorted({tuple(row["derates"]) for row in rows if row["twin"] is not None})
+    return "; ".join(f"{hd:g} and {twin:g}" for hd, twin in pairs)
+
+
+def bench_report_name(flavour):
+    from . import kit
+
+    name = "bench_CORNER" if flavour == "plain" else f"bench_{flavour}_CORNER"
+    if kit.library() != kit.LIBRARY:
+        name = f"bench_{kit.library()}_{name[len('bench_'):]}"
+    return f"reports/{name}.md"
+
+
 def order_misses(rows):
     """Pairs out of order in a delay table: at each temperature and edge, ss must be slower than every
     other corner and ff faster."""
@@ -323,29 +514,67 @@ def subset_config(flavour, corners, output):
 
 
 def render(corners, signoff_report, verdict_line, command, run_commit, delays=None, unlike=None, flavour="plain",
-           config=None, plain_report=None):
+           config=None, plain_report=None, twins=None):
+    from . import kit
+
     name = config_name(flavour)
-    title = "# Release run" if flavour == "plain" else f"# Release run of the {flavour} flavour"
+    short = kit.library().rsplit("_", 1)[-1]
+    if twins is not None:
+        title = f"# Release run of the {short} twins"
+    else:
+        title = "# Release run" if flavour == "plain" else f"# Release run of the {flavour} flavour"
     lines = [title, "",
              f"Generated by `python -m uvoc.release` from the run of `{command}` at commit {run_commit}.", "",
              f"Verdict of `signoff run {config or f'signoff/{name}.toml'}`: `{verdict_line}`", "",
              "Errors are signoff's: each table against its own ngspice run, at one grid point and one point "
              "between grid points per table, the worst in per cent with its difference in ps (the bound is 5% or 2 ps); the kit median is the median error of delays and slews against the "
              "kit's tables of the same corner, where the kit ships one (every other corner is declared "
-             f"`unlike_kit` in `signoff/{name}.toml`).", "",
-             "| corner | delay, on grid | delay, between | slew, on grid | slew, between | kit median |",
-             "|---|---|---|---|---|---|"]
+             f"`unlike_kit` in `signoff/{name}.toml`)."
+             + (" The arcs items are signoff's items of the corner that passed, of all it judged, and the cells "
+                "left out are those whose documents' bench misses 10% (see Cells left out)." if twins is not None
+                else ""), ""]
+    if twins is not None:
+        lines += ["| corner | arcs items | delay, on grid | delay, between | slew, on grid | slew, between | kit median "
+                  "| left out by the bench |", "|---|---|---|---|---|---|---|---|"]
+    else:
+        lines += ["| corner | delay, on grid | delay, between | slew, on grid | slew, between | kit median |",
+                  "|---|---|---|---|---|---|"]
     shipped = [corner for corner in corners if corner_shipped(signoff_report, corner)]
     for corner in corners:
         if corner not in shipped:
-            lines.append(f"| {corner} | left out of the release, no lib in signoff/{name}.toml | | | | |")
+            lines.append(f"| {corner} | left out of the release, no lib in signoff/{name}.toml | | | | |"
+                         + (" | |" if twins is not None else ""))
             continue
         worst = corner_arcs(signoff_report, corner)
         cells = [f"{worst[(kind, place)][0]:.2f}% ({worst[(kind, place)][1]:.2f} ps)" for kind in ("delay", "slew")
                  for place in ("on", "between")]
         median = "not compared, unlike_kit" if corner in (unlike or {}) \
             else f"{corner_median(signoff_report, corner, flavour):.1f}%"
-        lines.append(f"| {corner} | " + " | ".join(cells) + f" | {median} |")
+        if twins is None:
+            lines.append(f"| {corner} | " + " | ".join(cells) + f" | {median} |")
+            continue
+        items = corner_items(signoff_report, corner)
+        passed = sum(item.get("status") == "pass" for item in items)
+        left = ", ".join(kit.short_name(cell) for cell in sorted(bench_misses(read_bench(corner, flavour)[1])))
+        lines.append(f"| {corner} | {passed} of {len(items)} | " + " | ".join(cells)
+                     + f" | {median} | {left or 'none'} |")
+
+    if twins is not None:
+        missing = sorted(kit.short_name(row["cell"]) for row in twins if row["twin"] is None
+                         and row["corner"] == twins[0]["corner"])
+        lines += ["", f"## hd cells beside their {short} twins", "",
+                  f"Each hd cell of the first release is set beside its twin in {kit.library()} at the corners that "
+                  "both kits ship, from the Liberty of each as written before any cell is left out. The capacitance "
+                  "is each input's `capacitance`. The delay is that of the default group of the hd cell's first arc "
+                  "by output and related pin, looked up at the middle slew and load of the hd cell's grid at that "
+                  f"corner. The {short} value is interpolated bilinearly in the {short} table at the same load and "
+                  "at the same 20 to 80% input edge, which is the hd slew times hd's `slew_derate_from_library` "
+                  f"divided by {short}'s ({derates_text(twins)})."]
+        if missing:
+            lines += ["", f"Finding: {kit.library()} has no twin of {', '.join(missing)}, so "
+                      + ("that cell is" if len(missing) == 1 else "those cells are")
+                      + " compared with nothing. This is a finding of the comparison, not a miss of the release."]
+        lines += [""] + twin_lines(twins, kit.library())
 
     if delays is not None:
         row = delays[0]
@@ -384,7 +613,7 @@ def render(corners, signoff_report, verdict_line, command, run_commit, delays=No
         slew = max(arcs, key=lambda item: abs(item["slew_error"]))["slew_error"]
         passed = all(item["passed"] for item in arcs)
         lines.append(f"| {corner} | {len(arcs)}, {'pass' if passed else 'miss'} | {100 * delay:+.2f}% "
-                     f"| {100 * slew:+.2f}% | {limit['cell'][len('sky130_fd_sc_hd__'):]} {limit['output']} "
+                     f"| {100 * slew:+.2f}% | {kit.short_name(limit['cell'])} {limit['output']} "
                      f"| {1000 * limit['max_capacitance_pf']:.3f} | {1000 * limit['slew_ns']:.1f} "
                      f"| {100 * limit['error']:+.2f}% | {'pass' if limit['passed'] else 'miss'} |")
 
@@ -393,10 +622,10 @@ def render(corners, signoff_report, verdict_line, command, run_commit, delays=No
         lines += ["A cell whose documents' bench misses 10% at a corner is left out of that corner's library and "
                   f"stands in `signoff/pending` as `{name}:liberty:CELL/CORNER/present`. The last column counts the "
                   "arcs over 10% that no single pin capacitance would bring within 10% (no factor from 0.50 to "
-                  "2.00 on the lookup load passes both delay and slew, `reports/bench_CORNER.md`).", "",
+                  f"2.00 on the lookup load passes both delay and slew, `{bench_report_name(flavour)}`).", "",
                   "| corner | cell | bench arcs over 10% | worst delay | worst slew | no capacitance serves |",
                   "|---|---|---|---|---|---|"]
-        lines += [f"| {corner} | {cell[len(PREFIX):]} | {count} | {100 * delay:+.2f}% | {100 * slew:+.2f}% "
+        lines += [f"| {corner} | {kit.short_name(cell)} | {count} | {100 * delay:+.2f}% | {100 * slew:+.2f}% "
                   f"| {unserved} |" for corner, cell, (count, delay, slew, unserved) in left]
     else:
         lines.append("None: every cell passes the documents' bench at every corner.")
@@ -442,6 +671,8 @@ def main(argv=None):
     parser.add_argument("--cells", action="append", metavar="FILE")
     parser.add_argument("--delays", metavar="C,...",
                         help="look up the delay of one arc of each cell at these corners into build/release")
+    parser.add_argument("--twins", metavar="C,...",
+                        help="set each hd cell beside its twin of --library at these corners into build/release")
     parser.add_argument("--subset", metavar="C,...",
                         help="write the flavour's release configuration cut down to these corners to --output")
     parser.add_argument("--config", help="the configuration that signoff ran, when not the flavour's own")
@@ -468,6 +699,18 @@ def main(argv=None):
             for line in leave_out(args.leave_out, cells, args.flavour):
                 print(f"left out: {line}")
             return 0
+        if args.twins:
+            if kit.library() == kit.LIBRARY:
+                parser.error("--twins needs --library with a kit other than the hd kit")
+            corners = [c.strip() for c in args.twins.split(",") if c.strip()]
+            rows = twin_rows(corners, measure.load_grids(plan.GRIDS))
+            path = twins_path()
+            os.makedirs(os.path.dirname(path), exist_ok=True)
+            with open(path, "w") as handle:
+                json.dump(rows, handle, indent=1)
+            for line in twin_lines(rows, kit.library()):
+                print(line)
+            return 0
         if args.delays:
             corners = [c.strip() for c in args.delays.split(",") if c.strip()]
             pattern = flavour_path("lib", args.flavour, "{corner}", "*.lib")
@@ -480,15 +723,17 @@ def main(argv=None):
                 print(line)
             return 0
         if not args.corners:
-            parser.error("give --corners, --delays, --leave-out or --subset")
+            parser.error("give --corners, --delays, --twins, --leave-out or --subset")
         corners = [c.strip() for c in args.corners.split(",") if c.strip()]
         signoff_report = report.load(os.path.join(BUILD, "signoff", name, "report.json"))
         plain_report = None if args.flavour == "plain" else \
             report.load(os.path.join(BUILD, "signoff", NAME, "report.json"))
         log = args.signoff_log or os.path.join(BUILD, f"signoff-{name}.log")
+        hd = kit.library() == kit.LIBRARY
         text = render(corners, signoff_report, report.verdict(log), args.command, report.commit(),
-                      read_delays(delays_path(args.flavour)), unlike_kit(os.path.join("signoff", f"{name}.toml")),
-                      args.flavour, args.config, plain_report)
+                      read_delays(delays_path(args.flavour)) if hd else None,
+                      unlike_kit(os.path.join("signoff", f"{name}.toml")), args.flavour, args.config, plain_report,
+                      None if hd else read_twins(twins_path()))
     except (ReportError, OSError, kit.KitError, measure.MeasureError) as error:
         print(f"release: {error}", file=sys.stderr)
         return 2
