@@ -452,3 +452,22 @@ def test_render_of_the_extracted_flavour_sets_both_flavours_side_by_side(tmp_pat
     assert f"| {TT} | 12.50% | 3.25% | inv_1 | none |" in lines
     assert f"| {SS} | 8.30% | 6.50% | none | none |" in lines
     assert f"| {TT} | 1 | 500 | 500 | 800 | 1.600 | 100 | 6 |" in lines
+
+
+def test_a_corner_left_out_takes_its_figures_from_an_earlier_sign_off(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    write_set()
+    final = signoff([entry for entry in ITEMS if f"/{SS}/" not in entry["name"]],
+                    {f"kit_median_error_{TT}_plain_pct": 12.5})
+    text = release.render([TT, SS], final, "SIGNOFF OPEN release", "scripts/release", "abc",
+                          earlier=("first/report.json", signoff()))
+    rows = first_table(text)
+    assert rows[0].startswith(f"| {TT} | 5.00% (5.00 ps)")
+    assert rows[1].startswith(f"| {SS}, left out | ") and rows[1].endswith(" | 8.3% |")
+    assert f"The figures of {SS} are those of an earlier sign-off of the same libraries, `first/report.json`" in text
+    alone = release.render([TT, SS], final, "SIGNOFF OPEN release", "scripts/release", "abc")
+    assert first_table(alone)[1] == f"| {SS} | left out of the release, no lib in signoff/release.toml | | | | |"
+    assert "earlier sign-off" not in alone
+    neither = release.render([TT, SS], final, "SIGNOFF OPEN release", "scripts/release", "abc",
+                             earlier=("first/report.json", final))
+    assert neither == alone

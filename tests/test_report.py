@@ -222,3 +222,22 @@ def test_path_lines_of_uvoc_path(tmp_path):
     assert report.parse_path(str(log)) == [
         "compare4: a[2] _26_/Y _46_/Y: false path, not simulated",
         "compare4: a[3] rise -> equal rise  sta 484.4 ps  ngspice 458.5 ps  error  +5.65%  ok"]
+
+
+@pytest.mark.parametrize("library, cell, reason", [
+    ("sky130_fd_sc_hdll", "sky130_fd_sc_hdll__xnor2_1", None),
+    ("sky130_fd_sc_hdll", "sky130_fd_sc_hd__xnor2_1", "not of the form sky130_fd_sc_hdll__NAME"),
+    (None, "sky130_fd_sc_hdll__xnor2_1", "not of the form sky130_fd_sc_hd__NAME")])
+def test_cells_are_named_by_the_chosen_kit(tmp_path, library, cell, reason):
+    from uvoc import kit
+
+    path = reference_csv(tmp_path, [entry("xnor2_1", "cell_rise", 105, 100).replace("sky130_fd_sc_hd__xnor2_1", cell)])
+    kit.select(library)
+    try:
+        if reason is None:
+            assert report.read_reference(path) == [("xnor2_1", "delay", pytest.approx(5.0))]
+        else:
+            with pytest.raises(report.ReportError, match=reason):
+                report.read_reference(path)
+    finally:
+        kit.select(None)

@@ -195,3 +195,44 @@ def test_main_refuses_twins_without_another_kit(capsys):
     with pytest.raises(SystemExit):
         release.main(["--twins", TT])
     assert "--twins needs --library" in capsys.readouterr().err
+
+
+def write(path, text):
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as handle:
+        handle.write(text)
+
+
+def test_render_of_the_twins(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    kit.select("sky130_fd_sc_hdll")
+    inv = f"{HDLL}inv_1"
+    items = [{"name": f"{inv}/{TT}/delay/A-Y/rise", "status": "pass", "table_ps": 105.0, "ngspice_ps": [100.0, 100.0]},
+             {"name": f"{inv}/{TT}/delay/A-Y/rise/between", "status": "pass", "table_ps": 101.0,
+              "ngspice_ps": [100.0, 100.0]},
+             {"name": f"{inv}/{TT}/slew/A-Y/rise", "status": "fail", "table_ps": 50.0, "ngspice_ps": [40.0, 40.0]},
+             {"name": f"{inv}/{TT}/slew/A-Y/rise/between", "status": "pass", "table_ps": 40.0,
+              "ngspice_ps": [40.0, 40.0]}]
+    found = {"checks": {"arcs": {"items": items}}, "figures": {f"kit_median_error_{TT}_plain_pct": 14.2}}
+    arcs = [{"cell": f"{HDLL}nand2_1", "delay_error": 0.06, "slew_error": -0.17, "passed": False, "load_window": None},
+            {"cell": inv, "delay_error": 0.05, "slew_error": -0.08, "passed": True, "load_window": [0.9, 1.2]}]
+    limit = {"cell": inv, "output": "Y", "max_capacitance_pf": 0.115, "slew_ns": 1.5, "error": 0.0, "passed": True}
+    write(os.path.join("build", "bench", "sky130_fd_sc_hdll", TT, "bench.json"),
+          json.dumps({"arcs": arcs, "limit": limit}))
+    write(os.path.join("build", "char", "sky130_fd_sc_hdll", TT, "runs.jsonl"), json.dumps(
+        {"points_planned": 10, "points_measured": 10, "ngspice_cpu_s": 1.0, "wall_s": 1.0, "workers": 2}) + "\n")
+    write(os.path.join("build", "signoff", "release_hdll", "models", f"reference.{TT}.csv"),
+          f"cell,arc,timing_type,table,index,own_ps,kit_ps\n{inv},A-Y,combinational,cell_rise,0 0,110,100\n")
+    twins = [twin_row(TT, f"{HD}inv_1", inv), twin_row(TT, f"{HD}fa_1", None)]
+    text = release.render([TT], found, "SIGNOFF OPEN release_hdll", "scripts/release --library sky130_fd_sc_hdll",
+                          "abc", twins=twins)
+    lines = text.splitlines()
+    assert lines[0] == "# Release run of the hdll twins"
+    assert f"| {TT} | 3 of 4 | 5.00% (5.00 ps) | 1.00% (1.00 ps) | 25.00% (10.00 ps) | 0.00% (0.00 ps) | 14.2% " \
+           "| nand2_1 |" in lines
+    assert "Finding: sky130_fd_sc_hdll has no twin of fa_1, so that cell is compared with nothing. This is a finding " \
+           "of the comparison, not a miss of the release." in lines
+    assert "(1 and 0.75)." in text
+    assert f"| {TT} | nand2_1 | 1 | +6.00% | -17.00% | 1 |" in lines
+    assert "`reports/bench_sky130_fd_sc_hdll_CORNER.md`" in text
+    assert f"| {TT} | 2, miss | +6.00% | -17.00% | inv_1 Y | 115.000 | 1500.0 | +0.00% | pass |" in lines

@@ -514,7 +514,7 @@ def subset_config(flavour, corners, output):
 
 
 def render(corners, signoff_report, verdict_line, command, run_commit, delays=None, unlike=None, flavour="plain",
-           config=None, plain_report=None, twins=None):
+           config=None, plain_report=None, twins=None, earlier=None):
     from . import kit
 
     name = config_name(flavour)
@@ -540,24 +540,33 @@ def render(corners, signoff_report, verdict_line, command, run_commit, delays=No
         lines += ["| corner | delay, on grid | delay, between | slew, on grid | slew, between | kit median |",
                   "|---|---|---|---|---|---|"]
     shipped = [corner for corner in corners if corner_shipped(signoff_report, corner)]
+    before = []
     for corner in corners:
+        source, label = signoff_report, corner
         if corner not in shipped:
-            lines.append(f"| {corner} | left out of the release, no lib in signoff/{name}.toml | | | | |"
-                         + (" | |" if twins is not None else ""))
-            continue
-        worst = corner_arcs(signoff_report, corner)
+            if earlier is None or not corner_shipped(earlier[1], corner):
+                lines.append(f"| {corner} | left out of the release, no lib in signoff/{name}.toml | | | | |"
+                             + (" | |" if twins is not None else ""))
+                continue
+            source, label = earlier[1], f"{corner}, left out"
+            before.append(corner)
+        worst = corner_arcs(source, corner)
         cells = [f"{worst[(kind, place)][0]:.2f}% ({worst[(kind, place)][1]:.2f} ps)" for kind in ("delay", "slew")
                  for place in ("on", "between")]
         median = "not compared, unlike_kit" if corner in (unlike or {}) \
-            else f"{corner_median(signoff_report, corner, flavour):.1f}%"
+            else f"{corner_median(source, corner, flavour):.1f}%"
         if twins is None:
-            lines.append(f"| {corner} | " + " | ".join(cells) + f" | {median} |")
+            lines.append(f"| {label} | " + " | ".join(cells) + f" | {median} |")
             continue
-        items = corner_items(signoff_report, corner)
+        items = corner_items(source, corner)
         passed = sum(item.get("status") == "pass" for item in items)
         left = ", ".join(kit.short_name(cell) for cell in sorted(bench_misses(read_bench(corner, flavour)[1])))
-        lines.append(f"| {corner} | {passed} of {len(items)} | " + " | ".join(cells)
+        lines.append(f"| {label} | {passed} of {len(items)} | " + " | ".join(cells)
                      + f" | {median} | {left or 'none'} |")
+    if before:
+        lines += ["", f"The figures of {', '.join(before)} are those of an earlier sign-off of the same libraries, "
+                  f"`{earlier[0]}`, made before the corner was left out of `signoff/{name}.toml`. Its row in "
+                  "`signoff/pending` gives the reason."]
 
     if twins is not None:
         missing = sorted(kit.short_name(row["cell"]) for row in twins if row["twin"] is None
@@ -677,6 +686,8 @@ def main(argv=None):
                         help="write the flavour's release configuration cut down to these corners to --output")
     parser.add_argument("--config", help="the configuration that signoff ran, when not the flavour's own")
     parser.add_argument("--signoff-log")
+    parser.add_argument("--earlier", metavar="REPORT",
+                        help="signoff's report.json of an earlier sign-off, for the figures of corners left out since")
     parser.add_argument("--command", default="scripts/release")
     parser.add_argument("--output")
     args = parser.parse_args(argv)
@@ -733,7 +744,8 @@ def main(argv=None):
         text = render(corners, signoff_report, report.verdict(log), args.command, report.commit(),
                       read_delays(delays_path(args.flavour)) if hd else None,
                       unlike_kit(os.path.join("signoff", f"{name}.toml")), args.flavour, args.config, plain_report,
-                      None if hd else read_twins(twins_path()))
+                      None if hd else read_twins(twins_path()),
+                      (args.earlier, report.load(args.earlier)) if args.earlier else None)
     except (ReportError, OSError, kit.KitError, measure.MeasureError) as error:
         print(f"release: {error}", file=sys.stderr)
         return 2

@@ -9,7 +9,7 @@ import statistics
 import subprocess
 import sys
 
-from uvoc.kit import LIBRARY
+from uvoc import kit
 
 BUILD = "build"
 BIN_EDGES = (5, 10, 15, 20, 25)
@@ -115,7 +115,7 @@ def read_reference(path):
         if missing:
             raise ReportError(f"{path}:1: header lacks {', '.join(missing)}")
         column = {name: header.index(name) for name in REFERENCE_COLUMNS}
-        prefix = LIBRARY + "__"
+        prefix = kit.library() + "__"
         rows = []
         for fields in reader:
             where = f"{path}:{reader.line_num}"
@@ -127,14 +127,14 @@ def read_reference(path):
             if table not in TABLE_KINDS:
                 raise ReportError(f"{where}: unknown table '{table}'")
             try:
-                own, kit = float(fields[column["own_ps"]]), float(fields[column["kit_ps"]])
+                own, theirs = float(fields[column["own_ps"]]), float(fields[column["kit_ps"]])
             except ValueError:
                 raise ReportError(f"{where}: own_ps or kit_ps is not a number") from None
-            if not (math.isfinite(own) and math.isfinite(kit)):
+            if not (math.isfinite(own) and math.isfinite(theirs)):
                 raise ReportError(f"{where}: own_ps or kit_ps is not finite")
-            if kit == 0:
+            if theirs == 0:
                 raise ReportError(f"{where}: kit value 0 leaves the relative error undefined")
-            rows.append((cell[len(prefix):], TABLE_KINDS[table], 100.0 * abs(own - kit) / abs(kit)))
+            rows.append((cell[len(prefix):], TABLE_KINDS[table], 100.0 * abs(own - theirs) / abs(theirs)))
     if not rows:
         raise ReportError(f"{path}:2: no rows after the header")
     return rows
