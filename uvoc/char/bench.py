@@ -719,6 +719,8 @@ def command(args):
                    "limit": limit},
                   handle, indent=1)
     label = corner.name if args.flavour == "plain" else f"{corner.name}, {args.flavour} flavour"
+    if kit.library() != kit.LIBRARY:
+        label = f"{label}, {kit.library()}"
     text = render_report(label, arcs, capacitance, limit, args.line, run_commit, wall)
     os.makedirs("reports", exist_ok=True)
     name = f"bench_{corner.name}" if args.flavour == "plain" else f"bench_{args.flavour}_{corner.name}"
