@@ -41,7 +41,7 @@ Each installs what is missing (Python 3.11 from Debian's packages, then `.venv` 
 | `python -m uvoc.ring.study CELL --stages N --side PIN=V,... [--output FILE]` | kit netlist, written Liberty and driver waveforms of the corner | each stage of the ring against the table, stage 1 part by part |
 | `python -m uvoc.ring.report --corners` | the same at the five release corners at 27 C | `reports/ring_corners.md` |
 | `python -m uvoc.ring.derate CELL --stages N --side PIN=V,... --mc RUN [--samples N] [--output FILE]` | a `uvoc mc` run's `ring_derate.txt`, written Liberty | fresh Monte Carlo periods of the ring, derates on stdout |
-| `scripts/release` | everything above | eighteen corners, `build/signoff/release/`, `reports/release.md` |
+| `scripts/release [--library sky130_fd_sc_hdll]` | everything above | eighteen corners, `build/signoff/release/`, `reports/release.md`; with the hdll kit its three corners, `build/signoff/release_hdll/`, `reports/release_hdll.md` |
 | `scripts/bench [--jobs N] [--grid-cell CELL] [--grid-corner KIT_CORNER]` | the six cells, the grid file | `build/perf/`, `reports/performance.md` |
 | `python -m uvoc.map --liberty LIB DESIGN.v...` | a corner library, Verilog designs | `build/map/TOP.*`, mapped cell counts on stdout |
 
@@ -100,6 +100,8 @@ An output's `max_capacitance` is the load at which a transition table of the out
 ## Sign-off
 
 The project's sign-off is `signoff run signoff/uvoc.toml`, a tool that the project needs and does not write. Its configuration includes the locked limits in `signoff/uvoc.limits.toml`. The last line of its output is the verdict, and only SIGNOFF PASS is signed off. What is not built or not met yet stands in `signoff/pending`, one row each with its reason, and CI prints that list. An accuracy check (the kit median, the points between the grid, the timed path, the documents' bench, the pin capacitance) may not stand on it. A row whose reason starts with `tool:` records a case that signoff does not catch, with the own check that stands in.
+
+The hdll twins have configurations of their own, `signoff/hdll.toml` for CI and `signoff/release_hdll.toml` for the release (see The hdll kit). Both include only the locked `signoff/hdll.limits.toml` (kit `sky130hdll`, which carries tt_025C_1v80), because signoff refuses a configuration that includes the limits files of two kits.
 
 `signoff/uvoc.limits.toml` carries the corner tt_025C_1v80 as well as the limits, so a configuration that includes it signs off tt_025C_1v80 too and needs a library for it. To sign off another corner, its configuration lists that corner beside tt_025C_1v80 with both libraries built, as `signoff/release.toml` does.
 
@@ -249,6 +251,30 @@ Any other model, parameter or device line, a parameter given twice and a line wi
 
 The hdll kit writes a `when` on every conditional group, so where a kit arc carries `when`s, the set of `when`s of each sense is compared with the derived conditions by truth table over the cell's inputs. A kit `when` that no condition equals, a condition that no kit `when` equals and a kit `when` that cannot be read are findings of kind `when`. The hd kit writes none, and its conditions stay findings of kind `not-in-kit`. `uvoc arcs --check --library sky130_fd_sc_hdll` on the eight twins gives no finding: their functions and arc sets equal the kit's, and all 48 kit `when`s equal the derived conditions, at each of the three kit corners.
 
+### Sign-off and CI
+
+`signoff/hdll.toml` signs off xnor2_1, inv_1 and nand2_1 of the hdll kit at tt_025C_1v80 from `build/lib/sky130_fd_sc_hdll/tt_025C_1v80/*.lib`. `signoff/release_hdll.toml` lists the eight twins at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, and compares each corner with the hdll kit's own tables, so no corner is `unlike_kit` and the kit median bound is the plain one, 25%. Both name the hdll kit's `lef/sky130_fd_sc_hdll_merged.lef` and its `verilog/primitives.v` followed by `verilog/sky130_fd_sc_hdll.v`. Neither names a `[[rebuilt]]` view, because no hdll sample is committed under `liberty/`.
+
+signoff simulates its own reading of the kit CDL, and a table must be measured on that very netlist. `tests/test_signoff_netlist.py` (built) takes the subcircuit of xnor2_1 from the netlist that signoff's `logic` deck includes (`build/signoff/hdll/models/sky130_fd_sc_hdll__xnor2_1/tt_025C_1v80/logic.sp`) and holds it to the subcircuit that uvoc characterises: the same pins, and per device the same nodes, model and parameters in the same order. signoff names an instance X followed by the CDL name (`XMMNnand0`) where uvoc turns the CDL name's M into an X (`XMNnand0`), so the test holds both names to the same CDL name. A missing deck, a deck that includes no subcircuit of the cell, an included file that cannot be read and a subcircuit without a device line fail.
+
+The unit part of CI runs `uvoc arcs --check --library sky130_fd_sc_hdll` on the eight twins (`tests/cases/hdll_twins.txt`) beside the hd cells. A CI part of its own characterises the three twins of `tests/cases/hdll_ci.txt` at tt_025C_1v80, runs `uvoc check` and the documents' bench on them, and runs `signoff run signoff/hdll.toml`. A twin whose bench misses 10% is left out of the library as in the release (`python -m uvoc.release --leave-out`). It must stand in `signoff/pending` as `hdll:liberty:CELL/tt_025C_1v80/present`, and the bench of the library without it must then pass whole. nand2_1 misses (three arcs and edges, worst slew -17.06% on A to Y), so CI's library holds xnor2_1 and inv_1 and the verdict is `SIGNOFF OPEN hdll`, open only on that row. The part took 44 s of wall time with `--jobs 2` on a loaded machine (1,124 points, 45 s of ngspice CPU), and `arcs --check` on the eight twins takes 3 s.
+
+### Release
+
+`scripts/release --library sky130_fd_sc_hdll` releases the eight twins at the hdll kit's three corners, each at the supply in its name (`--vdd 1.44` at ss_n40C_1v44). It characterises the twins with every core, characterises the nine hd cells at tt_025C_1v80 and ff_100C_1v95, and sets each hd cell beside its twin from both libraries as written. It then runs `uvoc check` and `uvoc bench` at each corner, rewrites each corner's library without the twins whose bench misses 10%, and runs `signoff run signoff/release_hdll.toml`. Each twin left out stands in `signoff/pending` as `release_hdll:liberty:CELL/CORNER/present` with its measured error. The ring periods are not run for the twins. `reports/release_hdll.md` is its report, and `reports/bench_sky130_fd_sc_hdll_CORNER.md` the bench of each corner.
+
+The report was made by `scripts/release --library sky130_fd_sc_hdll` at 3d21463 with `UVOC_JOBS=6`. The points had been measured before by the same `uvoc char` commands with two workers, and the release measured none again. Its first sign-off (at f92c258) found the twins left out by the bench missing from `signoff/pending`, and the kit median of ss_n40C_1v44 over 25%. After the rows were added and that corner's library was dropped from the configuration, the whole script was run again. The first sign-off's `report.json` was kept and given with `--earlier`, so the report gives the figures of ss_n40C_1v44 from it.
+
+| corner | points | ngspice CPU (s) | kit median | left out by the bench |
+|---|---|---|---|---|
+| tt_025C_1v80 | 6,984 | 281 | 13.9% | a221oi_1, mux2i_2, nand2_1 |
+| ss_n40C_1v44 | 7,706 | 532 | 26.3%, corner left out | inv_1, mux2i_2, nand2_1 |
+| ff_100C_1v95 | 10,836 | 582 | 10.6% | a221oi_1, inv_1, mux2i_2, nand2_1, nand3b_4 |
+
+The verdict is `SIGNOFF OPEN release_hdll`, open only on the cells and the corner left out. Every arcs item of the two shipped corners passes. At ss_n40C_1v44 one arcs item missed in the first sign-off: the C1 to Y rising delay of a221oi_1 when !A1&A2&!B1&!B2, between grid points at 53.77 ps and 0.62 fF, is -5.78% (148.3 ps against 157.4 ps). That group is not the slowest condition of its arc, on which `uvoc grid` refines the grid. Every one of the 21 bench misses is an output slew that the lookup gives too fast (-10.21% to -20.89%, the worst on nand2_1 at ff_100C_1v95), while the delays of the same arcs are within 6.4%, as at the hd corners. The pin capacitance of xnor2_1 A and the `max_capacitance` simulation pass at all three corners. The ss kit median is higher than that of hd's ss_n40C_1v60 (21.79%), at a lower supply.
+
+The hd cells are set beside their twins at tt_025C_1v80 and ff_100C_1v95, the corners that both kits ship. The hdll kit's header gives `slew_derate_from_library` 0.75 where hd's gives 1.0, so an hdll slew index of s is a 20 to 80% edge of 0.75 s. The hdll table is therefore read at the hd slew divided by 0.75, which is the same edge, and at the same load. The point is the middle of the hd cell's grid at the corner, an entry of the hd table, and it is interpolated bilinearly in the hdll table (`uvoc.release.interpolate`, which refuses a point outside the index). Every hdll twin but inv_1 is larger than its hd cell (inv_1 has the same 3.7536 um2). Every hdll input capacitance is larger, by 0.2% (nand2_1 A at tt_025C_1v80) to 12.2% (o2bb2ai_1 B1 at ff_100C_1v95). The falling output of every twin's arc is slower, by 3.1% to 15.3%, and the rising output is within -4.6% to +12.1%. sky130_fd_sc_hdll has no full adder, so fa_1 has no twin. The report gives this as a finding, not as a miss.
+
 ## Timed paths
 
 `uvoc path` times mapped designs. The netlist is read through Yosys: scalar nets, bus bits named `net[i]`, `1'b0` and `1'b1`, and cell instances with named pins. A net joined to a port by an assign takes the port's name. A net driven twice, an undriven output, a combinational loop, a cell that the kit does not have and a cell in none of the Liberty files are refused by name. The flow runs as follows.
@@ -357,7 +383,7 @@ The two ring kinds of `tests/fixtures/locate/` are 11-stage rings of xnor2_1 (B 
 
 ## Results
 
-`reports/tt_025C_1v80.md` holds the figures of the last CI-style run: the sign-off verdict, the worst delay and slew errors on and between grid points against signoff's own ngspice runs, the median error against the kit's tables with a histogram per cell (the error of every kit table entry that signoff compared, in 5% bins, from signoff's `models/reference.CORNER.csv`), the timed-path errors, the points measured with their CPU time, and the wall time of each part. It is written by `python -m uvoc.report tt_025C_1v80` and names the command and commit of its run. `reports/bench_tt_025C_1v80.md` holds the documents' bench of the same run, per arc and edge, and the pin-capacitance comparison. `reports/release.md` holds the release run of `scripts/release`: the verdict of the release sign-off, per corner the worst delay and slew errors on and between grid points and the kit median, the rise and fall delay of one arc of each cell at every corner (looked up at the middle of the cell's tt_025C_1v80 grid, rows by temperature and from ss to ff, with the pairs out of order; `tests/test_release.py` holds that ss is the slowest and ff the fastest at each temperature on the committed table), the documents' bench and the `max_capacitance` simulation, the cells left out, the points with their CPU and wall time, and the error histograms against the kit's tables of every kit corner. It is written by `python -m uvoc.release` and names the command and commit of its run, and `reports/bench_CORNER.md` holds each corner's bench. `reports/mc_tt_025C_1v80.md` holds the Monte Carlo run of the user's command on the six cells (per arc and edge the mean, sigma and sigma/mean, and `aocv.txt` and `ring_derate.txt` as written), by `python -m uvoc.stats.report`. `reports/ring_tt_025C_1v80.md` holds the ring periods, simulated and predicted, by `python -m uvoc.ring.report`, `reports/ring_derate_tt_025C_1v80.md` the ring derate of the six-cell run against a fresh ring run, by `python -m uvoc.ring.derate`, and `reports/ring_corners.md` the ring periods at the five release corners at 27 C, by `python -m uvoc.ring.report --corners`. `reports/ring_study_xnor2_1_3.md`, `reports/ring_study_xnor2_1_11.md` and `reports/ring_study_o2bb2ai_1_3.md` hold the stage studies of three rings, by `python -m uvoc.ring.study`. `reports/paths_tt_025C_1v80.md` holds the timed paths of the three mapped designs and path6, and `reports/paths_tt_n40C_1v80.md` those of path6 at tt_n40C_1v80, by `uvoc path --report`, and `reports/pin_states_tt_025C_1v80.md` the input charge of every pin in every side state, by `python -m uvoc.char.states`. `liberty/` holds written libraries as samples, one for tt, one each for an ss and an ff corner, and one for fs at 27 C (an `unlike_kit` corner). Each is a copy of one split file, `liberty/CELL__CORNER.lib` of `build/lib/CORNER/CELL.lib`, and signoff holds it to the build as a `[[rebuilt]]` view (see Sign-off). When the tables move, the sample is replaced by a copy of the new build.
+`reports/tt_025C_1v80.md` holds the figures of the last CI-style run: the sign-off verdict, the worst delay and slew errors on and between grid points against signoff's own ngspice runs, the median error against the kit's tables with a histogram per cell (the error of every kit table entry that signoff compared, in 5% bins, from signoff's `models/reference.CORNER.csv`), the timed-path errors, the points measured with their CPU time, and the wall time of each part. It is written by `python -m uvoc.report tt_025C_1v80` and names the command and commit of its run. `reports/bench_tt_025C_1v80.md` holds the documents' bench of the same run, per arc and edge, and the pin-capacitance comparison. `reports/release.md` holds the release run of `scripts/release`: the verdict of the release sign-off, per corner the worst delay and slew errors on and between grid points and the kit median, the rise and fall delay of one arc of each cell at every corner (looked up at the middle of the cell's tt_025C_1v80 grid, rows by temperature and from ss to ff, with the pairs out of order; `tests/test_release.py` holds that ss is the slowest and ff the fastest at each temperature on the committed table), the documents' bench and the `max_capacitance` simulation, the cells left out, the points with their CPU and wall time, and the error histograms against the kit's tables of every kit corner. It is written by `python -m uvoc.release` and names the command and commit of its run, and `reports/bench_CORNER.md` holds each corner's bench. `reports/release_hdll.md` holds the release run of the hdll twins, by `scripts/release --library sky130_fd_sc_hdll`, in the same form with the arcs items and the twins left out per corner and without the delay-by-corner table, followed by the hd cells beside their twins (see The hdll kit). `reports/bench_sky130_fd_sc_hdll_CORNER.md` holds the bench of each of its corners. `reports/mc_tt_025C_1v80.md` holds the Monte Carlo run of the user's command on the six cells (per arc and edge the mean, sigma and sigma/mean, and `aocv.txt` and `ring_derate.txt` as written), by `python -m uvoc.stats.report`. `reports/ring_tt_025C_1v80.md` holds the ring periods, simulated and predicted, by `python -m uvoc.ring.report`, `reports/ring_derate_tt_025C_1v80.md` the ring derate of the six-cell run against a fresh ring run, by `python -m uvoc.ring.derate`, and `reports/ring_corners.md` the ring periods at the five release corners at 27 C, by `python -m uvoc.ring.report --corners`. `reports/ring_study_xnor2_1_3.md`, `reports/ring_study_xnor2_1_11.md` and `reports/ring_study_o2bb2ai_1_3.md` hold the stage studies of three rings, by `python -m uvoc.ring.study`. `reports/paths_tt_025C_1v80.md` holds the timed paths of the three mapped designs and path6, and `reports/paths_tt_n40C_1v80.md` those of path6 at tt_n40C_1v80, by `uvoc path --report`, and `reports/pin_states_tt_025C_1v80.md` the input charge of every pin in every side state, by `python -m uvoc.char.states`. `liberty/` holds written libraries as samples, one for tt, one each for an ss and an ff corner, and one for fs at 27 C (an `unlike_kit` corner). Each is a copy of one split file, `liberty/CELL__CORNER.lib` of `build/lib/CORNER/CELL.lib`, and signoff holds it to the build as a `[[rebuilt]]` view (see Sign-off). When the tables move, the sample is replaced by a copy of the new build.
 
 ## Performance
 
