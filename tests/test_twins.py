@@ -236,3 +236,9 @@ def test_render_of_the_twins(tmp_path, monkeypatch):
     assert f"| {TT} | nand2_1 | 1 | +6.00% | -17.00% | 1 |" in lines
     assert "`reports/bench_sky130_fd_sc_hdll_CORNER.md`" in text
     assert f"| {TT} | 2, miss | +6.00% | -17.00% | inv_1 Y | 115.000 | 1500.0 | +0.00% | pass |" in lines
+
+
+def test_main_refuses_a_kit_that_is_not_found(capsys):
+    assert release.main(["--library", "nokit", "--twins", TT]) == 2
+    error = capsys.readouterr().err
+    assert "no kit nokit" in error and "sky130_fd_sc_hdll" in error
