@@ -263,7 +263,7 @@ The unit part of CI runs `uvoc arcs --check --library sky130_fd_sc_hdll` on the 
 
 `scripts/release --library sky130_fd_sc_hdll` releases the eight twins at the hdll kit's three corners, each at the supply in its name (`--vdd 1.44` at ss_n40C_1v44). It characterises the twins with every core, characterises the nine hd cells at tt_025C_1v80 and ff_100C_1v95, and sets each hd cell beside its twin from both libraries as written. It then runs `uvoc check` and `uvoc bench` at each corner, rewrites each corner's library without the twins whose bench misses 10%, and runs `signoff run signoff/release_hdll.toml`. Each twin left out stands in `signoff/pending` as `release_hdll:liberty:CELL/CORNER/present` with its measured error. The ring periods are not run for the twins. `reports/release_hdll.md` is its report, and `reports/bench_sky130_fd_sc_hdll_CORNER.md` the bench of each corner.
 
-The report was made by `scripts/release --library sky130_fd_sc_hdll` at 3d21463 with `UVOC_JOBS=6`. The points had been measured before by the same `uvoc char` commands with two workers, and the release measured none again. Its first sign-off (at f92c258) found the twins left out by the bench missing from `signoff/pending`, and the kit median of ss_n40C_1v44 over 25%. After the rows were added and that corner's library was dropped from the configuration, the whole script was run again. The first sign-off's `report.json` was kept and given with `--earlier`, so the report gives the figures of ss_n40C_1v44 from it.
+The report was made by `scripts/release --library sky130_fd_sc_hdll` at 3d21463 with `UVOC_JOBS=6`. The points had been measured before by the same `uvoc char` commands, the twins' with two workers (1,124 of those at tt_025C_1v80 by the CI part) and the hd cells' at ff_100C_1v95 with four, and the hd points at tt_025C_1v80 were copied from a CI run of main, so the release measured none again. Its first sign-off (at f92c258) found the twins left out by the bench missing from `signoff/pending`, and the kit median of ss_n40C_1v44 over 25%. After the rows were added and that corner's library was dropped from the configuration, the whole script was run again. The first sign-off's `report.json` was kept and given with `--earlier`, so the report gives the figures of ss_n40C_1v44 from it.
 
 | corner | points | ngspice CPU (s) | kit median | left out by the bench |
 |---|---|---|---|---|
