@@ -248,7 +248,10 @@ Third round
      - high
      - Keep ``sa``, ``sb`` and ``sd`` and hash them into the point keys, drop only ``area``, ``perim`` and
        ``topography``, and hold one cell's mapped device lines against lines written from the CDL.
-     - ``spec:hdll-twins`` (not built).
+     - ``test_cdl.py::test_nand2_mapped_lines_equal_the_hand_written_ones`` (``sa``, ``sb`` and ``sd`` kept),
+       ``test_mapped_devices_are_the_size_the_cdl_gives`` (ngspice currents with and without them);
+       ``test_signoff_netlist.py::test_signoff_simulates_the_device_lines_that_uvoc_characterises`` on the deck
+       of signoff's ``logic`` check in the hdll part of ``tests/run``.
    * - T2
      - At 1ffff7f the Monte Carlo parts took 796 s against 10 minutes, and a fresh 100-sample ring run at
        about 25 CPU-s a sample would take about 20 minutes on two cores.
@@ -354,9 +357,12 @@ Fourth round
      - medium
      - ``signoff/hdll.toml`` and ``signoff/release_hdll.toml`` include only ``signoff/hdll.limits.toml``,
        which is copied from the lock unchanged.
-     - ``signoff lock``; ``spec:hdll-twins`` (not built).
+     - ``signoff lock``; ``signoff run signoff/hdll.toml`` in the hdll part of ``tests/run`` and
+       ``signoff/release_hdll.toml`` in the hdll release (``reports/release_hdll.md``).
    * - V8
      - An hd cell set beside its hdll twin at different slews or loads compares the grids, not the cells.
      - low
-     - The delays are taken at the hd grid's middle point, interpolated in the hdll table.
-     - ``spec:hdll-twins`` (not built).
+     - The delays are taken at the hd grid's middle point, interpolated in the hdll table at the same load and
+       the same 20 to 80% edge (hdll's ``slew_derate_from_library`` is 0.75, hd's 1).
+     - ``reports/release_hdll.md``; ``test_twins.py`` (the interpolation off the grid in both axes and in the
+       last interval, and the twin read at the same edge in its own derate).
