@@ -13,12 +13,12 @@ from .ring import build as ring_build
 from .ring import locate as ring_locate
 from .ring import run as ring_run
 from .sta import path, runner, verilog
-from .stats import derates, mc as mc_module
+from .stats import derates, lvf, mc as mc_module
 
 ERRORS = (kit.KitError, netlist.NetlistError, ccc.LogicError, arcs_module.ExpressionError, decks.SimulationError,
           measure.MeasureError, store.StoreError, tables.TableError, twin.SearchError, waveform.WaveformError,
           check.CheckError, read.LibertyError, magic.ExtractError, bench.BenchError, path.PathError, verilog.VerilogError,
-          runner.StaError, ring_build.RingError, ring_locate.LocateError, mc_module.McError, derates.StatsError,
+          runner.StaError, ring_build.RingError, ring_locate.LocateError, mc_module.McError, derates.StatsError, lvf.LvfError,
           report.ReportError)
 
 
@@ -134,7 +134,7 @@ def build_parser():
     mc = commands.add_parser("mc", help="Monte Carlo of mismatch: POCV sigma and AOCV derates")
     mc.add_argument("--samples", type=int, default=100)
     mc.add_argument("--seed", type=int, required=True)
-    mc.add_argument("--depth", default="1..10", help="chain depths, 1..D")
+    mc.add_argument("--depth", help="chain depths, 1..D (default 1..10)")
     mc.add_argument("--corner", default=mc_module.CORNER)
     mc.add_argument("--cells", action="append", metavar="FILE", help="a cell list (default: the six cells)")
     mc.add_argument("--chain", metavar="CELL,...", help="chain only these cells (default: every cell)")
@@ -144,7 +144,11 @@ def build_parser():
     mc.add_argument("--name", help="run folder under build/mc/CORNER (default: seedN)")
     mc.add_argument("--jobs", type=int, default=0)
     mc.add_argument("--plan", action="store_true", help="print the decks of one sample and stop")
-    mc.set_defaults(entry=mc_module.command)
+    mc.add_argument("--lvf", action="store_true",
+                    help="sigma of every timing group's delay and transition at the first, middle and last index "
+                         "slew and load, for the LVF tables of uvoc write (default cells: those characterised at "
+                         "the corner)")
+    mc.set_defaults(entry=lambda args: (lvf.command if args.lvf else mc_module.command)(args))
 
     ring = commands.add_parser(
         "ring", help="ring period in ngspice against OpenSTA",

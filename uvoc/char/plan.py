@@ -74,6 +74,15 @@ def corner_library(corner, flavour="plain"):
     return os.path.join(flavour_folder("lib", flavour), f"{corner.name}.lib")
 
 
+def characterised(corner, flavour="plain"):
+    base = corner_folder(corner, flavour)
+    names = os.listdir(base) if os.path.isdir(base) else []
+    cells = sorted(n for n in names if os.path.isdir(os.path.join(base, n)))
+    if not cells:
+        raise measure.MeasureError(f"nothing characterised at {corner.name}")
+    return cells
+
+
 def library_name(name, corner, flavour="plain"):
     """CELL__CORNER for the plain flavour, CELL__CORNER__FLAVOUR for another."""
     return f"{name}__{corner.name}" + ("" if flavour == "plain" else f"__{flavour}")

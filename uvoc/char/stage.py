@@ -105,32 +105,33 @@ class Bench:
                                 vdd=self.vdd, cell=self.view.name, cell_text=self.view.subckt.text,
                                 inputs=self.view.logic.inputs, copies=self.copies(loads), rows=rows)
 
-    def render_single(self, rows, purpose):
+    def render_single(self, rows, purpose, seed=None, usage=False, kind="grid"):
         """One copy of the cell, whose output load each row sets (row["load"], farads) before its own
-        transient, so that every point stops at the time its own load needs."""
+        transient, so that every point stops at the time its own load needs. A seed draws the
+        mismatch of a Monte Carlo sample and usage prints ngspice's time at the end."""
         if len(self.view.subckt.devices) > DECK_DEVICES:
             raise decks.SimulationError(f"{self.view.name}: {len(self.view.subckt.devices)} transistors, "
                                         f"more than {DECK_DEVICES} in one deck")
         copy = self.copies([rows[0]["load"] * 1e12])[0]
-        return decks.render("grid.sp.j2", title=f"grid {self.view.name} {purpose}",
+        return decks.render("grid.sp.j2", title=f"{kind} {self.view.name} {purpose}",
                             models=decks.model_lines(self.section, [self.view.subckt]), temp=self.corner.temp,
                             vdd=self.vdd, cell=self.view.name, cell_text=self.view.subckt.text,
-                            inputs=self.view.logic.inputs, copy=copy, rows=rows)
+                            inputs=self.view.logic.inputs, copy=copy, rows=rows, seed=seed, usage=usage)
 
     def single_key(self, row):
         """Hash of the one-copy deck that measures one point (a row named 'key' with its load)."""
         if row["name"] != "key":
             raise ValueError("a key row must be named 'key'")
-        return self._digest(self.render_single([row], "key"))
+        return self.digest(self.render_single([row], "key"))
 
     def key(self, loads, row):
         """Hash of the whole deck that measures one row (built with the name 'key'),
         with the simulator version and the model files."""
         if row["name"] != "key":
             raise ValueError("a key row must be named 'key'")
-        return self._digest(self.render(loads, [row], "key"))
+        return self.digest(self.render(loads, [row], "key"))
 
-    def _digest(self, text):
+    def digest(self, text):
         digest = hashlib.sha256()
         digest.update(text.encode())
         digest.update(decks.ngspice_version().encode())

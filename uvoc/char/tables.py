@@ -17,6 +17,46 @@ class Timing:
     when: str = ""
     sdf_cond: str = ""
     tables: dict = field(default_factory=dict)
+    sigmas: dict = field(default_factory=dict)
+
+
+@dataclass
+class Sigma:
+    """Standard deviations of a group's delay and transition at the sigma points, with their means."""
+    delay: np.ndarray
+    transition: np.ndarray
+    delay_mean: np.ndarray
+    transition_mean: np.ndarray
+
+    @classmethod
+    def from_samples(cls, by_point, shape, label):
+        """From {(i, j): [(delay, transition) per sample]}; a point without samples stays empty and is refused."""
+        found = [np.full(shape, np.nan) for _ in range(4)]
+        for (i, j), values in by_point.items():
+            try:
+                data = np.asarray(values, dtype=float)
+            except (TypeError, ValueError):
+                raise TableError(f"{label}: a sample at point ({i}, {j}) is not a number") from None
+            if data.ndim != 2 or data.shape[1] != 2 or data.shape[0] < 2 or not np.all(np.isfinite(data)):
+                raise TableError(f"{label}: point ({i}, {j}) needs two or more finite samples of delay and transition")
+            found[0][i, j], found[1][i, j] = np.std(data, axis=0, ddof=1)
+            found[2][i, j], found[3][i, j] = np.mean(data, axis=0)
+        sigma = cls(*found)
+        sigma.check(shape, label)
+        return sigma
+
+    def check(self, shape, label):
+        for name, matrix in (("delay", self.delay), ("transition", self.transition),
+                             ("delay mean", self.delay_mean), ("transition mean", self.transition_mean)):
+            if np.shape(matrix) != shape:
+                raise TableError(f"{label}: {name} sigma table is {np.shape(matrix)}, expected {shape}")
+            missing = np.argwhere(~np.isfinite(matrix))
+            if len(missing):
+                raise TableError(f"{label}: {name} sigma table has no value at point {tuple(missing[0].tolist())}")
+        for name, matrix in (("delay", self.delay), ("transition", self.transition)):
+            negative = np.argwhere(matrix < 0)
+            if len(negative):
+                raise TableError(f"{label}: {name} sigma is negative at point {tuple(negative[0].tolist())}")
 
 
 def row_matrix(plan, rows, output, points):
@@ -46,14 +86,41 @@ def slowest(candidates):
     return delays[pick, rows, cols], transitions[pick, rows, cols]
 
 
-def assemble(plan, points, omitted=()):
-    """Default and conditional timing groups of every arc that was measured whole."""
+def slowest_sigma(delays, sigmas):
+    """Per point, the sigmas of the candidate with the largest nominal delay there, as the default group's
+    nominal entries are picked."""
+    pick = np.argmax(np.stack(delays), axis=0)
+    rows, cols = np.indices(pick.shape)
+
+    def chosen(name):
+        return np.stack([getattr(sigma, name) for sigma in sigmas])[pick, rows, cols]
+
+    return Sigma(chosen("delay"), chosen("transition"), chosen("delay_mean"), chosen("transition_mean"))
+
+
+def assemble(plan, points, omitted=(), sigmas=None):
+    """Default and conditional timing groups of every arc that was measured whole. With sigmas, a pair of
+    {(output, related, condition index, out_edge): Sigma} and the slew and load indices of the sigma
+    points, every group carries its sigma tables, and a group without one is refused."""
     by_condition = {}
     for row in plan.rows:
         for target in row.targets:
             key = (target.output, row.related, target.condition_index, row.in_edge)
             by_condition.setdefault(key, []).append(row)
     timings = {output: [] for output in plan.view.logic.outputs}
+    if sigmas is not None:
+        stored, (slew_indices, load_indices) = sigmas
+        points_grid = np.ix_(slew_indices, load_indices)
+        shape = (len(slew_indices), len(load_indices))
+
+    def sigma_of(arc, index, out_edge):
+        key = (arc.output, arc.related, index, out_edge)
+        label = f"{plan.view.name} {arc.related}->{arc.output} when {arc.conditions[index].when() or '1'} {out_edge}"
+        if key not in stored:
+            raise TableError(f"{label}: no sigma table, and a cell holds the sigma tables of all its groups or none")
+        stored[key].check(shape, label)
+        return stored[key]
+
     for arc in plan.view.arcs:
         if (arc.output, arc.related) in omitted:
             continue
@@ -66,14 +133,20 @@ def assemble(plan, points, omitted=()):
         for sense in sorted(arc.senses):
             group = Timing(arc.related, sense)
             for out_edge in ("rise", "fall"):
-                candidates = [measured[(i, out_edge)] for i, c in enumerate(arc.conditions) if c.sense == sense]
+                chosen = [i for i, c in enumerate(arc.conditions) if c.sense == sense]
+                candidates = [measured[(i, out_edge)] for i in chosen]
                 group.tables[out_edge] = slowest(candidates)
+                if sigmas is not None:
+                    group.sigmas[out_edge] = slowest_sigma([delay[points_grid] for delay, _ in candidates],
+                                                           [sigma_of(arc, i, out_edge) for i in chosen])
             timings[arc.output].append(group)
         if len(arc.conditions) > 1:
             for index, condition in enumerate(arc.conditions):
                 group = Timing(arc.related, condition.sense, condition.when(), condition.sdf_cond())
                 for out_edge in ("rise", "fall"):
                     group.tables[out_edge] = measured[(index, out_edge)]
+                    if sigmas is not None:
+                        group.sigmas[out_edge] = sigma_of(arc, index, out_edge)
                 timings[arc.output].append(group)
     return timings
 

@@ -4,8 +4,9 @@ import os
 
 from .. import kit
 from ..liberty import writer
+from ..stats import lvf
 from . import measure, tables
-from .plan import corner_folder, corner_library, lib_folder, library_name, read_cell_list, stored_plan
+from .plan import characterised, corner_library, lib_folder, library_name, read_cell_list, stored_plan
 
 
 def write_corner(corner, cells, grids, flavour="plain"):
@@ -17,7 +18,8 @@ def write_corner(corner, cells, grids, flavour="plain"):
     os.makedirs(folder, exist_ok=True)
     for cell in cells:
         plan, omitted = stored_plan(corner, cell, grids, flavour)
-        timings = tables.assemble(plan, plan.store.points, omitted)
+        sigmas = lvf.stored_sigmas(plan, omitted)
+        timings = tables.assemble(plan, plan.store.points, omitted, sigmas)
         capacitance = tables.capacitances(plan, plan.capacitance_rows()[0], plan.store.points)
         width, height = kit.lef_size(plan.view.name)
         found = tables.output_limits(plan, timings, float(plan.header["default_max_transition"]))
@@ -25,7 +27,8 @@ def write_corner(corner, cells, grids, flavour="plain"):
             limits[f"{cell}/{output}"] = {"max_capacitance_pf": load, "related": label and label[0],
                                           "when": label and label[1], "out_edge": label and label[2]}
         context = writer.cell_context(plan, timings, capacitance, width * height,
-                                      {output: load for output, (load, label) in found.items()})
+                                      {output: load for output, (load, label) in found.items()},
+                                      sigmas[1] if sigmas else None)
         library = writer.library_context(library_name(plan.view.name, corner, flavour), corner, plan.header,
                                          plan.view.supplies)
         with open(os.path.join(folder, f"{plan.view.name}.lib"), "w") as handle:
@@ -50,15 +53,6 @@ def write_corner(corner, cells, grids, flavour="plain"):
         print(f"omitted from the library: {item}")
     print(f"write {corner.name}{'' if flavour == 'plain' else f' {flavour}'}: {len(contexts)} cells")
     return 0
-
-
-def characterised(corner, flavour="plain"):
-    base = corner_folder(corner, flavour)
-    names = os.listdir(base) if os.path.isdir(base) else []
-    cells = sorted(n for n in names if os.path.isdir(os.path.join(base, n)))
-    if not cells:
-        raise measure.MeasureError(f"nothing characterised at {corner.name}")
-    return cells
 
 
 def command(args):

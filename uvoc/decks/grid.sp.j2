@@ -1,6 +1,9 @@
 * uvoc {{ title }}
 {% from "common.j2" import header %}
 {{ header(models, temp, vdd) }}
+{% if seed is not none %}
+.option seed={{ seed }}
+{% endif %}
 {{ cell_text }}
 {% for pin in inputs %}
 v_{{ pin|lower }} n_{{ pin|lower }} 0 pwl(0 0 1 0)
@@ -24,5 +27,8 @@ tran {{ row.step|si }} {{ row.stop|si }} 0 {{ row.max_step|si }}
 meas tran {{ measure }}
 {% endfor %}
 {% endfor %}
+{% if usage %}
+rusage all
+{% endif %}
 .endc
 .end

@@ -2,7 +2,7 @@
 values({% for row in matrix %}"{{ row|map("num")|join(", ") }}"{% if not loop.last %}, \
 {{ "    " * 5 }}{% endif %}{% endfor %});
 {%- endmacro %}
-{% macro timing_group(group, template, slews, loads) %}
+{% macro timing_group(group, cell) %}
             timing () {
                 related_pin : "{{ group.related }}";
                 timing_sense : "{{ group.sense }}";
@@ -12,12 +12,22 @@ values({% for row in matrix %}"{{ row|map("num")|join(", ") }}"{% if not loop.la
                 sdf_cond : "{{ group.sdf_cond }}";
 {% endif %}
 {% for table, edge, part in [("cell_rise", "rise", 0), ("rise_transition", "rise", 1), ("cell_fall", "fall", 0), ("fall_transition", "fall", 1)] %}
-                {{ table }} ("{{ template }}") {
-                    index_1("{{ slews|map("num")|join(", ") }}");
-                    index_2("{{ loads|map("num")|join(", ") }}");
+                {{ table }} ("{{ cell.template }}") {
+                    index_1("{{ cell.slews|map("num")|join(", ") }}");
+                    index_2("{{ cell.loads|map("num")|join(", ") }}");
                     {{ values(group.tables[edge][part]) }}
                 }
 {% endfor %}
+{% if group.sigmas %}
+{% for table, edge, part in [("ocv_sigma_cell_rise", "rise", 0), ("ocv_sigma_rise_transition", "rise", 1), ("ocv_sigma_cell_fall", "fall", 0), ("ocv_sigma_fall_transition", "fall", 1)] %}
+                {{ table }} ("{{ cell.sigma_template }}") {
+                    sigma_type : "early_and_late";
+                    index_1("{{ cell.sigma_slews|map("num")|join(", ") }}");
+                    index_2("{{ cell.sigma_loads|map("num")|join(", ") }}");
+                    {{ values(group.sigmas[edge][part]) }}
+                }
+{% endfor %}
+{% endif %}
             }
 {% endmacro %}
 {% macro cell_group(cell) %}
@@ -50,7 +60,7 @@ values({% for row in matrix %}"{{ row|map("num")|join(", ") }}"{% if not loop.la
             function : "{{ pin.function }}";
             max_capacitance : {{ cell.limits[pin.name]|num }};
 {% for group in pin.timings %}
-{{ timing_group(group, cell.template, cell.slews, cell.loads) -}}
+{{ timing_group(group, cell) -}}
 {% endfor %}
         }
 {% endfor %}
@@ -64,6 +74,14 @@ values({% for row in matrix %}"{{ row|map("num")|join(", ") }}"{% if not loop.la
         index_1("{{ cell.slews|map("num")|join(", ") }}");
         index_2("{{ cell.loads|map("num")|join(", ") }}");
     }
+{% if cell.sigma_slews %}
+    lu_table_template ("{{ cell.sigma_template }}") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1("{{ cell.sigma_slews|map("num")|join(", ") }}");
+        index_2("{{ cell.sigma_loads|map("num")|join(", ") }}");
+    }
+{% endif %}
     lu_table_template ("{{ cell.waveform_template }}") {
         variable_1 : "input_net_transition";
         variable_2 : "normalized_voltage";

@@ -19,9 +19,15 @@ def waveform_name(cell, pin, edge):
     return f"{short_name(cell)}_{pin}_{edge}"
 
 
-def cell_context(plan, timings, capacitance, area, limits):
+def cell_context(plan, timings, capacitance, area, limits, sigma_indices=None):
+    """The template's view of one cell; sigma_indices, the slew and load indices of the sigma points, go
+    with timings whose groups all carry sigma tables."""
     view = plan.view
     short = short_name(view.name)
+    carried = {bool(timing.sigmas) for groups in timings.values() for timing in groups}
+    if carried - {bool(sigma_indices)}:
+        raise ValueError(f"{view.name}: sigma tables must go with every timing group and the sigma indices, or with "
+                         "none")
     inputs = []
     waveforms = []
     for pin in view.logic.inputs:
@@ -39,7 +45,9 @@ def cell_context(plan, timings, capacitance, area, limits):
         for timing in timings[output]:
             groups.append({"related": timing.related, "sense": timing.sense, "when": timing.when,
                            "sdf_cond": timing.sdf_cond,
-                           "tables": {edge: [m.tolist() for m in pair] for edge, pair in timing.tables.items()}})
+                           "tables": {edge: [m.tolist() for m in pair] for edge, pair in timing.tables.items()},
+                           "sigmas": {edge: [sigma.delay.tolist(), sigma.transition.tolist()]
+                                      for edge, sigma in timing.sigmas.items()}})
         outputs.append({"name": output, "function": view.functions[output], "timings": groups})
     supplies = sorted(view.supplies.items())
     return {
@@ -55,6 +63,9 @@ def cell_context(plan, timings, capacitance, area, limits):
         "loads": plan.loads,
         "levels": plan.levels,
         "template": f"delay_{short}",
+        "sigma_template": f"sigma_{short}",
+        "sigma_slews": [plan.slews[i] for i in sigma_indices[0]] if sigma_indices else [],
+        "sigma_loads": [plan.loads[j] for j in sigma_indices[1]] if sigma_indices else [],
         "waveform_template": f"waveform_{short}",
         "waveforms": waveforms,
     }

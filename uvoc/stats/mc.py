@@ -368,6 +368,7 @@ def check_extra(depths, extra):
 def settings(args):
     """(args, corner, cells, chained cells, depths, extra depths) of a command line, checked."""
     args.name = args.name or f"seed{args.seed}"
+    args.depth = args.depth or "1..10"
     if args.samples < 2:
         raise McError(f"--samples {args.samples}: a sigma needs two samples or more")
     corner = kit.parse_corner(args.corner)
