@@ -360,6 +360,53 @@ def test_files_without_a_fit(tmp_path):
     assert list(stats.read_ring(tmp_path / "ring_derate.txt")[XNOR]["early"]) == [1, 2, 3]
 
 
+def chain_rows():
+    return stats.chain_rows(aocv_data(), {XNOR: ("A", "Y", "!B"), INV: ("A", "Y", "")})
+
+
+def test_chain_round_trip(tmp_path):
+    path = tmp_path / "chain.csv"
+    rows = chain_rows()
+    stats.write_chain(path, rows, header())
+    back = stats.read_chain(path)
+    assert [(row["cell"], row["launch"], row["depth"], row["when"]) for row in back] == \
+        [(row["cell"], row["launch"], row["depth"], row["when"]) for row in rows]
+    for row, read in zip(rows, back):
+        for name in ("mean_ns", "sigma_ns", "stage_sigma_ns"):
+            assert read[name] == pytest.approx(row[name], rel=1e-7)
+
+
+def test_chain_rows_by_hand():
+    samples = [{(XNOR, "rise"): [0.1 + d, 0.25 + d], (XNOR, "fall"): [0.1, 0.2]} for d in (0.0, 0.01, 0.02)]
+    rows = {(row["launch"], row["depth"]): row for row in stats.chain_rows(samples, {XNOR: ("A", "Y", "!B")})}
+    assert rows[("rise", 2)]["mean_ns"] == pytest.approx(0.26) and rows[("rise", 2)]["sigma_ns"] == pytest.approx(0.01)
+    # the second stage adds 0.15 ns to every sample, so its own share does not vary
+    assert rows[("rise", 2)]["stage_sigma_ns"] == pytest.approx(0.0, abs=1e-12)
+    assert rows[("rise", 1)]["stage_sigma_ns"] == pytest.approx(0.01)
+    with pytest.raises(StatsError, match="condition is not given"):
+        stats.chain_rows(samples, {})
+
+
+def test_chain_reader_refuses(tmp_path):
+    path, _ = written(tmp_path)["chain.csv"]
+    original = path.read_text()
+    line = original.splitlines()[5]
+    fields = line.split(",")
+    cases = [
+        ",".join(fields[:4] + ["up"] + fields[5:]),
+        ",".join(fields[:5] + ["0"] + fields[6:]),
+        ",".join(fields[:8] + ["-" + fields[8]] + fields[9:]),
+        ",".join(fields[:9] + ["-0.001"]),
+        ",".join(fields[:6] + ["7"] + fields[7:]),
+        line + ",0.1",
+        line + "\n" + line,
+    ]
+    for case in cases:
+        path.write_text(original.replace(line, case, 1))
+        with pytest.raises(StatsError):
+            stats.read_chain(path)
+
+
 def test_writer_refuses_a_sample_count_unlike_the_header(tmp_path):
     with pytest.raises(StatsError):
         stats.write_pocv(tmp_path / "pocv.csv", pocv_rows(), header(samples=SAMPLES + 1))
@@ -371,6 +418,7 @@ def written(tmp_path):
         "pocv.ocvm": (stats.write_ocvm, stats.read_ocvm, pocv_rows()),
         "aocv.txt": (stats.write_aocv, stats.read_aocv, stats.aocv_tables(aocv_data())),
         "ring_derate.txt": (stats.write_ring, stats.read_ring, stats.ring_tables(aocv_data())),
+        "chain.csv": (stats.write_chain, stats.read_chain, chain_rows()),
     }
     result = {}
     for name, (writer, reader, data) in files.items():
@@ -385,7 +433,7 @@ def garble(path, old, new, count=1):
     path.write_text(text.replace(old, new, count))
 
 
-@pytest.mark.parametrize("name", ["pocv.csv", "pocv.ocvm", "aocv.txt", "ring_derate.txt"])
+@pytest.mark.parametrize("name", ["pocv.csv", "pocv.ocvm", "aocv.txt", "ring_derate.txt", "chain.csv"])
 def test_readers_refuse_missing_and_garbled_files(tmp_path, name):
     path, reader = written(tmp_path)[name]
     with pytest.raises(StatsError, match="cannot read"):

@@ -5,6 +5,7 @@ import pytest
 
 from uvoc import cli, decks, kit
 from uvoc.char import bench
+from uvoc.stats import derates as derates_module
 from uvoc.stats import mc, proofs
 from uvoc.stats.mc import McError
 from uvoc.stats.proofs import ProofError
@@ -209,7 +210,8 @@ def written_run(folder):
                         (XNOR, "rise"): [0.1 * late * d for d in range(1, 6)],
                         (XNOR, "fall"): [0.12 * (2.0 - late) * d for d in range(1, 6)]})
     header = {"corner": "tt_025C_1v80", "samples": 6, "seed": 7, "command": "uvoc mc --samples 6 --seed 7"}
-    files = mc.write_outputs(str(folder), samples, header, [XNOR], [11], "sky130_fd_sc_hd__tt_025C_1v80")
+    files = mc.write_outputs(str(folder), samples, header, [XNOR], [11], "sky130_fd_sc_hd__tt_025C_1v80",
+                             {XNOR: ("A", "Y", "!B")})
     return files
 
 
@@ -218,6 +220,9 @@ def test_report_of_a_run(tmp_path):
 
     files = written_run(tmp_path)
     assert 11 in files["aocv"][XNOR]["depths"]
+    chain = {(row["launch"], row["depth"]): row for row in derates_module.read_chain(tmp_path / "chain.csv")}
+    assert len(chain) == 10 and chain[("rise", 5)]["when"] == "!B"
+    assert chain[("rise", 2)]["mean_ns"] == pytest.approx(0.2 * 1.025)
     from uvoc.stats.derates import StatsError
 
     with pytest.raises(StatsError, match="seeds.json"):

@@ -172,9 +172,9 @@ def predict_period(cell, stages, related, output, side, corner="tt_025C_1v80", l
                 "UVOC_STA_TOP": TOP,
                 "UVOC_STA_INPUT": "s0",
                 "UVOC_STA_OUTPUT": f"s{stages}",
-                "UVOC_RING_STAGES": " ".join(instances),
-                "UVOC_RING_PIN_RELATED": related,
-                "UVOC_RING_PIN_OUTPUT": output,
+                "UVOC_STA_STAGES": " ".join(instances),
+                "UVOC_STA_PIN_RELATED": related,
+                "UVOC_STA_PIN_OUTPUT": output,
                 "UVOC_RING_LOAD_RISE": f"{loads['rise']:.9g}",
                 "UVOC_RING_LOAD_FALL": f"{loads['fall']:.9g}"}
 

@@ -9,6 +9,8 @@ FIT_DEPTHS = 4
 EDGES = ("rise", "fall")
 ARC_FIELDS = ("cell", "related", "output", "when", "in_edge", "out_edge")
 POCV_COLUMNS = ARC_FIELDS + ("samples", "mean_ns", "sigma_ns", "sigma_over_mean")
+CHAIN_FIELDS = ("cell", "related", "output", "when", "launch", "depth")
+CHAIN_COLUMNS = CHAIN_FIELDS + ("samples", "mean_ns", "sigma_ns", "stage_sigma_ns")
 HEADER_KEYS = ("corner", "samples", "seed", "command")
 AOCV_VERSION = "1.0"
 OCVM_VERSION = "4.0"
@@ -439,6 +441,81 @@ def read_pocv(path):
         rows.append(row)
     if not rows:
         raise StatsError(f"{path}: no arcs")
+    return rows
+
+
+# chain.csv
+
+def chain_rows(samples, conditions):
+    """Per chained cell, launch edge and depth: the mean and sigma of the arrival, and the sigma of the
+    last stage's own share of it (the arrival less that one stage before). conditions gives each cell's
+    chained (related, output, when)."""
+    rows = []
+    for cell, edges in sorted(chain_arrivals(samples).items()):
+        if cell not in conditions:
+            raise StatsError(f"chain {cell}: its chained condition is not given")
+        related, output, when = conditions[cell]
+        for launch in EDGES:
+            data = edges[launch]
+            stages = numpy.diff(data, axis=1, prepend=0.0)
+            for column in range(data.shape[1]):
+                try:
+                    mean, sigma, _ = summary(data[:, column])
+                except StatsError as error:
+                    raise StatsError(f"chain {cell} {launch} depth {column + 1}: {error}") from None
+                rows.append({"cell": cell, "related": related, "output": output, "when": when, "launch": launch,
+                             "depth": column + 1, "samples": data.shape[0], "mean_ns": mean, "sigma_ns": sigma,
+                             "stage_sigma_ns": float(numpy.std(stages[:, column], ddof=1))})
+    return rows
+
+
+def write_chain(path, rows, header):
+    with open(path, "w", newline="") as handle:
+        handle.write("\n".join(header_lines(header)) + "\n")
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(CHAIN_COLUMNS)
+        for index, row in enumerate(rows):
+            if int(row["samples"]) != int(header["samples"]):
+                raise StatsError(f"row {index}: {row['samples']} samples, header says {header['samples']}")
+            writer.writerow([row[name] for name in CHAIN_FIELDS] + [int(row["samples"])]
+                            + [format_number(row[name]) for name in CHAIN_COLUMNS[7:]])
+
+
+def read_chain(path):
+    """Rows as written by write_chain, each a dict of CHAIN_COLUMNS."""
+    lines = read_lines(path)
+    header = parse_header(lines, path)
+    body = lines[len(HEADER_KEYS):]
+    if not body or next(csv.reader([body[0]])) != list(CHAIN_COLUMNS):
+        raise StatsError(f"{path}:{len(HEADER_KEYS) + 1}: expected the column line {','.join(CHAIN_COLUMNS)}")
+    rows, seen = [], set()
+    for offset, fields in enumerate(csv.reader(body[1:])):
+        where = f"{path}:{len(HEADER_KEYS) + 2 + offset}"
+        if len(fields) != len(CHAIN_COLUMNS):
+            raise StatsError(f"{where}: expected {len(CHAIN_COLUMNS)} columns, got {len(fields)}")
+        row = dict(zip(CHAIN_COLUMNS, fields))
+        for name in ("cell", "related", "output"):
+            if not row[name] or any(character.isspace() for character in row[name]):
+                raise StatsError(f"{where}: {name} {row[name]!r} is empty or holds white space")
+        if row["launch"] not in EDGES:
+            raise StatsError(f"{where}: launch {row['launch']!r} is not rise or fall")
+        row["depth"] = parse_integer(row["depth"], where)
+        row["samples"] = parse_integer(row["samples"], where)
+        for name in CHAIN_COLUMNS[7:]:
+            row[name] = parse_number(row[name], where)
+        if row["depth"] < 1:
+            raise StatsError(f"{where}: depth {row['depth']} is not positive")
+        if row["samples"] != header["samples"]:
+            raise StatsError(f"{where}: {row['samples']} samples, header says {header['samples']}")
+        if not row["mean_ns"] > 0.0 or row["sigma_ns"] < 0.0 or row["stage_sigma_ns"] < 0.0:
+            raise StatsError(f"{where}: mean is not positive or a sigma is negative")
+        key = (row["cell"], row["launch"], row["depth"])
+        if key in seen:
+            raise StatsError(f"{where}: {row['cell']} {row['launch']} launch at depth {row['depth']} appears twice")
+        seen.add(key)
+        rows.append(row)
+    if not rows:
+        raise StatsError(f"{path}: no chains")
     return rows
 
 

@@ -338,7 +338,7 @@ def usage_text(usage, samples):
     return ", ".join(parts) if parts else "not reported by these decks"
 
 
-def write_outputs(folder, samples, header, chained, extra_depths, library):
+def write_outputs(folder, samples, header, chained, extra_depths, library, conditions=None):
     files = {}
     if any(len(key) == 6 for key in samples[0]):
         rows = derates.arc_table([{k: v for k, v in s.items() if len(k) == 6} for s in samples])
@@ -351,6 +351,7 @@ def write_outputs(folder, samples, header, chained, extra_depths, library):
         ring = derates.ring_tables(chains, extra_depths)
         derates.write_aocv(os.path.join(folder, "aocv.txt"), aocv, header, library)
         derates.write_ring(os.path.join(folder, "ring_derate.txt"), ring, header)
+        derates.write_chain(os.path.join(folder, "chain.csv"), derates.chain_rows(chains, conditions or {}), header)
         files["aocv"], files["ring"] = aocv, ring
     return files
 
@@ -408,7 +409,9 @@ def command(args):
     folder = os.path.join(BUILD, "mc", corner.name, args.name)
     header = {"corner": corner.name, "samples": args.samples, "seed": args.seed, "command": args.line}
     library = f"sky130_fd_sc_hd__{corner.name}"
-    files = write_outputs(folder, samples, header, chained, extra, library)
+    conditions = {name: (plan.chain.arc.related, plan.chain.arc.output, plan.chain.condition.when())
+                  for name, plan in plans.items() if plan.chain}
+    files = write_outputs(folder, samples, header, chained, extra, library, conditions)
     with open(os.path.join(folder, "seeds.json"), "w") as handle:
         json.dump({"seed": args.seed, "deck_seeds": seeds, "commit": report.commit()}, handle)
     for row in files.get("pocv", []):
