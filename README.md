@@ -33,8 +33,10 @@ Each installs what is missing (Python 3.11 from Debian's packages, then `.venv` 
 | `uvoc check --corner CORNER [--vdd V] [--lib FOLDER]` | written split Liberty, stored points, grids, arcs | findings on stdout |
 | `uvoc path --design FILE.v [--lib GLOB] [--corner CORNER] [--worst N] [--slew PS]` | mapped structural netlists, written Liberty | OpenSTA's worst paths of each launch edge against ngspice, with a sensitising vector each |
 | `uvoc bench --corner CORNER [--capacitance CELL:PIN] [--limit CELL:PIN] [--jobs N]` | written split Liberty, driver waveforms | `build/bench/CORNER/bench.json`, `reports/bench_CORNER.md` |
-| `uvoc mc --samples N --seed S --depth 1..D [--cells FILE] [--chain CELL,...] [--no-arcs\|--no-chain] [--extra-depths D,...] [--name RUN]` | written Liberty and driver waveforms of the corner | `build/mc/CORNER/RUN/pocv.csv`, `pocv.ocvm`, `aocv.txt`, `ring_derate.txt` |
+| `uvoc mc --samples N --seed S --depth 1..D [--cells FILE] [--chain CELL,...] [--no-arcs\|--no-chain] [--extra-depths D,...] [--name RUN]` | written Liberty and driver waveforms of the corner | `build/mc/CORNER/RUN/pocv.csv`, `pocv.ocvm`, `aocv.txt`, `ring_derate.txt`, `chain.csv` |
 | `python -m uvoc.stats.proofs --first RUN --second RUN --fresh RUN --depth D` | two `uvoc mc` runs and a fresh chain run | sigma and derate comparison on stdout |
+| `uvoc mc --lvf --samples N --seed S [--corner C] [--cells FILE]` | stored points and driver waveforms of the characterised cells | `build/char/CORNER/CELL/samples.csv`, `sigma.csv`, `lvf.json` |
+| `python -m uvoc.stats.chain --fresh RUN [--depth D] [--corner C] [--lib GLOB]` | a chain run's `chain.csv`, written Liberty with sigma tables | OpenSTA's POCV arrivals of the same chain against the run, on stdout |
 | `uvoc ring CELL --stages N --side PIN=V,... [--corner C]` | kit netlist, written Liberty of the corner | simulated and predicted period on stdout, `build/ring/` |
 | `uvoc locate PERIODS.csv [--report FILE] [--jobs N]` | measured periods, extracted ring netlists | S and K on stdout, the report with `--report` |
 | `python -m uvoc.ring.report --output FILE` | the same, for the six cells and two more xnor2_1 rings | the period table |
@@ -265,7 +267,7 @@ A Liberty pin capacitance has no state, so a held pin cannot get its own value. 
 
 For every arc, timing sense and input edge, the documents' bench is simulated at the slowest condition of that sense (xnor2_1 A to Y gives the rows when B, positive, and when !B, negative, each for a rising and a falling input). The chain of a cell is its slowest negative-unate condition, D stages in a row with side pins tied to the rails, driven by one more stage from a 10 ps ramp and loaded by one more stage. The arrival after d stages is taken from the 50% crossing at the input of stage 1 to that at the output of stage d, once with a rising and once with a falling edge into stage 1. A sample is one deck per bench and one for the chain, because every idle instance of a deck is still evaluated at each step of every row. In a trial on the xnor2_1 decks that 6b1ef77 renders for sample 0 under seed 7, with the ring and Monte Carlo settings put in, both benches in one deck took 2.2 s of ngspice CPU against 1.6 s in two decks, and one deck with both benches and the chain to depth 11 took 10.2 s against 3.6 s in three. This departs from the architecture's one deck for all of a cell's benches and chain: each bench has its own copy of the cell in either form, so no statistic changes. The planner stops before running when a chain at depth D exceeds 500 transistors and names the largest depth that fits. A missing measure stops the run and names the sample and its deck seed. Each deck's result is stored under a hash of its rendered text, the ngspice version and the model files, so an interrupted run resumes.
 
-`pocv.csv` holds, per arc and edge, the mean, sigma and sigma/mean of the bench delay, after a header with the corner, sample count, seed and command. `pocv.ocvm` holds the same sigma/mean as POCV coefficients in the side-file form of timing tools, one entry per cell, arc and edge, with the arc named in a comment above each. `aocv.txt` holds, per chained cell, the early derate (mean - 3 sigma) / mean and the late derate (mean + 3 sigma) / mean of the arrival at depths 1 to D, each taken from the worse launch edge, in the AOCV table form, with the fit sigma/mean = a / sqrt(d) + b per launch edge (a and b not negative, four depths or more) in comment lines. The fit minimises relative residuals, each depth weighted by 1 / (sigma/mean)^2, because the sampling error of a sigma is proportional to the sigma. In the CI run at dc6c58e the plain least-squares fit put the late derate of xnor2_1 at depth 11 at 1.0412 against 1.0305 in the fresh run (35% over the measured excess), and on the first run's own data it predicted depth 10 from depths 1 to 9 34% high (rise launch), because the shallow depths of a rise-launch chain fall faster than 1 / sqrt(d). With the weights that prediction is 8% high, and the fresh run's depth 11 is met within 9.1% of its excess. Depths given by `--extra-depths` take the fit; without a fit they are refused. `ring_derate.txt` holds the same derates of the sum of the rise-launch and fall-launch arrivals, which is what a ring adds up in one period.
+`pocv.csv` holds, per arc and edge, the mean, sigma and sigma/mean of the bench delay, after a header with the corner, sample count, seed and command. `pocv.ocvm` holds the same sigma/mean as POCV coefficients in the side-file form of timing tools, one entry per cell, arc and edge, with the arc named in a comment above each. `aocv.txt` holds, per chained cell, the early derate (mean - 3 sigma) / mean and the late derate (mean + 3 sigma) / mean of the arrival at depths 1 to D, each taken from the worse launch edge, in the AOCV table form, with the fit sigma/mean = a / sqrt(d) + b per launch edge (a and b not negative, four depths or more) in comment lines. The fit minimises relative residuals, each depth weighted by 1 / (sigma/mean)^2, because the sampling error of a sigma is proportional to the sigma. In the CI run at dc6c58e the plain least-squares fit put the late derate of xnor2_1 at depth 11 at 1.0412 against 1.0305 in the fresh run (35% over the measured excess), and on the first run's own data it predicted depth 10 from depths 1 to 9 34% high (rise launch), because the shallow depths of a rise-launch chain fall faster than 1 / sqrt(d). With the weights that prediction is 8% high, and the fresh run's depth 11 is met within 9.1% of its excess. Depths given by `--extra-depths` take the fit; without a fit they are refused. `ring_derate.txt` holds the same derates of the sum of the rise-launch and fall-launch arrivals, which is what a ring adds up in one period. `chain.csv` holds, per chained cell, launch edge and depth, the chained condition, the mean and sigma of the arrival and the sigma of the last stage's own part of it (the arrival less the one a stage before).
 
 | proof | run | bound |
 |---|---|---|
@@ -274,6 +276,29 @@ For every arc, timing sense and input edge, the documents' bench is simulated at
 | early and late derate of `aocv.txt` at depth 11, fitted, against a fresh chain run to depth 11 under seed 1007 | `python -m uvoc.stats.proofs --fresh` | 0.02 and 30% of the excess |
 
 CI runs these on xnor2_1 (`tests/cases/mc.txt`) at 100 samples each.
+
+### LVF sigma tables
+
+`uvoc mc --lvf` measures the standard deviation of every timing group's delay and output slew at nine sigma points: the first, middle and last slew of the cell's grid, each at the first, middle and last load. Each point is measured as its nominal table entry is, from the stored driver waveform of that slew into a capacitor, with the same thresholds, transient settings and stop rule (the row's estimate at the point's own load, doubled at most twice when a crossing is missing). A sample is one deck holding one copy of the cell, drawn from the corner's `PROCESS_mm` section, whose `.control` loop sets the sources and the capacitor of every point with `alter`. inv_1 has 18 points a sample and xnor2_1 72. The deck seed comes from `deck_seed` of `--seed` and the sample number, in a stream of the cell's own apart from the other Monte Carlo runs, so a cell draws the same samples in any list of cells. The values are stored in `samples.csv` beside the cell's `points.csv`, under keys that hash the sample's whole deck, and a rerun measures only the samples whose keys are missing. A sample that still misses a crossing stops the run with the group, point, sample and deck seed. The run writes the mean and sigma of every group, edge and point to `sigma.csv`, and its sample count and seed to `lvf.json`. Without `--cells` every characterised cell of the corner is measured. Over 100 samples the mean delays are within 2.7 standard errors of the nominal points (inv_1 and xnor2_1 at tt_025C_1v80).
+
+`uvoc write` gives every timing group of a cell with `lvf.json` the tables `ocv_sigma_cell_rise`, `ocv_sigma_rise_transition`, `ocv_sigma_cell_fall` and `ocv_sigma_fall_transition`, with `sigma_type : "early_and_late"`, on the template `sigma_CELL` of the three slews and three loads. The sigmas are computed again from `samples.csv` under the keys of the current decks, so a missing sample or a changed deck stops the write with the group, point and sample named. A default group takes, at each point, the sigmas of the condition with the largest nominal delay there, the one whose entries its nominal tables carry. A cell carries the tables in all its groups or in none, and a sigma that is missing, not finite or negative is refused. OpenSTA 3.1 and Yosys read the split and the corner files without a warning.
+
+`python -m uvoc.stats.chain --fresh RUN` checks the tables on a chain. For each cell in the run's `chain.csv` it writes the chain of `uvoc mc` as Verilog: a driver stage from an input port with the 10 ps ramp as its transition (6 ps between the slew thresholds), the chained stages on the same condition with the side pins tied, and one more stage as the last load. The groups that the constants do not select are disabled as for the ring (`uvoc/sta/groups.tcl`). A plain OpenSTA run gives the mean, and a second `sta` process with `sta::set_pocv_mode normal` and `sta::set_pocv_quantile 3`, set before the first timing update, gives the late and early arrivals. Switching the mode after a timing update ends OpenSTA 3.1 with a segmentation fault, and the runner fails a run ended by a signal (`tests/faults/pocv_after_update.patch` plants the switch in a copy, and `tests/test_chain_sta.py` holds that the run fails). OpenSTA adds the stage sigmas as a root sum of squares, so the chain's sigma from the input of stage 1 is the square root of the variance at the last output less that at the driver's output. Per launch edge the late derate (mean + 3 sigma) / mean and the early derate (mean - 3 sigma) / mean must be within 0.02 and 30% of the excess of the fresh run's.
+
+At 76b4762 the chain of inv_1 (100 samples, `--seed 28`) was checked against a fresh chain run (`uvoc mc --cells tests/cases/lvf/cells.txt --samples 100 --seed 1028 --depth 1..11 --no-arcs --name fresh_inv_1`), and the chain of xnor2_1 (sigmas of 100 samples under the same seed) against the depth-11 chain run that CI makes for AOCV (seed 1007). All eight figures pass.
+
+| chain, launch | mean, OpenSTA / Monte Carlo (ps) | sigma, OpenSTA / Monte Carlo (ps) | late derate, OpenSTA / Monte Carlo | excess error |
+|---|---|---|---|---|
+| inv_1, rise | 312.48 / 286.53 | 3.338 / 3.545 | 1.0320 / 1.0371 | -13.6% |
+| inv_1, fall | 322.72 / 294.93 | 3.228 / 3.147 | 1.0300 / 1.0320 | -6.3% |
+| xnor2_1 (B=0), rise | 1181.67 / 1144.25 | 14.170 / 11.611 | 1.0360 / 1.0304 | +18.2% |
+| xnor2_1 (B=0), fall | 1242.03 / 1206.23 | 13.370 / 11.872 | 1.0323 / 1.0295 | +9.4% |
+
+The early derates mirror the late ones. OpenSTA's means are 3.0% (xnor2_1) to 9.4% (inv_1) above the Monte Carlo means, and each derate is taken on its own mean.
+
+OpenSTA looks each stage up at its mean input slew, while in the Monte Carlo chain each stage also sees the variation of its input slew. This was estimated with scripts outside the repository on the same samples: the fresh chain decks were run again with the slew of every stage output measured (their arrivals equal the stored ones in all 200 samples), and each stage's delay was moved by the slope of its nominal table times its input slew's departure from the mean. With the input slews held so, the chain sigma falls by 14.5% and 13.7% for inv_1 (rise and fall launch) and by 10.1% and 10.9% for xnor2_1, so the chain's sigma is 11% to 17% above the sum with held slews. OpenSTA does not come out low by that much, because the tables miss the stage sigmas at the chain's operating points by more. A fresh 100-sample run on one copy at the points of the middle stages (falling and rising input) gave 2.17 and 4.50 ps for xnor2_1, where the tables give 2.53 and 5.24 ps, and 0.69 and 1.28 ps for inv_1, where they give 0.81 and 1.12 ps. The held-slew chain sigma is also 7% to 18% below the root sum of squares of those single-copy sigmas (stage 1 taken at the middle stages' point), which points to the coupling of a stage and its load pin, absent from both the tables and OpenSTA. Each of these sigmas carries about 7% of sampling error.
+
+`uvoc mc --lvf` of inv_1 took 26 s of ngspice CPU (15 s of wall time with `--jobs 2`), its fresh chain run 30 s (17 s), `uvoc write` 3 s and the chain proof 1.5 s, at a load average of 2.5. xnor2_1 took 203 s of ngspice CPU (105 s). `uvoc check` does not hold the sigma tables yet, and the other proofs of the LVF tables, the release's tables and a CI part are not built (see `signoff/pending`).
 
 ## Ring
 
