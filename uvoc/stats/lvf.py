@@ -2,6 +2,7 @@ import csv
 import hashlib
 import json
 import os
+import sys
 import threading
 import time
 from dataclasses import dataclass
@@ -248,8 +249,12 @@ def command(args):
     prepared = {}
     for name in cells:
         plan, omitted = plan_module.stored_plan(corner, name, grids)
-        prepared[name] = CellSamples(plan, omitted)
-        prepared[name].store.load(strict=False)
+        cell = prepared[name] = CellSamples(plan, omitted)
+        cell.store.load(strict=False)
+        for note in cell.store.rejected:
+            print(f"note: {note}: line rejected, its sample is measured again", file=sys.stderr)
+        if cell.store.rejected:
+            cell.store.compact()
     if args.plan:
         for name, cell in prepared.items():
             print(f"{name}: {len(cell.points)} sigma points a sample, one deck a sample, "
