@@ -182,6 +182,7 @@ def test_writer_puts_sigma_tables_in_every_group_or_none():
 def stored_cell(monkeypatch, skip=None):
     cell = lvf.CellSamples.__new__(lvf.CellSamples)
     cell.cell, cell.slew_indices, cell.load_indices = "sky130_fd_sc_hd__cell", [0, 2, 4], [0, 2, 4]
+    cell.stream = lvf.STREAM
     cell.points = []
     for i in cell.slew_indices:
         row = measure.Row("A", {"B": 0}, "rise", i, SLEWS[i], [], 1.0, [measure.Target("Y", 0, LOW, "fall")])

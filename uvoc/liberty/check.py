@@ -5,13 +5,17 @@ import os
 import numpy as np
 
 from .. import kit
-from ..char import measure, tables
+from ..char import measure, store, tables
+from ..stats import lvf
 from . import read, writer
 
 RELATIVE = 1e-6
 TABLES = (("cell_rise", "rise", 0), ("rise_transition", "rise", 1),
           ("cell_fall", "fall", 0), ("fall_transition", "fall", 1))
 EDGES = ("rise", "fall")
+SIGMA_TABLES = (("ocv_sigma_cell_rise", "rise", "delay"), ("ocv_sigma_rise_transition", "rise", "transition"),
+                ("ocv_sigma_cell_fall", "fall", "delay"), ("ocv_sigma_fall_transition", "fall", "transition"))
+SIGMA_TYPE = "early_and_late"
 
 
 class CheckError(Exception):
@@ -85,12 +89,86 @@ def group_label(cell, output, related, when, sense):
     return f"{cell} {related}->{output} " + (f"when {when}" if when else f"default {sense}")
 
 
+def stored_sigmas(plan, omitted):
+    """(sigmas, indices) as tables.assemble takes them, each standard deviation computed here from the
+    samples in samples.csv under the keys of the current decks; None for a cell without an LVF run."""
+    label = plan.view.name
+    try:
+        settings = lvf.read_settings(plan.folder)
+        if settings is None:
+            return None
+        cell = lvf.CellSamples(plan, omitted)
+        cell.store.load(strict=True)
+        gathered = cell.values(settings[1], settings[0])
+    except (lvf.LvfError, store.StoreError) as error:
+        raise CheckError(str(error)) from None
+    shape = (len(cell.slew_indices), len(cell.load_indices))
+    sigmas = {}
+    for group, by_point in gathered.items():
+        found = {name: np.full(shape, np.nan) for name in ("delay", "transition", "delay_mean", "transition_mean")}
+        for (slew_index, load_index), values in by_point.items():
+            data = np.asarray(values, dtype=float)
+            if data.shape != (settings[0], 2) or not np.all(np.isfinite(data)):
+                raise CheckError(f"{label} {group[1]}->{group[0]} {group[3]}: the samples at slew index {slew_index} "
+                                 f"and load index {load_index} are not {settings[0]} finite pairs")
+            i, j = cell.slew_indices.index(slew_index), cell.load_indices.index(load_index)
+            found["delay"][i, j], found["transition"][i, j] = data.std(axis=0, ddof=1)
+            found["delay_mean"][i, j], found["transition_mean"][i, j] = data.mean(axis=0)
+        sigmas[group] = tables.Sigma(**found)
+    return sigmas, (cell.slew_indices, cell.load_indices)
+
+
+def check_sigma_tables(library, group, timing, indices, grid, path, label):
+    """The four ocv_sigma tables of a written group against the stored sigmas; a group of a cell without an
+    LVF run carries none."""
+    findings = []
+    names = [name for name, _, _ in SIGMA_TABLES]
+    for stray in sorted({g.group_name for g in group.groups if g.group_name.startswith("ocv_")} - set(names)):
+        findings.append(f"{label}: {stray} is not a table that uvoc writes")
+    if indices is None:
+        for name in names:
+            if group.get_groups(name):
+                findings.append(f"{label} {name}: written, but the cell has no LVF run")
+        return findings
+    slews = [grid[0][i] for i in indices[0]]
+    loads = [grid[1][j] for j in indices[1]]
+    for name, edge, part in SIGMA_TABLES:
+        found = group.get_groups(name)
+        table = f"{label} {name}"
+        if len(found) != 1:
+            findings.append(f"{table}: {len(found)} tables, the cell's LVF run gives one" if found
+                            else f"{table}: missing, the cell's LVF run gives it")
+            continue
+        written = found[0]
+        kind = read.text(written["sigma_type"]) if written["sigma_type"] is not None else None
+        if kind != SIGMA_TYPE:
+            findings.append(f"{table}: sigma_type {kind}, expected {SIGMA_TYPE}")
+        try:
+            template = library.template(read.text(written.args[0]), table) if written.args else None
+        except read.LibertyError:
+            template = None
+        if template is None or tuple(read.text(template[v]) if template[v] is not None else None
+                                     for v in ("variable_1", "variable_2")) != read.TABLE_VARIABLES:
+            findings.append(f"{table}: no template of input_net_transition by total_output_net_capacitance")
+        findings += compare_index(numbers(written, "index_1", path, table), slews, f"{table} index_1",
+                                  "the first, middle and last grid slews")
+        findings += compare_index(numbers(written, "index_2", path, table), loads, f"{table} index_2",
+                                  "the first, middle and last grid loads")
+        values = numbers(written, "values", path, table)
+        findings += [f"{table}: entry ({i}, {j}) is negative ({value:.7g})"
+                     for i, row in enumerate(values) for j, value in enumerate(row) if value < 0]
+        findings += compare_values(values, getattr(timing.sigmas[edge], part), table)
+    return findings
+
+
 def check_tables(plan, omitted, path, grid):
-    """Every index of the written cell equals its grid and every entry the stored point it came from."""
+    """Every index of the written cell equals its grid and every entry the stored point it came from; with
+    an LVF run, every sigma table equals the stored samples' standard deviations at the sigma points."""
     cell = plan.view.name
     slews, loads = grid
+    sigmas = stored_sigmas(plan, omitted)
     try:
-        expected = tables.assemble(plan, plan.store.points, omitted)
+        expected = tables.assemble(plan, plan.store.points, omitted, sigmas)
     except tables.TableError as error:
         raise CheckError(str(error)) from None
     wanted = {}
@@ -100,7 +178,8 @@ def check_tables(plan, omitted, path, grid):
             wanted[key] = timing
     findings = []
     seen = set()
-    for output, related, when, sense, group in written_groups(read_cell(path, cell), path):
+    library = read_library(path)
+    for output, related, when, sense, group in written_groups(read_cell(path, cell, library), path):
         key = (output, related, when, "" if when else sense)
         label = group_label(cell, output, related, when, sense)
         if key not in wanted or key in seen:
@@ -117,6 +196,7 @@ def check_tables(plan, omitted, path, grid):
             findings += compare_index(numbers(found[0], "index_1", path, name), slews, f"{name} index_1")
             findings += compare_index(numbers(found[0], "index_2", path, name), loads, f"{name} index_2")
             findings += compare_values(numbers(found[0], "values", path, name), wanted[key].tables[edge][part], name)
+        findings += check_sigma_tables(library, group, wanted[key], sigmas and sigmas[1], grid, path, label)
     for key in sorted(set(wanted) - seen):
         output, related, when, sense = key
         findings.append(f"{group_label(cell, output, related, when, sense)}: stored but not written")

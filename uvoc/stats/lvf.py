@@ -40,8 +40,8 @@ def cell_stream(cell):
     return int(hashlib.sha256(cell.encode()).hexdigest()[:8], 16)
 
 
-def sample_seed(seed, sample, cell):
-    return mc.deck_seed(seed, sample, (STREAM, cell_stream(cell)))
+def sample_seed(seed, sample, cell, stream=STREAM):
+    return mc.deck_seed(seed, sample, (stream, cell_stream(cell)))
 
 
 @dataclass
@@ -58,29 +58,39 @@ class Point:
 
 class CellSamples:
     """The sigma points of one characterised cell: its nominal rows at the first, middle and last index
-    slew, each at the first, middle and last index load on one copy of the cell, one sample a deck."""
+    slew, each at the first, middle and last index load on one copy of the cell, one sample a deck.
+    Other (slew index, load index) pairs, a subset of the conditions {(output, related, condition index)},
+    another store and seed stream serve the proofs' fresh runs."""
 
-    def __init__(self, plan, omitted=()):
+    def __init__(self, plan, omitted=(), pairs=None, conditions=None, store_path=None, stream=STREAM, kind="lvf"):
         self.plan = plan
         self.cell = plan.view.name
         self.slew_indices = sigma_indices(len(plan.slews))
         self.load_indices = sigma_indices(len(plan.loads))
+        self.pairs = list(pairs) if pairs else [(i, j) for i in self.slew_indices for j in self.load_indices]
+        self.stream = stream
+        self.kind = kind
         self.bench = stage.Bench(plan.view, plan.corner, f"{plan.corner.process}_mm", plan.header)
-        self.store = store.PointStore(os.path.join(plan.folder, SAMPLES))
+        self.store = store.PointStore(store_path or os.path.join(plan.folder, SAMPLES))
         self.points = []
         for row in plan.rows:
-            if row.slew_index not in self.slew_indices:
+            loads = [j for i, j in self.pairs if i == row.slew_index]
+            if not loads:
                 continue
-            targets = [t for t in row.targets if (t.output, row.related) not in omitted]
+            targets = [t for t in row.targets if (t.output, row.related) not in omitted
+                       and (conditions is None or (t.output, row.related, t.condition_index) in conditions)]
             if not targets:
                 continue
             if len(targets) < len(row.targets):
                 row = measure.Row(row.related, row.side, row.in_edge, row.slew_index, row.slew, row.times, row.stop,
                                   targets)
-            for j in self.load_indices:
+            for j in loads:
                 load = plan.loads[j]
                 stop = max(plan.stop_estimate(row.times, row.related, t.out_edge, load) for t in targets)
                 self.points.append(Point(row, j, load, stop))
+
+    def seed(self, seed, sample):
+        return sample_seed(seed, sample, self.cell, self.stream)
 
     def deck_row(self, name, point, stop):
         row = point.row
@@ -92,7 +102,7 @@ class CellSamples:
     def deck(self, seed, pending, sample):
         """The deck of one sample over (number, point, stop) entries; a row is named after its point's number."""
         rows = [self.deck_row(f"p{k}", point, stop) for k, point, stop in pending]
-        return self.bench.render_single(rows, f"sample {sample}", seed=seed, usage=True, kind="lvf")
+        return self.bench.render_single(rows, f"sample {sample}", seed=seed, usage=True, kind=self.kind)
 
     def deck_key(self, seed, sample):
         """Hash of the whole deck of one sample as first run, the ngspice version and the model files."""
@@ -141,9 +151,10 @@ class CellSamples:
                            f"{stop / 2:.3g} ns (see {folder})")
         return lines
 
-    def sigmas(self, seed, samples):
-        """{(output, related, condition index, out_edge): Sigma} from the stored samples of a run."""
-        keys = [self.deck_key(sample_seed(seed, sample, self.cell), sample) for sample in range(samples)]
+    def values(self, seed, samples):
+        """{(output, related, condition index, out_edge): {(slew index, load index): [(delay, transition) per
+        sample]}} from the stored samples of a run; a sample missing for the current deck stops it."""
+        keys = [self.deck_key(self.seed(seed, sample), sample) for sample in range(samples)]
         gathered = {}
         for k, point in enumerate(self.points):
             for target in point.row.targets:
@@ -156,21 +167,54 @@ class CellSamples:
                                        f"sample {sample} is not stored for the current deck")
                     values.append((found["delay_ns"], found["transition_ns"]))
                 group = (target.output, point.row.related, target.condition_index, target.out_edge)
-                i, j = self.slew_indices.index(point.row.slew_index), self.load_indices.index(point.load_index)
-                gathered.setdefault(group, {})[(i, j)] = values
+                gathered.setdefault(group, {})[(point.row.slew_index, point.load_index)] = values
+        return gathered
+
+    def sigmas(self, seed, samples):
+        """{(output, related, condition index, out_edge): Sigma} from the stored samples of a run."""
         result = {}
         shape = (len(self.slew_indices), len(self.load_indices))
-        for group, by_point in gathered.items():
-            result[group] = tables.Sigma.from_samples(by_point, shape, f"{self.cell} {group[1]}->{group[0]}")
+        for group, by_point in self.values(seed, samples).items():
+            placed = {(self.slew_indices.index(i), self.load_indices.index(j)): values
+                      for (i, j), values in by_point.items()}
+            result[group] = tables.Sigma.from_samples(placed, shape, f"{self.cell} {group[1]}->{group[0]}")
         return result
 
 
 # settings of a cell's run
 
-def write_settings(folder, samples, seed, command):
+def write_settings(folder, samples, seed, command, run=None):
+    """lvf.json; the effort of earlier runs under the same seed is kept, because their samples still count."""
+    runs = []
+    try:
+        earlier = read_effort(folder)
+    except LvfError:
+        earlier = None
+    if earlier and earlier["seed"] == seed:
+        runs = earlier["runs"]
+    if run is not None:
+        runs = runs + [run]
     with open(os.path.join(folder, SETTINGS + ".tmp"), "w") as handle:
-        json.dump({"samples": samples, "seed": seed, "command": command, "commit": report.commit()}, handle)
+        json.dump({"samples": samples, "seed": seed, "command": command, "commit": report.commit(), "runs": runs},
+                  handle)
     os.replace(os.path.join(folder, SETTINGS + ".tmp"), os.path.join(folder, SETTINGS))
+
+
+def read_effort(folder):
+    """The whole lvf.json of a cell, with the samples measured, ngspice CPU and wall time of each run."""
+    path = os.path.join(folder, SETTINGS)
+    settings = read_settings(folder)
+    if settings is None:
+        raise LvfError(f"{path}: no LVF run")
+    with open(path) as handle:
+        saved = json.load(handle)
+    runs = saved.get("runs", [])
+    for run in runs if isinstance(runs, list) else [None]:
+        values = [run.get(name) for name in ("measured", "ngspice_cpu_s", "wall_s")] if isinstance(run, dict) else []
+        if len(values) != 3 or any(isinstance(v, bool) or not isinstance(v, (int, float)) or v < 0 for v in values):
+            raise LvfError(f"{path}: a run record {run!r} lacks its samples measured, ngspice CPU or wall time")
+    return {"samples": settings[0], "seed": settings[1], "command": saved.get("command", ""),
+            "commit": saved.get("commit", ""), "runs": runs}
 
 
 def read_settings(folder):
@@ -261,43 +305,48 @@ def command(args):
                   f"{len(cell.plan.view.subckt.devices)} transistors")
         return 0
 
-    jobs = [(sample, name) for sample in range(args.samples) for name in cells]
     lock = threading.Lock()
     usage = {}
     progress = measure.Progress(f"mc --lvf {corner.name}",
                                 args.samples * sum(len(cell.points) for cell in prepared.values()))
     clock = measure.Clock()
+    effort = {}
 
-    def job(item):
-        sample, name = item
-
+    def job(name, sample, measured):
         def work(worker):
             cell = prepared[name]
-            seed = sample_seed(args.seed, sample, name)
+            seed = cell.seed(args.seed, sample)
             if not cell.stored(seed, sample):
                 spent = {}
                 lines = cell.measure(seed, sample, os.path.join(cell.plan.folder, "lvf", f"w{worker}"), spent)
                 with lock:
                     cell.store.append(lines)
+                    measured.append(sample)
                     for part, seconds in spent.items():
                         usage[part] = usage.get(part, 0.0) + seconds
             progress(len(cell.points))
         return work
 
-    measure.Workers(args.jobs or os.cpu_count() or 1).run([job(item) for item in jobs])
-    spent = clock.lap()
+    # one cell after another, so that the CPU of each cell's ngspice processes is its own
+    workers = measure.Workers(args.jobs or os.cpu_count() or 1)
+    for name in cells:
+        measured = []
+        workers.run([job(name, sample, measured) for sample in range(args.samples)])
+        effort[name] = dict(clock.lap(), measured=len(measured))
+    spent = {"ngspice_cpu_s": sum(e["ngspice_cpu_s"] for e in effort.values())}
 
     header = {"corner": corner.name, "samples": args.samples, "seed": args.seed, "command": args.line}
     for name, cell in prepared.items():
         sigmas = cell.sigmas(args.seed, args.samples)
         write_sigmas(os.path.join(cell.plan.folder, SIGMAS), cell.plan, sigmas,
                      (cell.slew_indices, cell.load_indices), header)
-        write_settings(cell.plan.folder, args.samples, args.seed, args.line)
+        write_settings(cell.plan.folder, args.samples, args.seed, args.line, effort[name])
         delays = numpy.concatenate([s.delay.ravel() for s in sigmas.values()])
         ratios = numpy.concatenate([(s.delay / s.delay_mean)[s.delay_mean > 0] for s in sigmas.values()])
         print(f"{name}: {len(sigmas)} groups and edges at {len(cell.points)} points a sample, delay sigma "
               f"{1000 * delays.min():.3f} to {1000 * delays.max():.3f} ps, median sigma/mean "
-              f"{numpy.median(ratios):.4f} where the mean delay is positive")
+              f"{numpy.median(ratios):.4f} where the mean delay is positive, {effort[name]['measured']} samples "
+              f"measured in {effort[name]['ngspice_cpu_s']:.1f} s of ngspice CPU")
     print(f"mc --lvf {corner.name}: {args.samples} samples of {len(cells)} cells, {time.time() - started:.0f} s, "
           f"ngspice CPU {spent['ngspice_cpu_s']:.1f} s")
     print(f"ngspice CPU a sample: {mc.usage_text(usage, args.samples) if usage else 'all samples stored'}")
