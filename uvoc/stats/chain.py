@@ -13,7 +13,7 @@ from ..logic import cell as cell_module
 from ..ring import sta as ring_sta
 from ..ring.build import RingError
 from ..sta import runner
-from . import derates, proofs
+from . import derates, lvf_proofs, proofs
 
 BUILD = os.path.join("build", "chain_sta")
 EDGES = ("rise", "fall")
@@ -282,11 +282,21 @@ def main(argv=None):
             print("| launch | arrival | OpenSTA (ps) | Monte Carlo (ps) | derate, OpenSTA | derate, Monte Carlo "
                   "| difference | excess error | result |")
             print("|---|---|---|---|---|---|---|---|---|")
+            rows = []
             for launch, kind, one, two, difference, share, passed in compare(predicted, measured):
                 misses += not passed
                 print(f"| {launch} | {kind} | {1000 * getattr(predicted[launch], kind):.2f} "
                       f"| {1000 * getattr(measured[launch], kind):.2f} | {one:.4f} | {two:.4f} | {difference:+.4f} "
                       f"| {100 * share:+.1f}% | {'pass' if passed else 'miss'} |")
+                rows.append({"launch": launch, "kind": kind, "sta_mean_ns": predicted[launch].mean,
+                             "mc_mean_ns": measured[launch].mean, "sta_sigma_ns": predicted[launch].sigma,
+                             "mc_sigma_ns": measured[launch].sigma, "sta_derate": one, "mc_derate": two,
+                             "difference": difference, "excess_error": share, "passed": passed})
+            lvf_proofs.record(corner, cell, "chain", {
+                "proof": "chain", "command": "python -m uvoc.stats.chain " + " ".join(argv if argv is not None
+                                                                                      else sys.argv[1:]),
+                "run": args.fresh, "samples": header["samples"], "seed": header["seed"], "depth": args.depth,
+                "condition": [related, output, when], "rows": rows, "misses": sum(not row["passed"] for row in rows)})
     except (ChainError, derates.StatsError, kit.KitError) as error:
         print(f"chain: {error}", file=sys.stderr)
         return 2
