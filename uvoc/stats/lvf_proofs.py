@@ -140,8 +140,9 @@ def read_point_report(text, kinds):
             values = float(arrival) * 1e9, float(slew) * 1e9
         except ValueError:
             raise ProofError(f"OpenSTA report line {number}: '{arrival}' or '{slew}' is not a number") from None
-        if not all(math.isfinite(v) and v > 0 for v in values):
-            raise ProofError(f"OpenSTA report line {number}: arrival and slew must be positive times")
+        # a delay can be negative at a slow input and a light load, a slew cannot
+        if not (math.isfinite(values[0]) and math.isfinite(values[1]) and values[1] > 0):
+            raise ProofError(f"OpenSTA report line {number}: the arrival must be a time and the slew a positive one")
         if (from_edge, kind) in found:
             raise ProofError(f"OpenSTA report gives the {from_edge} input's {kind} path twice")
         found[(from_edge, kind)] = (edge,) + values
