@@ -269,6 +269,38 @@ def write_sigmas(path, plan, sigmas, indices, header):
                                                                                 sigma.transition)])
 
 
+def read_sigmas(path):
+    """The rows of sigma.csv with their numbers, after its header lines; a garbled file stops."""
+    lines = derates.read_lines(path)
+    header = derates.parse_header(lines, path)
+    body = lines[len(derates.HEADER_KEYS):]
+    if not body or next(csv.reader([body[0]])) != list(SIGMA_COLUMNS):
+        raise LvfError(f"{path}:{len(derates.HEADER_KEYS) + 1}: expected the column line {','.join(SIGMA_COLUMNS)}")
+    rows = []
+    for number, fields in enumerate(csv.reader(body[1:]), len(derates.HEADER_KEYS) + 2):
+        if len(fields) != len(SIGMA_COLUMNS):
+            raise LvfError(f"{path}:{number}: expected {len(SIGMA_COLUMNS)} fields, got {len(fields)}")
+        row = dict(zip(SIGMA_COLUMNS, fields))
+        try:
+            for name in ("slew_index", "load_index", "samples"):
+                row[name] = int(row[name])
+            for name in SIGMA_COLUMNS[7:]:
+                if name != "samples":
+                    row[name] = float(row[name])
+        except ValueError:
+            raise LvfError(f"{path}:{number}: a number cannot be read") from None
+        values = [row[name] for name in SIGMA_COLUMNS[7:] if name != "samples"]
+        if not all(numpy.isfinite(values)) or row["delay_sigma_ns"] < 0 or row["transition_sigma_ns"] < 0 \
+                or row["samples"] != header["samples"] or row["in_edge"] not in ("rise", "fall") \
+                or row["out_edge"] not in ("rise", "fall"):
+            raise LvfError(f"{path}:{number}: a value is not finite, a sigma is negative, an edge is unknown or the "
+                           f"sample count is not the header's {header['samples']}")
+        rows.append(row)
+    if not rows:
+        raise LvfError(f"{path}: no sigma rows")
+    return rows, header
+
+
 # command
 
 def settings(args):
