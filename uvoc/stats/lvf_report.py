@@ -1,0 +1,207 @@
+import argparse
+import json
+import os
+import sys
+
+import numpy
+
+from .. import kit, report
+from ..char import measure
+from ..char import plan as plan_module
+from . import derates, lvf, lvf_proofs
+
+SECOND_DECK = "second_deck"
+
+
+class LvfReportError(Exception):
+    pass
+
+
+def short(name):
+    return name.split("__")[-1]
+
+
+def cell_figures(corner, name):
+    """Median and largest sigma/mean of delay and slew over the groups, edges and sigma points of one cell,
+    with the effort of its LVF runs."""
+    folder = plan_module.char_folder(corner, name)
+    try:
+        rows, header = lvf.read_sigmas(os.path.join(folder, lvf.SIGMAS))
+        effort = lvf.read_effort(folder)
+    except (lvf.LvfError, derates.StatsError) as error:
+        raise LvfReportError(f"{name} at {corner.name}: {error}") from None
+    if (header["samples"], header["seed"]) != (effort["samples"], effort["seed"]):
+        raise LvfReportError(f"{name} at {corner.name}: sigma.csv holds {header['samples']} samples of seed "
+                             f"{header['seed']}, lvf.json {effort['samples']} of seed {effort['seed']}")
+    if not effort["runs"]:
+        raise LvfReportError(f"{name} at {corner.name}: lvf.json records no run with its CPU time")
+    delays = [row["delay_sigma_ns"] / row["delay_mean_ns"] for row in rows if row["delay_mean_ns"] > 0]
+    slews = [row["transition_sigma_ns"] / row["transition_mean_ns"] for row in rows]
+    if not delays:
+        raise LvfReportError(f"{name} at {corner.name}: no sigma point with a positive mean delay")
+    groups = {(row["output"], row["related"], row["when"], row["out_edge"]) for row in rows}
+    return {"cell": name, "groups": len(groups), "points": len(rows), "positive": len(delays),
+            "samples": header["samples"], "seed": header["seed"],
+            "delay_median": float(numpy.median(delays)), "delay_largest": max(delays),
+            "slew_median": float(numpy.median(slews)), "slew_largest": max(slews),
+            "cpu_s": sum(run["ngspice_cpu_s"] for run in effort["runs"]),
+            "wall_s": sum(run["wall_s"] for run in effort["runs"]),
+            "measured": sum(run["measured"] for run in effort["runs"]), "commit": effort["commit"]}
+
+
+def read_second_deck(corner):
+    path = os.path.join(lvf_proofs.BUILD, corner.name, f"{SECOND_DECK}.json")
+    try:
+        with open(path) as handle:
+            found = json.load(handle)
+        if found["corner"] != corner.name or len(found["rows"]) != 2 or not isinstance(found["misses"], int):
+            raise ValueError("not the figures of this corner's two edges")
+        for row in found["rows"]:
+            float(row["deck_sigma_ns"]), float(row["lvf_sigma_ns"]), float(row["error"])
+    except FileNotFoundError:
+        raise LvfReportError(f"{path}: the separately written deck has not been run") from None
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise LvfReportError(f"{path}: cannot read its figures ({error})") from None
+    return found
+
+
+def proof_records(corner, name):
+    try:
+        found = {kind: lvf_proofs.read_record(corner, name, kind) for kind in ("points", "bench_point")}
+    except lvf_proofs.ProofError as error:
+        raise LvfReportError(str(error)) from None
+    try:
+        found["chain"] = lvf_proofs.read_record(corner, name, "chain")
+    except lvf_proofs.ProofError as error:
+        if "has not been run" not in str(error):
+            raise LvfReportError(str(error)) from None
+    return found
+
+
+def percent(value):
+    return f"{100 * value:+.1f}%"
+
+
+def verdict(row):
+    return lvf_proofs.result(row)
+
+
+def render(corners, cells, command, run_commit):
+    lines = ["# LVF sigma tables", "",
+             f"Written by `python -m uvoc.stats.lvf_report` at commit {run_commit} from the stored runs of "
+             f"`{command}`. Each figure below comes from the project's own ngspice runs and OpenSTA 3.1.", ""]
+    figures, records, decks = {}, {}, {}
+    commits = set()
+    for corner in corners:
+        for name in cells:
+            figures[(corner.name, name)] = cell_figures(corner, name)
+            records[(corner.name, name)] = proof_records(corner, name)
+            commits.add(figures[(corner.name, name)]["commit"])
+            commits.update(record["commit"] for record in records[(corner.name, name)].values())
+        decks[corner.name] = read_second_deck(corner)
+        commits.add(decks[corner.name].get("commit", "not recorded"))
+
+    misses = sum(record["misses"] for found in records.values() for record in found.values()) + \
+        sum(deck["misses"] for deck in decks.values())
+    lines += [f"The LVF runs and proofs were made at commit{'s' if len(commits) > 1 else ''} "
+              f"{', '.join(sorted(commits))}. Bounded figures missed: {misses}.", "",
+              "## Sigma over mean", "",
+              "Per cell and corner, over every timing group, edge and sigma point: the delay sigma over the mean "
+              "delay where the mean delay is positive, and the slew sigma over the mean slew. The CPU time is the "
+              "ngspice CPU of the `uvoc mc --lvf` runs that measured the samples.", "",
+              "| corner | cell | groups and edges | samples (seed) | delay sigma/mean, median | largest | slew "
+              "sigma/mean, median | largest | ngspice CPU (s) | wall time (s) |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for corner in corners:
+        for name in cells:
+            f = figures[(corner.name, name)]
+            lines.append(f"| {corner.name} | {short(name)} | {f['groups']} | {f['samples']} ({f['seed']}) "
+                         f"| {f['delay_median']:.4f} | {f['delay_largest']:.4f} | {f['slew_median']:.4f} "
+                         f"| {f['slew_largest']:.4f} | {f['cpu_s']:.1f} | {f['wall_s']:.1f} |")
+    total = sum(f["cpu_s"] for f in figures.values())
+    lines += ["", f"The samples took {total:.1f} s of ngspice CPU in all.", ""]
+
+    chains = [(corner, name, records[(corner.name, name)]["chain"]) for corner in corners for name in cells
+              if "chain" in records[(corner.name, name)]]
+    lines += ["## Chain in POCV mode", ""]
+    if chains:
+        lines += ["OpenSTA's late and early arrival of the 11-stage chain against the fresh Monte Carlo run of that "
+                  "chain, per launch edge. Bound: 0.02 of the derate and 30% of its excess.", "",
+                  "| corner | chain | fresh run | launch | arrival | derate, OpenSTA | derate, Monte Carlo "
+                  "| difference | excess error | result |", "|---|---|---|---|---|---|---|---|---|---|"]
+        for corner, name, chain in chains:
+            related, output, when = chain["condition"]
+            for row in chain["rows"]:
+                lines.append(f"| {corner.name} | {short(name)} {related}->{output} when {when or '1'} "
+                             f"| seed {chain['seed']}, {chain['samples']} samples | {row['launch']} | {row['kind']} "
+                             f"| {row['sta_derate']:.4f} | {row['mc_derate']:.4f} | {row['difference']:+.4f} "
+                             f"| {percent(row['excess_error'])} | {'pass' if row['passed'] else 'miss'} |")
+    else:
+        lines.append("No chain proof was run at these corners.")
+
+    lines += ["", "## Between the indices", "",
+              "OpenSTA's sigma on one stage at a grid point halfway through the first and through the last "
+              "interval of both sigma axes, against a fresh 100-sample run there. The delay sigma is bounded by "
+              "30%; the slew sigma is given beside it and is not bounded.", "",
+              "| corner | cell | group | place | slew (ns) | load (pF) | output | table | OpenSTA (ps) | fresh (ps) "
+              "| error | result |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for corner in corners:
+        for name in cells:
+            for row in records[(corner.name, name)]["points"]["rows"]:
+                lines.append(f"| {corner.name} | {short(name)} | {row['related']}->{row['output']} when "
+                             f"{row['when'] or '1'} | {row['place']} | {row['slew_ns']:g} | {row['load_pf']:g} "
+                             f"| {row['out_edge']} | {row['part']} | {1000 * row['sta_sigma_ns']:.3f} "
+                             f"| {1000 * row['fresh_sigma_ns']:.3f} | {percent(row['error'])} | {verdict(row)} |")
+
+    lines += ["", "## Bench point", "",
+              "The delay sigma of the tables at the documents' bench point of each arc and edge against "
+              "`pocv.csv` of a `uvoc mc` run. Bound: 30%.", "",
+              "| corner | arc and edge | run | slew (ns) | load (pF) | LVF (ps) | pocv.csv (ps) | error | result |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for corner in corners:
+        for name in cells:
+            bench = records[(corner.name, name)]["bench_point"]
+            for row in bench["rows"]:
+                lines.append(f"| {corner.name} | {lvf_proofs.proof_label(row)} | seed {bench['seed']} "
+                             f"| {row['slew_ns']:.4g} | {row['load_pf']:.4g} | {1000 * row['lvf_sigma_ns']:.3f} "
+                             f"| {1000 * row['pocv_sigma_ns']:.3f} | {percent(row['error'])} | "
+                             f"{'pass' if row['passed'] else 'miss'} |")
+
+    lines += ["", "## Separately written deck", "",
+              "The group and sigma point whose two edges' delay sigmas differ most, over the cells that carry sigma "
+              "tables in the corner's library, against 100 samples of a deck written apart from uvoc's deck code "
+              "(`tests/cases/lvf/sigma_deck.sp`). The edges must differ by 1.6 times or more. Bound: 30%.", "",
+              "| corner | group | slew (ns) | load (pF) | edges apart | output | deck (ps) | LVF (ps) | error "
+              "| result |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for corner in corners:
+        deck = decks[corner.name]
+        for row in deck["rows"]:
+            lines.append(f"| {corner.name} | {short(deck['cell'])} {deck['related']}->{deck['output']} when "
+                         f"{deck['when'] or '1'} | {deck['slew_ns']:g} | {deck['load_pf']:g} | {deck['ratio']:.3f} "
+                         f"| {row['out_edge']} | {1000 * row['deck_sigma_ns']:.3f} | {1000 * row['lvf_sigma_ns']:.3f} "
+                         f"| {percent(row['error'])} | {'pass' if row['passed'] else 'miss'} |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m uvoc.stats.lvf_report")
+    parser.add_argument("--corners", required=True, metavar="C,...")
+    parser.add_argument("--cells", action="append", metavar="FILE", required=True)
+    parser.add_argument("--command", required=True, help="the command whose runs the report holds")
+    parser.add_argument("--output", required=True)
+    args = parser.parse_args(argv)
+    try:
+        corners = [kit.parse_corner(name.strip()) for name in args.corners.split(",") if name.strip()]
+        cells = plan_module.read_cell_list(args.cells)
+        text = render(corners, cells, args.command, report.commit())
+    except (LvfReportError, kit.KitError, measure.MeasureError) as error:
+        print(f"lvf report: {error}", file=sys.stderr)
+        return 2
+    with open(args.output, "w") as handle:
+        handle.write(text)
+    print(f"lvf report: {len(cells)} cells at {len(corners)} corners, {args.output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
