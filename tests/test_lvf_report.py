@@ -57,6 +57,7 @@ def records(tmp_path, misses=0, skip=()):
                 "load_pf": 0.0065, "ratio": 1.993, "misses": 0, "commit": "def",
                 "rows": [{"out_edge": edge, "deck_sigma_ns": 0.005, "lvf_sigma_ns": 0.006, "error": 0.2,
                           "passed": True} for edge in ("rise", "fall")]}
+        (tmp_path / "build" / "lvf" / CORNER.name).mkdir(parents=True, exist_ok=True)
         (tmp_path / "build" / "lvf" / CORNER.name / "second_deck.json").write_text(json.dumps(deck))
 
 
@@ -67,7 +68,7 @@ def test_report_of_one_cell(tmp_path, monkeypatch):
     assert "at commit abc123 from the stored runs of `scripts/release`" in text
     # delay: eight falling points at 0.005 and the rising 0.01 to 0.09 have the median 0.01; slew: ten values of
     # 0.02 among eighteen
-    assert "| tt_025C_1v80 | inv_1 | 2 | 100 (28) | 0.0100 | 0.0900 | 0.0200 | 0.0900 | 15.5 | 9.0 |" in text
+    assert "| tt_025C_1v80 | inv_1 | yes | 2 | 100 (28) | 0.0100 | 0.0900 | 0.0200 | 0.0900 | 15.5 | 9.0 |" in text
     assert "Bounded figures missed: 0." in text
     assert "| first interval | 0.12 | 0.002 | rise | transition | 2.100 | 2.000 | +5.0% | not bounded, over 30% |" \
         in text
@@ -82,6 +83,19 @@ def test_report_counts_a_miss(tmp_path, monkeypatch):
     records(tmp_path, misses=1)
     text = lvf_report.render([CORNER], [INV], "scripts/release", "abc123")
     assert "Bounded figures missed: 1." in text and "| -6.2% | miss |" in text
+
+
+def test_a_cell_left_out_of_the_library_needs_no_proofs(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    records(tmp_path, skip=("points", "bench_point", "chain"))
+    folder = tmp_path / "build" / "lib" / CORNER.name
+    folder.mkdir(parents=True)
+    (folder / "shipped.txt").write_text("")
+    text = lvf_report.render([CORNER], [INV], "x", "abc")
+    assert "| tt_025C_1v80 | inv_1 | left out | 2 |" in text and "| inv_1 A->Y when 1 | seed" not in text
+    (folder / "shipped.txt").write_text(f"{INV}\n")
+    with pytest.raises(lvf_report.LvfReportError, match="points.json: the proof has not been run"):
+        lvf_report.render([CORNER], [INV], "x", "abc")
 
 
 def test_report_without_a_chain_says_so(tmp_path, monkeypatch):

@@ -49,6 +49,15 @@ def cell_figures(corner, name):
             "measured": sum(run["measured"] for run in effort["runs"]), "commit": effort["commit"]}
 
 
+def shipped(corner, cells):
+    """The cells of the corner's library: those of shipped.txt where the release wrote one, else all."""
+    path = os.path.join(plan_module.lib_folder(corner), "shipped.txt")
+    if not os.path.exists(path):
+        return set(cells)
+    with open(path) as handle:
+        return {kit.full_name(line.split("#")[0].strip()) for line in handle if line.split("#")[0].strip()}
+
+
 def read_second_deck(corner):
     path = os.path.join(lvf_proofs.BUILD, corner.name, f"{SECOND_DECK}.json")
     try:
@@ -93,11 +102,14 @@ def render(corners, cells, command, run_commit):
     figures, records, decks = {}, {}, {}
     commits = set()
     for corner in corners:
+        kept = shipped(corner, cells)
         for name in cells:
             figures[(corner.name, name)] = cell_figures(corner, name)
-            records[(corner.name, name)] = proof_records(corner, name)
+            figures[(corner.name, name)]["shipped"] = name in kept
             commits.add(figures[(corner.name, name)]["commit"])
-            commits.update(record["commit"] for record in records[(corner.name, name)].values())
+            if name in kept:
+                records[(corner.name, name)] = proof_records(corner, name)
+                commits.update(record["commit"] for record in records[(corner.name, name)].values())
         decks[corner.name] = read_second_deck(corner)
         commits.add(decks[corner.name].get("commit", "not recorded"))
 
@@ -108,21 +120,23 @@ def render(corners, cells, command, run_commit):
               "## Sigma over mean", "",
               "Per cell and corner, over every timing group, edge and sigma point: the delay sigma over the mean "
               "delay where the mean delay is positive, and the slew sigma over the mean slew. The CPU time is the "
-              "ngspice CPU of the `uvoc mc --lvf` runs that measured the samples.", "",
-              "| corner | cell | groups and edges | samples (seed) | delay sigma/mean, median | largest | slew "
-              "sigma/mean, median | largest | ngspice CPU (s) | wall time (s) |",
-              "|---|---|---|---|---|---|---|---|---|---|"]
+              "ngspice CPU of the `uvoc mc --lvf` runs that measured the samples. A cell that the documents' bench "
+              "leaves out of a corner's library ships no tables there and has no proofs below.", "",
+              "| corner | cell | in the library | groups and edges | samples (seed) | delay sigma/mean, median "
+              "| largest | slew sigma/mean, median | largest | ngspice CPU (s) | wall time (s) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for corner in corners:
         for name in cells:
             f = figures[(corner.name, name)]
-            lines.append(f"| {corner.name} | {short(name)} | {f['groups']} | {f['samples']} ({f['seed']}) "
+            lines.append(f"| {corner.name} | {short(name)} | {'yes' if f['shipped'] else 'left out'} "
+                         f"| {f['groups']} | {f['samples']} ({f['seed']}) "
                          f"| {f['delay_median']:.4f} | {f['delay_largest']:.4f} | {f['slew_median']:.4f} "
                          f"| {f['slew_largest']:.4f} | {f['cpu_s']:.1f} | {f['wall_s']:.1f} |")
     total = sum(f["cpu_s"] for f in figures.values())
     lines += ["", f"The samples took {total:.1f} s of ngspice CPU in all.", ""]
 
     chains = [(corner, name, records[(corner.name, name)]["chain"]) for corner in corners for name in cells
-              if "chain" in records[(corner.name, name)]]
+              if "chain" in records.get((corner.name, name), {})]
     lines += ["## Chain in POCV mode", ""]
     if chains:
         lines += ["OpenSTA's late and early arrival of the 11-stage chain against the fresh Monte Carlo run of that "
@@ -147,6 +161,8 @@ def render(corners, cells, command, run_commit):
               "| error | result |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for corner in corners:
         for name in cells:
+            if (corner.name, name) not in records:
+                continue
             for row in records[(corner.name, name)]["points"]["rows"]:
                 lines.append(f"| {corner.name} | {short(name)} | {row['related']}->{row['output']} when "
                              f"{row['when'] or '1'} | {row['place']} | {row['slew_ns']:g} | {row['load_pf']:g} "
@@ -160,6 +176,8 @@ def render(corners, cells, command, run_commit):
               "|---|---|---|---|---|---|---|---|---|"]
     for corner in corners:
         for name in cells:
+            if (corner.name, name) not in records:
+                continue
             bench = records[(corner.name, name)]["bench_point"]
             for row in bench["rows"]:
                 lines.append(f"| {corner.name} | {lvf_proofs.proof_label(row)} | seed {bench['seed']} "
