@@ -259,6 +259,13 @@ def points_proof(corner, name, seed, samples, jobs, grids):
         raise ProofError(str(error)) from None
     view = plan.view
     arc, index = proof_condition(view, liberty)
+    try:
+        timing = liberty.arc_timing(arc, arc.conditions[index])
+    except read.LibertyError as error:
+        raise ProofError(str(error)) from None
+    missing = [name for name in ("ocv_sigma_cell_rise", "ocv_sigma_cell_fall") if not timing.get_groups(name)]
+    if missing:
+        raise ProofError(f"{liberty_path}: {name} {arc.related}->{arc.output} has no {missing[0]} table")
     slews = between(lvf.sigma_indices(len(plan.slews)))
     loads = between(lvf.sigma_indices(len(plan.loads)))
     pairs = list(zip(slews, loads))

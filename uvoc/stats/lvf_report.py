@@ -35,18 +35,22 @@ def cell_figures(corner, name):
                              f"{header['seed']}, lvf.json {effort['samples']} of seed {effort['seed']}")
     if not effort["runs"]:
         raise LvfReportError(f"{name} at {corner.name}: lvf.json records no run with its CPU time")
-    delays = [row["delay_sigma_ns"] / row["delay_mean_ns"] for row in rows if row["delay_mean_ns"] > 0]
+    delays = [(row["delay_sigma_ns"] / row["delay_mean_ns"], row) for row in rows if row["delay_mean_ns"] > 0]
     slews = [row["transition_sigma_ns"] / row["transition_mean_ns"] for row in rows]
     if not delays:
         raise LvfReportError(f"{name} at {corner.name}: no sigma point with a positive mean delay")
+    largest, where = max(delays, key=lambda pair: pair[0])
     groups = {(row["output"], row["related"], row["when"], row["out_edge"]) for row in rows}
     return {"cell": name, "groups": len(groups), "points": len(rows), "positive": len(delays),
             "samples": header["samples"], "seed": header["seed"],
-            "delay_median": float(numpy.median(delays)), "delay_largest": max(delays),
+            "delay_median": float(numpy.median([ratio for ratio, _ in delays])), "delay_largest": largest,
+            "largest_at": (where["related"], where["output"], where["when"], where["out_edge"], where["slew_ns"],
+                           where["load_pf"], where["delay_mean_ns"]),
             "slew_median": float(numpy.median(slews)), "slew_largest": max(slews),
             "cpu_s": sum(run["ngspice_cpu_s"] for run in effort["runs"]),
             "wall_s": sum(run["wall_s"] for run in effort["runs"]),
-            "measured": sum(run["measured"] for run in effort["runs"]), "commit": effort["commit"]}
+            "measured": sum(run["measured"] for run in effort["runs"]), "commit": effort["commit"],
+            "command": effort["command"]}
 
 
 def shipped(corner, cells):
@@ -56,6 +60,11 @@ def shipped(corner, cells):
         return set(cells)
     with open(path) as handle:
         return {kit.full_name(line.split("#")[0].strip()) for line in handle if line.split("#")[0].strip()}
+
+
+def where(place):
+    related, output, when, out_edge, slew, load, mean = place
+    return f"{related}->{output} when {when or '1'} {out_edge}, {slew:g} ns, {load:g} pF, mean {1000 * mean:.3g} ps"
 
 
 def read_second_deck(corner):
@@ -123,17 +132,20 @@ def render(corners, cells, command, run_commit):
               "ngspice CPU of the `uvoc mc --lvf` runs that measured the samples. A cell that the documents' bench "
               "leaves out of a corner's library ships no tables there and has no proofs below.", "",
               "| corner | cell | in the library | groups and edges | samples (seed) | delay sigma/mean, median "
-              "| largest | slew sigma/mean, median | largest | ngspice CPU (s) | wall time (s) |",
-              "|---|---|---|---|---|---|---|---|---|---|---|"]
+              "| largest | largest at | slew sigma/mean, median | largest | ngspice CPU (s) | wall time (s) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for corner in corners:
         for name in cells:
             f = figures[(corner.name, name)]
             lines.append(f"| {corner.name} | {short(name)} | {'yes' if f['shipped'] else 'left out'} "
                          f"| {f['groups']} | {f['samples']} ({f['seed']}) "
-                         f"| {f['delay_median']:.4f} | {f['delay_largest']:.4f} | {f['slew_median']:.4f} "
+                         f"| {f['delay_median']:.4f} | {f['delay_largest']:.4g} | {where(f['largest_at'])} "
+                         f"| {f['slew_median']:.4f} "
                          f"| {f['slew_largest']:.4f} | {f['cpu_s']:.1f} | {f['wall_s']:.1f} |")
     total = sum(f["cpu_s"] for f in figures.values())
-    lines += ["", f"The samples took {total:.1f} s of ngspice CPU in all.", ""]
+    lines += ["", f"The samples took {total:.1f} s of ngspice CPU in all. Where the mean delay nears zero (a slow "
+              "input into a light load), sigma over mean grows without bound, so the largest is given with its "
+              "point and mean delay.", ""]
 
     chains = [(corner, name, records[(corner.name, name)]["chain"]) for corner in corners for name in cells
               if "chain" in records.get((corner.name, name), {})]
@@ -198,6 +210,18 @@ def render(corners, cells, command, run_commit):
                          f"{deck['when'] or '1'} | {deck['slew_ns']:g} | {deck['load_pf']:g} | {deck['ratio']:.3f} "
                          f"| {row['out_edge']} | {1000 * row['deck_sigma_ns']:.3f} | {1000 * row['lvf_sigma_ns']:.3f} "
                          f"| {percent(row['error'])} | {'pass' if row['passed'] else 'miss'} |")
+
+    lines += ["", "## Runs", "", "| figures | command | commit |", "|---|---|---|"]
+    for corner in corners:
+        for name in cells:
+            f = figures[(corner.name, name)]
+            lines.append(f"| {corner.name} {short(name)} samples | `{f['command']}` | {f['commit']} |")
+            for kind, record in sorted(records.get((corner.name, name), {}).items()):
+                lines.append(f"| {corner.name} {short(name)} {kind.replace('_', ' ')} | `{record['command']}` "
+                             f"| {record['commit']} |")
+        deck = decks[corner.name]
+        lines.append(f"| {corner.name} separate deck | `{deck.get('command', 'not recorded')}` "
+                     f"| {deck.get('commit', 'not recorded')} |")
     return "\n".join(lines) + "\n"
 
 
