@@ -124,8 +124,9 @@ def render(corners, cells, command, run_commit):
 
     misses = sum(record["misses"] for found in records.values() for record in found.values()) + \
         sum(deck["misses"] for deck in decks.values())
-    lines += [f"The LVF runs and proofs were made at commit{'s' if len(commits) > 1 else ''} "
-              f"{', '.join(sorted(commits))}. Bounded figures missed: {misses}.", "",
+    lines += [f"The LVF runs and proofs were last run at commit{'s' if len(commits) > 1 else ''} "
+              f"{', '.join(sorted(commits))}, where a sample stored under the key of the same deck is taken from the "
+              f"store and not measured again. Bounded figures missed: {misses}.", "",
               "## Sigma over mean", "",
               "Per cell and corner, over every timing group, edge and sigma point: the delay sigma over the mean "
               "delay where the mean delay is positive, and the slew sigma over the mean slew. The CPU time is the "
