@@ -405,7 +405,7 @@ def test_subset_keeps_the_samples_of_its_corners(tmp_path):
     with open(path, "rb") as handle:
         config = tomllib.load(handle)
     assert [entry["built"] for entry in config["rebuilt"]] == [
-        "build/lib/tt_025C_1v80/sky130_fd_sc_hd__nand3b_4.lib", "build/lib/ss_n40C_1v60/sky130_fd_sc_hd__buf_1.lib"]
+        "build/lib/tt_025C_1v80/sky130_fd_sc_hd__inv_1.lib", "build/lib/ss_n40C_1v60/sky130_fd_sc_hd__buf_1.lib"]
     assert config["library"]["verilog"][0].endswith("/verilog/primitives.v")
     result = subprocess.run(["signoff", "validate", path], capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr

@@ -30,13 +30,16 @@ Each installs what is missing (Python 3.11 from Debian's packages, then `.venv` 
 | `uvoc extract CELL... [--jobs N]` | the kit's Magic views | `build/extract/CELL.sp` |
 | `uvoc char --cells FILE --corners P,... --temps T,... [--vdd V] [--stage twin\|ramp] [--jobs N] [--plan] [--flavour extracted]` | arcs, grids | `build/char/CORNER/CELL/points.csv`, then Liberty |
 | `uvoc write --corner CORNER [--vdd V]` | stored points | `build/lib/CORNER/CELL.lib`, `build/lib/CORNER.lib` |
-| `uvoc check --corner CORNER [--vdd V] [--lib FOLDER]` | written split Liberty, stored points, grids, arcs | findings on stdout |
+| `uvoc check --corner CORNER [--vdd V] [--lib FOLDER]` | written split Liberty, stored points and LVF samples, grids, arcs | findings on stdout |
 | `uvoc path --design FILE.v [--lib GLOB] [--corner CORNER] [--worst N] [--slew PS]` | mapped structural netlists, written Liberty | OpenSTA's worst paths of each launch edge against ngspice, with a sensitising vector each |
 | `uvoc bench --corner CORNER [--capacitance CELL:PIN] [--limit CELL:PIN] [--jobs N]` | written split Liberty, driver waveforms | `build/bench/CORNER/bench.json`, `reports/bench_CORNER.md` |
 | `uvoc mc --samples N --seed S --depth 1..D [--cells FILE] [--chain CELL,...] [--no-arcs\|--no-chain] [--extra-depths D,...] [--name RUN]` | written Liberty and driver waveforms of the corner | `build/mc/CORNER/RUN/pocv.csv`, `pocv.ocvm`, `aocv.txt`, `ring_derate.txt`, `chain.csv` |
 | `python -m uvoc.stats.proofs --first RUN --second RUN --fresh RUN --depth D` | two `uvoc mc` runs and a fresh chain run | sigma and derate comparison on stdout |
 | `uvoc mc --lvf --samples N --seed S [--corner C] [--cells FILE]` | stored points and driver waveforms of the characterised cells | `build/char/CORNER/CELL/samples.csv`, `sigma.csv`, `lvf.json` |
 | `python -m uvoc.stats.chain --fresh RUN [--depth D] [--corner C] [--lib GLOB]` | a chain run's `chain.csv`, written Liberty with sigma tables | OpenSTA's POCV arrivals of the same chain against the run, on stdout |
+| `python -m uvoc.stats.lvf_proofs points --seed S [--samples N] [--corner C] [--cells FILE] [--jobs N]` | stored plans and LVF runs, written Liberty with sigma tables | OpenSTA's sigma between the indices against a fresh run there, on stdout and in `build/lvf/CORNER/CELL/points.json` |
+| `python -m uvoc.stats.lvf_proofs bench --mc RUN [--corner C] [--lib GLOB]` | a run's `pocv.csv`, `build/bench/CORNER/bench.json`, written Liberty | the sigma tables at the bench point against `pocv.csv`, on stdout and in `bench_point.json` |
+| `python -m uvoc.stats.lvf_report --corners C,... --cells FILE --command TEXT --output FILE` | `sigma.csv`, `lvf.json` and the proofs' figures | `reports/lvf.md` |
 | `uvoc ring CELL --stages N --side PIN=V,... [--corner C]` | kit netlist, written Liberty of the corner | simulated and predicted period on stdout, `build/ring/` |
 | `uvoc locate PERIODS.csv [--report FILE] [--jobs N]` | measured periods, extracted ring netlists | S and K on stdout, the report with `--report` |
 | `python -m uvoc.ring.report --output FILE` | the same, for the six cells and two more xnor2_1 rings | the period table |
@@ -51,7 +54,7 @@ Each installs what is missing (Python 3.11 from Debian's packages, then `.venv` 
 
 `uvoc bench` simulates the written capacitance of xnor2_1 A and the `max_capacitance` of xnor2_1 Y by default. Where the library does not hold xnor2_1, it takes the first input by name of the first cell by name whose twin drives from one output on both edges, and the first output by name in `limits.json`, and it prints the pins that it took. A pin given with `--capacitance` or `--limit` that is not in the library, or that is not written as CELL:PIN, stops the command.
 
-`uvoc check` holds every written Liberty file against what it was made from: every index of every table equals the cell's grid, every entry equals its stored point (the default group's entry the point of the slowest condition), every stored group is written once, every `timing_sense` equals the sense that the arcs of the netlist give the group, and every `sdf_cond` is the SDF form of its group's `when`. Every input's `capacitance`, `rise_capacitance` and `fall_capacitance` equal the means of its stored charge points, and every output's `max_capacitance` equals the load in `limits.json` beside the file, read in the file's `capacitive_load_unit`; a missing or garbled `limits.json` stops the check. Every `normalized_driver_waveform` group equals, row by row, the twin waveform that the writer took from `waveforms.json` beside the cell's points: its `index_1` the stored slews, its `index_2` the stored normalized voltages and each row of values the stored times. A stored waveform that is not written, a written one that is not stored and one written twice are findings, and every input's `driver_waveform_rise` and `driver_waveform_fall` must name its own group. A missing or garbled `waveforms.json` stops the check. A written value must equal its stored one within a relative 1e-6, which the seven significant digits of the writer meet. It exits 1 on any finding and 2 on a file or point that cannot be read.
+`uvoc check` holds every written Liberty file against what it was made from: every index of every table equals the cell's grid, every entry equals its stored point (the default group's entry the point of the slowest condition), every stored group is written once, every `timing_sense` equals the sense that the arcs of the netlist give the group, and every `sdf_cond` is the SDF form of its group's `when`. Every input's `capacitance`, `rise_capacitance` and `fall_capacitance` equal the means of its stored charge points, and every output's `max_capacitance` equals the load in `limits.json` beside the file, read in the file's `capacitive_load_unit`; a missing or garbled `limits.json` stops the check. Every `normalized_driver_waveform` group equals, row by row, the twin waveform that the writer took from `waveforms.json` beside the cell's points: its `index_1` the stored slews, its `index_2` the stored normalized voltages and each row of values the stored times. A stored waveform that is not written, a written one that is not stored and one written twice are findings, and every input's `driver_waveform_rise` and `driver_waveform_fall` must name its own group. A missing or garbled `waveforms.json` stops the check. The sigma tables of a cell with an LVF run are held to its stored samples as Monte Carlo, LVF sigma tables describes. A written value must equal its stored one within a relative 1e-6, which the seven significant digits of the writer meet. It exits 1 on any finding and 2 on a file or point that cannot be read.
 
 ## Package layout
 
@@ -105,7 +108,7 @@ The project's sign-off is `signoff run signoff/uvoc.toml`, a tool that the proje
 
 `signoff/uvoc.limits.toml` carries the corner tt_025C_1v80 as well as the limits, so a configuration that includes it signs off tt_025C_1v80 too and needs a library for it. To sign off another corner, its configuration lists that corner beside tt_025C_1v80 with both libraries built, as `signoff/release.toml` does.
 
-The configuration signs off the nine cells at tt_025C_1v80. Every sign-off configuration names the kit's LEF and Verilog under `[library]`, so that signoff holds each cell's area and pins to them. The Verilog is `primitives.v` followed by `sky130_fd_sc_hd.v`, because the cell models instantiate the kit's primitives (mux2i_2 fails logic and liberty without them). The committed samples of `liberty/` are named as `[[rebuilt]]` views of the split files that the build writes, the tt sample in `signoff/uvoc.toml` and all four in `signoff/release.toml`, so a sample that no longer matches the build fails.
+The configuration signs off the nine cells at tt_025C_1v80. Every sign-off configuration names the kit's LEF and Verilog under `[library]`, so that signoff holds each cell's area and pins to them. The Verilog is `primitives.v` followed by `sky130_fd_sc_hd.v`, because the cell models instantiate the kit's primitives (mux2i_2 fails logic and liberty without them). The committed samples of `liberty/` are named as `[[rebuilt]]` views of the split files that the build writes, the nand3b_4 sample of tt in `signoff/uvoc.toml` and the other four in `signoff/release.toml`, so a sample that no longer matches the build fails. The release holds the inv_1 sample of tt instead of nand3b_4's, because the release gives nand3b_4 sigma tables at tt_025C_1v80 and CI does not, while inv_1 has the same tables in both.
 
 The configuration plants seven faults in copies of the project. Four are patches of the writer under `tests/faults/`, rebuilt by `tests/faults/write_tt` from the stored points in seconds. `tests/faults/a221oi_1_a2_length` writes a copy of the kit netlist of a221oi_1 with its A2 pull-down twice as long and characterises that cell alone from it. The last two rewrite one driver waveform of the written library with `tests/faults/driver_waveform`, and signoff runs `uvoc check` in the copy, which must report it.
 
@@ -285,20 +288,54 @@ CI runs these on xnor2_1 (`tests/cases/mc.txt`) at 100 samples each.
 
 `python -m uvoc.stats.chain --fresh RUN` checks the tables on a chain. For each cell in the run's `chain.csv` it writes the chain of `uvoc mc` as Verilog: a driver stage from an input port with the 10 ps ramp as its transition (6 ps between the slew thresholds), the chained stages on the same condition with the side pins tied, and one more stage as the last load. The groups that the constants do not select are disabled as for the ring (`uvoc/sta/groups.tcl`). A plain OpenSTA run gives the mean, and a second `sta` process with `sta::set_pocv_mode normal` and `sta::set_pocv_quantile 3`, set before the first timing update, gives the late and early arrivals. Switching the mode after a timing update ends OpenSTA 3.1 with a segmentation fault, and the runner fails a run ended by a signal (`tests/faults/pocv_after_update.patch` plants the switch in a copy, and `tests/test_chain_sta.py` holds that the run fails). OpenSTA adds the stage sigmas as a root sum of squares, so the chain's sigma from the input of stage 1 is the square root of the variance at the last output less that at the driver's output. Per launch edge the late derate (mean + 3 sigma) / mean and the early derate (mean - 3 sigma) / mean must be within 0.02 and 30% of the excess of the fresh run's.
 
-At 76b4762 the chain of inv_1 (100 samples, `--seed 28`) was checked against a fresh chain run (`uvoc mc --cells tests/cases/lvf/cells.txt --samples 100 --seed 1028 --depth 1..11 --no-arcs --name fresh_inv_1`), and the chain of xnor2_1 (sigmas of 100 samples under the same seed) against the depth-11 chain run that CI makes for AOCV (seed 1007). All eight figures pass.
+In CI the chain of inv_1 (sigmas of 100 samples, `--seed 28`) is checked against its own fresh run (`uvoc mc --cells tests/cases/lvf/cells.txt --samples 100 --seed 1028 --depth 1..11 --name fresh_inv_1`, which also measures the documents' bench of inv_1 for the bench-point proof below), and in the release the chain of xnor2_1 against the depth-11 chain run that CI makes for AOCV (seed 1007). The figures are those of `reports/lvf.md` (runs at 8777f87), and all eight pass.
 
 | chain, launch | mean, OpenSTA / Monte Carlo (ps) | sigma, OpenSTA / Monte Carlo (ps) | late derate, OpenSTA / Monte Carlo | excess error |
 |---|---|---|---|---|
-| inv_1, rise | 312.48 / 286.53 | 3.338 / 3.545 | 1.0320 / 1.0371 | -13.6% |
-| inv_1, fall | 322.72 / 294.93 | 3.228 / 3.147 | 1.0300 / 1.0320 | -6.3% |
+| inv_1, rise | 312.48 / 286.57 | 3.338 / 3.654 | 1.0320 / 1.0383 | -16.2% |
+| inv_1, fall | 322.72 / 295.07 | 3.228 / 3.102 | 1.0300 / 1.0315 | -4.9% |
 | xnor2_1 (B=0), rise | 1181.67 / 1144.25 | 14.170 / 11.611 | 1.0360 / 1.0304 | +18.2% |
 | xnor2_1 (B=0), fall | 1242.03 / 1206.23 | 13.370 / 11.872 | 1.0323 / 1.0295 | +9.4% |
 
-The early derates mirror the late ones. OpenSTA's means are 3.0% (xnor2_1) to 9.4% (inv_1) above the Monte Carlo means, and each derate is taken on its own mean.
+The early derates mirror the late ones. OpenSTA's means are 3.0% (xnor2_1) to 9.4% (inv_1) above the Monte Carlo means, and each derate is taken on its own mean. The inv_1 figures differ from those of the first run at 76b4762 (-13.6% and -6.3%), whose fresh run measured the chain alone and so drew other deck seeds.
 
 OpenSTA looks each stage up at its mean input slew, while in the Monte Carlo chain each stage also sees the variation of its input slew. This was estimated with scripts outside the repository on the same samples: the fresh chain decks were run again with the slew of every stage output measured (their arrivals equal the stored ones in all 200 samples), and each stage's delay was moved by the slope of its nominal table times its input slew's departure from the mean. With the input slews held so, the chain sigma falls by 14.5% and 13.7% for inv_1 (rise and fall launch) and by 10.1% and 10.9% for xnor2_1, so the chain's sigma is 11% to 17% above the sum with held slews. OpenSTA does not come out low by that much, because the tables miss the stage sigmas at the chain's operating points by more. A fresh 100-sample run on one copy at the points of the middle stages (falling and rising input) gave 2.17 and 4.50 ps for xnor2_1, where the tables give 2.53 and 5.24 ps, and 0.69 and 1.28 ps for inv_1, where they give 0.81 and 1.12 ps. The held-slew chain sigma is also 7% to 18% below the root sum of squares of those single-copy sigmas (stage 1 taken at the middle stages' point), which points to the coupling of a stage and its load pin, absent from both the tables and OpenSTA. Each of these sigmas carries about 7% of sampling error.
 
-`uvoc mc --lvf` of inv_1 took 26 s of ngspice CPU (15 s of wall time with `--jobs 2`), its fresh chain run 30 s (17 s), `uvoc write` 3 s and the chain proof 1.5 s, at a load average of 2.5. xnor2_1 took 203 s of ngspice CPU (105 s). `uvoc check` does not hold the sigma tables yet, and the other proofs of the LVF tables, the release's tables and a CI part are not built (see `signoff/pending`).
+`uvoc check` holds every sigma table of a cell with `lvf.json`. Its `index_1` and `index_2` must equal the first, middle and last slew and load of the cell's grid, its `sigma_type` must be `early_and_late`, and its template must be one of input slew by output load. Each entry must equal, within the relative 1e-6 of every other entry, the standard deviation (ddof 1) that the check computes itself from the samples in `samples.csv` under the keys of the current decks. A default group's entry is that of the condition slowest at the point, as for its nominal entries. A negative entry, a table missing from a group or written twice, an `ocv_` table that uvoc does not write, and any sigma table in a cell without `lvf.json` are findings. A garbled or missing `samples.csv` or `lvf.json` and a sample missing for the current deck stop the check (exit 2).
+
+Three more proofs hold the tables, each against runs that share no deck seed with the tables' samples.
+
+`python -m uvoc.stats.lvf_proofs points --seed S` checks the tables between their indices. For each cell with an LVF run (or those of `--cells`) it takes the cell's slowest condition, by the centre entries of its delay tables, and two grid points: the grid index halfway through the first interval of both sigma axes, and the one halfway through the last (inv_1 at tt_025C_1v80: slew index 3 and load index 3, then slew index 8 and load index 9). A fresh run measures the condition there on one copy of the cell as `uvoc mc --lvf` does, with deck seeds from a stream of its own, and stores its samples in `build/lvf/CORNER/CELL/fresh/samples.csv`. OpenSTA reads the written library on one stage whose input port has the point's transition and whose outputs carry its load (`uvoc/sta/point.tcl`), once plain and once in POCV mode in a second `sta` process. The sigma is (late - mean) / 3 and (mean - early) / 3 of its arrival and output slew. Each delay sigma must be within 30% of the fresh one. The slew sigma is printed beside it and is not bounded, because a 3 by 3 table cannot follow it: where the output slew of a slow input follows the input, inv_1's rising output slew sigma is +118% and +78% off at the two points.
+
+`python -m uvoc.stats.lvf_proofs bench --mc RUN` looks up the delay sigma table of each arc and edge of the documents' bench (`build/bench/CORNER/bench.json`) at the bench's measured input slew and load, in the group of the bench's condition, and compares it with the sigma in the run's `pocv.csv` within 30%. The lookup is uvoc's bilinear interpolation. `tests/test_lvf_proofs.py` holds it, and OpenSTA's interpolation read through `point.tcl`, to a hand calculation on a 3 by 3 table whose entries all differ (`tests/cases/lvf/table/inv_1.lib`), at a point off the grid in both axes and at one in the last interval of both.
+
+`tests/test_lvf_second_deck.py` takes, over the cells that carry sigma tables in the corner's split files, the group and sigma point where the rise and fall delay sigmas differ most, and fails unless they differ 1.6 times or more. Conditional groups, and default groups of arcs without conditional groups, are the candidates, so the group is one condition. Its deck is written apart from uvoc's deck code (`tests/cases/lvf/sigma_deck.sp`), filled by the test from the kit netlist, the corner's `PROCESS_mm` section and the written driver waveform and thresholds, and runs both edges under 100 seeds in two processes. Each edge's sigma must be within 30% of the written one. `UVOC_LVF_CORNER` selects the corner (default tt_025C_1v80). In CI only inv_1 carries tables, and A to Y at 0.4665 ns and 6.54 fF is taken (the edges 1.99 times apart). Where xnor2_1 carries tables as well, xnor2_1 A to Y when !B at 0.4665 ns and 0.5 fF is taken (2.79 times), and the release takes whichever of the nine cells differs most.
+
+| proof | bound | inv_1 (CI) | xnor2_1 |
+|---|---|---|---|
+| chain, late and early derate, rise and fall launch | 0.02 and 30% of the excess | -16.2%, -4.9% | +18.2%, +9.4% |
+| delay sigma halfway through the first interval, rising and falling output | 30% | +26.2%, -20.4% | +7.5%, +30.8% (miss) |
+| delay sigma halfway through the last interval | 30% | +20.3%, -18.7% | +2.5%, +24.9% |
+| bench point against `pocv.csv` | 30% | -3.8%, +6.0% (fresh_inv_1) | +5.2%, +13.0%, -13.9%, +9.1% (seed 7) |
+| separate deck, rising and falling output | 30% | +25.5%, -8.5% | -9.6%, +19.1% |
+
+The figures are those of `reports/lvf.md`, written by `python -m uvoc.stats.lvf_report` from runs at 8777f87 of the CI commands on inv_1 and the same commands on xnor2_1. xnor2_1's falling delay sigma halfway through the first interval (0.122 ns, 1.14 fF) misses: OpenSTA gives 4.797 ps from the table and the fresh run 3.667 ps, while the two means agree within 0.4 ps. xnor2_1 has no tables in CI, so CI passes, but the release runs the proof on all nine cells and stops there unless the tables change. The tables of the first interval span a factor of 47 in slew (0.01 to 0.4665 ns), and the delay sigma is not linear across it.
+
+`reports/lvf.md` gives per cell and corner the median and largest delay and slew sigma over mean, the ngspice CPU and wall time of the samples (from `lvf.json`, which records every run under its seed), and every proof's figures with the command and commit that made them. Its tt_025C_1v80 samples took 29.1 s of ngspice CPU for inv_1 and 233.0 s for xnor2_1 (15.8 s and 119.1 s of wall time with `--jobs 2`).
+
+CI measures the tables of inv_1 after its characterisation and writes the library again, so that `uvoc check` and `signoff run` judge the library with the tables, and runs the proofs on inv_1 after the documents' bench. signoff's liberty check passes on it (OpenSTA and Yosys read it with no warning), its arcs check notes `ocv_sigma` entries as not simulated, and the committed nand3b_4 sample still matches, because nand3b_4 has no LVF run in CI. In a run of these parts at a load average of 2.4 to 4.3, with `--jobs 2`, they took 76 s of wall time against a share of 5 minutes:
+
+| CI part | wall time |
+|---|---|
+| LVF sigma points, inv_1, 100 samples | 17 s |
+| write, with the LVF tables of inv_1 | 3 s |
+| fresh 100-sample run of the inv_1 bench and 11-stage chain | 28 s |
+| inv_1 chain in POCV mode against the fresh run | 2 s |
+| inv_1 sigma between the indices against a fresh run there | 11 s |
+| inv_1 sigma at the bench point against `pocv.csv` | 2 s |
+| sigma per edge against a separately written deck | 13 s |
+
+`scripts/release` runs `uvoc mc --lvf` on the nine cells at tt_025C_1v80, ss_n40C_1v60 and ff_n40C_1v95 right after the characterisation, and writes those libraries, so that `uvoc check`, the documents' bench, the final write and the release sign-off all see the tables. After the libraries are shipped it runs, at each of the three corners, a `uvoc mc` of the shipped cells' benches (seed 2028, run `lvf_bench`) with the bench-point proof on it, the between-index proof (seed 1028) and the separate deck, and at tt_025C_1v80 the fresh depth-11 chain run of seed 1007 with the chain proof of xnor2_1. A proof that misses stops the release before its sign-off, and `reports/lvf.md` is written last. The release has not been run with the tables. Its samples in `liberty/` were made ahead of it: buf_1 characterised alone at ss_n40C_1v60 and ff_n40C_1v95 gave split files equal to the committed samples, and `uvoc mc --lvf --samples 100 --seed 28` then added its tables (61.6 s and 40.8 s of ngspice CPU). A cell's samples and tables do not depend on the other cells of the run, so the release should write the same files.
 
 ## Ring
 
@@ -343,7 +380,7 @@ The two ring kinds of `tests/fixtures/locate/` are 11-stage rings of xnor2_1 (B 
 
 ## Results
 
-`reports/tt_025C_1v80.md` holds the figures of the last CI-style run: the sign-off verdict, the worst delay and slew errors on and between grid points against signoff's own ngspice runs, the median error against the kit's tables with a histogram per cell (the error of every kit table entry that signoff compared, in 5% bins, from signoff's `models/reference.CORNER.csv`), the timed-path errors, the points measured with their CPU time, and the wall time of each part. It is written by `python -m uvoc.report tt_025C_1v80` and names the command and commit of its run. `reports/bench_tt_025C_1v80.md` holds the documents' bench of the same run, per arc and edge, and the pin-capacitance comparison. `reports/release.md` holds the release run of `scripts/release`: the verdict of the release sign-off, per corner the worst delay and slew errors on and between grid points and the kit median, the rise and fall delay of one arc of each cell at every corner (looked up at the middle of the cell's tt_025C_1v80 grid, rows by temperature and from ss to ff, with the pairs out of order; `tests/test_release.py` holds that ss is the slowest and ff the fastest at each temperature on the committed table), the documents' bench and the `max_capacitance` simulation, the cells left out, the points with their CPU and wall time, and the error histograms against the kit's tables of every kit corner. It is written by `python -m uvoc.release` and names the command and commit of its run, and `reports/bench_CORNER.md` holds each corner's bench. `reports/mc_tt_025C_1v80.md` holds the Monte Carlo run of the user's command on the six cells (per arc and edge the mean, sigma and sigma/mean, and `aocv.txt` and `ring_derate.txt` as written), by `python -m uvoc.stats.report`. `reports/ring_tt_025C_1v80.md` holds the ring periods, simulated and predicted, by `python -m uvoc.ring.report`, `reports/ring_derate_tt_025C_1v80.md` the ring derate of the six-cell run against a fresh ring run, by `python -m uvoc.ring.derate`, and `reports/ring_corners.md` the ring periods at the five release corners at 27 C, by `python -m uvoc.ring.report --corners`. `reports/ring_study_xnor2_1_3.md`, `reports/ring_study_xnor2_1_11.md` and `reports/ring_study_o2bb2ai_1_3.md` hold the stage studies of three rings, by `python -m uvoc.ring.study`. `reports/paths_tt_025C_1v80.md` holds the timed paths of the three mapped designs and path6, and `reports/paths_tt_n40C_1v80.md` those of path6 at tt_n40C_1v80, by `uvoc path --report`, and `reports/pin_states_tt_025C_1v80.md` the input charge of every pin in every side state, by `python -m uvoc.char.states`. `liberty/` holds written libraries as samples, one for tt, one each for an ss and an ff corner, and one for fs at 27 C (an `unlike_kit` corner). Each is a copy of one split file, `liberty/CELL__CORNER.lib` of `build/lib/CORNER/CELL.lib`, and signoff holds it to the build as a `[[rebuilt]]` view (see Sign-off). When the tables move, the sample is replaced by a copy of the new build.
+`reports/tt_025C_1v80.md` holds the figures of the last CI-style run: the sign-off verdict, the worst delay and slew errors on and between grid points against signoff's own ngspice runs, the median error against the kit's tables with a histogram per cell (the error of every kit table entry that signoff compared, in 5% bins, from signoff's `models/reference.CORNER.csv`), the timed-path errors, the points measured with their CPU time, and the wall time of each part. It is written by `python -m uvoc.report tt_025C_1v80` and names the command and commit of its run. `reports/bench_tt_025C_1v80.md` holds the documents' bench of the same run, per arc and edge, and the pin-capacitance comparison. `reports/release.md` holds the release run of `scripts/release`: the verdict of the release sign-off, per corner the worst delay and slew errors on and between grid points and the kit median, the rise and fall delay of one arc of each cell at every corner (looked up at the middle of the cell's tt_025C_1v80 grid, rows by temperature and from ss to ff, with the pairs out of order; `tests/test_release.py` holds that ss is the slowest and ff the fastest at each temperature on the committed table), the documents' bench and the `max_capacitance` simulation, the cells left out, the points with their CPU and wall time, and the error histograms against the kit's tables of every kit corner. It is written by `python -m uvoc.release` and names the command and commit of its run, and `reports/bench_CORNER.md` holds each corner's bench. `reports/lvf.md` holds the LVF sigma tables with their proofs' figures, by `python -m uvoc.stats.lvf_report` (see Monte Carlo, LVF sigma tables). `reports/mc_tt_025C_1v80.md` holds the Monte Carlo run of the user's command on the six cells (per arc and edge the mean, sigma and sigma/mean, and `aocv.txt` and `ring_derate.txt` as written), by `python -m uvoc.stats.report`. `reports/ring_tt_025C_1v80.md` holds the ring periods, simulated and predicted, by `python -m uvoc.ring.report`, `reports/ring_derate_tt_025C_1v80.md` the ring derate of the six-cell run against a fresh ring run, by `python -m uvoc.ring.derate`, and `reports/ring_corners.md` the ring periods at the five release corners at 27 C, by `python -m uvoc.ring.report --corners`. `reports/ring_study_xnor2_1_3.md`, `reports/ring_study_xnor2_1_11.md` and `reports/ring_study_o2bb2ai_1_3.md` hold the stage studies of three rings, by `python -m uvoc.ring.study`. `reports/paths_tt_025C_1v80.md` holds the timed paths of the three mapped designs and path6, and `reports/paths_tt_n40C_1v80.md` those of path6 at tt_n40C_1v80, by `uvoc path --report`, and `reports/pin_states_tt_025C_1v80.md` the input charge of every pin in every side state, by `python -m uvoc.char.states`. `liberty/` holds written libraries as samples, two for tt (nand3b_4 without sigma tables, inv_1 with them), buf_1 with sigma tables at ss_n40C_1v60 and ff_n40C_1v95, and buf_1 at fs_027C_1v80 (an `unlike_kit` corner). Each is a copy of one split file, `liberty/CELL__CORNER.lib` of `build/lib/CORNER/CELL.lib`, and signoff holds it to the build as a `[[rebuilt]]` view (see Sign-off). When the tables move, the sample is replaced by a copy of the new build.
 
 ## Performance
 
