@@ -344,3 +344,32 @@ def test_check_recomputes_what_the_writer_stored(monkeypatch, inv_plan):
         for part in ("delay", "transition"):
             assert np.allclose(getattr(sigma, part), getattr(written[0][key], part), rtol=1e-12, atol=0)
     assert tables.assemble(plan, plan.store.points, omitted, (here, indices))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_default_group_is_held_to_the_slowest_condition_where_delays_cross(order):
+    from test_lvf import CROSSING, HIGH, INDICES as POINTS, LOW, constant, fake_plan
+
+    conditions = [[LOW, HIGH][k] for k in order]
+    plan, points = fake_plan(conditions, [CROSSING[k] for k in order])
+    sigmas = {("Y", "A", n, edge): constant(0.001 * (1 + k), 0.0005 * (1 + k))
+              for n, k in enumerate(order) for edge in ("rise", "fall")}
+    default = next(t for t in tables.assemble(plan, points, (), (sigmas, POINTS))["Y"] if not t.when)
+    # LOW is slower at large slews and small loads, HIGH at small slews and large loads
+    right = np.array([[1.0, 2.0, 2.0], [1.0, 1.0, 2.0], [1.0, 1.0, 2.0]]) / 1000
+    wrong = 0.003 - right
+
+    def written(values):
+        def edit(name, _):
+            part = values if "cell" in name else values / 2
+            return sigma_block(name, part, index_1="0.01, 0.1, 1", index_2="0.001, 0.005, 0.05")
+        return edit
+
+    library = check.read.Library("x.lib", parse_liberty(group_text(written(right))))
+    group = library.cell("cell").group.get_groups("pin")[0].get_groups("timing")[0]
+    assert check.check_sigma_tables(library, group, default, POINTS, GRID, "x.lib", LABEL) == []
+    library = check.read.Library("x.lib", parse_liberty(group_text(written(wrong))))
+    group = library.cell("cell").group.get_groups("pin")[0].get_groups("timing")[0]
+    found = check.check_sigma_tables(library, group, default, POINTS, GRID, "x.lib", LABEL)
+    # every entry of the four tables takes the other condition's sigma
+    assert len(found) == 36 and all(re.search(r"entry \(\d, \d\) is [0-9.]+, stored [0-9.]+$", f) for f in found)
