@@ -46,7 +46,7 @@ Each installs what is missing (Python 3.11 from Debian's packages, then `.venv` 
 | `python -m uvoc.ring.study CELL --stages N --side PIN=V,... [--output FILE]` | kit netlist, written Liberty and driver waveforms of the corner | each stage of the ring against the table, stage 1 part by part |
 | `python -m uvoc.ring.report --corners` | the same at the five release corners at 27 C | `reports/ring_corners.md` |
 | `python -m uvoc.ring.derate CELL --stages N --side PIN=V,... --mc RUN [--samples N] [--output FILE]` | a `uvoc mc` run's `ring_derate.txt`, written Liberty | fresh Monte Carlo periods of the ring, derates on stdout |
-| `scripts/release` | everything above | eighteen corners, `build/signoff/release/`, `reports/release.md` |
+| `scripts/release` | everything above | eighteen corners, `build/signoff/release/`, `reports/release.md`, `reports/lvf.md` |
 | `scripts/bench [--jobs N] [--grid-cell CELL] [--grid-corner KIT_CORNER]` | the six cells, the grid file | `build/perf/`, `reports/performance.md` |
 | `python -m uvoc.map --liberty LIB DESIGN.v...` | a corner library, Verilog designs | `build/map/TOP.*`, mapped cell counts on stdout |
 
@@ -112,7 +112,7 @@ The configuration signs off the nine cells at tt_025C_1v80. Every sign-off confi
 
 The configuration plants seven faults in copies of the project. Four are patches of the writer under `tests/faults/`, rebuilt by `tests/faults/write_tt` from the stored points in seconds. `tests/faults/a221oi_1_a2_length` writes a copy of the kit netlist of a221oi_1 with its A2 pull-down twice as long and characterises that cell alone from it. The last two rewrite one driver waveform of the written library with `tests/faults/driver_waveform`, and signoff runs `uvoc check` in the copy, which must report it.
 
-A release is signed off by `signoff run signoff/release.toml`, which includes the same locked limits and lists eighteen corners with their process, supply, temperature and split Liberty: the fifteen of `uvoc char --corners tt,ss,ff,sf,fs --temps -40,27,85` and the kit-only tt_025C_1v80, ss_100C_1v60 and ff_100C_1v95. `scripts/release` builds it: it runs `uvoc char` on the nine cells at every corner with every core, looks up the delay-by-corner table from the libraries as written, runs `uvoc check` and `uvoc bench` at each corner and rewrites its library without the cells whose bench misses, simulates and predicts the ring periods at the five corners at 27 C, then runs the release sign-off and writes `reports/release.md`. Points are kept under their keys, so an interrupted run resumes where it stopped. On a small machine the characterisation can be split into the commands of `uvoc char --plan`, run anywhere, after which `scripts/release` measures nothing again. A corner's library counts as released only when the verdict is SIGNOFF PASS. A cell or corner that misses is left out of `signoff/release.toml` and stands in `signoff/pending` by name with its measured error.
+A release is signed off by `signoff run signoff/release.toml`, which includes the same locked limits and lists eighteen corners with their process, supply, temperature and split Liberty: the fifteen of `uvoc char --corners tt,ss,ff,sf,fs --temps -40,27,85` and the kit-only tt_025C_1v80, ss_100C_1v60 and ff_100C_1v95. `scripts/release` builds it: it runs `uvoc char` on the nine cells at every corner with every core, measures the LVF sigma tables at tt_025C_1v80, ss_n40C_1v60 and ff_n40C_1v95 and writes them (see Monte Carlo, LVF sigma tables), looks up the delay-by-corner table from the libraries as written, runs `uvoc check` and `uvoc bench` at each corner and rewrites its library without the cells whose bench misses, simulates and predicts the ring periods at the five corners at 27 C, runs the LVF proofs and writes `reports/lvf.md`, then runs the release sign-off and writes `reports/release.md`. Points are kept under their keys, so an interrupted run resumes where it stopped. On a small machine the characterisation can be split into the commands of `uvoc char --plan`, run anywhere, after which `scripts/release` measures nothing again. A corner's library counts as released only when the verdict is SIGNOFF PASS. A cell or corner that misses is left out of `signoff/release.toml` and stands in `signoff/pending` by name with its measured error.
 
 | fault | planted by | caught by |
 |---|---|---|
