@@ -335,6 +335,8 @@ CI measures the tables of inv_1 after its characterisation and writes the librar
 | inv_1 sigma at the bench point against `pocv.csv` | 2 s |
 | sigma per edge against a separately written deck | 13 s |
 
+The built tests of `tests/test_check_sigma.py` add 23 s to the built tests part, and the unit tests of the proofs and the report less than a second. A whole run of `tests/run` with `UVOC_JOBS=2` passed at c9f5797, with the samples of these parts already stored.
+
 `scripts/release` runs `uvoc mc --lvf` on the nine cells at tt_025C_1v80, ss_n40C_1v60 and ff_n40C_1v95 right after the characterisation, and writes those libraries, so that `uvoc check`, the documents' bench, the final write and the release sign-off all see the tables. After the libraries are shipped it runs, at each of the three corners, a `uvoc mc` of the shipped cells' benches (seed 2028, run `lvf_bench`) with the bench-point proof on it, the between-index proof (seed 1028) and the separate deck, and at tt_025C_1v80 the fresh depth-11 chain run of seed 1007 with the chain proof of xnor2_1. A proof that misses stops the release before its sign-off, and `reports/lvf.md` is written last. The release has not been run with the tables. Its samples in `liberty/` were made ahead of it: buf_1 characterised alone at ss_n40C_1v60 and ff_n40C_1v95 gave split files equal to the committed samples, and `uvoc mc --lvf --samples 100 --seed 28` then added its tables (61.6 s and 40.8 s of ngspice CPU). A cell's samples and tables do not depend on the other cells of the run, so the release should write the same files.
 
 ## Ring
