@@ -17,7 +17,6 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNER = "tt_025C_1v80"
 SPLIT = os.path.join(ROOT, "build", "lib", CORNER)
 INV = "sky130_fd_sc_hd__inv_1"
-NAND = "sky130_fd_sc_hd__nand2_1"
 
 GRID = ([0.01, 0.05, 0.1, 0.5, 1.0], [0.001, 0.002, 0.005, 0.01, 0.05])
 INDICES = ([0, 2, 4], [0, 2, 4])
@@ -225,11 +224,23 @@ def inv_plan(tmp_path_factory):
     return calls[0]
 
 
+def without_lvf():
+    """A written cell of the corner that has no LVF run."""
+    for path in sorted(pathlib.Path(SPLIT).glob("*.lib")):
+        if not (pathlib.Path(ROOT, "build", "char", CORNER, path.stem) / "lvf.json").exists():
+            return path.stem
+    pytest.fail(f"every cell under {SPLIT} has an LVF run")
+
+
 @pytest.mark.built
-def test_inv_1_carries_its_sigma_tables():
-    text = pathlib.Path(SPLIT, f"{INV}.lib").read_text()
-    assert text.count('sigma_type : "early_and_late"') == 4
-    assert "ocv_sigma" not in pathlib.Path(SPLIT, f"{NAND}.lib").read_text()
+def test_a_cell_carries_sigma_tables_exactly_where_it_has_an_lvf_run():
+    found = {}
+    for path in sorted(pathlib.Path(SPLIT).glob("*.lib")):
+        measured = (pathlib.Path(ROOT, "build", "char", CORNER, path.stem) / "lvf.json").exists()
+        found[path.stem] = measured
+        assert ("ocv_sigma" in path.read_text()) is measured, path.stem
+    assert found.get(INV), f"{INV} has no LVF run at {CORNER}"
+    assert not all(found.values()), "every cell has an LVF run, so none shows a library without tables"
 
 
 @pytest.mark.built
@@ -281,9 +292,10 @@ def test_stray_table_in_a_cell_without_lvf(tmp_path, monkeypatch, capsys):
         line = text.rindex("\n", 0, anchor) + 1
         return text[:line] + block + text[line:]
 
-    code, found, err = run_check(monkeypatch, capsys, split_copy(tmp_path, NAND, edit))
+    cell = without_lvf()
+    code, found, err = run_check(monkeypatch, capsys, split_copy(tmp_path, cell, edit))
     assert code == 1
-    assert len(found) == 1 and found[0].startswith(f"{NAND} A->Y")
+    assert len(found) == 1 and found[0].startswith(f"{cell} ")
     assert found[0].endswith("ocv_sigma_cell_rise: written, but the cell has no LVF run")
 
 
