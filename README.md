@@ -282,7 +282,7 @@ CI runs these on xnor2_1 (`tests/cases/mc.txt`) at 100 samples each.
 
 ### LVF sigma tables
 
-`uvoc mc --lvf` measures the standard deviation of every timing group's delay and output slew at nine sigma points: the first, middle and last slew of the cell's grid, each at the first, middle and last load. Each point is measured as its nominal table entry is, from the stored driver waveform of that slew into a capacitor, with the same thresholds, transient settings and stop rule (the row's estimate at the point's own load, doubled at most twice when a crossing is missing). A sample is one deck holding one copy of the cell, drawn from the corner's `PROCESS_mm` section, whose `.control` loop sets the sources and the capacitor of every point with `alter`. inv_1 has 18 points a sample and xnor2_1 72. The deck seed comes from `deck_seed` of `--seed` and the sample number, in a stream of the cell's own apart from the other Monte Carlo runs, so a cell draws the same samples in any list of cells. The values are stored in `samples.csv` beside the cell's `points.csv`, under keys that hash the sample's whole deck, and a rerun measures only the samples whose keys are missing. A sample that still misses a crossing stops the run with the group, point, sample and deck seed. The run writes the mean and sigma of every group, edge and point to `sigma.csv`, and its sample count and seed to `lvf.json`. Without `--cells` every characterised cell of the corner is measured. Over 100 samples the mean delays are within 2.7 standard errors of the nominal points (inv_1 and xnor2_1 at tt_025C_1v80).
+`uvoc mc --lvf` measures the standard deviation of every timing group's delay and output slew at nine sigma points: the first, middle and last slew of the cell's grid, each at the first, middle and last load. Each point is measured as its nominal table entry is, from the stored driver waveform of that slew into a capacitor, with the same thresholds, transient settings and stop rule (the row's estimate at the point's own load, doubled at most twice when a crossing is missing). A sample is one deck holding one copy of the cell, drawn from the corner's `PROCESS_mm` section, whose `.control` loop sets the sources and the capacitor of every point with `alter`. inv_1 has 18 points a sample and xnor2_1 72. The deck seed comes from `deck_seed` of `--seed` and the sample number, in a stream of the cell's own apart from the other Monte Carlo runs, so a cell draws the same samples in any list of cells. The values are stored in `samples.csv` beside the cell's `points.csv`, under keys that hash the sample's whole deck, and a rerun measures only the samples whose keys are missing. A sample that still misses a crossing stops the run with the group, point, sample and deck seed. The run writes the mean and sigma of every group, edge and point to `sigma.csv`, and its sample count and seed to `lvf.json`, which also keeps the samples measured, the ngspice CPU and the wall time of every run under that seed. Cells are measured one after another, so that each cell's CPU is its own. Without `--cells` every characterised cell of the corner is measured. Over 100 samples the mean delays are within 2.7 standard errors of the nominal points (inv_1 and xnor2_1 at tt_025C_1v80).
 
 `uvoc write` gives every timing group of a cell with `lvf.json` the tables `ocv_sigma_cell_rise`, `ocv_sigma_rise_transition`, `ocv_sigma_cell_fall` and `ocv_sigma_fall_transition`, with `sigma_type : "early_and_late"`, on the template `sigma_CELL` of the three slews and three loads. The sigmas are computed again from `samples.csv` under the keys of the current decks, so a missing sample or a changed deck stops the write with the group, point and sample named. A default group takes, at each point, the sigmas of the condition with the largest nominal delay there, the one whose entries its nominal tables carry. A cell carries the tables in all its groups or in none, and a sigma that is missing, not finite or negative is refused. OpenSTA 3.1 and Yosys read the split and the corner files without a warning.
 
