@@ -321,7 +321,7 @@ Three more proofs hold the tables, each against runs that share no deck seed wit
 
 The figures are those of `reports/lvf.md`, written by `python -m uvoc.stats.lvf_report` from runs at 8777f87 of the CI commands on inv_1 and the same commands on xnor2_1. xnor2_1's falling delay sigma halfway through the first interval (0.122 ns, 1.14 fF) misses: OpenSTA gives 4.797 ps from the table and the fresh run 3.667 ps, while the two means agree within 0.4 ps. xnor2_1 has no tables in CI, so CI passes, but the release runs the proof on all nine cells and stops there unless the tables change. The tables of the first interval span a factor of 47 in slew (0.01 to 0.4665 ns), and the delay sigma is not linear across it. A trial at ss_n40C_1v60 at a35d5e9, on buf_1 characterised alone there (`uvoc char --cell buf_1 --corners ss --temps=-40`, then `uvoc mc --lvf --corner ss_n40C_1v60 --samples 100 --seed 28`, `uvoc bench`, a `uvoc mc` of its bench under seed 2028 and the three proofs as `scripts/release` runs them), misses as well. Its rising delay sigma is +43.1% off at the bench point (0.045 ns, 4.6 fF) and +35.3% off halfway through the first interval (0.079 ns, 2.5 fF), while the falling one is -4.5% and +6.4% off, and the last interval gives +26.9% and +4.2%. There the first slew interval spans 0.01 to 0.63 ns, across which the rising delay sigma grows from 2.8 ps to 34 ps at the lightest load, and linear interpolation overstates it at the fast end. The separate deck passes there (+7.7% and +0.8%, edges 2.86 times apart at 5 ns and 10 fF). A template of more than three values an axis would change the design of the tables and is not built.
 
-`reports/lvf.md` gives per cell and corner the median and largest delay and slew sigma over mean, the ngspice CPU and wall time of the samples (from `lvf.json`, which records every run under its seed), and every proof's figures with the command and commit that made them. Its tt_025C_1v80 samples took 29.1 s of ngspice CPU for inv_1 and 233.0 s for xnor2_1 (15.8 s and 119.1 s of wall time with `--jobs 2`).
+`reports/lvf.md` gives per cell and corner the median and largest delay and slew sigma over mean, the ngspice CPU and wall time of the samples (from `lvf.json`, which records every run under its seed), and every proof's figures with the command and commit that made them. Its tt_025C_1v80 samples took 29.1 s of ngspice CPU for inv_1 and 233.0 s for xnor2_1, in 15.8 s and 119.1 s of wall time with `--jobs 2` (the report adds the reruns that found every sample stored).
 
 CI measures the tables of inv_1 after its characterisation and writes the library again, so that `uvoc check` and `signoff run` judge the library with the tables, and runs the proofs on inv_1 after the documents' bench. signoff's liberty check passes on it (OpenSTA and Yosys read it with no warning), its arcs check notes `ocv_sigma` entries as not simulated, and the committed nand3b_4 sample still matches, because nand3b_4 has no LVF run in CI. In a run of these parts at a load average of 2.4 to 4.3, with `--jobs 2`, they took 76 s of wall time against a share of 5 minutes:
 
