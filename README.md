@@ -323,7 +323,7 @@ The figures are those of `reports/lvf.md`, written by `python -m uvoc.stats.lvf_
 
 `reports/lvf.md` gives per cell and corner the median and largest delay and slew sigma over mean, the ngspice CPU and wall time of the samples (from `lvf.json`, which records every run under its seed), and every proof's figures with the command and commit that made them. Its tt_025C_1v80 samples took 29.1 s of ngspice CPU for inv_1 and 233.0 s for xnor2_1, in 15.8 s and 119.1 s of wall time with `--jobs 2` (the report adds the reruns that found every sample stored).
 
-CI measures the tables of inv_1 after its characterisation and writes the library again, so that `uvoc check` and `signoff run` judge the library with the tables, and runs the proofs on inv_1 after the documents' bench. signoff's liberty check passes on it (OpenSTA and Yosys read it with no warning), its arcs check notes `ocv_sigma` entries as not simulated, and the committed nand3b_4 sample still matches, because nand3b_4 has no LVF run in CI. In a run of these parts at a load average of 2.4 to 4.3, with `--jobs 2`, they took 76 s of wall time against a share of 5 minutes:
+CI measures the tables of inv_1 after its characterisation and writes the library again, so that `uvoc check` and `signoff run` judge the library with the tables, and runs the proofs on inv_1 after the documents' bench. signoff's liberty check passes on it (OpenSTA and Yosys read it with no warning), its arcs check notes `ocv_sigma` entries as not simulated (it passed the library with every sigma of inv_1 doubled, where `uvoc check` found all 36 entries, so `uvoc check` stands in under a `tool:` row of `signoff/pending`), and the committed nand3b_4 sample still matches, because nand3b_4 has no LVF run in CI. In a run of these parts at a load average of 2.4 to 4.3, with `--jobs 2`, they took 76 s of wall time against a share of 5 minutes:
 
 | CI part | wall time |
 |---|---|
