@@ -385,3 +385,19 @@ def test_default_group_is_held_to_the_slowest_condition_where_delays_cross(order
     found = check.check_sigma_tables(library, group, default, POINTS, GRID, "x.lib", LABEL)
     # every entry of the four tables takes the other condition's sigma
     assert len(found) == 36 and all(re.search(r"entry \(\d, \d\) is [0-9.]+, stored [0-9.]+$", f) for f in found)
+
+
+@pytest.mark.built
+def test_every_sigma_doubled(tmp_path, monkeypatch, capsys):
+    def edit(text):
+        for name, _, _ in check.SIGMA_TABLES:
+            start, end = sigma_span(text, name)
+            block = text[start:end]
+            head = block.index("values(")
+            doubled = re.sub(r"[0-9.]+(e-?\d+)?", lambda m: f"{2 * float(m.group(0)):.7g}", block[head:])
+            text = text[:start] + block[:head] + doubled + text[end:]
+        return text
+
+    code, found, err = run_check(monkeypatch, capsys, split_copy(tmp_path, INV, edit))
+    assert code == 1 and len(found) == 36
+    assert all(re.search(r"ocv_sigma_\w+: entry \(\d, \d\) is ", line) for line in found)
