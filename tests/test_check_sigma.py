@@ -1,4 +1,5 @@
 import copy
+import json
 import os
 import pathlib
 import re
@@ -178,6 +179,17 @@ def test_garbled_entry_stops_the_check():
         run(group_text(edit))
 
 
+def test_a_cell_listed_without_sigma_tables_carries_none():
+    reason = "without_sigma.txt lists the cell without sigma tables"
+    library = check.read.Library("x.lib", parse_liberty(group_text()))
+    group = library.cell("cell").group.get_groups("pin")[0].get_groups("timing")[0]
+    found = check.check_sigma_tables(library, group, stored_timing(), None, GRID, "x.lib", LABEL, reason)
+    assert found == [f"{LABEL} {name}: written, but {reason}" for name, _, _ in check.SIGMA_TABLES]
+    bare = check.read.Library("x.lib", parse_liberty(group_text(lambda name, values: "")))
+    group = bare.cell("cell").group.get_groups("pin")[0].get_groups("timing")[0]
+    assert check.check_sigma_tables(bare, group, stored_timing(), None, GRID, "x.lib", LABEL, reason) == []
+
+
 # the written library and its stored samples
 
 def split_copy(tmp_path, cell, edit):
@@ -235,10 +247,11 @@ def without_lvf():
 @pytest.mark.built
 def test_a_cell_carries_sigma_tables_exactly_where_it_has_an_lvf_run():
     found = {}
+    listed = check.lvf.read_without_sigma(SPLIT)
     for path in sorted(pathlib.Path(SPLIT).glob("*.lib")):
         measured = (pathlib.Path(ROOT, "build", "char", CORNER, path.stem) / "lvf.json").exists()
         found[path.stem] = measured
-        assert ("ocv_sigma" in path.read_text()) is measured, path.stem
+        assert ("ocv_sigma" in path.read_text()) is (measured and path.stem not in listed), path.stem
     assert found.get(INV), f"{INV} has no LVF run at {CORNER}"
     assert not all(found.values()), "every cell has an LVF run, so none shows a library without tables"
 
@@ -401,3 +414,51 @@ def test_every_sigma_doubled(tmp_path, monkeypatch, capsys):
     code, found, err = run_check(monkeypatch, capsys, split_copy(tmp_path, INV, edit))
     assert code == 1 and len(found) == 36
     assert all(re.search(r"ocv_sigma_\w+: entry \(\d, \d\) is ", line) for line in found)
+
+
+@pytest.mark.built
+def test_a_cell_whose_proof_misses_is_written_without_tables(tmp_path, monkeypatch, capsys):
+    from test_lvf_verdict import bench_row, counted, point_row
+
+    from uvoc import kit
+    from uvoc.stats import lvf, lvf_proofs, lvf_verdict
+
+    # the stored points and samples of the build, the library and the proofs' figures here
+    (tmp_path / "build" / "char").mkdir(parents=True)
+    os.symlink(os.path.join(ROOT, "build", "char", CORNER), tmp_path / "build" / "char" / CORNER)
+    monkeypatch.chdir(tmp_path)
+    corner, other = kit.parse_corner(CORNER), without_lvf()
+    points = [point_row(INV, 4.797, 3.667), point_row(INV, 2.0, 1.0, part="transition")]
+    lvf_proofs.record(corner, INV, "points", {"command": "p", "seed": 1028, "rows": points,
+                                               "misses": counted(points)})
+    lvf_proofs.record(corner, INV, "bench_point", {"command": "b", "seed": 2028, "rows": [bench_row(INV)],
+                                                    "misses": 0})
+    rows = [{"out_edge": edge, "deck_sigma_ns": 0.005, "lvf_sigma_ns": 0.0055, "error": 0.1, "passed": True}
+            for edge in ("rise", "fall")]
+    deck = {"corner": CORNER, "cell": INV, "related": "A", "output": "Y", "when": "", "slew_ns": 0.4665,
+            "load_pf": 0.0065, "misses": 0, "rows": rows}
+    (tmp_path / "build" / "lvf" / CORNER / "second_deck.json").write_text(json.dumps(deck))
+    (tmp_path / "cells.txt").write_text(f"{INV}\n{other}\n")
+    (tmp_path / "pending").write_text(f"release:lvf:{INV}/{CORNER}   the delay sigma misses between the indices\n")
+
+    (tmp_path / "judged.txt").write_text(f"{INV}\n")
+    assert lvf_verdict.main(["cells", "--corner", CORNER, "--cells", str(tmp_path / "judged.txt"),
+                             "--pending", str(tmp_path / "pending")]) == 0
+    assert cli.main(["write", "--corner", CORNER, "--cells", str(tmp_path / "cells.txt")]) == 0
+    out = capsys.readouterr().out
+    assert f"written without sigma tables ({lvf.WITHOUT_SIGMA}): {INV}" in out
+    folder = tmp_path / "build" / "lib" / CORNER
+    for path in (folder / f"{INV}.lib", tmp_path / "build" / "lib" / f"{CORNER}.lib"):
+        assert INV in path.read_text() and "ocv_sigma" not in path.read_text(), path
+    assert cli.main(["check", "--corner", CORNER]) == 0, capsys.readouterr().out
+
+    # the tables put back are findings while the list names the cell
+    shutil.copy(os.path.join(SPLIT, f"{INV}.lib"), folder / f"{INV}.lib")
+    code, found, err = run_check(monkeypatch, capsys, str(folder))
+    assert code == 1 and len(found) == 4, found
+    assert all(line.endswith(f"written, but {lvf.WITHOUT_SIGMA} lists the cell without sigma tables")
+               for line in found)
+    absent = next(name for name in ("sky130_fd_sc_hd__fa_1", "sky130_fd_sc_hd__mux2i_2") if name != other)
+    (folder / lvf.WITHOUT_SIGMA).write_text(f"{INV}\n{absent}\n")
+    code, found, err = run_check(monkeypatch, capsys, str(folder))
+    assert code == 1 and f"{folder / lvf.WITHOUT_SIGMA} lists {absent}, which has no Liberty file here" in found

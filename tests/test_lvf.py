@@ -209,3 +209,23 @@ def test_a_missing_sample_names_the_group_and_point(monkeypatch):
     cell = stored_cell(monkeypatch, skip=(1, 4))
     with pytest.raises(LvfError, match=r"cell A->Y when !B rise, slew 0.1 ns load 0.005 pF: sample 1 is not stored"):
         cell.sigmas(28, 3)
+
+
+def test_cells_listed_without_sigma_tables(tmp_path):
+    assert lvf.read_without_sigma(str(tmp_path)) == set()
+    (tmp_path / lvf.WITHOUT_SIGMA).write_text("")
+    assert lvf.read_without_sigma(str(tmp_path)) == set()
+    (tmp_path / lvf.WITHOUT_SIGMA).write_text("# none\nsky130_fd_sc_hd__xnor2_1  # between the indices\n\nbuf_1\n")
+    assert lvf.read_without_sigma(str(tmp_path)) == {"sky130_fd_sc_hd__xnor2_1", "sky130_fd_sc_hd__buf_1"}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("xnor2_1 buf_1\n", ":1: one cell a line"),
+    ("buf_1\nsky130_fd_sc_hd__buf_1\n", ":2: sky130_fd_sc_hd__buf_1 is listed twice"),
+    (b"\xff\xfe", "cannot read"),
+])
+def test_a_garbled_list_of_cells_without_sigma_tables_stops(tmp_path, text, message):
+    path = tmp_path / lvf.WITHOUT_SIGMA
+    path.write_bytes(text if isinstance(text, bytes) else text.encode())
+    with pytest.raises(LvfError, match=message):
+        lvf.read_without_sigma(str(tmp_path))

@@ -150,6 +150,12 @@ def test_agreement_just_past_the_bound_both_ways(table, passes):
     assert error == pytest.approx(table - 1.0) and passed is passes
 
 
+@pytest.mark.parametrize("table, passes", [(13.0, True), (7.0, True), (13.001, False), (6.999, False)])
+def test_agreement_at_the_bound_passes_and_a_hundredth_past_it_fails(table, passes):
+    error, passed = lvf_proofs.agreement(table, 10.0)
+    assert abs(error) == pytest.approx(0.3 if passes else 0.3001, abs=1e-12) and passed is passes
+
+
 @pytest.mark.parametrize("table, measured", [(1.0, 0.0), (1.0, -0.1), (1.0, float("nan")), (-0.1, 1.0),
                                              (float("inf"), 1.0)])
 def test_agreement_refuses_values_that_are_not_sigmas(table, measured):

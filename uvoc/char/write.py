@@ -16,9 +16,14 @@ def write_corner(corner, cells, grids, flavour="plain"):
     limits = {}
     folder = lib_folder(corner, flavour)
     os.makedirs(folder, exist_ok=True)
+    without = lvf.read_without_sigma(folder)
+    stray = sorted(without - set(cells))
+    if stray:
+        raise lvf.LvfError(f"{os.path.join(folder, lvf.WITHOUT_SIGMA)} lists {', '.join(stray)}, which this write "
+                           f"does not write")
     for cell in cells:
         plan, omitted = stored_plan(corner, cell, grids, flavour)
-        sigmas = lvf.stored_sigmas(plan, omitted)
+        sigmas = None if cell in without else lvf.stored_sigmas(plan, omitted)
         timings = tables.assemble(plan, plan.store.points, omitted, sigmas)
         capacitance = tables.capacitances(plan, plan.capacitance_rows()[0], plan.store.points)
         width, height = kit.lef_size(plan.view.name)
@@ -51,6 +56,8 @@ def write_corner(corner, cells, grids, flavour="plain"):
         handle.writelines(f"{item}\n" for item in omitted_all)
     for item in omitted_all:
         print(f"omitted from the library: {item}")
+    for cell in sorted(without):
+        print(f"written without sigma tables ({lvf.WITHOUT_SIGMA}): {cell}")
     print(f"write {corner.name}{'' if flavour == 'plain' else f' {flavour}'}: {len(contexts)} cells")
     return 0
 

@@ -118,9 +118,16 @@ def stored_sigmas(plan, omitted):
     return sigmas, (cell.slew_indices, cell.load_indices)
 
 
-def check_sigma_tables(library, group, timing, indices, grid, path, label):
+def without_sigma(folder):
+    try:
+        return lvf.read_without_sigma(folder)
+    except lvf.LvfError as error:
+        raise CheckError(str(error)) from None
+
+
+def check_sigma_tables(library, group, timing, indices, grid, path, label, without="the cell has no LVF run"):
     """The four ocv_sigma tables of a written group against the stored sigmas; a group of a cell without an
-    LVF run carries none."""
+    LVF run, or of one listed without sigma tables, carries none."""
     findings = []
     names = [name for name, _, _ in SIGMA_TABLES]
     for stray in sorted({g.group_name for g in group.groups if g.group_name.startswith("ocv_")} - set(names)):
@@ -128,7 +135,7 @@ def check_sigma_tables(library, group, timing, indices, grid, path, label):
     if indices is None:
         for name in names:
             if group.get_groups(name):
-                findings.append(f"{label} {name}: written, but the cell has no LVF run")
+                findings.append(f"{label} {name}: written, but {without}")
         return findings
     slews = [grid[0][i] for i in indices[0]]
     loads = [grid[1][j] for j in indices[1]]
@@ -166,7 +173,9 @@ def check_tables(plan, omitted, path, grid):
     an LVF run, every sigma table equals the stored samples' standard deviations at the sigma points."""
     cell = plan.view.name
     slews, loads = grid
-    sigmas = stored_sigmas(plan, omitted)
+    listed = cell in without_sigma(os.path.dirname(path))
+    sigmas = None if listed else stored_sigmas(plan, omitted)
+    without = f"{lvf.WITHOUT_SIGMA} lists the cell without sigma tables" if listed else "the cell has no LVF run"
     try:
         expected = tables.assemble(plan, plan.store.points, omitted, sigmas)
     except tables.TableError as error:
@@ -196,7 +205,7 @@ def check_tables(plan, omitted, path, grid):
             findings += compare_index(numbers(found[0], "index_1", path, name), slews, f"{name} index_1")
             findings += compare_index(numbers(found[0], "index_2", path, name), loads, f"{name} index_2")
             findings += compare_values(numbers(found[0], "values", path, name), wanted[key].tables[edge][part], name)
-        findings += check_sigma_tables(library, group, wanted[key], sigmas and sigmas[1], grid, path, label)
+        findings += check_sigma_tables(library, group, wanted[key], sigmas and sigmas[1], grid, path, label, without)
     for key in sorted(set(wanted) - seen):
         output, related, when, sense = key
         findings.append(f"{group_label(cell, output, related, when, sense)}: stored but not written")
@@ -402,7 +411,8 @@ def command(args):
     files = sorted(glob.glob(os.path.join(folder, "*.lib")))
     if not files:
         raise CheckError(f"no Liberty under {folder}")
-    findings = []
+    findings = [f"{os.path.join(folder, lvf.WITHOUT_SIGMA)} lists {cell}, which has no Liberty file here"
+                for cell in sorted(without_sigma(folder) - {os.path.basename(path)[:-4] for path in files})]
     for path in files:
         cell = os.path.basename(path)[:-4]
         plan, omitted = plan_module.stored_plan(corner, cell, grids, args.flavour)

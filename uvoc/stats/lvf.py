@@ -17,6 +17,7 @@ from . import derates, mc
 SETTINGS = "lvf.json"
 SAMPLES = "samples.csv"
 SIGMAS = "sigma.csv"
+WITHOUT_SIGMA = "without_sigma.txt"
 
 # a stream of its own, so that no deck of uvoc mc or of the fresh ring run shares a seed with these
 STREAM = 2
@@ -231,6 +232,29 @@ def read_settings(folder):
     if any(isinstance(v, bool) or not isinstance(v, int) for v in (samples, seed)) or samples < 2:
         raise LvfError(f"{path}: samples {samples!r} and seed {seed!r} must be whole numbers, two samples or more")
     return samples, seed
+
+
+def read_without_sigma(folder):
+    """The cells that without_sigma.txt in a Liberty folder lists, which are written and held without sigma
+    tables; none where the file is missing. One cell a line, '#' starts a comment."""
+    path = os.path.join(folder, WITHOUT_SIGMA)
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except FileNotFoundError:
+        return set()
+    except (OSError, UnicodeDecodeError) as error:
+        raise LvfError(f"cannot read {path}: {error}") from None
+    cells = set()
+    for number, line in enumerate(lines, 1):
+        fields = line.split("#")[0].split()
+        if len(fields) > 1:
+            raise LvfError(f"{path}:{number}: one cell a line, found '{line.strip()}'")
+        if fields:
+            if kit.full_name(fields[0]) in cells:
+                raise LvfError(f"{path}:{number}: {fields[0]} is listed twice")
+            cells.add(kit.full_name(fields[0]))
+    return cells
 
 
 def stored_sigmas(plan, omitted=()):

@@ -25,6 +25,7 @@ PARTS = ("delay", "transition")
 # the proof bounds the delay sigma; the slew sigma is measured beside it and printed, but not bounded
 BOUNDED = ("delay",)
 BUILD = os.path.join("build", "lvf")
+SECOND_DECK = "second_deck"
 # a stream apart from the tables' samples, so that a fresh run never repeats one of their draws
 STREAM = 3
 INPUT = "s_in"
@@ -101,6 +102,37 @@ def read_record(corner, cell, name):
     if found.get("corner") != corner.name or found.get("cell") != cell:
         raise ProofError(f"{path}: figures of {found.get('cell')} at {found.get('corner')}")
     return found
+
+
+def read_second_deck(corner):
+    """The figures of tests/test_lvf_second_deck.py at a corner, which hold one cell's group."""
+    path = os.path.join(BUILD, corner.name, f"{SECOND_DECK}.json")
+    try:
+        with open(path) as handle:
+            found = json.load(handle)
+        if found["corner"] != corner.name or len(found["rows"]) != 2 or not isinstance(found["misses"], int):
+            raise ValueError("not the figures of this corner's two edges")
+        for row in found["rows"]:
+            float(row["deck_sigma_ns"]), float(row["lvf_sigma_ns"]), float(row["error"])
+            if not isinstance(row["passed"], bool):
+                raise ValueError(f"the {row['out_edge']} output has no result")
+        if found["misses"] != sum(not row["passed"] for row in found["rows"]):
+            raise ValueError(f"{found['misses']} misses recorded, the rows give another count")
+        str(found["cell"]), str(found["related"]), str(found["output"]), float(found["slew_ns"])
+    except FileNotFoundError:
+        raise ProofError(f"{path}: the separately written deck has not been run") from None
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ProofError(f"{path}: cannot read its figures ({error})") from None
+    return found
+
+
+def shipped(corner, cells):
+    """The cells of the corner's library: those of shipped.txt where the release wrote one, else all."""
+    path = os.path.join(plan_module.lib_folder(corner), "shipped.txt")
+    if not os.path.exists(path):
+        return set(cells)
+    with open(path) as handle:
+        return {kit.full_name(line.split("#")[0].strip()) for line in handle if line.split("#")[0].strip()}
 
 
 # OpenSTA at one input slew and load
