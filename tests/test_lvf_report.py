@@ -58,6 +58,22 @@ def records(tmp_path, misses=0, skip=()):
                           "passed": True} for edge in ("rise", "fall")]}
         (tmp_path / "build" / "lvf" / CORNER.name).mkdir(parents=True, exist_ok=True)
         (tmp_path / "build" / "lvf" / CORNER.name / "second_deck.json").write_text(json.dumps(deck))
+    if "verdict" not in skip:
+        verdict(tmp_path, left_out=bool(misses))
+
+
+def verdict(tmp_path, left_out=False, listed=None):
+    """The verdict of inv_1 and the without_sigma.txt that it writes, or another list where listed is given."""
+    misses = [{"proof": "bench_point", "figure": "delay sigma at the bench point, -6.2% (bound 30%)",
+               "command": "b", "commit": "abc"}] if left_out else []
+    found = {"corner": CORNER.name, "command": "v", "commit": "abc",
+             "cells": {INV: {"sigma_tables": not left_out, "proofs": {}, "misses": misses}}}
+    (tmp_path / "build" / "lvf" / CORNER.name).mkdir(parents=True, exist_ok=True)
+    (tmp_path / "build" / "lvf" / CORNER.name / "verdict.json").write_text(json.dumps(found))
+    folder = tmp_path / "build" / "lib" / CORNER.name
+    folder.mkdir(parents=True, exist_ok=True)
+    names = [INV] if left_out else []
+    (folder / lvf.WITHOUT_SIGMA).write_text("".join(f"{name}\n" for name in (names if listed is None else listed)))
 
 
 def test_report_of_one_cell(tmp_path, monkeypatch):
@@ -67,8 +83,8 @@ def test_report_of_one_cell(tmp_path, monkeypatch):
     assert "at commit abc123 from the stored runs of `scripts/release`" in text
     # delay: eight falling points at 0.005 and the rising 0.01 to 0.09 have the median 0.01; slew: ten values of
     # 0.02 among eighteen
-    assert ("| tt_025C_1v80 | inv_1 | yes | 2 | 100 (28) | 0.0100 | 0.09 | A->Y when 1 rise, 0.1 ns, 0.01 pF, mean "
-            "100 ps | 0.0200 | 0.0900 | 15.5 | 9.0 |") in text
+    assert ("| tt_025C_1v80 | inv_1 | yes | written | 2 | 100 (28) | 0.0100 | 0.09 | A->Y when 1 rise, 0.1 ns, "
+            "0.01 pF, mean 100 ps | 0.0200 | 0.0900 | 15.5 | 9.0 |") in text
     assert "| tt_025C_1v80 inv_1 bench point | `b` | " in text
     assert "Bounded figures missed: 0." in text
     assert "| first interval | 0.12 | 0.002 | rise | transition | 2.100 | 2.000 | +5.0% | not bounded, over 30% |" \
@@ -84,16 +100,52 @@ def test_report_counts_a_miss(tmp_path, monkeypatch):
     records(tmp_path, misses=1)
     text = lvf_report.render([CORNER], [INV], "scripts/release", "abc123")
     assert "Bounded figures missed: 1." in text and "| -6.2% | miss |" in text
+    assert "| tt_025C_1v80 | inv_1 | yes | left out | 2 |" in text
+    assert ("| tt_025C_1v80 | inv_1 | bench point | delay sigma at the bench point, -6.2% (bound 30%) | `b` at abc |"
+            in text)
+    assert ("At tt_025C_1v80, inv_1 is written without sigma tables, so its chain proof was run on tables that the "
+            "shipped library does not carry.") in text
+
+
+def test_report_of_cells_that_keep_their_tables(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    records(tmp_path)
+    text = lvf_report.render([CORNER], [INV], "x", "abc")
+    assert "None: every cell of the libraries passes every proof of its tables." in text
+    assert "chain proof was run on tables that the shipped library does not carry" not in text
+
+
+@pytest.mark.parametrize("left_out, listed, message", [
+    (True, [], "lists no cell, the verdict leaves out inv_1"),
+    (False, [INV], "lists inv_1, the verdict leaves out no cell"),
+])
+def test_report_refuses_a_list_that_is_not_the_verdict(tmp_path, monkeypatch, left_out, listed, message):
+    monkeypatch.chdir(tmp_path)
+    records(tmp_path)
+    verdict(tmp_path, left_out, listed)
+    with pytest.raises(lvf_report.LvfReportError, match=message):
+        lvf_report.render([CORNER], [INV], "x", "abc")
+
+
+def test_report_refuses_a_missing_or_garbled_verdict(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    records(tmp_path, skip=("verdict",))
+    with pytest.raises(lvf_report.LvfReportError, match="the cells have not been judged"):
+        lvf_report.render([CORNER], [INV], "x", "abc")
+    verdict(tmp_path)
+    path = tmp_path / "build" / "lvf" / CORNER.name / "verdict.json"
+    path.write_text(path.read_text().replace('"sigma_tables": true', '"sigma_tables": false'))
+    with pytest.raises(lvf_report.LvfReportError, match="its tables and its misses disagree"):
+        lvf_report.render([CORNER], [INV], "x", "abc")
 
 
 def test_a_cell_left_out_of_the_library_needs_no_proofs(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     records(tmp_path, skip=("points", "bench_point", "chain"))
     folder = tmp_path / "build" / "lib" / CORNER.name
-    folder.mkdir(parents=True)
     (folder / "shipped.txt").write_text("")
     text = lvf_report.render([CORNER], [INV], "x", "abc")
-    assert "| tt_025C_1v80 | inv_1 | left out | 2 |" in text and "| inv_1 A->Y when 1 | seed" not in text
+    assert "| tt_025C_1v80 | inv_1 | left out | - | 2 |" in text and "| inv_1 A->Y when 1 | seed" not in text
     (folder / "shipped.txt").write_text(f"{INV}\n")
     with pytest.raises(lvf_report.LvfReportError, match="points.json: the proof has not been run"):
         lvf_report.render([CORNER], [INV], "x", "abc")

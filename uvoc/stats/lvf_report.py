@@ -8,10 +8,7 @@ import numpy
 from .. import kit, report
 from ..char import measure
 from ..char import plan as plan_module
-from . import derates, lvf, lvf_proofs
-
-SECOND_DECK = "second_deck"
-
+from . import derates, lvf, lvf_proofs, lvf_verdict
 
 class LvfReportError(Exception):
     pass
@@ -53,34 +50,9 @@ def cell_figures(corner, name):
             "command": effort["command"]}
 
 
-def shipped(corner, cells):
-    """The cells of the corner's library: those of shipped.txt where the release wrote one, else all."""
-    path = os.path.join(plan_module.lib_folder(corner), "shipped.txt")
-    if not os.path.exists(path):
-        return set(cells)
-    with open(path) as handle:
-        return {kit.full_name(line.split("#")[0].strip()) for line in handle if line.split("#")[0].strip()}
-
-
 def where(place):
     related, output, when, out_edge, slew, load, mean = place
     return f"{related}->{output} when {when or '1'} {out_edge}, {slew:g} ns, {load:g} pF, mean {1000 * mean:.3g} ps"
-
-
-def read_second_deck(corner):
-    path = os.path.join(lvf_proofs.BUILD, corner.name, f"{SECOND_DECK}.json")
-    try:
-        with open(path) as handle:
-            found = json.load(handle)
-        if found["corner"] != corner.name or len(found["rows"]) != 2 or not isinstance(found["misses"], int):
-            raise ValueError("not the figures of this corner's two edges")
-        for row in found["rows"]:
-            float(row["deck_sigma_ns"]), float(row["lvf_sigma_ns"]), float(row["error"])
-    except FileNotFoundError:
-        raise LvfReportError(f"{path}: the separately written deck has not been run") from None
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise LvfReportError(f"{path}: cannot read its figures ({error})") from None
-    return found
 
 
 def proof_records(corner, name):
@@ -96,6 +68,27 @@ def proof_records(corner, name):
     return found
 
 
+def corner_verdict(corner, kept):
+    """{cell: verdict} of the cells of a corner's library, which must be the cells judged, and whose
+    without_sigma.txt must list exactly those that the verdict leaves out."""
+    if not kept:
+        return {}
+    try:
+        found = lvf_verdict.read_verdict(corner)["cells"]
+        listed = lvf.read_without_sigma(plan_module.lib_folder(corner))
+    except (lvf_verdict.VerdictError, lvf.LvfError) as error:
+        raise LvfReportError(str(error)) from None
+    if set(found) != set(kept):
+        raise LvfReportError(f"the verdict at {corner.name} judged {', '.join(sorted(map(short, found)))}, the library "
+                             f"holds {', '.join(sorted(map(short, kept)))}")
+    left = {cell for cell, entry in found.items() if not entry["sigma_tables"]}
+    if left != listed:
+        names = [", ".join(sorted(map(short, group))) or "no cell" for group in (listed, left)]
+        raise LvfReportError(f"{lvf.WITHOUT_SIGMA} at {corner.name} lists {names[0]}, the verdict leaves out "
+                             f"{names[1]}")
+    return found
+
+
 def percent(value):
     return f"{100 * value:+.1f}%"
 
@@ -108,10 +101,11 @@ def render(corners, cells, command, run_commit):
     lines = ["# LVF sigma tables", "",
              f"Written by `python -m uvoc.stats.lvf_report` at commit {run_commit} from the stored runs of "
              f"`{command}`. Each figure below comes from the project's own ngspice runs and OpenSTA 3.1.", ""]
-    figures, records, decks = {}, {}, {}
+    figures, records, decks, verdicts = {}, {}, {}, {}
     commits = set()
     for corner in corners:
-        kept = shipped(corner, cells)
+        kept = lvf_proofs.shipped(corner, cells)
+        verdicts[corner.name] = corner_verdict(corner, kept & set(cells))
         for name in cells:
             figures[(corner.name, name)] = cell_figures(corner, name)
             figures[(corner.name, name)]["shipped"] = name in kept
@@ -119,26 +113,32 @@ def render(corners, cells, command, run_commit):
             if name in kept:
                 records[(corner.name, name)] = proof_records(corner, name)
                 commits.update(record["commit"] for record in records[(corner.name, name)].values())
-        decks[corner.name] = read_second_deck(corner)
+        try:
+            decks[corner.name] = lvf_proofs.read_second_deck(corner)
+        except lvf_proofs.ProofError as error:
+            raise LvfReportError(str(error)) from None
         commits.add(decks[corner.name].get("commit", "not recorded"))
 
     misses = sum(record["misses"] for found in records.values() for record in found.values()) + \
         sum(deck["misses"] for deck in decks.values())
     lines += [f"The LVF runs and proofs were last run at commit{'s' if len(commits) > 1 else ''} "
               f"{', '.join(sorted(commits))}, where a sample stored under the key of the same deck is taken from the "
-              f"store and not measured again. Bounded figures missed: {misses}.", "",
+              f"store and not measured again. Bounded figures missed: {misses}. A cell whose tables miss a proof "
+              f"at a corner is written there without sigma tables, and stands in `signoff/pending` by name.", "",
               "## Sigma over mean", "",
               "Per cell and corner, over every timing group, edge and sigma point: the delay sigma over the mean "
               "delay where the mean delay is positive, and the slew sigma over the mean slew. The CPU time is the "
               "ngspice CPU of the `uvoc mc --lvf` runs that measured the samples. A cell that the documents' bench "
               "leaves out of a corner's library ships no tables there and has no proofs below.", "",
-              "| corner | cell | in the library | groups and edges | samples (seed) | delay sigma/mean, median "
-              "| largest | largest at | slew sigma/mean, median | largest | ngspice CPU (s) | wall time (s) |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+              "| corner | cell | in the library | sigma tables | groups and edges | samples (seed) "
+              "| delay sigma/mean, median | largest | largest at | slew sigma/mean, median | largest | ngspice CPU (s) | wall time (s) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for corner in corners:
         for name in cells:
             f = figures[(corner.name, name)]
-            lines.append(f"| {corner.name} | {short(name)} | {'yes' if f['shipped'] else 'left out'} "
+            tables = "-" if not f["shipped"] else \
+                "written" if verdicts[corner.name][name]["sigma_tables"] else "left out"
+            lines.append(f"| {corner.name} | {short(name)} | {'yes' if f['shipped'] else 'left out'} | {tables} "
                          f"| {f['groups']} | {f['samples']} ({f['seed']}) "
                          f"| {f['delay_median']:.4f} | {f['delay_largest']:.4g} | {where(f['largest_at'])} "
                          f"| {f['slew_median']:.4f} "
@@ -148,13 +148,33 @@ def render(corners, cells, command, run_commit):
               "input into a light load), sigma over mean grows without bound, so the largest is given with its "
               "point and mean delay.", ""]
 
+    left = [(corner, name, miss) for corner in corners for name, entry in sorted(verdicts[corner.name].items())
+            for miss in entry["misses"]]
+    lines += ["## Cells without sigma tables", ""]
+    if left:
+        lines += ["A cell holds the tables of all its groups or of none, so a cell whose tables miss any proof at a "
+                  "corner is written at that corner without them (`without_sigma.txt` beside the split files, which "
+                  "`uvoc write` and `uvoc check` read).", "",
+                  "| corner | cell | proof | figure | run |", "|---|---|---|---|---|"]
+        lines += [f"| {corner.name} | {short(name)} | {miss['proof'].replace('_', ' ')} | {miss['figure']} "
+                  f"| `{miss['command']}` at {miss['commit']} |" for corner, name, miss in left]
+    else:
+        lines.append("None: every cell of the libraries passes every proof of its tables.")
+    lines.append("")
+
     chains = [(corner, name, records[(corner.name, name)]["chain"]) for corner in corners for name in cells
               if "chain" in records.get((corner.name, name), {})]
     lines += ["## Chain in POCV mode", ""]
     if chains:
         lines += ["OpenSTA's late and early arrival of the 11-stage chain against the fresh Monte Carlo run of that "
-                  "chain, per launch edge. Bound: 0.02 of the derate and 30% of its excess.", "",
-                  "| corner | chain | fresh run | launch | arrival | derate, OpenSTA | derate, Monte Carlo "
+                  "chain, per launch edge. Bound: 0.02 of the derate and 30% of its excess. The chain is timed on the "
+                  "library as written with every cell's tables, before the tables of a cell whose proofs miss are "
+                  "removed.", ""]
+        for corner, name, chain in chains:
+            if not verdicts[corner.name][name]["sigma_tables"]:
+                lines += [f"At {corner.name}, {short(name)} is written without sigma tables, so its chain proof was "
+                          f"run on tables that the shipped library does not carry.", ""]
+        lines += ["| corner | chain | fresh run | launch | arrival | derate, OpenSTA | derate, Monte Carlo "
                   "| difference | excess error | result |", "|---|---|---|---|---|---|---|---|---|---|"]
         for corner, name, chain in chains:
             related, output, when = chain["condition"]
