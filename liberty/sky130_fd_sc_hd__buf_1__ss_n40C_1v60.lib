@@ -38,12 +38,6 @@ library ("sky130_fd_sc_hd__buf_1__ss_n40C_1v60") {
         index_1("0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.202365, 1.77477, 3.387385, 5");
         index_2("0.0005, 0.0013571, 0.00252026, 0.00368342, 0.0099975, 0.0271351, 0.07365, 0.1999");
     }
-    lu_table_template ("sigma_buf_1") {
-        variable_1 : "input_net_transition";
-        variable_2 : "total_output_net_capacitance";
-        index_1("0.01, 0.629961, 5");
-        index_2("0.0005, 0.0099975, 0.1999");
-    }
     lu_table_template ("waveform_buf_1") {
         variable_1 : "input_net_transition";
         variable_2 : "normalized_voltage";
@@ -168,38 +162,6 @@ library ("sky130_fd_sc_hd__buf_1__ss_n40C_1v60") {
                     "0.03932754, 0.0466628, 0.05475125, 0.0617398, 0.0959102, 0.2019832, 0.5204088, 1.397179", \
                     "0.059895, 0.06842841, 0.0778001, 0.08587314, 0.1199977, 0.2135849, 0.5224451, 1.398523", \
                     "0.07860919, 0.08793885, 0.09835549, 0.1073113, 0.1444099, 0.2304839, 0.5260094, 1.399405");
-                }
-                ocv_sigma_cell_rise ("sigma_buf_1") {
-                    sigma_type : "early_and_late";
-                    index_1("0.01, 0.629961, 5");
-                    index_2("0.0005, 0.0099975, 0.1999");
-                    values("0.00279262, 0.01089222, 0.1863293", \
-                    "0.03436739, 0.03661707, 0.1921629", \
-                    "0.251739, 0.2533429, 0.3259464");
-                }
-                ocv_sigma_rise_transition ("sigma_buf_1") {
-                    sigma_type : "early_and_late";
-                    index_1("0.01, 0.629961, 5");
-                    index_2("0.0005, 0.0099975, 0.1999");
-                    values("0.001149325, 0.01280873, 0.246209", \
-                    "0.0009535181, 0.01282821, 0.2462091", \
-                    "0.001017535, 0.01208326, 0.2461974");
-                }
-                ocv_sigma_cell_fall ("sigma_buf_1") {
-                    sigma_type : "early_and_late";
-                    index_1("0.01, 0.629961, 5");
-                    index_2("0.0005, 0.0099975, 0.1999");
-                    values("0.003639045, 0.007060371, 0.08948953", \
-                    "0.01389021, 0.01541964, 0.09222982", \
-                    "0.08795559, 0.08846827, 0.1333297");
-                }
-                ocv_sigma_fall_transition ("sigma_buf_1") {
-                    sigma_type : "early_and_late";
-                    index_1("0.01, 0.629961, 5");
-                    index_2("0.0005, 0.0099975, 0.1999");
-                    values("0.0005875617, 0.005890757, 0.1153731", \
-                    "0.0002517961, 0.005324024, 0.1153026", \
-                    "0.00141131, 0.001039128, 0.1155254");
                 }
             }
         }
