@@ -86,6 +86,7 @@ def test_report_of_one_cell(tmp_path, monkeypatch):
     assert ("| tt_025C_1v80 | inv_1 | yes | written | 2 | 100 (28) | 0.0100 | 0.09 | A->Y when 1 rise, 0.1 ns, "
             "0.01 pF, mean 100 ps | 0.0200 | 0.0900 | 15.5 | 9.0 |") in text
     assert "| tt_025C_1v80 inv_1 bench point | `b` | " in text
+    assert "| tt_025C_1v80 sigma tables written or left out | `v` | abc |" in text
     assert "Bounded figures missed: 0." in text
     assert "| first interval | 0.12 | 0.002 | rise | transition | 2.100 | 2.000 | +5.0% | not bounded, over 30% |" \
         in text

@@ -72,9 +72,10 @@ def corner_verdict(corner, kept):
     """{cell: verdict} of the cells of a corner's library, which must be the cells judged, and whose
     without_sigma.txt must list exactly those that the verdict leaves out."""
     if not kept:
-        return {}
+        return {}, None
     try:
-        found = lvf_verdict.read_verdict(corner)["cells"]
+        saved = lvf_verdict.read_verdict(corner)
+        found = saved["cells"]
         listed = lvf.read_without_sigma(plan_module.lib_folder(corner))
     except (lvf_verdict.VerdictError, lvf.LvfError) as error:
         raise LvfReportError(str(error)) from None
@@ -86,7 +87,7 @@ def corner_verdict(corner, kept):
         names = [", ".join(sorted(map(short, group))) or "no cell" for group in (listed, left)]
         raise LvfReportError(f"{lvf.WITHOUT_SIGMA} at {corner.name} lists {names[0]}, the verdict leaves out "
                              f"{names[1]}")
-    return found
+    return found, saved
 
 
 def percent(value):
@@ -101,11 +102,11 @@ def render(corners, cells, command, run_commit):
     lines = ["# LVF sigma tables", "",
              f"Written by `python -m uvoc.stats.lvf_report` at commit {run_commit} from the stored runs of "
              f"`{command}`. Each figure below comes from the project's own ngspice runs and OpenSTA 3.1.", ""]
-    figures, records, decks, verdicts = {}, {}, {}, {}
+    figures, records, decks, verdicts, judged = {}, {}, {}, {}, {}
     commits = set()
     for corner in corners:
         kept = lvf_proofs.shipped(corner, cells)
-        verdicts[corner.name] = corner_verdict(corner, kept & set(cells))
+        verdicts[corner.name], judged[corner.name] = corner_verdict(corner, kept & set(cells))
         for name in cells:
             figures[(corner.name, name)] = cell_figures(corner, name)
             figures[(corner.name, name)]["shipped"] = name in kept
@@ -156,7 +157,8 @@ def render(corners, cells, command, run_commit):
                   "corner is written at that corner without them (`without_sigma.txt` beside the split files, which "
                   "`uvoc write` and `uvoc check` read).", "",
                   "| corner | cell | proof | figure | run |", "|---|---|---|---|---|"]
-        lines += [f"| {corner.name} | {short(name)} | {miss['proof'].replace('_', ' ')} | {miss['figure']} "
+        lines += [f"| {corner.name} | {short(name)} | {lvf_verdict.NAMES.get(miss['proof'], miss['proof'])} "
+                  f"| {miss['figure']} "
                   f"| `{miss['command']}` at {miss['commit']} |" for corner, name, miss in left]
     else:
         lines.append("None: every cell of the libraries passes every proof of its tables.")
@@ -243,6 +245,9 @@ def render(corners, cells, command, run_commit):
         deck = decks[corner.name]
         lines.append(f"| {corner.name} separate deck | `{deck.get('command', 'not recorded')}` "
                      f"| {deck.get('commit', 'not recorded')} |")
+        if judged[corner.name]:
+            lines.append(f"| {corner.name} sigma tables written or left out | `{judged[corner.name]['command']}` "
+                         f"| {judged[corner.name]['commit']} |")
     return "\n".join(lines) + "\n"
 
 

@@ -111,6 +111,8 @@ def chain_figure(row, found):
             f"excess error {100 * row['excess_error']:+.1f}%")
 
 
+NAMES = {"points": "between the indices", "bench_point": "bench point", "second_deck": "separate deck",
+         "chain": "chain"}
 PROOFS = {"points": (points_figure, BOUND), "bench_point": (bench_figure, BOUND),
           "second_deck": (deck_figure, BOUND), "chain": (chain_figure, CHAIN_BOUND)}
 
