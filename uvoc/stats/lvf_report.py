@@ -191,7 +191,8 @@ def render(corners, cells, command, run_commit):
     lines += ["", "## Between the indices", "",
               "OpenSTA's sigma on one stage at a grid point halfway through the first and through the last "
               "interval of both sigma axes, against a fresh 100-sample run there. The delay sigma is bounded by "
-              "30%; the slew sigma is given beside it and is not bounded.", "",
+              f"30%. The slew sigma is given beside it and is not bounded, and a slew sigma over 30% stands in "
+              f"`signoff/pending` as the listed miss `{lvf_verdict.TRANSITION_ROW}`.", "",
               "| corner | cell | group | place | slew (ns) | load (pF) | output | table | OpenSTA (ps) | fresh (ps) "
               "| error | result |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for corner in corners:
@@ -222,7 +223,7 @@ def render(corners, cells, command, run_commit):
 
     lines += ["", "## Separately written deck", "",
               "The group and sigma point whose two edges' delay sigmas differ most, over the cells that carry sigma "
-              "tables in the corner's library, against 100 samples of a deck written apart from uvoc's deck code "
+              "tables in the corner's library as written before any are removed, against 100 samples of a deck written apart from uvoc's deck code "
               "(`tests/cases/lvf/sigma_deck.sp`). The edges must differ by 1.6 times or more. Bound: 30%.", "",
               "| corner | group | slew (ns) | load (pF) | edges apart | output | deck (ps) | LVF (ps) | error "
               "| result |", "|---|---|---|---|---|---|---|---|---|---|"]
