@@ -29,7 +29,7 @@ Each installs what is missing (Python 3.11 from Debian's packages, then `.venv` 
 | `uvoc grid --cells FILE --corners P,... --temps T,... [--vdd V] [--restart] [--library KIT]` | kit index grids | `uvoc/grids/KIT.json` (committed), `build/grid/CORNER/CELL/stats.json` |
 | `uvoc extract CELL... [--jobs N]` | the kit's Magic views | `build/extract/CELL.sp` |
 | `uvoc char --cells FILE --corners P,... --temps T,... [--vdd V] [--stage twin\|ramp] [--jobs N] [--plan] [--flavour extracted] [--library KIT]` | arcs, grids | `build/char/CORNER/CELL/points.csv`, then Liberty |
-| `uvoc write --corner CORNER [--vdd V] [--library KIT]` | stored points | `build/lib/CORNER/CELL.lib`, `build/lib/CORNER.lib` |
+| `uvoc write --corner CORNER [--vdd V] [--library KIT]` | stored points and LVF samples, `without_sigma.txt` | `build/lib/CORNER/CELL.lib`, `build/lib/CORNER.lib` |
 | `uvoc check --corner CORNER [--vdd V] [--lib FOLDER] [--library KIT]` | written split Liberty, stored points and LVF samples, grids, arcs | findings on stdout |
 | `uvoc path --design FILE.v [--lib GLOB] [--corner CORNER] [--worst N] [--slew PS]` | mapped structural netlists, written Liberty | OpenSTA's worst paths of each launch edge against ngspice, with a sensitising vector each |
 | `uvoc bench --corner CORNER [--capacitance CELL:PIN] [--limit CELL:PIN] [--jobs N] [--library KIT]` | written split Liberty, driver waveforms | `build/bench/CORNER/bench.json`, `reports/bench_CORNER.md` |
@@ -39,6 +39,8 @@ Each installs what is missing (Python 3.11 from Debian's packages, then `.venv` 
 | `python -m uvoc.stats.chain --fresh RUN [--depth D] [--corner C] [--lib GLOB]` | a chain run's `chain.csv`, written Liberty with sigma tables | OpenSTA's POCV arrivals of the same chain against the run, on stdout |
 | `python -m uvoc.stats.lvf_proofs points --seed S [--samples N] [--corner C] [--cells FILE] [--jobs N]` | stored plans and LVF runs, written Liberty with sigma tables | OpenSTA's sigma between the indices against a fresh run there, on stdout and in `build/lvf/CORNER/CELL/points.json` |
 | `python -m uvoc.stats.lvf_proofs bench --mc RUN [--corner C] [--lib GLOB]` | a run's `pocv.csv`, `build/bench/CORNER/bench.json`, written Liberty | the sigma tables at the bench point against `pocv.csv`, on stdout and in `bench_point.json` |
+| `python -m uvoc.stats.lvf_verdict cells --corner C --cells FILE [--name N] [--command TEXT]` | the proofs' figures, `signoff/pending` | the cells that keep their sigma tables, `build/lib/CORNER/without_sigma.txt`, `build/lvf/CORNER/verdict.json` |
+| `python -m uvoc.stats.lvf_verdict transition --corners C,... --cells FILE` | the figures of the proof between the indices, `signoff/pending` | the slew sigma between the indices, a listed miss |
 | `python -m uvoc.stats.lvf_report --corners C,... --cells FILE --command TEXT --output FILE` | `sigma.csv`, `lvf.json` and the proofs' figures | `reports/lvf.md` |
 | `uvoc ring CELL --stages N --side PIN=V,... [--corner C] [--library KIT]` | kit netlist, written Liberty of the corner | simulated and predicted period on stdout, `build/ring/` |
 | `uvoc locate PERIODS.csv [--report FILE] [--jobs N]` | measured periods, extracted ring netlists | S and K on stdout, the report with `--report` |
@@ -54,7 +56,7 @@ Each installs what is missing (Python 3.11 from Debian's packages, then `.venv` 
 
 `uvoc bench` simulates the written capacitance of xnor2_1 A and the `max_capacitance` of xnor2_1 Y by default. Where the library does not hold xnor2_1, it takes the first input by name of the first cell by name whose twin drives from one output on both edges, and the first output by name in `limits.json`, and it prints the pins that it took. A pin given with `--capacitance` or `--limit` that is not in the library, or that is not written as CELL:PIN, stops the command.
 
-`uvoc check` holds every written Liberty file against what it was made from: every index of every table equals the cell's grid, every entry equals its stored point (the default group's entry the point of the slowest condition), every stored group is written once, every `timing_sense` equals the sense that the arcs of the netlist give the group, and every `sdf_cond` is the SDF form of its group's `when`. Every input's `capacitance`, `rise_capacitance` and `fall_capacitance` equal the means of its stored charge points, and every output's `max_capacitance` equals the load in `limits.json` beside the file, read in the file's `capacitive_load_unit`; a missing or garbled `limits.json` stops the check. Every `normalized_driver_waveform` group equals, row by row, the twin waveform that the writer took from `waveforms.json` beside the cell's points: its `index_1` the stored slews, its `index_2` the stored normalized voltages and each row of values the stored times. A stored waveform that is not written, a written one that is not stored and one written twice are findings, and every input's `driver_waveform_rise` and `driver_waveform_fall` must name its own group. A missing or garbled `waveforms.json` stops the check. The sigma tables of a cell with an LVF run are held to its stored samples as Monte Carlo, LVF sigma tables describes. A written value must equal its stored one within a relative 1e-6, which the seven significant digits of the writer meet. It exits 1 on any finding and 2 on a file or point that cannot be read.
+`uvoc check` holds every written Liberty file against what it was made from: every index of every table equals the cell's grid, every entry equals its stored point (the default group's entry the point of the slowest condition), every stored group is written once, every `timing_sense` equals the sense that the arcs of the netlist give the group, and every `sdf_cond` is the SDF form of its group's `when`. Every input's `capacitance`, `rise_capacitance` and `fall_capacitance` equal the means of its stored charge points, and every output's `max_capacitance` equals the load in `limits.json` beside the file, read in the file's `capacitive_load_unit`; a missing or garbled `limits.json` stops the check. Every `normalized_driver_waveform` group equals, row by row, the twin waveform that the writer took from `waveforms.json` beside the cell's points: its `index_1` the stored slews, its `index_2` the stored normalized voltages and each row of values the stored times. A stored waveform that is not written, a written one that is not stored and one written twice are findings, and every input's `driver_waveform_rise` and `driver_waveform_fall` must name its own group. A missing or garbled `waveforms.json` stops the check. The sigma tables of a cell with an LVF run are held to its stored samples as Monte Carlo, LVF sigma tables describes, and a cell that `without_sigma.txt` beside the file lists must carry none. A written value must equal its stored one within a relative 1e-6, which the seven significant digits of the writer meet. It exits 1 on any finding and 2 on a file or point that cannot be read.
 
 ## Package layout
 
@@ -114,7 +116,7 @@ The configuration signs off the nine cells at tt_025C_1v80. Every sign-off confi
 
 The configuration plants seven faults in copies of the project. Four are patches of the writer under `tests/faults/`, rebuilt by `tests/faults/write_tt` from the stored points in seconds. `tests/faults/a221oi_1_a2_length` writes a copy of the kit netlist of a221oi_1 with its A2 pull-down twice as long and characterises that cell alone from it. The last two rewrite one driver waveform of the written library with `tests/faults/driver_waveform`, and signoff runs `uvoc check` in the copy, which must report it.
 
-A release is signed off by `signoff run signoff/release.toml`, which includes the same locked limits and lists eighteen corners with their process, supply, temperature and split Liberty: the fifteen of `uvoc char --corners tt,ss,ff,sf,fs --temps -40,27,85` and the kit-only tt_025C_1v80, ss_100C_1v60 and ff_100C_1v95. `scripts/release` builds it: it runs `uvoc char` on the nine cells at every corner with every core, measures the LVF sigma tables at tt_025C_1v80, ss_n40C_1v60 and ff_n40C_1v95 and writes them (see Monte Carlo, LVF sigma tables), looks up the delay-by-corner table from the libraries as written, runs `uvoc check` and `uvoc bench` at each corner and rewrites its library without the cells whose bench misses, simulates and predicts the ring periods at the five corners at 27 C, runs the LVF proofs and writes `reports/lvf.md`, then runs the release sign-off and writes `reports/release.md`. Points are kept under their keys, so an interrupted run resumes where it stopped. On a small machine the characterisation can be split into the commands of `uvoc char --plan`, run anywhere, after which `scripts/release` measures nothing again. A corner's library counts as released only when the verdict is SIGNOFF PASS. A cell or corner that misses is left out of `signoff/release.toml` and stands in `signoff/pending` by name with its measured error.
+A release is signed off by `signoff run signoff/release.toml`, which includes the same locked limits and lists eighteen corners with their process, supply, temperature and split Liberty: the fifteen of `uvoc char --corners tt,ss,ff,sf,fs --temps -40,27,85` and the kit-only tt_025C_1v80, ss_100C_1v60 and ff_100C_1v95. `scripts/release` builds it: it runs `uvoc char` on the nine cells at every corner with every core, measures the LVF sigma tables at tt_025C_1v80, ss_n40C_1v60 and ff_n40C_1v95 and writes them (see Monte Carlo, LVF sigma tables), looks up the delay-by-corner table from the libraries as written, runs `uvoc check` and `uvoc bench` at each corner and rewrites its library without the cells whose bench misses, simulates and predicts the ring periods at the five corners at 27 C, runs the LVF proofs, writes again without sigma tables every cell whose LVF proof misses and writes `reports/lvf.md`, then runs the release sign-off and writes `reports/release.md`. Points are kept under their keys, so an interrupted run resumes where it stopped. On a small machine the characterisation can be split into the commands of `uvoc char --plan`, run anywhere, after which `scripts/release` measures nothing again. A corner's library counts as released only when the verdict is SIGNOFF PASS. A cell or corner that misses is left out of `signoff/release.toml` and stands in `signoff/pending` by name with its measured error.
 
 | fault | planted by | caught by |
 |---|---|---|
@@ -351,6 +353,8 @@ CI runs these on xnor2_1 (`tests/cases/mc.txt`) at 100 samples each.
 
 `uvoc write` gives every timing group of a cell with `lvf.json` the tables `ocv_sigma_cell_rise`, `ocv_sigma_rise_transition`, `ocv_sigma_cell_fall` and `ocv_sigma_fall_transition`, with `sigma_type : "early_and_late"`, on the template `sigma_CELL` of the three slews and three loads. The sigmas are computed again from `samples.csv` under the keys of the current decks, so a missing sample or a changed deck stops the write with the group, point and sample named. A default group takes, at each point, the sigmas of the condition with the largest nominal delay there, the one whose entries its nominal tables carry. A cell carries the tables in all its groups or in none, and a sigma that is missing, not finite or negative is refused. OpenSTA 3.1 and Yosys read the split and the corner files without a warning.
 
+A cell named in `build/lib/CORNER/without_sigma.txt` is written without sigma tables, in its split file and in the corner library alike, whatever its LVF run holds. The file lists one cell a line, and a `#` starts a comment. `python -m uvoc.stats.lvf_verdict cells` writes it with the figure that missed beside each cell, and it may also be written by hand. A line of two names, a cell listed twice and a listed cell that the write does not write stop the write. A missing file lists no cell. The file stays in place for every later `uvoc write` and `uvoc char` of the corner until it is removed, and `scripts/release` removes it before it writes the tables that its proofs judge.
+
 `python -m uvoc.stats.chain --fresh RUN` checks the tables on a chain. For each cell in the run's `chain.csv` it writes the chain of `uvoc mc` as Verilog: a driver stage from an input port with the 10 ps ramp as its transition (6 ps between the slew thresholds), the chained stages on the same condition with the side pins tied, and one more stage as the last load. The groups that the constants do not select are disabled as for the ring (`uvoc/sta/groups.tcl`). A plain OpenSTA run gives the mean, and a second `sta` process with `sta::set_pocv_mode normal` and `sta::set_pocv_quantile 3`, set before the first timing update, gives the late and early arrivals. Switching the mode after a timing update ends OpenSTA 3.1 with a segmentation fault, and the runner fails a run ended by a signal (`tests/faults/pocv_after_update.patch` plants the switch in a copy, and `tests/test_chain_sta.py` holds that the run fails). OpenSTA adds the stage sigmas as a root sum of squares, so the chain's sigma from the input of stage 1 is the square root of the variance at the last output less that at the driver's output. Per launch edge the late derate (mean + 3 sigma) / mean and the early derate (mean - 3 sigma) / mean must be within 0.02 and 30% of the excess of the fresh run's.
 
 In CI the chain of inv_1 (sigmas of 100 samples, `--seed 28`) is checked against its own fresh run (`uvoc mc --cells tests/cases/lvf/cells.txt --samples 100 --seed 1028 --depth 1..11 --name fresh_inv_1`, which also measures the documents' bench of inv_1 for the bench-point proof below), and in the release the chain of xnor2_1 against the depth-11 chain run that CI makes for AOCV (seed 1007). The figures are those of `reports/lvf.md` (runs at 8777f87), and all eight pass.
@@ -366,11 +370,11 @@ The early derates mirror the late ones. OpenSTA's means are 3.0% (xnor2_1) to 9.
 
 OpenSTA looks each stage up at its mean input slew, while in the Monte Carlo chain each stage also sees the variation of its input slew. This was estimated with scripts outside the repository on the same samples: the fresh chain decks were run again with the slew of every stage output measured (their arrivals equal the stored ones in all 200 samples), and each stage's delay was moved by the slope of its nominal table times its input slew's departure from the mean. With the input slews held so, the chain sigma falls by 14.5% and 13.7% for inv_1 (rise and fall launch) and by 10.1% and 10.9% for xnor2_1, so the chain's sigma is 11% to 17% above the sum with held slews. OpenSTA does not come out low by that much, because the tables miss the stage sigmas at the chain's operating points by more. A fresh 100-sample run on one copy at the points of the middle stages (falling and rising input) gave 2.17 and 4.50 ps for xnor2_1, where the tables give 2.53 and 5.24 ps, and 0.69 and 1.28 ps for inv_1, where they give 0.81 and 1.12 ps. The held-slew chain sigma is also 7% to 18% below the root sum of squares of those single-copy sigmas (stage 1 taken at the middle stages' point), which points to the coupling of a stage and its load pin, absent from both the tables and OpenSTA. Each of these sigmas carries about 7% of sampling error.
 
-`uvoc check` holds every sigma table of a cell with `lvf.json`. Its `index_1` and `index_2` must equal the first, middle and last slew and load of the cell's grid, its `sigma_type` must be `early_and_late`, and its template must be one of input slew by output load. Each entry must equal, within the relative 1e-6 of every other entry, the standard deviation (ddof 1) that the check computes itself from the samples in `samples.csv` under the keys of the current decks. A default group's entry is that of the condition slowest at the point, as for its nominal entries. A negative entry, a table missing from a group or written twice, an `ocv_` table that uvoc does not write, and any sigma table in a cell without `lvf.json` are findings. A garbled or missing `samples.csv` or `lvf.json` and a sample missing for the current deck stop the check (exit 2).
+`uvoc check` holds every sigma table of a cell with `lvf.json`. Its `index_1` and `index_2` must equal the first, middle and last slew and load of the cell's grid, its `sigma_type` must be `early_and_late`, and its template must be one of input slew by output load. Each entry must equal, within the relative 1e-6 of every other entry, the standard deviation (ddof 1) that the check computes itself from the samples in `samples.csv` under the keys of the current decks. A default group's entry is that of the condition slowest at the point, as for its nominal entries. A negative entry, a table missing from a group or written twice, an `ocv_` table that uvoc does not write, and any sigma table in a cell without `lvf.json` or in a cell that `without_sigma.txt` beside the file lists are findings, and so is a listed cell that has no file there. A garbled or missing `samples.csv` or `lvf.json` and a sample missing for the current deck stop the check (exit 2).
 
 Three more proofs hold the tables, each against runs that share no deck seed with the tables' samples.
 
-`python -m uvoc.stats.lvf_proofs points --seed S` checks the tables between their indices. For each cell with an LVF run (or those of `--cells`) it takes the cell's slowest condition, by the centre entries of its delay tables, and two grid points: the grid index halfway through the first interval of both sigma axes, and the one halfway through the last (inv_1 at tt_025C_1v80: slew index 3 and load index 3, then slew index 8 and load index 9). A fresh run measures the condition there on one copy of the cell as `uvoc mc --lvf` does, with deck seeds from a stream of its own, and stores its samples in `build/lvf/CORNER/CELL/fresh/samples.csv`. OpenSTA reads the written library on one stage whose input port has the point's transition and whose outputs carry its load (`uvoc/sta/point.tcl`), once plain and once in POCV mode in a second `sta` process. The sigma is (late - mean) / 3 and (mean - early) / 3 of its arrival and output slew. Each delay sigma must be within 30% of the fresh one. The slew sigma is printed beside it and is not bounded, because a 3 by 3 table cannot follow it: where the output slew of a slow input follows the input, inv_1's rising output slew sigma is +118% and +78% off at the two points.
+`python -m uvoc.stats.lvf_proofs points --seed S` checks the tables between their indices. For each cell with an LVF run (or those of `--cells`) it takes the cell's slowest condition, by the centre entries of its delay tables, and two grid points: the grid index halfway through the first interval of both sigma axes, and the one halfway through the last (inv_1 at tt_025C_1v80: slew index 3 and load index 3, then slew index 8 and load index 9). A fresh run measures the condition there on one copy of the cell as `uvoc mc --lvf` does, with deck seeds from a stream of its own, and stores its samples in `build/lvf/CORNER/CELL/fresh/samples.csv`. OpenSTA reads the written library on one stage whose input port has the point's transition and whose outputs carry its load (`uvoc/sta/point.tcl`), once plain and once in POCV mode in a second `sta` process. The sigma is (late - mean) / 3 and (mean - early) / 3 of its arrival and output slew. Each delay sigma must be within 30% of the fresh one, and an error of exactly 30% passes. The slew sigma is printed beside it and is not bounded, because the issue bounds one sigma and a 3 by 3 table cannot follow the slew sigma: where the output slew of a slow input follows the input, inv_1's rising output slew sigma is +118% and +78% off at the two points. The comparison was first written as a bound on all four tables and then narrowed to the delay sigma, so it stays as a listed miss. `python -m uvoc.stats.lvf_verdict transition` reads the figures of this proof for the cells of the corners' libraries and prints every slew sigma. While one is over 30% it passes only if `lvf:transition-sigma-between-indices` stands in `signoff/pending`, and it fails without that row. Once every slew sigma is within 30%, it fails until the row is removed. CI runs it on inv_1 and `scripts/release` on the shipped cells of its three corners.
 
 `python -m uvoc.stats.lvf_proofs bench --mc RUN` looks up the delay sigma table of each arc and edge of the documents' bench (`build/bench/CORNER/bench.json`) at the bench's measured input slew and load, in the group of the bench's condition, and compares it with the sigma in the run's `pocv.csv` within 30%. The lookup is uvoc's bilinear interpolation. `tests/test_lvf_proofs.py` holds it, and OpenSTA's interpolation read through `point.tcl`, to a hand calculation on a 3 by 3 table whose entries all differ (`tests/cases/lvf/table/inv_1.lib`), at a point off the grid in both axes and at one in the last interval of both.
 
@@ -384,7 +388,7 @@ Three more proofs hold the tables, each against runs that share no deck seed wit
 | bench point against `pocv.csv` | 30% | -3.8%, +6.0% (fresh_inv_1) | +5.2%, +13.0%, -13.9%, +9.1% (seed 7) |
 | separate deck, rising and falling output | 30% | +25.5%, -8.5% | -9.6%, +19.1% |
 
-The figures are those of `reports/lvf.md`, written by `python -m uvoc.stats.lvf_report` from runs at 8777f87 of the CI commands on inv_1 and the same commands on xnor2_1. xnor2_1's falling delay sigma halfway through the first interval (0.122 ns, 1.14 fF) misses: OpenSTA gives 4.797 ps from the table and the fresh run 3.667 ps, while the two means agree within 0.4 ps. xnor2_1 has no tables in CI, so CI passes, but the release runs the proof on all nine cells and stops there unless the tables change. The tables of the first interval span a factor of 47 in slew (0.01 to 0.4665 ns), and the delay sigma is not linear across it. A trial at ss_n40C_1v60 at a35d5e9, on buf_1 characterised alone there (`uvoc char --cell buf_1 --corners ss --temps=-40`, then `uvoc mc --lvf --corner ss_n40C_1v60 --samples 100 --seed 28`, `uvoc bench`, a `uvoc mc` of its bench under seed 2028 and the three proofs as `scripts/release` runs them), misses as well. Its rising delay sigma is +43.1% off at the bench point (0.045 ns, 4.6 fF) and +35.3% off halfway through the first interval (0.079 ns, 2.5 fF), while the falling one is -4.5% and +6.4% off, and the last interval gives +26.9% and +4.2%. There the first slew interval spans 0.01 to 0.63 ns, across which the rising delay sigma grows from 2.8 ps to 34 ps at the lightest load, and linear interpolation overstates it at the fast end. The separate deck passes there (+7.7% and +0.8%, edges 2.86 times apart at 5 ns and 10 fF). A template of more than three values an axis would change the design of the tables and is not built.
+The figures are those of `reports/lvf.md`, written by `python -m uvoc.stats.lvf_report` from runs at 8777f87 of the CI commands on inv_1 and the same commands on xnor2_1. xnor2_1's falling delay sigma halfway through the first interval (0.122 ns, 1.14 fF) misses: OpenSTA gives 4.797 ps from the table and the fresh run 3.667 ps, while the two means agree within 0.4 ps. xnor2_1 has no tables in CI, so CI passes. The release will write xnor2_1 at tt_025C_1v80 without its tables unless the figures change (see below). The proofs run again at dc39e1a on the stored samples gave the same figures, and `reports/lvf.md` now holds that run with its verdict, which writes xnor2_1 without sigma tables. The tables of the first interval span a factor of 47 in slew (0.01 to 0.4665 ns), and the delay sigma is not linear across it. A trial at ss_n40C_1v60 at a35d5e9, on buf_1 characterised alone there (`uvoc char --cell buf_1 --corners ss --temps=-40`, then `uvoc mc --lvf --corner ss_n40C_1v60 --samples 100 --seed 28`, `uvoc bench`, a `uvoc mc` of its bench under seed 2028 and the three proofs as `scripts/release` runs them), misses as well. Its rising delay sigma is +43.1% off at the bench point (0.045 ns, 4.6 fF) and +35.3% off halfway through the first interval (0.079 ns, 2.5 fF), while the falling one is -4.5% and +6.4% off, and the last interval gives +26.9% and +4.2%. There the first slew interval spans 0.01 to 0.63 ns, across which the rising delay sigma grows from 2.8 ps to 34 ps at the lightest load, and linear interpolation overstates it at the fast end. The separate deck passes there (+7.7% and +0.8%, edges 2.86 times apart at 5 ns and 10 fF). A template of more than three values an axis would change the design of the tables and is not built. The proofs of that trial were run again at dc39e1a on its stored samples with the same figures, and `signoff/pending` lists buf_1 at ss_n40C_1v60 without sigma tables. The release's bench run `lvf_bench` numbers its decks over every shipped cell, so its bench-point figure for buf_1 will differ from the trial's, while the samples between the indices and the tables depend on buf_1 alone.
 
 `reports/lvf.md` gives per cell and corner the median and largest delay and slew sigma over mean, the ngspice CPU and wall time of the samples (from `lvf.json`, which records every run under its seed), and every proof's figures with the command and commit that made them. Its tt_025C_1v80 samples took 29.1 s of ngspice CPU for inv_1 and 233.0 s for xnor2_1, in 15.8 s and 119.1 s of wall time with `--jobs 2` (the report adds the reruns that found every sample stored).
 
@@ -397,12 +401,24 @@ CI measures the tables of inv_1 after its characterisation and writes the librar
 | fresh 100-sample run of the inv_1 bench and 11-stage chain | 28 s |
 | inv_1 chain in POCV mode against the fresh run | 2 s |
 | inv_1 sigma between the indices against a fresh run there | 11 s |
+| inv_1 slew sigma between the indices, a listed miss | 1.4 s (measured alone, 15:11 at a load average of 4.4) |
 | inv_1 sigma at the bench point against `pocv.csv` | 2 s |
 | sigma per edge against a separately written deck | 13 s |
 
-The built tests of `tests/test_check_sigma.py` add 23 s to the built tests part, and the unit tests of the proofs and the report less than a second. A whole run of `tests/run` with `UVOC_JOBS=2` passed at c9f5797, with the samples of these parts already stored.
+The built tests of `tests/test_check_sigma.py` add 23 s to the built tests part, to which the test that writes inv_1 without its tables and checks it adds 4.4 s (run alone, with pytest's start), and the unit tests of the proofs, the verdict and the report less than two seconds. A whole run of `tests/run` with `UVOC_JOBS=2` passed at c9f5797, with the samples of these parts already stored.
 
-`scripts/release` runs `uvoc mc --lvf` on the nine cells at tt_025C_1v80, ss_n40C_1v60 and ff_n40C_1v95 right after the characterisation, and writes those libraries, so that `uvoc check`, the documents' bench, the final write and the release sign-off all see the tables. After the libraries are shipped it runs, at each of the three corners, a `uvoc mc` of the shipped cells' benches (seed 2028, run `lvf_bench`) with the bench-point proof on it, the between-index proof (seed 1028) and the separate deck, and at tt_025C_1v80 the fresh depth-11 chain run of seed 1007 with the chain proof of xnor2_1. A proof that misses stops the release before its sign-off, and `reports/lvf.md` is written last. The release has not been run with the tables. Its samples in `liberty/` were made ahead of it: buf_1 characterised alone at ss_n40C_1v60 and ff_n40C_1v95 gave split files equal to the committed samples, and `uvoc mc --lvf --samples 100 --seed 28` then added its tables (61.6 s and 40.8 s of ngspice CPU). A cell's samples and tables do not depend on the other cells of the run, so the release should write the same files.
+`scripts/release` runs `uvoc mc --lvf` on the nine cells at tt_025C_1v80, ss_n40C_1v60 and ff_n40C_1v95 right after the characterisation, and writes those libraries, so that `uvoc check`, the documents' bench, the final write and the release sign-off all see the tables. After the libraries are shipped it runs, at each of the three corners, a `uvoc mc` of the shipped cells' benches (seed 2028, run `lvf_bench`) with the bench-point proof on it, the between-index proof (seed 1028) and the separate deck, and at tt_025C_1v80 the fresh depth-11 chain run of seed 1007 with the chain proof of xnor2_1. Each proof runs on the library as written with every shipped cell's tables, the chain proof included, and the figures of an earlier run are removed first. A proof that cannot run (exit 2, or the separate deck without its figures) stops the release. A proof that misses does not.
+
+`python -m uvoc.stats.lvf_verdict cells` then judges every shipped cell of the corner from the figures of its own proofs under `build/lvf/CORNER/`: between the indices, at the bench point, the separate deck where that deck took one of its groups, and the chain where one was run on it. A cell holds the tables of all its groups or of none, so a cell with any bounded figure that missed is listed in `without_sigma.txt` with those figures, and the verdict with every proof's count of misses is kept in `build/lvf/CORNER/verdict.json`. The release then writes the corner again from `shipped.txt`, so the listed cells lose their tables in the split files and the corner library alike, and runs `uvoc check` on it. Each cell left out must stand in `signoff/pending` as `release:lvf:CELL/CORNER` with its figures, and the verdict prints the row that it expects. A listed cell that passes every proof, and a row of the corner whose cell was not proven there, fail the step until the row is removed. A failed step sets the release's exit status, as a missing row of the bench does, and the sign-off still runs. `reports/lvf.md` is written last and shows which cells keep their tables, the figures that left the others out, and, where the chained cell lost its tables, that the chain proof ran on tables that the shipped library does not carry.
+
+| figure | file |
+|---|---|
+| the cells left out of LVF at a corner, one a line, the missed figures as a comment | `build/lib/CORNER/without_sigma.txt` |
+| every judged cell, whether it keeps its tables, each proof's misses with command and commit | `build/lvf/CORNER/verdict.json` |
+| one proof's rows of one cell | `build/lvf/CORNER/CELL/points.json`, `bench_point.json`, `chain.json` |
+| the separate deck's rows and its cell | `build/lvf/CORNER/second_deck.json` |
+
+The release has not been run with the tables. Its samples in `liberty/` were made ahead of it: buf_1 characterised alone at ss_n40C_1v60 and ff_n40C_1v95 gave split files equal to the committed samples, and `uvoc mc --lvf --samples 100 --seed 28` then added its tables (61.6 s and 40.8 s of ngspice CPU). At ss_n40C_1v60 its proofs miss, so the committed sample is the split file that `uvoc write` gives once the verdict lists buf_1 there, which equals the earlier sample less its sigma template and tables. No proof has been run at ff_n40C_1v95, where the sample keeps its tables. A cell's samples and tables do not depend on the other cells of the run, so the release should write the same files.
 
 ## Ring
 
@@ -447,7 +463,7 @@ The two ring kinds of `tests/fixtures/locate/` are 11-stage rings of xnor2_1 (B 
 
 ## Results
 
-`reports/tt_025C_1v80.md` holds the figures of the last CI-style run: the sign-off verdict, the worst delay and slew errors on and between grid points against signoff's own ngspice runs, the median error against the kit's tables with a histogram per cell (the error of every kit table entry that signoff compared, in 5% bins, from signoff's `models/reference.CORNER.csv`), the timed-path errors, the points measured with their CPU time, and the wall time of each part. It is written by `python -m uvoc.report tt_025C_1v80` and names the command and commit of its run. `reports/bench_tt_025C_1v80.md` holds the documents' bench of the same run, per arc and edge, and the pin-capacitance comparison. `reports/release.md` holds the release run of `scripts/release`: the verdict of the release sign-off, per corner the worst delay and slew errors on and between grid points and the kit median, the rise and fall delay of one arc of each cell at every corner (looked up at the middle of the cell's tt_025C_1v80 grid, rows by temperature and from ss to ff, with the pairs out of order; `tests/test_release.py` holds that ss is the slowest and ff the fastest at each temperature on the committed table), the documents' bench and the `max_capacitance` simulation, the cells left out, the points with their CPU and wall time, and the error histograms against the kit's tables of every kit corner. It is written by `python -m uvoc.release` and names the command and commit of its run, and `reports/bench_CORNER.md` holds each corner's bench. `reports/release_hdll.md` holds the release run of the hdll twins, by `scripts/release --library sky130_fd_sc_hdll`, in the same form with the arcs items and the twins left out per corner and without the delay-by-corner table, followed by the hd cells beside their twins (see The hdll kit). `reports/bench_sky130_fd_sc_hdll_CORNER.md` holds the bench of each of its corners. `reports/lvf.md` holds the LVF sigma tables with their proofs' figures, by `python -m uvoc.stats.lvf_report` (see Monte Carlo, LVF sigma tables). `reports/mc_tt_025C_1v80.md` holds the Monte Carlo run of the user's command on the six cells (per arc and edge the mean, sigma and sigma/mean, and `aocv.txt` and `ring_derate.txt` as written), by `python -m uvoc.stats.report`. `reports/ring_tt_025C_1v80.md` holds the ring periods, simulated and predicted, by `python -m uvoc.ring.report`, `reports/ring_derate_tt_025C_1v80.md` the ring derate of the six-cell run against a fresh ring run, by `python -m uvoc.ring.derate`, and `reports/ring_corners.md` the ring periods at the five release corners at 27 C, by `python -m uvoc.ring.report --corners`. `reports/ring_study_xnor2_1_3.md`, `reports/ring_study_xnor2_1_11.md` and `reports/ring_study_o2bb2ai_1_3.md` hold the stage studies of three rings, by `python -m uvoc.ring.study`. `reports/paths_tt_025C_1v80.md` holds the timed paths of the three mapped designs and path6, and `reports/paths_tt_n40C_1v80.md` those of path6 at tt_n40C_1v80, by `uvoc path --report`, and `reports/pin_states_tt_025C_1v80.md` the input charge of every pin in every side state, by `python -m uvoc.char.states`. `liberty/` holds written libraries as samples, two for tt (nand3b_4 without sigma tables, inv_1 with them), buf_1 with sigma tables at ss_n40C_1v60 and ff_n40C_1v95, and buf_1 at fs_027C_1v80 (an `unlike_kit` corner). Each is a copy of one split file, `liberty/CELL__CORNER.lib` of `build/lib/CORNER/CELL.lib`, and signoff holds it to the build as a `[[rebuilt]]` view (see Sign-off). When the tables move, the sample is replaced by a copy of the new build.
+`reports/tt_025C_1v80.md` holds the figures of the last CI-style run: the sign-off verdict, the worst delay and slew errors on and between grid points against signoff's own ngspice runs, the median error against the kit's tables with a histogram per cell (the error of every kit table entry that signoff compared, in 5% bins, from signoff's `models/reference.CORNER.csv`), the timed-path errors, the points measured with their CPU time, and the wall time of each part. It is written by `python -m uvoc.report tt_025C_1v80` and names the command and commit of its run. `reports/bench_tt_025C_1v80.md` holds the documents' bench of the same run, per arc and edge, and the pin-capacitance comparison. `reports/release.md` holds the release run of `scripts/release`: the verdict of the release sign-off, per corner the worst delay and slew errors on and between grid points and the kit median, the rise and fall delay of one arc of each cell at every corner (looked up at the middle of the cell's tt_025C_1v80 grid, rows by temperature and from ss to ff, with the pairs out of order; `tests/test_release.py` holds that ss is the slowest and ff the fastest at each temperature on the committed table), the documents' bench and the `max_capacitance` simulation, the cells left out, the points with their CPU and wall time, and the error histograms against the kit's tables of every kit corner. It is written by `python -m uvoc.release` and names the command and commit of its run, and `reports/bench_CORNER.md` holds each corner's bench. `reports/release_hdll.md` holds the release run of the hdll twins, by `scripts/release --library sky130_fd_sc_hdll`, in the same form with the arcs items and the twins left out per corner and without the delay-by-corner table, followed by the hd cells beside their twins (see The hdll kit). `reports/bench_sky130_fd_sc_hdll_CORNER.md` holds the bench of each of its corners. `reports/lvf.md` holds the LVF sigma tables with their proofs' figures, by `python -m uvoc.stats.lvf_report` (see Monte Carlo, LVF sigma tables). `reports/mc_tt_025C_1v80.md` holds the Monte Carlo run of the user's command on the six cells (per arc and edge the mean, sigma and sigma/mean, and `aocv.txt` and `ring_derate.txt` as written), by `python -m uvoc.stats.report`. `reports/ring_tt_025C_1v80.md` holds the ring periods, simulated and predicted, by `python -m uvoc.ring.report`, `reports/ring_derate_tt_025C_1v80.md` the ring derate of the six-cell run against a fresh ring run, by `python -m uvoc.ring.derate`, and `reports/ring_corners.md` the ring periods at the five release corners at 27 C, by `python -m uvoc.ring.report --corners`. `reports/ring_study_xnor2_1_3.md`, `reports/ring_study_xnor2_1_11.md` and `reports/ring_study_o2bb2ai_1_3.md` hold the stage studies of three rings, by `python -m uvoc.ring.study`. `reports/paths_tt_025C_1v80.md` holds the timed paths of the three mapped designs and path6, and `reports/paths_tt_n40C_1v80.md` those of path6 at tt_n40C_1v80, by `uvoc path --report`, and `reports/pin_states_tt_025C_1v80.md` the input charge of every pin in every side state, by `python -m uvoc.char.states`. `liberty/` holds written libraries as samples, two for tt (nand3b_4 without sigma tables, inv_1 with them), buf_1 at ss_n40C_1v60 (without sigma tables, because its LVF proofs miss there) and ff_n40C_1v95 (with them), and buf_1 at fs_027C_1v80 (an `unlike_kit` corner). Each is a copy of one split file, `liberty/CELL__CORNER.lib` of `build/lib/CORNER/CELL.lib`, and signoff holds it to the build as a `[[rebuilt]]` view (see Sign-off). When the tables move, the sample is replaced by a copy of the new build.
 
 ## Performance
 
