@@ -243,11 +243,11 @@ def test_pending_rows_and_comments(tmp_path):
 
 # the slew sigma between the indices
 
-def transition(build, capsys, pending):
+def transition(build, capsys, pending, some=False):
     (build / "cells.txt").write_text(f"{INV}\n{BUF}\n")
     (build / "pending").write_text(OTHER_ROWS + pending)
     code = lvf_verdict.main(["transition", "--corners", CORNER.name, "--cells", str(build / "cells.txt"),
-                             "--pending", str(build / "pending")])
+                             "--pending", str(build / "pending")] + (["--some"] if some else []))
     out, err = capsys.readouterr()
     return code, out, err
 
@@ -289,6 +289,18 @@ def test_every_slew_sigma_within_the_bound(build, capsys, pending, code, line):
     proofs(build, BUF, points=slew_rows(BUF, 1.0, 1.0))
     found, out, err = transition(build, capsys, pending)
     assert found == code and line in out, out + err
+
+
+@pytest.mark.parametrize("first, code", [(13.0, 0), (13.001, 1)])
+def test_some_of_the_release_corners_keep_the_listed_row(build, capsys, first, code):
+    proofs(build, INV, points=slew_rows(INV, first, 7.0, fresh=10.0))
+    proofs(build, BUF, points=slew_rows(BUF, 1.0, 1.0))
+    found, out, err = transition(build, capsys, "", some=True)
+    assert found == code, out + err
+    found, out, err = transition(build, capsys, f"{lvf_verdict.TRANSITION_ROW}   over 30%\n", some=True)
+    assert found == 0, out + err
+    if first == 13.0:
+        assert f"{lvf_verdict.TRANSITION_ROW} stays in signoff/pending for the corners not run here" in out
 
 
 def test_the_slew_sigma_takes_the_cells_of_the_library(build, capsys):

@@ -264,12 +264,15 @@ def transition_rows(corners, cells):
     return rows
 
 
-def transition_verdict(rows, listed):
+def transition_verdict(rows, listed, some=False):
     """(exit code, lines): a slew sigma over 30% passes only as the listed miss, and the listed row must
-    leave the pending list once every slew sigma is within 30%."""
+    leave the pending list once every slew sigma is within 30%, unless the corners are some of the
+    release's only."""
     over = [row for row in rows if not row["passed"]]
     if not over:
         lines = [f"slew sigma between the indices: all {len(rows)} within {BOUND}"]
+        if listed and some:
+            return 0, lines + [f"{TRANSITION_ROW} stays in signoff/pending for the corners not run here"]
         if listed:
             return 1, lines + [f"{TRANSITION_ROW} passes everywhere but stands in signoff/pending: remove the row"]
         return 0, lines
@@ -307,6 +310,8 @@ def main(argv=None):
     transition.add_argument("--corners", required=True, metavar="C,...")
     transition.add_argument("--cells", action="append", metavar="FILE", required=True)
     transition.add_argument("--pending", default=PENDING)
+    transition.add_argument("--some", action="store_true",
+                            help="the corners are some of the release's, so a pass here leaves the listed row")
     args = parser.parse_args(argv)
     line = "python -m uvoc.stats.lvf_verdict " + " ".join(argv if argv is not None else sys.argv[1:])
     try:
@@ -316,7 +321,7 @@ def main(argv=None):
             corners = [kit.parse_corner(name.strip()) for name in args.corners.split(",") if name.strip()]
             found = transition_rows(corners, names)
             print_transition(found)
-            code, lines = transition_verdict(found, TRANSITION_ROW in rows)
+            code, lines = transition_verdict(found, TRANSITION_ROW in rows, args.some)
             print("\n".join(lines))
             return code
         corner = kit.parse_corner(args.corner)

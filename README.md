@@ -374,7 +374,7 @@ OpenSTA looks each stage up at its mean input slew, while in the Monte Carlo cha
 
 Three more proofs hold the tables, each against runs that share no deck seed with the tables' samples.
 
-`python -m uvoc.stats.lvf_proofs points --seed S` checks the tables between their indices. For each cell with an LVF run (or those of `--cells`) it takes the cell's slowest condition, by the centre entries of its delay tables, and two grid points: the grid index halfway through the first interval of both sigma axes, and the one halfway through the last (inv_1 at tt_025C_1v80: slew index 3 and load index 3, then slew index 8 and load index 9). A fresh run measures the condition there on one copy of the cell as `uvoc mc --lvf` does, with deck seeds from a stream of its own, and stores its samples in `build/lvf/CORNER/CELL/fresh/samples.csv`. OpenSTA reads the written library on one stage whose input port has the point's transition and whose outputs carry its load (`uvoc/sta/point.tcl`), once plain and once in POCV mode in a second `sta` process. The sigma is (late - mean) / 3 and (mean - early) / 3 of its arrival and output slew. Each delay sigma must be within 30% of the fresh one, and an error of exactly 30% passes. The slew sigma is printed beside it and is not bounded, because the issue bounds one sigma and a 3 by 3 table cannot follow the slew sigma: where the output slew of a slow input follows the input, inv_1's rising output slew sigma is +118% and +78% off at the two points. The comparison was first written as a bound on all four tables and then narrowed to the delay sigma, so it stays as a listed miss. `python -m uvoc.stats.lvf_verdict transition` reads the figures of this proof for the cells of the corners' libraries and prints every slew sigma. While one is over 30% it passes only if `lvf:transition-sigma-between-indices` stands in `signoff/pending`, and it fails without that row. Once every slew sigma is within 30%, it fails until the row is removed. CI runs it on inv_1 and `scripts/release` on the shipped cells of its three corners.
+`python -m uvoc.stats.lvf_proofs points --seed S` checks the tables between their indices. For each cell with an LVF run (or those of `--cells`) it takes the cell's slowest condition, by the centre entries of its delay tables, and two grid points: the grid index halfway through the first interval of both sigma axes, and the one halfway through the last (inv_1 at tt_025C_1v80: slew index 3 and load index 3, then slew index 8 and load index 9). A fresh run measures the condition there on one copy of the cell as `uvoc mc --lvf` does, with deck seeds from a stream of its own, and stores its samples in `build/lvf/CORNER/CELL/fresh/samples.csv`. OpenSTA reads the written library on one stage whose input port has the point's transition and whose outputs carry its load (`uvoc/sta/point.tcl`), once plain and once in POCV mode in a second `sta` process. The sigma is (late - mean) / 3 and (mean - early) / 3 of its arrival and output slew. Each delay sigma must be within 30% of the fresh one, and an error of exactly 30% passes. The slew sigma is printed beside it and is not bounded, because the issue bounds one sigma and a 3 by 3 table cannot follow the slew sigma: where the output slew of a slow input follows the input, inv_1's rising output slew sigma is +118% and +78% off at the two points. The comparison was first written as a bound on all four tables and then narrowed to the delay sigma, so it stays as a listed miss. `python -m uvoc.stats.lvf_verdict transition` reads the figures of this proof for the cells of the corners' libraries and prints every slew sigma. While one is over 30% it passes only if `lvf:transition-sigma-between-indices` stands in `signoff/pending`, and it fails without that row. Once every slew sigma is within 30%, it fails until the row is removed. CI runs it on inv_1 and `scripts/release` on the shipped cells of its three corners. A release of fewer corners gives `--some`, with which a slew sigma within 30% everywhere it looked leaves the row in place.
 
 `python -m uvoc.stats.lvf_proofs bench --mc RUN` looks up the delay sigma table of each arc and edge of the documents' bench (`build/bench/CORNER/bench.json`) at the bench's measured input slew and load, in the group of the bench's condition, and compares it with the sigma in the run's `pocv.csv` within 30%. The lookup is uvoc's bilinear interpolation. `tests/test_lvf_proofs.py` holds it, and OpenSTA's interpolation read through `point.tcl`, to a hand calculation on a 3 by 3 table whose entries all differ (`tests/cases/lvf/table/inv_1.lib`), at a point off the grid in both axes and at one in the last interval of both.
 
