@@ -16,6 +16,14 @@ from uvoc.liberty import check
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNER = "tt_025C_1v80"
 SPLIT = os.path.join(ROOT, "build", "lib", CORNER)
+
+
+def copy_split(cell, folder):
+    """One cell's split file with limits.json, and without_sigma.txt of that cell where the build lists it."""
+    for name in (f"{cell}.lib", "limits.json"):
+        shutil.copy(os.path.join(SPLIT, name), folder)
+    if cell in check.lvf.read_without_sigma(SPLIT):
+        pathlib.Path(folder, check.lvf.WITHOUT_SIGMA).write_text(f"{cell}\n")
 FAULTS = os.path.join(ROOT, "tests", "faults")
 
 
@@ -368,8 +376,7 @@ FA = "sky130_fd_sc_hd__fa_1"
 @pytest.fixture(scope="module")
 def fa_plan(tmp_path_factory):
     folder = tmp_path_factory.mktemp("fa")
-    for name in (f"{FA}.lib", "limits.json"):
-        shutil.copy(os.path.join(SPLIT, name), folder)
+    copy_split(FA, folder)
     calls = []
     check_cell = check.check_cell
 
@@ -529,8 +536,7 @@ def waveform_block(text, name):
 @pytest.fixture(scope="module")
 def xnor_plan(tmp_path_factory):
     folder = tmp_path_factory.mktemp("xnor")
-    for name in (f"{XNOR}.lib", "limits.json"):
-        shutil.copy(os.path.join(SPLIT, name), folder)
+    copy_split(XNOR, folder)
     calls = []
     check_cell = check.check_cell
 
@@ -689,8 +695,7 @@ def test_stored_waveforms_missing_or_garbled(tmp_path, monkeypatch, capsys, edit
     shutil.copytree(source, stored, ignore=shutil.ignore_patterns("w[0-9]*"))
     folder = tmp_path / "lib"
     folder.mkdir()
-    for name in (f"{XNOR}.lib", "limits.json"):
-        shutil.copy(os.path.join(SPLIT, name), folder)
+    copy_split(XNOR, folder)
     monkeypatch.chdir(tmp_path)
     assert cli.main(["check", "--corner", CORNER, "--lib", str(folder)]) == 0
     capsys.readouterr()

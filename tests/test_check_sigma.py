@@ -14,6 +14,8 @@ from uvoc.char import tables
 from uvoc.char.tables import Sigma, Timing
 from uvoc.liberty import check
 
+from test_check import copy_split
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNER = "tt_025C_1v80"
 SPLIT = os.path.join(ROOT, "build", "lib", CORNER)
@@ -220,8 +222,7 @@ def sigma_span(text, name, occurrence=0):
 @pytest.fixture(scope="module")
 def inv_plan(tmp_path_factory):
     folder = tmp_path_factory.mktemp("inv")
-    for name in (f"{INV}.lib", "limits.json"):
-        shutil.copy(os.path.join(SPLIT, name), folder)
+    copy_split(INV, folder)
     calls = []
     check_cell = check.check_cell
 
