@@ -30,7 +30,7 @@ Each installs what is missing (Python 3.11 from Debian's packages, then `.venv` 
 | `uvoc extract CELL... [--jobs N]` | the kit's Magic views | `build/extract/CELL.sp` |
 | `uvoc char --cells FILE --corners P,... --temps T,... [--vdd V] [--stage twin\|ramp] [--jobs N] [--plan] [--flavour extracted] [--library KIT]` | arcs, grids | `build/char/CORNER/CELL/points.csv`, then Liberty |
 | `uvoc write --corner CORNER [--vdd V] [--library KIT]` | stored points and LVF samples, `without_sigma.txt` | `build/lib/CORNER/CELL.lib`, `build/lib/CORNER.lib` |
-| `uvoc check --corner CORNER [--vdd V] [--lib FOLDER] [--library KIT]` | written split Liberty, stored points and LVF samples, grids, arcs | findings on stdout |
+| `uvoc check --corner CORNER [--vdd V] [--lib FOLDER] [--library KIT]` | written split Liberty with `without_sigma.txt` beside it, stored points and LVF samples, grids, arcs | findings on stdout |
 | `uvoc path --design FILE.v [--lib GLOB] [--corner CORNER] [--worst N] [--slew PS]` | mapped structural netlists, written Liberty | OpenSTA's worst paths of each launch edge against ngspice, with a sensitising vector each |
 | `uvoc bench --corner CORNER [--capacitance CELL:PIN] [--limit CELL:PIN] [--jobs N] [--library KIT]` | written split Liberty, driver waveforms | `build/bench/CORNER/bench.json`, `reports/bench_CORNER.md` |
 | `uvoc mc --samples N --seed S --depth 1..D [--cells FILE] [--chain CELL,...] [--no-arcs\|--no-chain] [--extra-depths D,...] [--name RUN] [--library KIT]` | written Liberty and driver waveforms of the corner | `build/mc/CORNER/RUN/pocv.csv`, `pocv.ocvm`, `aocv.txt`, `ring_derate.txt`, `chain.csv` |
