@@ -220,6 +220,19 @@ def test_a_missing_or_garbled_figure_stops_the_verdict(build, capsys, edit, mess
     assert listed is None
 
 
+@pytest.mark.parametrize("old, new, message", [('"misses": 0', '"misses": 1', "1 misses recorded"),
+                                              ('"passed": true', '"passed": 1', "output has no result"),
+                                              ('"cell": ', '"cells": ', "cannot read its figures")])
+def test_a_garbled_separate_deck_stops_the_verdict(build, capsys, old, new, message):
+    proofs(build, INV)
+    second_deck(build, INV, fall=(13.0, 14.0))
+    path = build / "build" / "lvf" / CORNER.name / "second_deck.json"
+    assert old in path.read_text()
+    path.write_text(path.read_text().replace(old, new, 1))
+    code, out, err, listed = run(build, capsys)
+    assert code == 2 and message in err, err
+
+
 def test_a_deck_of_a_cell_not_judged_stops_the_verdict(build, capsys):
     proofs(build, INV)
     second_deck(build, BUF)
