@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import random
 import shutil
 import subprocess
@@ -148,5 +149,6 @@ def test_planted_pocv_switch_after_an_update_ends_by_a_signal(tmp_path):
     result = subprocess.run([sys.executable, "-c", script], cwd=tmp_path, capture_output=True, text=True,
                             env=dict(os.environ, PYTHONPATH=str(tmp_path)))
     assert result.returncode == 1, result.stdout + result.stderr
-    assert "OpenSTA ended by signal 11" in result.stdout
+    # the signal differs between hosts (11 here, 6 on the CI machine); any signal fails the proof
+    assert re.search(r"OpenSTA ended by signal \d+;", result.stdout), result.stdout
     assert (tmp_path / "run" / "sta_plain.log").exists()
