@@ -439,6 +439,21 @@ def test_max_capacitance_changed(tmp_path, monkeypatch, capsys):
 
 
 @pytest.mark.built
+@pytest.mark.parametrize("factor", [1.0 + 1.1e-6, 1.0 - 1.1e-6])
+def test_limit_taken_at_another_transition(tmp_path, monkeypatch, capsys, factor):
+    folder = tmp_path / "lib"
+    shutil.copytree(SPLIT, folder)
+    limits = json.loads((folder / "limits.json").read_text())
+    transition = limits[f"{FA}/SUM"]["default_max_transition_ns"]
+    limits[f"{FA}/SUM"]["default_max_transition_ns"] = transition * factor
+    (folder / "limits.json").write_text(json.dumps(limits))
+    code, out, err = run_check(monkeypatch, capsys, str(folder))
+    assert code == 1
+    assert findings(out) == [f"{FA} SUM: limits.json takes max_capacitance at {transition * factor:.7g} ns, the "
+                             f"Liberty's default_max_transition is {transition:.7g} ns"]
+
+
+@pytest.mark.built
 @pytest.mark.parametrize("pin, name", [("CIN", "capacitance"), ("A", "fall_capacitance"),
                                        ("COUT", "max_capacitance")])
 def test_capacitance_attribute_missing(tmp_path, monkeypatch, fa_plan, pin, name):
@@ -480,6 +495,10 @@ def sum_as_text(limits):
     limits[f"{FA}/SUM"]["max_capacitance_pf"] = str(limits[f"{FA}/SUM"]["max_capacitance_pf"])
 
 
+def drop_transition(limits):
+    del limits[f"{FA}/COUT"]["default_max_transition_ns"]
+
+
 @pytest.mark.built
 @pytest.mark.parametrize("edit, message", [
     (None, "cannot read"),
@@ -487,14 +506,15 @@ def sum_as_text(limits):
     (lambda path: path.write_text("[]"), "not a table of outputs"),
     (drop_sum, f"no max_capacitance_pf for {FA}/SUM"),
     (sum_as_text, "is not a positive number"),
-], ids=["missing", "truncated", "list", "entry_dropped", "value_as_text"])
+    (drop_transition, f"{FA}/COUT: default_max_transition_ns None is not a positive number"),
+], ids=["missing", "truncated", "list", "entry_dropped", "value_as_text", "transition_dropped"])
 def test_limits_missing_or_garbled(tmp_path, monkeypatch, capsys, edit, message):
     folder = tmp_path / "lib"
     shutil.copytree(SPLIT, folder)
     limits = folder / "limits.json"
     if edit is None:
         limits.unlink()
-    elif edit in (drop_sum, sum_as_text):
+    elif edit in (drop_sum, sum_as_text, drop_transition):
         entries = json.loads(limits.read_text())
         edit(entries)
         limits.write_text(json.dumps(entries))

@@ -1,3 +1,4 @@
+import os
 import re
 
 import pytest
@@ -6,6 +7,7 @@ from uvoc import cli, kit
 from uvoc.char import plan, stage, twin, waveform
 from uvoc.kit import KitError
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 USER = "uvoc char --cells six.txt --corners tt,ss,ff,sf,fs --temps -40,27,85".split()[1:]
 
 
@@ -62,3 +64,60 @@ def test_deck_takes_the_section_of_its_process(kit_views, name):
     parameters = re.findall(r"parameters_fet_(\w+)\.spice", deck)
     assert parameters == [corner.process]
     assert [float(t) for t in re.findall(r"^\.temp\s+(\S+)", deck, re.M)] == [corner.temp]
+
+
+def test_supply_list_makes_a_corner_of_each_supply():
+    names = [c.name for c in corners("--corners", "tt,ss", "--temps", "25,-40", "--vdd", "1.40,1.60")]
+    assert names == ["tt_025C_1v40", "tt_025C_1v60", "tt_n40C_1v40", "tt_n40C_1v60",
+                     "ss_025C_1v40", "ss_025C_1v60", "ss_n40C_1v40", "ss_n40C_1v60"]
+
+
+@pytest.mark.parametrize("text, name", [("1.2", "tt_025C_1v20"), ("2.0", "tt_025C_2v00"), ("2", "tt_025C_2v00"),
+                                        ("1.95", "tt_025C_1v95")])
+def test_supply_written_with_two_decimals(text, name):
+    found = corners("--corners", "tt", "--temps", "25", "--vdd", text)
+    assert [c.name for c in found] == [name]
+    assert found[0].vdd == float(text) and kit.parse_corner(name).vdd == float(text)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("1.4,1.40", "--vdd 1.4,1.40: 1.40 given twice"),
+    ("1.6,1.4,1.6", "--vdd 1.6,1.4,1.6: 1.6 given twice"),
+    ("0", "--vdd 0: 0 is not a positive supply"),
+    ("1.4,0.0", "0.0 is not a positive supply"),
+    ("-1.2", "--vdd -1.2: -1.2 is not a positive supply"),
+    ("1.4,high", "--vdd 1.4,high: 'high' is not a supply"),
+    ("1.4,", "'' is not a supply"),
+    ("nan", "nan is not a positive supply"),
+    ("inf", "inf is not a positive supply"),
+    ("1.444", "1.444 has more than two decimals"),
+])
+def test_supply_list_refused_with_its_value(text, message):
+    with pytest.raises(KitError, match=re.escape(message)):
+        corners("--corners", "tt", "--temps", "25", "--vdd", text)
+
+
+def test_one_supply_keeps_the_corner_of_write_and_check():
+    assert plan.named_corners("tt_025C_1v80") == [kit.parse_corner("tt_025C_1v80")]
+    assert plan.named_corners("tt_025C_1v80", "1.4") == [kit.Corner("tt_025C_1v80", "tt", 25.0, 1.4)]
+    assert [c.name for c in plan.named_corners("ss_n40C_1v60", "1.20,1.60")] == ["ss_n40C_1v20", "ss_n40C_1v60"]
+    with pytest.raises(KitError, match="0 is not a positive supply"):
+        plan.named_corners("ss_n40C_1v60", "1.20,0")
+
+
+def test_plan_serves_every_supply(uvoc):
+    code, out, err = uvoc("char", "--cell", "inv_1", "--plan", "--vdd", "1.40,1.95", "--grids",
+                          os.path.join(ROOT, "uvoc", "grids", "sky130_fd_sc_hd.json"))
+    assert code == 0, err
+    assert out.splitlines() == [
+        "uvoc char --cell sky130_fd_sc_hd__inv_1 --corners tt --temps 25 --vdd 1.4 --stage twin --no-write",
+        "uvoc write --corner tt_025C_1v40",
+        "uvoc char --cell sky130_fd_sc_hd__inv_1 --corners tt --temps 25 --vdd 1.95 --stage twin --no-write",
+        "uvoc write --corner tt_025C_1v95"]
+
+
+def test_cli_refuses_a_repeated_supply(uvoc):
+    code, out, err = uvoc("char", "--cell", "inv_1", "--plan", "--vdd", "1.40,1.4")
+    assert code == 2 and "--vdd 1.40,1.4: 1.4 given twice" in err
+    code, out, err = uvoc("write", "--corner", "tt_025C_1v80", "--vdd", "-1.8")
+    assert code == 2 and "-1.8 is not a positive supply" in err

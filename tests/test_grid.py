@@ -4,7 +4,7 @@ import os
 import pytest
 
 from uvoc import kit
-from uvoc.char import grid, measure
+from uvoc.char import grid, measure, plan
 from uvoc.char.measure import MeasureError
 
 from conftest import NINE
@@ -251,3 +251,74 @@ def test_grid_statistics_not_a_record(tmp_path, text):
     path.write_text(text)
     with pytest.raises(MeasureError):
         grid.read_stats(str(path))
+
+
+def committed_grids(tmp_path):
+    path = tmp_path / "grids.json"
+    path.write_bytes(open(os.path.join(ROOT, "uvoc", "grids", "sky130_fd_sc_hd.json"), "rb").read())
+    return path
+
+
+def refine_adding_a_slew(started):
+    def refine(view, corner, header, slews, loads, folder, workers, log):
+        started.append((view.name, corner.name, list(slews), list(loads)))
+        return sorted(slews + [(slews[0] + slews[1]) / 2]), loads, [{"pass": 1, "misses": 1}], \
+            [effort(1, 2.0, 30.0, 120)]
+    return refine
+
+
+def test_own_entry_leaves_the_kit_entry_byte_for_byte(uvoc, tmp_path, monkeypatch):
+    path = committed_grids(tmp_path)
+    before = path.read_bytes()
+    started = []
+    monkeypatch.setattr(grid, "refine", refine_adding_a_slew(started))
+    cells = tmp_path / "one.txt"
+    cells.write_text("xnor2_1\n")
+    code, out, err = uvoc("grid", "--cells", str(cells), "--vdd", "1.40", "--own", "--grids", str(path))
+    assert code == 0, err
+    cell = "sky130_fd_sc_hd__xnor2_1"
+    kit_slews, kit_loads = measure.grid_for(json.loads(before), cell, "tt_025C_1v80")
+    assert started == [(cell, "tt_025C_1v40", kit_slews, kit_loads)]
+
+    after = json.loads(path.read_text())
+    own = after["cells"][cell].pop("tt_025C_1v40")
+    assert own["own"] is True and list(own["history"]) == ["tt_025C_1v40"]
+    assert own["slew"] == sorted(kit_slews + [(kit_slews[0] + kit_slews[1]) / 2]) and own["load"] == kit_loads
+    # the file without the own entry, written as uvoc grid writes it, is the committed file
+    assert (json.dumps(after, indent=1) + "\n").encode() == before
+
+    grids = measure.load_grids(str(path))
+    assert plan.corner_grid(grids, cell, kit.parse_corner("tt_025C_1v40")) == (own["slew"], own["load"])
+    assert plan.corner_grid(grids, cell, kit.parse_corner("tt_025C_1v80")) == (kit_slews, kit_loads)
+    assert plan.corner_grid(grids, cell, kit.parse_corner("tt_025C_1v60")) == (kit_slews, kit_loads)
+
+
+def test_own_entry_resumes_from_itself(uvoc, tmp_path, monkeypatch):
+    path = committed_grids(tmp_path)
+    started = []
+    monkeypatch.setattr(grid, "refine", refine_adding_a_slew(started))
+    cells = tmp_path / "one.txt"
+    cells.write_text("inv_1\n")
+    for _ in range(2):
+        code, out, err = uvoc("grid", "--cells", str(cells), "--vdd", "1.40", "--own", "--grids", str(path))
+        assert code == 0, err
+    assert len(started[1][2]) == len(started[0][2]) + 1
+    entry = json.loads(path.read_text())["cells"]["sky130_fd_sc_hd__inv_1"]["tt_025C_1v40"]
+    assert len(entry["slew"]) == len(started[0][2]) + 2 and entry["own"] is True
+
+
+def test_own_entry_at_a_kit_corner_is_refused(uvoc, tmp_path):
+    path = committed_grids(tmp_path)
+    cells = tmp_path / "one.txt"
+    cells.write_text("inv_1\n")
+    code, out, err = uvoc("grid", "--cells", str(cells), "--own", "--grids", str(path))
+    assert code == 2 and "--own: tt_025C_1v80 is a kit corner" in err
+    assert path.read_bytes() == open(os.path.join(ROOT, "uvoc", "grids", "sky130_fd_sc_hd.json"), "rb").read()
+
+
+@pytest.mark.parametrize("own", ["yes", False, 1, None])
+def test_own_entry_garbled(own):
+    entry = {"slew": [0.01, 0.1], "load": [0.001, 0.01]}
+    grids = {"cells": {"sky130_fd_sc_hd__inv_1": {"tt_025C_1v80": entry, "tt_025C_1v40": dict(entry, own=own)}}}
+    with pytest.raises(MeasureError, match="tt_025C_1v40: garbled grid entry"):
+        plan.corner_grid(grids, "sky130_fd_sc_hd__inv_1", kit.parse_corner("tt_025C_1v40"))

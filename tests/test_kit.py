@@ -147,3 +147,22 @@ def test_default_max_transition_of_the_kit_headers(corner, limit):
     # the ss files at low supplies set 5 or 10 ns, the rest 1.5 ns
     header = kit.kit_header(kit.kit_liberties()[corner])
     assert float(header["default_max_transition"]) == limit
+
+
+@pytest.mark.parametrize("names", [["ss_n40C_1v28", "ss_n40C_1v35", "ss_n40C_1v60"],
+                                   ["ss_n40C_1v60", "ss_n40C_1v35", "ss_n40C_1v28"]], ids=["rising", "falling"])
+@pytest.mark.parametrize("supply, chosen", [(1.30, "ss_n40C_1v28"), (1.33, "ss_n40C_1v35"), (1.20, "ss_n40C_1v28"),
+                                            (2.00, "ss_n40C_1v60")], ids=["between-low", "between-high", "below-both",
+                                                                          "above-both"])
+def test_header_of_a_supply_between_and_beyond_the_kit_files(names, supply, chosen):
+    # 1.30 V: 0.02 V from 1v28 and 0.05 V from 1v35; 1.33 V: 0.05 V and 0.02 V
+    assert kit.nearest_kit_corner(kit.corner_at("ss", -40, supply), names) == chosen
+
+
+@pytest.mark.parametrize("corner, chosen, limit", [
+    ("ss_n40C_1v20", "ss_n40C_1v28", 5.0), ("ff_n40C_2v00", "ff_n40C_1v95", 1.5), ("tt_025C_1v40", "tt_025C_1v80", 1.5),
+    ("tt_025C_1v95", "tt_025C_1v80", 1.5), ("sf_027C_1v40", "tt_025C_1v80", 1.5), ("fs_027C_1v40", "tt_025C_1v80", 1.5)])
+def test_release_supplies_take_the_nearest_kit_header(corner, chosen, limit):
+    assert kit.header_corner(kit.parse_corner(corner)) == chosen
+    header = kit.kit_header(kit.header_liberty(kit.parse_corner(corner)))
+    assert float(header["default_max_transition"]) == limit

@@ -45,6 +45,9 @@ def write_runs(corner, runs):
     write(os.path.join("build", "char", corner, "runs.jsonl"), "".join(json.dumps(r) + "\n" for r in runs))
 
 
+CAPACITANCE = {"cell": INV, "pin": "A", "edge": "rise", "error": 0.02, "passed": True}
+
+
 def write_set(arcs=None):
     bench_arcs = [{"delay_error": 0.012, "slew_error": -0.034, "load_window": [0.9, 1.1], "passed": True},
                   {"delay_error": -0.02, "slew_error": 0.01, "load_window": [0.95, 1.2], "passed": True}] \
@@ -55,7 +58,8 @@ def write_set(arcs=None):
                 f"{INV},A-Y,combinational,cell_rise,0 0,110,100\n{INV},A-Y,combinational,rise_transition,0 0,48,50\n"
     for corner in (TT, SS):
         write_runs(corner, [run(400, 150, 300.0, 60.0, 4), run(420, 250, 500.0, 90.0, 2)])
-        write(os.path.join("build", "bench", corner, "bench.json"), json.dumps({"arcs": bench_arcs, "limit": limit}))
+        write(os.path.join("build", "bench", corner, "bench.json"),
+              json.dumps({"arcs": bench_arcs, "capacitance": [CAPACITANCE], "limit": limit}))
         write(os.path.join("build", "signoff", "release", "models", f"reference.{corner}.csv"), reference)
     write(os.path.join("build", "signoff", "release", "report.json"), json.dumps(signoff()))
     write(os.path.join("signoff", "release.toml"), f'[[corner]]\nname = "{TT}"\n\n[[corner]]\nname = "{SS}"\n')
@@ -210,6 +214,69 @@ def test_leave_out_takes_the_cells_whose_bench_misses(tmp_path, monkeypatch):
                      "1 of them no single pin capacitance serves"]
     with open(os.path.join("build", "lib", TT, "shipped.txt")) as handle:
         assert handle.read() == f"{INV}\n"
+
+
+NAND = "sky130_fd_sc_hd__nand2_1"
+
+
+def bench_table_row(text, corner):
+    rows = [line for line in text.splitlines() if line.startswith(f"| {corner} | ") and "| inv_1 Y |" in line]
+    assert len(rows) == 1
+    return rows[0]
+
+
+def write_bench(corner, name, arcs, capacitance_passed=True, limit_passed=True):
+    limit = {"cell": INV, "output": "Y", "max_capacitance_pf": 0.1, "slew_ns": 1.5, "error": 0.0,
+             "passed": limit_passed}
+    write(os.path.join("build", "bench", corner, f"{name}.json"), json.dumps(
+        {"arcs": arcs, "capacitance": [dict(CAPACITANCE, passed=capacitance_passed)], "limit": limit}))
+
+
+@pytest.mark.parametrize("capacitance, limit, result", [(True, True, "pass"), (False, True, "miss"),
+                                                        (True, False, "miss")])
+def test_shipped_bench_is_the_whole_bench_where_no_cell_is_left_out(tmp_path, monkeypatch, capacitance, limit,
+                                                                      result):
+    monkeypatch.chdir(tmp_path)
+    write_set()
+    write_bench(SS, "bench", [bench_arc(INV, 0.02, -0.05, True)], capacitance, limit)
+    text = release.render([TT, SS], signoff(), "SIGNOFF PASS release", "scripts/release", "abc")
+    assert bench_table_row(text, SS).endswith(f"| {'pass' if limit else 'miss'} | {result} |")
+
+
+@pytest.mark.parametrize("capacitance, limit, result", [(True, True, "pass"), (False, True, "miss"),
+                                                        (True, False, "miss")])
+def test_shipped_bench_is_run_again_where_a_cell_is_left_out(tmp_path, monkeypatch, capacitance, limit, result):
+    monkeypatch.chdir(tmp_path)
+    write_set()
+    write_bench(SS, "bench", [bench_arc(INV, 0.02, -0.05, True), bench_arc(NAND, 0.05, -0.18, False)])
+    write_bench(SS, "shipped", [bench_arc(INV, 0.02, -0.05, True)], capacitance, limit)
+    text = release.render([TT, SS], signoff(), "SIGNOFF PASS release", "scripts/release", "abc")
+    assert bench_table_row(text, SS).endswith(f"| {result} |")
+    assert f"| {SS} | nand2_1 | 1 | +5.00% | -18.00% | 0 |" in text.splitlines()
+
+
+def test_shipped_bench_missing_or_holding_a_cell_left_out_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    write_set()
+    write_bench(SS, "bench", [bench_arc(INV, 0.02, -0.05, True), bench_arc(NAND, 0.05, -0.18, False)])
+    with pytest.raises(ReportError, match="shipped.json"):
+        release.render([TT, SS], signoff(), "SIGNOFF PASS release", "scripts/release", "abc")
+    write_bench(SS, "shipped", [bench_arc(INV, 0.02, -0.05, True), bench_arc(NAND, 0.05, -0.05, True)])
+    with pytest.raises(ReportError, match="holds sky130_fd_sc_hd__nand2_1, which the bench left out"):
+        release.render([TT, SS], signoff(), "SIGNOFF PASS release", "scripts/release", "abc")
+    write(os.path.join("build", "bench", SS, "shipped.json"), json.dumps({"arcs": [], "limit": {"passed": True}}))
+    with pytest.raises(ReportError, match="shipped.json"):
+        release.render([TT, SS], signoff(), "SIGNOFF PASS release", "scripts/release", "abc")
+
+
+def test_bench_without_capacitance_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    write_set()
+    found = json.loads(open(os.path.join("build", "bench", SS, "bench.json")).read())
+    del found["capacitance"]
+    write(os.path.join("build", "bench", SS, "bench.json"), json.dumps(found))
+    with pytest.raises(ReportError, match="capacitance"):
+        release.read_bench(SS)
 
 
 def test_leave_out_of_a_cell_not_characterised(tmp_path, monkeypatch):
@@ -429,9 +496,9 @@ def test_render_of_the_extracted_flavour_sets_both_flavours_side_by_side(tmp_pat
     monkeypatch.chdir(tmp_path)
     write_set()
     missed = [{"cell": INV, "delay_error": 0.02, "slew_error": -0.15, "load_window": None, "passed": False}]
+    limit = {"cell": INV, "output": "Y", "max_capacitance_pf": 0.1, "slew_ns": 1.5, "error": 0.0, "passed": True}
     write(os.path.join("build", "bench", TT, "bench.json"), json.dumps(
-        {"arcs": missed, "limit": {"cell": INV, "output": "Y", "max_capacitance_pf": 0.1, "slew_ns": 1.5,
-                                   "error": 0.0, "passed": True}}))
+        {"arcs": missed, "capacitance": [CAPACITANCE], "limit": limit}))
     extracted_figures = {f"kit_median_error_{TT}_extracted_pct": 3.25, f"kit_median_error_{SS}_extracted_pct": 6.5}
     for corner in (TT, SS):
         write(os.path.join("build", "char", "extracted", corner, "runs.jsonl"),
@@ -471,3 +538,90 @@ def test_a_corner_left_out_takes_its_figures_from_an_earlier_sign_off(tmp_path, 
     neither = release.render([TT, SS], final, "SIGNOFF OPEN release", "scripts/release", "abc",
                              earlier=("first/report.json", final))
     assert neither == alone
+
+
+def supply_row(delays, cell=INV):
+    return {"cell": cell, "arc": "A -> Y", "process": "tt", "temp": 25.0, "slew_ns": 0.1, "load_pf": 0.01,
+            "delay_ns": {name: {"rise": value, "fall": value / 2} for name, value in delays.items()}}
+
+
+FALLING = {"tt_025C_1v40": 0.30, "tt_025C_1v60": 0.25, "tt_025C_1v80": 0.21, "tt_025C_1v95": 0.20}
+
+
+@pytest.mark.parametrize("seed", range(4))
+def test_supply_order_holds_in_any_order_of_the_corners(seed):
+    import random
+
+    names = list(FALLING)
+    random.Random(seed).shuffle(names)
+    assert release.supply_misses([supply_row({name: FALLING[name] for name in names})]) == []
+
+
+@pytest.mark.parametrize("seed", range(4))
+def test_supply_order_with_one_equal_pair_fails(seed):
+    import random
+
+    delays = dict(FALLING, tt_025C_1v95=FALLING["tt_025C_1v80"])
+    names = list(delays)
+    random.Random(seed).shuffle(names)
+    misses = release.supply_misses([supply_row({name: delays[name] for name in names})])
+    assert misses == ["inv_1 A -> Y rise: tt_025C_1v95 210.00 ps is not faster than tt_025C_1v80 210.00 ps",
+                      "inv_1 A -> Y fall: tt_025C_1v95 105.00 ps is not faster than tt_025C_1v80 105.00 ps"]
+
+
+@pytest.mark.parametrize("first, second", [("tt_025C_1v40", "tt_025C_1v60"), ("tt_025C_1v60", "tt_025C_1v40"),
+                                           ("tt_025C_1v80", "tt_025C_1v95")])
+def test_supply_order_with_a_swapped_pair_fails(first, second):
+    delays = dict(FALLING)
+    delays[first], delays[second] = delays[second], delays[first]
+    misses = release.supply_misses([supply_row(delays)])
+    low, high = sorted((first, second))
+    assert len(misses) == 2 and all(f"{high} " in miss and f"not faster than {low} " in miss for miss in misses)
+
+
+def test_supply_groups_hold_two_supplies_or_more():
+    corners = ["ss_n40C_1v60", "tt_025C_1v80", "ff_n40C_1v95", "tt_025C_1v40", "ss_n40C_1v20", "tt_n40C_1v80",
+               "ff_n40C_2v00", "fs_027C_1v40", "fs_027C_1v80", "sf_027C_1v80"]
+    assert release.supply_groups(corners) == {
+        ("ss", -40.0): ["ss_n40C_1v20", "ss_n40C_1v60"], ("tt", 25.0): ["tt_025C_1v40", "tt_025C_1v80"],
+        ("ff", -40.0): ["ff_n40C_1v95", "ff_n40C_2v00"], ("fs", 27.0): ["fs_027C_1v40", "fs_027C_1v80"]}
+
+
+def test_corner_order_leaves_out_the_other_supplies():
+    # sf at 1.40 V is slower than ss at its own 1.60 V, which is no miss of the corner order
+    delays = {"ss_027C_1v60": 0.40, "sf_027C_1v80": 0.30, "sf_027C_1v40": 0.55, "ff_027C_1v95": 0.20,
+              "fs_027C_1v40": 0.45}
+    assert release.order_misses([order_row(delays)]) == []
+    delays["sf_027C_1v80"] = 0.45
+    assert any("sf_027C_1v80" in miss for miss in release.order_misses([order_row(delays)]))
+
+
+def test_supply_table_reads_in_supply_order():
+    lines = release.supply_table([supply_row({"tt_025C_1v80": 0.21, "tt_025C_1v40": 0.3})])
+    assert lines[2] == "| inv_1 | A -> Y | tt, 25 C | 100.0 ps, 10.000 fF | 1.40 V 300.00 / 150.00; " \
+                       "1.80 V 210.00 / 105.00 |"
+
+
+GARBLED_DELAY = dict(supply_row({"tt_025C_1v80": 0.2}), delay_ns={"tt_025C_1v80": {"rise": "a", "fall": 0.1}})
+
+
+@pytest.mark.parametrize("text", [None, "{", '[{"cell": "x"}]', json.dumps([GARBLED_DELAY])])
+def test_garbled_supplies_fail(tmp_path, text):
+    path = tmp_path / "supplies.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(ReportError, match="delays by supply"):
+        release.read_supplies(str(path))
+
+
+def test_report_with_supply_corners_needs_their_delays(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    write_set()
+    write(os.path.join("build", "signoff-release.log"), "SIGNOFF PASS release: 9 passed\n")
+    write(release.DELAYS, json.dumps([order_row({TT: 0.2, SS: 0.3})]))
+    os.makedirs("reports")
+    assert release.main(["--corners", f"{TT},{SS},tt_025C_1v40"]) == 2
+    assert "delays by supply" in capsys.readouterr().err
+    write(release.supplies_path("plain"), json.dumps([supply_row({TT: 0.21, "tt_025C_1v60": 0.25})]))
+    assert release.main(["--corners", f"{TT},{SS},tt_025C_1v40"]) == 2
+    assert "are of tt_025C_1v60, tt_025C_1v80, not of tt_025C_1v40, tt_025C_1v80" in capsys.readouterr().err

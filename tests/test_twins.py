@@ -217,8 +217,11 @@ def test_render_of_the_twins(tmp_path, monkeypatch):
     arcs = [{"cell": f"{HDLL}nand2_1", "delay_error": 0.06, "slew_error": -0.17, "passed": False, "load_window": None},
             {"cell": inv, "delay_error": 0.05, "slew_error": -0.08, "passed": True, "load_window": [0.9, 1.2]}]
     limit = {"cell": inv, "output": "Y", "max_capacitance_pf": 0.115, "slew_ns": 1.5, "error": 0.0, "passed": True}
+    capacitance = [{"cell": inv, "pin": "A", "edge": "rise", "error": 0.03, "passed": True}]
     write(os.path.join("build", "bench", "sky130_fd_sc_hdll", TT, "bench.json"),
-          json.dumps({"arcs": arcs, "limit": limit}))
+          json.dumps({"arcs": arcs, "capacitance": capacitance, "limit": limit}))
+    write(os.path.join("build", "bench", "sky130_fd_sc_hdll", TT, "shipped.json"),
+          json.dumps({"arcs": arcs[1:], "capacitance": capacitance, "limit": limit}))
     write(os.path.join("build", "char", "sky130_fd_sc_hdll", TT, "runs.jsonl"), json.dumps(
         {"points_planned": 10, "points_measured": 10, "ngspice_cpu_s": 1.0, "wall_s": 1.0, "workers": 2}) + "\n")
     write(os.path.join("build", "signoff", "release_hdll", "models", f"reference.{TT}.csv"),
@@ -235,7 +238,7 @@ def test_render_of_the_twins(tmp_path, monkeypatch):
     assert "(1 and 0.75)." in text
     assert f"| {TT} | nand2_1 | 1 | +6.00% | -17.00% | 1 |" in lines
     assert "`reports/bench_sky130_fd_sc_hdll_CORNER.md`" in text
-    assert f"| {TT} | 2, miss | +6.00% | -17.00% | inv_1 Y | 115.000 | 1500.0 | +0.00% | pass |" in lines
+    assert f"| {TT} | 2, miss | +6.00% | -17.00% | inv_1 Y | 115.000 | 1500.0 | +0.00% | pass | pass |" in lines
 
 
 def test_main_refuses_a_kit_that_is_not_found(capsys):

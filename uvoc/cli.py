@@ -23,13 +23,13 @@ ERRORS = (kit.KitError, netlist.NetlistError, ccc.LogicError, arcs_module.Expres
 
 
 def joined_values(argv):
-    """--temps -40,27,85 as --temps=-40,27,85: argparse takes a value that starts with '-' and is not
-    a single number for an option."""
+    """--temps -40,27,85 as --temps=-40,27,85, and --vdd likewise: argparse takes a value that starts
+    with '-' and is not a single number for an option."""
     result = []
     index = 0
     while index < len(argv):
-        if argv[index] == "--temps" and index + 1 < len(argv) and argv[index + 1].startswith("-"):
-            result.append(f"--temps={argv[index + 1]}")
+        if argv[index] in ("--temps", "--vdd") and index + 1 < len(argv) and argv[index + 1].startswith("-"):
+            result.append(f"{argv[index]}={argv[index + 1]}")
             index += 2
             continue
         result.append(argv[index])
@@ -68,7 +68,8 @@ def build_parser():
     char.add_argument("--cell", action="append", default=[], metavar="NAME")
     char.add_argument("--corners", default="tt", metavar="P,...")
     char.add_argument("--temps", default="25", metavar="T,...")
-    char.add_argument("--vdd", type=float)
+    char.add_argument("--vdd", metavar="V,...", help="supplies, each a corner of every process and temperature "
+                                                   "(default: the process's own)")
     char.add_argument("--stage", choices=measure.STAGES, default="twin")
     char.add_argument("--netlist", metavar="FILE")
     grids_option(char)
@@ -84,18 +85,24 @@ def build_parser():
     refine.add_argument("--cells", action="append", required=True, metavar="FILE")
     refine.add_argument("--corners", default="tt", metavar="P,...")
     refine.add_argument("--temps", default="25", metavar="T,...")
-    refine.add_argument("--vdd", type=float)
+    refine.add_argument("--vdd", metavar="V,...", help="supplies, each a corner of every process and temperature "
+                                                     "(default: the process's own)")
     grids_option(refine)
     library_option(refine)
     refine.add_argument("--jobs", type=int, default=0)
-    refine.add_argument("--restart", action="store_true", help="start again from the kit's index")
+    refine.add_argument("--restart", action="store_true", help="start again from the kit's index, or with --own "
+                                                               "from the kit Liberty's entry")
+    refine.add_argument("--own", action="store_true",
+                        help="refine an entry of each corner's own, keyed by the corner, which uvoc char then takes "
+                             "there instead of its kit Liberty's entry")
     refine.add_argument("--flavour", choices=plan.FLAVOURS, default="plain",
                         help="netlists to simulate: the kit's (plain) or uvoc extract's (extracted)")
     refine.set_defaults(entry=run.grid)
 
     writer = commands.add_parser("write", help="write Liberty from stored points")
     writer.add_argument("--corner", required=True)
-    writer.add_argument("--vdd", type=float)
+    writer.add_argument("--vdd", metavar="V,...", help="one supply for the corner, or several, each a corner of "
+                                                     "its process and temperature")
     writer.add_argument("--cells", action="append", metavar="FILE")
     grids_option(writer)
     library_option(writer)
@@ -105,7 +112,8 @@ def build_parser():
 
     checker = commands.add_parser("check", help="written tables against the stored points, senses against the arcs")
     checker.add_argument("--corner", required=True)
-    checker.add_argument("--vdd", type=float)
+    checker.add_argument("--vdd", metavar="V,...", help="one supply for the corner, or several, each a corner of "
+                                                      "its process and temperature")
     checker.add_argument("--lib", metavar="FOLDER", help="split Liberty files (default build/lib/CORNER, "
                                                          "build/lib/KIT/CORNER for another kit than the default)")
     grids_option(checker)
@@ -143,6 +151,9 @@ def build_parser():
                                 "else the first output by name where one does (default: xnor2_1:Y of the kit where "
                                 "the library holds xnor2_1, else the first output by name)")
     library_option(documents)
+    documents.add_argument("--name", metavar="NAME",
+                           help="record the run as build/bench/CORNER/NAME.json and write no report (default: "
+                                "bench.json and reports/bench_CORNER.md)")
     documents.add_argument("--jobs", type=int, default=0)
     documents.add_argument("--flavour", choices=plan.FLAVOURS, default="plain",
                            help="netlists to simulate: the kit's (plain) or uvoc extract's (extracted)")

@@ -6,6 +6,8 @@ import json
 import os
 import sys
 
+import numpy as np
+
 from . import report
 from .report import ReportError
 
@@ -128,11 +130,36 @@ def read_bench(corner, flavour="plain"):
                 raise ValueError(f"load window {window}")
         for key in ("cell", "output", "max_capacitance_pf", "slew_ns", "error", "passed"):
             limit[key]
+        for item in found["capacitance"]:
+            bool(item["passed"])
     except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
         raise ReportError(f"cannot read the documents' bench at {corner} from {path}: {error!r}") from None
     if not arcs:
         raise ReportError(f"{path}: no arc in the documents' bench at {corner}")
     return found, arcs, limit
+
+
+def bench_passes(found):
+    return all(item["passed"] for item in found["arcs"] + found["capacitance"] + [found["limit"]])
+
+
+def shipped_bench_passes(corner, whole, flavour="plain"):
+    """Whether the bench of a corner's library as shipped passes whole: the first bench where it leaves
+    no cell out, else the bench run again on the library without those cells (shipped.json)."""
+    if not bench_misses(whole["arcs"]):
+        return bench_passes(whole)
+    path = flavour_path("bench", flavour, corner, "shipped.json")
+    try:
+        with open(path) as handle:
+            found = json.load(handle)
+        passed = bench_passes(found)
+        cells = {item["cell"] for item in found["arcs"]}
+    except (OSError, json.JSONDecodeError, KeyError, TypeError) as error:
+        raise ReportError(f"cannot read the bench of the shipped library at {corner} from {path}: {error!r}") from None
+    left = sorted(cells & set(bench_misses(whole["arcs"])))
+    if left:
+        raise ReportError(f"{path}: the bench of the shipped library holds {', '.join(left)}, which the bench left out")
+    return passed
 
 
 def bench_misses(arcs):
@@ -206,6 +233,119 @@ def delay_rows(corners, grids, pattern=os.path.join(BUILD, "lib", "{corner}", "*
                 raise ReportError(str(error)) from None
         rows.append({"cell": cell, "arc": f"{related} -> {output}", "sense": senses[0], "slew_ns": slew,
                      "load_pf": load, "delay_ns": delays})
+    return rows
+
+
+def supply_groups(corners):
+    """{(process, temp): [corner, ...] by rising supply} of the process and temperatures that hold two or
+    more supplies."""
+    from . import kit
+
+    groups = {}
+    for name in corners:
+        corner = kit.parse_corner(name)
+        groups.setdefault((corner.process, corner.temp), []).append(corner)
+    return {key: [corner.name for corner in sorted(found, key=lambda corner: corner.vdd)]
+            for key, found in groups.items() if len(found) > 1}
+
+
+def slowest_delays(plan, omitted):
+    """(output, related) of a cell's first arc by output and related pin, and {out_edge: delay table}
+    that holds at each point the delay of its slowest condition, from the stored points."""
+    from .char import tables
+
+    output, related = min((arc.output, arc.related) for arc in plan.view.arcs)
+    if (output, related) in omitted:
+        raise ReportError(f"{plan.view.name} {related} -> {output} at {plan.corner.name}: rows of the arc failed, "
+                          "so it has no whole table")
+    try:
+        groups = [group for group in tables.assemble(plan, plan.store.points, omitted)[output]
+                  if group.related == related and not group.when]
+    except tables.TableError as error:
+        raise ReportError(str(error)) from None
+    return (output, related), {edge: np.maximum.reduce([group.tables[edge][0] for group in groups])
+                               for edge in ("rise", "fall")}
+
+
+def supply_rows(corners, cells, grids, flavour="plain"):
+    """The delay of one arc of each cell (its slowest condition) at every corner of a process and
+    temperature that holds two or more supplies, read from the stored points, so a cell that a
+    corner's library leaves out counts too. Every corner of a group is looked up at the middle slew
+    and load of the cell's grid at the group's lowest supply."""
+    from . import kit
+    from .char import measure, plan as plan_module
+
+    rows = []
+    for (process, temp), names in sorted(supply_groups(corners).items(), key=lambda item: item[1][0]):
+        for cell in cells:
+            delays, arc, point = {}, None, None
+            for name in names:
+                try:
+                    stored, omitted = plan_module.stored_plan(kit.parse_corner(name), cell, grids, flavour)
+                except (measure.MeasureError, kit.KitError) as error:
+                    raise ReportError(str(error)) from None
+                found, tables = slowest_delays(stored, omitted)
+                if arc is None:
+                    arc = found
+                    point = (stored.slews[len(stored.slews) // 2], stored.loads[len(stored.loads) // 2])
+                elif found != arc:
+                    raise ReportError(f"{cell}: the first arc is {arc[1]} -> {arc[0]} at {names[0]} and "
+                                      f"{found[1]} -> {found[0]} at {name}")
+                where = f"{cell} {found[1]} -> {found[0]} at {name}"
+                delays[name] = {edge: interpolate(stored.slews, stored.loads, tables[edge], *point, where)
+                                for edge in ("rise", "fall")}
+            rows.append({"cell": cell, "arc": f"{arc[1]} -> {arc[0]}", "process": process, "temp": temp,
+                         "slew_ns": point[0], "load_pf": point[1], "delay_ns": delays})
+    return rows
+
+
+def supply_misses(rows):
+    """Pairs out of supply order: at each process and temperature, the delay of each edge must fall
+    strictly from one supply to the next higher one."""
+    from . import kit
+
+    misses = []
+    for row in rows:
+        corners = sorted((kit.parse_corner(name) for name in row["delay_ns"]), key=lambda corner: corner.vdd)
+        for edge in ("rise", "fall"):
+            for lower, higher in zip(corners, corners[1:]):
+                slow, fast = row["delay_ns"][lower.name][edge], row["delay_ns"][higher.name][edge]
+                if not fast < slow:
+                    misses.append(f"{kit.short_name(row['cell'])} {row['arc']} {edge}: {higher.name} "
+                                  f"{1000 * fast:.2f} ps is not faster than {lower.name} {1000 * slow:.2f} ps")
+    return misses
+
+
+def supply_table(rows):
+    """Markdown lines: a row per cell, process and temperature, the rise / fall delay at each supply."""
+    lines = ["| cell | arc | process, temperature | slew, load | rise / fall delay (ps) by supply |",
+             "|---|---|---|---|---|"]
+    from . import kit
+
+    for row in rows:
+        values = "; ".join(f"{kit.parse_corner(name).vdd:.2f} V {1000 * edges['rise']:.2f} / "
+                           f"{1000 * edges['fall']:.2f}"
+                           for name, edges in sorted(row["delay_ns"].items(),
+                                                     key=lambda item: kit.parse_corner(item[0]).vdd))
+        lines.append(f"| {kit.short_name(row['cell'])} | {row['arc']} | {row['process']}, {row['temp']:g} C "
+                     f"| {1000 * row['slew_ns']:.1f} ps, {1000 * row['load_pf']:.3f} fF | {values} |")
+    return lines
+
+
+def supplies_path(flavour):
+    return flavour_path("release", flavour, "supplies.json")
+
+
+def read_supplies(path):
+    try:
+        with open(path) as handle:
+            rows = json.load(handle)
+        for row in rows:
+            row["cell"], row["arc"], row["process"], float(row["temp"]), float(row["slew_ns"]), float(row["load_pf"])
+            for edges in row["delay_ns"].values():
+                float(edges["rise"]), float(edges["fall"])
+    except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError, AttributeError) as error:
+        raise ReportError(f"cannot read the delays by supply from {path}: {error!r}") from None
     return rows
 
 
@@ -394,7 +534,8 @@ def bench_report_name(flavour):
 
 def order_misses(rows):
     """Pairs out of order in a delay table: at each temperature and edge, ss must be slower than every
-    other corner and ff faster."""
+    other corner and ff faster. Only corners at their process's own supply are compared, because a
+    lower supply slows any process (supply_misses holds that order)."""
     from . import kit
 
     misses = []
@@ -402,6 +543,8 @@ def order_misses(rows):
         by_temp = {}
         for name, edges in row["delay_ns"].items():
             corner = kit.parse_corner(name)
+            if corner.vdd != kit.DEFAULT_VDD[corner.process]:
+                continue
             for edge, delay in edges.items():
                 by_temp.setdefault((corner.temp, edge), {})[corner.process] = (name, delay)
         for (temp, edge), found in sorted(by_temp.items()):
@@ -514,7 +657,7 @@ def subset_config(flavour, corners, output):
 
 
 def render(corners, signoff_report, verdict_line, command, run_commit, delays=None, unlike=None, flavour="plain",
-           config=None, plain_report=None, twins=None, earlier=None):
+           config=None, plain_report=None, twins=None, earlier=None, supplies=None):
     from . import kit
 
     name = config_name(flavour)
@@ -593,8 +736,19 @@ def render(corners, signoff_report, verdict_line, command, run_commit, delays=No
                   f"cell's {ORDER_CORNER} grid. Rows go by temperature, and from ss to ff within one.", ""]
         lines += delay_table(delays)
         misses = order_misses(delays)
-        lines += ["", "Out of order (ss slowest and ff fastest at each temperature): "
-                  + ("; ".join(misses) if misses else "none.")]
+        lines += ["", "Out of order (ss slowest and ff fastest at each temperature, among the corners at their "
+                  "process's own supply): " + ("; ".join(misses) if misses else "none.")]
+
+    if supplies:
+        lines += ["", "## Delay by supply", "",
+                  "Rise / fall delay in ps of one arc of each cell at every process and temperature with two or more "
+                  "supplies, read from the stored points (so a cell that a corner's library leaves out counts too). "
+                  "At each point the delay is that of the arc's slowest condition, and every supply is looked up at "
+                  "the middle slew and load of the cell's grid at the lowest supply. The delay of each edge must "
+                  "fall strictly with rising supply.", ""]
+        lines += supply_table(supplies)
+        misses = supply_misses(supplies)
+        lines += ["", "Out of order: " + ("; ".join(misses) if misses else "none.")]
 
     lines += ["", "## Effort", "",
               "Summed over every `uvoc char` run of the corner (a resumed or split run adds up). CPU is ngspice's "
@@ -613,18 +767,22 @@ def render(corners, signoff_report, verdict_line, command, run_commit, delays=No
               "second simulation at the written max_capacitance of one output (bound 5% of "
               "default_max_transition where an arc sets the limit).", "",
               "| corner | bench arcs | worst delay | worst slew | max_capacitance pin | load (fF) | output slew (ps) "
-              "| error | result |", "|---|---|---|---|---|---|---|---|---|"]
+              "| error | result | shipped library |", "|---|---|---|---|---|---|---|---|---|---|"]
     left = []
     for corner in corners:
-        _, arcs, limit = read_bench(corner, flavour)
+        whole, arcs, limit = read_bench(corner, flavour)
         left += [(corner, cell, found) for cell, found in sorted(bench_misses(arcs).items())]
         delay = max(arcs, key=lambda item: abs(item["delay_error"]))["delay_error"]
         slew = max(arcs, key=lambda item: abs(item["slew_error"]))["slew_error"]
         passed = all(item["passed"] for item in arcs)
+        library = "pass" if shipped_bench_passes(corner, whole, flavour) else "miss"
         lines.append(f"| {corner} | {len(arcs)}, {'pass' if passed else 'miss'} | {100 * delay:+.2f}% "
                      f"| {100 * slew:+.2f}% | {kit.short_name(limit['cell'])} {limit['output']} "
                      f"| {1000 * limit['max_capacitance_pf']:.3f} | {1000 * limit['slew_ns']:.1f} "
-                     f"| {100 * limit['error']:+.2f}% | {'pass' if limit['passed'] else 'miss'} |")
+                     f"| {100 * limit['error']:+.2f}% | {'pass' if limit['passed'] else 'miss'} | {library} |")
+    lines += ["", "The last column is the whole bench of the library as shipped: every arc, the pin capacitance "
+              "and the max_capacitance simulation. Where the bench leaves cells out, it is simulated again on the "
+              "library without them (`uvoc bench --name shipped`)."]
 
     lines += ["", "## Cells left out", ""]
     if left:
@@ -680,6 +838,9 @@ def main(argv=None):
     parser.add_argument("--cells", action="append", metavar="FILE")
     parser.add_argument("--delays", metavar="C,...",
                         help="look up the delay of one arc of each cell at these corners into build/release")
+    parser.add_argument("--supplies", metavar="C,...",
+                        help="the delay of one arc of each cell of --cells by supply, from the stored points of "
+                             "these corners, into build/release")
     parser.add_argument("--twins", metavar="C,...",
                         help="set each hd cell beside its twin of --library at these corners into build/release")
     parser.add_argument("--subset", metavar="C,...",
@@ -722,6 +883,20 @@ def main(argv=None):
             for line in twin_lines(rows, kit.library()):
                 print(line)
             return 0
+        if args.supplies:
+            if not args.cells:
+                parser.error("--supplies needs --cells")
+            corners = [c.strip() for c in args.supplies.split(",") if c.strip()]
+            rows = supply_rows(corners, plan.read_cell_list(args.cells), measure.load_grids(plan.grids_path()),
+                               args.flavour)
+            path = supplies_path(args.flavour)
+            os.makedirs(os.path.dirname(path), exist_ok=True)
+            with open(path, "w") as handle:
+                json.dump(rows, handle, indent=1)
+            misses = supply_misses(rows)
+            for line in supply_table(rows) + misses:
+                print(line)
+            return 1 if misses else 0
         if args.delays:
             corners = [c.strip() for c in args.delays.split(",") if c.strip()]
             pattern = flavour_path("lib", args.flavour, "{corner}", "*.lib")
@@ -734,18 +909,26 @@ def main(argv=None):
                 print(line)
             return 0
         if not args.corners:
-            parser.error("give --corners, --delays, --twins, --leave-out or --subset")
+            parser.error("give --corners, --delays, --supplies, --twins, --leave-out or --subset")
         corners = [c.strip() for c in args.corners.split(",") if c.strip()]
         signoff_report = report.load(os.path.join(BUILD, "signoff", name, "report.json"))
         plain_report = None if args.flavour == "plain" else \
             report.load(os.path.join(BUILD, "signoff", NAME, "report.json"))
         log = args.signoff_log or os.path.join(BUILD, f"signoff-{name}.log")
         hd = kit.library() == kit.LIBRARY
+        supplies = None
+        if hd and supply_groups(corners):
+            supplies = read_supplies(supplies_path(args.flavour))
+            expected = {name for names in supply_groups(corners).values() for name in names}
+            found = {name for row in supplies for name in row["delay_ns"]}
+            if found != expected:
+                raise ReportError(f"the delays by supply in {supplies_path(args.flavour)} are of "
+                                  f"{', '.join(sorted(found)) or 'no corner'}, not of {', '.join(sorted(expected))}")
         text = render(corners, signoff_report, report.verdict(log), args.command, report.commit(),
                       read_delays(delays_path(args.flavour)) if hd else None,
                       unlike_kit(os.path.join("signoff", f"{name}.toml")), args.flavour, args.config, plain_report,
                       None if hd else read_twins(twins_path()),
-                      (args.earlier, report.load(args.earlier)) if args.earlier else None)
+                      (args.earlier, report.load(args.earlier)) if args.earlier else None, supplies)
     except (ReportError, OSError, kit.KitError, measure.MeasureError) as error:
         print(f"release: {error}", file=sys.stderr)
         return 2

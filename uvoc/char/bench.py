@@ -704,6 +704,8 @@ def render_report(corner, arcs, capacitance, limit, command, run_commit, wall):
 
 def command(args):
     started = time.time()
+    if args.name is not None and not re.fullmatch(r"\w+", args.name):
+        raise BenchError(f"--name {args.name}: give a plain word, as shipped")
     corner = kit.parse_corner(args.corner)
     pattern = args.lib or os.path.join(plan_module.lib_folder(corner, args.flavour), "*.lib")
     arcs, capacitance, limit = run(corner, pattern, args.capacitance, args.limit, args.jobs or os.cpu_count() or 1,
@@ -713,7 +715,7 @@ def command(args):
     run_commit = report.commit()
     folder = os.path.join(plan_module.flavour_folder("bench", args.flavour), corner.name)
     os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, "bench.json"), "w") as handle:
+    with open(os.path.join(folder, f"{args.name or 'bench'}.json"), "w") as handle:
         json.dump({"corner": corner.name, "command": args.line, "commit": run_commit, "tolerance": TOLERANCE,
                    "fanout": FANOUT, "wall_s": round(wall, 1), "arcs": arcs, "capacitance": capacitance,
                    "limit": limit},
@@ -721,13 +723,14 @@ def command(args):
     label = corner.name if args.flavour == "plain" else f"{corner.name}, {args.flavour} flavour"
     if kit.library() != kit.LIBRARY:
         label = f"{label}, {kit.library()}"
-    text = render_report(label, arcs, capacitance, limit, args.line, run_commit, wall)
-    os.makedirs("reports", exist_ok=True)
-    name = f"bench_{corner.name}" if args.flavour == "plain" else f"bench_{args.flavour}_{corner.name}"
-    if kit.library() != kit.LIBRARY:
-        name = f"bench_{kit.library()}_{name[len('bench_'):]}"
-    with open(os.path.join("reports", f"{name}.md"), "w") as handle:
-        handle.write(text)
+    if args.name is None:
+        text = render_report(label, arcs, capacitance, limit, args.line, run_commit, wall)
+        os.makedirs("reports", exist_ok=True)
+        name = f"bench_{corner.name}" if args.flavour == "plain" else f"bench_{args.flavour}_{corner.name}"
+        if kit.library() != kit.LIBRARY:
+            name = f"bench_{kit.library()}_{name[len('bench_'):]}"
+        with open(os.path.join("reports", f"{name}.md"), "w") as handle:
+            handle.write(text)
 
     for item in sorted(arcs, key=worst, reverse=True):
         print(f"{item['cell']} {item['related']}->{item['output']} when {item['when'] or '1'} "

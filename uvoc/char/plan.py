@@ -1,5 +1,6 @@
 import fcntl
 import json
+import math
 import os
 
 from .. import kit
@@ -33,8 +34,31 @@ def read_cell_list(paths):
     return names
 
 
-def corners(processes_text, temps_text, vdd=None):
-    """The corners of --corners P,... by --temps T,..., at --vdd or each process's own supply."""
+def supplies(text):
+    """The supplies of --vdd V,..., in volts: positive numbers, none given twice. A corner name holds
+    the supply to 10 mV, so two supplies that round to one name are refused as well."""
+    values, names = [], set()
+    for item in text.split(","):
+        try:
+            value = float(item)
+        except ValueError:
+            raise kit.KitError(f"--vdd {text}: '{item}' is not a supply") from None
+        if not math.isfinite(value) or value <= 0:
+            raise kit.KitError(f"--vdd {text}: {item.strip()} is not a positive supply")
+        if abs(round(value, 2) - value) > 1e-9:
+            raise kit.KitError(f"--vdd {text}: {item.strip()} has more than two decimals, which the corner name "
+                               "cannot hold")
+        name = kit.corner_name("tt", 25, value).rsplit("_", 1)[1]
+        if name in names:
+            raise kit.KitError(f"--vdd {text}: {item.strip()} given twice")
+        names.add(name)
+        values.append(value)
+    return values
+
+
+def corners(processes_text, temps_text, vdd_text=None):
+    """The corners of --corners P,... by --temps T,... by --vdd V,..., process by process, then by
+    temperature and supply; without --vdd each process takes its own supply."""
     processes = [p.strip() for p in processes_text.split(",") if p.strip()]
     temps = []
     for text in temps_text.split(","):
@@ -48,14 +72,27 @@ def corners(processes_text, temps_text, vdd=None):
         repeated = sorted({str(v) for v in values if values.count(v) > 1})
         if repeated:
             raise kit.KitError(f"{name}: {', '.join(repeated)} given twice")
+    given = supplies(vdd_text) if vdd_text is not None else None
     result = []
     for process in processes:
         if process not in kit.PROCESSES:
             raise kit.KitError(f"unknown process '{process}'")
-        supply = vdd if vdd is not None else kit.DEFAULT_VDD[process]
         for temp in temps:
-            result.append(kit.corner_at(process, temp, supply))
+            for supply in given or [kit.DEFAULT_VDD[process]]:
+                result.append(kit.corner_at(process, temp, supply))
     return result
+
+
+def named_corners(name, vdd_text=None):
+    """The corners of --corner NAME [--vdd V,...]. One supply keeps the name and sets the supply;
+    several make a corner of the name's process and temperature at each."""
+    corner = kit.parse_corner(name)
+    if vdd_text is None:
+        return [corner]
+    given = supplies(vdd_text)
+    if len(given) == 1:
+        return [kit.parse_corner(name, given[0])]
+    return [kit.corner_at(corner.process, corner.temp, supply) for supply in given]
 
 
 def flavour_folder(kind, flavour):
@@ -109,10 +146,26 @@ def load_view(cell, netlist_path=None, flavour="plain", corner="tt_025C_1v80"):
     return view
 
 
+def grid_key(grids, cell, corner):
+    """The grid entry that a corner uses: its own where the grid file holds one (marked own), else
+    that of the kit Liberty that gives its header."""
+    entries = grids["cells"].get(cell)
+    entry = entries.get(corner.name) if isinstance(entries, dict) else None
+    if isinstance(entry, dict) and "own" in entry:
+        if entry["own"] is not True:
+            raise measure.MeasureError(f"{cell}/{corner.name}: garbled grid entry (own is {entry['own']!r})")
+        return corner.name
+    return kit.header_corner(corner)
+
+
+def corner_grid(grids, cell, corner):
+    return measure.grid_for(grids, cell, grid_key(grids, cell, corner))
+
+
 def make_plan(cell, corner, grids, stage_mode, netlist_path, flavour="plain"):
     view = load_view(cell, netlist_path, flavour)
     header = kit.kit_header(kit.header_liberty(corner))
-    slews, loads = measure.grid_for(grids, view.name, kit.header_corner(corner))
+    slews, loads = corner_grid(grids, view.name, corner)
     return measure.CellPlan(view, corner, header, slews, loads, stage_mode, char_folder(corner, view.name, flavour))
 
 

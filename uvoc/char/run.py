@@ -7,8 +7,8 @@ import time
 from .. import kit
 from . import grid as grid_module
 from . import measure
-from .plan import (corner_folder, corners, flavour_folder, grids_or_none, load_view, make_plan, merge_grids,
-                   read_cell_list)
+from .plan import (corner_folder, corner_grid, corners, flavour_folder, grids_or_none, load_view, make_plan,
+                   merge_grids, read_cell_list)
 from .write import write_corner
 
 
@@ -90,7 +90,7 @@ def print_plan(args, cells, grids):
     chosen = corners(args.corners, args.temps, args.vdd)
     for corner in chosen:
         for cell in cells:
-            measure.grid_for(grids, cell, kit.header_corner(corner))
+            corner_grid(grids, cell, corner)
     flavour = "" if args.flavour == "plain" else f" --flavour {args.flavour}"
     library = "" if kit.library() == kit.LIBRARY else f" --library {kit.library()}"
     for corner in chosen:
@@ -103,8 +103,9 @@ def print_plan(args, cells, grids):
 
 
 def grid(args):
-    """Refine the grid of each cell under the kit Liberty of each corner, at that corner; each cell's
-    entry is written to the grid file as soon as it is refined, so a stopped run keeps what it did."""
+    """Refine the grid of each cell under the kit Liberty of each corner, at that corner, or with --own
+    an entry of the corner's own; each cell's entry is written to the grid file as soon as it is
+    refined, so a stopped run keeps what it did."""
     cells = read_cell_list(args.cells)
     kit.adopt(cells)
     workers = measure.Workers(args.jobs or os.cpu_count() or 1)
@@ -113,13 +114,20 @@ def grid(args):
     done = {}
     for corner in corners(args.corners, args.temps, args.vdd):
         kit_corner = kit.header_corner(corner)
+        if args.own and corner.name in kit.kit_liberties():
+            raise kit.KitError(f"--own: {corner.name} is a kit corner, whose grid is its kit Liberty's entry; "
+                               "give it without --own")
+        entry_corner = corner.name if args.own else kit_corner
         header = kit.kit_header(kit.header_liberty(corner))
         for cell in cells:
             view = load_view(cell, None, args.flavour)
-            key = (view.name, kit_corner)
+            key = (view.name, entry_corner)
             if key in done:
                 slews, loads = done[key]["slew"], done[key]["load"]
-            elif not args.restart and kit_corner in grids["cells"].get(view.name, {}):
+            elif not args.restart and entry_corner in grids["cells"].get(view.name, {}):
+                slews, loads = measure.grid_for(grids, view.name, entry_corner)
+            elif args.own:
+                # an own entry starts from the grid that uvoc char takes at the corner until then
                 slews, loads = measure.grid_for(grids, view.name, kit_corner)
             else:
                 slews, loads = kit.kit_grid(kit.kit_cell(kit.kit_liberties()[kit_corner], view.name))
@@ -136,13 +144,16 @@ def grid(args):
                   + (f", {stats['measure_cpu_s'] / points:.3f} s a measured point" if points else "")
                   + f", {stats['wall_s']:.0f} s wall")
             if key not in done:
-                previous = {} if args.restart else grids["cells"].get(view.name, {}).get(kit_corner, {})
+                previous = {} if args.restart else grids["cells"].get(view.name, {}).get(entry_corner, {})
                 done[key] = {"command": command, "slew": [], "load": [],
                              "history": dict(previous.get("history", {}))}
+                if args.own:
+                    done[key]["own"] = True
             entry = done[key]
             entry["slew"] = sorted(set(entry["slew"]) | set(slews))
             entry["load"] = sorted(set(entry["load"]) | set(loads))
             entry["history"][corner.name] = history
             merge_grids(args.grids, {key: entry})
-            print(f"grid: {view.name} under {kit_corner} written to {args.grids}")
+            owner = f"{corner.name}, its own entry" if args.own else kit_corner
+            print(f"grid: {view.name} under {owner} written to {args.grids}")
     return 0

@@ -5,7 +5,8 @@ import os
 from .. import kit
 from ..liberty import writer
 from . import measure, tables
-from .plan import corner_folder, corner_library, lib_folder, library_name, read_cell_list, stored_plan
+from .plan import (corner_folder, corner_library, lib_folder, library_name, named_corners, read_cell_list,
+                   stored_plan)
 
 
 def write_corner(corner, cells, grids, flavour="plain"):
@@ -20,10 +21,12 @@ def write_corner(corner, cells, grids, flavour="plain"):
         timings = tables.assemble(plan, plan.store.points, omitted)
         capacitance = tables.capacitances(plan, plan.capacitance_rows()[0], plan.store.points)
         width, height = kit.lef_size(plan.view.name)
-        found = tables.output_limits(plan, timings, float(plan.header["default_max_transition"]))
+        transition = float(plan.header["default_max_transition"])
+        found = tables.output_limits(plan, timings, transition)
         for output, (load, label) in found.items():
-            limits[f"{cell}/{output}"] = {"max_capacitance_pf": load, "related": label and label[0],
-                                          "when": label and label[1], "out_edge": label and label[2]}
+            limits[f"{cell}/{output}"] = {"max_capacitance_pf": load, "default_max_transition_ns": transition,
+                                          "related": label and label[0], "when": label and label[1],
+                                          "out_edge": label and label[2]}
         context = writer.cell_context(plan, timings, capacitance, width * height,
                                       {output: load for output, (load, label) in found.items()})
         library = writer.library_context(library_name(plan.view.name, corner, flavour), corner, plan.header,
@@ -62,8 +65,11 @@ def characterised(corner, flavour="plain"):
 
 
 def command(args):
-    corner = kit.parse_corner(args.corner, args.vdd)
     grids = measure.load_grids(args.grids)
-    cells = read_cell_list(args.cells) if args.cells else characterised(corner, args.flavour)
-    kit.adopt(cells)
-    return write_corner(corner, cells, grids, args.flavour)
+    for corner in named_corners(args.corner, args.vdd):
+        cells = read_cell_list(args.cells) if args.cells else characterised(corner, args.flavour)
+        kit.adopt(cells)
+        code = write_corner(corner, cells, grids, args.flavour)
+        if code:
+            return code
+    return 0

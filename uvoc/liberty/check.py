@@ -169,7 +169,8 @@ def capacitance_unit(library, path):
 
 
 def read_limits(folder):
-    """The max_capacitance of every output as limits.json beside the Liberty gives it, in pF."""
+    """The max_capacitance of every output as limits.json beside the Liberty gives it, in pF, and the
+    default_max_transition in ns at which it was taken."""
     path = os.path.join(folder, "limits.json")
     try:
         with open(path) as handle:
@@ -180,13 +181,15 @@ def read_limits(folder):
         raise CheckError(f"{path}: cannot parse: {error}") from None
     if not isinstance(entries, dict):
         raise CheckError(f"{path}: not a table of outputs")
-    limits = {}
+    limits, transitions = {}, {}
     for key, entry in entries.items():
-        value = entry.get("max_capacitance_pf") if isinstance(entry, dict) else None
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-            raise CheckError(f"{path}: {key}: max_capacitance_pf {value!r} is not a positive number")
-        limits[key] = float(value)
-    return limits, path
+        for name, found in (("max_capacitance_pf", limits), ("default_max_transition_ns", transitions)):
+            value = entry.get(name) if isinstance(entry, dict) else None
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                    or value <= 0:
+                raise CheckError(f"{path}: {key}: {name} {value!r} is not a positive number")
+            found[key] = float(value)
+    return limits, transitions, path
 
 
 def pin_number(pin, name, label):
@@ -223,7 +226,11 @@ def check_capacitances(plan, path):
         stored = tables.capacitances(plan, plan.capacitance_rows()[0], plan.store.points)
     except (tables.TableError, measure.MeasureError) as error:
         raise CheckError(str(error)) from None
-    limits, limits_path = read_limits(os.path.dirname(path))
+    limits, transitions, limits_path = read_limits(os.path.dirname(path))
+    try:
+        transition = library.number("default_max_transition") * library.time_unit() / 1e-9
+    except read.LibertyError as error:
+        raise CheckError(str(error)) from None
     pins = {}
     for pin in read_cell(path, cell, library).get_groups("pin"):
         pins.setdefault(read.text(pin.args[0]), []).append(pin)
@@ -246,6 +253,9 @@ def check_capacitances(plan, path):
         if len(pins.get(name, [])) == 1:
             findings += compare_pin(pins[name][0], "max_capacitance", limits[key], unit, f"{cell} {name}",
                                     "limits.json gives")
+        if not equal(transitions[key], transition):
+            findings.append(f"{cell} {name}: limits.json takes max_capacitance at {transitions[key]:.7g} ns, the "
+                            f"Liberty's default_max_transition is {transition:.7g} ns")
     return findings
 
 
@@ -302,7 +312,9 @@ def check_waveforms(plan, path):
 
 def check_cell(plan, omitted, path, grids):
     try:
-        grid = measure.grid_for(grids, plan.view.name, kit.header_corner(plan.corner))
+        from ..char import plan as plan_module
+
+        grid = plan_module.corner_grid(grids, plan.view.name, plan.corner)
     except measure.MeasureError as error:
         raise CheckError(str(error)) from None
     return (check_tables(plan, omitted, path, grid) + check_senses(plan.view, path) + check_capacitances(plan, path)
@@ -316,20 +328,25 @@ def command(args):
 
     from ..char import plan as plan_module
 
-    corner = kit.parse_corner(args.corner, args.vdd)
     grids = measure.load_grids(args.grids)
-    folder = args.lib or plan_module.lib_folder(corner, args.flavour)
-    files = sorted(glob.glob(os.path.join(folder, "*.lib")))
-    if not files:
-        raise CheckError(f"no Liberty under {folder}")
-    findings = []
-    for path in files:
-        cell = os.path.basename(path)[:-4]
-        plan, omitted = plan_module.stored_plan(corner, cell, grids, args.flavour)
-        found = check_cell(plan, omitted, path, grids)
-        print(f"check {cell}: {len(found)} findings")
-        findings += found
-    for finding in findings:
-        print(f"  {finding}")
-    print(f"check {corner.name}: {len(files)} cells, {len(findings)} findings")
-    return 1 if findings else 0
+    chosen = plan_module.named_corners(args.corner, args.vdd)
+    if args.lib and len(chosen) > 1:
+        raise CheckError("--lib names the Liberty of one corner, and --vdd gives several")
+    code = 0
+    for corner in chosen:
+        folder = args.lib or plan_module.lib_folder(corner, args.flavour)
+        files = sorted(glob.glob(os.path.join(folder, "*.lib")))
+        if not files:
+            raise CheckError(f"no Liberty under {folder}")
+        findings = []
+        for path in files:
+            cell = os.path.basename(path)[:-4]
+            plan, omitted = plan_module.stored_plan(corner, cell, grids, args.flavour)
+            found = check_cell(plan, omitted, path, grids)
+            print(f"check {cell}: {len(found)} findings")
+            findings += found
+        for finding in findings:
+            print(f"  {finding}")
+        print(f"check {corner.name}: {len(files)} cells, {len(findings)} findings")
+        code = code or (1 if findings else 0)
+    return code

@@ -376,17 +376,160 @@ def corners_main(args):
     return 1 if failures else 0
 
 
+# the ring at several supplies
+
+SUPPLIES = ("tt_025C_1v40", "tt_025C_1v60", "tt_025C_1v80", "tt_025C_1v95")
+SUPPLY_RING = (XNOR, 11, "B=0")
+SUPPLY_OUTPUT = os.path.join("reports", "ring_supply.md")
+CURVE = "## Period against supply"
+CURVE_HEADS = ("supply (V)", "corner", "ngspice (ps)", "OpenSTA (ps)", "error", "result")
+
+
+def parse_supplies(text):
+    """Corners of one process and temperature at two or more supplies, by rising supply."""
+    names = [name.strip() for name in text.split(",") if name.strip()]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise ReportError(f"--supplies: {', '.join(repeated)} given twice")
+    corners = sorted((kit.parse_corner(name) for name in names), key=lambda corner: corner.vdd)
+    if len(corners) < 2:
+        raise ReportError("--supplies: give two or more corners")
+    if len({(corner.process, corner.temp) for corner in corners}) != 1:
+        raise ReportError(f"--supplies: {', '.join(names)} are not of one process and temperature")
+    if len({corner.vdd for corner in corners}) != len(corners):
+        raise ReportError(f"--supplies: {', '.join(names)} repeat a supply")
+    return [corner.name for corner in corners]
+
+
+def curve_lines(corners, outcomes):
+    """The period-against-supply table, a row per corner."""
+    lines = ["| " + " | ".join(CURVE_HEADS) + " |", "|---|---|---|---|---|---|"]
+    for name in corners:
+        found = outcomes[name]
+        start = f"| {kit.parse_corner(name).vdd:.2f} | {name} |"
+        if found.failure:
+            lines.append(f"{start} | | | error: {found.failure} |")
+        elif found.left_out:
+            lines.append(f"{start} {1000 * found.simulated:.1f} | none | | no prediction, left out of the library: "
+                         f"{found.left_out} |")
+        else:
+            lines.append(f"{start} {1000 * found.simulated:.1f} | {1000 * found.predicted:.1f} | "
+                         f"{100 * found.error:+.2f}% | {'pass' if found.passed else 'over 10%'} |")
+    return lines
+
+
+def read_curve(text):
+    """[{"vdd", "corner", "ngspice_ps", "opensta_ps"}] back from the period-against-supply table; a row
+    without a prediction has opensta_ps None."""
+    table = report.table_after(text, CURVE, "period-against-supply table")
+    heads = tuple(cell.strip() for cell in table[0].strip().strip("|").split("|"))
+    if heads != CURVE_HEADS:
+        raise ReportError(f"the period-against-supply table has columns {', '.join(heads)}")
+    rows = []
+    for line in table[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != len(CURVE_HEADS):
+            raise ReportError(f"period-against-supply row has {len(cells)} cells, not {len(CURVE_HEADS)}: {line}")
+        try:
+            corner = kit.parse_corner(cells[1])
+            vdd, simulated = float(cells[0]), float(cells[2])
+            predicted = None if cells[3] in ("", "none") else float(cells[3])
+        except (ValueError, kit.KitError) as error:
+            raise ReportError(f"period-against-supply row not understood ({error}): {line}") from None
+        periods = [simulated] + ([predicted] if predicted is not None else [])
+        if abs(vdd - corner.vdd) > 1e-9 or not all(math.isfinite(value) and value > 0 for value in periods):
+            raise ReportError(f"period-against-supply row not understood: {line}")
+        rows.append({"vdd": vdd, "corner": corner.name, "ngspice_ps": simulated, "opensta_ps": predicted})
+    return rows
+
+
+def curve_misses(rows, corners=SUPPLIES):
+    """Supplies of the curve that miss: a corner without its one row, a row without a prediction and a
+    prediction more than 10% from the simulated period."""
+    misses = []
+    for name in corners:
+        found = [row for row in rows if row["corner"] == name]
+        if len(found) != 1:
+            misses.append(f"{name}: {len(found)} rows")
+            continue
+        row = found[0]
+        if row["opensta_ps"] is None:
+            misses.append(f"{name}: no OpenSTA period")
+            continue
+        error, passed = run.compare(row["opensta_ps"], row["ngspice_ps"])
+        if not passed:
+            misses.append(f"{name}: OpenSTA {row['opensta_ps']:.1f} ps against ngspice {row['ngspice_ps']:.1f} ps, "
+                          f"{100 * error:+.2f}%")
+    misses += [f"{row['corner']}: not a supply of the curve" for row in rows if row["corner"] not in corners]
+    return misses
+
+
+def read_curve_misses(path=SUPPLY_OUTPUT, corners=SUPPLIES):
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise ReportError(f"cannot read the ring report {path}: {error.strerror}") from None
+    return curve_misses(read_curve(text), corners)
+
+
+def supplies_main(args):
+    started = time.time()
+    try:
+        corners = parse_supplies(args.supplies)
+        libraries, left_outs = {}, {}
+        for name in corners:
+            libraries[name] = read.read_corner(os.path.join("build", "lib", name, "*.lib"), kit.parse_corner(name))
+            left_outs[name] = read_left_out(name)
+    except (ReportError, read.LibertyError, kit.KitError) as error:
+        print(f"python -m uvoc.ring.report: {error}", file=sys.stderr)
+        return 2
+    ring = SUPPLY_RING[:3]
+    with ThreadPoolExecutor(args.jobs) as pool:
+        found = list(pool.map(lambda name: simulate((ring, name), libraries, left_outs), corners))
+    outcomes = {outcome.corner: outcome for outcome in found}
+    command = "python -m uvoc.ring.report --supplies"
+    if tuple(corners) != SUPPLIES:
+        command += " " + ",".join(corners)
+    first = kit.parse_corner(corners[0])
+    lines = ["# Ring period against supply", "",
+             f"Generated by `{command}` at commit {report.commit()}, {time.time() - started:.0f} s of wall time. "
+             f"The {ring[1]}-stage {ring[0][len(PREFIX):]} ring ({ring[2]}) is simulated in ngspice at each supply "
+             f"of {first.process} at {first.temp:g} C (mean of 5 periods after 3) and predicted by OpenSTA from that "
+             "corner's written Liberty, `build/lib/CORNER/*.lib` (rise-launch plus fall-launch arrival of the ring "
+             "opened before stage 1, loop slew iterated). A cell that the documents' bench leaves out of a corner's "
+             "library has no prediction there. Bound: 10%.", "", CURVE, ""]
+    lines += curve_lines(corners, outcomes)
+    text = "\n".join(lines) + "\n"
+    try:
+        misses = curve_misses(read_curve(text), corners)
+    except ReportError as error:
+        misses = [str(error)]
+    with open(args.output or SUPPLY_OUTPUT, "w") as handle:
+        handle.write(text)
+    print(text, end="")
+    for miss in misses:
+        print(f"miss: {miss}")
+    return 1 if misses else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m uvoc.ring.report")
     parser.add_argument("--corner")
     parser.add_argument("--corners", nargs="?", const=",".join(CORNERS), metavar="CORNER,...",
                         help="the rings at several corners, by default the five release corners at 27 C")
+    parser.add_argument("--supplies", nargs="?", const=",".join(SUPPLIES), metavar="CORNER,...",
+                        help="the 11-stage xnor2_1 ring (B=0) at corners of one process and temperature, by default "
+                             "tt at 25 C and its four supplies")
     parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--output", help=f"required with --corner; {OUTPUT} with --corners")
+    parser.add_argument("--output", help=f"required with --corner; {OUTPUT} with --corners, {SUPPLY_OUTPUT} with "
+                                         "--supplies")
     args = parser.parse_args(argv)
+    if sum(option is not None for option in (args.corner, args.corners, args.supplies)) > 1:
+        parser.error("give one of --corner, --corners and --supplies")
+    if args.supplies is not None:
+        return supplies_main(args)
     if args.corners is not None:
-        if args.corner is not None:
-            parser.error("give --corner or --corners, not both")
         return corners_main(args)
     if args.output is None:
         parser.error("the following arguments are required: --output")
