@@ -129,3 +129,47 @@ def test_search_not_converging(inverter, header, tmp_path, monkeypatch):
     view, condition = inverter
     with pytest.raises(SearchError, match=r"inv_1 pin A fall: .* 0\.1 ns \(reached 0\.0\d+ ns\)"):
         twin.search(view, CORNER, "tt", header, "A", "fall", "Y", condition, [0.1], LOADS[:1], str(tmp_path))
+
+
+# slowest-condition probes
+
+def fake_probe(monkeypatch, reach_ns):
+    """A stand-in for ngspice in which a row crosses when its stop time reaches reach_ns[row], if given."""
+    decks_seen = []
+
+    def run(folder, deck, name="deck.sp"):
+        found = re.findall(r"^\* row (\S+)\n(?:alter .*\n)*tran \S+ (\S+)", deck, re.M)
+        decks_seen.append(found)
+        values = {}
+        for row, stop in found:
+            if float(stop) * 1e9 >= reach_ns.get(row, 0.0) - 1e-9:
+                values[f"{row}_y_d0"], values[f"{row}_y_s0"] = 1e-10, 2e-10
+        return values
+
+    monkeypatch.setattr(decks, "run", run)
+    return decks_seen
+
+
+def test_probe_without_a_crossing_runs_again_at_twice_the_stop(monkeypatch, inverter, header, tmp_path):
+    view, _ = inverter
+    seen = fake_probe(monkeypatch, {"p_y_a_0_rise": 5.0})
+    probes = twin.probe_conditions(view, CORNER, "tt", header, LOADS[1], str(tmp_path))
+    assert [len(rows) for rows in seen] == [2, 1]
+    assert seen[1] == [("p_y_a_0_rise", "6.000000e-09")]
+    assert [(probe["in_edge"], probe["delay"]) for probe in probes] == [("rise", pytest.approx(0.1)),
+                                                                          ("fall", pytest.approx(0.1))]
+
+
+def test_probe_that_never_crosses_fails_with_its_last_stop(monkeypatch, inverter, header, tmp_path):
+    view, _ = inverter
+    seen = fake_probe(monkeypatch, {"p_y_a_0_fall": 13.0})
+    with pytest.raises(SearchError, match="A -> Y when 1: no rise output within 12 ns"):
+        twin.probe_conditions(view, CORNER, "tt", header, LOADS[1], str(tmp_path))
+    assert [len(rows) for rows in seen] == [2, 1, 1]
+
+
+def test_probe_that_crosses_at_once_runs_one_deck(monkeypatch, inverter, header, tmp_path):
+    view, _ = inverter
+    seen = fake_probe(monkeypatch, {})
+    twin.probe_conditions(view, CORNER, "tt", header, LOADS[1], str(tmp_path))
+    assert len(seen) == 1 and len(seen[0]) == 2

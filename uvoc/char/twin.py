@@ -9,6 +9,7 @@ from . import stage, waveform
 RAMP_NS = 0.010
 ITERATIONS = 8
 STOP_RETRIES = 2
+PROBE_STOP_NS = 3.0
 
 
 class SearchError(Exception):
@@ -20,28 +21,48 @@ def ramp():
 
 
 def probe_conditions(view, corner, section, header, load_pf, folder):
-    """Delay of every arc condition and edge under a 10 ps ramp, at one load."""
+    """Delay of every arc condition and edge under a 10 ps ramp, at one load. A condition without an
+    output crossing is simulated again at twice the stop time, at most twice."""
     times, levels = ramp()
     bench = stage.Bench(view, corner, section, header)
-    rows, names = [], []
+    pending = []
     for arc in view.arcs:
         for index, condition in enumerate(arc.conditions):
             for in_edge in ("rise", "fall"):
                 out_edge = stage.output_edge(in_edge, condition.sense)
                 name = f"p_{arc.output.lower()}_{arc.related.lower()}_{index}_{in_edge}"
-                rows.append(bench.row(name, arc.related, condition.side, in_edge, [(arc.output, out_edge)],
-                                      times, levels, 1, 3.0))
-                names.append((name, arc, index, condition, in_edge, out_edge))
-    values = decks.run(os.path.join(folder, "probe"), bench.render([load_pf], rows, "slowest condition"))
+                pending.append((name, arc, index, condition, in_edge, out_edge))
+    found = {}
+    stop = PROBE_STOP_NS
+    for attempt in range(STOP_RETRIES + 1):
+        rows = [bench.row(name, arc.related, condition.side, in_edge, [(arc.output, out_edge)], times, levels, 1,
+                          stop) for name, arc, index, condition, in_edge, out_edge in pending]
+        values = decks.run(os.path.join(folder, "probe"), bench.render([load_pf], rows, "slowest condition"))
+        missing = []
+        for item in pending:
+            name, arc, index, condition, in_edge, out_edge = item
+            result = bench.results(values, name, arc.output, out_edge, 1)[0]
+            if result is None:
+                missing.append(item)
+            else:
+                found[name] = result
+        if not missing:
+            break
+        pending = missing
+        if attempt < STOP_RETRIES:
+            stop *= 2
+    if missing:
+        name, arc, index, condition, in_edge, out_edge = missing[0]
+        raise SearchError(f"{view.name}: {arc.related} -> {arc.output} when {condition.when() or '1'}: "
+                          f"no {out_edge} output within {stop:g} ns")
     probes = []
-    for name, arc, index, condition, in_edge, out_edge in names:
-        result = bench.results(values, name, arc.output, out_edge, 1)[0]
-        if result is None:
-            raise SearchError(f"{view.name}: {arc.related} -> {arc.output} when {condition.when() or '1'}: "
-                              f"no {out_edge} output within 3 ns")
-        probes.append({"output": arc.output, "related": arc.related, "condition_index": index,
-                       "condition": condition, "in_edge": in_edge, "out_edge": out_edge,
-                       "delay": result[0]})
+    for arc in view.arcs:
+        for index, condition in enumerate(arc.conditions):
+            for in_edge in ("rise", "fall"):
+                name = f"p_{arc.output.lower()}_{arc.related.lower()}_{index}_{in_edge}"
+                probes.append({"output": arc.output, "related": arc.related, "condition_index": index,
+                               "condition": condition, "in_edge": in_edge,
+                               "out_edge": stage.output_edge(in_edge, condition.sense), "delay": found[name][0]})
     return probes
 
 
