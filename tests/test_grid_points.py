@@ -1,4 +1,6 @@
 import math
+import re
+import threading
 
 import pytest
 
@@ -173,3 +175,60 @@ def test_point_key_follows_its_deck(xnor):
     assert first.points[0].key != first.points[1].key
     first.store.points[first.points[0].key] = {}
     assert first.missing() == [first.points[1]]
+
+
+def stop_answering_points(monkeypatch, reach_ns):
+    """A stand-in for ngspice in which each point crosses once its stop reaches reach_ns."""
+    stops = []
+
+    def run(folder, deck, name="deck.sp"):
+        found = re.findall(r"^\* point (\S+)\n(?:alter .*\n)*tran \S+ (\S+)", deck, re.M)
+        stops.append([float(stop) * 1e9 for _, stop in found])
+        values = {}
+        for name, stop in found:
+            values[f"{name}_in"] = SLEW * 1e-9
+            if float(stop) * 1e9 >= reach_ns - 1e-9:
+                values[f"{name}_y_d0"], values[f"{name}_y_s0"] = 3.9e-9, 4e-10
+        return values
+
+    monkeypatch.setattr(decks, "run", run)
+    return stops
+
+
+SLEW = 0.05
+
+
+def one_point(tmp_path):
+    view = cell.load("inv_1")
+    header = kit.kit_header(kit.kit_liberties()[CORNER.name])
+    coarse = measure.CellPlan(view, CORNER, header, [SLEW, 0.1], LOADS, "ramp", str(tmp_path))
+    condition = view.arcs[0].conditions[0]
+    levels = waveform.levels_for(coarse.bench.thresholds.values())
+    coarse.waveforms = {("A", edge): twin.ramp_rows("A", edge, coarse.slews, levels, coarse.thresholds(edge))
+                        for edge in ("rise", "fall")}
+    coarse.probes = [{"output": "Y", "related": "A", "condition_index": 0, "condition": condition, "in_edge": "rise",
+                      "out_edge": "fall", "delay": 0.1}]
+    points = grid.Points(coarse, coarse.slews, LOADS, store.PointStore(str(tmp_path / "points.csv")),
+                         threading.Lock())
+    points.add(coarse.probes[0], 0, 0)
+    return points
+
+
+def test_point_is_tried_at_up_to_sixteen_times_its_stop(tmp_path, monkeypatch):
+    points = one_point(tmp_path)
+    estimate = points.points[0].row.stop
+    stops = stop_answering_points(monkeypatch, 15.9 * estimate)
+    for job in points.jobs(points.points, lambda count: None):
+        job(0)
+    assert not points.failures
+    assert [found[0] / estimate for found in stops] == pytest.approx([1, 2, 4, 8, 16])
+    assert list(points.store.points.values())[0]["delay_ns"] == pytest.approx(3.9)
+
+
+def test_point_past_sixteen_times_its_stop_fails(tmp_path, monkeypatch):
+    points = one_point(tmp_path)
+    estimate = points.points[0].row.stop
+    stop_answering_points(monkeypatch, 16.1 * estimate)
+    for job in points.jobs(points.points, lambda count: None):
+        job(0)
+    assert [failure["reason"] for failure in points.failures] == [f"no output crossing within {16 * estimate:.3g} ns"]

@@ -12,6 +12,10 @@ from ..liberty.read import bilinear
 from . import measure, store, twin
 
 POINTS_PER_SESSION = 48
+# a point is one copy at one load, whose stop is estimated from the twin's output slew at that load; at a
+# light load the delay through an inner stack can be many times that (fa_1 SUM at ss_n40C_1v20: 3.9 ns
+# against an estimate of 0.77 ns), so a point is tried at up to sixteen times its estimate
+POINT_RETRIES = 4
 
 ERROR_PCT = 3.0
 ERROR_PS = 1.5
@@ -160,7 +164,7 @@ class Points:
     def _measure(self, points, worker, progress):
         plan = self.plan
         pending = [(point, point.row.stop) for point in points]
-        for attempt in range(measure.STOP_RETRIES + 1):
+        for attempt in range(POINT_RETRIES + 1):
             if not pending:
                 break
             deck = plan.bench.render_single([self.deck_row(point, f"p{k}", stop)
