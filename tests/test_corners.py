@@ -121,3 +121,21 @@ def test_cli_refuses_a_repeated_supply(uvoc):
     assert code == 2 and "--vdd 1.40,1.4: 1.4 given twice" in err
     code, out, err = uvoc("write", "--corner", "tt_025C_1v80", "--vdd", "-1.8")
     assert code == 2 and "-1.8 is not a positive supply" in err
+
+
+SUPPLY_CORNERS = [("tt", "25", "1.40,1.60,1.95"), ("ss", "-40", "1.20"), ("ff", "-40", "2.00"), ("sf", "27", "1.40"),
+                  ("fs", "27", "1.40")]
+
+
+def test_plan_serves_the_release_supply_corners(uvoc):
+    six, central = os.path.join(ROOT, "tests", "cases", "six.txt"), os.path.join(ROOT, "tests", "cases", "central.txt")
+    written = []
+    for process, temps, supplies in SUPPLY_CORNERS:
+        code, out, err = uvoc("char", "--cells", six, "--cells", central, "--plan", "--corners", process, "--temps",
+                              temps, "--vdd", supplies)
+        assert code == 0, err
+        lines = out.splitlines()
+        assert sum(line.startswith("uvoc char --cell ") for line in lines) == 9 * len(supplies.split(","))
+        written += [line.split()[-1] for line in lines if line.startswith("uvoc write")]
+    assert written == ["tt_025C_1v40", "tt_025C_1v60", "tt_025C_1v95", "ss_n40C_1v20", "ff_n40C_2v00", "sf_027C_1v40",
+                       "fs_027C_1v40"]

@@ -26,13 +26,13 @@ Each installs what is missing (Python 3.11 from Debian's packages, then `.venv` 
 | command | reads | writes |
 |---|---|---|
 | `uvoc arcs CELL... [--check] [--json] [--netlist FILE] [--library KIT]` | kit netlist, kit Liberty | `build/arcs/CELL.json`, report on stdout |
-| `uvoc grid --cells FILE --corners P,... --temps T,... [--vdd V] [--restart] [--library KIT]` | kit index grids | `uvoc/grids/KIT.json` (committed), `build/grid/CORNER/CELL/stats.json` |
+| `uvoc grid --cells FILE --corners P,... --temps T,... [--vdd V,...] [--own] [--restart] [--library KIT]` | kit index grids | `uvoc/grids/KIT.json` (committed), `build/grid/CORNER/CELL/stats.json` |
 | `uvoc extract CELL... [--jobs N]` | the kit's Magic views | `build/extract/CELL.sp` |
-| `uvoc char --cells FILE --corners P,... --temps T,... [--vdd V] [--stage twin\|ramp] [--jobs N] [--plan] [--flavour extracted] [--library KIT]` | arcs, grids | `build/char/CORNER/CELL/points.csv`, then Liberty |
-| `uvoc write --corner CORNER [--vdd V] [--library KIT]` | stored points | `build/lib/CORNER/CELL.lib`, `build/lib/CORNER.lib` |
-| `uvoc check --corner CORNER [--vdd V] [--lib FOLDER] [--library KIT]` | written split Liberty, stored points, grids, arcs | findings on stdout |
+| `uvoc char --cells FILE --corners P,... --temps T,... [--vdd V,...] [--stage twin\|ramp] [--jobs N] [--plan] [--flavour extracted] [--library KIT]` | arcs, grids | `build/char/CORNER/CELL/points.csv`, then Liberty |
+| `uvoc write --corner CORNER [--vdd V,...] [--library KIT]` | stored points | `build/lib/CORNER/CELL.lib`, `build/lib/CORNER.lib` |
+| `uvoc check --corner CORNER [--vdd V,...] [--lib FOLDER] [--library KIT]` | written split Liberty, stored points, grids, arcs | findings on stdout |
 | `uvoc path --design FILE.v [--lib GLOB] [--corner CORNER] [--worst N] [--slew PS]` | mapped structural netlists, written Liberty | OpenSTA's worst paths of each launch edge against ngspice, with a sensitising vector each |
-| `uvoc bench --corner CORNER [--capacitance CELL:PIN] [--limit CELL:PIN] [--jobs N] [--library KIT]` | written split Liberty, driver waveforms | `build/bench/CORNER/bench.json`, `reports/bench_CORNER.md` |
+| `uvoc bench --corner CORNER [--capacitance CELL:PIN] [--limit CELL:PIN] [--name NAME] [--jobs N] [--library KIT]` | written split Liberty, driver waveforms | `build/bench/CORNER/bench.json`, `reports/bench_CORNER.md`; with `--name` only `build/bench/CORNER/NAME.json` |
 | `uvoc mc --samples N --seed S --depth 1..D [--cells FILE] [--chain CELL,...] [--no-arcs\|--no-chain] [--extra-depths D,...] [--name RUN] [--library KIT]` | written Liberty and driver waveforms of the corner | `build/mc/CORNER/RUN/pocv.csv`, `pocv.ocvm`, `aocv.txt`, `ring_derate.txt` |
 | `python -m uvoc.stats.proofs --first RUN --second RUN --fresh RUN --depth D` | two `uvoc mc` runs and a fresh chain run | sigma and derate comparison on stdout |
 | `uvoc ring CELL --stages N --side PIN=V,... [--corner C] [--library KIT]` | kit netlist, written Liberty of the corner | simulated and predicted period on stdout, `build/ring/` |
@@ -40,16 +40,17 @@ Each installs what is missing (Python 3.11 from Debian's packages, then `.venv` 
 | `python -m uvoc.ring.report --output FILE` | the same, for the six cells and two more xnor2_1 rings | the period table |
 | `python -m uvoc.ring.study CELL --stages N --side PIN=V,... [--output FILE]` | kit netlist, written Liberty and driver waveforms of the corner | each stage of the ring against the table, stage 1 part by part |
 | `python -m uvoc.ring.report --corners` | the same at the five release corners at 27 C | `reports/ring_corners.md` |
+| `python -m uvoc.ring.report --supplies` | the same, the 11-stage xnor2_1 ring at tt_025C_1v40, 1v60, 1v80 and 1v95 | `reports/ring_supply.md` |
 | `python -m uvoc.ring.derate CELL --stages N --side PIN=V,... --mc RUN [--samples N] [--output FILE]` | a `uvoc mc` run's `ring_derate.txt`, written Liberty | fresh Monte Carlo periods of the ring, derates on stdout |
-| `scripts/release [--library sky130_fd_sc_hdll]` | everything above | eighteen corners, `build/signoff/release/`, `reports/release.md`; with the hdll kit its three corners, `build/signoff/release_hdll/`, `reports/release_hdll.md` |
+| `scripts/release [--library sky130_fd_sc_hdll]` | everything above | twenty-five corners, `build/signoff/release/`, `reports/release.md`; with the hdll kit its three corners, `build/signoff/release_hdll/`, `reports/release_hdll.md` |
 | `scripts/bench [--jobs N] [--grid-cell CELL] [--grid-corner KIT_CORNER]` | the six cells, the grid file | `build/perf/`, `reports/performance.md` |
 | `python -m uvoc.map --liberty LIB DESIGN.v...` | a corner library, Verilog designs | `build/map/TOP.*`, mapped cell counts on stdout |
 
-`uvoc arcs --check` exits 1 on a function, arc-set or `when` difference with the kit and 0 on conditions that the kit does not write. Bad input (an unknown cell, a garbled netlist, a cell that is not static CMOS, a loop) exits 2 with the reason. `uvoc char --plan` prints one command per cell and corner, which a cluster scheduler can run, and `uvoc write` merges their points. It stops with the same error as `uvoc char` when the grid file has no entry for a cell under a corner's kit Liberty, so no command is printed that would fail. `--cells` may be given more than once. `uvoc char --vdd` gives every corner of the command another supply, which the corner's name carries (`uvoc char --corners ss --temps 100 --vdd 1.4` gives ss_100C_1v40). `uvoc write` and `uvoc check` take the supply from the corner's name unless `--vdd` is given.
+`uvoc arcs --check` exits 1 on a function, arc-set or `when` difference with the kit and 0 on conditions that the kit does not write. Bad input (an unknown cell, a garbled netlist, a cell that is not static CMOS, a loop) exits 2 with the reason. `uvoc char --plan` prints one command per cell and corner, which a cluster scheduler can run, and `uvoc write` merges their points. It stops with the same error as `uvoc char` when the grid file has no entry for a cell under a corner's kit Liberty, so no command is printed that would fail. `--cells` may be given more than once. `uvoc char --vdd` and `uvoc grid --vdd` take a list of supplies, and every process, temperature and supply of the command makes its own corner, whose name carries the supply (`uvoc char --corners ss --temps 100 --vdd 1.4,1.6` gives ss_100C_1v40 and ss_100C_1v60). `uvoc write` and `uvoc check` take the supply from the corner's name. With one `--vdd` value they keep the corner's name and set its supply, and with several they make a corner of the name's process and temperature at each supply. A supply that is given twice, is not a number, is not positive or has more than two decimals stops the command with the value, because a corner name holds the supply to 10 mV.
 
 `uvoc bench` simulates the written capacitance of xnor2_1 A and the `max_capacitance` of xnor2_1 Y by default. Where the library does not hold xnor2_1, it takes the first input by name of the first cell by name whose twin drives from one output on both edges, and the first output by name in `limits.json`, and it prints the pins that it took. A pin given with `--capacitance` or `--limit` that is not in the library, or that is not written as CELL:PIN, stops the command.
 
-`uvoc check` holds every written Liberty file against what it was made from: every index of every table equals the cell's grid, every entry equals its stored point (the default group's entry the point of the slowest condition), every stored group is written once, every `timing_sense` equals the sense that the arcs of the netlist give the group, and every `sdf_cond` is the SDF form of its group's `when`. Every input's `capacitance`, `rise_capacitance` and `fall_capacitance` equal the means of its stored charge points, and every output's `max_capacitance` equals the load in `limits.json` beside the file, read in the file's `capacitive_load_unit`; a missing or garbled `limits.json` stops the check. Every `normalized_driver_waveform` group equals, row by row, the twin waveform that the writer took from `waveforms.json` beside the cell's points: its `index_1` the stored slews, its `index_2` the stored normalized voltages and each row of values the stored times. A stored waveform that is not written, a written one that is not stored and one written twice are findings, and every input's `driver_waveform_rise` and `driver_waveform_fall` must name its own group. A missing or garbled `waveforms.json` stops the check. A written value must equal its stored one within a relative 1e-6, which the seven significant digits of the writer meet. It exits 1 on any finding and 2 on a file or point that cannot be read.
+`uvoc check` holds every written Liberty file against what it was made from: every index of every table equals the cell's grid, every entry equals its stored point (the default group's entry the point of the slowest condition), every stored group is written once, every `timing_sense` equals the sense that the arcs of the netlist give the group, and every `sdf_cond` is the SDF form of its group's `when`. Every input's `capacitance`, `rise_capacitance` and `fall_capacitance` equal the means of its stored charge points, and every output's `max_capacitance` equals the load in `limits.json` beside the file, read in the file's `capacitive_load_unit`, taken at the file's `default_max_transition`. A missing or garbled `limits.json` stops the check. Every `normalized_driver_waveform` group equals, row by row, the twin waveform that the writer took from `waveforms.json` beside the cell's points: its `index_1` the stored slews, its `index_2` the stored normalized voltages and each row of values the stored times. A stored waveform that is not written, a written one that is not stored and one written twice are findings, and every input's `driver_waveform_rise` and `driver_waveform_fall` must name its own group. A missing or garbled `waveforms.json` stops the check. A written value must equal its stored one within a relative 1e-6, which the seven significant digits of the writer meet. It exits 1 on any finding and 2 on a file or point that cannot be read.
 
 ## Package layout
 
@@ -72,7 +73,7 @@ The OpenSTA runner fails a run that prints a warning or error line, exits non-ze
 
 ## Corners
 
-A corner is named as the kit names its Liberty files, `PROCESS_TEMP_VOLTAGE` (tt_025C_1v80, ss_n40C_1v60). The process selects the section of `libs.tech/combined/sky130.lib.spice`, and `uvoc char --corners tt,ss,ff,sf,fs --temps -40,27,85` gives fifteen corners, process by process and each at the three temperatures, at the default supplies (1.80 V for tt, sf and fs, 1.60 V for ss, 1.95 V for ff; `--vdd` sets another). A repeated or non-numeric temperature and a repeated or unknown process stop the command.
+A corner is named as the kit names its Liberty files, `PROCESS_TEMP_VOLTAGE` (tt_025C_1v80, ss_n40C_1v60). The process selects the section of `libs.tech/combined/sky130.lib.spice`, and `uvoc char --corners tt,ss,ff,sf,fs --temps -40,27,85` gives fifteen corners, process by process and each at the three temperatures, at the default supplies (1.80 V for tt, sf and fs, 1.60 V for ss, 1.95 V for ff). `--vdd` gives supplies of its own, and each makes a corner at every process and temperature, with the supply in its name written with two decimals (1.2 V as 1v20, 2.0 V as 2v00). A repeated or non-numeric temperature and a repeated or unknown process stop the command.
 
 Each corner takes its header from one kit Liberty: the one of the same process (tt for sf and fs) nearest in temperature, and among those nearest in voltage. From it come the units, the delay and slew thresholds, `slew_derate_from_library` and `default_max_transition`. The corner writes its own `operating_conditions`, `nom_voltage` and `nom_temperature`. The same kit Liberty gives the corner its grid.
 
@@ -82,20 +83,23 @@ Each corner takes its header from one kit Liberty: the one of the same process (
 | tt_100C_1v80 | tt, sf and fs corners nearer 100 C (85 C) | none (no corner at 100 C is built) |
 | ss_n40C_1v60, ss_100C_1v60 | ss corners, by temperature (27 C takes -40 C, 85 C takes 100 C) | ss_n40C_1v60, ss_100C_1v60 |
 | ff_n40C_1v95, ff_100C_1v95 | ff corners, by temperature, as ss | ff_n40C_1v95, ff_100C_1v95 |
+| ss_n40C_1v28 | ss corners at -40 C below 1.315 V (ss_n40C_1v20) | none |
 
-The kit also ships ss and ff files at lower supplies, which serve only corners nearer to them. Only a corner of the same process, voltage and temperature as a kit file is compared with the kit's tables; every other corner is declared `unlike_kit` in `signoff/release.toml`, with its reason (a temperature that the kit does not ship for the process, or the sf and fs processes, of which it ships none).
+The kit also ships ss and ff files at other supplies, which serve only corners nearer to them. A supply beyond every kit file of its process takes the nearest one: ss_n40C_1v20 takes ss_n40C_1v28, with `default_max_transition` 5.0 ns, and ff_n40C_2v00 takes ff_n40C_1v95. The tt, sf and fs corners at 1.40, 1.60 and 1.95 V take tt_025C_1v80, because the kit ships tt only at 1.80 V. Only a corner of the same process, voltage and temperature as a kit file is compared with the kit's tables. Every other corner is declared `unlike_kit` in `signoff/release.toml`, with its reason: a temperature or a supply that the kit does not ship for the process, or the sf and fs processes, of which it ships none.
 
 ## Grids
 
-`uvoc/grids/sky130_fd_sc_hd.json` holds one grid per cell and kit corner. `uvoc grid` starts a grid from its kit Liberty's index and, at each corner given, measures the centre of every interval in both axes for the slowest condition of every arc and edge. Where bilinear interpolation of the four neighbours misses by more than 3% and 1.5 ps, the midpoint is added. It does this at most twice and stops at 13 values an index. Each entry records the command that wrote it and, per corner at which it was refined, the misses of each pass. A cell's entry is written as soon as that cell is refined at a corner, so a run that stops keeps every entry it finished. Several `uvoc grid` runs may write the file at once. `uvoc char` reads the grid of the corner's kit Liberty and refines nothing, and fails when that entry is missing or garbled.
+`uvoc/grids/sky130_fd_sc_hd.json` holds one grid per cell and kit corner, and may hold an entry of a corner's own (see below). `uvoc grid` starts a grid from its kit Liberty's index and, at each corner given, measures the centre of every interval in both axes for the slowest condition of every arc and edge. Where bilinear interpolation of the four neighbours misses by more than 3% and 1.5 ps, the midpoint is added. It does this at most twice and stops at 13 values an index. Each entry records the command that wrote it and, per corner at which it was refined, the misses of each pass. A cell's entry is written as soon as that cell is refined at a corner, so a run that stops keeps every entry it finished. Several `uvoc grid` runs may write the file at once. `uvoc char` reads the corner's own entry where the file holds one, else the grid of the corner's kit Liberty, refines nothing, and fails when that entry is missing or garbled.
+
+A corner that shares its kit Liberty's grid with others can miss between grid points where they do not, for example at a supply that the kit does not ship. `uvoc grid --own` then refines an entry of that corner's own, keyed by the corner's name and marked `"own": true`. It starts from the entry that `uvoc char` took there until then (the kit Liberty's, or the corner's own from an earlier run) and applies the same rule at that corner. The kit Liberty's entry, and with it every other corner that uses it and the points of CI, stays unchanged, which `tests/test_grid.py` holds byte for byte. `--own` at a kit corner is refused, because a kit corner's grid is its kit Liberty's entry. An `own` field that is not `true` stops the command.
 
 The refinement measures its points in another way than `uvoc char`, because only its decisions are kept. Each point is a transient of its own on one copy of the cell, whose load is set before the transient and whose stop time is estimated for that load (`uvoc/decks/grid.sp.j2`). In a row of many copies, every copy runs until the largest load has settled. The points of all passes go to one store under the key of their deck, `build/grid/CORNER/CELL/points.csv`. From the second pass on, the twin of a pin and edge keeps its rows and is searched at the new slews only, unless its slowest condition has changed, and it keeps the load samples of its first search. A point whose waveform row is unchanged (a slew of the earlier grid, or the centre of an interval that was not split) therefore has the same deck again and is taken from the store. A point measured alone differs from the same point in a row of copies by up to about 0.5%, because the copies of a row share one time step, and `tests/test_grid_points.py` holds single-copy points within the bounds that the characterisation row meets against a 0.5 ps step (0.5% on delay, 1% on slew).
 
-The entries of the committed grid file were written before 27d0d82, when the points of each pass were measured in rows of copies. They are kept as written, because a new entry changes the points and libraries of CI and of every release corner, and an entry written again today can differ where a test of the first pass lies at a bound (see Performance, Grid refinement before and after).
+The entries of the committed grid file, except those under ss_n40C_1v28, were written before 27d0d82, when the points of each pass were measured in rows of copies. They are kept as written, because a new entry changes the points and libraries of CI and of every release corner, and an entry written again today can differ where a test of the first pass lies at a bound (see Performance, Grid refinement before and after).
 
 `uvoc grid` prints the points done in each pass on stderr and, per cell and corner, the points measured, the ngspice CPU with the twin search apart, and the wall time. It writes the same figures per pass to `build/grid/CORNER/CELL/stats.json` and appends every run to `runs.jsonl` beside it.
 
-An output's `max_capacitance` is the load at which a transition table of the output, at the smallest index slew, first reaches the header's `default_max_transition`, linear between loads. The kit's files give 1.5 ns at tt and ff and at ss with 1.60 V and 1.76 V, 5.0 ns in ss_n40C_1v28 and ss_n40C_1v44, and 10 ns in ss_n40C_1v35, ss_n40C_1v40 and ss_100C_1v40. Every condition of every arc counts, so the slowest sets the limit. Where no table reaches it, the limit is the largest load index. `build/lib/CORNER/limits.json` names the arc, condition and edge that set each limit. `uvoc bench` simulates that arc again at the written load and the smallest index slew, and its output slew must be within 5% of the limit. The output checked is the default or `--limit` output (see Commands) where an arc sets its limit, else the first output by name where one does. Where no output's limit is set by an arc, every condition of the named output is simulated at its largest load and none may pass the limit.
+An output's `max_capacitance` is the load at which a transition table of the output, at the smallest index slew, first reaches the header's `default_max_transition`, linear between loads. The kit's files give 1.5 ns at tt and ff and at ss with 1.60 V and 1.76 V, 5.0 ns in ss_n40C_1v28 and ss_n40C_1v44, and 10 ns in ss_n40C_1v35, ss_n40C_1v40 and ss_100C_1v40. Every condition of every arc counts, so the slowest sets the limit. Where no table reaches it, the limit is the largest load index. `build/lib/CORNER/limits.json` names the arc, condition and edge that set each limit and the `default_max_transition` that it was taken at, which `uvoc check` holds to the written library's. `uvoc bench` simulates that arc again at the written load and the smallest index slew, and its output slew must be within 5% of the limit. The output checked is the default or `--limit` output (see Commands) where an arc sets its limit, else the first output by name where one does. Where no output's limit is set by an arc, every condition of the named output is simulated at its largest load and none may pass the limit.
 
 ## Sign-off
 
@@ -109,7 +113,7 @@ The configuration signs off the nine cells at tt_025C_1v80. Every sign-off confi
 
 The configuration plants seven faults in copies of the project. Four are patches of the writer under `tests/faults/`, rebuilt by `tests/faults/write_tt` from the stored points in seconds. `tests/faults/a221oi_1_a2_length` writes a copy of the kit netlist of a221oi_1 with its A2 pull-down twice as long and characterises that cell alone from it. The last two rewrite one driver waveform of the written library with `tests/faults/driver_waveform`, and signoff runs `uvoc check` in the copy, which must report it.
 
-A release is signed off by `signoff run signoff/release.toml`, which includes the same locked limits and lists eighteen corners with their process, supply, temperature and split Liberty: the fifteen of `uvoc char --corners tt,ss,ff,sf,fs --temps -40,27,85` and the kit-only tt_025C_1v80, ss_100C_1v60 and ff_100C_1v95. `scripts/release` builds it: it runs `uvoc char` on the nine cells at every corner with every core, looks up the delay-by-corner table from the libraries as written, runs `uvoc check` and `uvoc bench` at each corner and rewrites its library without the cells whose bench misses, simulates and predicts the ring periods at the five corners at 27 C, then runs the release sign-off and writes `reports/release.md`. Points are kept under their keys, so an interrupted run resumes where it stopped. On a small machine the characterisation can be split into the commands of `uvoc char --plan`, run anywhere, after which `scripts/release` measures nothing again. A corner's library counts as released only when the verdict is SIGNOFF PASS. A cell or corner that misses is left out of `signoff/release.toml` and stands in `signoff/pending` by name with its measured error.
+A release is signed off by `signoff run signoff/release.toml`, which includes the same locked limits and lists twenty-five corners with their process, supply, temperature and split Liberty: the fifteen of `uvoc char --corners tt,ss,ff,sf,fs --temps -40,27,85`, the kit-only tt_025C_1v80, ss_100C_1v60 and ff_100C_1v95, and the seven at supplies that the kit does not ship (see Supplies beyond the kit's corners). `scripts/release` builds it: it runs `uvoc char` on the nine cells at every corner with every core, looks up the delay-by-corner table from the libraries as written and the delay-by-supply table from the stored points, runs `uvoc check` and `uvoc bench` at each corner and rewrites its library without the cells whose bench misses, simulates and predicts the ring periods at the five corners at 27 C and at tt's four supplies, runs the tests of the release build (`pytest -m release`), then runs the release sign-off and writes `reports/release.md`. After the cells are left out, the bench of the library as shipped must pass whole, with its pin capacitance and `max_capacitance` simulation, or the release fails at that corner. Where cells were left out, `uvoc bench --name shipped` simulates it again on the library without them, and the report gives its result beside the first bench. Points are kept under their keys, so an interrupted run resumes where it stopped. On a small machine the characterisation can be split into the commands of `uvoc char --plan`, run anywhere, after which `scripts/release` measures nothing again. A corner's library counts as released only when the verdict is SIGNOFF PASS. A cell or corner that misses is left out of `signoff/release.toml` and stands in `signoff/pending` by name with its measured error.
 
 | fault | planted by | caught by |
 |---|---|---|
@@ -275,6 +279,40 @@ The verdict is `SIGNOFF OPEN release_hdll`, open only on the cells and the corne
 
 The hd cells are set beside their twins at tt_025C_1v80 and ff_100C_1v95, the corners that both kits ship. The hdll kit's header gives `slew_derate_from_library` 0.75 where hd's gives 1.0, so an hdll slew index of s is a 20 to 80% edge of 0.75 s. The hdll table is therefore read at the hd slew divided by 0.75, which is the same edge, and at the same load. The point is the middle of the hd cell's grid at the corner, an entry of the hd table, and it is interpolated bilinearly in the hdll table (`uvoc.release.interpolate`, which refuses a point outside the index). Every hdll twin but inv_1 is larger than its hd cell (inv_1 has the same 3.7536 um2). Every hdll input capacitance is larger, by 0.2% (nand2_1 A at tt_025C_1v80) to 12.2% (o2bb2ai_1 B1 at ff_100C_1v95). The falling output of every twin's arc is slower, by 3.1% to 15.3%, and the rising output is within -4.6% to +12.1%. sky130_fd_sc_hdll has no full adder, so fa_1 has no twin. The report gives this as a finding, not as a miss.
 
+## Supplies beyond the kit's corners
+
+The kit ships sky130_fd_sc_hd Liberty for tt only at 1.80 V, for ss from 1.28 to 1.76 V and for ff from 1.56 to 1.95 V. The release adds seven corners at supplies that the kit does not ship for their process, each beside a built corner of the same process and temperature: tt at 25 C and 1.40, 1.60 and 1.95 V, ss at -40 C and 1.20 V, ff at -40 C and 2.00 V, and sf and fs at 27 C and 1.40 V. They are characterised with supply lists (`uvoc char --cells tests/cases/six.txt --cells tests/cases/central.txt --corners tt --temps 25 --vdd 1.40,1.60,1.95`), take their header and grid by the rule of Corners, and are declared `unlike_kit` in `signoff/release.toml`, so no kit table is compared with them. `scripts/release` builds them with every other corner, each at the supply in its name, and `uvoc char --plan` prints their commands as for any corner.
+
+Only ss_n40C_1v20 uses a kit Liberty that had no grid entry. Its ss_n40C_1v28 entries were refined at ss_n40C_1v20, the one corner that uses them, by `uvoc grid` with two workers (12,946 points and 1,049 s of ngspice CPU as recorded). That run first stopped twice. The slowest-condition probe found no rising output of a221oi_1 within its 3 ns stop, and fa_1's falling SUM at a light load took 3.9 ns against a stop of 0.77 ns estimated from the output slew. The probe now tries a condition again at twice its stop, at most twice, and a grid point is tried at up to sixteen times its estimate. A row or point that crossed within the old stops has the same deck and key as before. The second stop cost the points of fa_1's first pass whose CPU the stopped run did not record (2,788 points, reused by the run that finished, whose entries name `tests/cases/grid_ss_n40C_1v20.txt`).
+
+### Sign-off of the seven corners
+
+The seven corners were characterised here with four workers from the code at bfeeddf (ss_n40C_1v20 at 75d87ac), checked with `uvoc check`, benched, rewritten without the cells whose bench misses, and signed off beside tt_025C_1v80 (copied from a CI run of main) by a configuration cut from `signoff/release.toml` with `python -m uvoc.release --subset` (`build/release/plain/vdd.toml`). Every arcs item of the eight corners passes, so no corner needed an entry of its own. The kit median is not compared at these corners.
+
+| corner | header and grid of | default_max_transition | points | ngspice CPU (s) | wall (s) | arcs items | delay on grid / between | slew on grid / between | left out by the bench |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v40 | tt_025C_1v80 | 1.5 ns | 14,652 | 1,375 | 382 | 321 | 0.10% (1.01 ps) / 1.79% (2.31 ps) | 0.55% (6.38 ps) / 2.23% (1.31 ps) | a221oi_1, inv_1, mux2i_2, nand2_1, o2bb2ai_1 |
+| tt_025C_1v60 | tt_025C_1v80 | 1.5 ns | 14,652 | 1,219 | 356 | 666 | 0.18% (1.36 ps) / 2.22% (2.11 ps) | 0.57% (1.39 ps) / 1.92% (1.33 ps) | inv_1, mux2i_2, nand2_1 |
+| tt_025C_1v95 | tt_025C_1v80 | 1.5 ns | 14,652 | 859 | 227 | 770 | 0.32% (3.63 ps) / 6.68% (0.28 ps) | 0.58% (8.58 ps) / 2.10% (1.27 ps) | nand2_1 |
+| ss_n40C_1v20 | ss_n40C_1v28 | 5.0 ns | 8,346 | 1,621 | 430 | 444 | 0.13% (0.47 ps) / 3.84% (148.40 ps) | 0.82% (3.81 ps) / 2.57% (3.46 ps) | a221oi_1, buf_1, inv_1, mux2i_2, nand2_1 |
+| ff_n40C_2v00 | ff_n40C_1v95 | 1.5 ns | 17,060 | 1,191 | 325 | 539 | 2.41% (0.06 ps) / 11.77% (0.75 ps) | 0.40% (0.73 ps) / 1.29% (0.58 ps) | fa_1, nand2_1 |
+| sf_027C_1v40 | tt_025C_1v80 | 1.5 ns | 14,652 | 1,462 | 379 | 651 | 0.23% (0.21 ps) / 3.58% (4.17 ps) | 0.87% (1.53 ps) / 2.43% (1.20 ps) | inv_1, mux2i_2, nand2_1, nand3b_4 |
+| fs_027C_1v40 | tt_025C_1v80 | 1.5 ns | 14,652 | 1,044 | 275 | 453 | 0.14% (1.21 ps) / 2.15% (4.30 ps) | 0.68% (0.45 ps) / 2.02% (2.09 ps) | a221oi_1, inv_1, mux2i_2, nand2_1 |
+
+The errors are signoff's worst in per cent, with their difference in ps (bound 5% or 2 ps). At ff_n40C_2v00 the worst delay between grid points is 11.77% of a 6.4 ps delay (a221oi_1 C1 falling at 374 ps and 1.53 fF), within the 2 ps bound. On tt_025C_1v80 all 776 items pass as in CI. Of the 35 bench arcs and edges over 10% at the seven corners, 32 miss on the output slew alone, which the lookup gives too fast (-10.36% to -21.72%), two on the delay alone (inv_1 A falling, +11.19% at tt_025C_1v60 and +10.37% at sf_027C_1v40) and one on both (nand2_1 A rising at tt_025C_1v95, +11.62% and -10.85%). Five of them have no load window. The pin capacitance of xnor2_1 A and the `max_capacitance` simulation pass at every corner, and after each corner's cells were left out its shipped library passed the whole bench. `max_capacitance` is set at `default_max_transition` 5.0 ns at ss_n40C_1v20, from ss_n40C_1v28, and the second simulation there gives 5000.39 ps on xnor2_1 Y at 15.010 fF.
+
+The verdict of that configuration is `SIGNOFF FAIL release`, on the liberty check alone. Its 24 failures at the new corners are the cells left out, which stand in `signoff/pending` as `release:liberty:CELL/CORNER/present`. The other 44 are rows of `signoff/pending` for corners outside the configuration, under which nothing fails there, and which signoff asks to remove. A configuration cut down to some corners of the release therefore cannot pass while other corners have rows, and the verdict of these corners belongs to the whole release run.
+
+### Tests of the supply axis
+
+`tests/test_supply.py` holds the release build and is marked `release`, so that `scripts/release` runs it (`pytest -m release`) after the build, and it fails where the build is missing. At every process and temperature of `signoff/release.toml` with two or more supplies, the delay of one arc of each of the nine cells must fall strictly with rising supply, on each output edge. The arc is the cell's first by output and related pin, and the delay at each point is that of its slowest condition, read from the stored points (`points.csv`), so a cell that a corner's library leaves out counts too. Every corner of a group is read at the middle slew and load of the cell's grid at the group's lowest supply, interpolated bilinearly where another corner's grid differs (ss_n40C_1v60 against ss_n40C_1v28). The same test holds that the limits of ss_n40C_1v20 were taken at 5.0 ns. `python -m uvoc.release --supplies` writes the same delays for the release report, which gives them as the table Delay by supply. The delay-by-corner table compares the processes only at their own supplies.
+
+`python -m uvoc.ring.report --supplies` simulates the 11-stage xnor2_1 ring (B=0) at tt_025C_1v40, tt_025C_1v60, tt_025C_1v80 and tt_025C_1v95 and predicts it from each corner's shipped library. `reports/ring_supply.md` holds the period against supply, and `tests/test_ring_supply.py` holds each of the four within 10% of OpenSTA on the committed report.
+
+### CI
+
+The CI part at tt_025C_1v40 characterises xnor2_1, inv_1, nand2_1 and buf_1 (`tests/cases/supply_ci.txt`) with `uvoc char --corners tt --temps 25 --vdd 1.40`, runs `uvoc check`, maps adder4, mux4 and compare4 onto the written library, runs the documents' bench, leaves out the cells whose bench misses as the release does, requires the bench of the shipped library to pass whole, and runs `uvoc ring sky130_fd_sc_hd__xnor2_1 --stages 11 --side B=0 --corner tt_025C_1v40` on it. buf_1 is there because Yosys's ABC does not map onto a library without a buffer. With xnor2_1, inv_1 and nand2_1 alone, all three designs fail at tt_025C_1v40 with "ABC failed with status B", and mux4 fails alike on the same three cells at tt_025C_1v80. ABC run by hand on mux4 prints that it cannot detect the buffer gate, and its log ends at `&nf`. With buf_1 added, all three designs map at both corners. The library is mapped before the bench leaves cells out, because the bench leaves out inv_1 and nand2_1 (rows `supply:liberty:CELL/tt_025C_1v40/present`), and xnor2_1 and buf_1 cannot make an AND. The ring then runs on a library that holds xnor2_1 and buf_1. In the run at 9f82c67 the part took 62 s of wall time with two workers on a loaded machine (2,136 points, 78 s of ngspice CPU, 106 s of CPU in all), and the ring was +4.40% (OpenSTA 4558.8 ps against ngspice 4366.8 ps).
+
 ## Timed paths
 
 `uvoc path` times mapped designs. The netlist is read through Yosys: scalar nets, bus bits named `net[i]`, `1'b0` and `1'b1`, and cell instances with named pins. A net joined to a port by an assign takes the port's name. A net driven twice, an undriven output, a combinational loop, a cell that the kit does not have and a cell in none of the Liberty files are refused by name. The flow runs as follows.
@@ -383,7 +421,7 @@ The two ring kinds of `tests/fixtures/locate/` are 11-stage rings of xnor2_1 (B 
 
 ## Results
 
-`reports/tt_025C_1v80.md` holds the figures of the last CI-style run: the sign-off verdict, the worst delay and slew errors on and between grid points against signoff's own ngspice runs, the median error against the kit's tables with a histogram per cell (the error of every kit table entry that signoff compared, in 5% bins, from signoff's `models/reference.CORNER.csv`), the timed-path errors, the points measured with their CPU time, and the wall time of each part. It is written by `python -m uvoc.report tt_025C_1v80` and names the command and commit of its run. `reports/bench_tt_025C_1v80.md` holds the documents' bench of the same run, per arc and edge, and the pin-capacitance comparison. `reports/release.md` holds the release run of `scripts/release`: the verdict of the release sign-off, per corner the worst delay and slew errors on and between grid points and the kit median, the rise and fall delay of one arc of each cell at every corner (looked up at the middle of the cell's tt_025C_1v80 grid, rows by temperature and from ss to ff, with the pairs out of order; `tests/test_release.py` holds that ss is the slowest and ff the fastest at each temperature on the committed table), the documents' bench and the `max_capacitance` simulation, the cells left out, the points with their CPU and wall time, and the error histograms against the kit's tables of every kit corner. It is written by `python -m uvoc.release` and names the command and commit of its run, and `reports/bench_CORNER.md` holds each corner's bench. `reports/release_hdll.md` holds the release run of the hdll twins, by `scripts/release --library sky130_fd_sc_hdll`, in the same form with the arcs items and the twins left out per corner and without the delay-by-corner table, followed by the hd cells beside their twins (see The hdll kit). `reports/bench_sky130_fd_sc_hdll_CORNER.md` holds the bench of each of its corners. `reports/mc_tt_025C_1v80.md` holds the Monte Carlo run of the user's command on the six cells (per arc and edge the mean, sigma and sigma/mean, and `aocv.txt` and `ring_derate.txt` as written), by `python -m uvoc.stats.report`. `reports/ring_tt_025C_1v80.md` holds the ring periods, simulated and predicted, by `python -m uvoc.ring.report`, `reports/ring_derate_tt_025C_1v80.md` the ring derate of the six-cell run against a fresh ring run, by `python -m uvoc.ring.derate`, and `reports/ring_corners.md` the ring periods at the five release corners at 27 C, by `python -m uvoc.ring.report --corners`. `reports/ring_study_xnor2_1_3.md`, `reports/ring_study_xnor2_1_11.md` and `reports/ring_study_o2bb2ai_1_3.md` hold the stage studies of three rings, by `python -m uvoc.ring.study`. `reports/paths_tt_025C_1v80.md` holds the timed paths of the three mapped designs and path6, and `reports/paths_tt_n40C_1v80.md` those of path6 at tt_n40C_1v80, by `uvoc path --report`, and `reports/pin_states_tt_025C_1v80.md` the input charge of every pin in every side state, by `python -m uvoc.char.states`. `liberty/` holds written libraries as samples, one for tt, one each for an ss and an ff corner, and one for fs at 27 C (an `unlike_kit` corner). Each is a copy of one split file, `liberty/CELL__CORNER.lib` of `build/lib/CORNER/CELL.lib`, and signoff holds it to the build as a `[[rebuilt]]` view (see Sign-off). When the tables move, the sample is replaced by a copy of the new build.
+`reports/tt_025C_1v80.md` holds the figures of the last CI-style run: the sign-off verdict, the worst delay and slew errors on and between grid points against signoff's own ngspice runs, the median error against the kit's tables with a histogram per cell (the error of every kit table entry that signoff compared, in 5% bins, from signoff's `models/reference.CORNER.csv`), the timed-path errors, the points measured with their CPU time, and the wall time of each part. It is written by `python -m uvoc.report tt_025C_1v80` and names the command and commit of its run. `reports/bench_tt_025C_1v80.md` holds the documents' bench of the same run, per arc and edge, and the pin-capacitance comparison. `reports/release.md` holds the release run of `scripts/release`: the verdict of the release sign-off, per corner the worst delay and slew errors on and between grid points and the kit median, the rise and fall delay of one arc of each cell at every corner (looked up at the middle of the cell's tt_025C_1v80 grid, rows by temperature and from ss to ff, with the pairs out of order; `tests/test_release.py` holds that ss is the slowest and ff the fastest at each temperature on the committed table), the same arc's delay by supply from the stored points (see Supplies beyond the kit's corners), the documents' bench and the `max_capacitance` simulation, the cells left out, the points with their CPU and wall time, and the error histograms against the kit's tables of every kit corner. It is written by `python -m uvoc.release` and names the command and commit of its run, and `reports/bench_CORNER.md` holds each corner's bench. `reports/release_hdll.md` holds the release run of the hdll twins, by `scripts/release --library sky130_fd_sc_hdll`, in the same form with the arcs items and the twins left out per corner and without the delay-by-corner table, followed by the hd cells beside their twins (see The hdll kit). `reports/bench_sky130_fd_sc_hdll_CORNER.md` holds the bench of each of its corners. `reports/mc_tt_025C_1v80.md` holds the Monte Carlo run of the user's command on the six cells (per arc and edge the mean, sigma and sigma/mean, and `aocv.txt` and `ring_derate.txt` as written), by `python -m uvoc.stats.report`. `reports/ring_tt_025C_1v80.md` holds the ring periods, simulated and predicted, by `python -m uvoc.ring.report`, `reports/ring_derate_tt_025C_1v80.md` the ring derate of the six-cell run against a fresh ring run, by `python -m uvoc.ring.derate`, `reports/ring_corners.md` the ring periods at the five release corners at 27 C, by `python -m uvoc.ring.report --corners`, and `reports/ring_supply.md` the 11-stage xnor2_1 ring at tt's four supplies, by `python -m uvoc.ring.report --supplies`. `reports/ring_study_xnor2_1_3.md`, `reports/ring_study_xnor2_1_11.md` and `reports/ring_study_o2bb2ai_1_3.md` hold the stage studies of three rings, by `python -m uvoc.ring.study`. `reports/paths_tt_025C_1v80.md` holds the timed paths of the three mapped designs and path6, and `reports/paths_tt_n40C_1v80.md` those of path6 at tt_n40C_1v80, by `uvoc path --report`, and `reports/pin_states_tt_025C_1v80.md` the input charge of every pin in every side state, by `python -m uvoc.char.states`. `liberty/` holds written libraries as samples, one for tt, one each for an ss and an ff corner, and one for fs at 27 C (an `unlike_kit` corner). Each is a copy of one split file, `liberty/CELL__CORNER.lib` of `build/lib/CORNER/CELL.lib`, and signoff holds it to the build as a `[[rebuilt]]` view (see Sign-off). When the tables move, the sample is replaced by a copy of the new build.
 
 ## Performance
 
