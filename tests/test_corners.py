@@ -139,3 +139,14 @@ def test_plan_serves_the_release_supply_corners(uvoc):
         written += [line.split()[-1] for line in lines if line.startswith("uvoc write")]
     assert written == ["tt_025C_1v40", "tt_025C_1v60", "tt_025C_1v95", "ss_n40C_1v20", "ff_n40C_2v00", "sf_027C_1v40",
                        "fs_027C_1v40"]
+
+
+def test_check_of_several_supplies_takes_no_lib_folder(uvoc, tmp_path):
+    code, out, err = uvoc("check", "--corner", "tt_025C_1v80", "--vdd", "1.40,1.60", "--lib", str(tmp_path))
+    assert code == 2 and "--lib names the Liberty of one corner, and --vdd gives several" in err
+
+
+@pytest.mark.parametrize("name", ["a/b", "", "shipped.json"])
+def test_bench_record_name_must_be_a_word(uvoc, name):
+    code, out, err = uvoc("bench", "--corner", "tt_025C_1v80", "--name", name)
+    assert code == 2 and f"--name {name}: give a plain word" in err

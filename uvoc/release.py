@@ -318,10 +318,10 @@ def supply_misses(rows):
 
 def supply_table(rows):
     """Markdown lines: a row per cell, process and temperature, the rise / fall delay at each supply."""
-    lines = ["| cell | arc | process, temperature | slew, load | rise / fall delay (ps) by supply |",
-             "|---|---|---|---|---|"]
     from . import kit
 
+    lines = ["| cell | arc | process, temperature | slew, load | rise / fall delay (ps) by supply |",
+             "|---|---|---|---|---|"]
     for row in rows:
         values = "; ".join(f"{kit.parse_corner(name).vdd:.2f} V {1000 * edges['rise']:.2f} / "
                            f"{1000 * edges['fall']:.2f}"
