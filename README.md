@@ -307,6 +307,8 @@ The verdict of that configuration is `SIGNOFF FAIL release`, on the liberty chec
 
 `tests/test_supply.py` holds the release build and is marked `release`, so that `scripts/release` runs it (`pytest -m release`) after the build, and it fails where the build is missing. At every process and temperature of `signoff/release.toml` with two or more supplies, the delay of one arc of each of the nine cells must fall strictly with rising supply, on each output edge. The arc is the cell's first by output and related pin, and the delay at each point is that of its slowest condition, read from the stored points (`points.csv`), so a cell that a corner's library leaves out counts too. Every corner of a group is read at the middle slew and load of the cell's grid at the group's lowest supply, interpolated bilinearly where another corner's grid differs (ss_n40C_1v60 against ss_n40C_1v28). The same test holds that the limits of ss_n40C_1v20 were taken at 5.0 ns. `python -m uvoc.release --supplies` writes the same delays for the release report, which gives them as the table Delay by supply. The delay-by-corner table compares the processes only at their own supplies.
 
+The test was run here on the seven corners and their partners ss_n40C_1v60, ff_n40C_1v95, sf_027C_1v80 and fs_027C_1v80, which were characterised for it with two workers from the code at 75d87ac (tt_025C_1v80 is CI's), and both tests of `pytest -m release` pass. Of the 126 steps from one supply to the next (nine cells, five groups, two edges), the smallest is at ff between 1.95 and 2.00 V, where mux2i_2's rising output falls by 3.6% (253.45 to 244.39 ps).
+
 `python -m uvoc.ring.report --supplies` simulates the 11-stage xnor2_1 ring (B=0) at tt_025C_1v40, tt_025C_1v60, tt_025C_1v80 and tt_025C_1v95 and predicts it from each corner's shipped library. `reports/ring_supply.md` holds the period against supply, and `tests/test_ring_supply.py` holds each of the four within 10% of OpenSTA on the committed report. Its run at 7e10e9c gives the curve below. OpenSTA is long at every supply, by one point more at 1.80 V than at 1.40 V, and within the +3.2% to +5.5% of the 11-stage rings at tt_025C_1v80 (see Why the prediction runs long).
 
 | supply (V) | ngspice (ps) | OpenSTA (ps) | error |
