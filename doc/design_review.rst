@@ -286,12 +286,16 @@ Third round
      - medium
      - The POCV run is its own ``sta`` process with the mode set first, the mean comes from a plain run,
        and a run ended by a signal fails.
-     - ``spec:pocv-sigma-liberty`` (not built).
+     - ``uvoc/sta/chain.tcl``; ``test_chain_sta.py::test_planted_pocv_switch_after_an_update_ends_by_a_signal``
+       (on this machine OpenSTA ended by signal 11, on the CI machine by signal 6) and
+       ``test_lvf_proofs.py::test_opensta_ended_by_a_signal_fails_the_proof``.
    * - T6
      - Supply corners beyond the kit would refine the grid that their kit corner shares with CI.
      - medium
-     - Such a corner refines a grid entry of its own.
-     - ``spec:voltage-beyond-kit`` (not built).
+     - Such a corner refines a grid entry of its own, keyed by the corner, and the grid file marks it as
+       the corner's own.
+     - ``test_grid.py::test_own_entry_leaves_the_kit_entry_byte_for_byte``; the
+       grids under ss_n40C_1v28 refined at ss_n40C_1v20 (``tests/cases/grid_ss_n40C_1v20.txt``).
 
 Fourth round
 ------------
@@ -312,13 +316,16 @@ Fourth round
      - medium
      - CI writes LVF for inv_1 (18 points a sample) with its own fresh 11-stage chain run, and the xnor2_1
        chain proof is a release run.
-     - ``spec:pocv-sigma-liberty`` (not built).
+     - The LVF parts of ``tests/run`` (inv_1, 100 samples, its own fresh 11-stage chain run); the xnor2_1
+       chain proof in ``scripts/release``.
    * - V2
      - Yosys's ABC refuses a library that holds xnor2_1 alone ("Library with only 1 cell classes cannot be
        used"), on a mixed and on an XNOR-only design.
      - medium
      - CI's library at tt_025C_1v40 holds xnor2_1, inv_1 and nand2_1.
-     - ``spec:voltage-beyond-kit`` (not built); the case of a library that cannot map stands as
+     - The supply part of ``tests/run``, which maps the tt_025C_1v40 library of
+       ``tests/cases/supply_ci.txt`` (with buf_1, because ABC stops in ``&nf`` on a library without a
+       buffer) before the bench leaves cells out; the case of a library that cannot map stands as
        ``test_map.py::test_library_without_inverter_fails_in_abc``.
    * - V3
      - LVF written for one cell only breaks the equality of the corner library with its split files, and a
@@ -326,8 +333,10 @@ Fourth round
      - high
      - A cell holds the sigma tables of all its groups or of none, the corner library carries what the split
        files do, and ``uvoc mc --lvf`` runs before the final ``write`` and ``signoff run``.
-     - ``spec:pocv-sigma-liberty`` (not built); the equality of the corner library with the split files is
-       ``test_liberty.py::test_corner_library_holds_the_split_cell_groups``.
+     - ``test_check_sigma.py::test_a_cell_carries_sigma_tables_exactly_where_it_has_an_lvf_run`` and
+       ``test_a_cell_whose_proof_misses_is_written_without_tables``; the equality of the corner library
+       with the split files is ``test_liberty.py::test_corner_library_holds_the_split_cell_groups``; the
+       order of ``mc --lvf``, ``write`` and ``signoff run`` in ``tests/run`` and ``scripts/release``.
    * - V4
      - The bench-point sigmas of xnor2_1 differ by 1.02 to 1.36 times between edges, so with 30% bounds and
        about 10% noise on two 100-sample estimates a swapped edge passes in three of its four groups, and
@@ -335,14 +344,17 @@ Fourth round
      - high
      - The per-edge check takes the group and point whose edges differ most and fails unless they differ by
        at least 1.6 times (fa_1 A to SUM at !B&CIN is 1.61 times at the bench point).
-     - ``spec:pocv-sigma-liberty`` (not built).
+     - ``test_lvf_second_deck.py::test_sigma_per_edge_against_a_separate_deck``, its own part of
+       ``tests/run`` and a step of ``scripts/release`` at each LVF corner.
    * - V5
      - sf and fs at 1.40 V planned at 25 C have no corner of the same temperature at 1.80 V to pair with,
        and a supply proof read from libraries has no delay for cells that a corner leaves out (inv_1,
        mux2i_2, nand2_1 and nand3b_4 at ss_n40C_1v60).
      - medium
      - sf and fs low-supply corners at 27 C, and delays read from the stored points.
-     - ``spec:voltage-beyond-kit`` (not built).
+     - ``test_supply.py::test_delay_falls_with_rising_supply_on_the_release_build`` (``pytest -m release``
+       in ``scripts/release``); ``test_release.py::test_supply_order_with_one_equal_pair_fails`` and
+       ``test_supply_groups_hold_two_supplies_or_more``.
    * - V6
      - The README gave ``default_max_transition`` as 1.5 ns in every kit file, while the ss files at lower
        supplies give 5.0 or 10 ns.
