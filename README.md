@@ -402,7 +402,7 @@ CI runs these on xnor2_1 (`tests/cases/mc.txt`) at 100 samples each.
 
 A cell named in `build/lib/CORNER/without_sigma.txt` is written without sigma tables, in its split file and in the corner library alike, whatever its LVF run holds. The file lists one cell a line, and a `#` starts a comment. `python -m uvoc.stats.lvf_verdict cells` writes it with the figure that missed beside each cell, and it may also be written by hand. A line of two names, a cell listed twice and a listed cell that the write does not write stop the write. A missing file lists no cell. The file stays in place for every later `uvoc write` and `uvoc char` of the corner until it is removed, and `scripts/release` removes it before it writes the tables that its proofs judge.
 
-`python -m uvoc.stats.chain --fresh RUN` checks the tables on a chain. For each cell in the run's `chain.csv` it writes the chain of `uvoc mc` as Verilog: a driver stage from an input port with the 10 ps ramp as its transition (6 ps between the slew thresholds), the chained stages on the same condition with the side pins tied, and one more stage as the last load. The groups that the constants do not select are disabled as for the ring (`uvoc/sta/groups.tcl`). A plain OpenSTA run gives the mean, and a second `sta` process with `sta::set_pocv_mode normal` and `sta::set_pocv_quantile 3`, set before the first timing update, gives the late and early arrivals. Switching the mode after a timing update ends OpenSTA 3.1 with a segmentation fault, and the runner fails a run ended by a signal (`tests/faults/pocv_after_update.patch` plants the switch in a copy, and `tests/test_chain_sta.py` holds that the run fails). OpenSTA adds the stage sigmas as a root sum of squares, so the chain's sigma from the input of stage 1 is the square root of the variance at the last output less that at the driver's output. Per launch edge the late derate (mean + 3 sigma) / mean and the early derate (mean - 3 sigma) / mean must be within 0.02 and 30% of the excess of the fresh run's.
+`python -m uvoc.stats.chain --fresh RUN` checks the tables on a chain. For each cell in the run's `chain.csv` it writes the chain of `uvoc mc` as Verilog: a driver stage from an input port with the 10 ps ramp as its transition (6 ps between the slew thresholds), the chained stages on the same condition with the side pins tied, and one more stage as the last load. The groups that the constants do not select are disabled as for the ring (`uvoc/sta/groups.tcl`). A plain OpenSTA run gives the mean, and a second `sta` process with `sta::set_pocv_mode normal` and `sta::set_pocv_quantile 3`, set before the first timing update, gives the late and early arrivals. Switching the mode after a timing update ends OpenSTA 3.1 by a signal (a segmentation fault on this machine, an abort, signal 6, on the CI machine), and the runner fails a run ended by any signal (`tests/faults/pocv_after_update.patch` plants the switch in a copy, and `tests/test_chain_sta.py` holds that the run fails). OpenSTA adds the stage sigmas as a root sum of squares, so the chain's sigma from the input of stage 1 is the square root of the variance at the last output less that at the driver's output. Per launch edge the late derate (mean + 3 sigma) / mean and the early derate (mean - 3 sigma) / mean must be within 0.02 and 30% of the excess of the fresh run's.
 
 In CI the chain of inv_1 (sigmas of 100 samples, `--seed 28`) is checked against its own fresh run (`uvoc mc --cells tests/cases/lvf/cells.txt --samples 100 --seed 1028 --depth 1..11 --name fresh_inv_1`, which also measures the documents' bench of inv_1 for the bench-point proof below), and in the release the chain of xnor2_1 against the depth-11 chain run that CI makes for AOCV (seed 1007). The figures are those of `reports/lvf.md` (runs at 8777f87), and all eight pass.
 
