@@ -440,7 +440,7 @@ def test_a_cell_whose_proof_misses_is_written_without_tables(tmp_path, monkeypat
             "load_pf": 0.0065, "misses": 0, "rows": rows}
     (tmp_path / "build" / "lvf" / CORNER / "second_deck.json").write_text(json.dumps(deck))
     (tmp_path / "cells.txt").write_text(f"{INV}\n{other}\n")
-    (tmp_path / "pending").write_text(f"release:lvf:{INV}/{CORNER}   the delay sigma misses between the indices\n")
+    (tmp_path / "pending").write_text(f"lvf:release:{INV}/{CORNER}   the delay sigma misses between the indices\n")
 
     (tmp_path / "judged.txt").write_text(f"{INV}\n")
     assert lvf_verdict.main(["cells", "--corner", CORNER, "--cells", str(tmp_path / "judged.txt"),

@@ -1,4 +1,6 @@
+import glob
 import json
+import os
 
 import pytest
 
@@ -9,7 +11,7 @@ from uvoc.stats.lvf_verdict import VerdictError
 CORNER = kit.parse_corner("tt_025C_1v80")
 INV = "sky130_fd_sc_hd__inv_1"
 BUF = "sky130_fd_sc_hd__buf_1"
-KEY = f"release:lvf:{INV}/{CORNER.name}"
+KEY = f"lvf:release:{INV}/{CORNER.name}"
 OTHER_ROWS = "ring:sky130_fd_sc_hd__a221oi_1:3:A1=0   the 3-stage ring misses\n# a comment line\n\n"
 
 
@@ -126,8 +128,8 @@ def test_a_listed_cell_that_passes_fails_until_its_row_is_removed(build, capsys)
 def test_a_row_of_a_cell_not_proven_at_the_corner_fails(build, capsys):
     proofs(build, INV)
     second_deck(build, INV)
-    key = f"release:lvf:{BUF}/{CORNER.name}"
-    code, out, err, listed = run(build, capsys, pending=f"{key}   left out\nrelease:lvf:{BUF}/ss_n40C_1v60   other\n")
+    key = f"lvf:release:{BUF}/{CORNER.name}"
+    code, out, err, listed = run(build, capsys, pending=f"{key}   left out\nlvf:release:{BUF}/ss_n40C_1v60   other\n")
     assert code == 1 and out.count("stands in signoff/pending") == 1
     assert f"{key} stands in signoff/pending, but the cell was not proven at {CORNER.name}" in out
 
@@ -166,7 +168,7 @@ def test_the_separate_deck_judges_its_own_cell_only(build, capsys):
     proofs(build, INV)
     proofs(build, BUF)
     second_deck(build, BUF, fall=(10.0, 13.5))
-    code, out, err, listed = run(build, capsys, cells=(INV, BUF), pending=f"release:lvf:{BUF}/{CORNER.name}   x\n")
+    code, out, err, listed = run(build, capsys, cells=(INV, BUF), pending=f"lvf:release:{BUF}/{CORNER.name}   x\n")
     assert code == 0 and listed == {BUF}, out
     assert f"| {CORNER.name} | buf_1 | pass | pass | miss | - | left out |" in out
     assert f"| {CORNER.name} | inv_1 | pass | pass | - | - | written |" in out
@@ -240,7 +242,7 @@ def test_a_deck_of_a_cell_not_judged_stops_the_verdict(build, capsys):
     assert code == 2 and "took sky130_fd_sc_hd__buf_1, which is not among the cells judged" in err
 
 
-@pytest.mark.parametrize("text, message", [("release:lvf:x/tt_025C_1v80\n", "has no reason"),
+@pytest.mark.parametrize("text, message", [("lvf:release:x/tt_025C_1v80\n", "has no reason"),
                                            ("a   one\na   two\n", "a is listed twice")])
 def test_a_garbled_pending_list_stops(tmp_path, text, message):
     (tmp_path / "pending").write_text(text)
@@ -333,3 +335,13 @@ def test_a_proof_without_slew_sigmas_stops_the_listed_step(build, capsys):
     proofs(build, BUF)
     found, out, err = transition(build, capsys, "")
     assert found == 2 and "gives no slew sigma" in err
+
+
+def test_row_key_names_no_signoff_configuration():
+    # signoff refuses a row of one of its configurations whose second field is not one of its checks
+    configurations = {os.path.basename(path)[:-5] for path in glob.glob(os.path.join(os.path.dirname(__file__), "..",
+                                                                                          "signoff", "*.toml"))
+                      if not path.endswith(".limits.toml")}
+    assert "release" in configurations
+    for name in configurations:
+        assert lvf_verdict.pending_key(name, INV, CORNER.name).split(":")[0] not in configurations

@@ -41,7 +41,8 @@ def read_pending(path=PENDING):
 
 
 def pending_key(name, cell, corner):
-    return f"{name}:lvf:{cell}/{corner}"
+    # signoff reads a row whose first field names one of its configurations as that configuration's
+    return f"lvf:{name}:{cell}/{corner}"
 
 
 def record(corner, cell, kind, required=True):
@@ -180,7 +181,7 @@ def pending_findings(corner, verdict, rows, name, command, commit):
                             f"{pending_reason(corner, found, command, commit)}")
         elif found["sigma_tables"] and key in rows:
             findings.append(f"{key} passes every LVF proof at {corner} but stands in signoff/pending: remove the row")
-    prefix, suffix = f"{name}:lvf:", f"/{corner}"
+    prefix, suffix = f"lvf:{name}:", f"/{corner}"
     for key in sorted(rows):
         if key.startswith(prefix) and key.endswith(suffix) and key[len(prefix):-len(suffix)] not in verdict:
             findings.append(f"{key} stands in signoff/pending, but the cell was not proven at {corner}")

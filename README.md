@@ -456,7 +456,7 @@ The built tests of `tests/test_check_sigma.py` add 23 s to the built tests part,
 
 `scripts/release` runs `uvoc mc --lvf` on the nine cells at tt_025C_1v80, ss_n40C_1v60 and ff_n40C_1v95 right after the characterisation, and writes those libraries, so that `uvoc check`, the documents' bench, the final write and the release sign-off all see the tables. After the libraries are shipped it runs, at each of the three corners, a `uvoc mc` of the shipped cells' benches (seed 2028, run `lvf_bench`) with the bench-point proof on it, the between-index proof (seed 1028) and the separate deck, and at tt_025C_1v80 the fresh depth-11 chain run of seed 1007 with the chain proof of xnor2_1. Each proof runs on the library as written with every shipped cell's tables, the chain proof included, and the figures of an earlier run are removed first. A proof that cannot run (exit 2, or the separate deck without its figures) stops the release. A proof that misses does not.
 
-`python -m uvoc.stats.lvf_verdict cells` then judges every shipped cell of the corner from the figures of its own proofs under `build/lvf/CORNER/`: between the indices, at the bench point, the separate deck where that deck took one of its groups, and the chain where one was run on it. A cell holds the tables of all its groups or of none, so a cell with any bounded figure that missed is listed in `without_sigma.txt` with those figures, and the verdict with every proof's count of misses is kept in `build/lvf/CORNER/verdict.json`. The release then writes the corner again from `shipped.txt`, so the listed cells lose their tables in the split files and the corner library alike, and runs `uvoc check` on it. Each cell left out must stand in `signoff/pending` as `release:lvf:CELL/CORNER` with its figures, and the verdict prints the row that it expects. A listed cell that passes every proof, and a row of the corner whose cell was not proven there, fail the step until the row is removed. A failed step sets the release's exit status, as a missing row of the bench does, and the sign-off still runs. `reports/lvf.md` is written last and shows which cells keep their tables, the figures that left the others out, and, where the chained cell lost its tables, that the chain proof ran on tables that the shipped library does not carry.
+`python -m uvoc.stats.lvf_verdict cells` then judges every shipped cell of the corner from the figures of its own proofs under `build/lvf/CORNER/`: between the indices, at the bench point, the separate deck where that deck took one of its groups, and the chain where one was run on it. A cell holds the tables of all its groups or of none, so a cell with any bounded figure that missed is listed in `without_sigma.txt` with those figures, and the verdict with every proof's count of misses is kept in `build/lvf/CORNER/verdict.json`. The release then writes the corner again from `shipped.txt`, so the listed cells lose their tables in the split files and the corner library alike, and runs `uvoc check` on it. Each cell left out must stand in `signoff/pending` as `lvf:release:CELL/CORNER` with its figures (a key whose first field names no signoff configuration, because signoff reads `release:...` as a row of `signoff/release.toml` whose second field must be one of its checks), and the verdict prints the row that it expects. A listed cell that passes every proof, and a row of the corner whose cell was not proven there, fail the step until the row is removed. A failed step sets the release's exit status, as a missing row of the bench does, and the sign-off still runs. `reports/lvf.md` is written last and shows which cells keep their tables, the figures that left the others out, and, where the chained cell lost its tables, that the chain proof ran on tables that the shipped library does not carry.
 
 | figure | file |
 |---|---|
