@@ -38,12 +38,6 @@ library ("sky130_fd_sc_hd__buf_1__ff_n40C_1v95") {
         index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.466527, 0.650743, 0.8630572, 1.075371, 1.5");
         index_2("0.0005, 0.00132718, 0.002424995, 0.00352281, 0.00935082, 0.0248204, 0.0658824, 0.174876");
     }
-    lu_table_template ("sigma_buf_1") {
-        variable_1 : "input_net_transition";
-        variable_2 : "total_output_net_capacitance";
-        index_1("0.01, 0.466527, 1.5");
-        index_2("0.0005, 0.00935082, 0.174876");
-    }
     lu_table_template ("waveform_buf_1") {
         variable_1 : "input_net_transition";
         variable_2 : "normalized_voltage";
@@ -174,38 +168,6 @@ library ("sky130_fd_sc_hd__buf_1__ff_n40C_1v95") {
                     "0.02340853, 0.02853805, 0.03362944, 0.03766642, 0.05496918, 0.105091, 0.2587744, 0.6785554", \
                     "0.02589389, 0.03128885, 0.0367666, 0.04113956, 0.05879436, 0.1073529, 0.2592286, 0.6787181", \
                     "0.03050336, 0.03637571, 0.04250265, 0.04745167, 0.06633998, 0.1127532, 0.2608319, 0.6789542");
-                }
-                ocv_sigma_cell_rise ("sigma_buf_1") {
-                    sigma_type : "early_and_late";
-                    index_1("0.01, 0.466527, 1.5");
-                    index_2("0.0005, 0.00935082, 0.174876");
-                    values("0.0009334151, 0.002189111, 0.03206142", \
-                    "0.01579973, 0.01608882, 0.03693051", \
-                    "0.04442818, 0.04417749, 0.05606108");
-                }
-                ocv_sigma_rise_transition ("sigma_buf_1") {
-                    sigma_type : "early_and_late";
-                    index_1("0.01, 0.466527, 1.5");
-                    index_2("0.0005, 0.00935082, 0.174876");
-                    values("0.0002146743, 0.002510187, 0.04570345", \
-                    "0.0002576663, 0.002511531, 0.04570021", \
-                    "0.0006352668, 0.002277648, 0.04570163");
-                }
-                ocv_sigma_cell_fall ("sigma_buf_1") {
-                    sigma_type : "early_and_late";
-                    index_1("0.01, 0.466527, 1.5");
-                    index_2("0.0005, 0.00935082, 0.174876");
-                    values("0.0009572612, 0.00202922, 0.02393264", \
-                    "0.00720793, 0.007100423, 0.02646284", \
-                    "0.03046839, 0.0303073, 0.04226009");
-                }
-                ocv_sigma_fall_transition ("sigma_buf_1") {
-                    sigma_type : "early_and_late";
-                    index_1("0.01, 0.466527, 1.5");
-                    index_2("0.0005, 0.00935082, 0.174876");
-                    values("0.0001484311, 0.001733756, 0.03237898", \
-                    "0.0005339021, 0.001133339, 0.03235767", \
-                    "0.0007620953, 0.0008610781, 0.03241171");
                 }
             }
         }

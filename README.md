@@ -404,7 +404,7 @@ A cell named in `build/lib/CORNER/without_sigma.txt` is written without sigma ta
 
 `python -m uvoc.stats.chain --fresh RUN` checks the tables on a chain. For each cell in the run's `chain.csv` it writes the chain of `uvoc mc` as Verilog: a driver stage from an input port with the 10 ps ramp as its transition (6 ps between the slew thresholds), the chained stages on the same condition with the side pins tied, and one more stage as the last load. The groups that the constants do not select are disabled as for the ring (`uvoc/sta/groups.tcl`). A plain OpenSTA run gives the mean, and a second `sta` process with `sta::set_pocv_mode normal` and `sta::set_pocv_quantile 3`, set before the first timing update, gives the late and early arrivals. Switching the mode after a timing update ends OpenSTA 3.1 by a signal (a segmentation fault on this machine, an abort, signal 6, on the CI machine), and the runner fails a run ended by any signal (`tests/faults/pocv_after_update.patch` plants the switch in a copy, and `tests/test_chain_sta.py` holds that the run fails). OpenSTA adds the stage sigmas as a root sum of squares, so the chain's sigma from the input of stage 1 is the square root of the variance at the last output less that at the driver's output. Per launch edge the late derate (mean + 3 sigma) / mean and the early derate (mean - 3 sigma) / mean must be within 0.02 and 30% of the excess of the fresh run's.
 
-In CI the chain of inv_1 (sigmas of 100 samples, `--seed 28`) is checked against its own fresh run (`uvoc mc --cells tests/cases/lvf/cells.txt --samples 100 --seed 1028 --depth 1..11 --name fresh_inv_1`, which also measures the documents' bench of inv_1 for the bench-point proof below), and in the release the chain of xnor2_1 against the depth-11 chain run that CI makes for AOCV (seed 1007). The figures are those of `reports/lvf.md` (runs at 8777f87), and all eight pass.
+In CI the chain of inv_1 (sigmas of 100 samples, `--seed 28`) is checked against its own fresh run (`uvoc mc --cells tests/cases/lvf/cells.txt --samples 100 --seed 1028 --depth 1..11 --name fresh_inv_1`, which also measures the documents' bench of inv_1 for the bench-point proof below), and in the release the chain of xnor2_1 against the depth-11 chain run that CI makes for AOCV (seed 1007). The figures come from runs at 8777f87, and all eight pass. The release run at 705edbd gave the same xnor2_1 figures (`reports/lvf.md`).
 
 | chain, launch | mean, OpenSTA / Monte Carlo (ps) | sigma, OpenSTA / Monte Carlo (ps) | late derate, OpenSTA / Monte Carlo | excess error |
 |---|---|---|---|---|
@@ -435,9 +435,9 @@ Three more proofs hold the tables, each against runs that share no deck seed wit
 | bench point against `pocv.csv` | 30% | -3.8%, +6.0% (fresh_inv_1) | +5.2%, +13.0%, -13.9%, +9.1% (seed 7) |
 | separate deck, rising and falling output | 30% | +25.5%, -8.5% | -9.6%, +19.1% |
 
-The figures are those of `reports/lvf.md`, written by `python -m uvoc.stats.lvf_report` from runs at 8777f87 of the CI commands on inv_1 and the same commands on xnor2_1. xnor2_1's falling delay sigma halfway through the first interval (0.122 ns, 1.14 fF) misses: OpenSTA gives 4.797 ps from the table and the fresh run 3.667 ps, while the two means agree within 0.4 ps. xnor2_1 has no tables in CI, so CI passes. The release will write xnor2_1 at tt_025C_1v80 without its tables unless the figures change (see below). The proofs run again at dc39e1a on the stored samples gave the same figures, and `reports/lvf.md` now holds that run with its verdict, which writes xnor2_1 without sigma tables. The tables of the first interval span a factor of 47 in slew (0.01 to 0.4665 ns), and the delay sigma is not linear across it. A trial at ss_n40C_1v60 at a35d5e9, on buf_1 characterised alone there (`uvoc char --cell buf_1 --corners ss --temps=-40`, then `uvoc mc --lvf --corner ss_n40C_1v60 --samples 100 --seed 28`, `uvoc bench`, a `uvoc mc` of its bench under seed 2028 and the three proofs as `scripts/release` runs them), misses as well. Its rising delay sigma is +43.1% off at the bench point (0.045 ns, 4.6 fF) and +35.3% off halfway through the first interval (0.079 ns, 2.5 fF), while the falling one is -4.5% and +6.4% off, and the last interval gives +26.9% and +4.2%. There the first slew interval spans 0.01 to 0.63 ns, across which the rising delay sigma grows from 2.8 ps to 34 ps at the lightest load, and linear interpolation overstates it at the fast end. The separate deck passes there (+7.7% and +0.8%, edges 2.86 times apart at 5 ns and 10 fF). A template of more than three values an axis would change the design of the tables and is not built. The proofs of that trial were run again at dc39e1a on its stored samples with the same figures, and `signoff/pending` lists buf_1 at ss_n40C_1v60 without sigma tables. The release's bench run `lvf_bench` numbers its decks over every shipped cell, so its bench-point figure for buf_1 will differ from the trial's, while the samples between the indices and the tables depend on buf_1 alone.
+The figures come from runs at 8777f87 of the CI commands on inv_1 and the same commands on xnor2_1, which `reports/lvf.md` held until the release run. xnor2_1's falling delay sigma halfway through the first interval (0.122 ns, 1.14 fF) misses: OpenSTA gives 4.797 ps from the table and the fresh run 3.667 ps, while the two means agree within 0.4 ps. xnor2_1 has no tables in CI, so CI passes. The proofs run again at dc39e1a on the stored samples and the release run gave the same figures, so the release writes xnor2_1 at tt_025C_1v80 without its tables (see below). The tables of the first interval span a factor of 47 in slew (0.01 to 0.4665 ns), and the delay sigma is not linear across it. A trial at ss_n40C_1v60 at a35d5e9, on buf_1 characterised alone there (`uvoc char --cell buf_1 --corners ss --temps=-40`, then `uvoc mc --lvf --corner ss_n40C_1v60 --samples 100 --seed 28`, `uvoc bench`, a `uvoc mc` of its bench under seed 2028 and the three proofs as `scripts/release` runs them), misses as well. Its rising delay sigma is +43.1% off at the bench point (0.045 ns, 4.6 fF) and +35.3% off halfway through the first interval (0.079 ns, 2.5 fF), while the falling one is -4.5% and +6.4% off, and the last interval gives +26.9% and +4.2%. There the first slew interval spans 0.01 to 0.63 ns, across which the rising delay sigma grows from 2.8 ps to 34 ps at the lightest load, and linear interpolation overstates it at the fast end. The separate deck passes there (+7.7% and +0.8%, edges 2.86 times apart at 5 ns and 10 fF). A template of more than three values an axis would change the design of the tables and is not built. The proofs of that trial were run again at dc39e1a on its stored samples with the same figures, and `signoff/pending` lists buf_1 at ss_n40C_1v60 without sigma tables. The release's bench run `lvf_bench` numbers its decks over every shipped cell, so it draws other bench samples than the trial, and there buf_1's rising delay sigma is +37.1% off at the bench point, while halfway through the first interval it is +35.3% off as in the trial, whose samples between the indices and tables depend on buf_1 alone.
 
-`reports/lvf.md` gives per cell and corner the median and largest delay and slew sigma over mean, the ngspice CPU and wall time of the samples (from `lvf.json`, which records every run under its seed), and every proof's figures with the command and commit that made them. Its tt_025C_1v80 samples took 29.1 s of ngspice CPU for inv_1 and 233.0 s for xnor2_1, in 15.8 s and 119.1 s of wall time with `--jobs 2` (the report adds the reruns that found every sample stored).
+`reports/lvf.md` gives per cell and corner the median and largest delay and slew sigma over mean, the ngspice CPU and wall time of the samples (from `lvf.json`, which records every run under its seed), and every proof's figures with the command and commit that made them. In the release run the samples of inv_1 at tt_025C_1v80 took 22.7 s of ngspice CPU and those of xnor2_1 242.6 s, and all nine cells at the three corners 19,813 s (the report adds the reruns that found every sample stored).
 
 CI measures the tables of inv_1 after its characterisation and writes the library again, so that `uvoc check` and `signoff run` judge the library with the tables, and runs the proofs on inv_1 after the documents' bench. signoff's liberty check passes on it (OpenSTA and Yosys read it with no warning), its arcs check notes `ocv_sigma` entries as not simulated (it passed the library with every sigma of inv_1 doubled, where `uvoc check` found all 36 entries, so `uvoc check` stands in under a `tool:` row of `signoff/pending`), and the committed nand3b_4 sample still matches, because nand3b_4 has no LVF run in CI. In a run of these parts at a load average of 2.4 to 4.3, with `--jobs 2`, they took 76 s of wall time against a share of 5 minutes:
 
@@ -465,7 +465,15 @@ The built tests of `tests/test_check_sigma.py` add 23 s to the built tests part,
 | one proof's rows of one cell | `build/lvf/CORNER/CELL/points.json`, `bench_point.json`, `chain.json` |
 | the separate deck's rows and its cell | `build/lvf/CORNER/second_deck.json` |
 
-The release has not been run with the tables. Its samples in `liberty/` were made ahead of it: buf_1 characterised alone at ss_n40C_1v60 and ff_n40C_1v95 gave split files equal to the committed samples, and `uvoc mc --lvf --samples 100 --seed 28` then added its tables (61.6 s and 40.8 s of ngspice CPU). At ss_n40C_1v60 its proofs miss, so the committed sample is the split file that `uvoc write` gives once the verdict lists buf_1 there, which equals the earlier sample less its sigma template and tables. No proof has been run at ff_n40C_1v95, where the sample keeps its tables. A cell's samples and tables do not depend on the other cells of the run, so the release should write the same files.
+The release's LVF steps ran as `scripts/release --corners tt_025C_1v80,ss_n40C_1v60,ff_n40C_1v95` at 705edbd, on samples measured by the same command at 73b7025 with eight workers (100 samples of seed 28 on the nine cells, 1,116 sigma points a sample: 5,838 s of ngspice CPU in 931 s of wall time at tt_025C_1v80, 9,197 s in 1,470 s at ss_n40C_1v60 and 4,778 s in 748 s at ff_n40C_1v95). `reports/lvf.md` holds its figures. The xnor2_1 chain passes at +18.2% and +9.4% of the excess, and the separate deck takes a221oi_1 C1 to Y when A1&!A2&B1&!B2 at every corner (edges 3.19, 8.70 and 3.45 times apart) and passes within 15.1%. Fourteen bounded figures miss, all in the first or last interval of a 3 by 3 table or at a bench point inside the first interval, so these cells are written without sigma tables and stand in `signoff/pending` as `lvf:release:CELL/CORNER` rows:
+
+| corner | cells with sigma tables | cells without them (shipped) |
+|---|---|---|
+| tt_025C_1v80 | fa_1, inv_1, mux2i_2, nand2_1, nand3b_4, o2bb2ai_1 | a221oi_1 (+36.3% between), buf_1 (+45.1% at the bench point), xnor2_1 (+30.8% between) |
+| ss_n40C_1v60 | fa_1, o2bb2ai_1 | a221oi_1 (+42.6%, +48.5%), buf_1 (+35.3%, +37.1%), xnor2_1 (+38.9%, +32.0%) |
+| ff_n40C_1v95 | a221oi_1, mux2i_2, nand3b_4, o2bb2ai_1 | buf_1 (+31.2% between), fa_1 (+44.4% and +33.5% at the bench point), inv_1 (+38.1% between), xnor2_1 (+30.0% between, just over) |
+
+The slew sigma between the indices is over 30% in 20 of its 88 figures, which the listed row `lvf:transition-sigma-between-indices` holds. The sign-off of the three corners (`build/release/plain/release.toml`, cut down by the script) passed arcs (2,185 of 2,185 items), logic and reference, with kit medians of 15.4%, 21.8% and 12.9%, and ended in SIGNOFF FAIL only on items of `signoff/pending` rows of corners outside the subset (signoff holds a row under which nothing fails as a failure) and on the committed buf_1 sample of ff_n40C_1v95, which carried tables that the release removes and has since been replaced by the build's copy. The whole release signs these corners off with the other twenty-two.
 
 ## Ring
 
@@ -510,7 +518,7 @@ The two ring kinds of `tests/fixtures/locate/` are 11-stage rings of xnor2_1 (B 
 
 ## Results
 
-`reports/tt_025C_1v80.md` holds the figures of the last CI-style run: the sign-off verdict, the worst delay and slew errors on and between grid points against signoff's own ngspice runs, the median error against the kit's tables with a histogram per cell (the error of every kit table entry that signoff compared, in 5% bins, from signoff's `models/reference.CORNER.csv`), the timed-path errors, the points measured with their CPU time, and the wall time of each part. It is written by `python -m uvoc.report tt_025C_1v80` and names the command and commit of its run. `reports/bench_tt_025C_1v80.md` holds the documents' bench of the same run, per arc and edge, and the pin-capacitance comparison. `reports/release.md` holds the release run of `scripts/release`: the verdict of the release sign-off, per corner the worst delay and slew errors on and between grid points and the kit median, the rise and fall delay of one arc of each cell at every corner (looked up at the middle of the cell's tt_025C_1v80 grid, rows by temperature and from ss to ff, with the pairs out of order; `tests/test_release.py` holds that ss is the slowest and ff the fastest at each temperature on the committed table), the same arc's delay by supply from the stored points (see Supplies beyond the kit's corners), the documents' bench and the `max_capacitance` simulation, the cells left out, the points with their CPU and wall time, and the error histograms against the kit's tables of every kit corner. It is written by `python -m uvoc.release` and names the command and commit of its run, and `reports/bench_CORNER.md` holds each corner's bench. `reports/release_hdll.md` holds the release run of the hdll twins, by `scripts/release --library sky130_fd_sc_hdll`, in the same form with the arcs items and the twins left out per corner and without the delay-by-corner table, followed by the hd cells beside their twins (see The hdll kit). `reports/bench_sky130_fd_sc_hdll_CORNER.md` holds the bench of each of its corners. `reports/lvf.md` holds the LVF sigma tables with their proofs' figures, by `python -m uvoc.stats.lvf_report` (see Monte Carlo, LVF sigma tables). `reports/mc_tt_025C_1v80.md` holds the Monte Carlo run of the user's command on the six cells (per arc and edge the mean, sigma and sigma/mean, and `aocv.txt` and `ring_derate.txt` as written), by `python -m uvoc.stats.report`. `reports/ring_tt_025C_1v80.md` holds the ring periods, simulated and predicted, by `python -m uvoc.ring.report`, `reports/ring_derate_tt_025C_1v80.md` the ring derate of the six-cell run against a fresh ring run, by `python -m uvoc.ring.derate`, `reports/ring_corners.md` the ring periods at the five release corners at 27 C, by `python -m uvoc.ring.report --corners`, and `reports/ring_supply.md` the 11-stage xnor2_1 ring at tt's four supplies, by `python -m uvoc.ring.report --supplies`. `reports/ring_study_xnor2_1_3.md`, `reports/ring_study_xnor2_1_11.md` and `reports/ring_study_o2bb2ai_1_3.md` hold the stage studies of three rings, by `python -m uvoc.ring.study`. `reports/paths_tt_025C_1v80.md` holds the timed paths of the three mapped designs and path6, and `reports/paths_tt_n40C_1v80.md` those of path6 at tt_n40C_1v80, by `uvoc path --report`, and `reports/pin_states_tt_025C_1v80.md` the input charge of every pin in every side state, by `python -m uvoc.char.states`. `liberty/` holds written libraries as samples, two for tt (nand3b_4 without sigma tables, inv_1 with them), buf_1 at ss_n40C_1v60 (without sigma tables, because its LVF proofs miss there) and ff_n40C_1v95 (with them), and buf_1 at fs_027C_1v80 (an `unlike_kit` corner). Each is a copy of one split file, `liberty/CELL__CORNER.lib` of `build/lib/CORNER/CELL.lib`, and signoff holds it to the build as a `[[rebuilt]]` view (see Sign-off). When the tables move, the sample is replaced by a copy of the new build.
+`reports/tt_025C_1v80.md` holds the figures of the last CI-style run: the sign-off verdict, the worst delay and slew errors on and between grid points against signoff's own ngspice runs, the median error against the kit's tables with a histogram per cell (the error of every kit table entry that signoff compared, in 5% bins, from signoff's `models/reference.CORNER.csv`), the timed-path errors, the points measured with their CPU time, and the wall time of each part. It is written by `python -m uvoc.report tt_025C_1v80` and names the command and commit of its run. `reports/bench_tt_025C_1v80.md` holds the documents' bench of the same run, per arc and edge, and the pin-capacitance comparison. `reports/release.md` holds the release run of `scripts/release`: the verdict of the release sign-off, per corner the worst delay and slew errors on and between grid points and the kit median, the rise and fall delay of one arc of each cell at every corner (looked up at the middle of the cell's tt_025C_1v80 grid, rows by temperature and from ss to ff, with the pairs out of order; `tests/test_release.py` holds that ss is the slowest and ff the fastest at each temperature on the committed table), the same arc's delay by supply from the stored points (see Supplies beyond the kit's corners), the documents' bench and the `max_capacitance` simulation, the cells left out, the points with their CPU and wall time, and the error histograms against the kit's tables of every kit corner. It is written by `python -m uvoc.release` and names the command and commit of its run, and `reports/bench_CORNER.md` holds each corner's bench. `reports/release_hdll.md` holds the release run of the hdll twins, by `scripts/release --library sky130_fd_sc_hdll`, in the same form with the arcs items and the twins left out per corner and without the delay-by-corner table, followed by the hd cells beside their twins (see The hdll kit). `reports/bench_sky130_fd_sc_hdll_CORNER.md` holds the bench of each of its corners. `reports/lvf.md` holds the LVF sigma tables with their proofs' figures, by `python -m uvoc.stats.lvf_report` (see Monte Carlo, LVF sigma tables). `reports/mc_tt_025C_1v80.md` holds the Monte Carlo run of the user's command on the six cells (per arc and edge the mean, sigma and sigma/mean, and `aocv.txt` and `ring_derate.txt` as written), by `python -m uvoc.stats.report`. `reports/ring_tt_025C_1v80.md` holds the ring periods, simulated and predicted, by `python -m uvoc.ring.report`, `reports/ring_derate_tt_025C_1v80.md` the ring derate of the six-cell run against a fresh ring run, by `python -m uvoc.ring.derate`, `reports/ring_corners.md` the ring periods at the five release corners at 27 C, by `python -m uvoc.ring.report --corners`, and `reports/ring_supply.md` the 11-stage xnor2_1 ring at tt's four supplies, by `python -m uvoc.ring.report --supplies`. `reports/ring_study_xnor2_1_3.md`, `reports/ring_study_xnor2_1_11.md` and `reports/ring_study_o2bb2ai_1_3.md` hold the stage studies of three rings, by `python -m uvoc.ring.study`. `reports/paths_tt_025C_1v80.md` holds the timed paths of the three mapped designs and path6, and `reports/paths_tt_n40C_1v80.md` those of path6 at tt_n40C_1v80, by `uvoc path --report`, and `reports/pin_states_tt_025C_1v80.md` the input charge of every pin in every side state, by `python -m uvoc.char.states`. `liberty/` holds written libraries as samples, two for tt (nand3b_4 without sigma tables, inv_1 with them), buf_1 at ss_n40C_1v60 and ff_n40C_1v95 (both without sigma tables, because its LVF proofs miss there), and buf_1 at fs_027C_1v80 (an `unlike_kit` corner). Each is a copy of one split file, `liberty/CELL__CORNER.lib` of `build/lib/CORNER/CELL.lib`, and signoff holds it to the build as a `[[rebuilt]]` view (see Sign-off). When the tables move, the sample is replaced by a copy of the new build.
 
 ## Performance
 
