@@ -434,7 +434,8 @@ def committed_delay_table():
 
 def test_committed_delay_table_is_in_corner_order():
     rows = committed_delay_table()
-    assert len(rows) == 9 and all(len(row["delay_ns"]) == 18 for row in rows)
+    # the fifteen corners of the user's command, the three kit-only ones and the seven supply corners
+    assert len(rows) == 9 and all(len(row["delay_ns"]) == 25 for row in rows)
     assert release.order_misses(rows) == []
 
 
