@@ -158,7 +158,7 @@ This departs from the architecture's charge over the whole transition through th
 
 `uvoc bench` simulates, for every arc and input edge of the written library, the bench of the reference document (the tutorial on process and parameter variations, Example 6.2): a 10 ps ramp drives the twin, the twin drives the related pin of the cell, and three copies of the cell load its output through the same pin. The cell holds the side values of the arc's slowest condition for that edge, the three load copies hold the same side values, and their own outputs are left open. The delay and output slew are compared with the lookup of the matching timing group at the measured input slew and at three times the written pin capacitance, and each must be within 10%. The same command drives one pin (xnor2_1 A) from its twin into the real pin and into a capacitor of the written value, and the two twin delays must agree within 10%. `reports/bench_tt_025C_1v80.md` is its report. Beside each arc the report gives its load window: the least and greatest factor on the lookup load, from 0.50 to 2.00 in steps of 0.01, at which both the delay and the slew of the lookup would be within 10%. An arc whose window holds 1.00 passes; a window without 1.00 means that some other pin capacitance would serve that arc; no window means that no single capacitance would.
 
-At most other corners the same bench misses 10% on some cells, in the release run of `reports/release.md` (`scripts/release` at 32b4514). Nearly every miss is an output slew that the lookup gives too fast (down to -18% for nand2_1 A to Y), while the delay of the same arc is within 8%. The real load pins draw little charge early in the edge and more late, and a capacitor of any one value cannot give both. In that run 13 of the 75 arcs over 10% have no load window at all, so no single pin capacitance, whatever its definition, would serve them in an NLDM table. A cell whose bench misses at a corner is left out of that corner's library and stands in `signoff/pending`.
+At most other corners the same bench misses 10% on some cells, in the release run of `scripts/release` at 32b4514 over eighteen corners, whose figures the whole release of `reports/release.md` at 8bb4e4b repeats at those corners. Nearly every miss is an output slew that the lookup gives too fast (down to -18% for nand2_1 A to Y), while the delay of the same arc is within 8%. The real load pins draw little charge early in the edge and more late, and a capacitor of any one value cannot give both. In that run 13 of the 75 arcs over 10% have no load window at all, so no single pin capacitance, whatever its definition, would serve them in an NLDM table. A cell whose bench misses at a corner is left out of that corner's library and stands in `signoff/pending`.
 
 | corner | cells left out by the bench | arcs with no load window |
 |---|---|---|
@@ -221,7 +221,7 @@ The point keys hash the whole deck and so the netlist: the two flavours never sh
 | fs_027C_1v80 | | | inv_1, mux2i_2, nand2_1 | inv_1, o2bb2ai_1 |
 | fs_085C_1v80 | | | a221oi_1, inv_1, mux2i_2, nand2_1, nand3b_4, o2bb2ai_1 | inv_1, nand2_1, o2bb2ai_1 |
 
-The plain columns are those of `reports/release.md` (`scripts/release` at 32b4514), and, at the kit corners, of the plain flavour's run at the same corners before the extracted one. The bench leaves out 48 cell-corners of the plain flavour and 44 of the extracted one, counting the bench of the three corners whose libraries are dropped. At tt and ss_n40C_1v60 the extracted tables are within signoff's 10% of the kit's, where the plain ones were 15% and 22% off. At ff the extracted tables move away from the kit's, which the plain ones were nearer. In both flavours the bench misses are nearly all on the output slew. The extracted flavour leaves out fewer cells at the three fs corners, ss_085C_1v60, ss_100C_1v60, ff_085C_1v95 and ff_100C_1v95. It leaves out more at tt_n40C_1v80, ss_027C_1v60, ff_n40C_1v95, ff_027C_1v95 and sf_085C_1v80. The 11-stage xnor2_1 ring of extracted cells was +4.57% against OpenSTA on the extracted library (CI at 5f5ba02), where the plain ring is +5.40%.
+The plain columns are those of the release at 32b4514, which `reports/release.md` (at 8bb4e4b) repeats, and, at the kit corners, of the plain flavour's run at the same corners before the extracted one. The bench leaves out 48 cell-corners of the plain flavour and 44 of the extracted one, counting the bench of the three corners whose libraries are dropped. At tt and ss_n40C_1v60 the extracted tables are within signoff's 10% of the kit's, where the plain ones were 15% and 22% off. At ff the extracted tables move away from the kit's, which the plain ones were nearer. In both flavours the bench misses are nearly all on the output slew. The extracted flavour leaves out fewer cells at the three fs corners, ss_085C_1v60, ss_100C_1v60, ff_085C_1v95 and ff_100C_1v95. It leaves out more at tt_n40C_1v80, ss_027C_1v60, ff_n40C_1v95, ff_027C_1v95 and sf_085C_1v80. The 11-stage xnor2_1 ring of extracted cells was +4.57% against OpenSTA on the extracted library (CI at 5f5ba02), where the plain ring is +5.40%.
 
 ## The hdll kit
 
@@ -308,7 +308,7 @@ The seven corners were characterised here with four workers from the code at bfe
 
 The errors are signoff's worst in per cent, with their difference in ps (bound 5% or 2 ps). At ff_n40C_2v00 the worst delay between grid points is 11.77% of a 6.4 ps delay (a221oi_1 C1 falling at 374 ps and 1.53 fF), within the 2 ps bound. On tt_025C_1v80 all 776 items pass as in CI. Of the 35 bench arcs and edges over 10% at the seven corners, 32 miss on the output slew alone, which the lookup gives too fast (-10.36% to -21.72%), two on the delay alone (inv_1 A falling, +11.19% at tt_025C_1v60 and +10.37% at sf_027C_1v40) and one on both (nand2_1 A rising at tt_025C_1v95, +11.62% and -10.85%). Five of them have no load window. The pin capacitance of xnor2_1 A and the `max_capacitance` simulation pass at every corner, and after each corner's cells were left out its shipped library passed the whole bench. `max_capacitance` is set at `default_max_transition` 5.0 ns at ss_n40C_1v20, from ss_n40C_1v28, and the second simulation there gives 5000.39 ps on xnor2_1 Y at 15.010 fF.
 
-The verdict of that configuration is `SIGNOFF FAIL release`, on the liberty check alone. Its 24 failures at the new corners are the cells left out, which stand in `signoff/pending` as `release:liberty:CELL/CORNER/present`. The other 44 are rows of `signoff/pending` for corners outside the configuration, under which nothing fails there, and which signoff asks to remove. A configuration cut down to some corners of the release therefore cannot pass while other corners have rows, and the verdict of these corners belongs to the whole release run.
+The verdict of that configuration is `SIGNOFF FAIL release`, on the liberty check alone. Its 24 failures at the new corners are the cells left out, which stand in `signoff/pending` as `release:liberty:CELL/CORNER/present`. The other 44 are rows of `signoff/pending` for corners outside the configuration, under which nothing fails there, and which signoff asks to remove. A configuration cut down to some corners of the release therefore cannot pass while other corners have rows, and the verdict of these corners belongs to the whole release run. That run, `scripts/release` at 8bb4e4b (`reports/release.md`), gave the same figures at the seven corners and ended in `SIGNOFF OPEN release (not signed off): 5 passed; open: liberty`, where every open item is a cell or corner left out that stands in `signoff/pending`.
 
 ### Tests of the supply axis
 
@@ -465,7 +465,7 @@ The built tests of `tests/test_check_sigma.py` add 23 s to the built tests part,
 | one proof's rows of one cell | `build/lvf/CORNER/CELL/points.json`, `bench_point.json`, `chain.json` |
 | the separate deck's rows and its cell | `build/lvf/CORNER/second_deck.json` |
 
-The release's LVF steps ran as `scripts/release --corners tt_025C_1v80,ss_n40C_1v60,ff_n40C_1v95` at 705edbd, on samples measured by the same command at 73b7025 with eight workers (100 samples of seed 28 on the nine cells, 1,116 sigma points a sample: 5,838 s of ngspice CPU in 931 s of wall time at tt_025C_1v80, 9,197 s in 1,470 s at ss_n40C_1v60 and 4,778 s in 748 s at ff_n40C_1v95). `reports/lvf.md` holds its figures. The xnor2_1 chain passes at +18.2% and +9.4% of the excess, and the separate deck takes a221oi_1 C1 to Y when A1&!A2&B1&!B2 at every corner (edges 3.19, 8.70 and 3.45 times apart) and passes within 15.1%. Fourteen bounded figures miss, all in the first or last interval of a 3 by 3 table or at a bench point inside the first interval, so these cells are written without sigma tables and stand in `signoff/pending` as `lvf:release:CELL/CORNER` rows:
+The release's LVF steps ran as `scripts/release --corners tt_025C_1v80,ss_n40C_1v60,ff_n40C_1v95` at 705edbd, on samples measured by the same command at 73b7025 with eight workers (100 samples of seed 28 on the nine cells, 1,116 sigma points a sample: 5,838 s of ngspice CPU in 931 s of wall time at tt_025C_1v80, 9,197 s in 1,470 s at ss_n40C_1v60 and 4,778 s in 748 s at ff_n40C_1v95). The whole release at 8bb4e4b ran the same steps again on the stored samples with the same figures, and `reports/lvf.md` is its report. The xnor2_1 chain passes at +18.2% and +9.4% of the excess, and the separate deck takes a221oi_1 C1 to Y when A1&!A2&B1&!B2 at every corner (edges 3.19, 8.70 and 3.45 times apart) and passes within 15.1%. Fourteen bounded figures miss, all in the first or last interval of a 3 by 3 table or at a bench point inside the first interval, so these cells are written without sigma tables and stand in `signoff/pending` as `lvf:release:CELL/CORNER` rows:
 
 | corner | cells with sigma tables | cells without them (shipped) |
 |---|---|---|
@@ -473,7 +473,7 @@ The release's LVF steps ran as `scripts/release --corners tt_025C_1v80,ss_n40C_1
 | ss_n40C_1v60 | fa_1, o2bb2ai_1 | a221oi_1 (+42.6%, +48.5%), buf_1 (+35.3%, +37.1%), xnor2_1 (+38.9%, +32.0%) |
 | ff_n40C_1v95 | a221oi_1, mux2i_2, nand3b_4, o2bb2ai_1 | buf_1 (+31.2% between), fa_1 (+44.4% and +33.5% at the bench point), inv_1 (+38.1% between), xnor2_1 (+30.0% between, just over) |
 
-The slew sigma between the indices is over 30% in 20 of its 88 figures, which the listed row `lvf:transition-sigma-between-indices` holds. The sign-off of the three corners (`build/release/plain/release.toml`, cut down by the script) passed arcs (2,185 of 2,185 items), logic and reference, with kit medians of 15.4%, 21.8% and 12.9%, and ended in SIGNOFF FAIL only on items of `signoff/pending` rows of corners outside the subset (signoff holds a row under which nothing fails as a failure) and on the committed buf_1 sample of ff_n40C_1v95, which carried tables that the release removes and has since been replaced by the build's copy. The whole release signs these corners off with the other twenty-two.
+The slew sigma between the indices is over 30% in 20 of its 88 figures, which the listed row `lvf:transition-sigma-between-indices` holds. The sign-off of the three corners (`build/release/plain/release.toml`, cut down by the script) passed arcs (2,185 of 2,185 items), logic and reference, with kit medians of 15.4%, 21.8% and 12.9%, and ended in SIGNOFF FAIL only on items of `signoff/pending` rows of corners outside the subset (signoff holds a row under which nothing fails as a failure) and on the committed buf_1 sample of ff_n40C_1v95, which carried tables that the release removes and has since been replaced by the build's copy. The whole release at 8bb4e4b signs these corners off with the other twenty-two, with the verdict `SIGNOFF OPEN release: 5 passed; open: liberty`, open only on the rows of the cells and the corner left out.
 
 ## Ring
 

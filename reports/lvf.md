@@ -1,8 +1,8 @@
 # LVF sigma tables
 
-Written by `python -m uvoc.stats.lvf_report` at commit 705edbde6539 from the stored runs of `scripts/release --corners tt_025C_1v80,ss_n40C_1v60,ff_n40C_1v95`. Each figure below comes from the project's own ngspice runs and OpenSTA 3.1.
+Written by `python -m uvoc.stats.lvf_report` at commit 8bb4e4b2f8c0 from the stored runs of `scripts/release `. Each figure below comes from the project's own ngspice runs and OpenSTA 3.1.
 
-The LVF runs and proofs were last run at commit 705edbde6539, where a sample stored under the key of the same deck is taken from the store and not measured again. Bounded figures missed: 14. A cell whose tables miss a proof at a corner is written there without sigma tables, and stands in `signoff/pending` by name.
+The LVF runs and proofs were last run at commit 8bb4e4b2f8c0, where a sample stored under the key of the same deck is taken from the store and not measured again. Bounded figures missed: 14. A cell whose tables miss a proof at a corner is written there without sigma tables, and stands in `signoff/pending` by name.
 
 ## Sigma over mean
 
@@ -10,33 +10,33 @@ Per cell and corner, over every timing group, edge and sigma point: the delay si
 
 | corner | cell | in the library | sigma tables | groups and edges | samples (seed) | delay sigma/mean, median | largest | largest at | slew sigma/mean, median | largest | ngspice CPU (s) | wall time (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | a221oi_1 | yes | left out | 42 | 100 (28) | 0.0392 | 0.6862 | B1->Y when !A1&A2&B2&!C1 fall, 1.5 ns, 0.0005 pF, mean 58.2 ps | 0.0132 | 0.0566 | 1436.0 | 228.8 |
-| tt_025C_1v80 | mux2i_2 | yes | written | 12 | 100 (28) | 0.0265 | 0.6552 | A1->Y when !A0&S fall, 1.5 ns, 0.0005 pF, mean 43.6 ps | 0.0124 | 0.0274 | 599.1 | 95.6 |
-| tt_025C_1v80 | xnor2_1 | yes | left out | 8 | 100 (28) | 0.0318 | 1.568e+04 | B->Y when !A fall, 1.5 ns, 0.0005 pF, mean 0.00241 ps | 0.0191 | 0.0365 | 242.6 | 39.9 |
-| tt_025C_1v80 | nand3b_4 | yes | written | 6 | 100 (28) | 0.0163 | 1.81 | B->Y when !A_N&C fall, 1.5 ns, 0.0005 pF, mean 9.44 ps | 0.0114 | 0.0161 | 439.9 | 71.8 |
-| tt_025C_1v80 | o2bb2ai_1 | yes | written | 24 | 100 (28) | 0.0317 | 0.5918 | B1->Y when !A1_N&!A2_N&!B2 fall, 1.5 ns, 0.0005 pF, mean 61 ps | 0.0199 | 0.0384 | 630.0 | 102.5 |
-| tt_025C_1v80 | fa_1 | yes | written | 36 | 100 (28) | 0.0360 | 0.4545 | CIN->SUM when !A&!B rise, 1.5 ns, 0.0005 pF, mean 155 ps | 0.0221 | 0.0473 | 2384.0 | 376.4 |
-| tt_025C_1v80 | inv_1 | yes | written | 2 | 100 (28) | 0.0410 | 0.8279 | A->Y when 1 fall, 0.466527 ns, 0.0005 pF, mean 13.4 ps | 0.0245 | 0.0416 | 22.7 | 4.5 |
-| tt_025C_1v80 | buf_1 | yes | left out | 2 | 100 (28) | 0.0493 | 0.7432 | A->X when 1 rise, 1.5 ns, 0.0005 pF, mean 71.4 ps | 0.0254 | 0.0604 | 31.9 | 6.2 |
-| tt_025C_1v80 | nand2_1 | yes | written | 4 | 100 (28) | 0.0420 | 873.8 | B->Y when A fall, 1.5 ns, 0.0005 pF, mean 0.0419 ps | 0.0231 | 0.0423 | 51.5 | 9.7 |
-| ss_n40C_1v60 | a221oi_1 | yes | left out | 42 | 100 (28) | 0.0409 | 0.8715 | C1->Y when !A1&!A2&!B1&!B2 fall, 5 ns, 0.0005 pF, mean 179 ps | 0.0225 | 0.0970 | 2314.4 | 383.8 |
-| ss_n40C_1v60 | mux2i_2 | left out | - | 12 | 100 (28) | 0.0296 | 0.8735 | A0->Y when A1&!S fall, 5 ns, 0.0005 pF, mean 129 ps | 0.0204 | 0.0494 | 1089.5 | 171.0 |
-| ss_n40C_1v60 | xnor2_1 | yes | left out | 8 | 100 (28) | 0.0379 | 0.4754 | B->Y when !A fall, 5 ns, 0.0005 pF, mean 364 ps | 0.0339 | 0.0492 | 363.7 | 59.5 |
-| ss_n40C_1v60 | nand3b_4 | left out | - | 6 | 100 (28) | 0.0211 | 0.2689 | B->Y when !A_N&C fall, 5 ns, 0.0005 pF, mean 326 ps | 0.0185 | 0.0284 | 745.8 | 119.2 |
-| ss_n40C_1v60 | o2bb2ai_1 | yes | written | 24 | 100 (28) | 0.0379 | 0.4925 | B2->Y when !A1_N&!A2_N&!B1 fall, 5 ns, 0.0005 pF, mean 354 ps | 0.0362 | 0.0528 | 1053.4 | 166.9 |
-| ss_n40C_1v60 | fa_1 | yes | written | 36 | 100 (28) | 0.0466 | 0.2926 | B->SUM when !A&!CIN rise, 5 ns, 0.0005 pF, mean 1.13e+03 ps | 0.0406 | 0.0640 | 3446.5 | 538.7 |
-| ss_n40C_1v60 | inv_1 | left out | - | 2 | 100 (28) | 0.0509 | 1.86 | A->Y when 1 fall, 5 ns, 0.0005 pF, mean 83.8 ps | 0.0355 | 0.0557 | 37.7 | 7.2 |
-| ss_n40C_1v60 | buf_1 | yes | left out | 2 | 100 (28) | 0.0494 | 0.4205 | A->X when 1 rise, 5 ns, 0.0005 pF, mean 599 ps | 0.0485 | 0.0819 | 48.6 | 8.6 |
-| ss_n40C_1v60 | nand2_1 | left out | - | 4 | 100 (28) | 0.0460 | 1.217 | A->Y when B fall, 5 ns, 0.0005 pF, mean 157 ps | 0.0372 | 0.0584 | 97.6 | 17.0 |
-| ff_n40C_1v95 | a221oi_1 | yes | written | 42 | 100 (28) | 0.0316 | 53.64 | A1->Y when A2&!B1&!B2&!C1 fall, 1.5 ns, 0.0005 pF, mean 0.594 ps | 0.0120 | 0.0400 | 1159.9 | 185.4 |
-| ff_n40C_1v95 | mux2i_2 | yes | written | 12 | 100 (28) | 0.0214 | 0.5965 | S->Y when A0&!A1 rise, 1.5 ns, 0.0005 pF, mean 51.7 ps | 0.0110 | 0.0249 | 474.9 | 76.6 |
-| ff_n40C_1v95 | xnor2_1 | yes | left out | 8 | 100 (28) | 0.0277 | 11.77 | A->Y when B rise, 1.5 ns, 0.0005 pF, mean 2.72 ps | 0.0179 | 0.0288 | 205.1 | 33.9 |
-| ff_n40C_1v95 | nand3b_4 | yes | written | 6 | 100 (28) | 0.0151 | 0.5151 | C->Y when !A_N&B fall, 1.5 ns, 0.0180663 pF, mean 32.5 ps | 0.0102 | 0.0229 | 418.6 | 64.7 |
-| ff_n40C_1v95 | o2bb2ai_1 | yes | written | 24 | 100 (28) | 0.0278 | 50.97 | A2_N->Y when A1_N&B1&B2 rise, 1.5 ns, 0.0005 pF, mean 0.554 ps | 0.0177 | 0.0308 | 664.9 | 106.4 |
-| ff_n40C_1v95 | fa_1 | yes | left out | 36 | 100 (28) | 0.0327 | 4.505 | CIN->SUM when !A&!B rise, 1.5 ns, 0.0005 pF, mean 13.6 ps | 0.0196 | 0.0437 | 1752.1 | 264.5 |
-| ff_n40C_1v95 | inv_1 | yes | left out | 2 | 100 (28) | 0.0323 | 0.6444 | A->Y when 1 fall, 1.5 ns, 0.0108888 pF, mean 52.4 ps | 0.0218 | 0.0328 | 23.0 | 4.3 |
-| ff_n40C_1v95 | buf_1 | yes | left out | 2 | 100 (28) | 0.0417 | 0.7519 | A->X when 1 rise, 1.5 ns, 0.00935082 pF, mean 58.8 ps | 0.0234 | 0.0476 | 28.5 | 4.9 |
-| ff_n40C_1v95 | nand2_1 | left out | - | 4 | 100 (28) | 0.0341 | 0.8372 | A->Y when B fall, 0.282311 ns, 0.0005 pF, mean 8.6 ps | 0.0210 | 0.0340 | 51.5 | 8.7 |
+| tt_025C_1v80 | a221oi_1 | yes | left out | 42 | 100 (28) | 0.0392 | 0.6862 | B1->Y when !A1&A2&B2&!C1 fall, 1.5 ns, 0.0005 pF, mean 58.2 ps | 0.0132 | 0.0566 | 1436.0 | 231.8 |
+| tt_025C_1v80 | mux2i_2 | yes | written | 12 | 100 (28) | 0.0265 | 0.6552 | A1->Y when !A0&S fall, 1.5 ns, 0.0005 pF, mean 43.6 ps | 0.0124 | 0.0274 | 599.1 | 96.3 |
+| tt_025C_1v80 | xnor2_1 | yes | left out | 8 | 100 (28) | 0.0318 | 1.568e+04 | B->Y when !A fall, 1.5 ns, 0.0005 pF, mean 0.00241 ps | 0.0191 | 0.0365 | 242.6 | 40.4 |
+| tt_025C_1v80 | nand3b_4 | yes | written | 6 | 100 (28) | 0.0163 | 1.81 | B->Y when !A_N&C fall, 1.5 ns, 0.0005 pF, mean 9.44 ps | 0.0114 | 0.0161 | 439.9 | 72.2 |
+| tt_025C_1v80 | o2bb2ai_1 | yes | written | 24 | 100 (28) | 0.0317 | 0.5918 | B1->Y when !A1_N&!A2_N&!B2 fall, 1.5 ns, 0.0005 pF, mean 61 ps | 0.0199 | 0.0384 | 630.0 | 104.0 |
+| tt_025C_1v80 | fa_1 | yes | written | 36 | 100 (28) | 0.0360 | 0.4545 | CIN->SUM when !A&!B rise, 1.5 ns, 0.0005 pF, mean 155 ps | 0.0221 | 0.0473 | 2384.0 | 377.9 |
+| tt_025C_1v80 | inv_1 | yes | written | 2 | 100 (28) | 0.0410 | 0.8279 | A->Y when 1 fall, 0.466527 ns, 0.0005 pF, mean 13.4 ps | 0.0245 | 0.0416 | 22.7 | 4.7 |
+| tt_025C_1v80 | buf_1 | yes | left out | 2 | 100 (28) | 0.0493 | 0.7432 | A->X when 1 rise, 1.5 ns, 0.0005 pF, mean 71.4 ps | 0.0254 | 0.0604 | 31.9 | 6.4 |
+| tt_025C_1v80 | nand2_1 | yes | written | 4 | 100 (28) | 0.0420 | 873.8 | B->Y when A fall, 1.5 ns, 0.0005 pF, mean 0.0419 ps | 0.0231 | 0.0423 | 51.5 | 10.0 |
+| ss_n40C_1v60 | a221oi_1 | yes | left out | 42 | 100 (28) | 0.0409 | 0.8715 | C1->Y when !A1&!A2&!B1&!B2 fall, 5 ns, 0.0005 pF, mean 179 ps | 0.0225 | 0.0970 | 2314.4 | 387.2 |
+| ss_n40C_1v60 | mux2i_2 | left out | - | 12 | 100 (28) | 0.0296 | 0.8735 | A0->Y when A1&!S fall, 5 ns, 0.0005 pF, mean 129 ps | 0.0204 | 0.0494 | 1089.5 | 171.8 |
+| ss_n40C_1v60 | xnor2_1 | yes | left out | 8 | 100 (28) | 0.0379 | 0.4754 | B->Y when !A fall, 5 ns, 0.0005 pF, mean 364 ps | 0.0339 | 0.0492 | 363.7 | 60.0 |
+| ss_n40C_1v60 | nand3b_4 | left out | - | 6 | 100 (28) | 0.0211 | 0.2689 | B->Y when !A_N&C fall, 5 ns, 0.0005 pF, mean 326 ps | 0.0185 | 0.0284 | 745.8 | 119.6 |
+| ss_n40C_1v60 | o2bb2ai_1 | yes | written | 24 | 100 (28) | 0.0379 | 0.4925 | B2->Y when !A1_N&!A2_N&!B1 fall, 5 ns, 0.0005 pF, mean 354 ps | 0.0362 | 0.0528 | 1053.4 | 168.5 |
+| ss_n40C_1v60 | fa_1 | yes | written | 36 | 100 (28) | 0.0466 | 0.2926 | B->SUM when !A&!CIN rise, 5 ns, 0.0005 pF, mean 1.13e+03 ps | 0.0406 | 0.0640 | 3446.5 | 540.4 |
+| ss_n40C_1v60 | inv_1 | left out | - | 2 | 100 (28) | 0.0509 | 1.86 | A->Y when 1 fall, 5 ns, 0.0005 pF, mean 83.8 ps | 0.0355 | 0.0557 | 37.7 | 7.4 |
+| ss_n40C_1v60 | buf_1 | yes | left out | 2 | 100 (28) | 0.0494 | 0.4205 | A->X when 1 rise, 5 ns, 0.0005 pF, mean 599 ps | 0.0485 | 0.0819 | 48.6 | 8.8 |
+| ss_n40C_1v60 | nand2_1 | left out | - | 4 | 100 (28) | 0.0460 | 1.217 | A->Y when B fall, 5 ns, 0.0005 pF, mean 157 ps | 0.0372 | 0.0584 | 97.6 | 17.3 |
+| ff_n40C_1v95 | a221oi_1 | yes | written | 42 | 100 (28) | 0.0316 | 53.64 | A1->Y when A2&!B1&!B2&!C1 fall, 1.5 ns, 0.0005 pF, mean 0.594 ps | 0.0120 | 0.0400 | 1159.9 | 188.6 |
+| ff_n40C_1v95 | mux2i_2 | yes | written | 12 | 100 (28) | 0.0214 | 0.5965 | S->Y when A0&!A1 rise, 1.5 ns, 0.0005 pF, mean 51.7 ps | 0.0110 | 0.0249 | 474.9 | 77.3 |
+| ff_n40C_1v95 | xnor2_1 | yes | left out | 8 | 100 (28) | 0.0277 | 11.77 | A->Y when B rise, 1.5 ns, 0.0005 pF, mean 2.72 ps | 0.0179 | 0.0288 | 205.1 | 34.3 |
+| ff_n40C_1v95 | nand3b_4 | yes | written | 6 | 100 (28) | 0.0151 | 0.5151 | C->Y when !A_N&B fall, 1.5 ns, 0.0180663 pF, mean 32.5 ps | 0.0102 | 0.0229 | 418.6 | 65.1 |
+| ff_n40C_1v95 | o2bb2ai_1 | yes | written | 24 | 100 (28) | 0.0278 | 50.97 | A2_N->Y when A1_N&B1&B2 rise, 1.5 ns, 0.0005 pF, mean 0.554 ps | 0.0177 | 0.0308 | 664.9 | 108.0 |
+| ff_n40C_1v95 | fa_1 | yes | left out | 36 | 100 (28) | 0.0327 | 4.505 | CIN->SUM when !A&!B rise, 1.5 ns, 0.0005 pF, mean 13.6 ps | 0.0196 | 0.0437 | 1752.1 | 266.0 |
+| ff_n40C_1v95 | inv_1 | yes | left out | 2 | 100 (28) | 0.0323 | 0.6444 | A->Y when 1 fall, 1.5 ns, 0.0108888 pF, mean 52.4 ps | 0.0218 | 0.0328 | 23.0 | 4.5 |
+| ff_n40C_1v95 | buf_1 | yes | left out | 2 | 100 (28) | 0.0417 | 0.7519 | A->X when 1 rise, 1.5 ns, 0.00935082 pF, mean 58.8 ps | 0.0234 | 0.0476 | 28.5 | 5.1 |
+| ff_n40C_1v95 | nand2_1 | left out | - | 4 | 100 (28) | 0.0341 | 0.8372 | A->Y when B fall, 0.282311 ns, 0.0005 pF, mean 8.6 ps | 0.0210 | 0.0340 | 51.5 | 9.0 |
 
 The samples took 19813.4 s of ngspice CPU in all. Where the mean delay nears zero (a slow input into a light load), sigma over mean grows without bound, so the largest is given with its point and mean delay.
 
@@ -46,20 +46,20 @@ A cell holds the tables of all its groups or of none, so a cell whose tables mis
 
 | corner | cell | proof | figure | run |
 |---|---|---|---|---|
-| tt_025C_1v80 | a221oi_1 | between the indices | delay sigma between the indices, A2->Y when A1&B1&!B2&!C1 fall output, first interval (0.122474 ns, 1.745 fF): OpenSTA 5.168 ps against 3.792 ps fresh (seed 1028), +36.3% (bound 30%) | `python -m uvoc.stats.lvf_proofs points --corner tt_025C_1v80 --cells build/lib/tt_025C_1v80/shipped.txt --seed 1028 --samples 100 --jobs 8` at 705edbde6539 |
-| tt_025C_1v80 | buf_1 | bench point | delay sigma at the bench point, buf_1 A->X when 1 rise/rise (0.02793 ns, 5.21 fF): tables 3.059 ps against 2.109 ps in pocv.csv (seed 2028), +45.1% (bound 30%) | `python -m uvoc.stats.lvf_proofs bench --corner tt_025C_1v80 --mc build/mc/tt_025C_1v80/lvf_bench` at 705edbde6539 |
-| tt_025C_1v80 | xnor2_1 | between the indices | delay sigma between the indices, A->Y when !B fall output, first interval (0.122474 ns, 1.138 fF): OpenSTA 4.797 ps against 3.667 ps fresh (seed 1028), +30.8% (bound 30%) | `python -m uvoc.stats.lvf_proofs points --corner tt_025C_1v80 --cells build/lib/tt_025C_1v80/shipped.txt --seed 1028 --samples 100 --jobs 8` at 705edbde6539 |
-| ss_n40C_1v60 | a221oi_1 | between the indices | delay sigma between the indices, A2->Y when A1&B1&!B2&!C1 fall output, first interval (0.151489 ns, 1.996 fF): OpenSTA 7.296 ps against 5.116 ps fresh (seed 1028), +42.6% (bound 30%) | `python -m uvoc.stats.lvf_proofs points --corner ss_n40C_1v60 --cells build/lib/ss_n40C_1v60/shipped.txt --seed 1028 --samples 100 --jobs 8` at 705edbde6539 |
-| ss_n40C_1v60 | a221oi_1 | bench point | delay sigma at the bench point, a221oi_1 A2->Y when A1&!B1&!B2&!C1 rise/fall (0.2526 ns, 4.7 fF): tables 11.833 ps against 7.969 ps in pocv.csv (seed 2028), +48.5% (bound 30%) | `python -m uvoc.stats.lvf_proofs bench --corner ss_n40C_1v60 --mc build/mc/ss_n40C_1v60/lvf_bench` at 705edbde6539 |
-| ss_n40C_1v60 | buf_1 | between the indices | delay sigma between the indices, A->X when 1 rise output, first interval (0.0793701 ns, 2.52 fF): OpenSTA 7.909 ps against 5.848 ps fresh (seed 1028), +35.3% (bound 30%) | `python -m uvoc.stats.lvf_proofs points --corner ss_n40C_1v60 --cells build/lib/ss_n40C_1v60/shipped.txt --seed 1028 --samples 100 --jobs 8` at 705edbde6539 |
-| ss_n40C_1v60 | buf_1 | bench point | delay sigma at the bench point, buf_1 A->X when 1 rise/rise (0.04529 ns, 4.645 fF): tables 7.979 ps against 5.820 ps in pocv.csv (seed 2028), +37.1% (bound 30%) | `python -m uvoc.stats.lvf_proofs bench --corner ss_n40C_1v60 --mc build/mc/ss_n40C_1v60/lvf_bench` at 705edbde6539 |
-| ss_n40C_1v60 | xnor2_1 | between the indices | delay sigma between the indices, A->Y when !B fall output, first interval (0.0793701 ns, 2.946 fF): OpenSTA 4.987 ps against 3.589 ps fresh (seed 1028), +38.9% (bound 30%) | `python -m uvoc.stats.lvf_proofs points --corner ss_n40C_1v60 --cells build/lib/ss_n40C_1v60/shipped.txt --seed 1028 --samples 100 --jobs 8` at 705edbde6539 |
-| ss_n40C_1v60 | xnor2_1 | bench point | delay sigma at the bench point, xnor2_1 A->Y when B rise/rise (0.2008 ns, 10.4 fF): tables 13.122 ps against 9.943 ps in pocv.csv (seed 2028), +32.0% (bound 30%) | `python -m uvoc.stats.lvf_proofs bench --corner ss_n40C_1v60 --mc build/mc/ss_n40C_1v60/lvf_bench` at 705edbde6539 |
-| ff_n40C_1v95 | buf_1 | between the indices | delay sigma between the indices, A->X when 1 fall output, last interval (0.863057 ns, 24.82 fF): OpenSTA 17.548 ps against 13.375 ps fresh (seed 1028), +31.2% (bound 30%) | `python -m uvoc.stats.lvf_proofs points --corner ff_n40C_1v95 --cells build/lib/ff_n40C_1v95/shipped.txt --seed 1028 --samples 100 --jobs 8` at 705edbde6539 |
-| ff_n40C_1v95 | fa_1 | bench point | delay sigma at the bench point, fa_1 A->COUT when !B&CIN rise/rise (0.05021 ns, 12.47 fF): tables 5.030 ps against 3.483 ps in pocv.csv (seed 2028), +44.4% (bound 30%) | `python -m uvoc.stats.lvf_proofs bench --corner ff_n40C_1v95 --mc build/mc/ff_n40C_1v95/lvf_bench` at 705edbde6539 |
-| ff_n40C_1v95 | fa_1 | bench point | delay sigma at the bench point, fa_1 A->SUM when !B&CIN rise/fall (0.05021 ns, 11.93 fF): tables 7.140 ps against 5.347 ps in pocv.csv (seed 2028), +33.5% (bound 30%) | `python -m uvoc.stats.lvf_proofs bench --corner ff_n40C_1v95 --mc build/mc/ff_n40C_1v95/lvf_bench` at 705edbde6539 |
-| ff_n40C_1v95 | inv_1 | between the indices | delay sigma between the indices, A->Y when 1 rise output, first interval (0.0531329 ns, 3.899 fF): OpenSTA 1.313 ps against 0.951 ps fresh (seed 1028), +38.1% (bound 30%) | `python -m uvoc.stats.lvf_proofs points --corner ff_n40C_1v95 --cells build/lib/ff_n40C_1v95/shipped.txt --seed 1028 --samples 100 --jobs 8` at 705edbde6539 |
-| ff_n40C_1v95 | xnor2_1 | between the indices | delay sigma between the indices, A->Y when !B fall output, first interval (0.0531329 ns, 2.913 fF): OpenSTA 2.142 ps against 1.647 ps fresh (seed 1028), +30.0% (bound 30%) | `python -m uvoc.stats.lvf_proofs points --corner ff_n40C_1v95 --cells build/lib/ff_n40C_1v95/shipped.txt --seed 1028 --samples 100 --jobs 8` at 705edbde6539 |
+| tt_025C_1v80 | a221oi_1 | between the indices | delay sigma between the indices, A2->Y when A1&B1&!B2&!C1 fall output, first interval (0.122474 ns, 1.745 fF): OpenSTA 5.168 ps against 3.792 ps fresh (seed 1028), +36.3% (bound 30%) | `python -m uvoc.stats.lvf_proofs points --corner tt_025C_1v80 --cells build/lib/tt_025C_1v80/shipped.txt --seed 1028 --samples 100 --jobs 6` at 8bb4e4b2f8c0 |
+| tt_025C_1v80 | buf_1 | bench point | delay sigma at the bench point, buf_1 A->X when 1 rise/rise (0.02793 ns, 5.21 fF): tables 3.059 ps against 2.109 ps in pocv.csv (seed 2028), +45.1% (bound 30%) | `python -m uvoc.stats.lvf_proofs bench --corner tt_025C_1v80 --mc build/mc/tt_025C_1v80/lvf_bench` at 8bb4e4b2f8c0 |
+| tt_025C_1v80 | xnor2_1 | between the indices | delay sigma between the indices, A->Y when !B fall output, first interval (0.122474 ns, 1.138 fF): OpenSTA 4.797 ps against 3.667 ps fresh (seed 1028), +30.8% (bound 30%) | `python -m uvoc.stats.lvf_proofs points --corner tt_025C_1v80 --cells build/lib/tt_025C_1v80/shipped.txt --seed 1028 --samples 100 --jobs 6` at 8bb4e4b2f8c0 |
+| ss_n40C_1v60 | a221oi_1 | between the indices | delay sigma between the indices, A2->Y when A1&B1&!B2&!C1 fall output, first interval (0.151489 ns, 1.996 fF): OpenSTA 7.296 ps against 5.116 ps fresh (seed 1028), +42.6% (bound 30%) | `python -m uvoc.stats.lvf_proofs points --corner ss_n40C_1v60 --cells build/lib/ss_n40C_1v60/shipped.txt --seed 1028 --samples 100 --jobs 6` at 8bb4e4b2f8c0 |
+| ss_n40C_1v60 | a221oi_1 | bench point | delay sigma at the bench point, a221oi_1 A2->Y when A1&!B1&!B2&!C1 rise/fall (0.2526 ns, 4.7 fF): tables 11.833 ps against 7.969 ps in pocv.csv (seed 2028), +48.5% (bound 30%) | `python -m uvoc.stats.lvf_proofs bench --corner ss_n40C_1v60 --mc build/mc/ss_n40C_1v60/lvf_bench` at 8bb4e4b2f8c0 |
+| ss_n40C_1v60 | buf_1 | between the indices | delay sigma between the indices, A->X when 1 rise output, first interval (0.0793701 ns, 2.52 fF): OpenSTA 7.909 ps against 5.848 ps fresh (seed 1028), +35.3% (bound 30%) | `python -m uvoc.stats.lvf_proofs points --corner ss_n40C_1v60 --cells build/lib/ss_n40C_1v60/shipped.txt --seed 1028 --samples 100 --jobs 6` at 8bb4e4b2f8c0 |
+| ss_n40C_1v60 | buf_1 | bench point | delay sigma at the bench point, buf_1 A->X when 1 rise/rise (0.04529 ns, 4.645 fF): tables 7.979 ps against 5.820 ps in pocv.csv (seed 2028), +37.1% (bound 30%) | `python -m uvoc.stats.lvf_proofs bench --corner ss_n40C_1v60 --mc build/mc/ss_n40C_1v60/lvf_bench` at 8bb4e4b2f8c0 |
+| ss_n40C_1v60 | xnor2_1 | between the indices | delay sigma between the indices, A->Y when !B fall output, first interval (0.0793701 ns, 2.946 fF): OpenSTA 4.987 ps against 3.589 ps fresh (seed 1028), +38.9% (bound 30%) | `python -m uvoc.stats.lvf_proofs points --corner ss_n40C_1v60 --cells build/lib/ss_n40C_1v60/shipped.txt --seed 1028 --samples 100 --jobs 6` at 8bb4e4b2f8c0 |
+| ss_n40C_1v60 | xnor2_1 | bench point | delay sigma at the bench point, xnor2_1 A->Y when B rise/rise (0.2008 ns, 10.4 fF): tables 13.122 ps against 9.943 ps in pocv.csv (seed 2028), +32.0% (bound 30%) | `python -m uvoc.stats.lvf_proofs bench --corner ss_n40C_1v60 --mc build/mc/ss_n40C_1v60/lvf_bench` at 8bb4e4b2f8c0 |
+| ff_n40C_1v95 | buf_1 | between the indices | delay sigma between the indices, A->X when 1 fall output, last interval (0.863057 ns, 24.82 fF): OpenSTA 17.548 ps against 13.375 ps fresh (seed 1028), +31.2% (bound 30%) | `python -m uvoc.stats.lvf_proofs points --corner ff_n40C_1v95 --cells build/lib/ff_n40C_1v95/shipped.txt --seed 1028 --samples 100 --jobs 6` at 8bb4e4b2f8c0 |
+| ff_n40C_1v95 | fa_1 | bench point | delay sigma at the bench point, fa_1 A->COUT when !B&CIN rise/rise (0.05021 ns, 12.47 fF): tables 5.030 ps against 3.483 ps in pocv.csv (seed 2028), +44.4% (bound 30%) | `python -m uvoc.stats.lvf_proofs bench --corner ff_n40C_1v95 --mc build/mc/ff_n40C_1v95/lvf_bench` at 8bb4e4b2f8c0 |
+| ff_n40C_1v95 | fa_1 | bench point | delay sigma at the bench point, fa_1 A->SUM when !B&CIN rise/fall (0.05021 ns, 11.93 fF): tables 7.140 ps against 5.347 ps in pocv.csv (seed 2028), +33.5% (bound 30%) | `python -m uvoc.stats.lvf_proofs bench --corner ff_n40C_1v95 --mc build/mc/ff_n40C_1v95/lvf_bench` at 8bb4e4b2f8c0 |
+| ff_n40C_1v95 | inv_1 | between the indices | delay sigma between the indices, A->Y when 1 rise output, first interval (0.0531329 ns, 3.899 fF): OpenSTA 1.313 ps against 0.951 ps fresh (seed 1028), +38.1% (bound 30%) | `python -m uvoc.stats.lvf_proofs points --corner ff_n40C_1v95 --cells build/lib/ff_n40C_1v95/shipped.txt --seed 1028 --samples 100 --jobs 6` at 8bb4e4b2f8c0 |
+| ff_n40C_1v95 | xnor2_1 | between the indices | delay sigma between the indices, A->Y when !B fall output, first interval (0.0531329 ns, 2.913 fF): OpenSTA 2.142 ps against 1.647 ps fresh (seed 1028), +30.0% (bound 30%) | `python -m uvoc.stats.lvf_proofs points --corner ff_n40C_1v95 --cells build/lib/ff_n40C_1v95/shipped.txt --seed 1028 --samples 100 --jobs 6` at 8bb4e4b2f8c0 |
 
 ## Chain in POCV mode
 
@@ -421,81 +421,81 @@ The group and sigma point whose two edges' delay sigmas differ most, over the ce
 
 | figures | command | commit |
 |---|---|---|
-| tt_025C_1v80 a221oi_1 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner tt_025C_1v80 --samples 100 --seed 28 --jobs 8` | 705edbde6539 |
-| tt_025C_1v80 a221oi_1 bench point | `python -m uvoc.stats.lvf_proofs bench --corner tt_025C_1v80 --mc build/mc/tt_025C_1v80/lvf_bench` | 705edbde6539 |
-| tt_025C_1v80 a221oi_1 points | `python -m uvoc.stats.lvf_proofs points --corner tt_025C_1v80 --cells build/lib/tt_025C_1v80/shipped.txt --seed 1028 --samples 100 --jobs 8` | 705edbde6539 |
-| tt_025C_1v80 mux2i_2 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner tt_025C_1v80 --samples 100 --seed 28 --jobs 8` | 705edbde6539 |
-| tt_025C_1v80 mux2i_2 bench point | `python -m uvoc.stats.lvf_proofs bench --corner tt_025C_1v80 --mc build/mc/tt_025C_1v80/lvf_bench` | 705edbde6539 |
-| tt_025C_1v80 mux2i_2 points | `python -m uvoc.stats.lvf_proofs points --corner tt_025C_1v80 --cells build/lib/tt_025C_1v80/shipped.txt --seed 1028 --samples 100 --jobs 8` | 705edbde6539 |
-| tt_025C_1v80 xnor2_1 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner tt_025C_1v80 --samples 100 --seed 28 --jobs 8` | 705edbde6539 |
-| tt_025C_1v80 xnor2_1 bench point | `python -m uvoc.stats.lvf_proofs bench --corner tt_025C_1v80 --mc build/mc/tt_025C_1v80/lvf_bench` | 705edbde6539 |
-| tt_025C_1v80 xnor2_1 chain | `python -m uvoc.stats.chain --fresh build/mc/tt_025C_1v80/fresh --depth 11` | 705edbde6539 |
-| tt_025C_1v80 xnor2_1 points | `python -m uvoc.stats.lvf_proofs points --corner tt_025C_1v80 --cells build/lib/tt_025C_1v80/shipped.txt --seed 1028 --samples 100 --jobs 8` | 705edbde6539 |
-| tt_025C_1v80 nand3b_4 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner tt_025C_1v80 --samples 100 --seed 28 --jobs 8` | 705edbde6539 |
-| tt_025C_1v80 nand3b_4 bench point | `python -m uvoc.stats.lvf_proofs bench --corner tt_025C_1v80 --mc build/mc/tt_025C_1v80/lvf_bench` | 705edbde6539 |
-| tt_025C_1v80 nand3b_4 points | `python -m uvoc.stats.lvf_proofs points --corner tt_025C_1v80 --cells build/lib/tt_025C_1v80/shipped.txt --seed 1028 --samples 100 --jobs 8` | 705edbde6539 |
-| tt_025C_1v80 o2bb2ai_1 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner tt_025C_1v80 --samples 100 --seed 28 --jobs 8` | 705edbde6539 |
-| tt_025C_1v80 o2bb2ai_1 bench point | `python -m uvoc.stats.lvf_proofs bench --corner tt_025C_1v80 --mc build/mc/tt_025C_1v80/lvf_bench` | 705edbde6539 |
-| tt_025C_1v80 o2bb2ai_1 points | `python -m uvoc.stats.lvf_proofs points --corner tt_025C_1v80 --cells build/lib/tt_025C_1v80/shipped.txt --seed 1028 --samples 100 --jobs 8` | 705edbde6539 |
-| tt_025C_1v80 fa_1 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner tt_025C_1v80 --samples 100 --seed 28 --jobs 8` | 705edbde6539 |
-| tt_025C_1v80 fa_1 bench point | `python -m uvoc.stats.lvf_proofs bench --corner tt_025C_1v80 --mc build/mc/tt_025C_1v80/lvf_bench` | 705edbde6539 |
-| tt_025C_1v80 fa_1 points | `python -m uvoc.stats.lvf_proofs points --corner tt_025C_1v80 --cells build/lib/tt_025C_1v80/shipped.txt --seed 1028 --samples 100 --jobs 8` | 705edbde6539 |
-| tt_025C_1v80 inv_1 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner tt_025C_1v80 --samples 100 --seed 28 --jobs 8` | 705edbde6539 |
-| tt_025C_1v80 inv_1 bench point | `python -m uvoc.stats.lvf_proofs bench --corner tt_025C_1v80 --mc build/mc/tt_025C_1v80/lvf_bench` | 705edbde6539 |
-| tt_025C_1v80 inv_1 points | `python -m uvoc.stats.lvf_proofs points --corner tt_025C_1v80 --cells build/lib/tt_025C_1v80/shipped.txt --seed 1028 --samples 100 --jobs 8` | 705edbde6539 |
-| tt_025C_1v80 buf_1 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner tt_025C_1v80 --samples 100 --seed 28 --jobs 8` | 705edbde6539 |
-| tt_025C_1v80 buf_1 bench point | `python -m uvoc.stats.lvf_proofs bench --corner tt_025C_1v80 --mc build/mc/tt_025C_1v80/lvf_bench` | 705edbde6539 |
-| tt_025C_1v80 buf_1 points | `python -m uvoc.stats.lvf_proofs points --corner tt_025C_1v80 --cells build/lib/tt_025C_1v80/shipped.txt --seed 1028 --samples 100 --jobs 8` | 705edbde6539 |
-| tt_025C_1v80 nand2_1 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner tt_025C_1v80 --samples 100 --seed 28 --jobs 8` | 705edbde6539 |
-| tt_025C_1v80 nand2_1 bench point | `python -m uvoc.stats.lvf_proofs bench --corner tt_025C_1v80 --mc build/mc/tt_025C_1v80/lvf_bench` | 705edbde6539 |
-| tt_025C_1v80 nand2_1 points | `python -m uvoc.stats.lvf_proofs points --corner tt_025C_1v80 --cells build/lib/tt_025C_1v80/shipped.txt --seed 1028 --samples 100 --jobs 8` | 705edbde6539 |
-| tt_025C_1v80 separate deck | `UVOC_LVF_CORNER=tt_025C_1v80 python -m pytest tests/test_lvf_second_deck.py` | 705edbde6539 |
-| tt_025C_1v80 sigma tables written or left out | `python -m uvoc.stats.lvf_verdict cells --corner tt_025C_1v80 --cells build/lib/tt_025C_1v80/shipped.txt --name release --command scripts/release --corners tt_025C_1v80,ss_n40C_1v60,ff_n40C_1v95` | 705edbde6539 |
-| ss_n40C_1v60 a221oi_1 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner ss_n40C_1v60 --samples 100 --seed 28 --jobs 8` | 705edbde6539 |
-| ss_n40C_1v60 a221oi_1 bench point | `python -m uvoc.stats.lvf_proofs bench --corner ss_n40C_1v60 --mc build/mc/ss_n40C_1v60/lvf_bench` | 705edbde6539 |
-| ss_n40C_1v60 a221oi_1 points | `python -m uvoc.stats.lvf_proofs points --corner ss_n40C_1v60 --cells build/lib/ss_n40C_1v60/shipped.txt --seed 1028 --samples 100 --jobs 8` | 705edbde6539 |
-| ss_n40C_1v60 mux2i_2 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner ss_n40C_1v60 --samples 100 --seed 28 --jobs 8` | 705edbde6539 |
-| ss_n40C_1v60 xnor2_1 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner ss_n40C_1v60 --samples 100 --seed 28 --jobs 8` | 705edbde6539 |
-| ss_n40C_1v60 xnor2_1 bench point | `python -m uvoc.stats.lvf_proofs bench --corner ss_n40C_1v60 --mc build/mc/ss_n40C_1v60/lvf_bench` | 705edbde6539 |
-| ss_n40C_1v60 xnor2_1 points | `python -m uvoc.stats.lvf_proofs points --corner ss_n40C_1v60 --cells build/lib/ss_n40C_1v60/shipped.txt --seed 1028 --samples 100 --jobs 8` | 705edbde6539 |
-| ss_n40C_1v60 nand3b_4 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner ss_n40C_1v60 --samples 100 --seed 28 --jobs 8` | 705edbde6539 |
-| ss_n40C_1v60 o2bb2ai_1 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner ss_n40C_1v60 --samples 100 --seed 28 --jobs 8` | 705edbde6539 |
-| ss_n40C_1v60 o2bb2ai_1 bench point | `python -m uvoc.stats.lvf_proofs bench --corner ss_n40C_1v60 --mc build/mc/ss_n40C_1v60/lvf_bench` | 705edbde6539 |
-| ss_n40C_1v60 o2bb2ai_1 points | `python -m uvoc.stats.lvf_proofs points --corner ss_n40C_1v60 --cells build/lib/ss_n40C_1v60/shipped.txt --seed 1028 --samples 100 --jobs 8` | 705edbde6539 |
-| ss_n40C_1v60 fa_1 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner ss_n40C_1v60 --samples 100 --seed 28 --jobs 8` | 705edbde6539 |
-| ss_n40C_1v60 fa_1 bench point | `python -m uvoc.stats.lvf_proofs bench --corner ss_n40C_1v60 --mc build/mc/ss_n40C_1v60/lvf_bench` | 705edbde6539 |
-| ss_n40C_1v60 fa_1 points | `python -m uvoc.stats.lvf_proofs points --corner ss_n40C_1v60 --cells build/lib/ss_n40C_1v60/shipped.txt --seed 1028 --samples 100 --jobs 8` | 705edbde6539 |
-| ss_n40C_1v60 inv_1 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner ss_n40C_1v60 --samples 100 --seed 28 --jobs 8` | 705edbde6539 |
-| ss_n40C_1v60 buf_1 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner ss_n40C_1v60 --samples 100 --seed 28 --jobs 8` | 705edbde6539 |
-| ss_n40C_1v60 buf_1 bench point | `python -m uvoc.stats.lvf_proofs bench --corner ss_n40C_1v60 --mc build/mc/ss_n40C_1v60/lvf_bench` | 705edbde6539 |
-| ss_n40C_1v60 buf_1 points | `python -m uvoc.stats.lvf_proofs points --corner ss_n40C_1v60 --cells build/lib/ss_n40C_1v60/shipped.txt --seed 1028 --samples 100 --jobs 8` | 705edbde6539 |
-| ss_n40C_1v60 nand2_1 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner ss_n40C_1v60 --samples 100 --seed 28 --jobs 8` | 705edbde6539 |
-| ss_n40C_1v60 separate deck | `UVOC_LVF_CORNER=ss_n40C_1v60 python -m pytest tests/test_lvf_second_deck.py` | 705edbde6539 |
-| ss_n40C_1v60 sigma tables written or left out | `python -m uvoc.stats.lvf_verdict cells --corner ss_n40C_1v60 --cells build/lib/ss_n40C_1v60/shipped.txt --name release --command scripts/release --corners tt_025C_1v80,ss_n40C_1v60,ff_n40C_1v95` | 705edbde6539 |
-| ff_n40C_1v95 a221oi_1 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner ff_n40C_1v95 --samples 100 --seed 28 --jobs 8` | 705edbde6539 |
-| ff_n40C_1v95 a221oi_1 bench point | `python -m uvoc.stats.lvf_proofs bench --corner ff_n40C_1v95 --mc build/mc/ff_n40C_1v95/lvf_bench` | 705edbde6539 |
-| ff_n40C_1v95 a221oi_1 points | `python -m uvoc.stats.lvf_proofs points --corner ff_n40C_1v95 --cells build/lib/ff_n40C_1v95/shipped.txt --seed 1028 --samples 100 --jobs 8` | 705edbde6539 |
-| ff_n40C_1v95 mux2i_2 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner ff_n40C_1v95 --samples 100 --seed 28 --jobs 8` | 705edbde6539 |
-| ff_n40C_1v95 mux2i_2 bench point | `python -m uvoc.stats.lvf_proofs bench --corner ff_n40C_1v95 --mc build/mc/ff_n40C_1v95/lvf_bench` | 705edbde6539 |
-| ff_n40C_1v95 mux2i_2 points | `python -m uvoc.stats.lvf_proofs points --corner ff_n40C_1v95 --cells build/lib/ff_n40C_1v95/shipped.txt --seed 1028 --samples 100 --jobs 8` | 705edbde6539 |
-| ff_n40C_1v95 xnor2_1 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner ff_n40C_1v95 --samples 100 --seed 28 --jobs 8` | 705edbde6539 |
-| ff_n40C_1v95 xnor2_1 bench point | `python -m uvoc.stats.lvf_proofs bench --corner ff_n40C_1v95 --mc build/mc/ff_n40C_1v95/lvf_bench` | 705edbde6539 |
-| ff_n40C_1v95 xnor2_1 points | `python -m uvoc.stats.lvf_proofs points --corner ff_n40C_1v95 --cells build/lib/ff_n40C_1v95/shipped.txt --seed 1028 --samples 100 --jobs 8` | 705edbde6539 |
-| ff_n40C_1v95 nand3b_4 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner ff_n40C_1v95 --samples 100 --seed 28 --jobs 8` | 705edbde6539 |
-| ff_n40C_1v95 nand3b_4 bench point | `python -m uvoc.stats.lvf_proofs bench --corner ff_n40C_1v95 --mc build/mc/ff_n40C_1v95/lvf_bench` | 705edbde6539 |
-| ff_n40C_1v95 nand3b_4 points | `python -m uvoc.stats.lvf_proofs points --corner ff_n40C_1v95 --cells build/lib/ff_n40C_1v95/shipped.txt --seed 1028 --samples 100 --jobs 8` | 705edbde6539 |
-| ff_n40C_1v95 o2bb2ai_1 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner ff_n40C_1v95 --samples 100 --seed 28 --jobs 8` | 705edbde6539 |
-| ff_n40C_1v95 o2bb2ai_1 bench point | `python -m uvoc.stats.lvf_proofs bench --corner ff_n40C_1v95 --mc build/mc/ff_n40C_1v95/lvf_bench` | 705edbde6539 |
-| ff_n40C_1v95 o2bb2ai_1 points | `python -m uvoc.stats.lvf_proofs points --corner ff_n40C_1v95 --cells build/lib/ff_n40C_1v95/shipped.txt --seed 1028 --samples 100 --jobs 8` | 705edbde6539 |
-| ff_n40C_1v95 fa_1 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner ff_n40C_1v95 --samples 100 --seed 28 --jobs 8` | 705edbde6539 |
-| ff_n40C_1v95 fa_1 bench point | `python -m uvoc.stats.lvf_proofs bench --corner ff_n40C_1v95 --mc build/mc/ff_n40C_1v95/lvf_bench` | 705edbde6539 |
-| ff_n40C_1v95 fa_1 points | `python -m uvoc.stats.lvf_proofs points --corner ff_n40C_1v95 --cells build/lib/ff_n40C_1v95/shipped.txt --seed 1028 --samples 100 --jobs 8` | 705edbde6539 |
-| ff_n40C_1v95 inv_1 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner ff_n40C_1v95 --samples 100 --seed 28 --jobs 8` | 705edbde6539 |
-| ff_n40C_1v95 inv_1 bench point | `python -m uvoc.stats.lvf_proofs bench --corner ff_n40C_1v95 --mc build/mc/ff_n40C_1v95/lvf_bench` | 705edbde6539 |
-| ff_n40C_1v95 inv_1 points | `python -m uvoc.stats.lvf_proofs points --corner ff_n40C_1v95 --cells build/lib/ff_n40C_1v95/shipped.txt --seed 1028 --samples 100 --jobs 8` | 705edbde6539 |
-| ff_n40C_1v95 buf_1 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner ff_n40C_1v95 --samples 100 --seed 28 --jobs 8` | 705edbde6539 |
-| ff_n40C_1v95 buf_1 bench point | `python -m uvoc.stats.lvf_proofs bench --corner ff_n40C_1v95 --mc build/mc/ff_n40C_1v95/lvf_bench` | 705edbde6539 |
-| ff_n40C_1v95 buf_1 points | `python -m uvoc.stats.lvf_proofs points --corner ff_n40C_1v95 --cells build/lib/ff_n40C_1v95/shipped.txt --seed 1028 --samples 100 --jobs 8` | 705edbde6539 |
-| ff_n40C_1v95 nand2_1 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner ff_n40C_1v95 --samples 100 --seed 28 --jobs 8` | 705edbde6539 |
-| ff_n40C_1v95 separate deck | `UVOC_LVF_CORNER=ff_n40C_1v95 python -m pytest tests/test_lvf_second_deck.py` | 705edbde6539 |
-| ff_n40C_1v95 sigma tables written or left out | `python -m uvoc.stats.lvf_verdict cells --corner ff_n40C_1v95 --cells build/lib/ff_n40C_1v95/shipped.txt --name release --command scripts/release --corners tt_025C_1v80,ss_n40C_1v60,ff_n40C_1v95` | 705edbde6539 |
+| tt_025C_1v80 a221oi_1 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner tt_025C_1v80 --samples 100 --seed 28 --jobs 6` | 8bb4e4b2f8c0 |
+| tt_025C_1v80 a221oi_1 bench point | `python -m uvoc.stats.lvf_proofs bench --corner tt_025C_1v80 --mc build/mc/tt_025C_1v80/lvf_bench` | 8bb4e4b2f8c0 |
+| tt_025C_1v80 a221oi_1 points | `python -m uvoc.stats.lvf_proofs points --corner tt_025C_1v80 --cells build/lib/tt_025C_1v80/shipped.txt --seed 1028 --samples 100 --jobs 6` | 8bb4e4b2f8c0 |
+| tt_025C_1v80 mux2i_2 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner tt_025C_1v80 --samples 100 --seed 28 --jobs 6` | 8bb4e4b2f8c0 |
+| tt_025C_1v80 mux2i_2 bench point | `python -m uvoc.stats.lvf_proofs bench --corner tt_025C_1v80 --mc build/mc/tt_025C_1v80/lvf_bench` | 8bb4e4b2f8c0 |
+| tt_025C_1v80 mux2i_2 points | `python -m uvoc.stats.lvf_proofs points --corner tt_025C_1v80 --cells build/lib/tt_025C_1v80/shipped.txt --seed 1028 --samples 100 --jobs 6` | 8bb4e4b2f8c0 |
+| tt_025C_1v80 xnor2_1 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner tt_025C_1v80 --samples 100 --seed 28 --jobs 6` | 8bb4e4b2f8c0 |
+| tt_025C_1v80 xnor2_1 bench point | `python -m uvoc.stats.lvf_proofs bench --corner tt_025C_1v80 --mc build/mc/tt_025C_1v80/lvf_bench` | 8bb4e4b2f8c0 |
+| tt_025C_1v80 xnor2_1 chain | `python -m uvoc.stats.chain --fresh build/mc/tt_025C_1v80/fresh --depth 11` | 8bb4e4b2f8c0 |
+| tt_025C_1v80 xnor2_1 points | `python -m uvoc.stats.lvf_proofs points --corner tt_025C_1v80 --cells build/lib/tt_025C_1v80/shipped.txt --seed 1028 --samples 100 --jobs 6` | 8bb4e4b2f8c0 |
+| tt_025C_1v80 nand3b_4 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner tt_025C_1v80 --samples 100 --seed 28 --jobs 6` | 8bb4e4b2f8c0 |
+| tt_025C_1v80 nand3b_4 bench point | `python -m uvoc.stats.lvf_proofs bench --corner tt_025C_1v80 --mc build/mc/tt_025C_1v80/lvf_bench` | 8bb4e4b2f8c0 |
+| tt_025C_1v80 nand3b_4 points | `python -m uvoc.stats.lvf_proofs points --corner tt_025C_1v80 --cells build/lib/tt_025C_1v80/shipped.txt --seed 1028 --samples 100 --jobs 6` | 8bb4e4b2f8c0 |
+| tt_025C_1v80 o2bb2ai_1 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner tt_025C_1v80 --samples 100 --seed 28 --jobs 6` | 8bb4e4b2f8c0 |
+| tt_025C_1v80 o2bb2ai_1 bench point | `python -m uvoc.stats.lvf_proofs bench --corner tt_025C_1v80 --mc build/mc/tt_025C_1v80/lvf_bench` | 8bb4e4b2f8c0 |
+| tt_025C_1v80 o2bb2ai_1 points | `python -m uvoc.stats.lvf_proofs points --corner tt_025C_1v80 --cells build/lib/tt_025C_1v80/shipped.txt --seed 1028 --samples 100 --jobs 6` | 8bb4e4b2f8c0 |
+| tt_025C_1v80 fa_1 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner tt_025C_1v80 --samples 100 --seed 28 --jobs 6` | 8bb4e4b2f8c0 |
+| tt_025C_1v80 fa_1 bench point | `python -m uvoc.stats.lvf_proofs bench --corner tt_025C_1v80 --mc build/mc/tt_025C_1v80/lvf_bench` | 8bb4e4b2f8c0 |
+| tt_025C_1v80 fa_1 points | `python -m uvoc.stats.lvf_proofs points --corner tt_025C_1v80 --cells build/lib/tt_025C_1v80/shipped.txt --seed 1028 --samples 100 --jobs 6` | 8bb4e4b2f8c0 |
+| tt_025C_1v80 inv_1 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner tt_025C_1v80 --samples 100 --seed 28 --jobs 6` | 8bb4e4b2f8c0 |
+| tt_025C_1v80 inv_1 bench point | `python -m uvoc.stats.lvf_proofs bench --corner tt_025C_1v80 --mc build/mc/tt_025C_1v80/lvf_bench` | 8bb4e4b2f8c0 |
+| tt_025C_1v80 inv_1 points | `python -m uvoc.stats.lvf_proofs points --corner tt_025C_1v80 --cells build/lib/tt_025C_1v80/shipped.txt --seed 1028 --samples 100 --jobs 6` | 8bb4e4b2f8c0 |
+| tt_025C_1v80 buf_1 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner tt_025C_1v80 --samples 100 --seed 28 --jobs 6` | 8bb4e4b2f8c0 |
+| tt_025C_1v80 buf_1 bench point | `python -m uvoc.stats.lvf_proofs bench --corner tt_025C_1v80 --mc build/mc/tt_025C_1v80/lvf_bench` | 8bb4e4b2f8c0 |
+| tt_025C_1v80 buf_1 points | `python -m uvoc.stats.lvf_proofs points --corner tt_025C_1v80 --cells build/lib/tt_025C_1v80/shipped.txt --seed 1028 --samples 100 --jobs 6` | 8bb4e4b2f8c0 |
+| tt_025C_1v80 nand2_1 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner tt_025C_1v80 --samples 100 --seed 28 --jobs 6` | 8bb4e4b2f8c0 |
+| tt_025C_1v80 nand2_1 bench point | `python -m uvoc.stats.lvf_proofs bench --corner tt_025C_1v80 --mc build/mc/tt_025C_1v80/lvf_bench` | 8bb4e4b2f8c0 |
+| tt_025C_1v80 nand2_1 points | `python -m uvoc.stats.lvf_proofs points --corner tt_025C_1v80 --cells build/lib/tt_025C_1v80/shipped.txt --seed 1028 --samples 100 --jobs 6` | 8bb4e4b2f8c0 |
+| tt_025C_1v80 separate deck | `UVOC_LVF_CORNER=tt_025C_1v80 python -m pytest tests/test_lvf_second_deck.py` | 8bb4e4b2f8c0 |
+| tt_025C_1v80 sigma tables written or left out | `python -m uvoc.stats.lvf_verdict cells --corner tt_025C_1v80 --cells build/lib/tt_025C_1v80/shipped.txt --name release --command scripts/release ` | 8bb4e4b2f8c0 |
+| ss_n40C_1v60 a221oi_1 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner ss_n40C_1v60 --samples 100 --seed 28 --jobs 6` | 8bb4e4b2f8c0 |
+| ss_n40C_1v60 a221oi_1 bench point | `python -m uvoc.stats.lvf_proofs bench --corner ss_n40C_1v60 --mc build/mc/ss_n40C_1v60/lvf_bench` | 8bb4e4b2f8c0 |
+| ss_n40C_1v60 a221oi_1 points | `python -m uvoc.stats.lvf_proofs points --corner ss_n40C_1v60 --cells build/lib/ss_n40C_1v60/shipped.txt --seed 1028 --samples 100 --jobs 6` | 8bb4e4b2f8c0 |
+| ss_n40C_1v60 mux2i_2 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner ss_n40C_1v60 --samples 100 --seed 28 --jobs 6` | 8bb4e4b2f8c0 |
+| ss_n40C_1v60 xnor2_1 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner ss_n40C_1v60 --samples 100 --seed 28 --jobs 6` | 8bb4e4b2f8c0 |
+| ss_n40C_1v60 xnor2_1 bench point | `python -m uvoc.stats.lvf_proofs bench --corner ss_n40C_1v60 --mc build/mc/ss_n40C_1v60/lvf_bench` | 8bb4e4b2f8c0 |
+| ss_n40C_1v60 xnor2_1 points | `python -m uvoc.stats.lvf_proofs points --corner ss_n40C_1v60 --cells build/lib/ss_n40C_1v60/shipped.txt --seed 1028 --samples 100 --jobs 6` | 8bb4e4b2f8c0 |
+| ss_n40C_1v60 nand3b_4 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner ss_n40C_1v60 --samples 100 --seed 28 --jobs 6` | 8bb4e4b2f8c0 |
+| ss_n40C_1v60 o2bb2ai_1 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner ss_n40C_1v60 --samples 100 --seed 28 --jobs 6` | 8bb4e4b2f8c0 |
+| ss_n40C_1v60 o2bb2ai_1 bench point | `python -m uvoc.stats.lvf_proofs bench --corner ss_n40C_1v60 --mc build/mc/ss_n40C_1v60/lvf_bench` | 8bb4e4b2f8c0 |
+| ss_n40C_1v60 o2bb2ai_1 points | `python -m uvoc.stats.lvf_proofs points --corner ss_n40C_1v60 --cells build/lib/ss_n40C_1v60/shipped.txt --seed 1028 --samples 100 --jobs 6` | 8bb4e4b2f8c0 |
+| ss_n40C_1v60 fa_1 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner ss_n40C_1v60 --samples 100 --seed 28 --jobs 6` | 8bb4e4b2f8c0 |
+| ss_n40C_1v60 fa_1 bench point | `python -m uvoc.stats.lvf_proofs bench --corner ss_n40C_1v60 --mc build/mc/ss_n40C_1v60/lvf_bench` | 8bb4e4b2f8c0 |
+| ss_n40C_1v60 fa_1 points | `python -m uvoc.stats.lvf_proofs points --corner ss_n40C_1v60 --cells build/lib/ss_n40C_1v60/shipped.txt --seed 1028 --samples 100 --jobs 6` | 8bb4e4b2f8c0 |
+| ss_n40C_1v60 inv_1 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner ss_n40C_1v60 --samples 100 --seed 28 --jobs 6` | 8bb4e4b2f8c0 |
+| ss_n40C_1v60 buf_1 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner ss_n40C_1v60 --samples 100 --seed 28 --jobs 6` | 8bb4e4b2f8c0 |
+| ss_n40C_1v60 buf_1 bench point | `python -m uvoc.stats.lvf_proofs bench --corner ss_n40C_1v60 --mc build/mc/ss_n40C_1v60/lvf_bench` | 8bb4e4b2f8c0 |
+| ss_n40C_1v60 buf_1 points | `python -m uvoc.stats.lvf_proofs points --corner ss_n40C_1v60 --cells build/lib/ss_n40C_1v60/shipped.txt --seed 1028 --samples 100 --jobs 6` | 8bb4e4b2f8c0 |
+| ss_n40C_1v60 nand2_1 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner ss_n40C_1v60 --samples 100 --seed 28 --jobs 6` | 8bb4e4b2f8c0 |
+| ss_n40C_1v60 separate deck | `UVOC_LVF_CORNER=ss_n40C_1v60 python -m pytest tests/test_lvf_second_deck.py` | 8bb4e4b2f8c0 |
+| ss_n40C_1v60 sigma tables written or left out | `python -m uvoc.stats.lvf_verdict cells --corner ss_n40C_1v60 --cells build/lib/ss_n40C_1v60/shipped.txt --name release --command scripts/release ` | 8bb4e4b2f8c0 |
+| ff_n40C_1v95 a221oi_1 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner ff_n40C_1v95 --samples 100 --seed 28 --jobs 6` | 8bb4e4b2f8c0 |
+| ff_n40C_1v95 a221oi_1 bench point | `python -m uvoc.stats.lvf_proofs bench --corner ff_n40C_1v95 --mc build/mc/ff_n40C_1v95/lvf_bench` | 8bb4e4b2f8c0 |
+| ff_n40C_1v95 a221oi_1 points | `python -m uvoc.stats.lvf_proofs points --corner ff_n40C_1v95 --cells build/lib/ff_n40C_1v95/shipped.txt --seed 1028 --samples 100 --jobs 6` | 8bb4e4b2f8c0 |
+| ff_n40C_1v95 mux2i_2 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner ff_n40C_1v95 --samples 100 --seed 28 --jobs 6` | 8bb4e4b2f8c0 |
+| ff_n40C_1v95 mux2i_2 bench point | `python -m uvoc.stats.lvf_proofs bench --corner ff_n40C_1v95 --mc build/mc/ff_n40C_1v95/lvf_bench` | 8bb4e4b2f8c0 |
+| ff_n40C_1v95 mux2i_2 points | `python -m uvoc.stats.lvf_proofs points --corner ff_n40C_1v95 --cells build/lib/ff_n40C_1v95/shipped.txt --seed 1028 --samples 100 --jobs 6` | 8bb4e4b2f8c0 |
+| ff_n40C_1v95 xnor2_1 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner ff_n40C_1v95 --samples 100 --seed 28 --jobs 6` | 8bb4e4b2f8c0 |
+| ff_n40C_1v95 xnor2_1 bench point | `python -m uvoc.stats.lvf_proofs bench --corner ff_n40C_1v95 --mc build/mc/ff_n40C_1v95/lvf_bench` | 8bb4e4b2f8c0 |
+| ff_n40C_1v95 xnor2_1 points | `python -m uvoc.stats.lvf_proofs points --corner ff_n40C_1v95 --cells build/lib/ff_n40C_1v95/shipped.txt --seed 1028 --samples 100 --jobs 6` | 8bb4e4b2f8c0 |
+| ff_n40C_1v95 nand3b_4 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner ff_n40C_1v95 --samples 100 --seed 28 --jobs 6` | 8bb4e4b2f8c0 |
+| ff_n40C_1v95 nand3b_4 bench point | `python -m uvoc.stats.lvf_proofs bench --corner ff_n40C_1v95 --mc build/mc/ff_n40C_1v95/lvf_bench` | 8bb4e4b2f8c0 |
+| ff_n40C_1v95 nand3b_4 points | `python -m uvoc.stats.lvf_proofs points --corner ff_n40C_1v95 --cells build/lib/ff_n40C_1v95/shipped.txt --seed 1028 --samples 100 --jobs 6` | 8bb4e4b2f8c0 |
+| ff_n40C_1v95 o2bb2ai_1 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner ff_n40C_1v95 --samples 100 --seed 28 --jobs 6` | 8bb4e4b2f8c0 |
+| ff_n40C_1v95 o2bb2ai_1 bench point | `python -m uvoc.stats.lvf_proofs bench --corner ff_n40C_1v95 --mc build/mc/ff_n40C_1v95/lvf_bench` | 8bb4e4b2f8c0 |
+| ff_n40C_1v95 o2bb2ai_1 points | `python -m uvoc.stats.lvf_proofs points --corner ff_n40C_1v95 --cells build/lib/ff_n40C_1v95/shipped.txt --seed 1028 --samples 100 --jobs 6` | 8bb4e4b2f8c0 |
+| ff_n40C_1v95 fa_1 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner ff_n40C_1v95 --samples 100 --seed 28 --jobs 6` | 8bb4e4b2f8c0 |
+| ff_n40C_1v95 fa_1 bench point | `python -m uvoc.stats.lvf_proofs bench --corner ff_n40C_1v95 --mc build/mc/ff_n40C_1v95/lvf_bench` | 8bb4e4b2f8c0 |
+| ff_n40C_1v95 fa_1 points | `python -m uvoc.stats.lvf_proofs points --corner ff_n40C_1v95 --cells build/lib/ff_n40C_1v95/shipped.txt --seed 1028 --samples 100 --jobs 6` | 8bb4e4b2f8c0 |
+| ff_n40C_1v95 inv_1 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner ff_n40C_1v95 --samples 100 --seed 28 --jobs 6` | 8bb4e4b2f8c0 |
+| ff_n40C_1v95 inv_1 bench point | `python -m uvoc.stats.lvf_proofs bench --corner ff_n40C_1v95 --mc build/mc/ff_n40C_1v95/lvf_bench` | 8bb4e4b2f8c0 |
+| ff_n40C_1v95 inv_1 points | `python -m uvoc.stats.lvf_proofs points --corner ff_n40C_1v95 --cells build/lib/ff_n40C_1v95/shipped.txt --seed 1028 --samples 100 --jobs 6` | 8bb4e4b2f8c0 |
+| ff_n40C_1v95 buf_1 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner ff_n40C_1v95 --samples 100 --seed 28 --jobs 6` | 8bb4e4b2f8c0 |
+| ff_n40C_1v95 buf_1 bench point | `python -m uvoc.stats.lvf_proofs bench --corner ff_n40C_1v95 --mc build/mc/ff_n40C_1v95/lvf_bench` | 8bb4e4b2f8c0 |
+| ff_n40C_1v95 buf_1 points | `python -m uvoc.stats.lvf_proofs points --corner ff_n40C_1v95 --cells build/lib/ff_n40C_1v95/shipped.txt --seed 1028 --samples 100 --jobs 6` | 8bb4e4b2f8c0 |
+| ff_n40C_1v95 nand2_1 samples | `uvoc mc --lvf --cells tests/cases/six.txt --cells tests/cases/central.txt --corner ff_n40C_1v95 --samples 100 --seed 28 --jobs 6` | 8bb4e4b2f8c0 |
+| ff_n40C_1v95 separate deck | `UVOC_LVF_CORNER=ff_n40C_1v95 python -m pytest tests/test_lvf_second_deck.py` | 8bb4e4b2f8c0 |
+| ff_n40C_1v95 sigma tables written or left out | `python -m uvoc.stats.lvf_verdict cells --corner ff_n40C_1v95 --cells build/lib/ff_n40C_1v95/shipped.txt --name release --command scripts/release ` | 8bb4e4b2f8c0 |
