@@ -181,7 +181,8 @@ def pending_findings(corner, verdict, rows, name, command, commit):
                             f"{pending_reason(corner, found, command, commit)}")
         elif found["sigma_tables"] and key in rows:
             findings.append(f"{key} passes every LVF proof at {corner} but stands in signoff/pending: remove the row")
-    prefix, suffix = f"lvf:{name}:", f"/{corner}"
+    prefix, _, corner_part = pending_key(name, "", corner).partition("/")
+    suffix = "/" + corner_part
     for key in sorted(rows):
         if key.startswith(prefix) and key.endswith(suffix) and key[len(prefix):-len(suffix)] not in verdict:
             findings.append(f"{key} stands in signoff/pending, but the cell was not proven at {corner}")
