@@ -378,3 +378,21 @@ Fourth round
        the same 20 to 80% edge (hdll's ``slew_derate_from_library`` is 0.75, hd's 1).
      - ``reports/release_hdll.md``; ``test_twins.py`` (the interpolation off the grid in both axes and in the
        last interval, and the twin read at the same edge in its own derate).
+
+Found after the review
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - 3-stage rings on unrun side states: 30 of 45 over 10%, up to +29.44%.
+     - high
+     - All 45 benched; three capacitance rules fail the bench, so misses are listed.
+     - ``test_ring_report.py``; CI part "3-stage rings".

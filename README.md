@@ -44,7 +44,7 @@ Each installs what is missing (Python 3.11 from Debian's packages, then `.venv` 
 | `python -m uvoc.stats.lvf_report --corners C,... --cells FILE --command TEXT --output FILE` | `sigma.csv`, `lvf.json` and the proofs' figures | `reports/lvf.md` |
 | `uvoc ring CELL --stages N --side PIN=V,... [--corner C] [--library KIT]` | kit netlist, written Liberty of the corner | simulated and predicted period on stdout, `build/ring/` |
 | `uvoc locate PERIODS.csv [--report FILE] [--jobs N]` | measured periods, extracted ring netlists | S and K on stdout, the report with `--report` |
-| `python -m uvoc.ring.report --output FILE` | the same, for the six cells and two more xnor2_1 rings | the period table |
+| `python -m uvoc.ring.report --corner C --output FILE [--stages N]` | the same, for the 11-stage rings of the six cells, a 3-stage ring on every inverting arc and side state of the six cells, inv_1 and nand2_1, and the 21-stage xnor2_1 ring | the period table |
 | `python -m uvoc.ring.study CELL --stages N --side PIN=V,... [--output FILE]` | kit netlist, written Liberty and driver waveforms of the corner | each stage of the ring against the table, stage 1 part by part |
 | `python -m uvoc.ring.report --corners` | the same at the five release corners at 27 C | `reports/ring_corners.md` |
 | `python -m uvoc.ring.report --supplies` | the same, the 11-stage xnor2_1 ring at tt_025C_1v40, 1v60, 1v80 and 1v95 | `reports/ring_supply.md` |
@@ -479,13 +479,13 @@ The slew sigma between the indices is over 30% in 20 of its 88 figures, which th
 
 `uvoc ring` builds a ring of N instances of a cell from an inverting arc: each output drives the related pin of the next stage, the related pin is the one input that `--side` leaves open, and the side pins are tied to the rails. The side values must be a condition under which the arc is negative, else the command stops and lists the inverting conditions (xnor2_1 with B=1 gives "A -> Y is not inverting when B; inverting: !B"). N must be odd and at least 3. In a cell with two outputs (fa_1), the ring takes the first output by name whose arc from the related pin is negative under the side values and leaves the other open. The ring starts from `.ic v(s1)=0`, and the period is the mean of the five intervals between the 4th and the 9th rising 50% crossing of one node, so three periods settle first. The stop time is ten periods of OpenSTA's prediction, or of a guess of 100 ps a stage where the cell has no prediction, and doubles, at most three times, when a crossing is missing. A ring still short of a crossing after that stops the command and is named with its corner.
 
-The prediction is OpenSTA's (`uvoc/sta/ring.tcl`) on the written Liberty of the corner: the ring opened before stage 1, side pins tied to constants, the open output loaded by stage 1's rise and fall capacitance, and the input slew set to the output slew until it changes by less than 0.1% (at most ten runs). The period is the rise-launch plus the fall-launch arrival. OpenSTA 3.1 takes a stage's output slew as the worst over every timing group of the arc, including groups that the tied constants disable, so the script disables every group into a stage output but the one that the constants select. The simulated period must be within 10% of the prediction. `reports/ring_tt_025C_1v80.md` holds the six cells' 11-stage rings on their slowest inverting conditions, a 3-stage ring of each of the six cells and the 21-stage xnor2_1 ring, and CI runs the 11-stage xnor2_1 ring with B=0 and two of the 3-stage rings. `python -m uvoc.ring.derate` checks the ring derate of a `uvoc mc` run at depth N against a fresh Monte Carlo run of the ring: OpenSTA's period times the derate against the measured early and late derate of the periods, within 0.02 and 30% of the excess. The fresh run has the same sample count, and its deck seeds come from `--seed` + 1000 in a `SeedSequence` stream of its own, because the fresh chain run of `uvoc mc` takes seed 1007 as well. Before it runs, the command stops if any of its deck seeds is also one of a `uvoc mc` run of the corner (`seeds.json`). The nominal ring is simulated first, and every sample stops 5% after the nominal ring's last measured crossing. CI runs it on the 11-stage xnor2_1 ring with B=0 against the ring derate at depth 11 of the seed-7 run, which was fitted on depths 1 to 10.
+The prediction is OpenSTA's (`uvoc/sta/ring.tcl`) on the written Liberty of the corner: the ring opened before stage 1, side pins tied to constants, the open output loaded by stage 1's rise and fall capacitance, and the input slew set to the output slew until it changes by less than 0.1% (at most ten runs). The period is the rise-launch plus the fall-launch arrival. OpenSTA 3.1 takes a stage's output slew as the worst over every timing group of the arc, including groups that the tied constants disable, so the script disables every group into a stage output but the one that the constants select. The simulated period must be within 10% of the prediction. `reports/ring_tt_025C_1v80.md` holds the six cells' 11-stage rings on their slowest inverting conditions, a 3-stage ring on every inverting arc and side state of the six cells, inv_1 and nand2_1 (45 rings), and the 21-stage xnor2_1 ring. CI runs the 11-stage xnor2_1 ring with B=0 and all 45 3-stage rings. `python -m uvoc.ring.derate` checks the ring derate of a `uvoc mc` run at depth N against a fresh Monte Carlo run of the ring: OpenSTA's period times the derate against the measured early and late derate of the periods, within 0.02 and 30% of the excess. The fresh run has the same sample count, and its deck seeds come from `--seed` + 1000 in a `SeedSequence` stream of its own, because the fresh chain run of `uvoc mc` takes seed 1007 as well. Before it runs, the command stops if any of its deck seeds is also one of a `uvoc mc` run of the corner (`seeds.json`). The nominal ring is simulated first, and every sample stops 5% after the nominal ring's last measured crossing. CI runs it on the 11-stage xnor2_1 ring with B=0 against the ring derate at depth 11 of the seed-7 run, which was fitted on depths 1 to 10.
 
 `python -m uvoc.ring.report --corners` simulates the same eight rings at the five release corners at 27 C (tt_027C_1v80, ss_027C_1v60, ff_027C_1v95, sf_027C_1v80 and fs_027C_1v80) and predicts each from that corner's written Liberty, after `scripts/release` has left out the cells whose bench misses. A ring of a cell that was left out gives its simulated period and the reason. `reports/ring_corners.md` holds the table, and `tests/test_ring_corners.py` holds that ss is the slowest and ff the fastest corner of every ring in it.
 
 ### Why the prediction runs long
 
-Every predicted ring except fa_1's comes out long: +3.2% to +5.5% for the 11-stage rings at tt_025C_1v80 and +7.1% to +10.9% for the 3-stage ones (`reports/ring_tt_025C_1v80.md`). `python -m uvoc.ring.study CELL --stages N --side ...` takes a ring apart. It simulates the ring with the characterisation settings at a 2 ps step, compares every stage's delay and output slew with the table at the input slew measured in the ring and the written capacitance of the next pin, and then takes stage 1 from its ring condition to the table's condition one part at a time: its ring input replayed from an ideal source into the real next stage, then into a capacitor of the written value, then the ring input replaced by uvoc's driver waveform of the same slew at the same times, then one such edge into a stage that has settled, as every table point is measured. It also integrates the charge that the stage's input draws in the ring.
+Every predicted ring except fa_1's comes out long: +3.2% to +5.5% for the 11-stage rings at tt_025C_1v80, and up to +29.44% for the 3-stage ones, of which 30 of 45 are over 10% (`reports/ring_tt_025C_1v80.md`). The excess belongs to the short ring. a221oi_1 on C1 with A1=0, A2=1, B1=0 and B2=1 is +29.44% with 3 stages and +7.73% with 11 (`uvoc ring` at fdef784). `python -m uvoc.ring.study CELL --stages N --side ...` takes a ring apart. It simulates the ring with the characterisation settings at a 2 ps step, compares every stage's delay and output slew with the table at the input slew measured in the ring and the written capacitance of the next pin, and then takes stage 1 from its ring condition to the table's condition one part at a time: its ring input replayed from an ideal source into the real next stage, then into a capacitor of the written value, then the ring input replaced by uvoc's driver waveform of the same slew at the same times, then one such edge into a stage that has settled, as every table point is measured. It also integrates the charge that the stage's input draws in the ring.
 
 | step on stage 1 (delay) | xnor2_1, 11 stages, input rise / fall | xnor2_1, 3 stages | o2bb2ai_1, 3 stages |
 |---|---|---|---|
@@ -499,7 +499,18 @@ The figures are from `reports/ring_study_xnor2_1_11.md`, `reports/ring_study_xno
 
 Two causes dominate. The written capacitance is larger than the charge that the next pin draws in a ring: xnor2_1 A draws 3.78 fF rising and 3.40 fF falling up to 80% of its edge in the 11-stage ring against 3.98 and 3.69 fF written, and o2bb2ai_1 B2 1.92 fF rising against 2.10 fF. The written value is measured at the middle index slew (0.47 ns for xnor2_1), slow enough for the pin's own output to switch inside the window and draw its Miller charge there, while the ring's edges take 49 to 119 ps. The second cause is the state of the stage before its edge: every table point starts from a settled cell, while a ring stage switched half a period earlier and its internal nodes still hold part of that charge. The step is 1.2% to 1.4% at 11 stages and up to 7.2% at 3 stages, where the previous edge is only about 0.2 to 0.3 ns back. No table measured from a settled cell can carry that, so a 3-stage ring keeps a bias of its own.
 
-A different pin capacitance was looked for on the documents' bench, not on the rings. In a study with scripts outside the repository, seventeen rules (input slew at the middle, a quarter or the least index or at the slew of the pin's own fanout, output load at the middle index, open or one copy of the pin, charge up to 80% or 50% of the edge, always the mean over side states) were measured at tt_025C_1v80 and the five corners at 27 C, which reproduced today's written values exactly, and judged by the load window of every bench arc. No rule kept the bench at every corner: each one left nand2_1 out at tt_025C_1v80, whose A rising arc is +9.5% on delay and -9.5% on slew at today's value. The only rule that brings both 3-stage rings within 10% (charge up to 50%: +9.17% and +8.50%) fails 10 bench arcs and leaves out 7 cells at tt_025C_1v80. Two other definitions were not tried. Tables measured after a preceding edge would disagree with signoff, whose arcs decks drive one edge into a settled cell (`build/signoff/uvoc/models/CELL/CORNER/arcs*.sp`). A driver waveform closer to a ring stage's output would leave the reference document's stage, a twin driven by a 10 ps ramp, which the documents' bench drives its cells with, and by the waveform step of the study even the ring's own input waveform would take only 1.3 to 1.6 ps a stage off these two rings, which would leave a221oi_1 near +9.6% and o2bb2ai_1 near +9.9% before any change of the slews. The definitions are therefore unchanged, and the 3-stage rings of a221oi_1 and o2bb2ai_1 stand in `signoff/pending` with their errors. CI runs both beside the 11-stage xnor2_1 ring: a listed ring that misses passes CI, a listed ring that passes fails it until its row is removed, and any other ring over 10% fails it.
+A different pin capacitance was looked for on the documents' bench first. In a study with scripts outside the repository, seventeen rules (input slew at the middle, a quarter or the least index or at the slew of the pin's own fanout, output load at the middle index, open or one copy of the pin, charge up to 80% or 50% of the edge, always the mean over side states) were measured at tt_025C_1v80 and the five corners at 27 C and judged by the load window of every bench arc. No rule kept the bench at every corner, and each one left nand2_1 out at tt_025C_1v80, whose A rising arc is +9.5% on delay and -9.5% on slew at today's value. Tables measured after a preceding edge would disagree with signoff, whose arcs decks drive one edge into a settled cell (`build/signoff/uvoc/models/CELL/CORNER/arcs*.sp`).
+
+Three rules that lower the written value toward what a fanout-1 stage draws were then run on every bench at tt_025C_1v80 (a scratch copy of `uvoc/char/measure.py` at fdef784, the side-state mean and the middle load kept). Only the capacitance points were measured again. The ngspice periods are the same under every rule, and only the OpenSTA side moves.
+
+| rule | bench arcs over 10% (of 54) | 3-stage rings over 10% (of 45) | worst 3-stage ring | worst CI timed path |
+|---|---|---|---|---|
+| written: middle index slew, charge up to 80% of the edge | 0 | 30 | +29.44% | +8.70% |
+| middle index slew, charge up to 50% | 10, seven cells left out | 20 | +23.47% | +5.00% |
+| 10 ps, charge up to 80% | 26, every cell left out | 12 | +16.82% | -4.17% |
+| 10 ps, charge up to 50% | 36, every cell left out | 7 | +15.01% | -5.39% |
+
+The bench misses are output slews that the lookup gives too fast. The bench loads each cell with three copies of its own pin whose outputs are open, so those pins draw their Miller charge inside the edge, while a fanout-1 stage of a ring or chain draws it later. A single capacitance cannot serve both. Even the lowest rule leaves seven rings over 10%, all on a221oi_1 C1 and A1 and on the mux2i_2 data inputs, because their slow rising output has not settled when the next edge of a 3-stage ring arrives, and no table measured from a settled cell can carry that. The written rule is therefore unchanged. The 30 rings over 10% stand in `signoff/pending` with their errors and the best figure of the three rules. CI runs all 45 rings (`python -m uvoc.ring.report --corner tt_025C_1v80 --stages 3`): a listed ring that misses passes CI, a listed ring that passes fails it until its row is removed, and any other ring over 10% fails it.
 
 ## Location of S
 
