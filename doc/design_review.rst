@@ -396,3 +396,8 @@ Found after the review
      - high
      - All 45 benched; three capacitance rules fail the bench, so misses are listed.
      - ``test_ring_report.py``; CI part "3-stage rings".
+   * - F2
+     - Fanout-1 chains of nand2_1 and inv_1 from a 10 ps input: +10.14% and +10.70%.
+     - high
+     - No capacitance rule keeps the bench, so both cells leave the shipped tt library.
+     - ``test_release.py`` chain tests; CI part "fanout-1 chains".

@@ -386,7 +386,7 @@ def test_delay_rows_with_a_corner_not_written_fails():
     from uvoc.char import measure, plan
 
     with pytest.raises(ReportError):
-        release.delay_rows(["ss_n40C_1v60", "tt_025C_1v80"], measure.load_grids(plan.GRIDS),
+        release.delay_rows(["ss_n40C_1v60", "tt_n40C_1v80"], measure.load_grids(plan.GRIDS),
                            pattern="liberty/sky130_fd_sc_hd__buf_1__{corner}.lib")
 
 
@@ -473,7 +473,7 @@ def test_subset_keeps_the_samples_of_its_corners(tmp_path):
     with open(path, "rb") as handle:
         config = tomllib.load(handle)
     assert [entry["built"] for entry in config["rebuilt"]] == [
-        "build/lib/tt_025C_1v80/sky130_fd_sc_hd__inv_1.lib", "build/lib/ss_n40C_1v60/sky130_fd_sc_hd__buf_1.lib"]
+        "build/lib/tt_025C_1v80/sky130_fd_sc_hd__buf_1.lib", "build/lib/ss_n40C_1v60/sky130_fd_sc_hd__buf_1.lib"]
     assert config["library"]["verilog"][0].endswith("/verilog/primitives.v")
     result = subprocess.run(["signoff", "validate", path], capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
@@ -626,3 +626,83 @@ def test_report_with_supply_corners_needs_their_delays(tmp_path, monkeypatch, ca
     write(release.supplies_path("plain"), json.dumps([supply_row({TT: 0.21, "tt_025C_1v60": 0.25})]))
     assert release.main(["--corners", f"{TT},{SS},tt_025C_1v40"]) == 2
     assert "are of tt_025C_1v60, tt_025C_1v80, not of tt_025C_1v40, tt_025C_1v80" in capsys.readouterr().err
+
+
+def chain_entry(design, cell, error, sta_ps=110.0, launch="in", edge="fall", false=False):
+    spice = sta_ps / (1 + error)
+    return {"design": design, "launch": launch, "edge": edge, "false": false, "error": error,
+            "passed": abs(error) <= 0.10, "sta": sta_ps * 1e-12, "spice": {"arrival": spice * 1e-12},
+            "stages": [{"cell": cell}, {"cell": cell}, {"cell": cell}]}
+
+
+def write_chains(name, entries):
+    path = os.path.join("build", f"{name}.json")
+    write(path, json.dumps({"paths": entries, "search": []}))
+    return path
+
+
+def test_leave_out_takes_the_cells_of_a_chain_over_ten_percent(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    write_set(arcs=[bench_arc(INV, 0.02, -0.05, True), bench_arc(NAND, 0.095, -0.095, True)])
+    os.makedirs(os.path.join("build", "lib", TT))
+    chains = write_chains("chains", [chain_entry("nand2_1_3", NAND, 0.1001), chain_entry("nand2_1_11", NAND, 0.0999),
+                                     chain_entry("inv_1_3", INV, 0.0999)])
+    lines = release.leave_out(TT, [INV, NAND], chains=[chains])
+    assert lines == [f"{NAND}/{TT}: 1 fanout-1 chain paths over 10%, worst +10.01% (nand2_1_3, in fall, OpenSTA "
+                     "110.0 ps against ngspice 100.0 ps)"]
+    with open(os.path.join("build", "lib", TT, "shipped.txt")) as handle:
+        assert handle.read() == f"{INV}\n"
+
+
+@pytest.mark.parametrize("order", [(0.105, -0.12), (-0.12, 0.105)])
+def test_chain_line_gives_the_worst_miss_in_either_order(tmp_path, monkeypatch, order):
+    monkeypatch.chdir(tmp_path)
+    first = write_chains("first", [chain_entry("inv_1_3", INV, order[0])])
+    second = write_chains("second", [chain_entry("inv_1_11", INV, order[1], launch="in", edge="rise")])
+    count, worst = release.chain_misses([first, second])[INV]
+    assert count == 2 and worst["error"] == -0.12
+    assert worst["design"] == ("inv_1_3" if order[0] == -0.12 else "inv_1_11")
+
+
+def test_bench_and_chain_misses_of_one_cell_share_its_line(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    write_set(arcs=[bench_arc(INV, 0.12, -0.02, False, (0.6, 0.8))])
+    os.makedirs(os.path.join("build", "lib", TT))
+    chains = write_chains("chains", [chain_entry("inv_1_3", INV, 0.107)])
+    [line] = release.leave_out(TT, [INV], chains=[chains])
+    assert line.startswith(f"{INV}/{TT}: 1 of its arcs and edges over 10%, worst of those: delay +12.00%")
+    assert line.endswith("; 1 fanout-1 chain paths over 10%, worst +10.70% (inv_1_3, in fall, OpenSTA 110.0 ps "
+                         "against ngspice 99.4 ps)")
+
+
+@pytest.mark.parametrize("text, match", [
+    ("{\"paths\": [", "cannot read the chain paths"),
+    ("{\"search\": []}", "cannot read the chain paths"),
+    ("{\"paths\": []}", "no chain path"),
+])
+def test_garbled_chain_paths_stop_the_leave_out(tmp_path, monkeypatch, text, match):
+    monkeypatch.chdir(tmp_path)
+    path = os.path.join("build", "chains.json")
+    write(path, text)
+    with pytest.raises(ReportError, match=match):
+        release.chain_misses([path])
+
+
+def test_missing_chain_paths_and_inconsistent_verdicts_stop_the_leave_out(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(ReportError, match="cannot read the chain paths"):
+        release.chain_misses([os.path.join("build", "none.json")])
+    entry = dict(chain_entry("inv_1_3", INV, 0.2), passed=True)
+    with pytest.raises(ReportError, match="with passed True"):
+        release.chain_misses([write_chains("wrong", [entry])])
+    with pytest.raises(ReportError, match="false path"):
+        release.chain_misses([write_chains("false", [chain_entry("inv_1_3", INV, 0.0, false=True)])])
+
+
+def test_a_chain_cell_that_was_not_characterised_stops_the_leave_out(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    write_set(arcs=[bench_arc(INV, 0.02, -0.05, True)])
+    os.makedirs(os.path.join("build", "lib", TT))
+    chains = write_chains("chains", [chain_entry("nand2_1_3", NAND, 0.2)])
+    with pytest.raises(ReportError, match="not characterised: sky130_fd_sc_hd__nand2_1"):
+        release.leave_out(TT, [INV], chains=[chains])

@@ -175,19 +175,62 @@ def bench_misses(arcs):
     return misses
 
 
-def leave_out(corner, cells, flavour="plain"):
-    """Split the characterised cells of a corner into shipped and left out by the documents' bench,
-    and write both lists beside the corner's Liberty."""
+def chain_misses(paths):
+    """{cell: (paths over 10%, worst path)} of the fanout-1 chains, from the paths.json files of their
+    uvoc path runs. A chain that misses leaves out every cell of its stages."""
+    misses = {}
+    for path in paths:
+        try:
+            with open(path) as handle:
+                entries = json.load(handle)["paths"]
+            for entry in entries:
+                error, passed = float(entry["error"]), bool(entry["passed"])
+                if entry["false"]:
+                    raise ValueError(f"{entry['design']} {entry['launch']} {entry['edge']} is a false path")
+                if passed != (abs(error) <= 0.10):
+                    raise ValueError(f"{entry['design']}: error {error} with passed {passed}")
+                if passed:
+                    continue
+                for cell in sorted({stage["cell"] for stage in entry["stages"]}):
+                    count, worst = misses.get(cell, (0, None))
+                    if worst is None or abs(error) > abs(worst["error"]):
+                        worst = entry
+                    misses[cell] = (count + 1, worst)
+        except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+            raise ReportError(f"cannot read the chain paths from {path}: {error!r}") from None
+        if not entries:
+            raise ReportError(f"{path}: no chain path")
+    return misses
+
+
+def chain_line(count, worst):
+    return (f"{count} fanout-1 chain paths over 10%, worst {100 * worst['error']:+.2f}% ({worst['design']}, "
+            f"{worst['launch']} {worst['edge']}, OpenSTA {worst['sta'] * 1e12:.1f} ps against ngspice "
+            f"{worst['spice']['arrival'] * 1e12:.1f} ps)")
+
+
+def leave_out(corner, cells, flavour="plain", chains=()):
+    """Split the characterised cells of a corner into shipped and left out by the documents' bench and
+    the fanout-1 chains, and write both lists beside the corner's Liberty."""
     misses = bench_misses(read_bench(corner, flavour)[1])
-    unknown = sorted(set(misses) - set(cells))
+    chained = chain_misses(chains)
+    unknown = sorted((set(misses) | set(chained)) - set(cells))
     if unknown:
-        raise ReportError(f"the bench at {corner} names cells that were not characterised: {', '.join(unknown)}")
+        raise ReportError(f"the bench or the chains at {corner} name cells that were not characterised: "
+                          f"{', '.join(unknown)}")
     folder = flavour_path("lib", flavour, corner)
     with open(os.path.join(folder, "shipped.txt"), "w") as handle:
-        handle.writelines(f"{cell}\n" for cell in cells if cell not in misses)
-    lines = [f"{cell}/{corner}: {count} of its arcs and edges over 10%, worst of those: delay {100 * delay:+.2f}%, "
-             f"slew {100 * slew:+.2f}%; {unserved} of them no single pin capacitance serves"
-             for cell, (count, delay, slew, unserved) in sorted(misses.items())]
+        handle.writelines(f"{cell}\n" for cell in cells if cell not in misses and cell not in chained)
+    lines = []
+    for cell in sorted(set(misses) | set(chained)):
+        reasons = []
+        if cell in misses:
+            count, delay, slew, unserved = misses[cell]
+            reasons.append(f"{count} of its arcs and edges over 10%, worst of those: delay {100 * delay:+.2f}%, "
+                           f"slew {100 * slew:+.2f}%; {unserved} of them no single pin capacitance serves")
+        if cell in chained:
+            reasons.append(chain_line(*chained[cell]))
+        lines.append(f"{cell}/{corner}: " + "; ".join(reasons))
     with open(os.path.join(folder, "left_out.txt"), "w") as handle:
         handle.writelines(f"{line}\n" for line in lines)
     return lines
@@ -835,6 +878,8 @@ def main(argv=None):
     parser.add_argument("--library", metavar="KIT", help="the kit whose twins were released (default the hd kit)")
     parser.add_argument("--leave-out", metavar="CORNER",
                         help="write shipped.txt and left_out.txt of a corner from its bench, for the cells of --cells")
+    parser.add_argument("--chains", action="append", default=[], metavar="PATHS.json",
+                        help="with --leave-out, uvoc path's paths.json of a run on the fanout-1 chains")
     parser.add_argument("--cells", action="append", metavar="FILE")
     parser.add_argument("--delays", metavar="C,...",
                         help="look up the delay of one arc of each cell at these corners into build/release")
@@ -868,7 +913,7 @@ def main(argv=None):
             if not args.cells:
                 parser.error("--leave-out needs --cells")
             cells = plan.read_cell_list(args.cells)
-            for line in leave_out(args.leave_out, cells, args.flavour):
+            for line in leave_out(args.leave_out, cells, args.flavour, args.chains):
                 print(f"left out: {line}")
             return 0
         if args.twins:

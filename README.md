@@ -116,11 +116,11 @@ The hdll twins have configurations of their own, `signoff/hdll.toml` for CI and 
 
 `signoff/uvoc.limits.toml` carries the corner tt_025C_1v80 as well as the limits, so a configuration that includes it signs off tt_025C_1v80 too and needs a library for it. To sign off another corner, its configuration lists that corner beside tt_025C_1v80 with both libraries built, as `signoff/release.toml` does.
 
-The configuration signs off the nine cells at tt_025C_1v80. Every sign-off configuration names the kit's LEF and Verilog under `[library]`, so that signoff holds each cell's area and pins to them. The Verilog is `primitives.v` followed by `sky130_fd_sc_hd.v`, because the cell models instantiate the kit's primitives (mux2i_2 fails logic and liberty without them). The committed samples of `liberty/` are named as `[[rebuilt]]` views of the split files that the build writes, the nand3b_4 sample of tt in `signoff/uvoc.toml` and the other four in `signoff/release.toml`, so a sample that no longer matches the build fails. The release holds the inv_1 sample of tt instead of nand3b_4's, because the release gives nand3b_4 sigma tables at tt_025C_1v80 and CI does not, while inv_1 has the same tables in both.
+The configuration signs off the cells shipped at tt_025C_1v80: the nine cells less those that the documents' bench or a fanout-1 chain leaves out (see Fanout-1 chains), which stand in `signoff/pending`. CI leaves out inv_1 and nand2_1 there, and rewrites the library without them (`uvoc write --cells build/lib/tt_025C_1v80/shipped.txt`) after every other part has run on the nine cells and before signoff runs. `tests/faults/write_tt` writes the same cells in signoff's copy. Every sign-off configuration names the kit's LEF and Verilog under `[library]`, so that signoff holds each cell's area and pins to them. The Verilog is `primitives.v` followed by `sky130_fd_sc_hd.v`, because the cell models instantiate the kit's primitives (mux2i_2 fails logic and liberty without them). The committed samples of `liberty/` are named as `[[rebuilt]]` views of the split files that the build writes, the nand3b_4 sample of tt in `signoff/uvoc.toml` and the other four in `signoff/release.toml`, so a sample that no longer matches the build fails. The release holds the buf_1 sample of tt instead of nand3b_4's, because the release gives nand3b_4 sigma tables at tt_025C_1v80 and CI does not, while buf_1 ships without them in both.
 
 The configuration plants seven faults in copies of the project. Four are patches of the writer under `tests/faults/`, rebuilt by `tests/faults/write_tt` from the stored points in seconds. `tests/faults/a221oi_1_a2_length` writes a copy of the kit netlist of a221oi_1 with its A2 pull-down twice as long and characterises that cell alone from it. The last two rewrite one driver waveform of the written library with `tests/faults/driver_waveform`, and signoff runs `uvoc check` in the copy, which must report it.
 
-A release is signed off by `signoff run signoff/release.toml`, which includes the same locked limits and lists twenty-five corners with their process, supply, temperature and split Liberty: the fifteen of `uvoc char --corners tt,ss,ff,sf,fs --temps -40,27,85`, the kit-only tt_025C_1v80, ss_100C_1v60 and ff_100C_1v95, and the seven at supplies that the kit does not ship (see Supplies beyond the kit's corners). `scripts/release` builds it: it runs `uvoc char` on the nine cells at every corner with every core, measures the LVF sigma tables at tt_025C_1v80, ss_n40C_1v60 and ff_n40C_1v95 and writes them (see Monte Carlo, LVF sigma tables), looks up the delay-by-corner table from the libraries as written and the delay-by-supply table from the stored points, runs `uvoc check` and `uvoc bench` at each corner and rewrites its library without the cells whose bench misses, simulates and predicts the ring periods at the five corners at 27 C and at tt's four supplies, runs the tests of the release build (`pytest -m release`), runs the LVF proofs, writes again without sigma tables every cell whose LVF proof misses and writes `reports/lvf.md`, then runs the release sign-off and writes `reports/release.md`. After the cells are left out, the bench of the library as shipped must pass whole, with its pin capacitance and `max_capacitance` simulation, or the release fails at that corner. Where cells were left out, `uvoc bench --name shipped` simulates it again on the library without them, and the report gives its result beside the first bench. Points are kept under their keys, so an interrupted run resumes where it stopped. On a small machine the characterisation can be split into the commands of `uvoc char --plan`, run anywhere, after which `scripts/release` measures nothing again. A corner's library counts as released only when the verdict is SIGNOFF PASS. A cell or corner that misses is left out of `signoff/release.toml` and stands in `signoff/pending` by name with its measured error.
+A release is signed off by `signoff run signoff/release.toml`, which includes the same locked limits and lists twenty-five corners with their process, supply, temperature and split Liberty: the fifteen of `uvoc char --corners tt,ss,ff,sf,fs --temps -40,27,85`, the kit-only tt_025C_1v80, ss_100C_1v60 and ff_100C_1v95, and the seven at supplies that the kit does not ship (see Supplies beyond the kit's corners). `scripts/release` builds it: it runs `uvoc char` on the nine cells at every corner with every core, measures the LVF sigma tables at tt_025C_1v80, ss_n40C_1v60 and ff_n40C_1v95 and writes them (see Monte Carlo, LVF sigma tables), looks up the delay-by-corner table from the libraries as written and the delay-by-supply table from the stored points, runs `uvoc check`, `uvoc bench` and the fanout-1 chains at each corner and rewrites its library without the cells whose bench or chain misses, simulates and predicts the ring periods at the five corners at 27 C and at tt's four supplies, runs the tests of the release build (`pytest -m release`), runs the LVF proofs, writes again without sigma tables every cell whose LVF proof misses and writes `reports/lvf.md`, then runs the release sign-off and writes `reports/release.md`. After the cells are left out, the bench of the library as shipped must pass whole, with its pin capacitance and `max_capacitance` simulation, or the release fails at that corner. Where cells were left out, `uvoc bench --name shipped` simulates it again on the library without them, and the report gives its result beside the first bench. Points are kept under their keys, so an interrupted run resumes where it stopped. On a small machine the characterisation can be split into the commands of `uvoc char --plan`, run anywhere, after which `scripts/release` measures nothing again. A corner's library counts as released only when the verdict is SIGNOFF PASS. A cell or corner that misses is left out of `signoff/release.toml` and stands in `signoff/pending` by name with its measured error.
 
 | fault | planted by | caught by |
 |---|---|---|
@@ -128,7 +128,7 @@ A release is signed off by `signoff run signoff/release.toml`, which includes th
 | the positive default group of the mux2i_2 select written `negative_unate` | `mux2i_2_select_sense.patch` | signoff `arcs` |
 | the `when` of a221oi_1's fastest C1 group dropped | `a221oi_1_dropped_when.patch` | `uvoc check` (a `tool:` row: signoff accepts it) |
 | the A2 pull-down of a221oi_1 twice as long | `a221oi_1_a2_length` | signoff `arcs` |
-| the area of nand2_1 doubled | `nand2_1_area_doubled.patch` | signoff `liberty` (7.5072 um2 in Liberty, 3.7536 in LEF) |
+| the area of buf_1 doubled | `buf_1_area_doubled.patch` | signoff `liberty` (7.5072 um2 in Liberty, 3.7536 in LEF) |
 | every row of xnor2_1's A rising driver waveform written with the next slew's row | `driver_waveform` | `uvoc check` (a `tool:` row: signoff's figures move by 0.81% at most) |
 | one value of a221oi_1's A2 rising driver waveform raised by 8% | `driver_waveform` | `uvoc check` (a `tool:` row: signoff's figures do not move) |
 
@@ -152,7 +152,7 @@ Ring and Monte Carlo decks run hundreds of samples, so they take a faster transi
 
 Input capacitance is measured by charge. Each input pin replays its driver waveform at the middle slew of the index, with the middle load on every output, once for every side state that sensitises an output to it. The charge that the pin's source delivers from the start of the edge until the input passes the last slew threshold of the edge (80% of the swing with the kit's thresholds) is divided by the voltage moved, and `rise_capacitance` and `fall_capacitance` are the mean over those side states. The window ends there because a driving arc's delay and slew are complete once its output passes that threshold, so the charge that the pin draws later, most of the Miller charge of an inverting cell, changes no value of the driver's tables. The mean is taken because a pin capacitance carries no condition, and a load pin can sit in any sensitising state (xnor2_1 B rising draws 3.31 fF with A at 1 and 3.70 fF with A at 0).
 
-This departs from the architecture's charge over the whole transition through the pin's slowest condition. With that value, in the `uvoc bench` run on the nine cells just before commit e25e7ee, 19 of the 54 arcs and edges of the documents' bench missed 10% (worst +16.2% on the delay of nand2_1 A to Y, +15.8% on the slew of o2bb2ai_1 B2 to Y), because three real load pins draw much of their charge after the driver has crossed its thresholds. Fifteen definitions (window, input slew, output load, side state) were compared on the simulated benches of that run, and this one was chosen as the one with a physical reason that brings all 54 within 10%. It gives 0.81 to 1.16 times the charge over the whole swing. The bench is therefore not an unseen test of the capacitance definition, and its margins are small (worst +9.5% delay and -9.6% slew in `reports/bench_tt_025C_1v80.md`): for nand2_1 A falling, only 1.851 to 1.877 fF keeps both delay and slew within 10%.
+This departs from the architecture's charge over the whole transition through the pin's slowest condition. With that value, in the `uvoc bench` run on the nine cells just before commit e25e7ee, 19 of the 54 arcs and edges of the documents' bench missed 10% (worst +16.2% on the delay of nand2_1 A to Y, +15.8% on the slew of o2bb2ai_1 B2 to Y), because three real load pins draw much of their charge after the driver has crossed its thresholds. Fifteen definitions (window, input slew, output load, side state) were compared on the simulated benches of that run, and this one was chosen as the one with a physical reason that brings all 54 within 10%. It gives 0.81 to 1.16 times the charge over the whole swing. The bench is therefore not an unseen test of the capacitance definition, and its margins are small (worst +9.5% delay and -9.6% slew in `reports/bench_tt_025C_1v80.md`): for nand2_1 A falling, only 1.851 to 1.877 fF keeps both delay and slew within 10%. A fanout-1 stage with fast edges draws less, so chains of inv_1 and nand2_1 run over 10% (see Fanout-1 chains).
 
 ## Documents' bench
 
@@ -378,6 +378,25 @@ Of the 87 stages of the timed paths, the median stage delay error is +3.5% and 1
 
 A Liberty pin capacitance has no state, so a held pin cannot get its own value. The mean over all states would come nearer to held pins, but it would give nand2_1 A falling 1.612 fF. That is outside the 1.851 to 1.877 fF that keeps the documents' bench within 10% (see Measurement settings). The definition is therefore unchanged.
 
+### Fanout-1 chains
+
+The timed paths of mapped designs have mixed fanout. `tests/cases/chains/` holds chains of one cell kind, each stage loaded by the next: 3 and 11 nand2_1 on A with B tied high, and 3 and 11 inv_1, the last stage loaded by the A pin of one more cell of its kind whose output is open. CI times both launch edges of each with `uvoc path --load 0 --worst 1`, once from a 10 ps input (the first row of the driver waveforms) and once at the default slew, and the bound is the timed-path bound of 10%. The reports are `reports/chains_10ps_tt_025C_1v80.md` and `reports/chains_53ps_tt_025C_1v80.md`.
+
+| chain, launch | 10 ps input | 53.1 ps input |
+|---|---|---|
+| nand2_1, 3 stages, rise | +8.54% | +9.57% |
+| nand2_1, 3 stages, fall | +10.14% | +9.90% |
+| nand2_1, 11 stages, rise | +9.59% | +9.84% |
+| nand2_1, 11 stages, fall | +10.00% | +9.93% |
+| inv_1, 3 stages, rise | +8.27% | +9.50% |
+| inv_1, 3 stages, fall | +10.70% | +9.71% |
+| inv_1, 11 stages, rise | +9.14% | +9.46% |
+| inv_1, 11 stages, fall | +9.78% | +9.53% |
+
+Every stage is slow in OpenSTA, the stages with a rising output by 10% to 14% and those with a falling output by 5% to 10%. The written capacitance holds the Miller charge that a load pin draws once its own output switches, which the documents' bench, with its three load copies and their open outputs, draws inside the driver's edge and a fanout-1 stage draws after the driver's 50% point. In the three rules of Why the prediction runs long, every chain comes within 10% as soon as the bench does not: charge up to 50% of the edge gives +1.93% to +4.58% and fails 10 bench arcs, and the two rules at a 10 ps edge give -1.43% to +1.73% and fail 26 and 36. No single capacitance serves both, so the model of the two cells is not mended.
+
+A cell whose chain misses is therefore left out of the library as shipped, as a cell whose bench misses is (`python -m uvoc.release --leave-out CORNER --chains PATHS.json`, which reads the `paths.json` of each chain run), and stands in `signoff/pending` with its error. At tt_025C_1v80 inv_1 (+10.70%) and nand2_1 (+10.14%) are left out. Without inv_1 the shipped library has no inverter, and Yosys's ABC cannot map onto it ("ABC failed with status B" on all three designs of `tests/cases/`), so CI maps the designs and times their paths on the library of the nine cells before it leaves the two out, as the supply part does at tt_025C_1v40. `scripts/release` runs the chains at every corner of the plain release and leaves out the cells whose chains miss. That has not been run yet, so the release reports still ship inv_1 and nand2_1 where their bench passes, and `signoff/pending` holds the release rows of tt_025C_1v80 from the CI figures.
+
 ## Monte Carlo
 
 `uvoc mc` draws mismatch from the `PROCESS_mm` section of the corner (`tt_mm` at the default tt_025C_1v80), in which only mismatch varies. Every deck sets `.option seed` to a value drawn by numpy's `SeedSequence` from `--seed` and the deck's index, so runs under two seeds share no deck seed, and its `.control` loop switches sources with `alter` and never resets, so every row of a deck sees the same draw. The default cells are the six cells, and every cell is chained.
@@ -529,7 +548,7 @@ The two ring kinds of `tests/fixtures/locate/` are 11-stage rings of xnor2_1 (B 
 
 ## Results
 
-`reports/tt_025C_1v80.md` holds the figures of the last CI-style run: the sign-off verdict, the worst delay and slew errors on and between grid points against signoff's own ngspice runs, the median error against the kit's tables with a histogram per cell (the error of every kit table entry that signoff compared, in 5% bins, from signoff's `models/reference.CORNER.csv`), the timed-path errors, the points measured with their CPU time, and the wall time of each part. It is written by `python -m uvoc.report tt_025C_1v80` and names the command and commit of its run. `reports/bench_tt_025C_1v80.md` holds the documents' bench of the same run, per arc and edge, and the pin-capacitance comparison. `reports/release.md` holds the release run of `scripts/release`: the verdict of the release sign-off, per corner the worst delay and slew errors on and between grid points and the kit median, the rise and fall delay of one arc of each cell at every corner (looked up at the middle of the cell's tt_025C_1v80 grid, rows by temperature and from ss to ff, with the pairs out of order; `tests/test_release.py` holds that ss is the slowest and ff the fastest at each temperature on the committed table), the same arc's delay by supply from the stored points (see Supplies beyond the kit's corners), the documents' bench and the `max_capacitance` simulation, the cells left out, the points with their CPU and wall time, and the error histograms against the kit's tables of every kit corner. It is written by `python -m uvoc.release` and names the command and commit of its run, and `reports/bench_CORNER.md` holds each corner's bench. `reports/release_hdll.md` holds the release run of the hdll twins, by `scripts/release --library sky130_fd_sc_hdll`, in the same form with the arcs items and the twins left out per corner and without the delay-by-corner table, followed by the hd cells beside their twins (see The hdll kit). `reports/bench_sky130_fd_sc_hdll_CORNER.md` holds the bench of each of its corners. `reports/lvf.md` holds the LVF sigma tables with their proofs' figures, by `python -m uvoc.stats.lvf_report` (see Monte Carlo, LVF sigma tables). `reports/mc_tt_025C_1v80.md` holds the Monte Carlo run of the user's command on the six cells (per arc and edge the mean, sigma and sigma/mean, and `aocv.txt` and `ring_derate.txt` as written), by `python -m uvoc.stats.report`. `reports/ring_tt_025C_1v80.md` holds the ring periods, simulated and predicted, by `python -m uvoc.ring.report`, `reports/ring_derate_tt_025C_1v80.md` the ring derate of the six-cell run against a fresh ring run, by `python -m uvoc.ring.derate`, `reports/ring_corners.md` the ring periods at the five release corners at 27 C, by `python -m uvoc.ring.report --corners`, and `reports/ring_supply.md` the 11-stage xnor2_1 ring at tt's four supplies, by `python -m uvoc.ring.report --supplies`. `reports/ring_study_xnor2_1_3.md`, `reports/ring_study_xnor2_1_11.md` and `reports/ring_study_o2bb2ai_1_3.md` hold the stage studies of three rings, by `python -m uvoc.ring.study`. `reports/paths_tt_025C_1v80.md` holds the timed paths of the three mapped designs and path6, and `reports/paths_tt_n40C_1v80.md` those of path6 at tt_n40C_1v80, by `uvoc path --report`, and `reports/pin_states_tt_025C_1v80.md` the input charge of every pin in every side state, by `python -m uvoc.char.states`. `liberty/` holds written libraries as samples, two for tt (nand3b_4 without sigma tables, inv_1 with them), buf_1 at ss_n40C_1v60 and ff_n40C_1v95 (both without sigma tables, because its LVF proofs miss there), and buf_1 at fs_027C_1v80 (an `unlike_kit` corner). Each is a copy of one split file, `liberty/CELL__CORNER.lib` of `build/lib/CORNER/CELL.lib`, and signoff holds it to the build as a `[[rebuilt]]` view (see Sign-off). When the tables move, the sample is replaced by a copy of the new build.
+`reports/tt_025C_1v80.md` holds the figures of the last CI-style run: the sign-off verdict, the worst delay and slew errors on and between grid points against signoff's own ngspice runs, the median error against the kit's tables with a histogram per cell (the error of every kit table entry that signoff compared, in 5% bins, from signoff's `models/reference.CORNER.csv`), the timed-path errors, the points measured with their CPU time, and the wall time of each part. It is written by `python -m uvoc.report tt_025C_1v80` and names the command and commit of its run. `reports/bench_tt_025C_1v80.md` holds the documents' bench of the same run, per arc and edge, and the pin-capacitance comparison. `reports/release.md` holds the release run of `scripts/release`: the verdict of the release sign-off, per corner the worst delay and slew errors on and between grid points and the kit median, the rise and fall delay of one arc of each cell at every corner (looked up at the middle of the cell's tt_025C_1v80 grid, rows by temperature and from ss to ff, with the pairs out of order; `tests/test_release.py` holds that ss is the slowest and ff the fastest at each temperature on the committed table), the same arc's delay by supply from the stored points (see Supplies beyond the kit's corners), the documents' bench and the `max_capacitance` simulation, the cells left out, the points with their CPU and wall time, and the error histograms against the kit's tables of every kit corner. It is written by `python -m uvoc.release` and names the command and commit of its run, and `reports/bench_CORNER.md` holds each corner's bench. `reports/release_hdll.md` holds the release run of the hdll twins, by `scripts/release --library sky130_fd_sc_hdll`, in the same form with the arcs items and the twins left out per corner and without the delay-by-corner table, followed by the hd cells beside their twins (see The hdll kit). `reports/bench_sky130_fd_sc_hdll_CORNER.md` holds the bench of each of its corners. `reports/lvf.md` holds the LVF sigma tables with their proofs' figures, by `python -m uvoc.stats.lvf_report` (see Monte Carlo, LVF sigma tables). `reports/mc_tt_025C_1v80.md` holds the Monte Carlo run of the user's command on the six cells (per arc and edge the mean, sigma and sigma/mean, and `aocv.txt` and `ring_derate.txt` as written), by `python -m uvoc.stats.report`. `reports/ring_tt_025C_1v80.md` holds the ring periods, simulated and predicted, by `python -m uvoc.ring.report`, `reports/ring_derate_tt_025C_1v80.md` the ring derate of the six-cell run against a fresh ring run, by `python -m uvoc.ring.derate`, `reports/ring_corners.md` the ring periods at the five release corners at 27 C, by `python -m uvoc.ring.report --corners`, and `reports/ring_supply.md` the 11-stage xnor2_1 ring at tt's four supplies, by `python -m uvoc.ring.report --supplies`. `reports/ring_study_xnor2_1_3.md`, `reports/ring_study_xnor2_1_11.md` and `reports/ring_study_o2bb2ai_1_3.md` hold the stage studies of three rings, by `python -m uvoc.ring.study`. `reports/paths_tt_025C_1v80.md` holds the timed paths of the three mapped designs and path6, `reports/paths_tt_n40C_1v80.md` those of path6 at tt_n40C_1v80 and `reports/chains_10ps_tt_025C_1v80.md` and `reports/chains_53ps_tt_025C_1v80.md` the fanout-1 chains, by `uvoc path --report`, and `reports/pin_states_tt_025C_1v80.md` the input charge of every pin in every side state, by `python -m uvoc.char.states`. `liberty/` holds written libraries as samples, two for tt (nand3b_4 and buf_1, both without sigma tables), buf_1 at ss_n40C_1v60 and ff_n40C_1v95 (both without sigma tables, because its LVF proofs miss there), and buf_1 at fs_027C_1v80 (an `unlike_kit` corner). Each is a copy of one split file, `liberty/CELL__CORNER.lib` of `build/lib/CORNER/CELL.lib`, and signoff holds it to the build as a `[[rebuilt]]` view (see Sign-off). When the tables move, the sample is replaced by a copy of the new build.
 
 ## Performance
 
