@@ -401,3 +401,8 @@ Found after the review
      - high
      - No capacitance rule keeps the bench, so both cells leave the shipped tt library.
      - ``test_release.py`` chain tests; CI part "fanout-1 chains".
+   * - F3
+     - The README and bench report claimed every arc benched; only the slower sense of a non-unate pin is.
+     - low
+     - Both say so, and name xnor2_1 B to Y's falling-output miss on the other sense.
+     - The README's Documents' bench section; ``reports/bench_tt_025C_1v80.md``.

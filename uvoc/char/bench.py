@@ -113,7 +113,7 @@ class Case:
 
 
 def plan_cases(view, liberty, twins):
-    """One case per arc and input edge, at the slowest condition for that edge."""
+    """One case per output, related pin and input edge, at the slowest condition over both senses."""
     written = set(liberty.arcs())
     derived = {(arc.output, arc.related) for arc in view.arcs}
     extra = sorted(written - derived)
@@ -644,10 +644,11 @@ def render_report(corner, arcs, capacitance, limit, command, run_commit, wall):
     misses = sum(not item["passed"] for item in arcs)
     lines = [f"# Documents' bench at {corner}", "",
              f"Written by `{command}` at commit {run_commit}, in {wall:.0f} s of wall time.", "",
-             "Every arc of the written Liberty is simulated whole in the bench of the reference document: a 10 ps "
-             "ramp drives the twin, the twin drives the related pin of the cell, and the output is loaded by "
-             f"{FANOUT} copies of the cell through the same pin. The cell holds the side values of its slowest "
-             "condition for each input edge. The table lookup is taken from the matching timing group at the "
+             "For each output, related pin and input edge of the written Liberty, the slowest condition over both "
+             "senses is simulated whole in the bench of the reference document, so a non-unate pin is benched on "
+             "its slower sense only: a 10 ps ramp drives the twin, the twin drives the related pin of the cell, and "
+             f"the output is loaded by {FANOUT} copies of the cell through the same pin. The cell holds the side "
+             "values of that condition. The table lookup is taken from the matching timing group at the "
              f"measured input slew and at {FANOUT} times the written pin capacitance. An arc passes when the "
              f"lookup is within {100 * TOLERANCE:.0f}% of the bench for delay and output slew. "
              f"{misses} of {len(arcs)} arcs and edges miss. The load window is the range of factors on the lookup "

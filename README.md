@@ -156,7 +156,7 @@ This departs from the architecture's charge over the whole transition through th
 
 ## Documents' bench
 
-`uvoc bench` simulates, for every arc and input edge of the written library, the bench of the reference document (the tutorial on process and parameter variations, Example 6.2): a 10 ps ramp drives the twin, the twin drives the related pin of the cell, and three copies of the cell load its output through the same pin. The cell holds the side values of the arc's slowest condition for that edge, the three load copies hold the same side values, and their own outputs are left open. The delay and output slew are compared with the lookup of the matching timing group at the measured input slew and at three times the written pin capacitance, and each must be within 10%. The same command drives one pin (xnor2_1 A) from its twin into the real pin and into a capacitor of the written value, and the two twin delays must agree within 10%. `reports/bench_tt_025C_1v80.md` is its report. Beside each arc the report gives its load window: the least and greatest factor on the lookup load, from 0.50 to 2.00 in steps of 0.01, at which both the delay and the slew of the lookup would be within 10%. An arc whose window holds 1.00 passes; a window without 1.00 means that some other pin capacitance would serve that arc; no window means that no single capacitance would.
+`uvoc bench` takes, for each output, related pin and input edge of the written library, the slowest condition over both senses, so only the slower sense of a non-unate pin is benched. It simulates that case in the bench of the reference document (the tutorial on process and parameter variations, Example 6.2): a 10 ps ramp drives the twin, the twin drives the related pin of the cell, and three copies of the cell load its output through the same pin. The cell holds the side values of that condition, the three load copies hold the same side values, and their own outputs are left open. The delay and output slew are compared with the lookup of the matching timing group at the measured input slew and at three times the written pin capacitance, and each must be within 10%. The same command drives one pin (xnor2_1 A) from its twin into the real pin and into a capacitor of the written value, and the two twin delays must agree within 10%. `reports/bench_tt_025C_1v80.md` is its report. Beside each arc the report gives its load window: the least and greatest factor on the lookup load, from 0.50 to 2.00 in steps of 0.01, at which both the delay and the slew of the lookup would be within 10%. An arc whose window holds 1.00 passes; a window without 1.00 means that some other pin capacitance would serve that arc; no window means that no single capacitance would. The default groups of the other sense (xnor2_1 A and B, the mux2i_2 select, fa_1 to SUM) are not benched, and no falling output of xnor2_1 is. On the other sense xnor2_1 B to Y misses 10% on its falling output at tt_025C_1v80 (its delay when !A with B rising, its slew when A with B falling), in a run of the same bench on those groups outside `uvoc bench`.
 
 At most other corners the same bench misses 10% on some cells, in the release run of `scripts/release` at 32b4514 over eighteen corners, whose figures the whole release of `reports/release.md` at 8bb4e4b repeats at those corners. Nearly every miss is an output slew that the lookup gives too fast (down to -18% for nand2_1 A to Y), while the delay of the same arc is within 8%. The real load pins draw little charge early in the edge and more late, and a capacitor of any one value cannot give both. In that run 13 of the 75 arcs over 10% have no load window at all, so no single pin capacitance, whatever its definition, would serve them in an NLDM table. A cell whose bench misses at a corner is left out of that corner's library and stands in `signoff/pending`.
 
