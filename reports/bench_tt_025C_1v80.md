@@ -1,8 +1,8 @@
 # Documents' bench at tt_025C_1v80
 
-Written by `uvoc bench --corner tt_025C_1v80 --flavour plain --jobs 6` at commit 8bb4e4b2f8c0, in 33 s of wall time.
+Written by `uvoc bench --corner tt_025C_1v80 --jobs 6` at commit da406081ff64, in 22 s of wall time.
 
-Every arc of the written Liberty is simulated whole in the bench of the reference document: a 10 ps ramp drives the twin, the twin drives the related pin of the cell, and the output is loaded by 3 copies of the cell through the same pin. The cell holds the side values of its slowest condition for each input edge. The table lookup is taken from the matching timing group at the measured input slew and at 3 times the written pin capacitance. An arc passes when the lookup is within 10% of the bench for delay and output slew. 0 of 54 arcs and edges miss. The load window is the range of factors on the lookup load (0.50 to 2.00) at which both would pass: a window without 1.00 means that another pin capacitance could serve the arc, and none means that no single one can.
+For each output, related pin and input edge of the written Liberty, the slowest condition over both senses is simulated whole in the bench of the reference document, so a non-unate pin is benched on its slower sense only: a 10 ps ramp drives the twin, the twin drives the related pin of the cell, and the output is loaded by 3 copies of the cell through the same pin. The cell holds the side values of that condition. The table lookup is taken from the matching timing group at the measured input slew and at 3 times the written pin capacitance. An arc passes when the lookup is within 10% of the bench for delay and output slew. 0 of 54 arcs and edges miss. The load window is the range of factors on the lookup load (0.50 to 2.00) at which both would pass: a window without 1.00 means that another pin capacitance could serve the arc, and none means that no single one can.
 
 | figure | worst error | arc |
 |---|---|---|
