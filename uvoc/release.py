@@ -178,6 +178,8 @@ def bench_misses(arcs):
 def chain_misses(paths):
     """{cell: (paths over 10%, worst path)} of the fanout-1 chains, from the paths.json files of their
     uvoc path runs. A chain that misses leaves out every cell of its stages."""
+    from .sta.path import TOLERANCE
+
     misses = {}
     for path in paths:
         try:
@@ -187,7 +189,7 @@ def chain_misses(paths):
                 error, passed = float(entry["error"]), bool(entry["passed"])
                 if entry["false"]:
                     raise ValueError(f"{entry['design']} {entry['launch']} {entry['edge']} is a false path")
-                if passed != (abs(error) <= 0.10):
+                if passed != (abs(error) <= TOLERANCE):
                     raise ValueError(f"{entry['design']}: error {error} with passed {passed}")
                 if passed:
                     continue
