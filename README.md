@@ -548,7 +548,7 @@ The two ring kinds of `tests/fixtures/locate/` are 11-stage rings of xnor2_1 (B 
 
 ## Results
 
-`reports/tt_025C_1v80.md` holds the figures of the last CI-style run: the sign-off verdict, the worst delay and slew errors on and between grid points against signoff's own ngspice runs, the median error against the kit's tables with a histogram per cell (the error of every kit table entry that signoff compared, in 5% bins, from signoff's `models/reference.CORNER.csv`), the timed-path errors, the points measured with their CPU time, and the wall time of each part. It is written by `python -m uvoc.report tt_025C_1v80` and names the command and commit of its run. `reports/bench_tt_025C_1v80.md` holds the documents' bench of the same run, per arc and edge, and the pin-capacitance comparison. `reports/release.md` holds the release run of `scripts/release`: the verdict of the release sign-off, per corner the worst delay and slew errors on and between grid points and the kit median, the rise and fall delay of one arc of each cell at every corner (looked up at the middle of the cell's tt_025C_1v80 grid, rows by temperature and from ss to ff, with the pairs out of order; `tests/test_release.py` holds that ss is the slowest and ff the fastest at each temperature on the committed table), the same arc's delay by supply from the stored points (see Supplies beyond the kit's corners), the documents' bench and the `max_capacitance` simulation, the cells left out, the points with their CPU and wall time, and the error histograms against the kit's tables of every kit corner. It is written by `python -m uvoc.release` and names the command and commit of its run, and `reports/bench_CORNER.md` holds each corner's bench. `reports/release_hdll.md` holds the release run of the hdll twins, by `scripts/release --library sky130_fd_sc_hdll`, in the same form with the arcs items and the twins left out per corner and without the delay-by-corner table, followed by the hd cells beside their twins (see The hdll kit). `reports/bench_sky130_fd_sc_hdll_CORNER.md` holds the bench of each of its corners. `reports/lvf.md` holds the LVF sigma tables with their proofs' figures, by `python -m uvoc.stats.lvf_report` (see Monte Carlo, LVF sigma tables). `reports/mc_tt_025C_1v80.md` holds the Monte Carlo run of the user's command on the six cells (per arc and edge the mean, sigma and sigma/mean, and `aocv.txt` and `ring_derate.txt` as written), by `python -m uvoc.stats.report`. `reports/ring_tt_025C_1v80.md` holds the ring periods, simulated and predicted, by `python -m uvoc.ring.report`, `reports/ring_derate_tt_025C_1v80.md` the ring derate of the six-cell run against a fresh ring run, by `python -m uvoc.ring.derate`, `reports/ring_corners.md` the ring periods at the five release corners at 27 C, by `python -m uvoc.ring.report --corners`, and `reports/ring_supply.md` the 11-stage xnor2_1 ring at tt's four supplies, by `python -m uvoc.ring.report --supplies`. `reports/ring_study_xnor2_1_3.md`, `reports/ring_study_xnor2_1_11.md` and `reports/ring_study_o2bb2ai_1_3.md` hold the stage studies of three rings, by `python -m uvoc.ring.study`. `reports/paths_tt_025C_1v80.md` holds the timed paths of the three mapped designs and path6, `reports/paths_tt_n40C_1v80.md` those of path6 at tt_n40C_1v80 and `reports/chains_10ps_tt_025C_1v80.md` and `reports/chains_53ps_tt_025C_1v80.md` the fanout-1 chains, by `uvoc path --report`, and `reports/pin_states_tt_025C_1v80.md` the input charge of every pin in every side state, by `python -m uvoc.char.states`. `liberty/` holds written libraries as samples, two for tt (nand3b_4 and buf_1, both without sigma tables), buf_1 at ss_n40C_1v60 and ff_n40C_1v95 (both without sigma tables, because its LVF proofs miss there), and buf_1 at fs_027C_1v80 (an `unlike_kit` corner). Each is a copy of one split file, `liberty/CELL__CORNER.lib` of `build/lib/CORNER/CELL.lib`, and signoff holds it to the build as a `[[rebuilt]]` view (see Sign-off). When the tables move, the sample is replaced by a copy of the new build.
+`reports/tt_025C_1v80.md` holds the figures of the last CI-style run: the sign-off verdict, the worst delay and slew errors on and between grid points against signoff's own ngspice runs, the median error against the kit's tables with a histogram per cell (the error of every kit table entry that signoff compared, in 5% bins, from signoff's `models/reference.CORNER.csv`), the timed-path errors, the points measured with their CPU time, and the wall time of each part. It is written by `python -m uvoc.report tt_025C_1v80` and names the command and commit of its run. `reports/bench_tt_025C_1v80.md` holds the documents' bench of the same run, per arc and edge, and the pin-capacitance comparison. `reports/release.md` holds the release run of `scripts/release`: the verdict of the release sign-off, per corner the worst delay and slew errors on and between grid points and the kit median, the rise and fall delay of one arc of each cell at every corner (looked up at the middle of the cell's tt_025C_1v80 grid, rows by temperature and from ss to ff, with the pairs out of order; `tests/test_release.py` holds that ss is the slowest and ff the fastest at each temperature on the committed table), the same arc's delay by supply from the stored points (see Supplies beyond the kit's corners), the documents' bench and the `max_capacitance` simulation, the cells left out, the points with their CPU and wall time, and the error histograms against the kit's tables of every kit corner. It is written by `python -m uvoc.release` and names the command and commit of its run, and `reports/bench_CORNER.md` holds each corner's bench. The release reports, `reports/release.md` and the bench of every corner but tt_025C_1v80 among them, are of the run at 8bb4e4b, which had no fanout-1 chains, so they still ship inv_1 and nand2_1 where the chains now leave them out, and their benches open with a sentence that claims every arc. `reports/release_hdll.md` holds the release run of the hdll twins, by `scripts/release --library sky130_fd_sc_hdll`, in the same form with the arcs items and the twins left out per corner and without the delay-by-corner table, followed by the hd cells beside their twins (see The hdll kit). `reports/bench_sky130_fd_sc_hdll_CORNER.md` holds the bench of each of its corners. `reports/lvf.md` holds the LVF sigma tables with their proofs' figures, by `python -m uvoc.stats.lvf_report` (see Monte Carlo, LVF sigma tables). `reports/mc_tt_025C_1v80.md` holds the Monte Carlo run of the user's command on the six cells (per arc and edge the mean, sigma and sigma/mean, and `aocv.txt` and `ring_derate.txt` as written), by `python -m uvoc.stats.report`. `reports/ring_tt_025C_1v80.md` holds the ring periods, simulated and predicted, by `python -m uvoc.ring.report`, `reports/ring_derate_tt_025C_1v80.md` the ring derate of the six-cell run against a fresh ring run, by `python -m uvoc.ring.derate`, `reports/ring_corners.md` the ring periods at the five release corners at 27 C, by `python -m uvoc.ring.report --corners`, and `reports/ring_supply.md` the 11-stage xnor2_1 ring at tt's four supplies, by `python -m uvoc.ring.report --supplies`. `reports/ring_study_xnor2_1_3.md`, `reports/ring_study_xnor2_1_11.md` and `reports/ring_study_o2bb2ai_1_3.md` hold the stage studies of three rings, by `python -m uvoc.ring.study`. `reports/paths_tt_025C_1v80.md` holds the timed paths of the three mapped designs and path6, `reports/paths_tt_n40C_1v80.md` those of path6 at tt_n40C_1v80 and `reports/chains_10ps_tt_025C_1v80.md` and `reports/chains_53ps_tt_025C_1v80.md` the fanout-1 chains, by `uvoc path --report`, and `reports/pin_states_tt_025C_1v80.md` the input charge of every pin in every side state, by `python -m uvoc.char.states`. `liberty/` holds written libraries as samples, two for tt (nand3b_4 and buf_1, both without sigma tables), buf_1 at ss_n40C_1v60 and ff_n40C_1v95 (both without sigma tables, because its LVF proofs miss there), and buf_1 at fs_027C_1v80 (an `unlike_kit` corner). Each is a copy of one split file, `liberty/CELL__CORNER.lib` of `build/lib/CORNER/CELL.lib`, and signoff holds it to the build as a `[[rebuilt]]` view (see Sign-off). When the tables move, the sample is replaced by a copy of the new build.
 
 ## Performance
 
