@@ -393,7 +393,7 @@ The timed paths of mapped designs have mixed fanout. `tests/cases/chains/` holds
 | inv_1, 11 stages, rise | +9.14% | +9.46% |
 | inv_1, 11 stages, fall | +9.78% | +9.53% |
 
-Every stage is slow in OpenSTA, the stages with a rising output by 10% to 14% and those with a falling output by 5% to 10%. The written capacitance holds the Miller charge that a load pin draws once its own output switches, which the documents' bench, with its three load copies and their open outputs, draws inside the driver's edge and a fanout-1 stage draws after the driver's 50% point. In the three rules of Why the prediction runs long, every chain comes within 10% as soon as the bench does not: charge up to 50% of the edge gives +1.93% to +4.58% and fails 10 bench arcs, and the two rules at a 10 ps edge give -1.43% to +1.73% and fail 26 and 36. No single capacitance serves both, so the model of the two cells is not mended.
+Every stage is slow in OpenSTA. From a 10 ps input, the stages with a rising output are +7.6% to +13.9% and those with a falling output +4.9% to +10.6%. The written capacitance holds the Miller charge that a load pin draws once its own output switches, which the documents' bench, with its three load copies and their open outputs, draws inside the driver's edge and a fanout-1 stage draws after the driver's 50% point. Each of the three rules of Why the prediction runs long brings every chain within 10% and fails the bench. Charge up to 50% of the edge gives +1.93% to +4.58% and fails 10 bench arcs, and the two rules at a 10 ps edge give -1.43% to +1.73% and fail 26 and 36. No single capacitance serves both, so the model of the two cells is not mended.
 
 A cell whose chain misses is therefore left out of the library as shipped, as a cell whose bench misses is (`python -m uvoc.release --leave-out CORNER --chains PATHS.json`, which reads the `paths.json` of each chain run), and stands in `signoff/pending` with its error. At tt_025C_1v80 inv_1 (+10.70%) and nand2_1 (+10.14%) are left out. Without inv_1 the shipped library has no inverter, and Yosys's ABC cannot map onto it ("ABC failed with status B" on all three designs of `tests/cases/`), so CI maps the designs and times their paths on the library of the nine cells before it leaves the two out, as the supply part does at tt_025C_1v40. `scripts/release` runs the chains at every corner of the plain release and leaves out the cells whose chains miss. With inv_1 and nand2_1 characterised alone at every release corner (at a169883), inv_1 misses at tt_n40C_1v80, tt_025C_1v80, tt_027C_1v80, tt_025C_1v60, tt_025C_1v95, fs_n40C_1v80 and fs_027C_1v80 (worst +11.95%, fs_027C_1v80), and nand2_1 at tt_025C_1v80, tt_027C_1v80, tt_025C_1v95 and fs_027C_1v80 (worst +11.26%, tt_025C_1v95). At the ss, ff and sf corners, at 85 C and at tt_025C_1v40 every chain is within 10%. Each miss stands in `signoff/pending` as a release row.
 
