@@ -43,9 +43,13 @@ def listed_rings(path=PENDING):
     return {line.split()[0] for line in lines if line.startswith("ring:")}
 
 
+def condition_side(condition):
+    return ",".join(f"{pin}={value}" for pin, value in sorted(condition.side.items()))
+
+
 def side_text(view, liberty):
     arc, condition = mc.slowest_inverting(view, liberty)
-    return ",".join(f"{pin}={value}" for pin, value in sorted(condition.side.items()))
+    return condition_side(condition)
 
 
 def slowest_side(name, corner):
@@ -57,8 +61,8 @@ def slowest_side(name, corner):
 def inverting_sides(name, corner):
     """Side values of every inverting condition of a cell, arc by arc, from its netlist."""
     view = cell_module.load(name, None, corner=corner.name)
-    return [",".join(f"{pin}={value}" for pin, value in sorted(condition.side.items()))
-            for arc in view.arcs for condition in arc.conditions if condition.sense == "negative_unate"]
+    return [condition_side(condition) for arc in view.arcs for condition in arc.conditions
+            if condition.sense == "negative_unate"]
 
 
 def corner_rings(corner, stages=None):
